@@ -23,7 +23,9 @@ build/xschem/%.spice: xschem/%.sch
 
 lint: $(RTL)
 	@mkdir -p build/lint
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module pitar_phase_scan $(RTL)
+	for top in $(basename $(notdir $(RTL))); do \
+	  verilator --lint-only -Wall -Wno-DECLFILENAME --top-module $$top $(RTL); \
+	done
 	iverilog -g2012 -o build/lint/pitar.vvp $(RTL)
 
 pytest: all

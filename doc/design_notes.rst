@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each failure met while building PITAR, with its cause and its fix. Newest entries go at the end of their block's section.
+
+Channel
+-------
+
+Slow ladder
+   The first ladder (20 sections, 5 skin cells and 5 dielectric branches a section) took 70 to 85 s for a 150 ns run, because it had about 1100 unknowns. It now has 12 sections, 4 skin cells and 3 dielectric branches (about 500 unknowns). Against an 80-section ladder the error is 0.9% of the pulse peak.
+
+Unread lines pass silently
+   ngspice skips a line that it cannot read with only a warning and still exits 0. The channel's own transient check now fails on any error or warning line in its log, and a test covers this.
+
+Incomplete coupling matrix
+   ngspice warned of an incomplete set of K couplings in every section. The real coupling between the two neighbours (k = 0.04) completes the inductance matrix.
+
+Overflow above cut-off
+   Far above the ladder's cut-off the ABCD terms overflow. The FFT pulse response uses the transfer function up to four times the cut-off and zero above it, where the ladder passes nothing.
+
+Ladder ringing
+   A lossless 12-section ladder overshoots by 3.4%. The known-answer test therefore checks the median of the pulse plateau and not its maximum.
+
+Impedance at 1 GHz
+   To lose 4 dB in 20 mm at 50 ohm, the series resistance must be close to the line's reactance at 1 GHz, so the skin term raises the magnitude of Z0 to 74 ohm and the phase delay to 189 ps at 1 GHz. The 50 ohm and 130 ps figures hold as the lossless limits. The clock lane uses the same channel, so the skew between data and clock does not change.
+
+Transmitter
+-----------
+
+Serialiser capture edge
+   Each serialiser stage first took its inputs on the falling edge. The divider's clock-to-q (170 ps at tt, 245 ps at ss), its buffer and the mux put the data change 565 to 660 ps after the 1 GHz rising edge at ss, which left about 100 ps of setup. The stages now take their inputs on the rising edge, with d0 sent in the clock-high half, which leaves at least 340 ps of setup at ss and 290 ps of hold at ff.
+
+Interpolated output
+   With a step limit set, ``.option interp`` in ngspice 45 wrote waveforms of hundreds of volts. The benches call ``linearize`` after ``tran`` instead.
+
+Step limit
+   ``tran 2p`` also limits the step to 2 ps and made the run about ten times slower. The bench uses ``tran 5p 76n 0 50p``.
+
+rppd substrate pin
+   The rppd symbol's default body ``sub!`` became a floating node inside a subcircuit. Every rppd now has ``body=vss``.
+
+Bit alignment
+   A guessed latency gave 66 wrong bits. The bench takes the measured 8.9 ns at tt and searches two bits either way for the best alignment, and counts right bits, so a broken serialiser reports every bit wrong.
+
+Receiver data path
+------------------
+
+Slicer offset of 9 mV
+   The first slicer drove the NAND SR latch directly, and its input had only a 50 ohm source, so the offset without mismatch was 9 mV at tt. Two equal inverter buffers on each output and the pad capacitance on inp brought it to about 1.5 mV. Both changes went in together, so the share of each is not known.
+
+Slow SR latch
+   The SR latch and the slicer buffers took up to 330 ps at tt into the next latch's large input. The SR devices are now 1 um and 1.2 um wide and the buffers larger.
+
+Deserialiser bit order
+   After the /4 stage was cut to three latches, the outputs of the single latch were first put on q0 to q3, but the word flip-flops see them as the newest bits. They now drive q4 to q7.
+
+Slow decisions at ss
+   Two of 48 bits that sat 5 mV from ref were decided wrong at ss when the next full-swing bit arrived 180 ps after the clock edge. A StrongARM follows its input until it decides, and a 5 mV decision takes about 200 ps at ss. Delayed pull-downs on the input pair's drains (3 errors) and no drain precharge (8 errors) were both worse. The bench now puts the sampling edges mid-bit, as training does.
+
+Odd setup margin
+   The odd stream had only 146 ps of setup at ss. One kit buffer in c2 and c2b and one after the retiming latch give 216 ps.
+
+Control-language traps
+   In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
+
+Logic
+-----
+
+Reserved instance name
+   Icarus rejected an instance named ``checker``, which is a SystemVerilog keyword. It is now ``prbs_check``.
+
+Loop in always_comb
+   Icarus warned that constant selects inside ``always_comb`` are not fully supported, for the register updated in a loop of the PRBS generator. The sixteen steps now sit in a function.
+
+FIFO flag one code late
+   The scan judges a code in the cycle that already shows the next code, so a per-code FIFO flag in the bench put every edge one code low. The bench now holds the flag until the clear, as the FIFO's sticky flag will.
+
+Model and measurements
+----------------------
+
+Best phase on a flat top
+   The eye's best phase landed on the first point of a flat top. It is now the middle of the top.
+
+Eye across the slot boundary
+   A phase scan limited to one bit slot cut short an eye that straddles the slot boundary. The scan now runs from -0.5 to 1.5 UI of each slot.
+
+Latency of a flat pulse
+   Taking the pulse's peak put the latency half a UI early for a flat pulse. The latency is now the centre of the run above half the peak.
+
+Slow superposition
+   Direct superposition took about 2 s a call. An FFT convolution, used when the UI is a whole number of samples, is about 20 times faster and agrees to 1e-15 V.
+
+Reference edge of outb
+   Measuring outb's delays from the input's rising edge would put every odd bit one UI late. The model's parameters now reject a table whose outb and out delays differ by more than half a UI at the median.
+
+Weak tests
+   The offset test was symmetric and no test covered data jitter, so planted changes of both went uncaught. Asymmetric offset tests and data-jitter tests were added.

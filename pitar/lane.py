@@ -1,0 +1,661 @@
+"""Lane flow at one corner: block runs, model and training, then the transistor lane."""
+
+import argparse
+import contextlib
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pitar import measure, prbs
+from pitar.spicerun import Setting, SpiceError, read_wrdata, run
+
+ROOT = Path(__file__).resolve().parents[1]
+UI_PS = 500.0
+WORD_BITS = 8
+CODES = 128
+LANES_SHARING_CLOCK = 16
+NEIGHBOUR_SHIFTS = (42, 85)
+
+# deck timing (ns)
+CLOCK_START_NS = 0.5
+TX_RELEASE_NS = 1.7
+RX_RELEASE_NS = 6.7
+WORD_NS = 4.0
+EDGE_PS = 40.0
+
+# calibration: one victim bit, then one bit on each neighbour
+PULSE_WORD = 0
+PULSE_BIT = 2
+PULSE_LENGTH_PS = 3500.0
+PULSE_DT_PS = 5.0
+ZERO_WINDOW_PS = 1000.0
+NEIGHBOUR_PULSE_NS = (16.0, 21.0)
+CALIBRATION_STOP_NS = 25.5
+
+# transistor lane
+LANE_WORDS = 25
+LANE_TAIL_NS = 14.0
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS = ["spice/tx_ser2.spice", "spice/tx_ser8.spice", "spice/tx_div.spice", "spice/tx_lane.spice",
+          "spice/tx_clock_lane.spice", "spice/rx_deser.spice", "spice/rx_lane.spice", "spice/rx_clock.spice",
+          "channel/pkg20mm.spice", "spice/lane.spice"]
+
+
+class LaneError(RuntimeError):
+    """A figure of the lane that cannot be measured."""
+
+
+@dataclasses.dataclass
+class Design:
+    """The files of the lane and the inner nodes that the flow probes."""
+
+    levels: list
+    kit_cells: Path | None = KIT_CELLS
+    dcdl_deck: Path | None = ROOT / "bench/dcdl.sp"
+    clk_rx_input: str = "xlane.xrx_clock.xclk_rx.in"
+    ref_node: str = "xlane.xrx.ref"
+    dcdl_out: str = "xlane.xrx.clk"
+
+    @classmethod
+    def repository(cls):
+        return cls(levels=[ROOT / level for level in LEVELS])
+
+    def kit_lines(self, setting):
+        """The kit's standard cells, where the cell netlists lack them."""
+        if self.kit_cells is None or _defines(setting.netlist, "sg13g2_dfrbpq_1"):
+            return []
+        if not Path(self.kit_cells).is_file():
+            raise LaneError(f"missing file {self.kit_cells}")
+        return [f'.include "{self.kit_cells}"']
+
+    def includes(self, setting):
+        """Include lines after the setting's own: kit cells, then the levels."""
+        files = [Path(level) for level in self.levels]
+        missing = [path for path in files if not path.is_file()]
+        if missing:
+            raise LaneError(f"missing file {missing[0]}")
+        return self.kit_lines(setting) + [f'.include "{path.resolve()}"' for path in files]
+
+
+def _defines(path, subcircuit):
+    if path is None:
+        return False
+    return re.search(rf"(?im)^\.subckt\s+{subcircuit}\s", Path(path).read_text(errors="replace")) is not None
+
+
+# deck text
+
+def _pwl(levels, times_s, start_level, edge_s):
+    """PWL points for a level that changes at the given instants, with a linear edge."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, new in zip(times_s, levels):
+        if new == level:
+            continue
+        points += [(time, level), (time + edge_s, new)]
+        level = new
+    text = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return _wrap(f"pwl({text})")
+
+
+def _wrap(text, width=100):
+    words, lines, line = text.split(" "), [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    return "\n".join(lines + [line])
+
+
+def _bit_times(t0_s, count, period_s):
+    return t0_s + np.arange(count) * period_s
+
+
+@dataclasses.dataclass
+class Stimulus:
+    """What the bench sources send in one lane deck."""
+
+    code: int
+    words: np.ndarray              # victim words, bit 0 first on the wire
+    word_change_ns: float          # when the first word appears at the word registers' D pins
+    neighbours: dict               # port name -> (bits, time of bit 0's edge at the source in ns)
+    stop_ns: float
+    clk_rx_ic: float | None = None
+
+
+def code_levels(code):
+    if int(code) != code or not 0 <= code < CODES:
+        raise LaneError(f"code {code} is outside 0..{CODES - 1}")
+    coarse, fine = divmod(int(code), 8)
+    levels = {f"sel{bit}": (coarse >> bit) & 1 for bit in range(4)}
+    levels |= {f"fine{bit}": int(bit < fine) for bit in range(7)}
+    return levels
+
+
+def lane_deck(title, setting, design, stimulus, vectors, waves_file):
+    vdd = setting.vdd
+    edge = EDGE_PS * 1e-12
+    lines = [f"* {title}", *setting.include_lines(), *design.includes(setting), ""]
+
+    lines += ["* supplies, split for energy",
+              "v_tx vdd_tx 0 {vdd}", "v_rx vdd_rx 0 {vdd}", "v_dcdl vdd_dcdl 0 {vdd}",
+              "v_clk vdd_clk 0 {vdd}", "v_aux vdd_aux 0 {vdd}", ""]
+
+    lines += ["* PLL clock through kit inverters",
+              f"v_pll pll_source 0 pulse(0 {vdd:g} {CLOCK_START_NS}n {EDGE_PS:g}p {EDGE_PS:g}p 460p 1n)",
+              "r_pll pll_source pll_in 200",
+              "x_pll_a pll_mid pll_in vdd_aux 0 sg13g2_inv_2",
+              "x_pll_b clk1g pll_mid vdd_aux 0 sg13g2_inv_8", ""]
+
+    lines += ["* resets and enable"]
+    for name, release in (("rstb_tx", TX_RELEASE_NS), ("rstb_rx", RX_RELEASE_NS)):
+        lines += [f"v_{name} {name}_source 0 " + _pwl([vdd], [release * 1e-9], 0.0, edge),
+                  f"r_{name} {name}_source {name}_in 1k",
+                  f"x_{name} {name} {name}_in vdd_aux 0 sg13g2_buf_2"]
+    lines += ["v_en en_source 0 {vdd}", "r_en en_source en 1k", ""]
+
+    lines += [f"* delay code {stimulus.code}"]
+    for name, level in code_levels(stimulus.code).items():
+        lines += [f"v_{name} {name}_source 0 {'{vdd}' if level else '0'}", f"r_{name} {name}_source {name} 1k"]
+    lines.append("")
+
+    lines += ["* victim words at the word registers"]
+    words = np.asarray(stimulus.words, dtype=np.int64)
+    changes = (stimulus.word_change_ns + WORD_NS * np.arange(words.size)) * 1e-9
+    for bit in range(WORD_BITS):
+        levels = [vdd * ((word >> bit) & 1) for word in words]
+        lines += [f"v_d{bit} d{bit}_source 0 " + _pwl(levels, changes, 0.0, edge), f"r_d{bit} d{bit}_source d{bit} 1k"]
+    lines.append("")
+
+    lines += ["* neighbour bits through kit buffers"]
+    for port in ("left", "right", "clock_left", "clock_right"):
+        bits, start_ns = stimulus.neighbours.get(port, (np.zeros(1, dtype=np.uint8), 0.0))
+        times = _bit_times(start_ns * 1e-9, len(bits), UI_PS * 1e-12)
+        levels = [vdd * int(bit) for bit in bits]
+        lines += [f"v_{port} {port}_source 0 " + _pwl(levels, times, 0.0, edge),
+                  f"r_{port} {port}_source {port}_in 1k",
+                  f"x_{port} {port} {port}_in vdd_aux 0 sg13g2_buf_2"]
+    lines.append("")
+
+    ports = ("clk1g rstb_tx rstb_rx en d0 d1 d2 d3 d4 d5 d6 d7 left right clock_left clock_right "
+             "sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 r0 r1 r2 r3 r4 r5 r6 r7 clkw "
+             "vdd_tx vdd_rx vdd_dcdl vdd_clk vdd_aux 0")
+    lines += [_wrap(f"xlane {ports} lane"), ""]
+
+    if stimulus.clk_rx_ic is not None:
+        lines += ["* clk_rx starts from its settled bias", f".ic v({design.clk_rx_input})={stimulus.clk_rx_ic:.6g}", ""]
+
+    saved = " ".join(vectors)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+              _wrap(f"save {saved}"), f"tran 5p {stimulus.stop_ns:g}n 0 20p",
+              _wrap(f"wrdata {waves_file} {saved}"), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def op_deck(title, setting, design, stimulus, vectors, values_file):
+    """The lane deck's operating point alone, with its node voltages written out."""
+    text = lane_deck(title, setting, design, stimulus, vectors, values_file)
+    control = text.index(".control")
+    saved = " ".join(vectors)
+    return text[:control] + "\n".join([".control", "set num_threads=1", "set numdgt=10", "op",
+                                       _wrap(f"print {saved} > {values_file}"), "quit", ".endc", ".end"]) + "\n"
+
+
+# waveforms
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if rising:
+        index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    else:
+        index = np.flatnonzero((v[:-1] > 0) & (v[1:] <= 0))
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def pulse_starts(t, v, level, least_s=0.2e-9):
+    """Rising crossings of level after which v stays above it for at least least_s, so glitches are left out."""
+    rising = crossings(t, v, level, rising=True)
+    falling = crossings(t, v, level, rising=False)
+    kept = []
+    for start in rising:
+        after = falling[falling > start]
+        if after.size == 0 or after[0] - start >= least_s:
+            kept.append(start)
+    return np.array(kept)
+
+
+def window_mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError(f"no waveform between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def captured_bits(t, words, clkw, vdd, after_s):
+    """Bits that the capture registers hold after each rising edge of clkw, q0 first."""
+    edges = crossings(t, clkw, vdd / 2, rising=True)
+    edges = edges[edges > after_s]
+    # read half a word clock after each edge, while the registers are still
+    samples = edges + 0.5 * WORD_NS * 1e-9
+    samples = samples[samples < t[-1]]
+    if samples.size == 0:
+        raise LaneError("clkw never rose after the RX reset was released")
+    levels = np.stack([np.interp(samples, t, word) for word in words], axis=1)
+    return (levels > vdd / 2).astype(np.uint8).ravel()
+
+
+def read_op(path, names):
+    """Node voltages from an ngspice `print` of an operating point."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not match:
+            raise LaneError(f"the operating point gave no value for {name}")
+        found[name] = float(match[1])
+    return found
+
+
+# calibration
+
+@dataclasses.dataclass
+class Calibration:
+    """What one short run at code 0 tells about the lane."""
+
+    launch_ps: float               # launch of victim bit 0 on the TX pad (extrapolated from the pulse)
+    neighbour_lag_ps: dict         # port -> delay from its source's edge to its TX pad
+    pulse_victim: np.ndarray
+    pulse_left: np.ndarray
+    pulse_right: np.ndarray
+    v_zero: float
+    clock_offset_ps: float
+    threshold_v: float
+    clock_pad_mean: float
+    word_change_ns: float
+    coupling_gain: float
+
+
+def _first_word_change_ns():
+    # clk250 first rises on the clk1g edge after the TX reset is released, and the word
+    # registers take a word on its falling edges; D moves half a word clock before each
+    first_fall = CLOCK_START_NS + math.ceil(TX_RELEASE_NS - CLOCK_START_NS) + WORD_NS / 2
+    return first_fall - WORD_NS / 2
+
+
+def circular_offset(times_ps, period_ps, spread_ps=20.0):
+    """Mean of times taken modulo a period, in [0, period), where they may straddle its wrap."""
+    angles = np.mod(np.asarray(times_ps, dtype=float), period_ps) / period_ps * 2 * np.pi
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    deviation = np.angle(np.exp(1j * (angles - mean))) * period_ps / (2 * np.pi)
+    if np.ptp(deviation) > spread_ps:
+        raise LaneError(f"clock edges wander by {np.ptp(deviation):.0f} ps against the data")
+    return float(np.mod(mean * period_ps / (2 * np.pi), period_ps))
+
+
+def clk_rx_start(setting, design, run_dir, stimulus):
+    """The self-biased input's trip point and the clock pad's level at the operating point."""
+    nodes = [f"v({design.clk_rx_input})", "v(xlane.pad_clock_rx)"]
+    deck = op_deck("PITAR lane operating point", setting, design, stimulus, nodes, "lane_op.txt")
+    run(deck, "lane_op", run_dir, outputs=["lane_op.txt"])
+    values = read_op(Path(run_dir) / "lane_op.txt", nodes)
+    return values[nodes[0]], values[nodes[1]]
+
+
+def calibrate(setting, design, run_dir, delay0_ps=None):
+    """Pulses, zero level, threshold and clock offset from one run at code 0.
+
+    With the delay line's own delay at code 0 (delay0_ps, from its bench) the clock
+    offset is taken at the delay line's output in the lane, so that the line's load
+    there counts; without it, at the spine.
+    """
+    vdd = setting.vdd
+    word_change_ns = _first_word_change_ns()
+    words = np.zeros(PULSE_WORD + 4, dtype=np.int64)
+    words[PULSE_WORD] = 1 << PULSE_BIT
+    neighbours = {"left": (np.array([1], dtype=np.uint8), NEIGHBOUR_PULSE_NS[0]),
+                  "right": (np.array([1], dtype=np.uint8), NEIGHBOUR_PULSE_NS[1])}
+    stimulus = Stimulus(0, words, word_change_ns, neighbours, CALIBRATION_STOP_NS)
+
+    trip, pad_static = clk_rx_start(setting, design, run_dir, stimulus)
+    stimulus.clk_rx_ic = trip - (vdd / 2 - pad_static)
+
+    vectors = calibration_vectors(design)
+    deck = lane_deck("PITAR lane calibration at code 0", setting, design, stimulus, vectors, "calibration.txt")
+    run(deck, "calibration", run_dir, outputs=["calibration.txt"])
+    waves = read_wrdata(Path(run_dir) / "calibration.txt", vectors)
+    calibration = analyse_calibration(waves, vdd, design, stimulus, pad_static, delay0_ps)
+    return calibration, trip, pad_static
+
+
+def calibration_vectors(design):
+    return ["v(xlane.pad_rx)", "v(xlane.pad_tx)", "v(xlane.pad_left)", "v(xlane.pad_right)", "v(xlane.spine)",
+            "v(xlane.pad_clock_rx)", f"v({design.clk_rx_input})", f"v({design.ref_node})", f"v({design.dcdl_out})"]
+
+
+def analyse_calibration(waves, vdd, design, stimulus, pad_static, delay0_ps=None):
+    word_change_ns, neighbours = stimulus.word_change_ns, stimulus.neighbours
+    t = waves["time"]
+    t_ps = t * 1e12
+
+    # A bit's launch is its TX pad crossing a quarter of vdd on the way up. The serialiser's
+    # latches start in no set state, so its stray bits are skipped, and they must be over
+    # before the victim's zero level is taken.
+    launch = {}
+    quiet_from = (word_change_ns + WORD_NS) * 1e-9
+    for name, node in (("victim", "v(xlane.pad_tx)"), ("left", "v(xlane.pad_left)"), ("right", "v(xlane.pad_right)")):
+        found = pulse_starts(t, waves[node], vdd / 4)
+        found = found[found > quiet_from]
+        if found.size != 1:
+            raise LaneError(f"calibration: the {name} pad sent {found.size} pulses, not one")
+        launch[name] = found[0]
+    lags = {}
+    for port, (_, start_ns) in neighbours.items():
+        lags[port] = (launch[port] - start_ns * 1e-9) * 1e12
+    order = sorted(launch, key=launch.get)
+    for early, late in zip(order, order[1:]):
+        if launch[early] + PULSE_LENGTH_PS * 1e-12 > launch[late] - ZERO_WINDOW_PS * 1e-12:
+            raise LaneError(f"calibration: the {early} pulse runs into the {late} pulse's zero level")
+    if launch[order[-1]] + PULSE_LENGTH_PS * 1e-12 > t[-1]:
+        raise LaneError(f"calibration: the {order[-1]} pulse runs past the end of the run")
+
+    # zero level and pulses at the slicer input
+    pulses, zero = {}, {}
+    for name in ("victim", "left", "right"):
+        start, stop = launch[name] - ZERO_WINDOW_PS * 1e-12, launch[name] - 0.2e-9
+        if np.ptp(waves["v(xlane.pad_tx)"][(t >= start - 0.5e-9) & (t <= stop)]) > 0.05 * vdd:
+            raise LaneError(f"calibration: the victim pad is not quiet before the {name} pulse")
+        zero[name] = window_mean(t, waves["v(xlane.pad_rx)"], start, stop)
+        grid = launch[name] * 1e12 + np.arange(int(PULSE_LENGTH_PS / PULSE_DT_PS)) * PULSE_DT_PS
+        if grid[-1] > t_ps[-1]:
+            raise LaneError(f"calibration: the {name} pulse runs past the end of the run")
+        pulses[name] = np.interp(grid, t_ps, waves["v(xlane.pad_rx)"]) - zero[name]
+    if pulses["victim"].max() < 0.1 * vdd:
+        raise LaneError(f"calibration: the victim pulse peaks at only {pulses['victim'].max() * 1e3:.0f} mV")
+
+    # clock offset: rising clock edges against the launch grid of even bits
+    launch0 = launch["victim"] - (PULSE_WORD * WORD_BITS + PULSE_BIT) * UI_PS * 1e-12
+    node, delay0 = ("v(xlane.spine)", 0.0) if delay0_ps is None else (f"v({design.dcdl_out})", delay0_ps)
+    rising = crossings(t, waves[node], vdd / 2, rising=True)
+    rising = rising[(rising > launch["victim"] - 3e-9) & (rising < launch["victim"] + 3e-9)]
+    if rising.size < 3:
+        raise LaneError(f"calibration: {node} does not toggle around the victim pulse")
+    clock_offset = circular_offset((rising - launch0) * 1e12 - delay0, 2 * UI_PS)
+
+    # clk_rx bias: how much of the clock pad's swing reaches its input
+    start = CLOCK_START_NS * 1e-9 + 2e-9
+    pad_mean = window_mean(t, waves["v(xlane.pad_clock_rx)"], start, start + 4e-9)
+    input_mean = window_mean(t, waves[f"v({design.clk_rx_input})"], start, start + 4e-9)
+    gain = (input_mean - stimulus.clk_rx_ic) / (pad_mean - pad_static) if abs(pad_mean - pad_static) > 0.05 else 1.0
+    gain = float(np.clip(gain, 0.5, 1.0))
+
+    threshold = window_mean(t, waves[f"v({design.ref_node})"], launch["victim"] - 2e-9, launch["victim"] + 2e-9)
+    return Calibration(launch_ps=launch0 * 1e12, neighbour_lag_ps=lags, pulse_victim=pulses["victim"],
+                       pulse_left=pulses["left"], pulse_right=pulses["right"], v_zero=zero["victim"],
+                       clock_offset_ps=clock_offset, threshold_v=threshold, clock_pad_mean=pad_mean,
+                       word_change_ns=word_change_ns, coupling_gain=gain)
+
+
+# delay table
+
+def delay_table(setting, design, run_dir):
+    """Run the delay line's own bench deck at this corner and return its delay table file."""
+    deck_path = Path(design.dcdl_deck)
+    if not deck_path.is_file():
+        raise LaneError(f"missing file {deck_path}")
+    body = deck_path.read_text().splitlines()[1:]
+    kept = []
+    for line in body:
+        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)['"]?""", line)
+        if match and not Path(match[1]).is_absolute():
+            line = f'.include "{(deck_path.parent / match[1]).resolve()}"'
+        if re.match(r"(?i)^\s*\.end\s*$", line):
+            continue
+        kept.append(line)
+    # the corner's vdd goes last, because the deck may hold its own default and the last one wins
+    text = "\n".join([f"* delay table of {deck_path.name} at {setting.corner}", *setting.include_lines(), *design.kit_lines(setting), *kept,
+                      f".param vdd={setting.vdd}", ".end"])
+    run(text, "dcdl", run_dir, outputs=["dcdl_delays.txt"])
+    return Path(run_dir) / "dcdl_delays.txt"
+
+
+# model and training
+
+def read_delay_table(path):
+    from pitar.model import read_delay_table as read
+
+    return read(path)
+
+
+def build_model(calibration, table_file):
+    from pitar.model import LaneModel, LaneParameters
+
+    parameters = LaneParameters.from_measurements(
+        dt_ps=PULSE_DT_PS, pulse_victim=calibration.pulse_victim, pulse_left=calibration.pulse_left,
+        pulse_right=calibration.pulse_right, v_zero=calibration.v_zero, delay_table=table_file,
+        clock_offset_ps=calibration.clock_offset_ps, threshold_v=calibration.threshold_v)
+    return parameters, LaneModel(parameters)
+
+
+@contextlib.contextmanager
+def _stdout_to(path):
+    """Send this process's stdout, and its children's, to a file, since signoff reads every line of ours."""
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with open(path, "w") as log:
+        os.dup2(log.fileno(), 1)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
+
+
+def train_lane(model, setting, run_dir):
+    """The RTL scan on the model, checked against the edge rule on both its own and the model's pass maps."""
+    from pitar.train import train
+
+    folder = Path(run_dir) / "train"
+    folder.mkdir(parents=True, exist_ok=True)
+    with _stdout_to(folder / "train_stdout.log"):
+        result = train(model, seed=setting.seed, out_dir=folder)
+    scanned = measure.edges([count == 0 for count in result["errors"]])
+    chosen = None if result["bad"] else (result["left"], result["right"], result["code"])
+    if chosen != scanned:
+        raise LaneError(f"the scan chose {chosen}, while its own error counts give {scanned}")
+
+    # The model's own scan windows differ from the RTL's by the FIFO's fill, so an edge may
+    # move by one code where a bit of jitter lands differently.
+    own = measure.edges(model.scan_errors(first_bit=result["first_bit"]) == 0)
+    if (own is None) != (chosen is None) or chosen and max(abs(a - b) for a, b in zip(own, chosen)) > 1:
+        raise LaneError(f"the scan chose {chosen}, while the model's own pass map gives {own}")
+    return result
+
+
+def model_stage(setting, design, run_dir):
+    table = delay_table(setting, design, Path(run_dir) / "dcdl")
+    delay_out, _ = read_delay_table(table)
+    calibration, trip, pad_static = calibrate(setting, design, run_dir, delay0_ps=delay_out[0])
+    parameters, model = build_model(calibration, table)
+    parameters.save(Path(run_dir) / "lane_parameters.npz")
+    result = train_lane(model, setting, run_dir)
+    if result["bad"]:
+        raise LaneError("training found no passing run of codes on the model")
+    figures = {
+        "trained_code": result["code"],
+        "left_edge": result["left"],
+        "right_edge": result["right"],
+        "model_eye_width_ui": model.eye_width_ui(),
+        "margin_ui": model.bathtub(1e-12),
+    }
+    return figures, calibration, model, (trip, pad_static)
+
+
+# transistor lane
+
+@dataclasses.dataclass
+class LaneResult:
+    errors: int
+    bits: int
+    latency: int | None
+    eye: measure.Eye
+    energy_pj_per_bit: float
+    t: np.ndarray
+    v: np.ndarray
+    eye_bits: np.ndarray
+    t_first: float
+    threshold: float
+
+
+def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
+    bits = prbs.prbs7(words * WORD_BITS)
+    stream = prbs.to_words(bits, WORD_BITS)
+    count = words * WORD_BITS + 8
+    index = np.arange(count)
+    launch_ns = calibration.launch_ps * 1e-3
+    neighbours = {}
+    for port, shift in (("left", NEIGHBOUR_SHIFTS[0]), ("right", NEIGHBOUR_SHIFTS[1]),
+                        ("clock_left", NEIGHBOUR_SHIFTS[0]), ("clock_right", NEIGHBOUR_SHIFTS[1])):
+        lag = calibration.neighbour_lag_ps["left" if "left" in port else "right"]
+        neighbours[port] = (prbs.prbs7_at(index + shift), launch_ns - lag * 1e-3)
+    stop = launch_ns + words * WORD_NS + LANE_TAIL_NS
+    return Stimulus(code, stream, calibration.word_change_ns, neighbours, stop, clk_rx_ic), bits
+
+
+def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_WORDS, latency_ps=None, least_bits=127):
+    vdd = setting.vdd
+    stimulus, sent_stream = lane_stimulus(code, calibration, clk_rx_ic, words)
+    outputs = [f"v(r{bit})" for bit in range(WORD_BITS)]
+    supplies = {"tx": "i(v_tx)", "rx": "i(v_rx)", "dcdl": "i(v_dcdl)", "clock": "i(v_clk)"}
+    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", *outputs, *supplies.values()]
+    deck = lane_deck(f"PITAR lane at code {code}", setting, design, stimulus, vectors, "lane.txt")
+    run(deck, "lane", run_dir, outputs=["lane.txt"])
+    waves = read_wrdata(Path(run_dir) / "lane.txt", vectors)
+    t = waves["time"]
+    launch0 = calibration.launch_ps * 1e-12
+    ui = UI_PS * 1e-12
+
+    # bits: every victim bit launched well after the RX reset that still reaches the capture registers
+    received = captured_bits(t, [waves[name] for name in outputs], waves["v(clkw)"], vdd, RX_RELEASE_NS * 1e-9)
+    first = int(math.ceil((RX_RELEASE_NS * 1e-9 + 4e-9 - launch0) / ui))
+    last = sent_stream.size
+    if last - first < least_bits:
+        raise LaneError(f"only {last - first} bits can be compared, fewer than {least_bits}")
+    sent = sent_stream[first:last]
+    if received.size < sent.size:
+        raise LaneError(f"{received.size} bits were captured, fewer than the {sent.size} compared")
+    errors, compared, latency = measure.compare_bits(sent, received)
+
+    # eye at the slicer input over the same bits
+    threshold = float(np.mean(waves[f"v({design.ref_node})"]))
+    expected = latency_ps * 1e-12 if latency_ps is not None else 0.25e-9
+    start = launch0 + first * ui + expected
+    t_first = measure.find_t_first(t, waves["v(xlane.pad_rx)"], sent[:-4], ui, start - ui, start + ui)
+    eye = measure.eye(t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, ui, threshold)
+
+    # energy over whole words in the same span
+    t_start = launch0 + first * ui
+    span_bits = (last - first - 8) // WORD_BITS * WORD_BITS
+    t_stop = t_start + span_bits * ui
+    currents = {name: waves[vector] for name, vector in supplies.items()}
+    currents["clock"] = currents["clock"] / LANES_SHARING_CLOCK
+    energy = measure.energy_per_bit(t, currents, vdd, t_start, t_stop, span_bits)
+
+    return LaneResult(errors, compared, latency, eye, energy, t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, threshold)
+
+
+def plot_eye(result, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ui = UI_PS * 1e-12
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
+    for k in range(result.eye_bits.size - 1):
+        start = result.t_first + (k - 0.5) * ui
+        inside = (result.t >= start) & (result.t <= start + 2 * ui)
+        axes.plot((result.t[inside] - start) / ui - 0.5, result.v[inside], color="tab:blue", lw=0.5, alpha=0.4,
+                  rasterized=True)
+    axes.axhline(result.threshold, color="gray", lw=0.8, ls="--")
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("slicer input (V)")
+    axes.set_title(f"eye {result.eye.width_ui:.2f} UI, {result.eye.height_v * 1e3:.0f} mV", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def lane_stage(setting, design, run_dir, code, calibration, model, clk_rx_start_values, plot=None):
+    trip, pad_static = clk_rx_start_values
+    clk_rx_ic = trip - calibration.coupling_gain * (calibration.clock_pad_mean - pad_static)
+    result = run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, latency_ps=model.latency_ps())
+    np.savez(Path(setting.run_dir) / "lane_eye.npz", t=result.t, v=result.v, bits=result.eye_bits, t_first=result.t_first,
+             ui=UI_PS * 1e-12, threshold=result.threshold)
+    if plot:
+        plot_eye(result, plot)
+    figures = {
+        "prbs_errors": result.errors,
+        "prbs_bits": result.bits,
+        "eye_width_ui": result.eye.width_ui,
+        "eye_height_mv": result.eye.height_v * 1e3,
+        "energy_pj_per_bit": result.energy_pj_per_bit,
+    }
+    if result.eye.width_ui <= 0:
+        raise LaneError("the transistor eye is closed, so the model's eye width cannot be compared", figures)
+    model_width = model.eye_width_ui()
+    figures["model_eye_error_pct"] = 100 * abs(model_width - result.eye.width_ui) / result.eye.width_ui
+    return figures
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pitar.lane", description=__doc__.splitlines()[0])
+    parser.add_argument("stage", choices=["model", "lane"])
+    parser.add_argument("--plot", help="write a PNG of the transistor eye here")
+    parser.add_argument("--run-dir", help="run folder when not run by signoff")
+    parser.add_argument("--header", help="models and corner header when not run by signoff")
+    parser.add_argument("--netlist", help="leaf cell netlists when not run by signoff")
+    arguments = parser.parse_args(argv)
+
+    try:
+        setting = Setting.from_environment(arguments.run_dir)
+        if arguments.header:
+            setting.header = Path(arguments.header)
+        if arguments.netlist:
+            setting.netlist = Path(arguments.netlist)
+        run_dir = setting.run_dir
+        run_dir.mkdir(parents=True, exist_ok=True)
+        design = Design.repository()
+        figures, calibration, model, start_values = model_stage(setting, design, run_dir)
+        _print(figures)
+        if arguments.stage == "lane":
+            _print(lane_stage(setting, design, run_dir / "lane", figures["trained_code"], calibration, model,
+                              start_values, arguments.plot))
+    except LaneError as error:
+        if len(error.args) > 1:
+            _print(error.args[1])
+        print(f"lane: {error.args[0]}", file=sys.stderr)
+        return 1
+    except (SpiceError, ValueError, RuntimeError, OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

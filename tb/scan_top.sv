@@ -1,0 +1,58 @@
+// One lane's PRBS7 checker and phase scan, with the lane's words as inputs
+`timescale 1ns / 1ps
+
+module scan_top (
+  input  logic        clk,
+  input  logic        rstb,
+  input  logic        start,
+  input  logic        valid,
+  input  logic [15:0] data,
+  input  logic        fifo_error,
+
+  output logic [6:0]  code,
+  output logic        clear,
+  output logic        busy,
+  output logic        done,
+  output logic        bad,
+  output logic [6:0]  left,
+  output logic [6:0]  right,
+  output logic [15:0] errors,
+  output logic        result_valid,
+  output logic [6:0]  result_code,
+  output logic        result_pass,
+  output logic [15:0] result_errors
+);
+
+  logic window;
+
+  pitar_prbs7_check prbs_check (
+    .clk    (clk),
+    .rstb   (rstb),
+    .clear  (clear),
+    .valid  (valid),
+    .enable (window),
+    .data   (data),
+    .errors (errors)
+  );
+
+  pitar_phase_scan scan (
+    .clk           (clk),
+    .rstb          (rstb),
+    .start         (start),
+    .errors        (errors),
+    .fifo_error    (fifo_error),
+    .code          (code),
+    .clear         (clear),
+    .window        (window),
+    .busy          (busy),
+    .done          (done),
+    .bad           (bad),
+    .left          (left),
+    .right         (right),
+    .result_valid  (result_valid),
+    .result_code   (result_code),
+    .result_pass   (result_pass),
+    .result_errors (result_errors)
+  );
+
+endmodule

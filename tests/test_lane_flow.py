@@ -1,0 +1,199 @@
+"""The lane flow's measurement path on behavioural stand-ins of the blocks (no PDK needed)."""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pitar import lane, spicerun
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/behavioural"
+WORDS = 14
+
+
+FAKE_DCDL = """fake delay line bench, 8 ps a code from 100 ps
+.include ../cells/load.spice
+.param vdd=1.0
+v1 a 0 {vdd}
+x1 a 0 load
+.control
+op
+let volts = v(a)
+let code = 0
+while code < 128
+  let delay = 100 + code * 8 * volts / 1.2
+  echo "$&code $&delay $&delay" >> dcdl_delays.txt
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+def fake_dcdl_deck(folder):
+    (folder / "cells").mkdir()
+    (folder / "cells/load.spice").write_text(".subckt load a vss\nr1 a vss 1k\n.ends load\n")
+    (folder / "bench").mkdir()
+    (folder / "bench/dcdl.sp").write_text(FAKE_DCDL)
+    return folder / "bench/dcdl.sp"
+
+
+def behavioural_design(tx_lane="tx_lane.spice", dcdl_deck=None):
+    return lane.Design(
+        levels=[CASES / "tx.spice", CASES / tx_lane, CASES / "rx.spice", CASES / "channel.spice", ROOT / "spice/lane.spice"],
+        kit_cells=None,
+        dcdl_deck=dcdl_deck,
+        clk_rx_input="xlane.xrx_clock.det",
+        ref_node="xlane.xrx.ref",
+        dcdl_out="xlane.xrx.ck",
+    )
+
+
+def behavioural_setting(folder):
+    return spicerun.Setting(run_dir=folder, netlist=CASES / "primitives.spice", extra_includes=(CASES / "kit_cells.spice",))
+
+
+@pytest.fixture(scope="module")
+def calibrated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("calibration")
+    setting = behavioural_setting(folder)
+    calibration, _, _ = lane.calibrate(setting, behavioural_design(), folder)
+    return setting, calibration
+
+
+def test_calibration_finds_pulse_and_clock(calibrated):
+    _, calibration = calibrated
+
+    # the stand-in channel passes the whole swing and its neighbours are uncoupled
+    assert calibration.pulse_victim.max() == pytest.approx(1.2, abs=0.05)
+    assert np.abs(calibration.pulse_left).max() < 0.01
+    assert calibration.v_zero == pytest.approx(0.0, abs=0.01)
+    assert calibration.threshold_v == pytest.approx(0.6, abs=0.01)
+
+    # a one-bit pulse is one UI wide at half height
+    above = np.flatnonzero(calibration.pulse_victim > 0.6) * lane.PULSE_DT_PS
+    assert above[-1] - above[0] == pytest.approx(lane.UI_PS, abs=30)
+    assert 0 <= calibration.clock_offset_ps < 2 * lane.UI_PS
+
+
+def test_correct_lane_has_no_errors(calibrated, tmp_path):
+    setting, calibration = calibrated
+    setting = dataclasses.replace(setting, run_dir=tmp_path)
+    result = lane.run_lane(setting, behavioural_design(), tmp_path, 0, calibration, None, words=WORDS, least_bits=64)
+    assert result.bits >= 64
+    assert result.errors == 0
+    assert result.eye.width_ui > 0.8
+    assert result.eye.height_v > 1.0
+    assert result.energy_pj_per_bit > 0
+
+
+def test_dead_lane_reports_every_bit(calibrated, tmp_path):
+    setting, calibration = calibrated
+    setting = dataclasses.replace(setting, run_dir=tmp_path)
+    result = lane.run_lane(setting, behavioural_design("tx_dead.spice"), tmp_path, 0, calibration, None,
+                           words=WORDS, least_bits=64)
+    assert result.bits >= 64
+    assert result.errors == result.bits
+    assert result.latency is None
+
+
+def test_delay_table_takes_corner_vdd_and_relative_includes(tmp_path):
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    table = lane.delay_table(setting, behavioural_design(dcdl_deck=fake_dcdl_deck(tmp_path)), tmp_path / "run")
+    delay_out, delay_outb = lane.read_delay_table(table)
+    assert delay_out[0] == pytest.approx(100.0)
+    assert delay_out[127] - delay_out[0] == pytest.approx(127 * 8.0)
+    assert np.array_equal(delay_out, delay_outb)
+
+
+def test_model_stage_on_stand_ins(tmp_path):
+    setting = behavioural_setting(tmp_path)
+    design = behavioural_design(dcdl_deck=fake_dcdl_deck(tmp_path))
+    figures, calibration, model, _ = lane.model_stage(setting, design, tmp_path)
+    assert figures["left_edge"] < figures["trained_code"] < figures["right_edge"]
+    assert figures["trained_code"] == (figures["left_edge"] + figures["right_edge"]) // 2
+    # an eye of about 0.9 UI spans some 55 codes of 8 ps
+    assert 40 < figures["right_edge"] - figures["left_edge"] < 70
+    assert 0.8 < figures["model_eye_width_ui"] <= 1.0
+    assert 0 < figures["margin_ui"] < figures["model_eye_width_ui"]
+    assert (tmp_path / "lane_parameters.npz").is_file()
+
+
+def test_missing_level_fails(tmp_path):
+    design = behavioural_design("no_such_lane.spice")
+    with pytest.raises(lane.LaneError, match="missing file"):
+        lane.calibrate(behavioural_setting(tmp_path), design, tmp_path)
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = "* broken deck\nv1 a 0 1\nr1 a 0 1k\nx1 a 0 no_such_cell\n.control\ntran 1n 10n\n.endc\n.end\n"
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.run(deck, "broken", tmp_path)
+
+
+def test_missing_waveform_raises(tmp_path):
+    deck = "* one node\nv1 a 0 pulse(0 1 1n 1n 1n 3n 10n)\nr1 a 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\n" \
+           "tran 0.1n 10n\nwrdata waves.txt v(a)\n.endc\n.end\n"
+    spicerun.run(deck, "one", tmp_path, outputs=["waves.txt"])
+    waves = spicerun.read_wrdata(tmp_path / "waves.txt", ["v(a)"])
+    assert waves["v(a)"].max() == pytest.approx(1.0)
+    with pytest.raises(spicerun.SpiceError, match="no vector"):
+        spicerun.read_wrdata(tmp_path / "waves.txt", ["v(b)"])
+    with pytest.raises(spicerun.SpiceError, match="missing"):
+        spicerun.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    with pytest.raises(spicerun.SpiceError, match="no other.txt"):
+        spicerun.run(deck, "one", tmp_path, outputs=["other.txt"])
+
+
+def test_failed_measure_that_is_used_raises():
+    text = "delay = 1.5e-10\nError: measure  width  when(WHEN) : out of interval\n meas tran width when v(a)=5 rise=1 failed!\n"
+    assert spicerun.check_log(text, required=["delay"])["delay"] == pytest.approx(1.5e-10)
+    with pytest.raises(spicerun.SpiceError, match="width"):
+        spicerun.check_log(text, required=["width"])
+    with pytest.raises(spicerun.SpiceError, match="ngspice"):
+        spicerun.check_log("Error: unknown subckt: x1 a 0 foo\n")
+
+
+def test_crossings_known_edges():
+    t = np.linspace(0, 3.9e-9, 391)
+    v = np.where((t % 2e-9) < 1e-9, 1.0, 0.0)
+    rising = lane.crossings(t, v, 0.5, rising=True)
+    falling = lane.crossings(t, v, 0.5, rising=False)
+    assert rising == pytest.approx([2e-9 - 5e-12], abs=6e-12)
+    assert falling == pytest.approx([1e-9 - 5e-12, 3e-9 - 5e-12], abs=6e-12)
+
+
+def test_captured_bits_order_and_edges():
+    # two words on a 250 MHz clkw: 0b10110010 then 0b01001101, q0 first
+    t = np.linspace(0, 12e-9, 12001)
+    clkw = np.where((t % 4e-9) >= 2e-9, 1.2, 0.0)
+    first, second = [0, 1, 0, 0, 1, 1, 0, 1], [1, 0, 1, 1, 0, 0, 1, 0]
+    words = []
+    for bit in range(8):
+        level = np.where(t < 6.2e-9, first[bit], second[bit]) * 1.2
+        words.append(level)
+    got = lane.captured_bits(t, words, clkw, 1.2, after_s=1e-9)
+    assert got.tolist() == first + second
+
+    with pytest.raises(lane.LaneError):
+        lane.captured_bits(t, words, clkw, 1.2, after_s=11e-9)
+
+
+def test_circular_offset_wraps():
+    assert lane.circular_offset([100.0, 110.0], 1000.0) == pytest.approx(105.0)
+    assert lane.circular_offset([996.0, 6.0], 1000.0) == pytest.approx(1.0)
+    assert lane.circular_offset([6.0, 996.0], 1000.0) == pytest.approx(1.0)
+    assert lane.circular_offset([-20.0, -10.0], 1000.0) == pytest.approx(985.0)
+    with pytest.raises(lane.LaneError, match="wander"):
+        lane.circular_offset([100.0, 150.0], 1000.0)
+
+
+def test_code_levels():
+    levels = lane.code_levels(8 * 5 + 3)
+    assert [levels[f"sel{bit}"] for bit in range(4)] == [1, 0, 1, 0]
+    assert [levels[f"fine{bit}"] for bit in range(7)] == [1, 1, 1, 0, 0, 0, 0]
+    for bad in (-1, 128, 2.5):
+        with pytest.raises(lane.LaneError):
+            lane.code_levels(bad)

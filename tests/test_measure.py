@@ -1,0 +1,270 @@
+import numpy as np
+import pytest
+
+from pitar.measure import compare_bits, edges, energy_per_bit, eye, find_t_first
+from pitar.prbs import prbs7
+
+UI = 500.0
+
+
+def nrz(bits, t_first, low=0.2, high=1.0, rise=1.0, dt=1.0, tail=3):
+    """Waveform with linear edges of `rise` ps that start at each slot boundary."""
+    t = np.arange(0.0, t_first + (len(bits) + tail) * UI, dt)
+    slot = np.floor((t - t_first) / UI).astype(int)
+    level = np.where((slot >= 0) & (slot < len(bits)), np.asarray(bits)[np.clip(slot, 0, len(bits) - 1)], 0)
+    width = max(int(round(rise / dt)), 1)
+    ramped = np.convolve(level.astype(float), np.ones(width) / width)[:t.size]
+    return t, low + (high - low) * ramped
+
+
+# eye
+
+def test_rectangular_eye_is_one_ui_and_full_height():
+    bits = prbs7(254)
+    t, v = nrz(bits, 700.0)
+    found = eye(t, v, bits, 700.0, UI, 0.6)
+    assert found.height_v == pytest.approx(0.8, abs=1e-9)
+    assert found.width_ui == pytest.approx(1.0, abs=0.02)
+    assert found.phase_ui == pytest.approx(0.5, abs=0.05)
+    assert found.margin_v == pytest.approx(0.4, abs=1e-9)
+
+    # half the swing gives half the height
+    t, v = nrz(bits, 700.0, low=0.4, high=0.8)
+    assert eye(t, v, bits, 700.0, UI, 0.6).height_v == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("threshold", [0.4, 0.8])
+def test_ramp_edges_give_known_width(threshold):
+    # a quarter of the swing from either rail: the rising and falling
+    # crossings lie half the ramp apart, so the eye is 1 - rise / (2 UI)
+    bits = prbs7(254)
+    t, v = nrz(bits, 700.0, rise=100.0)
+    found = eye(t, v, bits, 700.0, UI, threshold)
+    assert found.width_ui == pytest.approx(0.9, abs=0.003)
+    assert found.height_v == pytest.approx(0.8, abs=1e-9)
+    assert found.left_ui == pytest.approx(0.15, abs=0.003)
+
+
+def test_ramp_at_mid_swing_is_fully_open():
+    bits = prbs7(254)
+    t, v = nrz(bits, 700.0, rise=100.0)
+    assert eye(t, v, bits, 700.0, UI, 0.6).width_ui == pytest.approx(1.0, abs=0.003)
+
+
+@pytest.mark.parametrize("shift, phase", [(0.4, 0.2), (-0.4, 1.0)])
+def test_eye_across_the_slot_boundary(shift, phase):
+    # the flat top of the height runs from the end of the ramp (0.2 UI) to
+    # the next slot (1.0 UI), and the best phase is its middle
+    bits = prbs7(254)
+    t, v = nrz(bits, 700.0, rise=100.0)
+    found = eye(t, v, bits, 700.0 + shift * UI, UI, 0.4)
+    assert found.width_ui == pytest.approx(0.9, abs=0.003)
+    assert found.phase_ui == pytest.approx(phase, abs=0.02)
+    assert found.left_ui == pytest.approx(0.15 - shift, abs=0.003)
+
+
+def test_swapped_bits_close_the_eye():
+    bits = prbs7(254)
+    t, v = nrz(bits, 700.0)
+    found = eye(t, v, 1 - bits, 700.0, UI, 0.6)
+    assert found.width_ui == 0.0
+    assert found.height_v == pytest.approx(-0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0.9, 0.95), (0.95, 0.9)])
+def test_worst_one_and_zero_are_picked(order):
+    bits = prbs7(254)
+    t, v = nrz(bits, 700.0)
+    ones = np.flatnonzero(bits)
+    zeros = np.flatnonzero(bits == 0)
+    for index, level in zip((ones[10], ones[80]), order):
+        inside = (t >= 700.0 + index * UI) & (t < 700.0 + (index + 1) * UI)
+        v[inside] = level
+    for index, level in zip((zeros[20], zeros[90]), (0.3, 0.25) if order[0] < order[1] else (0.25, 0.3)):
+        inside = (t >= 700.0 + index * UI) & (t < 700.0 + (index + 1) * UI)
+        v[inside] = level
+    found = eye(t, v, bits, 700.0, UI, 0.6)
+    assert found.height_v == pytest.approx(0.9 - 0.3, abs=1e-9)
+    assert found.margin_v == pytest.approx(0.3, abs=1e-9)
+
+
+def test_find_t_first():
+    bits = prbs7(127)
+    t, v = nrz(bits, 1234.0, rise=60.0)
+    found = find_t_first(t, v, bits, UI, 0.0, 2000.0)
+    # the eye of a ramp at mid swing centres 30 ps after the slot start
+    assert found == pytest.approx(1234.0 + 30.0, abs=10.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v, b: eye(t, np.where(t > 3000, np.nan, v), b, 700.0, UI, 0.6),
+    lambda t, v, b: eye(t, v[:-1], b, 700.0, UI, 0.6),
+    lambda t, v, b: eye(t[::-1], v, b, 700.0, UI, 0.6),
+    lambda t, v, b: eye(t, v, [], 700.0, UI, 0.6),
+    lambda t, v, b: eye(t, v, b * 2, 700.0, UI, 0.6),
+    lambda t, v, b: eye(t, v, np.ones_like(b), 700.0, UI, 0.6),
+    lambda t, v, b: eye(t, v, b, 700.0, 0.0, 0.6),
+    lambda t, v, b: eye(t, v, b, 700.0, UI, np.nan),
+    lambda t, v, b: eye(t, v, b, 1e9, UI, 0.6),
+    lambda t, v, b: eye(t, v, b, 700.0, UI, 0.6, samples_per_ui=3),
+    lambda t, v, b: eye(t, v, b, None, UI, 0.6),
+    lambda t, v, b: find_t_first(t, v, b, UI, 0.0, 1e6),
+])
+def test_eye_bad_input_raises(call):
+    bits = prbs7(64)
+    t, v = nrz(bits, 700.0)
+    with pytest.raises(ValueError):
+        call(t, v, bits)
+
+
+# bit comparison
+
+def test_compare_finds_latency_and_counts_errors():
+    sent = prbs7(200)
+    received = np.concatenate((np.ones(13, dtype=np.uint8), sent, np.zeros(7, dtype=np.uint8)))
+    assert compare_bits(sent, received) == (0, 200, 13)
+    received[13 + np.array([5, 77, 150])] ^= 1
+    assert compare_bits(sent, received) == (3, 200, 13)
+    assert compare_bits(sent, received, max_latency=20) == (3, 200, 13)
+
+
+def test_compare_unlocked_lane_counts_every_bit():
+    sent = prbs7(200)
+    assert compare_bits(sent, np.zeros(230, dtype=np.uint8)) == (200, 200, None)
+    assert compare_bits(sent, np.ones(230, dtype=np.uint8)) == (200, 200, None)
+    assert compare_bits(sent, 1 - sent) == (200, 200, None)
+    # just under and just over a quarter of the bits wrong
+    for wrong, expected in ((50, (50, 200, 0)), (51, (200, 200, None))):
+        received = sent.copy()
+        received[:wrong] ^= 1
+        assert compare_bits(sent, received, max_latency=0) == expected
+
+
+@pytest.mark.parametrize("flips, expected", [((5, 1), (1, 127, 127)), ((1, 5), (1, 127, 0))])
+def test_compare_picks_the_cleaner_latency(flips, expected):
+    sent = prbs7(127)
+    copies = []
+    for count in flips:
+        copy = sent.copy()
+        copy[10:10 + 7 * count:7] ^= 1
+        copies.append(copy)
+    assert compare_bits(sent, np.concatenate(copies)) == expected
+
+
+def test_compare_tie_goes_to_lower_latency():
+    sent = np.tile([0, 1], 20)
+    received = np.tile([0, 1], 22)
+    assert compare_bits(sent, received) == (0, 40, 0)
+
+
+def test_compare_latency_outside_window_is_not_found():
+    sent = prbs7(100)
+    received = np.concatenate((np.zeros(30, dtype=np.uint8), sent))
+    assert compare_bits(sent, received, max_latency=30) == (0, 100, 30)
+    assert compare_bits(sent, received, max_latency=29)[2] is None
+
+
+@pytest.mark.parametrize("sent, received, options", [
+    (prbs7(100), prbs7(99), {}),
+    (prbs7(100), prbs7(120), {"max_latency": 21}),
+    (prbs7(100), prbs7(120), {"max_latency": -1}),
+    (prbs7(100), np.full(120, 2), {}),
+    (prbs7(100), np.full(120, np.nan), {}),
+    ([], prbs7(10), {}),
+    (prbs7(100), None, {}),
+])
+def test_compare_bad_input_raises(sent, received, options):
+    with pytest.raises(ValueError):
+        compare_bits(sent, received, **options)
+
+
+# energy
+
+def test_energy_of_a_constant_draw():
+    # 1 mA from 1.2 V for 10 ns is 12 pJ, over 20 bits 0.6 pJ a bit
+    t = np.array([0.0, 1e-9, 2.5e-9, 7e-9, 12e-9])
+    current = np.full(t.size, -1e-3)
+    assert energy_per_bit(t, {"vdd": current}, 1.2, 1e-9, 11e-9, 20) == pytest.approx(0.6, rel=1e-9)
+    assert energy_per_bit(t, {"vdd": current}, 1.2, 1e-9, 11e-9, 40) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_energy_adds_supplies_at_their_own_voltages():
+    t = np.linspace(0.0, 10e-9, 101)
+    currents = {"vdd_tx": np.full(t.size, -2e-3), "vdd_clk": -1e-3 * (1 + np.sin(2 * np.pi * t / 1e-9))}
+    volts = {"vdd_tx": 1.2, "vdd_clk": 0.6}
+    # 2 mA x 1.2 V x 10 ns + 1 mA x 0.6 V x 10 ns = 30 pJ
+    assert energy_per_bit(t, currents, volts, 0.0, 10e-9, 10) == pytest.approx(3.0, rel=1e-3)
+    swapped = {"vdd_tx": 0.6, "vdd_clk": 1.2}
+    assert energy_per_bit(t, currents, swapped, 0.0, 10e-9, 10) == pytest.approx(2.4, rel=1e-3)
+
+
+def test_energy_with_charge_returned_at_times():
+    # delivering on average, with a short stretch of current flowing back
+    t = np.array([0.0, 4e-9, 4e-9 + 1e-15, 5e-9, 5e-9 + 1e-15, 10e-9])
+    current = np.array([-1e-3, -1e-3, 0.5e-3, 0.5e-3, -1e-3, -1e-3])
+    expected = 1.2 * (1e-3 * 9e-9 - 0.5e-3 * 1e-9) * 1e12
+    assert energy_per_bit(t, {"vdd": current}, 1.2, 0.0, 10e-9, 1) == pytest.approx(expected, rel=1e-4)
+
+
+def test_energy_reversed_sign_raises():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError, match="sign"):
+        energy_per_bit(t, {"vdd": np.full(t.size, 1e-3)}, 1.2, 0.0, 10e-9, 20)
+
+
+@pytest.mark.parametrize("currents, volts, window, bits", [
+    ({}, 1.2, (0.0, 5e-9), 10),
+    ({"vdd": np.full(11, np.nan)}, 1.2, (0.0, 5e-9), 10),
+    ({"vdd": np.full(10, -1e-3)}, 1.2, (0.0, 5e-9), 10),
+    ({"vdd": np.full(11, -1e-3)}, {"vss": 1.2}, (0.0, 5e-9), 10),
+    ({"vdd": np.full(11, -1e-3)}, 1.2, (5e-9, 1e-9), 10),
+    ({"vdd": np.full(11, -1e-3)}, 1.2, (0.0, 20e-9), 10),
+    ({"vdd": np.full(11, -1e-3)}, 1.2, (0.0, 5e-9), 0),
+    ({"vdd": np.full(11, -1e-3)}, np.nan, (0.0, 5e-9), 10),
+])
+def test_energy_bad_input_raises(currents, volts, window, bits):
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        energy_per_bit(t, currents, volts, window[0], window[1], bits)
+
+
+# scan edges
+
+def passing_codes(*runs, codes=128):
+    passing = np.zeros(codes, dtype=bool)
+    for first, last in runs:
+        passing[first:last + 1] = True
+    return passing
+
+
+def test_edges_of_one_run():
+    assert edges(passing_codes((40, 70))) == (40, 70, 55)
+    assert edges(passing_codes((40, 71))) == (40, 71, 55)
+
+
+def test_runs_touching_the_range_are_not_used():
+    assert edges(passing_codes((0, 30), (60, 70))) == (60, 70, 65)
+    assert edges(passing_codes((60, 70), (100, 127))) == (60, 70, 65)
+    assert edges(passing_codes((0, 127))) is None
+    assert edges(passing_codes()) is None
+
+
+@pytest.mark.parametrize("runs, expected", [
+    (((10, 20), (40, 60)), (40, 60, 50)),
+    (((10, 30), (40, 50)), (10, 30, 20)),
+    (((10, 20), (40, 50)), (10, 20, 15)),
+])
+def test_largest_run_wins_and_tie_goes_low(runs, expected):
+    assert edges(passing_codes(*runs)) == expected
+
+
+def test_one_failing_code_splits_a_run():
+    passing = passing_codes((40, 70))
+    passing[50] = False
+    assert edges(passing) == (51, 70, 60)
+
+
+@pytest.mark.parametrize("passing", [[], [1, 2, 0], [np.nan] * 10, "pass", [1, 0]])
+def test_edges_bad_input_raises(passing):
+    with pytest.raises(ValueError):
+        edges(passing)

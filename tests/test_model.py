@@ -1,0 +1,289 @@
+import pickle
+import time
+
+import numpy as np
+import pytest
+from scipy.special import ndtri
+
+from pitar.measure import compare_bits, edges
+from pitar.model import CODES, LaneModel, LaneParameters, at_supplies, pulse_from_waveform, read_delay_table
+from pitar.prbs import prbs7, prbs7_at
+
+UI = 500.0
+DT = 1.0
+ARRIVAL = 300.0
+STEP = 8.0
+
+
+def trapezoid(amplitude=0.6, rise=DT, arrival=ARRIVAL, length=3000):
+    """Response of a linear system with ramp edges: rises from arrival, falls one UI later."""
+    tau = np.arange(length) * DT
+    return amplitude * (np.clip((tau - arrival) / rise, 0, 1) - np.clip((tau - arrival - UI) / rise, 0, 1))
+
+
+def parameters(**changes):
+    values = dict(
+        dt_ps=DT,
+        pulse_victim=trapezoid(),
+        pulse_left=np.zeros(3000),
+        pulse_right=np.zeros(3000),
+        v_zero=0.3,
+        delay_ps=100.0 + STEP * np.arange(CODES),
+        delay_outb_ps=100.0 + STEP * np.arange(CODES),
+        clock_offset_ps=0.0,
+        threshold_v=0.6,
+        jitter_clock_ps=0.0,
+        jitter_data_ps=0.0,
+    )
+    values.update(changes)
+    return LaneParameters(**values)
+
+
+# eye
+
+def test_rectangular_pulse_gives_a_full_eye():
+    found = LaneModel(parameters()).eye()
+    assert found.width_ui == pytest.approx(1.0, abs=0.01)
+    assert found.height_v == pytest.approx(0.6, abs=1e-6)
+    assert found.margin_v == pytest.approx(0.3, abs=1e-6)
+
+
+def test_ramp_edges_give_a_predictable_width():
+    # ref a quarter of the swing above the zero level: 1 - rise / (2 UI)
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45))
+    assert model.eye_width_ui() == pytest.approx(0.9, abs=0.005)
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.6))
+    assert model.eye_width_ui() == pytest.approx(1.0, abs=0.005)
+
+
+def test_offset_moves_the_decision_level():
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45, offset_v=0.15))
+    assert model.eye_width_ui() == pytest.approx(1.0, abs=0.005)
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.6, offset_v=-0.15))
+    assert model.eye_width_ui() == pytest.approx(0.9, abs=0.005)
+
+
+@pytest.mark.parametrize("left, right", [(0.05, 0.02), (0.02, 0.05)])
+def test_crosstalk_closes_the_eye_by_both_neighbours(left, right):
+    model = LaneModel(parameters(pulse_left=trapezoid(amplitude=left), pulse_right=trapezoid(amplitude=right)))
+    assert model.eye().height_v == pytest.approx(0.6 - left - right, abs=1e-6)
+    quiet = LaneModel(model.parameters, neighbours="quiet")
+    assert quiet.eye().height_v == pytest.approx(0.6, abs=1e-6)
+
+
+def test_sampled_eye_matches_the_waveform_eye():
+    # with no jitter the directly sampled eye and the waveform eye must agree
+    lane = parameters(pulse_victim=trapezoid(rise=100.0), pulse_left=trapezoid(amplitude=0.04, rise=60.0),
+                      threshold_v=0.5)
+    model = LaneModel(lane)
+    waveform_eye = model.eye(n_bits=300)
+    sampled_eye = model.eye(n_bits=300, jitter=True)
+    assert sampled_eye.width_ui == pytest.approx(waveform_eye.width_ui, abs=1e-9)
+    assert sampled_eye.height_v == pytest.approx(waveform_eye.height_v, abs=1e-9)
+
+
+def test_jitter_narrows_the_eye():
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), jitter_clock_ps=3.0, jitter_data_ps=3.0))
+    clean = model.eye_width_ui()
+    jittered = model.eye_width_ui(jitter=True)
+    # 4.24 ps rms over some 600 transitions spreads each edge by about 3 sigma
+    assert 0.94 < jittered < clean - 0.03
+
+
+def test_bathtub_follows_the_dual_dirac_form():
+    model = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0))
+    sigma = np.hypot(3.0, 3.0) / UI
+    expected = 1.0 + 2 * ndtri(1e-12) * sigma
+    assert model.bathtub(1e-12) == pytest.approx(expected, abs=0.002)
+    assert model.bathtub(1e-12) < model.bathtub(1e-6)
+    clean = LaneModel(parameters())
+    assert clean.bathtub(1e-12) == pytest.approx(clean.eye_width_ui(), abs=1e-9)
+
+
+# sampling
+
+def test_delay_table_step_moves_the_sampling_instant():
+    delay = 100.0 + STEP * np.arange(CODES) + 0.5 * np.arange(CODES) ** 1.2
+    delay_outb = delay + 20.0 + 0.3 * np.arange(CODES)
+    model = LaneModel(parameters(delay_ps=delay, delay_outb_ps=delay_outb, jitter_clock_ps=3.0))
+    for code in (0, 63, 126):
+        step = model.sample_times(code + 1, 10, 4) - model.sample_times(code, 10, 4)
+        expected = np.where(np.arange(4, 14) % 2 == 0,
+                            delay[code + 1] - delay[code], delay_outb[code + 1] - delay_outb[code])
+        assert np.allclose(step, expected)
+    assert np.allclose(np.diff(model.sample_times(0, 6, 0, jitter=False)),
+                       UI + np.array([1, -1, 1, -1, 1]) * (delay_outb[0] - delay[0]))
+
+
+def test_middle_of_the_eye_returns_the_prbs_without_latency():
+    # code 62 samples 596 ps after launch, the middle of the 350 to 850 ps eye
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0)))
+    received = model.receive(62, 400, 0)
+    assert np.array_equal(received, prbs7(400))
+    assert compare_bits(prbs7(300), received) == (0, 300, 0)
+
+
+def test_a_later_eye_returns_the_next_bit():
+    # one UI of extra clock delay samples the next bit's eye
+    model = LaneModel(parameters(clock_offset_ps=UI))
+    assert np.array_equal(model.receive(62, 200, 10), prbs7_at(np.arange(11, 211)))
+
+
+def test_sampling_outside_the_eye_gives_errors():
+    # ref at a quarter of the swing: the eye spans 375 to 825 ps from launch
+    # (mod 1 UI), so codes 29 to 34 and 91 to 96 sample inside the crossings
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45))
+    errors = model.scan_errors()
+    assert np.all(errors[35:91] == 0)
+    assert np.all(errors[29:35] > 0)
+    assert np.all(errors[91:97] > 0)
+    assert edges(errors == 0) == (35, 90, 62)
+    sent = prbs7(300)
+    assert compare_bits(sent, model.receive(32, 330, 0))[0] > 0
+
+
+@pytest.mark.parametrize("skew, expected", [(40.0, (30, 85, 57)), (-40.0, (40, 95, 67))])
+def test_skew_delays_the_sampling(skew, expected):
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45, skew_ps=skew))
+    assert edges(model.scan_errors() == 0) == expected
+
+
+@pytest.mark.parametrize("jitter", ["jitter_clock_ps", "jitter_data_ps"])
+def test_jitter_makes_edge_codes_fail(jitter):
+    # code 35 samples 5 ps inside the eye: clean without jitter, not with 20 ps rms
+    base = dict(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45)
+    assert LaneModel(parameters(**base)).scan_errors()[35] == 0
+    assert LaneModel(parameters(**base, **{jitter: 20.0})).scan_errors()[35] > 0
+
+
+@pytest.mark.parametrize("offset, level", [(0.35, 0), (-0.35, 1)])
+def test_offset_shifts_the_decision(offset, level):
+    # the input swings from 0.3 to 0.9 V around ref at 0.6 V
+    model = LaneModel(parameters(offset_v=offset))
+    assert np.all(model.receive(62, 200, 0) == level)
+
+
+def test_receive_is_deterministic_however_it_is_cut():
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), jitter_clock_ps=30.0, jitter_data_ps=30.0))
+    whole = model.receive(35, 64, 1000)
+    pieces = np.concatenate([model.receive(35, 16, 1000 + 16 * i) for i in range(4)])
+    assert np.array_equal(whole, pieces)
+    assert not np.array_equal(whole, prbs7_at(np.arange(1000, 1064)))
+    again = pickle.loads(pickle.dumps(model))
+    assert np.array_equal(again.receive(35, 64, 1000), whole)
+    other = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), jitter_clock_ps=30.0,
+                                 jitter_data_ps=30.0, seed=2))
+    assert not np.array_equal(other.receive(35, 400, 1000), model.receive(35, 400, 1000))
+
+
+def test_receive_is_fast():
+    model = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0))
+    start = time.perf_counter()
+    for call in range(20):
+        model.receive(64, 400, 400 * call)
+    assert (time.perf_counter() - start) / 20 < 0.02
+
+
+# supplies
+
+def test_split_supplies_move_the_eye_against_ref():
+    # TX at 1.26 V and RX at 1.14 V: the swing grows 5% and ref drops 5%
+    lane = parameters(v_zero=0.0, pulse_victim=trapezoid(amplitude=1.2))
+    high_low = LaneModel(at_supplies(lane, 1.26, 1.14, 1.2)).eye()
+    assert high_low.height_v == pytest.approx(1.26, abs=1e-6)
+    assert high_low.margin_v == pytest.approx(0.57, abs=1e-6)
+    low_high = LaneModel(at_supplies(lane, 1.14, 1.26, 1.2)).eye()
+    assert low_high.margin_v == pytest.approx(1.14 - 0.63, abs=1e-6)
+
+
+# parameters in and out
+
+def test_save_and_load(tmp_path):
+    lane = parameters(skew_ps=-120.0, seed=7, jitter_clock_ps=2.5)
+    path = tmp_path / "lane_parameters"
+    lane.save(path)
+    loaded = LaneParameters.load(path)
+    assert loaded.seed == 7 and loaded.skew_ps == -120.0 and loaded.jitter_clock_ps == 2.5
+    assert np.array_equal(loaded.pulse_victim, lane.pulse_victim)
+    assert np.array_equal(loaded.delay_outb_ps, lane.delay_outb_ps)
+    np.savez(tmp_path / "other.npz", dt_ps=1.0)
+    np.save(tmp_path / "array.npy", np.zeros(3))
+    (tmp_path / "text.npz").write_text("not an archive\n")
+    for name in ("other.npz", "array.npy", "text.npz"):
+        with pytest.raises(ValueError):
+            LaneParameters.load(tmp_path / name)
+    with pytest.raises(FileNotFoundError):
+        LaneParameters.load(tmp_path / "missing.npz")
+
+
+def test_from_measurements_reads_the_delay_table(tmp_path):
+    table = tmp_path / "dcdl_delays.txt"
+    table.write_text("# code out outb\n" + "".join(f"{code} {100 + 8 * code} {110 + 8 * code}\n"
+                                                   for code in reversed(range(CODES))))
+    lane = LaneParameters.from_measurements(
+        dt_ps=DT, pulse_victim=trapezoid(), pulse_left=np.zeros(3000), pulse_right=np.zeros(3000),
+        v_zero=0.3, delay_table=table, clock_offset_ps=0.0, threshold_v=0.6, skew_ps=10.0)
+    assert lane.delay_ps[5] == 140.0 and lane.delay_outb_ps[5] == 150.0 and lane.skew_ps == 10.0
+
+
+@pytest.mark.parametrize("text", [
+    "".join(f"{code} 1 2\n" for code in range(CODES - 1)),
+    "".join(f"{code} 1 2\n" for code in range(CODES)) + "5 1 2\n",
+    "".join(f"{code} 1 2\n" for code in range(CODES)).replace("7 1 2", "7 1 x"),
+    "".join(f"{code} 1 2\n" for code in range(CODES)).replace("7 1 2", "7 1"),
+    "".join(f"{code} 1 2\n" for code in range(CODES)).replace("7 1 2", "7 1 nan"),
+    "".join(f"{code} 1 2\n" for code in range(CODES)) + "128 1 2\n",
+    "",
+])
+def test_bad_delay_table_raises(tmp_path, text):
+    table = tmp_path / "dcdl_delays.txt"
+    table.write_text(text)
+    with pytest.raises(ValueError):
+        read_delay_table(table)
+
+
+def test_missing_delay_table_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_delay_table(tmp_path / "dcdl_delays.txt")
+
+
+def test_pulse_from_waveform():
+    t = np.arange(0.0, 5000.0, 2.0)
+    v = 0.1 + np.where((t >= 1300.0) & (t < 1800.0), 0.5, 0.0)
+    pulse = pulse_from_waveform(t, v, 1000.0, 1.0, 2000.0, 0.1)
+    assert pulse.size == 2000
+    assert pulse[298] == pytest.approx(0.0) and pulse[300] == pytest.approx(0.5) and pulse[798] == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        pulse_from_waveform(t, v, 4000.0, 1.0, 2000.0, 0.1)
+
+
+@pytest.mark.parametrize("changes", [
+    {"pulse_victim": np.full(3000, np.nan)},
+    {"pulse_left": np.zeros(2000)},
+    {"pulse_victim": []},
+    {"delay_ps": np.zeros(127)},
+    {"delay_outb_ps": np.full(CODES, np.inf)},
+    {"dt_ps": 0.0},
+    {"dt_ps": 100.0},
+    {"delay_outb_ps": 600.0 + STEP * np.arange(CODES)},
+    {"skew_ps": 501.0},
+    {"jitter_clock_ps": -1.0},
+    {"threshold_v": None},
+    {"seed": 1.5},
+])
+def test_bad_parameters_raise(changes):
+    with pytest.raises(ValueError):
+        parameters(**changes)
+
+
+@pytest.mark.parametrize("code, n_bits, start_bit", [(128, 16, 0), (-1, 16, 0), (3, 0, 0), (3, 16, 0.5), (3.5, 16, 0)])
+def test_bad_receive_raises(code, n_bits, start_bit):
+    with pytest.raises(ValueError):
+        LaneModel(parameters()).receive(code, n_bits, start_bit)
+
+
+def test_bad_model_options_raise():
+    with pytest.raises(ValueError):
+        LaneModel(parameters(), neighbours="random")
+    with pytest.raises(ValueError):
+        LaneModel(parameters()).bathtub(0.0)
