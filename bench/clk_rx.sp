@@ -24,7 +24,7 @@ set num_threads=1
 foreach level 0 1
   alterparam idle=$level
   reset
-  tran 5p 260n
+  tran 20p 260n
   let vh = mean(v(vdd))/2
 
   * clk of the squelched lane must not move

@@ -1,8 +1,8 @@
 PITAR delay line: delay of every code on out and outb at 1 GHz
 
-.param tper=1n slot=2n tclk=3n tcode=6n lag=0.5n
+.param tper=1n slot=2.5n extra=1.5n tclk=3n tcode=6n group={8*slot+extra}
 .param dvclk=0 hold=0
-.csparam tper={tper} slot={slot} tclk={tclk} tcode={tcode} lag={lag}
+.csparam tper={tper} slot={slot} extra={extra} tclk={tclk} tcode={tcode}
 
 * supplies, dvclk in mV
 vdd vdd 0 {vdd}
@@ -14,19 +14,21 @@ xdrv1 srcb src vdd 0 sg13g2_inv_1
 xdrv2 in srcb vdd 0 sg13g2_inv_4
 cspine in 0 100f
 
-* Code k holds from tcode+k*slot (binary coarse, thermometer fine), and hold=1 parks the line at
-* code 64. The fine bits change lag after the selects, because a select takes longer to reach out.
-vsel0 sel0 0 pulse(0 {vdd*(1-hold)} {tcode+8*slot} 50p 50p {8*slot-50p} {16*slot})
-vsel1 sel1 0 pulse(0 {vdd*(1-hold)} {tcode+16*slot} 50p 50p {16*slot-50p} {32*slot})
-vsel2 sel2 0 pulse(0 {vdd*(1-hold)} {tcode+32*slot} 50p 50p {32*slot-50p} {64*slot})
-vsel3 sel3 0 pulse({vdd*hold} {vdd} {tcode+64*slot} 50p 50p {64*slot-50p} {128*slot})
-vfine0 fine0 0 pulse(0 {vdd*(1-hold)} {tcode+1*slot+lag} 50p 50p {7*slot-50p} {8*slot})
-vfine1 fine1 0 pulse(0 {vdd*(1-hold)} {tcode+2*slot+lag} 50p 50p {6*slot-50p} {8*slot})
-vfine2 fine2 0 pulse(0 {vdd*(1-hold)} {tcode+3*slot+lag} 50p 50p {5*slot-50p} {8*slot})
-vfine3 fine3 0 pulse(0 {vdd*(1-hold)} {tcode+4*slot+lag} 50p 50p {4*slot-50p} {8*slot})
-vfine4 fine4 0 pulse(0 {vdd*(1-hold)} {tcode+5*slot+lag} 50p 50p {3*slot-50p} {8*slot})
-vfine5 fine5 0 pulse(0 {vdd*(1-hold)} {tcode+6*slot+lag} 50p 50p {2*slot-50p} {8*slot})
-vfine6 fine6 0 pulse(0 {vdd*(1-hold)} {tcode+7*slot+lag} 50p 50p {1*slot-50p} {8*slot})
+* Code 8c+f, binary coarse c and thermometer fine f, holds from tcode+c*group+f*slot, plus extra for
+* f above 0. A change of c gets the extra time, because the first edge through a newly selected mux
+* path comes out early.
+* hold=1 parks the line at code 64.
+vsel0 sel0 0 pulse(0 {vdd*(1-hold)} {tcode+group} 50p 50p {group-50p} {2*group})
+vsel1 sel1 0 pulse(0 {vdd*(1-hold)} {tcode+2*group} 50p 50p {2*group-50p} {4*group})
+vsel2 sel2 0 pulse(0 {vdd*(1-hold)} {tcode+4*group} 50p 50p {4*group-50p} {8*group})
+vsel3 sel3 0 pulse({vdd*hold} {vdd} {tcode+8*group} 50p 50p {8*group-50p} {16*group})
+vfine0 fine0 0 pulse(0 {vdd*(1-hold)} {tcode+1*slot+extra} 50p 50p {7*slot-50p} {group})
+vfine1 fine1 0 pulse(0 {vdd*(1-hold)} {tcode+2*slot+extra} 50p 50p {6*slot-50p} {group})
+vfine2 fine2 0 pulse(0 {vdd*(1-hold)} {tcode+3*slot+extra} 50p 50p {5*slot-50p} {group})
+vfine3 fine3 0 pulse(0 {vdd*(1-hold)} {tcode+4*slot+extra} 50p 50p {4*slot-50p} {group})
+vfine4 fine4 0 pulse(0 {vdd*(1-hold)} {tcode+5*slot+extra} 50p 50p {3*slot-50p} {group})
+vfine5 fine5 0 pulse(0 {vdd*(1-hold)} {tcode+6*slot+extra} 50p 50p {2*slot-50p} {group})
+vfine6 fine6 0 pulse(0 {vdd*(1-hold)} {tcode+7*slot+extra} 50p 50p {1*slot-50p} {group})
 
 xdut in sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out outb vdd_clk 0 dcdl
 
@@ -46,7 +48,7 @@ xref ref vdd 0 vref_div
 
 .control
 set num_threads=1
-tran 20p 264n uic
+tran 20p 352n uic
 let vh = mean(v(vdd))/2
 
 * the first edges after start-up give the absolute delay of code 0
@@ -65,15 +67,21 @@ end
 let guess = t_out - t_in
 let guessb = t_outb - t_inb
 
-* One edge of each output a code, taken from a window that starts 0.6 of the code-0 delay after the
-* fine bits change. By then a runt from the mux has gone by, and the window ends before the next
-* change reaches out. A pulse narrower than 0.4 tper is skipped all the same.
-let lead = lag + 0.6*guess
+* One edge of each output a code, from a window that opens a cycle after the change and 0.45 of the
+* code-0 delay later for fine bits, 0.8 for the selects. The first edge after a change that reaches
+* the fine stage or a newly selected mux input comes out a few ps off, and a select change can also
+* send a runt. A pulse narrower than 0.4 tper is skipped all the same.
+let first = guess
 let delay = vector(128)
 let delayb = vector(128)
 let k = 0
 while k < 128
-  let from = tcode + k*slot + lead
+  let coarse = floor(k/8)
+  let fine = k - 8*coarse
+  let from = tcode + coarse*(8*slot + extra) + fine*slot + extra + tper + 0.45*first
+  if fine = 0
+    let from = tcode + coarse*(8*slot + extra) + tper + 0.8*first
+  end
   let t_out = -1
   let t_outb = -1
   let t_end = -1
@@ -113,7 +121,7 @@ while k < 128
 end
 
 * energy a cycle from vdd_clk over the two cycles of code 64
-let from = tcode + 64*slot
+let from = tcode + 8*(8*slot + extra) + 1.5n
 let to = from + 2*tper
 meas tran charge integ i(vclk) from=$&from to=$&to > /dev/null
 let energy_pj_per_cycle = -charge*mean(v(vdd_clk))/2*1e12

@@ -58,7 +58,7 @@ class Design:
     levels: list
     kit_cells: Path | None = KIT_CELLS
     dcdl_deck: Path | None = ROOT / "bench/dcdl.sp"
-    clk_rx_input: str = "xlane.xrx_clock.xclk_rx.in"
+    clk_rx_input: str = "xlane.xrx_clock.xclk_rx.bias"
     ref_node: str = "xlane.xrx.ref"
     dcdl_out: str = "xlane.xrx.clk"
 
@@ -281,6 +281,7 @@ class Calibration:
     clock_offset_ps: float
     threshold_v: float
     clock_pad_mean: float
+    clock_pad_start: float
     word_change_ns: float
     coupling_gain: float
 
@@ -302,13 +303,12 @@ def circular_offset(times_ps, period_ps, spread_ps=20.0):
     return float(np.mod(mean * period_ps / (2 * np.pi), period_ps))
 
 
-def clk_rx_start(setting, design, run_dir, stimulus):
-    """The self-biased input's trip point and the clock pad's level at the operating point."""
-    nodes = [f"v({design.clk_rx_input})", "v(xlane.pad_clock_rx)"]
+def clk_rx_trip(setting, design, run_dir, stimulus):
+    """The self-biased input's level at the operating point, where the coupling capacitor is open."""
+    nodes = [f"v({design.clk_rx_input})"]
     deck = op_deck("PITAR lane operating point", setting, design, stimulus, nodes, "lane_op.txt")
     run(deck, "lane_op", run_dir, outputs=["lane_op.txt"])
-    values = read_op(Path(run_dir) / "lane_op.txt", nodes)
-    return values[nodes[0]], values[nodes[1]]
+    return read_op(Path(run_dir) / "lane_op.txt", nodes)[nodes[0]]
 
 
 def calibrate(setting, design, run_dir, delay0_ps=None):
@@ -326,15 +326,15 @@ def calibrate(setting, design, run_dir, delay0_ps=None):
                   "right": (np.array([1], dtype=np.uint8), NEIGHBOUR_PULSE_NS[1])}
     stimulus = Stimulus(0, words, word_change_ns, neighbours, CALIBRATION_STOP_NS)
 
-    trip, pad_static = clk_rx_start(setting, design, run_dir, stimulus)
-    stimulus.clk_rx_ic = trip - (vdd / 2 - pad_static)
+    trip = clk_rx_trip(setting, design, run_dir, stimulus)
+    stimulus.clk_rx_ic = trip - vdd / 2
 
     vectors = calibration_vectors(design)
     deck = lane_deck("PITAR lane calibration at code 0", setting, design, stimulus, vectors, "calibration.txt")
     run(deck, "calibration", run_dir, outputs=["calibration.txt"])
     waves = read_wrdata(Path(run_dir) / "calibration.txt", vectors)
-    calibration = analyse_calibration(waves, vdd, design, stimulus, pad_static, delay0_ps)
-    return calibration, trip, pad_static
+    calibration = analyse_calibration(waves, vdd, design, stimulus, delay0_ps)
+    return calibration, trip
 
 
 def calibration_vectors(design):
@@ -342,7 +342,7 @@ def calibration_vectors(design):
             "v(xlane.pad_clock_rx)", f"v({design.clk_rx_input})", f"v({design.ref_node})", f"v({design.dcdl_out})"]
 
 
-def analyse_calibration(waves, vdd, design, stimulus, pad_static, delay0_ps=None):
+def analyse_calibration(waves, vdd, design, stimulus, delay0_ps=None):
     word_change_ns, neighbours = stimulus.word_change_ns, stimulus.neighbours
     t = waves["time"]
     t_ps = t * 1e12
@@ -382,27 +382,36 @@ def analyse_calibration(waves, vdd, design, stimulus, pad_static, delay0_ps=None
     if pulses["victim"].max() < 0.1 * vdd:
         raise LaneError(f"calibration: the victim pulse peaks at only {pulses['victim'].max() * 1e3:.0f} mV")
 
-    # clock offset: rising clock edges against the launch grid of even bits
+    # clock offset: rising clock edges against the launch grid of even bits, from the end of
+    # the run, where clk_rx's bias has settled whatever it started from
     launch0 = launch["victim"] - (PULSE_WORD * WORD_BITS + PULSE_BIT) * UI_PS * 1e-12
     node, delay0 = ("v(xlane.spine)", 0.0) if delay0_ps is None else (f"v({design.dcdl_out})", delay0_ps)
     rising = crossings(t, waves[node], vdd / 2, rising=True)
-    rising = rising[(rising > launch["victim"] - 3e-9) & (rising < launch["victim"] + 3e-9)]
+    rising = rising[rising > t[-1] - 5e-9]
     if rising.size < 3:
-        raise LaneError(f"calibration: {node} does not toggle around the victim pulse")
+        raise LaneError(f"calibration: {node} does not toggle at the end of the run")
     clock_offset = circular_offset((rising - launch0) * 1e12 - delay0, 2 * UI_PS)
 
-    # clk_rx bias: how much of the clock pad's swing reaches its input
+    # clk_rx bias. The clock lane's latches settle in either state at the operating point, so
+    # the pad may start at either rail, and the lane run must find it where this run did. The
+    # gain is taken over the pad's first edge, before the feedback resistor moves the input.
+    pad = waves["v(xlane.pad_clock_rx)"]
+    pad_start = float(pad[0])
+    first = crossings(t, pad, vdd / 2, rising=pad_start < vdd / 2)
+    if first.size == 0:
+        raise LaneError("calibration: the clock pad never toggles")
+    edge = (t >= first[0] - 0.15e-9) & (t <= first[0] + 0.15e-9)
+    gain = float(np.polyfit(pad[edge], waves[f"v({design.clk_rx_input})"][edge], 1)[0])
+    if not 0.3 < gain <= 1.05:
+        raise LaneError(f"calibration: clk_rx's input follows the pad with a gain of {gain:.2f}")
     start = CLOCK_START_NS * 1e-9 + 2e-9
-    pad_mean = window_mean(t, waves["v(xlane.pad_clock_rx)"], start, start + 4e-9)
-    input_mean = window_mean(t, waves[f"v({design.clk_rx_input})"], start, start + 4e-9)
-    gain = (input_mean - stimulus.clk_rx_ic) / (pad_mean - pad_static) if abs(pad_mean - pad_static) > 0.05 else 1.0
-    gain = float(np.clip(gain, 0.5, 1.0))
+    pad_mean = window_mean(t, pad, start, start + 4e-9)
 
     threshold = window_mean(t, waves[f"v({design.ref_node})"], launch["victim"] - 2e-9, launch["victim"] + 2e-9)
     return Calibration(launch_ps=launch0 * 1e12, neighbour_lag_ps=lags, pulse_victim=pulses["victim"],
                        pulse_left=pulses["left"], pulse_right=pulses["right"], v_zero=zero["victim"],
                        clock_offset_ps=clock_offset, threshold_v=threshold, clock_pad_mean=pad_mean,
-                       word_change_ns=word_change_ns, coupling_gain=gain)
+                       clock_pad_start=pad_start, word_change_ns=word_change_ns, coupling_gain=gain)
 
 
 # delay table
@@ -421,9 +430,13 @@ def delay_table(setting, design, run_dir):
         if re.match(r"(?i)^\s*\.end\s*$", line):
             continue
         kept.append(line)
-    # the corner's vdd goes last, because the deck may hold its own default and the last one wins
-    text = "\n".join([f"* delay table of {deck_path.name} at {setting.corner}", *setting.include_lines(), *design.kit_lines(setting), *kept,
-                      f".param vdd={setting.vdd}", ".end"])
+    # A default vdd in the deck is overridden by the corner's, which must come last to win.
+    # ngspice then loses track of one of the later parameters, so spare ones follow it.
+    tail = []
+    if any(re.match(r"(?i)^\s*\.param\s+vdd\s*=", line) for line in kept):
+        tail = [f".param vdd={setting.vdd}", ".param " + " ".join(f"lane_spare{n}=0" for n in range(20))]
+    text = "\n".join([f"* delay table of {deck_path.name} at {setting.corner}", *setting.include_lines(),
+                      *design.kit_lines(setting), *kept, *tail, ".end"])
     run(text, "dcdl", run_dir, outputs=["dcdl_delays.txt"])
     return Path(run_dir) / "dcdl_delays.txt"
 
@@ -485,7 +498,7 @@ def train_lane(model, setting, run_dir):
 def model_stage(setting, design, run_dir):
     table = delay_table(setting, design, Path(run_dir) / "dcdl")
     delay_out, _ = read_delay_table(table)
-    calibration, trip, pad_static = calibrate(setting, design, run_dir, delay0_ps=delay_out[0])
+    calibration, trip = calibrate(setting, design, run_dir, delay0_ps=delay_out[0])
     parameters, model = build_model(calibration, table)
     parameters.save(Path(run_dir) / "lane_parameters.npz")
     result = train_lane(model, setting, run_dir)
@@ -498,7 +511,7 @@ def model_stage(setting, design, run_dir):
         "model_eye_width_ui": model.eye_width_ui(),
         "margin_ui": model.bathtub(1e-12),
     }
-    return figures, calibration, model, (trip, pad_static)
+    return figures, calibration, model, trip
 
 
 # transistor lane
@@ -515,6 +528,7 @@ class LaneResult:
     eye_bits: np.ndarray
     t_first: float
     threshold: float
+    clock_pad_start: float
 
 
 def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
@@ -537,7 +551,8 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     stimulus, sent_stream = lane_stimulus(code, calibration, clk_rx_ic, words)
     outputs = [f"v(r{bit})" for bit in range(WORD_BITS)]
     supplies = {"tx": "i(v_tx)", "rx": "i(v_rx)", "dcdl": "i(v_dcdl)", "clock": "i(v_clk)"}
-    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", *outputs, *supplies.values()]
+    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", "v(xlane.pad_clock_rx)", "v(xlane.spine)",
+               f"v({design.clk_rx_input})", *outputs, *supplies.values()]
     deck = lane_deck(f"PITAR lane at code {code}", setting, design, stimulus, vectors, "lane.txt")
     run(deck, "lane", run_dir, outputs=["lane.txt"])
     waves = read_wrdata(Path(run_dir) / "lane.txt", vectors)
@@ -571,7 +586,8 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     currents["clock"] = currents["clock"] / LANES_SHARING_CLOCK
     energy = measure.energy_per_bit(t, currents, vdd, t_start, t_stop, span_bits)
 
-    return LaneResult(errors, compared, latency, eye, energy, t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, threshold)
+    return LaneResult(errors, compared, latency, eye, energy, t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, threshold,
+                      float(waves["v(xlane.pad_clock_rx)"][0]))
 
 
 def plot_eye(result, path):
@@ -596,10 +612,12 @@ def plot_eye(result, path):
     plt.close(figure)
 
 
-def lane_stage(setting, design, run_dir, code, calibration, model, clk_rx_start_values, plot=None):
-    trip, pad_static = clk_rx_start_values
-    clk_rx_ic = trip - calibration.coupling_gain * (calibration.clock_pad_mean - pad_static)
+def lane_stage(setting, design, run_dir, code, calibration, model, trip, plot=None):
+    clk_rx_ic = trip - calibration.coupling_gain * (calibration.clock_pad_mean - calibration.clock_pad_start)
     result = run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, latency_ps=model.latency_ps())
+    if abs(result.clock_pad_start - calibration.clock_pad_start) > 0.1 * setting.vdd:
+        raise LaneError("the clock pad started at the other rail than in the calibration, so clk_rx did not "
+                        "start from its settled bias")
     np.savez(Path(setting.run_dir) / "lane_eye.npz", t=result.t, v=result.v, bits=result.eye_bits, t_first=result.t_first,
              ui=UI_PS * 1e-12, threshold=result.threshold)
     if plot:
@@ -641,11 +659,11 @@ def main(argv=None):
         run_dir = setting.run_dir
         run_dir.mkdir(parents=True, exist_ok=True)
         design = Design.repository()
-        figures, calibration, model, start_values = model_stage(setting, design, run_dir)
+        figures, calibration, model, trip = model_stage(setting, design, run_dir)
         _print(figures)
         if arguments.stage == "lane":
             _print(lane_stage(setting, design, run_dir / "lane", figures["trained_code"], calibration, model,
-                              start_values, arguments.plot))
+                              trip, arguments.plot))
     except LaneError as error:
         if len(error.args) > 1:
             _print(error.args[1])

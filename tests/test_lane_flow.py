@@ -45,9 +45,11 @@ def behavioural_design(tx_lane="tx_lane.spice", dcdl_deck=None):
         levels=[CASES / "tx.spice", CASES / tx_lane, CASES / "rx.spice", CASES / "channel.spice", ROOT / "spice/lane.spice"],
         kit_cells=None,
         dcdl_deck=dcdl_deck,
-        clk_rx_input="xlane.xrx_clock.det",
+        clk_rx_input="xlane.xrx_clock.bias",
         ref_node="xlane.xrx.ref",
-        dcdl_out="xlane.xrx.ck",
+        # the stand-in line's ideal switches act on time steps, so its output edges jitter by
+        # up to a step and the spine stands in for it
+        dcdl_out="xlane.spine",
     )
 
 
@@ -59,7 +61,7 @@ def behavioural_setting(folder):
 def calibrated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("calibration")
     setting = behavioural_setting(folder)
-    calibration, _, _ = lane.calibrate(setting, behavioural_design(), folder)
+    calibration, _ = lane.calibrate(setting, behavioural_design(), folder)
     return setting, calibration
 
 

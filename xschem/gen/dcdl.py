@@ -13,7 +13,8 @@ PORTS = [("ipin", "in")] + [("ipin", f"sel{i}") for i in range(4)] + [("ipin", f
 TAP_INV = (0.3, 0.75, 0.18)
 TAP_BUFFER = (0.3, 0.6, 0.13)
 MUX = [(0.3, 0.6, 0.13), (0.5, 1.0, 0.13), (0.8, 1.6, 0.13), (1.0, 2.0, 0.13)]
-SEL_INV = (0.3, 0.6, 0.13)
+SEL_INV = (0.6, 1.2, 0.13)
+FINE_BIT_INV = (0.3, 0.6, 0.13)
 FINE_INV = (0.5, 1.5, 0.18)
 # A fine unit is an n and p gate load behind a pass gate. A MOS cap with its gate on the node and
 # its channel tied to a driven bit lost 25% of its step against the taps from ff to ss.
@@ -107,10 +108,12 @@ def build(path):
         why = "keeps the code off the chain, since an enabled mux input loads its tap more" if k == 0 else "as b0"
         sheet.inverter(k * 600 + 600, row + 600, f"t{k}", f"b{k}", TAP_BUFFER, why)
 
-    # select complements
+    # Both select polarities come from equal local inverters. A swinging mux node kicks the enable
+    # gates, and a stiff pin on one side with a weak inverter on the other skewed the two paths.
     row = 1200
     for bit in range(4):
-        sheet.inverter(bit * 300, row, f"sel{bit}", f"selb{bit}", SEL_INV, "local complement, static" if bit == 0 else "as selb0")
+        sheet.inverter(bit * 600, row, f"sel{bit}", f"selb{bit}", SEL_INV, "holds the enable gates still" if bit == 0 else "as selb0")
+        sheet.inverter(bit * 600 + 300, row, f"selb{bit}", f"selp{bit}", SEL_INV, "as selb0")
 
     # mux tree of clocked inverters with the enable devices next to the output, so that a
     # disabled input barely couples into the shared node
@@ -121,7 +124,7 @@ def build(path):
         outputs = []
         for pair in range(len(inputs) // 2):
             out = f"x{level + 1}_{pair}"
-            for side, (on, off) in enumerate(((f"selb{level}", f"sel{level}"), (f"sel{level}", f"selb{level}"))):
+            for side, (on, off) in enumerate(((f"selb{level}", f"selp{level}"), (f"selp{level}", f"selb{level}"))):
                 why = f"level {level + 1}, grows with the level's wire" if pair == 0 and side == 0 else f"as level {level + 1}"
                 sheet.clocked_inverter(x + side * 300, row, inputs[2 * pair + side], out, on, off, MUX[level], why)
             sheet.wire_load(x + 550, row + 520, out, WIRE_MUX[level])
@@ -138,11 +141,12 @@ def build(path):
     for bit in range(FINE_BITS):
         x = 700 + bit * 1200
         first = bit == 0
-        sheet.inverter(x, row, f"fine{bit}", f"fineb{bit}", SEL_INV, "local complement, static" if first else "as fineb0")
+        sheet.inverter(x, row, f"fine{bit}", f"fineb{bit}", FINE_BIT_INV, "local, as for the selects" if first else "as fineb0")
+        sheet.inverter(x + 200, row, f"fineb{bit}", f"finep{bit}", FINE_BIT_INV, "as fineb0")
         for column, node in ((x + 400, "f1"), (x + 800, "f2")):
             load = f"c{node}_{bit}"
             wn, wp, l = FINE_SWITCH
-            sheet.pass_gate(column, row, node, load, f"fine{bit}", f"fineb{bit}", FINE_SWITCH,
+            sheet.pass_gate(column, row, node, load, f"finep{bit}", f"fineb{bit}", FINE_SWITCH,
                             "small, so an open switch adds little" if first and node == "f1" else "as the first")
             wn, ln = FINE_CAP_N
             wp, lp = FINE_CAP_P

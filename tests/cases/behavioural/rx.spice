@@ -4,7 +4,9 @@
 
 .subckt rx_clock pad en rstb clk div8 vdd vss
 xesd pad vdd vss pad_esd
-x1 pad det vdd vss bh_buf
+* bias stands for the self-biased input, which follows the pad
+r_bias pad bias 1
+x1 bias det vdd vss bh_buf
 x2 det en clk vdd vss bh_gate
 xdiv2 det rstb div2 div2b vdd vss bh_div2
 xdiv4 div2 rstb div4 div4b vdd vss bh_div2
