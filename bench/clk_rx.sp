@@ -35,7 +35,7 @@ foreach level 0 1
     print quiet_toggles
   end
 
-  * duty of every cycle after the restart; settled once it stays within 2% of 50%
+  * duty of every cycle after the restart, settled once it stays within 2% of 50%
   let settle_ns = 0
   let cycles = 0
   let high_sum = 0
