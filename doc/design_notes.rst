@@ -63,6 +63,54 @@ Odd setup margin
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
 
+Clock path
+----------
+
+Keeper as strong as its driver
+   The keeper of the phase splitter was as strong as the driver of its input, so out never toggled. An isolating inverter and a keeper at L = 0.3 um fixed it.
+
+Taps loaded unequally
+   The pass-gate mux loaded only the selected tap, so the tap delays alternated between 109 and 142 ps at tt. Each tap now has its own buffer.
+
+MOS load that stays half on
+   A MOS capacitor with its gate on the fine node and its channel tied to a driven bit still added half its load when off, so the fine span fell from 0.85 to 0.89 of a tap at ff to 0.59 to 0.68 at ss. The fine loads are now n and p gate loads switched by pass gates.
+
+Rising and falling fine spans
+   The slowed fine-stage edge drove a small L = 0.13 um inverter, which delayed the rising and the falling edge differently, and the spans of out and outb differed by 14% at ss. The receiver of the second fine node now matches the first and the fine inverters have a p:n ratio of 3, which brought the difference to 4.5% in a static check. The code sweep at ss still shows a mean fine step of 17.8 ps on out against 14.8 ps on outb, so this stays open.
+
+Coupling through unselected mux inputs
+   Unselected inputs coupled into the mux's shared node and moved the tap delay by up to 4 ps with the code. The mux is now built of clocked inverters with the enable devices next to the output.
+
+Skewed enable polarities
+   One enable polarity came straight from the pin and the other through a minimum inverter, which gave carry steps of -8 and +16 ps at code 64. Both polarities now come from equal local inverters.
+
+First edge after a select change
+   The first edge through a newly selected path comes out about 35 ps early, and a select change can send a runt pulse. The bench gives a coarse change a longer slot and skips narrow pulses.
+
+Operating point of the delay line
+   The operating point converged only by source stepping, in about 7 s. The bench starts from ``uic`` and starts the clock at 3 ns.
+
+Carry steps below zero (open)
+   At ff the fine span is about 0.97 of a tap, so a spread of 2 ps between mux paths pushes one carry step just below 0 (-0.23 ps). At ss the carry steps on out are 25 to 35 ps, above the 25 ps limit, and the bench window of the last fine code of a tap ends after the next code has reached outb. The fine span does not yet track the tap from ss to ff closely enough.
+
+Lane
+----
+
+Slow behavioural stand-ins
+   Lossless transmission-line stand-ins forced sub-picosecond steps, and B-source logic spent 70% of each run evaluating devices. Lumped RC and switch stand-ins made the behavioural lane tests about five times faster. The stand-ins live in the tests only.
+
+Stray bits at start-up
+   The serialiser latches have no reset, so the victim pad sits high from the operating point until about 6.4 ns. The calibration's victim pulse now comes from word 0 after that, the neighbour pulses follow, and every zero window checks that the victim pad is quiet.
+
+Colliding calibration windows
+   Twice the pulse length plus the zero window was longer than the spacing between pulses. The flow now checks their order and spacing and raises, and the spacing is 5 ns.
+
+clk_rx bias started from the wrong rail
+   The clock lane's latches settled in different states in a plain operating point and in the transient's own, so the clock pad started at 1.2 V instead of 0 V. The self-biased input crept over 20 ns, the delay line's edges wandered by 79 ps against the data, and the calibration stopped. Holding the pad or the driver input with ``.ic`` made the operating point fail, and a ``.nodeset`` on the last latch did not steer it. The calibration now records the pad's start level and the coupling gain (0.88 over the first edge) and takes the clock offset from the last 5 ns of its run. The committed lane script still stops when the lane's clock pad starts at the other rail than in the calibration. A later revision, used for the development run in the README, instead waits 35 ns before comparing bits, which left 150 compared bits at tt.
+
+Run time of the transistor lane
+   Device evaluation is 75 to 80% of every run, and the 16 kit flip-flops are 40% of it in the TX-only deck. ngspice's reltol, gear and klu options gained at most 10%. The whole lane costs 12 to 15 CPU seconds a simulated nanosecond, about 7 s a bit against the 1 s a bit of the plan, so a lane corner takes about 55 CPU minutes with its delay-table and calibration runs.
+
 Logic
 -----
 

@@ -82,19 +82,19 @@ Second review
      - From cold reset en is low, so clk_rx holds its output low and rx_div sees no edges. The clock-present count never becomes steady, en is never raised and every wake times out.
      - high
      - clk_rx has a second output, det, that is never squelched and feeds rx_div, so only the spine is held low.
-     - clk_rx bench (det toggles while clk is quiet); the release on transistors and a logic model whose lane clocks depend on en are still to come.
-     - partly
+     - The release of en on transistors and a logic model whose lane clocks depend on en. Neither exists yet, and no bench yet shows det running while clk is held low.
+     - no (listed as open)
    * - C2
      - Both edges of the delayed clock sample data. A fine load on one stage delays the rising and the falling edge differently, so a carry step can pass on one edge and go backwards on the other.
      - high
      - The dcdl bench measures all 127 steps on the rising edges of both out and outb and reports the worse.
-     - bench dcdl, rows delay_step_min and delay_step_max.
+     - bench dcdl, rows delay_step_min and delay_step_max; both rows are still missed.
      - yes
    * - C3
      - In idle the pad sits at a rail and the coupling capacitor charges to it. On restart the inverter input starts about 0.6 V off its bias, and a bias that needs 3 us to settle is still far off after the 1 us that quick retrain allows.
      - medium
      - clk_rx's coupling and feedback are sized to settle within 1 us of a restart from a static pad at either level.
-     - clk_rx bench restart cases at every corner (settle time and duty error).
+     - clk_rx bench restart cases at every corner (settle time and duty error); restarts settled in 10 to 36 ns on the schematic.
      - yes (bench clk_rx)
    * - C4
      - The IBIS driver tables would be swept on tx_driver alone, without the TX pad's ESD diodes and 200 fF, so the published file lacks clamps and C_comp of the pad.

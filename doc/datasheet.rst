@@ -1,0 +1,114 @@
+PITAR lane datasheet
+====================
+
+PITAR is a die-to-die PHY module on IHP SG13G2 at 1.2 V. This sheet covers one data lane and the forwarded clock path as they stand in this tree, on schematic transistors. Every figure names the run that made it, and all come from the schematic unless they say model.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply (vdd, and vdd_clk for the clock path)
+     - 1.2 V, 5% either way
+   * - Junction temperature
+     - -40 to 125 C
+   * - Data rate a lane
+     - 2 Gb/s (UI 500 ps)
+   * - Forwarded clock
+     - 1 GHz, half rate, both edges sample
+   * - Core word
+     - 16 bits at 125 MHz a lane; 8 bits at 250 MHz at the serialiser and deserialiser
+   * - Channel
+     - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
+
+Lane ports
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Notes
+   * - tx_lane
+     - d0..d7 clk1g clk500 clk250 pad vdd vss
+     - d0 is the first bit on the wire; the word is taken on the rising edge of clk250
+   * - tx_clock_lane
+     - clk1g clk500 clk250 pad vdd vss
+     - pad rises when a d0 bit of the data lane starts
+   * - rx_clock
+     - pad en rstb clk div8 vdd vss
+     - en low holds clk low while the receiver keeps its bias; div8 runs from the unsquelched output
+   * - rx_lane
+     - pad clkin sel0..sel3 fine0..fine6 rstb q0..q7 clkw vdd vdd_clk vss
+     - code = 8 x coarse (sel3..sel0) + number of fine bits high; q0 is the earliest bit, captured on the rising edge of clkw
+   * - dcdl
+     - in sel0..sel3 fine0..fine6 out outb vdd vss
+     - out rises after in rises, outb after in falls
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Driver output impedance (ohm)
+     - 50.4
+     - 65.5
+     - 42.1
+     - ``signoff sim signoff/pitar.toml tx --corner C``
+   * - Far-pad swing (mV) and 20-80% rise (ps)
+     - 1187, 137
+     - 1065, 158
+     - 1300, 122
+     - same
+   * - TX energy of the data lane (pJ/bit)
+     - 1.53
+     - 1.30
+     - 1.77
+     - same
+   * - Slicer offset, mean and 3 sigma, 20 samples (mV)
+     - -15.9 to 23.4
+     -
+     -
+     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20``
+   * - Deserialiser capture margin, worst stream (ps)
+     - 212
+     - 216
+     - 154
+     - ``signoff sim signoff/pitar.toml rx_deser --corner C``
+   * - Delay range (ps)
+     - 1705
+     - 2358
+     - 1241
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``
+   * - Delay step, smallest and largest (ps)
+     - -2.2, 22.0
+     - -118, 158
+     - -0.23, 17.1
+     - same (unmet: every step must lie above 0 and at most 25 ps)
+   * - Delay sensitivity to vdd_clk (ps/mV)
+     - 2.92
+     - 4.11
+     - 1.79
+     - same
+   * - clk_rx settling from a static pad (ns) and duty error (ps)
+     - 16.4, 10.8
+     - 35.5, 19.5
+     - 10.3, 5.6
+     - ``signoff sim signoff/pitar.toml clk_rx --corner C``
+   * - Channel loss at 1 GHz (dB)
+     - 4.01
+     -
+     -
+     - model of the channel, ``python3 -m pytest tests/test_channel.py``
+
+The transistor lane (PRBS7 errors, eye width and height at the slicer input, energy a bit) has no figure from ``signoff run`` yet. The list of open items in ``signoff/pending`` says why.

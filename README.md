@@ -28,7 +28,49 @@ This tree holds the first lane: one data bit and the forwarded clock, every bloc
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists of the leaf cells, kit models at the corner) unless it says model. The run that made each one is named under the table. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, resistors and capacitors wcs) and ff (1.26 V, -40 C, bcs).
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 150 | not run | not run | 0, at least 127 compared | schematic, run 8 (development run, not signed off) |
+| Eye width and height at the slicer input | 0.899 UI, 1122 mV | | | at least 0.65 UI at ss, 300 mV | schematic, run 8 |
+| Energy a bit (TX 1.48, RX 0.32, delay line 0.37, clock share 0.20) | 2.37 pJ | | | at most 10 at tt | schematic, run 8 |
+| Model eye width against the transistors' | 8.5% | | | at most 20% | model and schematic, run 8 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 1 |
+| Far-pad swing of the TX (mV) | 1187 | 1065 | 1300 | | schematic, run 1 |
+| Far-pad 20-80% rise (ps) | 137 | 158 | 122 | | schematic, run 1 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 1 |
+| TX energy of the data lane (pJ/bit) | 1.53 | 1.30 | 1.77 | | schematic, run 1 |
+| Slicer offset, mean and 3 sigma over 20 samples (mV) | -15.9 to 23.4 | | | within +-50 | schematic with mismatch, run 2 |
+| Deserialiser capture margin, worst stream (ps) | 212 | 216 | 154 | at least 100 at ss and ff (own rows) | schematic, run 3 |
+| Delay range, code 0 to 127 (ps) | 1705 | 2358 | 1241 | at least 950 at ff | schematic, run 4 |
+| Smallest delay step (ps) | -2.2 | -118 | -0.23 | above 0 | schematic, run 4, unmet |
+| Largest delay step (ps) | 22.0 | 158 | 17.1 | at most 25 | schematic, run 4, unmet at ss |
+| Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.92 | 4.11 | 1.79 | 2.7 budgeted | schematic, run 4 |
+| clk_rx transitions while squelched with a floating pad | 0 | 0 | 0 | 0 (own row) | schematic, run 5 |
+| clk_rx settling after a restart from a static pad (ns) | 16.4 | 35.5 | 10.3 | at most 1000 (own row) | schematic, run 5 |
+| clk_rx duty error after settling (ps) | 10.8 | 19.5 | 5.6 | 20 budgeted | schematic, run 5 |
+| Channel loss at 1 GHz (dB) | 4.01 | | | 4 | model of the channel, run 6 |
+| Trained code, left and right edge | 73, 56, 90 | | | | model with the RTL scan, run 7 |
+| Model eye width at the slicer input (UI) | 0.975 | | | | model, run 7 |
+| Model timing margin at 1e-12 (UI) | 0.856 | | | at least 0.3 (stretch) | model, run 7 |
+
+Runs:
+1. `signoff sim signoff/pitar.toml tx --corner C` for C in tt, ss and ff (bench `bench/tx_lane.sp`, 128 bits of PRBS7 through the channel into a pad and a 10 fF load).
+2. `signoff sim signoff/pitar.toml slicer --corner tt --samples 20`.
+3. `signoff sim signoff/pitar.toml rx_deser --corner C`, worst of even and odd setup and hold.
+4. `signoff sim signoff/pitar.toml dcdl --corner C --samples 0`, all 128 codes on the rising edges of out and outb.
+5. `signoff sim signoff/pitar.toml clk_rx --corner C`.
+6. `python3 -m pytest tests/test_channel.py` and `python3 -m pitar.channel plot doc/img/channel_loss.png`.
+7. The model stage of `python3 -m pitar.lane` at tt on the schematic's block runs (delay table from the dcdl bench, pulses and clock offset from the calibration run at code 0), trained by `pitar_phase_scan` on Icarus. This run was made while developing the lane flow, outside `signoff run`.
+8. The lane stage of the same development run at tt: the whole lane on schematic transistors at the trained code 73, 124 ns of PRBS7, with the bits compared after clk_rx had settled. Its analysis came from a later revision of `pitar/lane.py` than the one committed here, which differs in how it handles a clk_rx that did not start from its settled bias (it waits 35 ns before comparing bits, where the committed script stops with an error). The eye below is from this run.
+
+The transistor lane has not yet been judged in `signoff run`. Its transient alone needs about 40 CPU minutes at tt, against about 4 assumed in the plan (one CPU second a simulated bit), so with the delay-table and calibration runs the lane bench reaches its 60 minutes, and the committed lane script stops when clk_rx did not start from its settled bias. The rows that it carries (PRBS at tt and at every corner, bits compared, eye width and height, energy and the model's agreement) stand in `signoff/pending` until the lane run is made faster. The delay line misses its step rows at every corner, which the design notes explain.
+
+![Channel loss and pulse response](doc/img/channel_loss.png)
+
+![Eye at the slicer input, tt, run 8](doc/img/eye_tt.png)
+
 
 ## Commands
 
