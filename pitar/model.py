@@ -18,14 +18,7 @@ CHUNK = 1 << 16
 _ARRAYS = ("pulse_victim", "pulse_left", "pulse_right", "delay_ps", "delay_outb_ps")
 
 
-def _number(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number") from None
-    if not np.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    return number
+_number = measure._finite_scalar
 
 
 def _array(name, values):
