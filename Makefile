@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all netlists lint test pytest signoff lane model dcdl slicer clean
+.PHONY: all netlists lint test pytest signoff lane model dcdl slicer channel plots clean
 
 all: netlists lint
 
@@ -39,6 +39,13 @@ test: pytest signoff
 # one bench at one corner while designing
 lane model dcdl slicer: all
 	signoff sim signoff/pitar.toml $@ --corner $(CORNER)
+
+# the channel netlist and its plot are generated and committed
+channel:
+	python3 -m pitar.channel write channel/pkg20mm.spice
+
+plots: channel
+	python3 -m pitar.channel plot doc/img/channel_loss.png
 
 clean:
 	rm -rf build
