@@ -112,7 +112,7 @@ Run time of the transistor lane
    Device evaluation is 75 to 80% of every run, and the 16 kit flip-flops are 40% of it in the TX-only deck. ngspice's reltol, gear and klu options gained at most 10%. The whole lane costs 12 to 15 CPU seconds a simulated nanosecond, about 7 s a bit against the 1 s a bit of the plan, so a lane corner takes about 55 CPU minutes with its delay-table and calibration runs.
 
 Operating point of the whole lane (open)
-   In the first full ``signoff run`` the calibration run of the committed lane script found no operating point for the whole lane at tt and ss. ngspice's transient operating point gave up with a time step too small at the TX pad's ESD diode, so the lane bench gave no figure at those corners, while at ff it went on to the transistor lane. The development run at tt had passed this point with another revision of the script, and the cause has not been traced yet.
+   In the first full ``signoff run`` the calibration run of the committed lane script found no operating point for the whole lane at tt and ss. ngspice's transient operating point gave up with a time step too small at the TX pad's ESD diode, so the lane bench gave no figure at those corners. At ff the calibration and training went through, and the operating point of the lane run itself failed (time step too small at node sel0). The development run at tt had passed this point with another revision of the script, and the cause has not been traced yet.
 
 Logic
 -----

@@ -65,7 +65,7 @@ Runs:
 7. The model stage of `python3 -m pitar.lane` at tt on the schematic's block runs (delay table from the dcdl bench, pulses and clock offset from the calibration run at code 0), trained by `pitar_phase_scan` on Icarus. This run was made while developing the lane flow, outside `signoff run`.
 8. The lane stage of the same development run at tt: the whole lane on schematic transistors at the trained code 73, 124 ns of PRBS7, with the bits compared after clk_rx had settled. Its analysis came from a later revision of `pitar/lane.py` than the one committed here, which differs in how it handles a clk_rx that did not start from its settled bias (it waits 35 ns before comparing bits, where the committed script stops with an error). The eye below is from this run.
 
-The transistor lane has not yet been judged in `signoff run`. In the first full run the committed lane script's calibration run at code 0 found no operating point for the whole lane at tt and ss (ngspice's time step became too small at the TX pad's ESD diode), so the lane bench gave no figure there. The development run above passed that point, and its lane transient alone needed about 40 CPU minutes at tt, against about 4 assumed in the plan (one CPU second a simulated bit). The rows that it carries (PRBS at tt and at every corner, bits compared, eye width and height, energy and the model's agreement) stand in `signoff/pending` until the lane run is made faster. The delay line misses its step rows at every corner, which the design notes explain.
+The transistor lane has not yet been judged in `signoff run`. In the first full run the committed lane script's calibration run at code 0 found no operating point for the whole lane at tt and ss (ngspice's time step became too small at the TX pad's ESD diode). At ff the model stage went through (trained code 34, edges 10 and 58, model eye 0.978 UI) and the lane run's own operating point failed, so the lane bench gave no figure at any corner. The development run above passed that point, and its lane transient alone needed about 40 CPU minutes at tt, against about 4 assumed in the plan (one CPU second a simulated bit). The rows that it carries (PRBS at tt and at every corner, bits compared, eye width and height, energy and the model's agreement) stand in `signoff/pending` until the lane run is made faster. The delay line misses its step rows at every corner, which the design notes explain.
 
 ![Channel loss and pulse response](doc/img/channel_loss.png)
 
