@@ -46,6 +46,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Delay range, code 0 to 127 (ps) | 1705 | 2358 | 1241 | at least 950 at ff | schematic, run 4 |
 | Smallest delay step (ps) | -2.2 | -118 | -0.23 | above 0 | schematic, run 4, unmet |
 | Largest delay step (ps) | 22.0 | 158 | 17.1 | at most 25 | schematic, run 4, unmet at ss |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | -22.6 to -4.5, 19.1 to 283.8 | | | above 0, at most 25 | schematic with mismatch, run 9, unmet |
 | Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.92 | 4.11 | 1.79 | 2.7 budgeted | schematic, run 4 |
 | clk_rx transitions while squelched with a floating pad | 0 | 0 | 0 | 0 (own row) | schematic, run 5 |
 | clk_rx settling after a restart from a static pad (ns) | 16.4 | 35.5 | 10.3 | at most 1000 (own row) | schematic, run 5 |
@@ -64,6 +65,7 @@ Runs:
 6. `python3 -m pytest tests/test_channel.py` and `python3 -m pitar.channel plot doc/img/channel_loss.png`.
 7. The model stage of `python3 -m pitar.lane` at tt on the schematic's block runs (delay table from the dcdl bench, pulses and clock offset from the calibration run at code 0), trained by `pitar_phase_scan` on Icarus. This run was made while developing the lane flow, outside `signoff run`.
 8. The lane stage of the same development run at tt: the whole lane on schematic transistors at the trained code 73, 124 ns of PRBS7, with the bits compared after clk_rx had settled. Its analysis came from a later revision of `pitar/lane.py` than the one committed here, which differs in how it handles a clk_rx that did not start from its settled bias (it waits 35 ns before comparing bits, where the committed script stops with an error). The eye below is from this run.
+9. The first full run of `.ci/run` on a clean clone (`signoff run signoff/pitar.toml` after the tests). It repeated the figures of runs 1, 2 and 4, and of run 3 at ss and ff, unchanged. It took 54 minutes on 8 cores: 1 minute of tests and about 50 minutes of `signoff run`, which is set by the delay-line deck (about 10 CPU minutes a run, at 3 corners and 10 mismatch samples) and by the model benches. This is well over the 30 minutes aimed at.
 
 The transistor lane has not yet been judged in `signoff run`. In the first full run the committed lane script's calibration run at code 0 found no operating point for the whole lane at tt and ss (ngspice's time step became too small at the TX pad's ESD diode). At ff the model stage went through (trained code 34, edges 10 and 58, model eye 0.978 UI) and the lane run's own operating point failed, so the lane bench gave no figure at any corner. The development run above passed that point, and its lane transient alone needed about 40 CPU minutes at tt, against about 4 assumed in the plan (one CPU second a simulated bit). The rows that it carries (PRBS at tt and at every corner, bits compared, eye width and height, energy and the model's agreement) stand in `signoff/pending` until the lane run is made faster. The delay line misses its step rows at every corner, which the design notes explain.
 
