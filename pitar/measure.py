@@ -40,6 +40,14 @@ def _finite_scalar(name, value):
     return number
 
 
+def _waveform(t, v):
+    t = _time_axis(t)
+    v = _finite_vector("v", v, minimum=2)
+    if v.size != t.size:
+        raise ValueError("t and v differ in length")
+    return t, v
+
+
 def _bit_vector(name, values, minimum=1):
     array = np.asarray(values)
     if array.ndim != 1 or array.size < minimum:
@@ -74,10 +82,7 @@ def eye(t, v, bits, t_first, ui, threshold, samples_per_ui=64):
     still measured whole. Phases are in UI from t_first, height and margin in
     the units of v. Bits whose sampled span leaves the waveform are skipped.
     """
-    t = _time_axis(t)
-    v = _finite_vector("v", v, minimum=2)
-    if v.size != t.size:
-        raise ValueError("t and v differ in length")
+    t, v = _waveform(t, v)
     bits = _bit_vector("bits", bits, minimum=2)
     t_first = _finite_scalar("t_first", t_first)
     ui = _finite_scalar("ui", ui)
@@ -154,10 +159,7 @@ def find_t_first(t, v, bits, ui, t_min, t_max, steps_per_ui=32):
     that the eye's best phase sits at 0.5 UI of the returned slot. Of equal
     correlations the earliest wins.
     """
-    t = _time_axis(t)
-    v = _finite_vector("v", v, minimum=2)
-    if v.size != t.size:
-        raise ValueError("t and v differ in length")
+    t, v = _waveform(t, v)
     bits = _bit_vector("bits", bits, minimum=8)
     ui = _finite_scalar("ui", ui)
     t_min = _finite_scalar("t_min", t_min)
