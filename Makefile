@@ -7,8 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
+JOBS ?= 4
 
-.PHONY: all netlists lint test pytest signoff lane model dcdl slicer channel plots clean
+.PHONY: all netlists lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check channel plots clean
 
 all: netlists lint
 
@@ -21,6 +22,9 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
 
+# the delay line's children sit in their own folder, so they are not netlisted as cells
+build/xschem/dcdl.spice: $(wildcard xschem/dcdl/*.sch xschem/dcdl/*.sym)
+
 lint: $(RTL)
 	@mkdir -p build/lint
 	for top in $(basename $(notdir $(RTL))); do \
@@ -29,16 +33,34 @@ lint: $(RTL)
 	iverilog -g2012 -o build/lint/pitar.vvp $(RTL)
 
 pytest: all
-	python3 -m pytest -q tests tb
+	python3 -m pytest -q -n auto tests tb
 
+# Every configuration in signoff/, each judged whole. The delay line's own configuration is one
+# long run at ff, so it goes alongside the lane's, and its report follows the lane's.
 signoff: all
-	signoff run signoff/pitar.toml
+	@mkdir -p build
+	signoff run signoff/dcdl.toml > build/signoff_dcdl.log 2>&1 & dcdl=$$!; \
+	status=0; signoff run signoff/pitar.toml || status=$$?; \
+	wait $$dcdl || status=$$?; \
+	cat build/signoff_dcdl.log; exit $$status
 
 test: pytest signoff
 
 # one bench at one corner while designing
 lane model dcdl slicer: all
 	signoff sim signoff/pitar.toml $@ --corner $(CORNER)
+
+# delay line: ten mismatch samples at the slow and fast corners
+dcdl-mismatch: all
+	signoff sim signoff/pitar.toml dcdl --corner ss,ff --samples 10 -j $(JOBS)
+
+# delay line: the lane flow's summed short table against the full sweep at one corner
+DCDL_RUNS := build/signoff/dcdl_check
+dcdl-table-check: all
+	signoff sim signoff/pitar.toml dcdl_table --corner $(CORNER) --out $(DCDL_RUNS).dcdl_table & table=$$!; \
+	signoff sim signoff/pitar.toml dcdl --corner $(CORNER) --samples 0 --out $(DCDL_RUNS).dcdl; wait $$table
+	python3 -m pitar.dcdl_table $(DCDL_RUNS).dcdl_table/spec/dcdl_table/$(CORNER)/dcdl_table.txt \
+	  $(DCDL_RUNS).dcdl/spec/dcdl/$(CORNER)/dcdl_delays.txt
 
 # the channel netlist and its plot are generated and committed
 channel:

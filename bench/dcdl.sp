@@ -1,8 +1,13 @@
 PITAR delay line: delay of every code on out and outb at 1 GHz
 
-.param tper=1n slot=2.5n extra=1.5n tclk=3n tcode=6n group={8*slot+extra}
-.param dvclk=0 hold=0
-.csparam tper={tper} slot={slot} extra={extra} tclk={tclk} tcode={tcode}
+.param tper=1n tclk=3n edge=50p dvclk=0
+
+* Upper bounds on the delay through the line (code 0, one tap, one fine unit) over every corner and
+* mismatch, only to size the two short runs that measure codes 0 and 127 first. The guard covers the
+* clock's delay from its source to in, and some margin.
+.param dline0=1.6n dtap=0.17n dfine=0.025n guard=0.2n
+.csparam tper={tper} tclk={tclk} edge={edge} dline0={dline0} dtap={dtap} dfine={dfine} guard={guard}
+.csparam supply={vdd}
 
 * supplies, dvclk in mV
 vdd vdd 0 {vdd}
@@ -14,21 +19,29 @@ xdrv1 srcb src vdd 0 sg13g2_inv_1
 xdrv2 in srcb vdd 0 sg13g2_inv_4
 cspine in 0 100f
 
-* Code 8c+f, binary coarse c and thermometer fine f, holds from tcode+c*group+f*slot, plus extra for
-* f above 0. A change of c gets the extra time, because the first edge through a newly selected mux
-* path comes out early.
-* hold=1 parks the line at code 64.
-vsel0 sel0 0 pulse(0 {vdd*(1-hold)} {tcode+group} 50p 50p {group-50p} {2*group})
-vsel1 sel1 0 pulse(0 {vdd*(1-hold)} {tcode+2*group} 50p 50p {2*group-50p} {4*group})
-vsel2 sel2 0 pulse(0 {vdd*(1-hold)} {tcode+4*group} 50p 50p {4*group-50p} {8*group})
-vsel3 sel3 0 pulse({vdd*hold} {vdd} {tcode+8*group} 50p 50p {8*group-50p} {16*group})
-vfine0 fine0 0 pulse(0 {vdd*(1-hold)} {tcode+1*slot+extra} 50p 50p {7*slot-50p} {group})
-vfine1 fine1 0 pulse(0 {vdd*(1-hold)} {tcode+2*slot+extra} 50p 50p {6*slot-50p} {group})
-vfine2 fine2 0 pulse(0 {vdd*(1-hold)} {tcode+3*slot+extra} 50p 50p {5*slot-50p} {group})
-vfine3 fine3 0 pulse(0 {vdd*(1-hold)} {tcode+4*slot+extra} 50p 50p {4*slot-50p} {group})
-vfine4 fine4 0 pulse(0 {vdd*(1-hold)} {tcode+5*slot+extra} 50p 50p {3*slot-50p} {group})
-vfine5 fine5 0 pulse(0 {vdd*(1-hold)} {tcode+6*slot+extra} 50p 50p {2*slot-50p} {group})
-vfine6 fine6 0 pulse(0 {vdd*(1-hold)} {tcode+7*slot+extra} 50p 50p {1*slot-50p} {group})
+* code pins through a 1 kohm source, with waveforms that the control section writes
+vsel0 sel0_source 0 pwl(0 0 1n 0)
+vsel1 sel1_source 0 pwl(0 0 1n 0)
+vsel2 sel2_source 0 pwl(0 0 1n 0)
+vsel3 sel3_source 0 pwl(0 0 1n 0)
+vfine0 fine0_source 0 pwl(0 0 1n 0)
+vfine1 fine1_source 0 pwl(0 0 1n 0)
+vfine2 fine2_source 0 pwl(0 0 1n 0)
+vfine3 fine3_source 0 pwl(0 0 1n 0)
+vfine4 fine4_source 0 pwl(0 0 1n 0)
+vfine5 fine5_source 0 pwl(0 0 1n 0)
+vfine6 fine6_source 0 pwl(0 0 1n 0)
+rsel0 sel0_source sel0 1k
+rsel1 sel1_source sel1 1k
+rsel2 sel2_source sel2 1k
+rsel3 sel3_source sel3 1k
+rfine0 fine0_source fine0 1k
+rfine1 fine1_source fine1 1k
+rfine2 fine2_source fine2 1k
+rfine3 fine3_source fine3 1k
+rfine4 fine4_source fine4 1k
+rfine5 fine5_source fine5 1k
+rfine6 fine6_source fine6 1k
 
 xdut in sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out outb vdd_clk 0 dcdl
 
@@ -48,10 +61,121 @@ xref ref vdd 0 vref_div
 
 .control
 set num_threads=1
-tran 20p 352n uic
+
+* vectors that outlive the runs below
+let change = vector(129)
+let ends = vector(2)
+let times = vector(2)
+
+* flat waveforms that hold a code
+let low = vector(4)*0
+let low[2] = 1e-9
+let high = low
+let high[1] = supply
+let high[3] = supply
+
+* Codes 0 and 127, each held in a short run whose clock starts at 6 ns, when the line's own start-up
+* has died out, so the first edges on out and outb belong to the first launches.
+let clock = vector(7)
+let clock[0] = 0
+let clock[1] = supply
+let clock[2] = 6e-9
+let clock[3] = 60e-12
+let clock[4] = 60e-12
+let clock[5] = tper/2 - 60e-12
+let clock[6] = tper
+alter vsrc pulse = clock
+let probe = 6e-9 + 2*tper + dline0 + 15*dtap + 7*dfine
+foreach code 0 127
+  foreach name vsel0 vsel1 vsel2 vsel3 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
+    if $code > 0
+      alter $name pwl = high
+    else
+      alter $name pwl = low
+    end
+  end
+  tran 20p $&probe uic
+  let vh = mean(v(vdd))/2
+  let t_in = -1
+  let t_out = -1
+  let t_inb = -1
+  let t_outb = -1
+  meas tran t_in when v(in)=$&vh rise=1 td=5.9n > /dev/null
+  meas tran t_out when v(out)=$&vh rise=1 td=5.9n > /dev/null
+  meas tran t_inb when v(in)=$&vh fall=1 td=5.9n > /dev/null
+  meas tran t_outb when v(outb)=$&vh rise=1 td=5.9n > /dev/null
+  if t_in < 0 or t_out < 0 or t_inb < 0 or t_outb < 0
+    echo "Error: no first edge with code $code held"
+    quit 1
+  end
+  let longest = t_out - t_in
+  if t_outb - t_inb gt longest
+    let longest = t_outb - t_inb
+  end
+  if $code > 0
+    let ends[1] = longest
+  else
+    let ends[0] = longest
+  end
+end
+let clock[2] = tclk
+alter vsrc pulse = clock
+
+* Code k is set at change[k], one period before the source edge that first measures it. Its rising
+* and falling launches come half a period apart, and code k+1 waits until both have left the line,
+* allowing 5% and 50 ps over the straight line through codes 0 and 127. The run goes on a period
+* past change[128], so the last pulses end inside it.
+let half = 2
+let k = 0
+while k < 128
+  let change[k] = tclk + half*tper/2 - tper
+  let bound = 1.05*(ends[0] + (ends[1] - ends[0])*k/127) + 50e-12
+  let half = half + ceil((1.5*tper + bound + guard)/(tper/2))
+  let k = k + 1
+end
+let change[128] = tclk + half*tper/2 - tper
+let times[0] = change[128] + tper
+let times[1] = tclk + 3*tper + ends[1]
+let stop = times[0]
+
+* waveforms of the code pins: binary coarse select, thermometer fine
+let points = vector(300)
+let bit = 0
+foreach name vsel0 vsel1 vsel2 vsel3 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
+  let last = 0
+  let points[0] = 0
+  let points[1] = 0
+  let n = 2
+  let k = 1
+  while k < 128
+    let coarse = floor(k/8)
+    let level = floor(coarse/2^bit) - 2*floor(coarse/2^(bit + 1))
+    if bit > 3
+      let level = 0
+      if k - 8*coarse > bit - 4
+        let level = 1
+      end
+    end
+    if level ne last
+      let points[n] = change[k]
+      let points[n + 1] = last*supply
+      let points[n + 2] = change[k] + edge
+      let points[n + 3] = level*supply
+      let n = n + 4
+      let last = level
+    end
+    let k = k + 1
+  end
+  let top = n - 1
+  let wave = points[0,$&top]
+  alter $name pwl = wave
+  let bit = bit + 1
+end
+
+tran 20p $&stop uic
 let vh = mean(v(vdd))/2
 
-* the first edges after start-up give the absolute delay of code 0
+* the first edges after start-up give a first guess of the code-0 delay
 let t_in = -1
 let t_out = -1
 let t_inb = -1
@@ -67,43 +191,48 @@ end
 let guess = t_out - t_in
 let guessb = t_outb - t_inb
 
-* One edge of each output a code, from a window that opens a cycle after the change and 0.45 of the
-* code-0 delay later for fine bits, 0.8 for the selects. The first edge after a change that reaches
-* the fine stage or a newly selected mux input comes out a few ps off, and a select change can also
-* send a runt. A pulse narrower than 0.4 tper is skipped all the same.
-let first = guess
+* One rising and one falling launch a code, the first ones a period after its change. An output pulse
+* shorter than a quarter period is skipped.
 let delay = vector(128)
 let delayb = vector(128)
 let k = 0
 while k < 128
-  let coarse = floor(k/8)
-  let fine = k - 8*coarse
-  let from = tcode + coarse*(8*slot + extra) + fine*slot + extra + tper + 0.45*first
-  if fine = 0
-    let from = tcode + coarse*(8*slot + extra) + tper + 0.8*first
+  let opened = change[k] + edge + tper
+  let closed = change[k + 1]
+  let t_in = -1
+  let t_inb = -1
+  meas tran t_in when v(in)=$&vh rise=1 td=$&opened > /dev/null
+  meas tran t_inb when v(in)=$&vh fall=1 td=$&opened > /dev/null
+  if t_in < 0 or t_inb < 0
+    echo "Error: no launch for code $&k"
+    quit 1
   end
+  let from = t_in + guess - tper/2
+  let fromb = t_inb + guessb - tper/2
   let t_out = -1
-  let t_outb = -1
   let t_end = -1
+  let t_outb = -1
   let t_endb = -1
   meas tran t_out when v(out)=$&vh rise=1 td=$&from > /dev/null
   meas tran t_end when v(out)=$&vh fall=1 td=$&t_out > /dev/null
-  if t_end - t_out < 0.4*tper
-    meas tran t_out when v(out)=$&vh rise=1 td=$&t_end > /dev/null
+  if t_out > 0 and t_end > 0 and t_end - t_out < tper/4
+    let t_after = t_end
+    let t_out = -1
+    meas tran t_out when v(out)=$&vh rise=1 td=$&t_after > /dev/null
   end
-  meas tran t_outb when v(outb)=$&vh rise=1 td=$&from > /dev/null
+  meas tran t_outb when v(outb)=$&vh rise=1 td=$&fromb > /dev/null
   meas tran t_endb when v(outb)=$&vh fall=1 td=$&t_outb > /dev/null
-  if t_endb - t_outb < 0.4*tper
-    meas tran t_outb when v(outb)=$&vh rise=1 td=$&t_endb > /dev/null
+  if t_outb > 0 and t_endb > 0 and t_endb - t_outb < tper/4
+    let t_after = t_endb
+    let t_outb = -1
+    meas tran t_outb when v(outb)=$&vh rise=1 td=$&t_after > /dev/null
   end
-  let from = t_out - guess - tper/2
-  let fromb = t_outb - guessb - tper/2
-  let t_in = -1
-  let t_inb = -1
-  meas tran t_in when v(in)=$&vh rise=1 td=$&from > /dev/null
-  meas tran t_inb when v(in)=$&vh fall=1 td=$&fromb > /dev/null
-  if t_in < 0 or t_out < 0 or t_inb < 0 or t_outb < 0
-    echo "Error: no edge at code $&k"
+  if t_out < 0 or t_outb < 0
+    echo "Error: no edge on out or outb at code $&k"
+    quit 1
+  end
+  if t_out gt closed or t_outb gt closed
+    echo "Error: code $&k was still in the line when the next code was set"
     quit 1
   end
   let guess = t_out - t_in
@@ -120,9 +249,13 @@ while k < 128
   let k = k + 1
 end
 
-* energy a cycle from vdd_clk over the two cycles of code 64
-let from = tcode + 8*(8*slot + extra) + 1.5n
+* energy a cycle from vdd_clk over two cycles of code 64, from its first measured launch
+let from = change[64] + tper
 let to = from + 2*tper
+if to gt change[65]
+  echo "Error: code 64 is shorter than its energy window"
+  quit 1
+end
 meas tran charge integ i(vclk) from=$&from to=$&to > /dev/null
 let energy_pj_per_cycle = -charge*mean(v(vdd_clk))/2*1e12
 
@@ -143,20 +276,26 @@ if vecmax(stepb) > step_max_ps
 end
 print range_ps step_min_ps step_max_ps energy_pj_per_cycle
 
-* supply sensitivity at code 64, from two short runs with vdd_clk 10 mV up and down
+* Supply sensitivity at code 64, from two short runs with vdd_clk 10 mV up and down, each measured
+* on its third launch.
 let middle = delay[64]
 set guess = "$&middle"
-alterparam hold=1
 foreach millivolts 10 -10
   alterparam dvclk=$millivolts
   reset
-  tran 20p 14n uic
+  foreach name vsel0 vsel1 vsel2 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
+    alter $name pwl = low
+  end
+  alter vsel3 pwl = high
+  let held = times[1]
+  tran 20p $&held uic
   let vh = mean(v(vdd))/2
-  let t_out = -1
+  let launch = tclk + 2*tper
   let t_in = -1
-  meas tran t_out when v(out)=$&vh rise=1 td=10n > /dev/null
-  let from = t_out - $guess*1e-12 - tper/2
-  meas tran t_in when v(in)=$&vh rise=1 td=$&from > /dev/null
+  let t_out = -1
+  meas tran t_in when v(in)=$&vh rise=1 td=$&launch > /dev/null
+  let from = t_in + $guess*1e-12 - tper/2
+  meas tran t_out when v(out)=$&vh rise=1 td=$&from > /dev/null
   if t_out < 0 or t_in < 0
     echo "Error: no edge with vdd_clk moved by $millivolts mV"
     quit 1

@@ -112,3 +112,53 @@ Characteristics
      - model of the channel, ``python3 -m pytest tests/test_channel.py``
 
 The transistor lane (PRBS7 errors, eye width and height at the slicer input, energy a bit) has no figure from ``signoff run`` yet. The list of open items in ``signoff/pending`` says why.
+
+Channel
+-------
+
+The package channel is a bench model, not part of the IP. It is a coupled RLGC ladder of three 20 mm lines (a victim between two driven neighbours) with skin-effect and dielectric branches in each section, written to ``channel/pkg20mm.spice`` by ``python3 -m pitar.channel write``. Its 4 dB at 1 GHz is S21 between 50 ohm ends, and about 2 dB of that is flat, because the line's 25 ohm of series resistance already costs that much at 10 MHz.
+
+The lane sees a different transfer. The driver (50 ohm output impedance at typical) drives the line, and the receiver is unterminated, so the far end is open apart from 210 fF: 200 fF of pad and ESD and 10 fF of slicer inputs and wire. No current flows into an open end at low frequencies, so the series resistance costs nothing there and the full swing arrives. The in-situ transfer below is the far-end voltage over the driver's open-circuit voltage, computed from the same RLGC values as S21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - S21, 50 ohm ends (dB)
+     - In situ (dB)
+   * - 10 MHz
+     - -2.01
+     - 0.00
+   * - 500 MHz
+     - -3.53
+     - -0.09
+   * - 1 GHz
+     - -4.01
+     - -1.39
+
+The in-situ pulse is the response at the victim's far end to one 500 ps UI with 50 ps edges (20 to 80%) and a 1.2 V swing at the driver, found by an inverse FFT of the transfer. Times count from the start of the driver's rising edge. The cursors are taken one UI apart at the sampling phase that leaves the widest worst-case eye (the main cursor less the magnitudes of all other cursors), because the delay line centres the sampling clock on the eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - In-situ pulse, 1.2 V swing
+     - Value
+   * - Peak (mV)
+     - 1224 at 619 ps
+   * - Main cursor (mV)
+     - 1219 at 589 ps
+   * - First pre cursor (mV)
+     - 0.0
+   * - First post cursor (mV)
+     - -0.1
+   * - All other cursors, sum of magnitudes (mV)
+     - 19.1
+   * - Same pulse on one neighbour, largest excursion at the victim (mV)
+     - 40.2
+
+The transfer rises by 0.12 dB near 260 MHz before it falls, so the pulse peaks 2% above the swing. Sampled at its peak instead, the pulse has cursors of 1.1 mV one UI before and -6.9 mV one UI after. Crosstalk is larger in situ than between 50 ohm ends (15 mV on the S21 scale), because the neighbour's own open end reflects its pulse and the returning wave couples into the victim again.
+
+All figures in this section are from the model of the channel, not from transistors, and come from ``python3 -m pitar.channel figures``. The figure below comes from ``make plots`` (``python3 -m pitar.channel plot doc/img/channel_loss.png``). It is also from the model: the solid curves are inverse FFTs of the transfer, and the dashed ones are ngspice transients of the same ladder with the same source and load. The pulses between 50 ohm ends are drawn at twice the far-end voltage, as S21 is, so that they compare directly with the in-situ ones. ``python3 -m pytest tests/test_channel.py`` checks that the two agree within 0.5% of the pulse's peak for the in-situ pulse and within 3% between 50 ohm ends.
+
+.. image:: img/channel_loss.png
+   :alt: Victim transfer against frequency for S21 and in situ, the two 1 UI pulses and the crosstalk from one neighbour

@@ -93,6 +93,59 @@ Operating point of the delay line
 Carry steps below zero (open)
    At ff the fine span is about 0.97 of a tap, so a spread of 2 ps between mux paths pushes one carry step just below 0 (-0.23 ps). At ss the carry steps on out are 25 to 35 ps, above the 25 ps limit, and the bench window of the last fine code of a tap ends after the next code has reached outb. The fine span does not yet track the tap from ss to ff closely enough.
 
+Delay line
+----------
+
+The entries below follow the clock path's delay-line entries above. Figures come from the schematic (xschem netlists, kit models at the corner). "Table run" means ``bench/dcdl_table.sp`` run with ngspice at the named corner, "sweep" means ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``, and a seed is a draw of the kit's mismatch models (``mos_C_mismatch``, ``.option seed``).
+
+Schematic hierarchy
+   The delay line was one flat sheet written by a script. It is now an xschem hierarchy under ``xschem/dcdl/``: one chain inverter (``dcdl_stage``), a tap of two of them with its buffer and wire load (``dcdl_tap``), a 2:1 mux cell whose sizes come from its instance (``dcdl_mux``), the fine-node driver (``dcdl_drive``), one fine unit (``dcdl_fine``) and the phase splitter with the output drivers (``dcdl_split``). Before any size changed, the netlist still held 338 transistors and 33 wire-load capacitors, and fixed-code runs of codes 0, 7, 8 and 127 at tt gave the same delays as the flat netlist to 0.001 ps.
+
+Code changes that hit an edge in flight
+   The old bench changed the code every 2.5 ns. At ss the edge of a seventh fine code was still in the line when the next code released the loads, codes after a select change were measured on the first edge through the new path, and every pulse source wrapped to code 0 at 350 ns, which gave the 284 ps step of mismatch sample 8. The bench now measures each code on its first rising and falling launches at least a period after the change, and sets the next code only after both edges have left the line. Two short runs with codes 0 and 127 held size the slots, allowing 5% and 50 ps over the line through those two delays, so the slots follow the corner and the sample. A code whose edge is still in the line at the next change stops the run. On the first-cut delay line at tt the smallest step went from -2.2 to 3.8 ps and the largest from 22.0 to 15.6 ps (an earlier version of the sweep whose slots came from fixed bounds, run with ngspice, 15.5 CPU minutes), so the carry step below zero at tt was the bench's.
+
+Short table for the lane
+   ``bench/dcdl_table.sp`` measures codes 0 to 7 and the sixteen codes 8c under the same rules and writes all 128 delays as delay(8c) + delay(f) - delay(0). Its slots come from fixed bounds (code 0 within 1.25 ns, a tap within 140 ps, a fine unit within 20 ps, all at ss with room for mismatch), because two extra held runs would cost about as much as they save at ss. A code must wait a period, half a period for its second edge and its own delay, so 23 codes need about 90 ns of simulated time whatever the corner.
+
+Select lines kicked by the mux
+   With the wider mux levels of the second cut, the taps at tt spread from 83 to 104 ps, and fixed-code runs of codes 40, 48, 88 and 96 agreed, so the bench was not the cause. Each select inverter (0.6/1.2 um) drives the enable gates of a whole level, and the level's outputs kick those gates at times that depend on the code. Inverters eight times wider brought the taps to 87 to 91 ps (table run, tt), and the final sizes use sixteen times.
+
+Taps on out and outb
+   With p 2.5 times n, a tap on out was about 2 ps longer than on outb (table run, ff, attempt 2), because the tap node carries the buffer's gate and rises through the p device on out's edges. A ratio of 3 evens them to within 1 ps.
+
+Stacked fine driver
+   A driver with two devices in series on each side was tried on the fine nodes, so that the span would grow toward ss faster than the taps. The span fell from 0.88 of a tap at ss to 0.59 (table runs, ss and ff), and the idea was dropped.
+
+Where the carry spread comes from
+   Mismatch applied to one group of devices at a time (attempt 3 sizes, seed 1, table run at ss) gave a carry sigma of 3.2 ps from the mux, 1.7 ps from the chain inverters, 1.5 ps from the tap buffers and 1.5 ps from the fine stage, against 4.3 ps with all of them. Most of the mux's share sits in a few carries that change the upper levels (one sample moved the tap at code 64 on outb by 14 ps), and the nominal taps dip at the same carries (codes 32, 80 and 96 at ss, by 3 to 5 ps). The unselected half of an upper level carries a tap eight or four taps away, which at ss toggles within about 100 ps of the selected edge, so its coupling shifts that edge by an amount that is sensitive to timing. A larger first level and buffer on attempt 3 (6.4/12.8 um at L 0.26, buffer 4.8/9.6 um at L 0.2) did not lower the sigma (4.2 ps, one seed) and made the taps at ss longer than 141 ps.
+
+Second cut, sizing attempts
+   The second-cut note is "Delay line, second cut: what fixed-code runs showed". Targets from the design review's finding L3: a tap near 65 ps at ff, carry plus three sigma at most 23 ps at ss, carry at least four sigma at ff, carry sigma at most 2.5 ps at ss, and every step above 0 and at most 25 ps at every corner. Taps and carries are from table runs, sigma is pooled over the 30 carries of each seed against the nominal run.
+
+   =========  ============================================  =============  =============  =======  ==============  =============  =======  =============
+   Attempt    Sizes (um, n/p, L 0.13 unless given)          Tap ff (ps)    Carry ff (ps)  Span ff  Tap ss (ps)     Carry ss (ps)  Span ss  Sigma ss (ps)
+   =========  ============================================  =============  =============  =======  ==============  =============  =======  =============
+   1          last row of the second-cut note, fine driver  64.5 to 68.6   6.3 to 10.6    0.876    122.5 to 125.9  16.5 to 21.5   0.849    6.3 (3 seeds)
+              0.52/1.56 at L 0.18, select inverters
+              4.8/9.6
+   2          chain 2.6/6.5 at L 0.165, buffer 2.4/4.8 at   61.4 to 68.3   11.9 to 20.0   0.741    120.5 to 126.3  28.8 to 38.8   0.729    4.4 (1 seed)
+              L 0.16, mux 2.4/4.8 at L 0.16, 3.2/6.4,
+              4.8/9.6, 6.0/12.0, fine driver 1.56/4.68 at
+              L 0.18, switch 0.6/0.6, units 0.3 at L 0.2
+   3          chain 2.4/7.2 at L 0.165, buffer 3.2/6.4 at   70.8 to 76.4   5.9 to 11.4    0.886    132.2 to 139.2  10.5 to 18.8   0.887    4.3 (1 seed)
+              L 0.2, mux 4.8/9.6 at L 0.2, 3.2/6.4 at L
+              0.16, 3.2/6.4, 4.0/8.0, switch 0.8/0.8,
+              units 0.4 at L 0.2, select inverters
+              9.6/19.2
+   3, final   as 3 with chain 3.0/9.0 at L 0.165 and units  65.8 to 73.2   4.5 to 12.0    0.887    125.9 to 131.3  10.8 to 20.7   0.875    4.4 (2 seeds)
+              0.34 at L 0.2
+   =========  ============================================  =============  =============  =======  ==============  =============  =======  =============
+
+   The nominal rows hold at every corner with the final sizes (sweeps: range 1463, 2046 and 1088 ps, steps 8.1 to 13.4, 11.5 to 17.7 and 5.0 to 11.1 ps at tt, ss and ff), and the tap at ff is 66 to 73 ps against the 65 aimed at. Over ten mismatch samples at tt the steps stay between 0.79 and 19.75 ps and the carry sigma is 3.0 ps (``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10``). The targets of finding L3 are not met: the carry sigma is 4.4 ps at ss and 2.5 ps at ff (table runs, two seeds each), so carry plus three sigma reaches 34 ps at ss and the smallest carry at ff (4.5 ps) is under two sigma. The delay line now takes 5.55 pJ a clock cycle at tt (sweep), against 0.73 pJ for the first cut, mostly in the wider chain, mux and select drivers.
+
+Cost of settled edges
+   A code must wait a period after its change, half a period for its second edge and then its own delay, so the sweep simulates about 400 ns at ff to 550 ns at ss, and the table about 90 ns. On this machine the sweep took 12.0, 11.2 and 13.5 CPU minutes at tt, ss and ff, and the table 2.4, 2.0 and 3.0 CPU minutes. The fast corner costs most, because its sharper edges need more time steps for each simulated nanosecond. The summed table differs from the sweep by at most 2.4, 4.0 and 2.3 ps at tt, ss and ff.
+
 Lane
 ----
 
@@ -106,13 +159,16 @@ Colliding calibration windows
    Twice the pulse length plus the zero window was longer than the spacing between pulses. The flow now checks their order and spacing and raises, and the spacing is 5 ns.
 
 clk_rx bias started from the wrong rail
-   The clock lane's latches settled in different states in a plain operating point and in the transient's own, so the clock pad started at 1.2 V instead of 0 V. The self-biased input crept over 20 ns, the delay line's edges wandered by 79 ps against the data, and the calibration stopped. Holding the pad or the driver input with ``.ic`` made the operating point fail, and a ``.nodeset`` on the last latch did not steer it. The calibration now records the pad's start level and the coupling gain (0.88 over the first edge) and takes the clock offset from the last 5 ns of its run. The committed lane script still stops when the lane's clock pad starts at the other rail than in the calibration. A later revision, used for the development run in the README, instead waits 35 ns before comparing bits, which left 150 compared bits at tt.
+   The clock lane's latches settled in different states in a plain operating point and in the transient's own, so the clock pad started at 1.2 V instead of 0 V. The self-biased input crept over 20 ns, the delay line's edges wandered by 79 ps against the data, and the calibration stopped. Holding the pad or the driver input with ``.ic`` made the operating point fail, and a ``.nodeset`` on the last latch did not steer it. Fixed by the ramped start below, which needs no operating point at all.
 
 Run time of the transistor lane
-   Device evaluation is 75 to 80% of every run, and the 16 kit flip-flops are 40% of it in the TX-only deck. ngspice's reltol, gear and klu options gained at most 10%. The whole lane costs 12 to 15 CPU seconds a simulated nanosecond, about 7 s a bit against the 1 s a bit of the plan, so a lane corner takes about 55 CPU minutes with its delay-table and calibration runs.
+   Device evaluation is 75 to 80% of every run, and the 16 kit flip-flops were 40% of it in the TX-only deck. ngspice's reltol, gear and klu options gained at most 10%. The first lane cost 12 to 15 CPU seconds a simulated nanosecond, so a lane corner took about 55 CPU minutes with its delay-table and calibration runs. The lane deck now holds no kit flip-flops. The TX word enters the serialiser from bench sources through 1 kohm, timed as the word flip-flops on clk250's falling edge would send it, and the RX word is read by the script at clkw's rising edge, with each flip-flop's D-pin gates left on q0 to q7. A bit that moves inside the kit flip-flop's capture window (200 ps before to 100 ps after the edge) counts as an error. The TX bench keeps its kit flip-flops, so the word's timing into the serialiser stays checked at every corner.
 
-Operating point of the whole lane (open)
-   In the first full ``signoff run`` the calibration run of the committed lane script found no operating point for the whole lane at tt and ss. ngspice's transient operating point gave up with a time step too small at the TX pad's ESD diode, so the lane bench gave no figure at those corners. At ff the calibration and training went through, and the operating point of the lane run itself failed (time step too small at node sel0). The development run at tt had passed this point with another revision of the script, and the cause has not been traced yet.
+Operating point of the whole lane
+   A plain ``op`` of the whole lane fails Newton and both gmin methods and converges only by source stepping. An ``.ic`` on clk_rx's bias then defeated source stepping too, and ngspice's transient operating point ended in NaN, reported at the TX pad's ESD diode at tt and ss and at node sel0 at ff. Those devices are only where ngspice gave up. Every lane run now ramps its supplies from 0 over 1 ns and runs ``tran ... uic``, so no operating point is solved, and the PLL clock starts at the end of the ramp.
+
+clk_rx from its running state
+   The settled bias of clk_rx sits 20 to 30 mV below its DC trip, and the rppd moves it at about 0.13 V/ns before the first edge, so a start from the DC trip still left 15 to 19 ns of settling. A switch that held the inverter at its trip point would have starved det, which must count while the spine is held (the design review's finding L1), so the circuit is unchanged. The calibration run starts cold and runs 25.5 ns. Its last 4 ns give the bias node's and the clock pad's running means, and the pad's first edge gives the coupling gain (0.88 to 0.91). We track the bias node's charge as its voltage less the pad's coupled share. A first try started the lane's bias at the running charge, but the feedback resistor raises the charge by 0.14 to 0.15 V before the clock reaches the pad, so the spine's duty started at 0.60 at ss and took 77 ns to settle within 1%. The lane run now starts the bias lower by the rise that the calibration run shows over the same interval, and the duty at ss starts within 2% of its final 0.52 and settles in 8 ns. The lane bench prints the spine's settling from the pad's first edge (averaged over four cycles, because the clock lane's PRBS neighbours move single cycles by up to 1.5%) and the calibration's bias drift over its last 8 ns.
 
 Logic
 -----

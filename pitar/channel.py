@@ -1,5 +1,6 @@
-"""Coupled RLGC model of the 20 mm package trace, its S21 and pulse response, and the ladder netlist."""
+"""Coupled RLGC model of the 20 mm package trace, its S21, its in-situ transfer and pulses, and the ladder netlist."""
 
+import io
 import math
 import subprocess
 import sys
@@ -20,6 +21,11 @@ NETLIST = ROOT / "channel" / "pkg20mm.spice"
 # higher at 1 GHz than these two numbers say.
 Z0_OHM = 50.0
 FLIGHT_S = 130e-12
+
+# The lane drives the line from the driver's typical output impedance into an
+# unterminated receiver: 200 fF of pad and ESD plus 10 fF of slicer inputs and wire.
+DRIVER_OHM = 50.0
+RX_LOAD_F = 210e-15
 
 
 @dataclass(frozen=True)
@@ -97,6 +103,15 @@ def _check_frequency(freq_hz):
     if not np.all(np.isfinite(freq)) or np.any(freq < 0):
         raise ValueError("frequency must be finite and not negative")
     return freq
+
+
+def _check_ends(source_ohm, load_ohm, load_farad):
+    if not (math.isfinite(source_ohm) and source_ohm > 0):
+        raise ValueError(f"source_ohm must be finite and positive, got {source_ohm!r}")
+    if not (load_ohm > 0) or math.isnan(load_ohm):
+        raise ValueError(f"load_ohm must be positive, got {load_ohm!r}")
+    if not (math.isfinite(load_farad) and load_farad >= 0):
+        raise ValueError(f"load_farad must be finite and not negative, got {load_farad!r}")
 
 
 def _fit_band():
@@ -217,12 +232,7 @@ def transfer(freq_hz, line=PKG20MM, source_ohm=50.0, load_ohm=50.0, load_farad=0
 
     Every line has the same source and load. load_ohm may be math.inf for an open end.
     """
-    if not (math.isfinite(source_ohm) and source_ohm > 0):
-        raise ValueError(f"source_ohm must be finite and positive, got {source_ohm!r}")
-    if not (load_ohm > 0) or math.isnan(load_ohm):
-        raise ValueError(f"load_ohm must be positive, got {load_ohm!r}")
-    if not (math.isfinite(load_farad) and load_farad >= 0):
-        raise ValueError(f"load_farad must be finite and not negative, got {load_farad!r}")
+    _check_ends(source_ohm, load_ohm, load_farad)
     freq = _check_frequency(freq_hz)
     chain = abcd(freq, line)
     a, b, c, d = chain[:, :3, :3], chain[:, :3, 3:], chain[:, 3:, :3], chain[:, 3:, 3:]
@@ -240,6 +250,15 @@ def s21(freq_hz, line=PKG20MM):
 
 def loss_db(freq_hz, line=PKG20MM):
     return -20 * np.log10(np.abs(s21(freq_hz, line)))
+
+
+def in_situ(freq_hz, line=PKG20MM, load_farad=RX_LOAD_F):
+    """Victim far-end voltage per volt of driver EMF, driver impedance at the near end, open receiver at the far end."""
+    return transfer(freq_hz, line, DRIVER_OHM, math.inf, load_farad)[:, 1, 1]
+
+
+def in_situ_loss_db(freq_hz, line=PKG20MM):
+    return -20 * np.log10(np.abs(in_situ(freq_hz, line)))
 
 
 # pulse response
@@ -292,6 +311,64 @@ def pulse_response(ui_ps=500.0, dt_ps=1.0, rise_ps=50.0, span_ps=16000.0, line=P
     keep = int(round(span_ps / dt_ps)) + 1
     waves = [np.fft.irfft(h[:, 1, driven] * spectrum, count)[:keep] / dt for driven in (1, 0, 2)]
     return PulseResponse(np.arange(keep) * dt_ps, *waves)
+
+
+def in_situ_pulse(ui_ps=500.0, dt_ps=1.0, rise_ps=50.0, span_ps=16000.0, line=PKG20MM):
+    return pulse_response(ui_ps, dt_ps, rise_ps, span_ps, line, DRIVER_OHM, math.inf, RX_LOAD_F)
+
+
+class Cursors(NamedTuple):
+    peak: float
+    peak_ps: float
+    sample_ps: float      # time of the main cursor
+    main: float
+    pre: float
+    post: float
+    rest: float           # sum of the magnitudes of all other cursors
+    eye: float            # main less the magnitudes of every other cursor
+
+
+def cursors(time_ps, wave, ui_ps=500.0):
+    """Cursors of a pulse response at the sampling phase that leaves the widest worst-case eye.
+
+    The delay line centres the sampling clock on the eye, so the phase is the
+    one that maximises the main cursor less the magnitudes of all the others.
+    """
+    time_ps = np.asarray(time_ps, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time_ps.ndim != 1 or time_ps.shape != wave.shape or time_ps.size < 2:
+        raise ValueError("time and wave must be 1-D arrays of the same length, at least 2")
+    if not (np.all(np.isfinite(time_ps)) and np.all(np.isfinite(wave)) and np.all(np.diff(time_ps) > 0)):
+        raise ValueError("time must rise and both arrays must be finite")
+    if not (math.isfinite(ui_ps) and 0 < ui_ps <= (time_ps[-1] - time_ps[0]) / 3):
+        raise ValueError(f"ui_ps must be positive and at most a third of the record, got {ui_ps!r}")
+
+    step = float(np.median(np.diff(time_ps)))
+    phases = time_ps[0] + np.arange(0.0, ui_ps, step)
+    count = int((time_ps[-1] - phases[-1]) // ui_ps) + 1
+    times = phases[:, None] + ui_ps * np.arange(count)[None, :]
+    samples = np.interp(times, time_ps, wave)
+
+    index = np.argmax(samples, axis=1)
+    rows = np.arange(phases.size)
+    main = samples[rows, index]
+    eye = 2 * main - np.abs(samples).sum(axis=1)
+    best = int(np.argmax(eye))
+    k = int(index[best])
+    if not 0 < k < count - 1:
+        raise ValueError("the record must hold one UI before and after the main cursor")
+    row = samples[best]
+    peak = int(np.argmax(wave))
+    return Cursors(
+        peak=float(wave[peak]),
+        peak_ps=float(time_ps[peak]),
+        sample_ps=float(times[best, k]),
+        main=float(row[k]),
+        pre=float(row[k - 1]),
+        post=float(row[k + 1]),
+        rest=float(np.abs(row).sum() - abs(row[k]) - abs(row[k - 1]) - abs(row[k + 1])),
+        eye=float(eye[best]),
+    )
 
 
 # ladder netlist
@@ -364,14 +441,23 @@ def write(path=NETLIST, line=PKG20MM):
 
 # ngspice check
 
-def pulse_deck(netlist_path, ui_ps=500.0, rise_ps=50.0, stop_ps=10000.0, step_ps=0.5, driven="v"):
-    """Deck with ideal 50 ohm sources and loads and one pulsed line; writes time and the three far ends."""
+def pulse_deck(netlist_path, ui_ps=500.0, rise_ps=50.0, stop_ps=10000.0, step_ps=0.5, driven="v",
+               source_ohm=50.0, load_ohm=50.0, load_farad=0.0):
+    """Deck with one pulsed line, the same source and load on every line; writes time and the three far ends.
+
+    load_ohm may be math.inf for an open end.
+    """
     if driven not in ("l", "v", "r"):
         raise ValueError(f"driven must be l, v or r, got {driven!r}")
+    _check_ends(source_ohm, load_ohm, load_farad)
+
     ramp = rise_ps / 0.6
     pwl = f"0 0 {ramp:g}p 1 {ui_ps:g}p 1 {ui_ps + ramp:g}p 0"
+    far_end = "open" if math.isinf(load_ohm) else f"{load_ohm:g} ohm"
+    if load_farad > 0:
+        far_end += f" and {load_farad * 1e15:g} fF"
     lines = [
-        "pkg20mm pulse response, ideal 50 ohm source and load",
+        f"pkg20mm pulse response, ideal {source_ohm:g} ohm source, far end {far_end}",
         f".include {Path(netlist_path).resolve()}",
         "X1 src_l src_v src_r far_l far_v far_r 0 pkg20mm",
     ]
@@ -380,8 +466,11 @@ def pulse_deck(netlist_path, ui_ps=500.0, rise_ps=50.0, stop_ps=10000.0, step_ps
             lines.append(f"V{name} emf_{name} 0 PWL({pwl})")
         else:
             lines.append(f"V{name} emf_{name} 0 0")
-        lines.append(f"Rs{name} emf_{name} src_{name} 50")
-        lines.append(f"Rl{name} far_{name} 0 50")
+        lines.append(f"Rs{name} emf_{name} src_{name} {source_ohm:g}")
+        if math.isfinite(load_ohm):
+            lines.append(f"Rl{name} far_{name} 0 {load_ohm:g}")
+        if load_farad > 0:
+            lines.append(f"Cl{name} far_{name} 0 {load_farad:.6g}")
     lines += [
         ".control",
         "set num_threads=1",
@@ -418,58 +507,143 @@ def simulate_pulse(folder, netlist_path=NETLIST, **deck_options):
     return data[:, 0] * 1e12, data[:, 1:].T
 
 
-# figure
+# figures and plot
+
+SWING_MV = 1200.0
+TABLE_FREQ_HZ = (10e6, 500e6, 1e9)
+
+
+def figures(line=PKG20MM):
+    """Transfers in dB at the table frequencies, and the pulses' cursors and crosstalk in mV for a full swing."""
+    freq = np.array(TABLE_FREQ_HZ)
+    sweep = np.geomspace(1e6, 5e9, 2000)
+    gain = -in_situ_loss_db(sweep, line)
+    pulse = in_situ_pulse(line=line)
+    marks = cursors(pulse.time_ps, SWING_MV * pulse.victim)
+    peak = int(np.argmax(pulse.victim))
+    ui = int(round(500.0 / (pulse.time_ps[1] - pulse.time_ps[0])))
+    ends = pulse_response(line=line)
+    return {
+        "s21_db": -loss_db(freq, line),
+        "in_situ_db": -in_situ_loss_db(freq, line),
+        "in_situ_top_db": float(gain.max()),
+        "in_situ_top_hz": float(sweep[np.argmax(gain)]),
+        "cursors": marks,
+        "at_peak": SWING_MV * pulse.victim[[peak - ui, peak + ui]],
+        "crosstalk": SWING_MV * np.abs(pulse.left).max(),
+        "crosstalk_ends": 2 * SWING_MV * np.abs(ends.left).max(),
+    }
+
+
+def print_figures(line=PKG20MM):
+    values = figures(line)
+    marks = values["cursors"]
+    print("frequency (MHz)   S21 (dB)   in situ (dB)")
+    for freq, a, b in zip(TABLE_FREQ_HZ, values["s21_db"], values["in_situ_db"]):
+        print(f"{freq / 1e6:15g} {a:10.2f} {b:14.2f}")
+    print(f"in-situ transfer, highest {values['in_situ_top_db']:.2f} dB at {values['in_situ_top_hz'] / 1e6:.0f} MHz")
+    print(f"in-situ pulse for a {SWING_MV:g} mV swing, {DRIVER_OHM:g} ohm driver, {RX_LOAD_F * 1e15:g} fF receiver")
+    print(f"peak (mV)         {marks.peak:8.1f} at {marks.peak_ps:g} ps")
+    print(f"main cursor (mV)  {marks.main:8.1f} at {marks.sample_ps:g} ps")
+    print(f"pre cursor (mV)   {marks.pre:8.1f}")
+    print(f"post cursor (mV)  {marks.post:8.1f}")
+    print(f"all other cursors, sum of magnitudes (mV) {marks.rest:.1f}")
+    print(f"worst-case eye (mV) {marks.eye:.1f}")
+    print("pre and post cursor one UI either side of the peak (mV) " + ", ".join(f"{v:.1f}" for v in values["at_peak"]))
+    print(f"same pulse on one neighbour, largest excursion at the victim (mV) {values['crosstalk']:.1f}")
+    print(f"the same between 50 ohm ends, doubled as S21 (mV) {values['crosstalk_ends']:.1f}")
+
 
 def plot(path, line=PKG20MM):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image
 
     freq = np.geomspace(10e6, 5e9, 400)
-    loss = -loss_db(freq, line)
-    at_1g = -loss_db([1e9], line)[0]
+    s21_db = -loss_db(freq, line)
+    in_situ_db = -in_situ_loss_db(freq, line)
+    span = 3000.0
 
-    response = pulse_response(line=line, span_ps=3000.0)
+    # Both pulses are drawn as transfers of a 1.2 V swing. Into 50 ohm the far
+    # end carries half the EMF, so that wave is doubled as S21 is.
+    ends = pulse_response(line=line, span_ps=span)
+    pulse = in_situ_pulse(line=line, span_ps=span)
+    full = in_situ_pulse(line=line)
+    marks = cursors(full.time_ps, SWING_MV * full.victim)
+    in_situ_ends = {"source_ohm": DRIVER_OHM, "load_ohm": math.inf, "load_farad": RX_LOAD_F}
     with tempfile.TemporaryDirectory() as folder:
         netlist_path = write(Path(folder) / "pkg20mm.spice", line)
-        time_ps, far = simulate_pulse(folder, netlist_path, stop_ps=3000.0, step_ps=1.0)
-        neighbour_time_ps, neighbour_far = simulate_pulse(folder, netlist_path, stop_ps=3000.0, step_ps=1.0, driven="l")
+        runs = {}
+        for name, driven, ends_options in (("s21", "v", {}), ("s21_left", "l", {}),
+                                           ("in_situ", "v", in_situ_ends), ("in_situ_left", "l", in_situ_ends)):
+            runs[name] = simulate_pulse(folder, netlist_path, stop_ps=span, step_ps=1.0, driven=driven, **ends_options)
 
-    figure, (left_axis, right_axis) = plt.subplots(1, 2, figsize=(8, 5), dpi=80)
-    left_axis.semilogx(freq / 1e9, loss, color="C0")
-    left_axis.plot([1.0], [at_1g], "o", color="C3")
-    left_axis.annotate(f"{at_1g:.2f} dB at 1 GHz", (1.0, at_1g), xytext=(0.03, at_1g - 2),
-                       arrowprops={"arrowstyle": "->"})
-    left_axis.set_xlabel("frequency (GHz)")
-    left_axis.set_ylabel("victim |S21| (dB)")
-    left_axis.set_title("pkg20mm loss, 50 ohm ends")
-    left_axis.grid(True, which="both", alpha=0.3)
+    figure, (loss_axis, pulse_axis, crosstalk_axis) = plt.subplots(1, 3, figsize=(12, 4.2), dpi=80)
+    loss_axis.semilogx(freq / 1e9, s21_db, color="C0", label="S21, 50 ohm ends")
+    loss_axis.semilogx(freq / 1e9, in_situ_db, color="C3", label="in situ, open end and 210 fF")
+    for values, color in ((s21_db, "C0"), (in_situ_db, "C3")):
+        at_1g = np.interp(1e9, freq, values)
+        loss_axis.plot([1.0], [at_1g], "o", color=color)
+        loss_axis.annotate(f"{at_1g:.2f} dB", (1.0, at_1g), xytext=(6, 4), textcoords="offset points")
+    loss_axis.set_xlabel("frequency (GHz)")
+    loss_axis.set_ylabel("victim transfer (dB)")
+    loss_axis.set_title("pkg20mm, 50 ohm driver")
+    loss_axis.legend(fontsize=8, loc="lower left")
+    loss_axis.grid(True, which="both", alpha=0.3)
 
-    # plotted into a 50 ohm load, so the response is half the open-circuit EMF
-    right_axis.plot(response.time_ps / 1000, response.victim, color="C0", label="victim, FFT of S21")
-    right_axis.plot(time_ps / 1000, far[1], "--", color="C1", label="victim, ngspice")
-    right_axis.plot(response.time_ps / 1000, 10 * response.left, color="C2", label="from one neighbour x10, FFT")
-    right_axis.plot(neighbour_time_ps / 1000, 10 * neighbour_far[1], "--", color="C4", label="from one neighbour x10, ngspice")
-    right_axis.set_xlabel("time (ns)")
-    right_axis.set_ylabel("far end (V per V of EMF)")
-    right_axis.set_title("1 UI pulse, 500 ps, 50 ps edges")
-    right_axis.legend(fontsize=8)
-    right_axis.grid(True, alpha=0.3)
+    # every 4 ps is plenty at this scale
+    def trace(axis, time_ps, wave, gain, style, color, label):
+        axis.plot(time_ps[::4] / 1000, gain * wave[::4], style, color=color, label=label)
+
+    volts = SWING_MV / 1000
+    trace(pulse_axis, ends.time_ps, ends.victim, 2 * volts, "-", "C0", "S21, FFT")
+    trace(pulse_axis, runs["s21"][0], runs["s21"][1][1], 2 * volts, "--", "C1", "S21, ngspice")
+    trace(pulse_axis, pulse.time_ps, pulse.victim, volts, "-", "C3", "in situ, FFT")
+    trace(pulse_axis, runs["in_situ"][0], runs["in_situ"][1][1], volts, "--", "C4", "in situ, ngspice")
+    cursor_ps = marks.sample_ps + 500.0 * np.arange(-1, 2)
+    pulse_axis.plot(cursor_ps / 1000, np.array([marks.pre, marks.main, marks.post]) / 1000, "o", color="C3",
+                    label="in-situ cursors")
+    pulse_axis.set_xlabel("time (ns)")
+    pulse_axis.set_ylabel("far end (V for a 1.2 V swing)")
+    pulse_axis.set_title("1 UI pulse, 500 ps, 50 ps edges")
+    pulse_axis.legend(fontsize=8)
+    pulse_axis.grid(True, alpha=0.3)
+
+    trace(crosstalk_axis, ends.time_ps, ends.left, 2 * SWING_MV, "-", "C0", "S21 ends, FFT")
+    trace(crosstalk_axis, runs["s21_left"][0], runs["s21_left"][1][1], 2 * SWING_MV, "--", "C1", "S21 ends, ngspice")
+    trace(crosstalk_axis, pulse.time_ps, pulse.left, SWING_MV, "-", "C3", "in situ, FFT")
+    trace(crosstalk_axis, runs["in_situ_left"][0], runs["in_situ_left"][1][1], SWING_MV, "--", "C4", "in situ, ngspice")
+    crosstalk_axis.set_xlabel("time (ns)")
+    crosstalk_axis.set_ylabel("victim far end (mV)")
+    crosstalk_axis.set_title("same pulse on one neighbour")
+    crosstalk_axis.legend(fontsize=8)
+    crosstalk_axis.grid(True, alpha=0.3)
 
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
+
+    # a 128-colour palette keeps the committed PNG to a third of its size
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
     plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(128).save(path, optimize=True)
     return Path(path)
 
 
 def main(argv):
-    usage = "usage: python3 -m pitar.channel write [PATH] | plot PATH"
-    if not argv or argv[0] not in ("write", "plot"):
+    usage = "usage: python3 -m pitar.channel write [PATH] | plot PATH | figures"
+    if not argv or argv[0] not in ("write", "plot", "figures"):
         print(usage, file=sys.stderr)
         return 2
     if argv[0] == "write":
         print(write(argv[1] if len(argv) > 1 else NETLIST))
+        return 0
+    if argv[0] == "figures":
+        if len(argv) != 1:
+            print(usage, file=sys.stderr)
+            return 2
+        print_figures()
         return 0
     if len(argv) != 2:
         print(usage, file=sys.stderr)

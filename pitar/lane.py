@@ -21,12 +21,19 @@ CODES = 128
 LANES_SHARING_CLOCK = 16
 NEIGHBOUR_SHIFTS = (42, 85)
 
-# deck timing (ns)
-CLOCK_START_NS = 0.5
-TX_RELEASE_NS = 1.7
-RX_RELEASE_NS = 6.7
+# deck timing (ns). Every supply ramps from 0 and the run starts with uic, because the whole
+# lane has no operating point that ngspice finds reliably; the PLL clock starts at the ramp's end.
+RAMP_NS = 1.0
+CLOCK_START_NS = 1.0
+TX_RELEASE_NS = 2.2
+RX_RELEASE_NS = 4.2
 WORD_NS = 4.0
 EDGE_PS = 40.0
+# the kit flip-flop's clock-to-q, for TX words that the bench drives in its place
+WORD_CLOCK_TO_Q_NS = 0.15
+# capture window of the kit flip-flop that reads the RX word (slow corner, fast edges)
+CAPTURE_SETUP_PS = 200.0
+CAPTURE_HOLD_PS = 100.0
 
 # calibration: one victim bit, then one bit on each neighbour
 PULSE_WORD = 0
@@ -36,10 +43,16 @@ PULSE_DT_PS = 5.0
 ZERO_WINDOW_PS = 1000.0
 NEIGHBOUR_PULSE_NS = (16.0, 21.0)
 CALIBRATION_STOP_NS = 25.5
+# clk_rx's running state is read over the calibration's last cycles
+RUNNING_WINDOW_NS = 4.0
 
 # transistor lane
-LANE_WORDS = 25
-LANE_TAIL_NS = 14.0
+LANE_WORDS = 17
+LANE_TAIL_NS = 10.0
+# clk_rx counts as settled once its duty at the spine, averaged over four cycles to smooth the
+# clock neighbours' crosstalk, stays within 1% of a period of its final value
+SETTLED_DUTY = 0.01
+SETTLED_AVERAGE = 4
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/tx_ser2.spice", "spice/tx_ser8.spice", "spice/tx_div.spice", "spice/tx_lane.spice",
@@ -57,7 +70,9 @@ class Design:
 
     levels: list
     kit_cells: Path | None = KIT_CELLS
-    dcdl_deck: Path | None = ROOT / "bench/dcdl.sp"
+    dcdl_deck: Path | None = ROOT / "bench/dcdl_table.sp"
+    dcdl_table: str = "dcdl_table.txt"
+    max_step_ps: float = 20.0
     clk_rx_input: str = "xlane.xrx_clock.xclk_rx.bias"
     ref_node: str = "xlane.xrx.ref"
     dcdl_out: str = "xlane.xrx.clk"
@@ -125,7 +140,7 @@ class Stimulus:
 
     code: int
     words: np.ndarray              # victim words, bit 0 first on the wire
-    word_change_ns: float          # when the first word appears at the word registers' D pins
+    word_change_ns: float          # when the first word appears at the serialiser's inputs
     neighbours: dict               # port name -> (bits, time of bit 0's edge at the source in ns)
     stop_ns: float
     clk_rx_ic: float | None = None
@@ -145,9 +160,10 @@ def lane_deck(title, setting, design, stimulus, vectors, waves_file):
     edge = EDGE_PS * 1e-12
     lines = [f"* {title}", *setting.include_lines(), *design.includes(setting), ""]
 
-    lines += ["* supplies, split for energy",
-              "v_tx vdd_tx 0 {vdd}", "v_rx vdd_rx 0 {vdd}", "v_dcdl vdd_dcdl 0 {vdd}",
-              "v_clk vdd_clk 0 {vdd}", "v_aux vdd_aux 0 {vdd}", ""]
+    ramp = f"pwl(0 0 {RAMP_NS:g}n {{vdd}})"
+    lines += ["* supplies, split for energy, ramped from 0",
+              f"v_tx vdd_tx 0 {ramp}", f"v_rx vdd_rx 0 {ramp}", f"v_dcdl vdd_dcdl 0 {ramp}",
+              f"v_clk vdd_clk 0 {ramp}", f"v_aux vdd_aux 0 {ramp}", ""]
 
     lines += ["* PLL clock through kit inverters",
               f"v_pll pll_source 0 pulse(0 {vdd:g} {CLOCK_START_NS}n {EDGE_PS:g}p {EDGE_PS:g}p 460p 1n)",
@@ -167,7 +183,7 @@ def lane_deck(title, setting, design, stimulus, vectors, waves_file):
         lines += [f"v_{name} {name}_source 0 {'{vdd}' if level else '0'}", f"r_{name} {name}_source {name} 1k"]
     lines.append("")
 
-    lines += ["* victim words at the word registers"]
+    lines += ["* victim words at the serialiser, timed as the word flip-flops would send them"]
     words = np.asarray(stimulus.words, dtype=np.int64)
     changes = (stimulus.word_change_ns + WORD_NS * np.arange(words.size)) * 1e-9
     for bit in range(WORD_BITS):
@@ -186,27 +202,19 @@ def lane_deck(title, setting, design, stimulus, vectors, waves_file):
     lines.append("")
 
     ports = ("clk1g rstb_tx rstb_rx en d0 d1 d2 d3 d4 d5 d6 d7 left right clock_left clock_right "
-             "sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 r0 r1 r2 r3 r4 r5 r6 r7 clkw "
+             "sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 q0 q1 q2 q3 q4 q5 q6 q7 clkw "
              "vdd_tx vdd_rx vdd_dcdl vdd_clk vdd_aux 0")
     lines += [_wrap(f"xlane {ports} lane"), ""]
 
     if stimulus.clk_rx_ic is not None:
-        lines += ["* clk_rx starts from its settled bias", f".ic v({design.clk_rx_input})={stimulus.clk_rx_ic:.6g}", ""]
+        # the pad starts at 0, so this also sets the coupling capacitor's charge
+        lines += ["* clk_rx starts from its running bias", f".ic v({design.clk_rx_input})={stimulus.clk_rx_ic:.6g}", ""]
 
     saved = " ".join(vectors)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-              _wrap(f"save {saved}"), f"tran 5p {stimulus.stop_ns:g}n 0 20p",
+              _wrap(f"save {saved}"), f"tran 5p {stimulus.stop_ns:g}n 0 {design.max_step_ps:g}p uic",
               _wrap(f"wrdata {waves_file} {saved}"), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def op_deck(title, setting, design, stimulus, vectors, values_file):
-    """The lane deck's operating point alone, with its node voltages written out."""
-    text = lane_deck(title, setting, design, stimulus, vectors, values_file)
-    control = text.index(".control")
-    saved = " ".join(vectors)
-    return text[:control] + "\n".join([".control", "set num_threads=1", "set numdgt=10", "op",
-                                       _wrap(f"print {saved} > {values_file}"), "quit", ".endc", ".end"]) + "\n"
 
 
 # waveforms
@@ -241,29 +249,19 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def captured_bits(t, words, clkw, vdd, after_s):
-    """Bits that the capture registers hold after each rising edge of clkw, q0 first."""
+def captured_bits(t, words, clkw, vdd, after_s, setup_s=CAPTURE_SETUP_PS * 1e-12, hold_s=CAPTURE_HOLD_PS * 1e-12):
+    """Bits that flip-flops on clkw's rising edges would take from words, q0 first.
+
+    Each bit is read setup_s before the edge. A bit that moves within hold_s after
+    the edge is marked in the second array, since a flip-flop could take either value.
+    """
     edges = crossings(t, clkw, vdd / 2, rising=True)
-    edges = edges[edges > after_s]
-    # read half a word clock after each edge, while the registers are still
-    samples = edges + 0.5 * WORD_NS * 1e-9
-    samples = samples[samples < t[-1]]
-    if samples.size == 0:
+    edges = edges[(edges > after_s) & (edges + hold_s < t[-1])]
+    if edges.size == 0:
         raise LaneError("clkw never rose after the RX reset was released")
-    levels = np.stack([np.interp(samples, t, word) for word in words], axis=1)
-    return (levels > vdd / 2).astype(np.uint8).ravel()
-
-
-def read_op(path, names):
-    """Node voltages from an ngspice `print` of an operating point."""
-    text = Path(path).read_text() if Path(path).is_file() else ""
-    found = {}
-    for name in names:
-        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not match:
-            raise LaneError(f"the operating point gave no value for {name}")
-        found[name] = float(match[1])
-    return found
+    before = np.stack([np.interp(edges - setup_s, t, word) for word in words], axis=1) > vdd / 2
+    after = np.stack([np.interp(edges + hold_s, t, word) for word in words], axis=1) > vdd / 2
+    return before.astype(np.uint8).ravel(), (before != after).ravel()
 
 
 # calibration
@@ -280,17 +278,31 @@ class Calibration:
     v_zero: float
     clock_offset_ps: float
     threshold_v: float
-    clock_pad_mean: float
-    clock_pad_start: float
+    clock_pad_mean: float          # clk_rx's pad and bias, averaged over the run's last cycles
+    clock_bias_mean: float
+    clock_bias_drift: float        # change of the bias mean over the window before those cycles (V)
     word_change_ns: float
-    coupling_gain: float
+    coupling_gain: float           # share of a pad step that reaches the bias node
+    charge_before_clock: float     # rise of the bias less the pad's coupled share, start to first cycle
+
+    def clk_rx_start(self):
+        """The bias node's starting value that puts clk_rx at its running state once the clock arrives.
+
+        The bias node's charge is tracked as its voltage less the pad's coupled share.
+        Running, it is the running bias mean less that share of the pad's mean. Before
+        the clock reaches the pad, the feedback resistor raises it from its start by
+        the amount that the calibration run shows (it starts at 0 there), so the lane
+        run starts that much lower.
+        """
+        running = self.clock_bias_mean - self.coupling_gain * self.clock_pad_mean
+        return running - self.charge_before_clock
 
 
 def _first_word_change_ns():
-    # clk250 first rises on the clk1g edge after the TX reset is released, and the word
-    # registers take a word on its falling edges; D moves half a word clock before each
+    # clk250 first rises on the clk1g edge after the TX reset is released. The word
+    # flip-flops take a word on its falling edges, half a word clock from the serialiser.
     first_fall = CLOCK_START_NS + math.ceil(TX_RELEASE_NS - CLOCK_START_NS) + WORD_NS / 2
-    return first_fall - WORD_NS / 2
+    return first_fall + WORD_CLOCK_TO_Q_NS
 
 
 def circular_offset(times_ps, period_ps, spread_ps=20.0):
@@ -303,22 +315,14 @@ def circular_offset(times_ps, period_ps, spread_ps=20.0):
     return float(np.mod(mean * period_ps / (2 * np.pi), period_ps))
 
 
-def clk_rx_trip(setting, design, run_dir, stimulus):
-    """The self-biased input's level at the operating point, where the coupling capacitor is open."""
-    nodes = [f"v({design.clk_rx_input})"]
-    deck = op_deck("PITAR lane operating point", setting, design, stimulus, nodes, "lane_op.txt")
-    run(deck, "lane_op", run_dir, outputs=["lane_op.txt"])
-    return read_op(Path(run_dir) / "lane_op.txt", nodes)[nodes[0]]
-
-
 def calibrate(setting, design, run_dir, delay0_ps=None):
-    """Pulses, zero level, threshold and clock offset from one run at code 0.
+    """Pulses, zero level, threshold, clock offset and clk_rx's running state from one run at code 0.
 
-    With the delay line's own delay at code 0 (delay0_ps, from its bench) the clock
-    offset is taken at the delay line's output in the lane, so that the line's load
-    there counts; without it, at the spine.
+    The run starts from ramped supplies, so clk_rx settles inside it. With the delay
+    line's own delay at code 0 (delay0_ps, from its table) the clock offset is taken
+    at the delay line's output in the lane, so that the line's load there counts;
+    without it, at the spine.
     """
-    vdd = setting.vdd
     word_change_ns = _first_word_change_ns()
     words = np.zeros(PULSE_WORD + 4, dtype=np.int64)
     words[PULSE_WORD] = 1 << PULSE_BIT
@@ -326,15 +330,11 @@ def calibrate(setting, design, run_dir, delay0_ps=None):
                   "right": (np.array([1], dtype=np.uint8), NEIGHBOUR_PULSE_NS[1])}
     stimulus = Stimulus(0, words, word_change_ns, neighbours, CALIBRATION_STOP_NS)
 
-    trip = clk_rx_trip(setting, design, run_dir, stimulus)
-    stimulus.clk_rx_ic = trip - vdd / 2
-
     vectors = calibration_vectors(design)
     deck = lane_deck("PITAR lane calibration at code 0", setting, design, stimulus, vectors, "calibration.txt")
     run(deck, "calibration", run_dir, outputs=["calibration.txt"])
     waves = read_wrdata(Path(run_dir) / "calibration.txt", vectors)
-    calibration = analyse_calibration(waves, vdd, design, stimulus, delay0_ps)
-    return calibration, trip
+    return analyse_calibration(waves, setting.vdd, design, stimulus, delay0_ps)
 
 
 def calibration_vectors(design):
@@ -392,32 +392,40 @@ def analyse_calibration(waves, vdd, design, stimulus, delay0_ps=None):
         raise LaneError(f"calibration: {node} does not toggle at the end of the run")
     clock_offset = circular_offset((rising - launch0) * 1e12 - delay0, 2 * UI_PS)
 
-    # clk_rx bias. The clock lane's latches settle in either state at the operating point, so
-    # the pad may start at either rail, and the lane run must find it where this run did. The
-    # gain is taken over the pad's first edge, before the feedback resistor moves the input.
+    # clk_rx's running state. The coupling gain is taken over the pad's first edge after the
+    # clock starts, which is too fast for the feedback resistor to move the bias.
     pad = waves["v(xlane.pad_clock_rx)"]
-    pad_start = float(pad[0])
-    first = crossings(t, pad, vdd / 2, rising=pad_start < vdd / 2)
-    if first.size == 0:
+    bias = waves[f"v({design.clk_rx_input})"]
+    edges_after = np.concatenate([crossings(t, pad, vdd / 2, rising=True), crossings(t, pad, vdd / 2, rising=False)])
+    edges_after = np.sort(edges_after[edges_after > CLOCK_START_NS * 1e-9])
+    if edges_after.size == 0:
         raise LaneError("calibration: the clock pad never toggles")
-    edge = (t >= first[0] - 0.15e-9) & (t <= first[0] + 0.15e-9)
-    gain = float(np.polyfit(pad[edge], waves[f"v({design.clk_rx_input})"][edge], 1)[0])
+    edge = (t >= edges_after[0] - 0.15e-9) & (t <= edges_after[0] + 0.15e-9)
+    gain = float(np.polyfit(pad[edge], bias[edge], 1)[0])
     if not 0.3 < gain <= 1.05:
         raise LaneError(f"calibration: clk_rx's input follows the pad with a gain of {gain:.2f}")
-    start = CLOCK_START_NS * 1e-9 + 2e-9
-    pad_mean = window_mean(t, pad, start, start + 4e-9)
+    # the charge that the bias node gains before the clock runs, as the mean over the clock's first cycle
+    first_rise = crossings(t, pad, vdd / 2, rising=True)
+    first_rise = first_rise[first_rise > CLOCK_START_NS * 1e-9][0]
+    first_cycle = (first_rise, first_rise + 2 * UI_PS * 1e-12)
+    charge = window_mean(t, bias, *first_cycle) - gain * window_mean(t, pad, *first_cycle) - (bias[0] - gain * pad[0])
+    window = RUNNING_WINDOW_NS * 1e-9
+    pad_mean = window_mean(t, pad, t[-1] - window, t[-1])
+    bias_mean = window_mean(t, bias, t[-1] - window, t[-1])
+    drift = bias_mean - window_mean(t, bias, t[-1] - 2 * window, t[-1] - window)
 
     threshold = window_mean(t, waves[f"v({design.ref_node})"], launch["victim"] - 2e-9, launch["victim"] + 2e-9)
     return Calibration(launch_ps=launch0 * 1e12, neighbour_lag_ps=lags, pulse_victim=pulses["victim"],
                        pulse_left=pulses["left"], pulse_right=pulses["right"], v_zero=zero["victim"],
                        clock_offset_ps=clock_offset, threshold_v=threshold, clock_pad_mean=pad_mean,
-                       clock_pad_start=pad_start, word_change_ns=word_change_ns, coupling_gain=gain)
+                       clock_bias_mean=bias_mean, clock_bias_drift=drift, word_change_ns=word_change_ns,
+                       coupling_gain=gain, charge_before_clock=charge)
 
 
 # delay table
 
 def delay_table(setting, design, run_dir):
-    """Run the delay line's own bench deck at this corner and return its delay table file."""
+    """Run the delay line's short table deck at this corner and return its delay table file."""
     deck_path = Path(design.dcdl_deck)
     if not deck_path.is_file():
         raise LaneError(f"missing file {deck_path}")
@@ -437,8 +445,8 @@ def delay_table(setting, design, run_dir):
         tail = [f".param vdd={setting.vdd}", ".param " + " ".join(f"lane_spare{n}=0" for n in range(20))]
     text = "\n".join([f"* delay table of {deck_path.name} at {setting.corner}", *setting.include_lines(),
                       *design.kit_lines(setting), *kept, *tail, ".end"])
-    run(text, "dcdl", run_dir, outputs=["dcdl_delays.txt"])
-    return Path(run_dir) / "dcdl_delays.txt"
+    run(text, "dcdl", run_dir, outputs=[design.dcdl_table])
+    return Path(run_dir) / design.dcdl_table
 
 
 # model and training
@@ -495,10 +503,10 @@ def train_lane(model, setting, run_dir):
     return result
 
 
-def model_stage(setting, design, run_dir):
+def model_stage(setting, design, run_dir, module=True):
     table = delay_table(setting, design, Path(run_dir) / "dcdl")
     delay_out, _ = read_delay_table(table)
-    calibration, trip = calibrate(setting, design, run_dir, delay0_ps=delay_out[0])
+    calibration = calibrate(setting, design, run_dir, delay0_ps=delay_out[0])
     parameters, model = build_model(calibration, table)
     parameters.save(Path(run_dir) / "lane_parameters.npz")
     result = train_lane(model, setting, run_dir)
@@ -509,9 +517,27 @@ def model_stage(setting, design, run_dir):
         "left_edge": result["left"],
         "right_edge": result["right"],
         "model_eye_width_ui": model.eye_width_ui(),
-        "margin_ui": model.bathtub(1e-12),
+        "lane_margin_ui": model.bathtub(1e-12),
+        "clk_rx_bias_drift_mv": calibration.clock_bias_drift * 1e3,
     }
-    return figures, calibration, model, trip
+    if module:
+        figures |= module_figures(parameters, result["code"], setting, run_dir)
+    return figures, calibration, model
+
+
+def module_figures(parameters, code, setting, run_dir):
+    """Cold wake and quick retrain of 18 lanes on the RTL, and the split-supply margins at the trained code."""
+    from pitar.model import split_supply_margins
+    from pitar.wake import wake_figures
+
+    folder = Path(run_dir) / "wake"
+    folder.mkdir(parents=True, exist_ok=True)
+    with _stdout_to(folder / "wake_stdout.log"):
+        wake = wake_figures(parameters, setting.seed, folder)
+    figures = {name: wake[name] for name in ("wake_time_us", "retrain_time_us", "margin_ui", "retrain_fallbacks")}
+    for case, margin in split_supply_margins(parameters, code, setting.vdd).items():
+        figures[f"split_{case}_mv"] = margin.margin_v * 1e3
+    return figures
 
 
 # transistor lane
@@ -528,7 +554,8 @@ class LaneResult:
     eye_bits: np.ndarray
     t_first: float
     threshold: float
-    clock_pad_start: float
+    clk_rx_settle_ns: float
+    capture_violations: int
 
 
 def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
@@ -549,7 +576,7 @@ def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
 def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_WORDS, latency_ps=None, least_bits=127):
     vdd = setting.vdd
     stimulus, sent_stream = lane_stimulus(code, calibration, clk_rx_ic, words)
-    outputs = [f"v(r{bit})" for bit in range(WORD_BITS)]
+    outputs = [f"v(q{bit})" for bit in range(WORD_BITS)]
     supplies = {"tx": "i(v_tx)", "rx": "i(v_rx)", "dcdl": "i(v_dcdl)", "clock": "i(v_clk)"}
     vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", "v(xlane.pad_clock_rx)", "v(xlane.spine)",
                f"v({design.clk_rx_input})", *outputs, *supplies.values()]
@@ -560,9 +587,9 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     launch0 = calibration.launch_ps * 1e-12
     ui = UI_PS * 1e-12
 
-    # bits: every victim bit launched well after the RX reset that still reaches the capture registers
-    received = captured_bits(t, [waves[name] for name in outputs], waves["v(clkw)"], vdd, RX_RELEASE_NS * 1e-9)
-    first = int(math.ceil((RX_RELEASE_NS * 1e-9 + 4e-9 - launch0) / ui))
+    # bits: every victim bit launched well after the RX reset that still reaches the word flip-flops
+    received, unsure = captured_bits(t, [waves[name] for name in outputs], waves["v(clkw)"], vdd, RX_RELEASE_NS * 1e-9)
+    first = max(0, int(math.ceil((RX_RELEASE_NS * 1e-9 + 4e-9 - launch0) / ui)))
     last = sent_stream.size
     if last - first < least_bits:
         raise LaneError(f"only {last - first} bits can be compared, fewer than {least_bits}")
@@ -570,6 +597,19 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     if received.size < sent.size:
         raise LaneError(f"{received.size} bits were captured, fewer than the {sent.size} compared")
     errors, compared, latency = measure.compare_bits(sent, received)
+    # a bit that moved inside the flip-flop's capture window counts as wrong, even where it was read right
+    violations = 0
+    if latency is not None:
+        window = slice(latency, latency + sent.size)
+        violations = int(np.count_nonzero(unsure[window] & (received[window] == sent)))
+        errors += violations
+
+    # clk_rx's settling at the spine, from the clock pad's first edge
+    pad_edges = crossings(t, waves["v(xlane.pad_clock_rx)"], vdd / 2, rising=True)
+    if pad_edges.size == 0:
+        raise LaneError("the clock pad never toggles in the lane run")
+    settle = measure.settling_time(t, waves["v(xlane.spine)"], vdd / 2, SETTLED_DUTY,
+                                   average_cycles=SETTLED_AVERAGE) - pad_edges[0]
 
     # eye at the slicer input over the same bits
     threshold = float(np.mean(waves[f"v({design.ref_node})"]))
@@ -587,7 +627,7 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     energy = measure.energy_per_bit(t, currents, vdd, t_start, t_stop, span_bits)
 
     return LaneResult(errors, compared, latency, eye, energy, t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, threshold,
-                      float(waves["v(xlane.pad_clock_rx)"][0]))
+                      settle * 1e9, violations)
 
 
 def plot_eye(result, path):
@@ -612,12 +652,9 @@ def plot_eye(result, path):
     plt.close(figure)
 
 
-def lane_stage(setting, design, run_dir, code, calibration, model, trip, plot=None):
-    clk_rx_ic = trip - calibration.coupling_gain * (calibration.clock_pad_mean - calibration.clock_pad_start)
-    result = run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, latency_ps=model.latency_ps())
-    if abs(result.clock_pad_start - calibration.clock_pad_start) > 0.1 * setting.vdd:
-        raise LaneError("the clock pad started at the other rail than in the calibration, so clk_rx did not "
-                        "start from its settled bias")
+def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
+    result = run_lane(setting, design, run_dir, code, calibration, calibration.clk_rx_start(),
+                      latency_ps=model.latency_ps())
     np.savez(Path(setting.run_dir) / "lane_eye.npz", t=result.t, v=result.v, bits=result.eye_bits, t_first=result.t_first,
              ui=UI_PS * 1e-12, threshold=result.threshold)
     if plot:
@@ -628,6 +665,8 @@ def lane_stage(setting, design, run_dir, code, calibration, model, trip, plot=No
         "eye_width_ui": result.eye.width_ui,
         "eye_height_mv": result.eye.height_v * 1e3,
         "energy_pj_per_bit": result.energy_pj_per_bit,
+        "capture_violations": result.capture_violations,
+        "clk_rx_settle_ns": result.clk_rx_settle_ns,
     }
     if result.eye.width_ui <= 0:
         raise LaneError("the transistor eye is closed, so the model's eye width cannot be compared", figures)
@@ -659,11 +698,12 @@ def main(argv=None):
         run_dir = setting.run_dir
         run_dir.mkdir(parents=True, exist_ok=True)
         design = Design.repository()
-        figures, calibration, model, trip = model_stage(setting, design, run_dir)
+        # the lane bench needs only the trained code, so it leaves out the module's wake
+        figures, calibration, model = model_stage(setting, design, run_dir, module=arguments.stage == "model")
         _print(figures)
         if arguments.stage == "lane":
             _print(lane_stage(setting, design, run_dir / "lane", figures["trained_code"], calibration, model,
-                              trip, arguments.plot))
+                              arguments.plot))
     except LaneError as error:
         if len(error.args) > 1:
             _print(error.args[1])

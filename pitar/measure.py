@@ -287,3 +287,43 @@ def edges(passing):
     if best is None:
         return None
     return best[0], best[1], (best[0] + best[1]) // 2
+
+
+def settling_time(t, v, level, tolerance, reference_cycles=4, average_cycles=1):
+    """When a clock's duty cycle has settled: the start of the first rising-edge cycle
+    after which the duty, averaged over average_cycles whole cycles from each cycle on,
+    stays within tolerance of the mean duty of the last reference_cycles cycles. Duty
+    and tolerance are fractions of a period.
+    """
+    t, v = _waveform(t, v)
+    level = _finite_scalar("level", level)
+    tolerance = _finite_scalar("tolerance", tolerance)
+    if not 0 < tolerance < 0.5:
+        raise ValueError("tolerance must lie between 0 and 0.5 of a period")
+    for name, count in (("reference_cycles", reference_cycles), ("average_cycles", average_cycles)):
+        if int(count) != count or count < 1:
+            raise ValueError(f"{name} must be a positive integer")
+
+    shifted = v - level
+    up = np.flatnonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))
+    down = np.flatnonzero((shifted[:-1] > 0) & (shifted[1:] <= 0))
+    rising = t[up] - shifted[up] * (t[up + 1] - t[up]) / (shifted[up + 1] - shifted[up])
+    falling = t[down] - shifted[down] * (t[down + 1] - t[down]) / (shifted[down + 1] - shifted[down])
+
+    duty = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < stop)]
+        if inside.size != 1:
+            raise ValueError(f"the cycle from {start:.4g} s has {inside.size} falling crossings, not one")
+        duty.append((inside[0] - start) / (stop - start))
+    duty = np.array(duty)
+    if duty.size < max(reference_cycles, average_cycles) + 1:
+        raise ValueError(f"only {duty.size} whole cycles, too few to judge settling")
+
+    final = duty[-reference_cycles:].mean()
+    averaged = np.convolve(duty, np.ones(int(average_cycles)) / average_cycles, mode="valid")
+    outside = np.flatnonzero(np.abs(averaged - final) > tolerance)
+    first_settled = 0 if outside.size == 0 else outside[-1] + 1
+    if first_settled > duty.size - reference_cycles:
+        raise ValueError("the duty cycle is still moving in the last cycles")
+    return float(rising[first_settled])

@@ -2,6 +2,7 @@
 
 import os
 from dataclasses import dataclass, fields, replace
+from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import brentq
@@ -188,16 +189,49 @@ def at_supplies(parameters, vdd_tx, vdd_rx, vdd):
     parameters must have been measured with both dies at vdd.
     """
     vdd = _number("vdd", vdd)
-    tx = _number("vdd_tx", vdd_tx) / vdd
-    rx = _number("vdd_rx", vdd_rx) / vdd
-    if vdd <= 0 or tx <= 0 or rx <= 0:
+    vdd_tx = _number("vdd_tx", vdd_tx)
+    vdd_rx = _number("vdd_rx", vdd_rx)
+    if vdd <= 0 or vdd_tx <= 0 or vdd_rx <= 0:
         raise ValueError("supplies must be positive")
+    tx = vdd_tx / vdd
+    rx = vdd_rx / vdd
     return replace(parameters,
                    pulse_victim=parameters.pulse_victim * tx,
                    pulse_left=parameters.pulse_left * tx,
                    pulse_right=parameters.pulse_right * tx,
                    v_zero=parameters.v_zero * tx,
                    threshold_v=parameters.threshold_v * rx)
+
+
+class VoltageMargin(NamedTuple):
+    """Vertical eye at one code's sampling instants, the worse of the even and odd slicer."""
+
+    height_v: float      # lowest one less highest zero
+    centre_v: float      # midway between them
+    threshold_v: float   # ref plus the slicer's offset
+    margin_v: float      # half the height less the threshold's distance from the centre
+
+
+SPLIT_CASES = {"tx_high_rx_low": (1.26, 1.14), "tx_low_rx_high": (1.14, 1.26)}
+
+
+def split_supply_margins(parameters, code, vdd, cases=None, n_bits=1270):
+    """Voltage margin at a trained code with the two dies on different supplies.
+
+    Each case is (vdd_tx, vdd_rx); the default pair puts one die 5% high and the
+    other 5% low. The eye centres on half the TX supply while ref is half the RX
+    supply, and the margin is half the eye height less that threshold error, at the
+    code's mean sampling instants. No random jitter or voltage noise is added, so
+    the figure is the deterministic margin left for offset, noise and kickback.
+    """
+    cases = SPLIT_CASES if cases is None else cases
+    if not cases:
+        raise ValueError("no supply case given")
+    margins = {}
+    for name, (vdd_tx, vdd_rx) in cases.items():
+        split = at_supplies(parameters, vdd_tx, vdd_rx, vdd)
+        margins[name] = LaneModel(split).voltage_margin(code, n_bits)
+    return margins
 
 
 class LaneModel:
@@ -248,26 +282,51 @@ class LaneModel:
         self.neighbours = state["neighbours"]
         self._prepare()
 
-    def _pulse(self, pulse, tau):
+    def _grid_points(self, tau):
         # linear interpolation on the even grid, zero before launch and after the end
         position = tau / self.parameters.dt_ps
         index = np.floor(position).astype(np.int64)
         fraction = position - index
-        inside = (index >= 0) & (index < pulse.size - 1)
-        index = np.where(inside, index, 0)
+        inside = (index >= 0) & (index < self.parameters.pulse_victim.size - 1)
+        return np.where(inside, index, 0), np.where(inside, fraction, 0.0), inside
+
+    @staticmethod
+    def _interpolate(pulse, points):
+        index, fraction, inside = points
         value = pulse[index] + fraction * (pulse[index + 1] - pulse[index])
         return np.where(inside, value, 0.0)
 
-    def _slicer_input_chunk(self, times, jitter):
+    def _pulse(self, pulse, tau):
+        return self._interpolate(pulse, self._grid_points(tau))
+
+    def _own_streams(self):
+        if self.neighbours == "quiet":
+            return prbs.prbs7_at, None, None
+        return (prbs.prbs7_at,
+                lambda bit: prbs.prbs7_at(bit + NEIGHBOUR_SHIFTS[0]),
+                lambda bit: prbs.prbs7_at(bit + NEIGHBOUR_SHIFTS[1]))
+
+    @staticmethod
+    def _stream_bits(name, stream, bit):
+        values = np.asarray(stream(bit))
+        if values.shape != bit.shape or values.dtype.kind not in "biu" or values.size and (
+                values.min() < 0 or values.max() > 1):
+            raise ValueError(f"the {name} stream must give one bit, 0 or 1, for every bit number")
+        return values.astype(np.int8)
+
+    def _slicer_input_chunk(self, times, jitter, streams):
         lane = self.parameters
+        victim, left, right = streams
         newest = np.floor(times / lane.ui_ps).astype(np.int64) + 1
         bit = newest[:, None] - np.arange(self._span)[None, :]
         tau = times[:, None] - bit * lane.ui_ps
         tau_victim = tau - self._data_jitter[np.mod(bit, JITTER_TABLE_BITS)] if jitter else tau
-        v = (prbs.prbs7_at(bit) * self._pulse(lane.pulse_victim, tau_victim)).sum(axis=1)
-        if self.neighbours == "prbs":
-            v += (prbs.prbs7_at(bit + NEIGHBOUR_SHIFTS[0]) * self._pulse(lane.pulse_left, tau)).sum(axis=1)
-            v += (prbs.prbs7_at(bit + NEIGHBOUR_SHIFTS[1]) * self._pulse(lane.pulse_right, tau)).sum(axis=1)
+        v = (self._stream_bits("victim", victim, bit) * self._pulse(lane.pulse_victim, tau_victim)).sum(axis=1)
+        # the neighbours carry no data jitter, so they share one set of grid points
+        points = self._grid_points(tau) if left is not None or right is not None else None
+        for name, stream, pulse in (("left", left, lane.pulse_left), ("right", right, lane.pulse_right)):
+            if stream is not None:
+                v += (self._stream_bits(name, stream, bit) * self._interpolate(pulse, points)).sum(axis=1)
         return lane.v_zero + v
 
     def _waveform_by_convolution(self, n_points):
@@ -289,15 +348,23 @@ class LaneModel:
         start = history * per_ui
         return lane.v_zero + v[start:start + n_points]
 
-    def slicer_input(self, times_ps, jitter=True):
-        """Slicer-input voltage at the given times (ps from bit 0's launch)."""
+    def slicer_input(self, times_ps, jitter=True, streams=None):
+        """Slicer-input voltage at the given times (ps from bit 0's launch).
+
+        streams, if given, is (victim, left, right): functions from bit numbers to
+        the bits sent, with None for a quiet neighbour. Without it the lane's own
+        PRBS7 streams are sent.
+        """
         times = np.asarray(times_ps, dtype=float)
         flat = times.ravel()
         if not np.all(np.isfinite(flat)):
             raise ValueError("times must be finite")
+        streams = self._own_streams() if streams is None else streams
+        if len(streams) != 3 or not callable(streams[0]) or not all(s is None or callable(s) for s in streams[1:]):
+            raise ValueError("streams must be a victim function and two neighbour functions or None")
         v = np.empty_like(flat)
         for start in range(0, flat.size, CHUNK):
-            v[start:start + CHUNK] = self._slicer_input_chunk(flat[start:start + CHUNK], jitter)
+            v[start:start + CHUNK] = self._slicer_input_chunk(flat[start:start + CHUNK], jitter, streams)
         return v.reshape(times.shape)
 
     def sample_times(self, code, n_bits, start_bit, jitter=True):
@@ -318,6 +385,26 @@ class LaneModel:
         times = self.sample_times(code, n_bits, start_bit)
         decision = self.slicer_input(times) > self.parameters.threshold_v + self.parameters.offset_v
         return decision.astype(np.uint8)
+
+    def receive_stream(self, code, n_bits, start_bit, victim, left=None, right=None):
+        """receive() for any bits sent: victim, left and right map bit numbers to bits.
+
+        A neighbour given as None is quiet. The functions are asked for every bit
+        whose pulse reaches a sample, which runs a few bits past the last one
+        decided, because the clock path delays the samples.
+        """
+        if not callable(victim):
+            raise ValueError("the victim stream must be a function of the bit number")
+        times = self.sample_times(code, n_bits, start_bit)
+        v = self.slicer_input(times, streams=(victim, left, right))
+        return (v > self.parameters.threshold_v + self.parameters.offset_v).astype(np.uint8)
+
+    def reach_bits(self):
+        """How many bits past a decided bit its sample can need, at any code and skew."""
+        lane = self.parameters
+        latest = lane.clock_offset_ps + max(lane.delay_ps.max(), lane.delay_outb_ps.max()) + lane.ui_ps
+        latest += 8 * max(lane.jitter_clock_ps, lane.jitter_data_ps)
+        return max(int(np.ceil(latest / lane.ui_ps)) + 1, 1)
 
     def scan_errors(self, settle_words=8, window_words=16, word_bits=16, first_bit=0):
         """Errors at every code as the phase scan's self-synchronising checker counts them.
@@ -394,27 +481,71 @@ class LaneModel:
         return measure.eye_from_samples(phases, samples, bits, threshold)
 
     def eye_width_ui(self, n_bits=1270, jitter=False):
+        """Eye width (UI) at the slicer input over n_bits of PRBS7 on the victim and both neighbours.
+
+        Without jitter it holds ISI and crosstalk only. With jitter every bit carries
+        its own draw of the parameters' clock and data jitter (3 ps rms each by
+        default), so the width closes by the few sigma that n_bits can reach, not by
+        what a rate of 1e-12 would see (see bathtub).
+        """
         return self.eye(n_bits, jitter=jitter).width_ui
 
-    def bathtub(self, ber=1e-12, n_bits=1270):
-        """Timing margin (UI) at a bit error rate, in the dual-Dirac form.
+    def _sampled_slot(self, delay_ps):
+        # slot at the slicer input, counted from the decided bit, that a sample falls in
+        lane = self.parameters
+        return int(np.floor((lane.clock_offset_ps + delay_ps + lane.skew_ps - self.latency_ps()) / lane.ui_ps))
 
-        The deterministic eye edges come from the eye without jitter, and the
-        clock and data jitter add in quadrature around each edge. We take
-        every transition at the edge (transition density 1), which is the
-        conservative end of the form.
+    def voltage_margin(self, code, n_bits=1270):
+        """Vertical eye at a code's mean sampling instants, as VoltageMargin.
+
+        Even bits are sampled on the out table and odd bits on the outb table, and
+        the worse of the two is returned. Each sample is judged against the bit
+        whose slot it falls in. There is no jitter and no voltage noise in it.
         """
+        lane = self.parameters
+        code = _integer("code", code, 0, CODES - 1)
+        n_bits = _integer("n_bits", n_bits, minimum=4)
+        threshold = lane.threshold_v + lane.offset_v
+        bit = np.arange(n_bits, dtype=np.int64)
+        v = self.slicer_input(self.sample_times(code, n_bits, 0, jitter=False), jitter=False)
+        worst = None
+        for parity, delay in ((0, lane.delay_ps[code]), (1, lane.delay_outb_ps[code])):
+            mine = bit % 2 == parity
+            sent = prbs.prbs7_at(bit[mine] + self._sampled_slot(delay))
+            lowest_one = v[mine][sent == 1].min()
+            highest_zero = v[mine][sent == 0].max()
+            height = lowest_one - highest_zero
+            centre = 0.5 * (lowest_one + highest_zero)
+            found = VoltageMargin(float(height), float(centre), float(threshold),
+                                  float(0.5 * height - abs(centre - threshold)))
+            if worst is None or found.margin_v < worst.margin_v:
+                worst = found
+        return worst
+
+    def jitter_terms(self, n_bits=1270):
+        """The dual-Dirac terms that bathtub() assumes, in UI: (DJ, RJ rms).
+
+        DJ is the closure of the eye without jitter over n_bits of PRBS7 on the
+        victim and both neighbours (ISI and crosstalk); RJ is the clock and data
+        jitter in quadrature (4.24 ps for 3 ps on each). Duty error, supply noise
+        and the slicer's aperture are in neither.
+        """
+        lane = self.parameters
+        width = self.eye(n_bits, jitter=False).width_ui
+        return float(1.0 - width), float(np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps)
+
+    def _bathtub_edges(self, ber, n_bits):
         ber = _number("ber", ber)
         if not 0 < ber < 0.5:
             raise ValueError("ber must lie between 0 and 0.5")
         lane = self.parameters
         found = self.eye(n_bits, jitter=False)
         if found.width_ui <= 0:
-            return 0.0
+            return None
         left, right = found.left_ui, found.left_ui + found.width_ui
         sigma = np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps
         if sigma == 0:
-            return found.width_ui
+            return left, right
 
         def log_excess(x):
             tails = np.logaddexp(log_ndtr(-(x - left) / sigma), log_ndtr(-(right - x) / sigma))
@@ -422,7 +553,92 @@ class LaneModel:
 
         centre = 0.5 * (left + right)
         if log_excess(centre) >= 0:
+            return None
+        return brentq(log_excess, left, centre, xtol=1e-9), brentq(log_excess, centre, right, xtol=1e-9)
+
+    def code_margin_ui(self, code, ber=1e-12, n_bits=1270):
+        """Timing margin (UI) at a bit error rate around one code's sampling instants.
+
+        It is twice the distance from the worse of the even and odd mean sampling
+        instants to the nearer edge of the bathtub at that rate, so a centred code
+        gets the bathtub's whole opening and a code off centre or a duty error
+        costs twice its offset. Negative when an instant lies outside the opening.
+        The jitter assumed is that of bathtub().
+        """
+        lane = self.parameters
+        code = _integer("code", code, 0, CODES - 1)
+        found = self._bathtub_edges(ber, n_bits)
+        if found is None:
             return 0.0
-        start = brentq(log_excess, left, centre, xtol=1e-9)
-        stop = brentq(log_excess, centre, right, xtol=1e-9)
+        start, stop = found
+        worst = np.inf
+        for delay in (lane.delay_ps[code], lane.delay_outb_ps[code]):
+            # phase of the sample against the nearest eye, as the eye counts phases
+            centre = 0.5 * (start + stop)
+            phase = (lane.clock_offset_ps + delay + lane.skew_ps - self.latency_ps()) / lane.ui_ps
+            phase = centre + np.mod(phase - centre + 0.5, 1.0) - 0.5
+            worst = min(worst, phase - start, stop - phase)
+        return float(2 * worst)
+
+    def bathtub(self, ber=1e-12, n_bits=1270):
+        """Timing margin (UI) at a bit error rate, in the dual-Dirac form.
+
+        The deterministic jitter is taken as two Diracs at the edges of the eye
+        without jitter (ISI and both neighbours' crosstalk over n_bits of PRBS7),
+        and the random jitter as a Gaussian of the clock and data jitter in
+        quadrature, 4.24 ps rms for the default 3 ps on each, around each edge.
+        We take every transition at the edge (transition density 1), which is
+        the conservative end of the form. The rate is an estimate: duty error,
+        supply noise and the slicer's aperture are not in it.
+        """
+        found = self._bathtub_edges(ber, n_bits)
+        if found is None:
+            return 0.0
+        start, stop = found
         return float(stop - start)
+
+
+def receive_lanes(models, codes, n_bits, start_bit, streams):
+    """receive_stream() of several lanes at once, each at its own code and with its own streams.
+
+    The lanes must share their pulses, zero level and time grid, as the lanes of one
+    module at one corner do; skew, jitter seed, delay tables, threshold and offset
+    may differ. The result is exactly what each lane's receive_stream() gives, as
+    one row a lane, at a fraction of the cost.
+    """
+    models = list(models)
+    if not models or len(codes) != len(models) or len(streams) != len(models):
+        raise ValueError("give one code and one set of streams for every lane")
+    first = models[0].parameters
+    for model in models[1:]:
+        lane = model.parameters
+        if (lane.ui_ps, lane.dt_ps, lane.v_zero) != (first.ui_ps, first.dt_ps, first.v_zero) or not all(
+                np.array_equal(getattr(lane, name), getattr(first, name))
+                for name in ("pulse_victim", "pulse_left", "pulse_right")):
+            raise ValueError("the lanes do not share their pulses")
+    for victim, left, right in streams:
+        if not callable(victim) or not all(s is None or callable(s) for s in (left, right)):
+            raise ValueError("streams must be a victim function and two neighbour functions or None")
+
+    times = np.stack([model.sample_times(code, n_bits, start_bit) for model, code in zip(models, codes)])
+    span = models[0]._span
+    bit = np.floor(times / first.ui_ps).astype(np.int64)[:, :, None] + 1 - np.arange(span)[None, None, :]
+    tau = times[:, :, None] - bit * first.ui_ps
+    table_index = np.mod(bit, JITTER_TABLE_BITS)
+    tau_victim = tau - np.stack([model._data_jitter[table_index[row]] for row, model in enumerate(models)])
+
+    def sent(position, choose):
+        values = np.zeros(bit.shape, dtype=np.int8)
+        for row, lane_streams in enumerate(streams):
+            stream = lane_streams[position]
+            if stream is not None:
+                values[row] = LaneModel._stream_bits(choose, stream, bit[row])
+        return values
+
+    model = models[0]
+    v = (sent(0, "victim") * model._pulse(first.pulse_victim, tau_victim)).sum(axis=2)
+    points = model._grid_points(tau)
+    v += (sent(1, "left") * model._interpolate(first.pulse_left, points)).sum(axis=2)
+    v += (sent(2, "right") * model._interpolate(first.pulse_right, points)).sum(axis=2)
+    level = np.array([m.parameters.threshold_v + m.parameters.offset_v for m in models])[:, None]
+    return (first.v_zero + v > level).astype(np.uint8)

@@ -1,6 +1,7 @@
-* lane: clocks, resets and en; victim word d0-d7; neighbour bits; delay code; captured word r0-r7 on clkw; split supplies
+* lane: clocks, resets and en; victim word d0-d7 at the serialiser; neighbour bits; delay code;
+* deserialised word q0-q7 with its clock clkw; split supplies
 .subckt lane clk1g rstb_tx rstb_rx en d0 d1 d2 d3 d4 d5 d6 d7 left right clock_left clock_right
-+ sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 r0 r1 r2 r3 r4 r5 r6 r7 clkw
++ sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 q0 q1 q2 q3 q4 q5 q6 q7 clkw
 + vdd_tx vdd_rx vdd_dcdl vdd_clk vdd_aux vss
 
 * TX clock dividers, shared by the module
@@ -12,20 +13,13 @@ c_clk250_lanes clk250 vss 130f
 * clk125 feeds the TX word logic: one flip-flop clock pin and 20 fF of wire
 c_clk125_logic clk125 vss 25f
 
-* TX word registers, RTL flip-flops in silicon; they take a word on the falling edge of
-* clk250, half a word clock away from the rising edge on which the serialiser takes it
-xwordclk clk250b clk250 vdd_aux vss sg13g2_inv_1
-xreg0 dq0 clk250b d0 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg1 dq1 clk250b d1 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg2 dq2 clk250b d2 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg3 dq3 clk250b d3 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg4 dq4 clk250b d4 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg5 dq5 clk250b d5 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg6 dq6 clk250b d6 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
-xreg7 dq7 clk250b d7 rstb_tx vdd_aux vss sg13g2_dfrbpq_1
+* The TX word comes from RTL flip-flops on the falling edge of clk250 in silicon. Here the
+* bench drives d0-d7 straight into the serialiser, so clk250 keeps the load of their clock
+* pins: eight of about 1.5 fF, and the local inverter
+c_clk250_words clk250 vss 15f
 
 * victim data lane
-xtx dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 clk1g clk500 clk250 pad_tx vdd_tx vss tx_lane
+xtx d0 d1 d2 d3 d4 d5 d6 d7 clk1g clk500 clk250 pad_tx vdd_tx vss tx_lane
 
 * neighbour data lanes, driver and pad only
 xdrv_left left pad_left vdd_aux vss tx_driver
@@ -63,15 +57,25 @@ c_div8_logic div8 vss 25f
 xrx pad_rx spine sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 rstb_rx
 + q0 q1 q2 q3 q4 q5 q6 q7 clkw vdd_rx vdd_dcdl vss rx_lane
 
-* RX word capture, RTL flip-flops in silicon
-xcap0 r0 clkw q0 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap1 r1 clkw q1 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap2 r2 clkw q2 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap3 r3 clkw q3 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap4 r4 clkw q4 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap5 r5 clkw q5 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap6 r6 clkw q6 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
-xcap7 r7 clkw q7 rstb_rx vdd_aux vss sg13g2_dfrbpq_1
+* The RX word is read at clkw's edge by RTL flip-flops in silicon. The bench reads q0-q7
+* itself, so only the D pin of each flip-flop stays: the n and p gates of the kit flip-flop's
+* input stage (0.42/0.13 each), with the clock pins' 12 fF added to clkw
+xdn0 vss q0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp0 vdd_aux q0 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn1 vss q1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp1 vdd_aux q1 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn2 vss q2 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp2 vdd_aux q2 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn3 vss q3 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp3 vdd_aux q3 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn4 vss q4 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp4 vdd_aux q4 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn5 vss q5 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp5 vdd_aux q5 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn6 vss q6 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp6 vdd_aux q6 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+xdn7 vss q7 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xdp7 vdd_aux q7 vdd_aux vdd_aux sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 * clkw also clocks the lane's FIFO write side: eight more flip-flop clock pins and 40 fF of wire
-c_clkw_fifo clkw vss 60f
+c_clkw_fifo clkw vss 72f
 .ends lane

@@ -24,7 +24,7 @@ let volts = v(a)
 let code = 0
 while code < 128
   let delay = 100 + code * 8 * volts / 1.2
-  echo "$&code $&delay $&delay" >> dcdl_delays.txt
+  echo "$&code $&delay $&delay" >> dcdl_table.txt
   let code = code + 1
 end
 .endc
@@ -36,8 +36,8 @@ def fake_dcdl_deck(folder):
     (folder / "cells").mkdir()
     (folder / "cells/load.spice").write_text(".subckt load a vss\nr1 a vss 1k\n.ends load\n")
     (folder / "bench").mkdir()
-    (folder / "bench/dcdl.sp").write_text(FAKE_DCDL)
-    return folder / "bench/dcdl.sp"
+    (folder / "bench/dcdl_table.sp").write_text(FAKE_DCDL)
+    return folder / "bench/dcdl_table.sp"
 
 
 def behavioural_design(tx_lane="tx_lane.spice", dcdl_deck=None):
@@ -50,6 +50,8 @@ def behavioural_design(tx_lane="tx_lane.spice", dcdl_deck=None):
         # the stand-in line's ideal switches act on time steps, so its output edges jitter by
         # up to a step and the spine stands in for it
         dcdl_out="xlane.spine",
+        # ideal switches move on time steps, so the stand-ins need a finer step than transistors
+        max_step_ps=5.0,
     )
 
 
@@ -61,7 +63,7 @@ def behavioural_setting(folder):
 def calibrated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("calibration")
     setting = behavioural_setting(folder)
-    calibration, _ = lane.calibrate(setting, behavioural_design(), folder)
+    calibration = lane.calibrate(setting, behavioural_design(), folder)
     return setting, calibration
 
 
@@ -113,13 +115,16 @@ def test_delay_table_takes_corner_vdd_and_relative_includes(tmp_path):
 def test_model_stage_on_stand_ins(tmp_path):
     setting = behavioural_setting(tmp_path)
     design = behavioural_design(dcdl_deck=fake_dcdl_deck(tmp_path))
-    figures, calibration, model, _ = lane.model_stage(setting, design, tmp_path)
+    figures, calibration, model = lane.model_stage(setting, design, tmp_path)
     assert figures["left_edge"] < figures["trained_code"] < figures["right_edge"]
     assert figures["trained_code"] == (figures["left_edge"] + figures["right_edge"]) // 2
     # an eye of about 0.9 UI spans some 55 codes of 8 ps
     assert 40 < figures["right_edge"] - figures["left_edge"] < 70
     assert 0.8 < figures["model_eye_width_ui"] <= 1.0
-    assert 0 < figures["margin_ui"] < figures["model_eye_width_ui"]
+    assert 0 < figures["lane_margin_ui"] < figures["model_eye_width_ui"]
+    assert 0 < figures["margin_ui"] < 1
+    assert 0 < figures["wake_time_us"] < 60
+    assert figures["split_tx_high_rx_low_mv"] > 0
     assert (tmp_path / "lane_parameters.npz").is_file()
 
 
@@ -168,16 +173,23 @@ def test_crossings_known_edges():
 
 
 def test_captured_bits_order_and_edges():
-    # two words on a 250 MHz clkw: 0b10110010 then 0b01001101, q0 first
+    # two words on a 250 MHz clkw rising at 2, 6 and 10 ns: 0b10110010 then 0b01001101, q0 first
     t = np.linspace(0, 12e-9, 12001)
     clkw = np.where((t % 4e-9) >= 2e-9, 1.2, 0.0)
     first, second = [0, 1, 0, 0, 1, 1, 0, 1], [1, 0, 1, 1, 0, 0, 1, 0]
-    words = []
-    for bit in range(8):
-        level = np.where(t < 6.2e-9, first[bit], second[bit]) * 1.2
-        words.append(level)
-    got = lane.captured_bits(t, words, clkw, 1.2, after_s=1e-9)
-    assert got.tolist() == first + second
+    words = [np.where(t < 4e-9, first[bit], second[bit]) * 1.2 for bit in range(8)]
+    got, unsure = lane.captured_bits(t, words, clkw, 1.2, after_s=1e-9)
+    assert got.tolist() == first + second + second
+    assert not unsure.any()
+
+    # a word that changes 50 ps after the 6 ns edge is read as the old word and marked unsure,
+    # one that changes 150 ps after it is not
+    changed = (np.array(first) != np.array(second)).tolist()
+    for delay, marked in ((50e-12, True), (150e-12, False)):
+        late = [np.where(t < 6e-9 + delay, first[bit], second[bit]) * 1.2 for bit in range(8)]
+        got, unsure = lane.captured_bits(t, late, clkw, 1.2, after_s=1e-9)
+        assert got.tolist() == first + first + second
+        assert unsure.tolist() == [False] * 8 + [flag and marked for flag in changed] + [False] * 8
 
     with pytest.raises(lane.LaneError):
         lane.captured_bits(t, words, clkw, 1.2, after_s=11e-9)

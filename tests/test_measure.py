@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pitar.measure import compare_bits, edges, energy_per_bit, eye, find_t_first
+from pitar.measure import compare_bits, edges, energy_per_bit, eye, find_t_first, settling_time
 from pitar.prbs import prbs7
 
 UI = 500.0
@@ -268,3 +268,61 @@ def test_one_failing_code_splits_a_run():
 def test_edges_bad_input_raises(passing):
     with pytest.raises(ValueError):
         edges(passing)
+
+
+def _clock(high_of_cycle, period=1e-9, cycles=40, edge=20e-12):
+    """A clock with its high time (at mid-swing) given a cycle, and linear edges."""
+    times, levels = [0.0], [0.0]
+    for k in range(cycles):
+        start = (k + 0.25) * period
+        stop = start + high_of_cycle(k)
+        times += [start - edge / 2, start + edge / 2, stop - edge / 2, stop + edge / 2]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    t = np.linspace(0, cycles * period, cycles * 200 + 1)
+    return t, np.interp(t, times, levels)
+
+
+def test_settling_time_of_a_converging_duty():
+    # high time 800 ps falling to 500 ps with a 4-cycle constant: off by more than 1% up to cycle 13
+    t, v = _clock(lambda k: 500e-12 + 300e-12 * np.exp(-k / 4))
+    expected_cycle = int(np.ceil(4 * np.log(300 / 10)))
+    assert settling_time(t, v, 0.5, 0.01) == pytest.approx((expected_cycle + 0.25) * 1e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_either_side(sign):
+    # a duty that starts high or low must give the same time
+    t, v = _clock(lambda k: 500e-12 + sign * 150e-12 * (k < 6))
+    assert settling_time(t, v, 0.5, 0.02) == pytest.approx(6.25e-9, abs=2e-12)
+
+
+def test_settled_clock_settles_at_its_first_edge():
+    t, v = _clock(lambda k: 480e-12)
+    assert settling_time(t, v, 0.5, 0.01) == pytest.approx(0.25e-9, abs=2e-12)
+
+
+def test_settling_time_late_move_raises():
+    t, v = _clock(lambda k: 500e-12 + 100e-12 * (k >= 37))
+    with pytest.raises(ValueError, match="still moving"):
+        settling_time(t, v, 0.5, 0.01)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: settling_time(t, v, 0.5, 0.6),
+    lambda t, v: settling_time(t, v, 0.5, 0.01, reference_cycles=0),
+    lambda t, v: settling_time(t[:30], v[:30], 0.5, 0.01),
+    lambda t, v: settling_time(t, np.where(t > 5e-9, np.nan, v), 0.5, 0.01),
+    lambda t, v: settling_time(t, v, 2.0, 0.01),
+])
+def test_settling_time_bad_input_raises(call):
+    t, v = _clock(lambda k: 500e-12)
+    with pytest.raises(ValueError):
+        call(t, v)
+
+
+def test_settling_time_averages_cycle_to_cycle_noise():
+    # +-15 ps of alternating duty noise hides settling per cycle but not over two-cycle averages
+    t, v = _clock(lambda k: 500e-12 + 15e-12 * (-1) ** k + 100e-12 * (k < 10))
+    with pytest.raises(ValueError, match="still moving"):
+        settling_time(t, v, 0.5, 0.01)
+    assert settling_time(t, v, 0.5, 0.01, average_cycles=2) == pytest.approx(10.25e-9, abs=2e-12)

@@ -1,4 +1,5 @@
 import pickle
+from dataclasses import replace
 import time
 
 import numpy as np
@@ -6,7 +7,8 @@ import pytest
 from scipy.special import ndtri
 
 from pitar.measure import compare_bits, edges
-from pitar.model import CODES, LaneModel, LaneParameters, at_supplies, pulse_from_waveform, read_delay_table
+from pitar.model import (CODES, LaneModel, LaneParameters, at_supplies, pulse_from_waveform, read_delay_table,
+                         receive_lanes, split_supply_margins)
 from pitar.prbs import prbs7, prbs7_at
 
 UI = 500.0
@@ -287,3 +289,147 @@ def test_bad_model_options_raise():
         LaneModel(parameters(), neighbours="random")
     with pytest.raises(ValueError):
         LaneModel(parameters()).bathtub(0.0)
+
+
+# any stream sent
+
+def test_receive_stream_of_the_prbs_is_receive():
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), pulse_left=trapezoid(amplitude=0.05),
+                                 jitter_clock_ps=20.0, jitter_data_ps=20.0))
+    left = lambda bit: prbs7_at(bit + 42)  # noqa: E731
+    right = lambda bit: prbs7_at(bit + 85)  # noqa: E731
+    assert np.array_equal(model.receive_stream(33, 300, 17, prbs7_at, left, right), model.receive(33, 300, 17))
+
+
+def test_receive_stream_returns_any_bits_at_the_eye_centre():
+    sent = np.random.default_rng(3).integers(0, 2, 600).astype(np.uint8)
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0)))
+    received = model.receive_stream(62, 500, 20, lambda bit: np.where(bit >= 0, sent[np.clip(bit, 0, 599)], 0))
+    assert np.array_equal(received, sent[20:520])
+
+
+def test_receive_stream_takes_crosstalk_from_the_neighbour_given():
+    # a neighbour held at 1 adds 0.35 V, lifting every zero (0.3 V) over ref (0.6 V)
+    sent = prbs7(300)
+    model = LaneModel(parameters(pulse_left=trapezoid(amplitude=0.35)))
+    victim = lambda bit: prbs7_at(bit)  # noqa: E731
+    assert np.array_equal(model.receive_stream(62, 300, 0, victim), sent)
+    assert np.all(model.receive_stream(62, 300, 0, victim, left=lambda bit: np.ones(bit.shape, np.uint8)) == 1)
+    assert np.array_equal(model.receive_stream(62, 300, 0, victim, right=lambda bit: np.ones(bit.shape, np.uint8)),
+                          sent)
+
+
+def test_receive_stream_asks_only_bits_within_reach():
+    model = LaneModel(parameters(skew_ps=UI, jitter_clock_ps=3.0))
+    asked = []
+
+    def victim(bit):
+        asked.append(int(bit.max()))
+        return prbs7_at(bit)
+
+    model.receive_stream(CODES - 1, 64, 1000, victim)
+    assert max(asked) < 1000 + 64 + model.reach_bits()
+    assert max(asked) >= 1000 + 64 + model.reach_bits() - 3
+
+
+@pytest.mark.parametrize("stream", [
+    lambda bit: np.zeros(bit.size - 1),
+    lambda bit: np.full(bit.shape, 2),
+    lambda bit: np.full(bit.shape, 0.5),
+])
+def test_garbled_stream_raises(stream):
+    with pytest.raises(ValueError):
+        LaneModel(parameters()).receive_stream(62, 16, 0, stream)
+    with pytest.raises(ValueError):
+        LaneModel(parameters()).receive_stream(62, 16, 0, prbs7_at, left=stream)
+    with pytest.raises(ValueError):
+        LaneModel(parameters()).receive_stream(62, 16, 0, "not a stream")
+
+
+# voltage margin at a code
+
+def test_voltage_margin_at_the_eye_centre():
+    found = LaneModel(parameters()).voltage_margin(62)
+    assert found.height_v == pytest.approx(0.6, abs=1e-9)
+    assert found.centre_v == pytest.approx(0.6, abs=1e-9)
+    assert found.margin_v == pytest.approx(0.3, abs=1e-9)
+    # ref 150 mV below the centre leaves half the height less 150 mV
+    assert LaneModel(parameters(threshold_v=0.45)).voltage_margin(62).margin_v == pytest.approx(0.15, abs=1e-9)
+    assert LaneModel(parameters(offset_v=0.2)).voltage_margin(62).margin_v == pytest.approx(0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", ["delay_ps", "delay_outb_ps"])
+def test_voltage_margin_takes_the_worse_slicer(late):
+    # one slicer samples 76 ps into the bit's 100 ps ramp, the other at the eye centre
+    tables = {"delay_ps": 100.0 + STEP * np.arange(CODES), "delay_outb_ps": 100.0 + STEP * np.arange(CODES)}
+    tables[late] = tables[late] - 220.0
+    found = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), **tables)).voltage_margin(62)
+    assert found.height_v == pytest.approx(0.6 * (2 * 0.76 - 1), abs=1e-6)
+    assert found.margin_v == pytest.approx(0.3 * (2 * 0.76 - 1), abs=1e-6)
+
+
+def test_voltage_margin_outside_the_eye_is_negative():
+    # code 32 samples in the crossing of a 100 ps ramp, with ref at a quarter of the swing
+    model = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45))
+    assert model.voltage_margin(32).margin_v < 0
+
+
+def test_split_supplies_at_a_code():
+    # the eye centres on half the TX supply while ref is half the RX supply
+    lane = parameters(v_zero=0.0, pulse_victim=trapezoid(amplitude=1.2))
+    margins = split_supply_margins(lane, 62, 1.2)
+    assert set(margins) == {"tx_high_rx_low", "tx_low_rx_high"}
+    high_low, low_high = margins["tx_high_rx_low"], margins["tx_low_rx_high"]
+    assert (high_low.height_v, high_low.centre_v, high_low.threshold_v) == pytest.approx((1.26, 0.63, 0.57), abs=1e-9)
+    assert high_low.margin_v == pytest.approx(0.63 - 0.06, abs=1e-9)
+    assert (low_high.height_v, low_high.centre_v, low_high.threshold_v) == pytest.approx((1.14, 0.57, 0.63), abs=1e-9)
+    assert low_high.margin_v == pytest.approx(0.57 - 0.06, abs=1e-9)
+    with pytest.raises(ValueError):
+        split_supply_margins(lane, 62, 1.2, cases={})
+    with pytest.raises(ValueError):
+        split_supply_margins(lane, 62, 0.0)
+
+
+# timing margin at a code
+
+def test_jitter_terms():
+    dj, rj = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=4.0)).jitter_terms()
+    assert dj == pytest.approx(0.0, abs=0.002) and rj == pytest.approx(5.0 / UI)
+    dj, _ = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45)).jitter_terms()
+    assert dj == pytest.approx(0.1, abs=0.005)
+
+
+def test_code_margin_counts_twice_the_centring_error():
+    # the eye spans 300 to 800 ps from launch; code 56 samples at 548 ps, 0.004 UI early
+    model = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0))
+    whole = model.bathtub(1e-12)
+    assert model.code_margin_ui(56) == pytest.approx(whole - 0.008, abs=0.003)
+    # code 20 samples at 260 ps, 0.42 UI from the centre of the eye before
+    assert model.code_margin_ui(20) == pytest.approx(whole - 0.84, abs=0.003)
+    # code 25 samples at 300 ps, on the edge between two eyes
+    assert model.code_margin_ui(25) == pytest.approx(whole - 1.0, abs=0.003)
+
+
+@pytest.mark.parametrize("late", ["delay_ps", "delay_outb_ps"])
+def test_code_margin_takes_the_worse_slicer(late):
+    tables = {"delay_ps": 100.0 + STEP * np.arange(CODES), "delay_outb_ps": 100.0 + STEP * np.arange(CODES)}
+    tables[late] = tables[late] + 40.0
+    model = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0, **tables))
+    assert model.code_margin_ui(56) == pytest.approx(model.bathtub(1e-12) - 2 * 0.076, abs=0.003)
+
+
+def test_receive_lanes_is_receive_stream_of_each_lane():
+    sent = np.random.default_rng(5).integers(0, 2, (3, 900)).astype(np.uint8)
+    streams = [lambda bit, row=row: np.where(bit >= 0, sent[row][np.clip(bit, 0, 899)], 0) for row in range(3)]
+    base = parameters(pulse_victim=trapezoid(rise=100.0), pulse_left=trapezoid(amplitude=0.1, rise=60.0),
+                      pulse_right=trapezoid(amplitude=0.07, rise=80.0), jitter_clock_ps=15.0, jitter_data_ps=15.0)
+    models = [LaneModel(replace(base, skew_ps=-200.0, seed=3)), LaneModel(replace(base, skew_ps=310.0, seed=4)),
+              LaneModel(replace(base, offset_v=0.05, seed=5))]
+    lane_streams = [(streams[0], None, streams[1]), (streams[1], streams[0], streams[2]), (streams[2], streams[1], None)]
+    together = receive_lanes(models, [30, 77, 100], 256, 300, lane_streams)
+    for row, (model, code) in enumerate(zip(models, [30, 77, 100])):
+        assert np.array_equal(together[row], model.receive_stream(code, 256, 300, *lane_streams[row]))
+    with pytest.raises(ValueError):
+        receive_lanes(models + [LaneModel(parameters())], [1, 2, 3, 4], 16, 0, lane_streams + lane_streams[:1])
+    with pytest.raises(ValueError):
+        receive_lanes(models, [1, 2], 16, 0, lane_streams)

@@ -34,3 +34,12 @@ x1 A X VDD VSS bh_buf
 .subckt sg13g2_buf_8 X A VDD VSS
 x1 A X VDD VSS bh_buf
 .ends sg13g2_buf_8
+
+* kit MOSFETs used as gate loads: their gate capacitance only
+.subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1 m=1
+c1 g s 1f
+.ends sg13_lv_nmos
+
+.subckt sg13_lv_pmos d g s b w=1u l=0.13u ng=1 m=1
+c1 g s 1f
+.ends sg13_lv_pmos

@@ -19,7 +19,9 @@ xdiv8 div4 rstb div8 div8b vdd vss bh_div2
 xesd pad vdd vss pad_esd
 r_top vdd ref 7k
 r_bottom ref vss 7k
+* split like vref_div, so ref follows the supply ramp
 c_ref ref vss 1p
+c_ref_top vdd ref 1p
 
 e_line line_source vss clkin vss 1
 r_line line_source line_middle 1k

@@ -1,0 +1,154 @@
+"""cocotb tests of pitar_regs: field positions, overrides, scan timing and refused writes."""
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+LANES = 18
+STATUS, BAD, MASK, USED, FORCE_MASK, SCAN, LANE, FORCE_CODE = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x20, 0x40
+
+
+def pack(values, width):
+    return sum(value << (width * index) for index, value in enumerate(values))
+
+
+def field(word, low, width):
+    return (word >> low) & ((1 << width) - 1)
+
+
+async def started(dut):
+    dut.rstb.value = 0
+    dut.address.value = 0
+    dut.write.value = 0
+    dut.write_data.value = 0
+    dut.read.value = 0
+
+    # every lane differs, and left and right differ from the code
+    codes = [(5 * lane + 3) % 128 for lane in range(LANES)]
+    lefts = [(7 * lane + 11) % 128 for lane in range(LANES)]
+    rights = [(3 * lane + 90) % 128 for lane in range(LANES)]
+    logical = [31 if lane in (4, 17) else lane - (lane > 4) for lane in range(LANES)]
+    dut.lane_code.value = pack(codes, 7)
+    dut.lane_left.value = pack(lefts, 7)
+    dut.lane_right.value = pack(rights, 7)
+    dut.lane_bad.value = 1 << 4
+    dut.lane_trained.value = ((1 << LANES) - 1) & ~(1 << 4)
+    dut.lane_fallback.value = 1 << 9
+    dut.lane_logical.value = pack(logical, 5)
+    dut.lane_used.value = ((1 << LANES) - 1) & ~((1 << 4) | (1 << 17))
+    dut.mask.value = 1 << 4
+    dut.wake_state.value = 7
+    dut.error_cause.value = 5
+    dut.link_up.value = 1
+    dut.retraining.value = 0
+    dut.clock_count.value = 33
+
+    Clock(dut.clk, 8, unit="ns").start()
+    await FallingEdge(dut.clk)
+    dut.rstb.value = 1
+    await FallingEdge(dut.clk)
+    return codes, lefts, rights, logical
+
+
+async def read(dut, address):
+    dut.address.value = address
+    dut.read.value = 1
+    await FallingEdge(dut.clk)
+    dut.read.value = 0
+    assert dut.read_valid.value
+    return int(dut.read_data.value)
+
+
+async def write(dut, address, data):
+    dut.address.value = address
+    dut.write_data.value = data
+    dut.write.value = 1
+    await FallingEdge(dut.clk)
+    dut.write.value = 0
+
+
+@cocotb.test()
+async def status_fields(dut):
+    await started(dut)
+    status = await read(dut, STATUS)
+    assert (field(status, 0, 4), field(status, 4, 4), field(status, 8, 1), field(status, 9, 1)) == (7, 5, 1, 0)
+    assert field(status, 16, 8) == 33 and field(status, 10, 6) == 0 and field(status, 24, 8) == 0
+    assert await read(dut, BAD) == 1 << 4
+    assert await read(dut, MASK) == 1 << 4
+    assert await read(dut, USED) == ((1 << LANES) - 1) & ~((1 << 4) | (1 << 17))
+
+
+@cocotb.test()
+async def lane_fields(dut):
+    codes, lefts, rights, logical = await started(dut)
+    for lane in range(LANES):
+        word = await read(dut, LANE + lane)
+        found = (field(word, 0, 7), field(word, 8, 7), field(word, 16, 7),
+                 field(word, 24, 1), field(word, 25, 1), field(word, 26, 1), field(word, 27, 5))
+        wanted = (codes[lane], lefts[lane], rights[lane], int(lane == 4), int(lane != 4), int(lane == 9), logical[lane])
+        assert found == wanted, f"lane {lane}: {found}, not {wanted}"
+        assert field(word, 7, 1) == field(word, 15, 1) == field(word, 23, 1) == 0
+
+
+@cocotb.test()
+async def reset_values(dut):
+    await started(dut)
+    scan = await read(dut, SCAN)
+    assert (field(scan, 0, 8), field(scan, 8, 8), field(scan, 16, 4)) == (8, 16, 6)
+    assert await read(dut, FORCE_MASK) == 0
+    for lane in range(LANES):
+        assert await read(dut, FORCE_CODE + lane) == 0
+    assert int(dut.force_code_enable.value) == 0 and int(dut.force_mask_enable.value) == 0
+    assert (int(dut.settle_words.value), int(dut.window_words.value), int(dut.track_width.value)) == (8, 16, 6)
+
+
+@cocotb.test()
+async def forced_codes_reach_their_own_lane(dut):
+    await started(dut)
+    await write(dut, FORCE_CODE + 3, (1 << 31) | 0x55)
+    await write(dut, FORCE_CODE + 16, 0x2A)
+    assert await read(dut, FORCE_CODE + 3) == (1 << 31) | 0x55
+    assert await read(dut, FORCE_CODE + 16) == 0x2A
+    assert int(dut.force_code_enable.value) == 1 << 3
+    codes = int(dut.force_code.value)
+    assert field(codes, 3 * 7, 7) == 0x55 and field(codes, 16 * 7, 7) == 0x2A
+    assert codes & ~((0x7F << 21) | (0x7F << 112)) == 0
+
+
+@cocotb.test()
+async def forced_mask_and_scan_timing(dut):
+    await started(dut)
+    await write(dut, FORCE_MASK, (1 << 31) | 0x20001)
+    assert int(dut.force_mask_enable.value) == 1 and int(dut.force_mask.value) == 0x20001
+    assert await read(dut, FORCE_MASK) == (1 << 31) | 0x20001
+
+    await write(dut, SCAN, (4 << 16) | (32 << 8) | 12)
+    assert (int(dut.settle_words.value), int(dut.window_words.value), int(dut.track_width.value)) == (12, 32, 4)
+
+    # no window word would let every code pass, so zero is stored as one
+    await write(dut, SCAN, 0)
+    assert (int(dut.settle_words.value), int(dut.window_words.value), int(dut.track_width.value)) == (1, 1, 0)
+
+
+@cocotb.test()
+async def read_only_and_empty_addresses(dut):
+    codes, *_ = await started(dut)
+    for address in (STATUS, BAD, MASK, USED, LANE + 2):
+        await write(dut, address, 0xFFFFFFFF)
+    assert int(dut.force_code_enable.value) == 0 and int(dut.force_mask_enable.value) == 0
+    assert field(await read(dut, LANE + 2), 0, 7) == codes[2]
+    for address in (0x06, 0x1F, LANE + LANES, 0x3F, FORCE_CODE + LANES, 0x60, 0xFF):
+        assert await read(dut, address) == 0, f"address {address:#x} reads data"
+    await write(dut, FORCE_CODE + LANES, (1 << 31) | 5)
+    assert int(dut.force_code_enable.value) == 0
+
+
+@cocotb.test()
+async def reset_gives_known_outputs(dut):
+    dut.rstb.value = 0
+    dut.read.value = 0
+    dut.write.value = 0
+    await Timer(1, unit="ns")
+    for name in ("read_data", "read_valid", "force_code_enable", "force_code", "force_mask_enable",
+                 "force_mask", "settle_words", "window_words", "track_width"):
+        assert getattr(dut, name).value.is_resolvable, f"{name} unknown"
