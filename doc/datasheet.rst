@@ -86,19 +86,49 @@ Characteristics
      - 154
      - ``signoff sim signoff/pitar.toml rx_deser --corner C``
    * - Delay range (ps)
-     - 1705
-     - 2358
-     - 1241
+     - 1463
+     - 2046
+     - 1088
      - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``
    * - Delay step, smallest and largest (ps)
-     - -2.2, 22.0
-     - -118, 158
-     - -0.23, 17.1
-     - same (unmet: every step must lie above 0 and at most 25 ps)
+     - 8.1, 13.4
+     - 11.5, 17.7
+     - 5.0, 11.1
+     - same
+   * - Delay steps over 10 mismatch samples, smallest and largest (ps)
+     - 0.79, 19.75
+     -
+     -
+     - ``signoff run signoff/pitar.toml`` (the README's run 1)
    * - Delay sensitivity to vdd_clk (ps/mV)
-     - 2.92
-     - 4.11
-     - 1.79
+     - 2.28
+     - 3.36
+     - 1.43
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``
+   * - Delay line energy a clock cycle (pJ)
+     - 5.55
+     - 4.81
+     - 6.35
+     - same
+   * - PRBS7 errors of 136 compared bits in the whole lane
+     - 0
+     - 0
+     - 0
+     - ``signoff run signoff/pitar.toml`` (the README's run 1)
+   * - Eye width (UI) and height (mV) at the slicer input
+     - 0.900, 1120
+     - 0.829, 961
+     - 0.938, 1182
+     - same
+   * - Energy a bit, TX and RX, delay line and clock share (pJ)
+     - 4.81
+     - 4.19
+     - 5.55
+     - same
+   * - Cold wake of 18 lanes, model with the RTL (us)
+     - 30.4
+     - 30.4
+     - 30.4
      - same
    * - clk_rx settling from a static pad (ns) and duty error (ps)
      - 16.4, 10.8
@@ -111,7 +141,7 @@ Characteristics
      -
      - model of the channel, ``python3 -m pytest tests/test_channel.py``
 
-The transistor lane (PRBS7 errors, eye width and height at the slicer input, energy a bit) has no figure from ``signoff run`` yet. The list of open items in ``signoff/pending`` says why.
+The lane's figures come from the whole lane on schematic transistors, started from ramped supplies, at the code that the RTL phase scan found on the model of the same corner. The delay line is not drawn yet, so no figure here comes from an extracted layout.
 
 Channel
 -------

@@ -60,6 +60,9 @@ Slow decisions at ss
 Odd setup margin
    The odd stream had only 146 ps of setup at ss. One kit buffer in c2 and c2b and one after the retiming latch give 216 ps.
 
+Small bits at the cold slow crossing (open)
+   The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 208 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. A slicer bench that steps the pad from a rail to 5 mV at that crossing would confirm it, and has not been run. The crossings' figures are in the README.
+
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
 
@@ -90,8 +93,8 @@ First edge after a select change
 Operating point of the delay line
    The operating point converged only by source stepping, in about 7 s. The bench starts from ``uic`` and starts the clock at 3 ns.
 
-Carry steps below zero (open)
-   At ff the fine span is about 0.97 of a tap, so a spread of 2 ps between mux paths pushes one carry step just below 0 (-0.23 ps). At ss the carry steps on out are 25 to 35 ps, above the 25 ps limit, and the bench window of the last fine code of a tap ends after the next code has reached outb. The fine span does not yet track the tap from ss to ff closely enough.
+Carry steps below zero
+   At ff the first cut's fine span was about 0.97 of a tap, so a spread of 2 ps between mux paths pushed one carry step just below 0 (-0.23 ps). At ss its carry steps on out were 25 to 35 ps, above the 25 ps limit, and the old bench's window for the last fine code of a tap ended after the next code had reached outb. Part of this was the bench: with settled edges the first cut gives 3.8 ps in place of the -2.2 ps at tt. The rest was tracking, which the second cut in the Delay line section below fixes for the nominal rows.
 
 Delay line
 ----------
@@ -141,7 +144,7 @@ Second cut, sizing attempts
               0.34 at L 0.2
    =========  ============================================  =============  =============  =======  ==============  =============  =======  =============
 
-   The nominal rows hold at every corner with the final sizes (sweeps: range 1463, 2046 and 1088 ps, steps 8.1 to 13.4, 11.5 to 17.7 and 5.0 to 11.1 ps at tt, ss and ff), and the tap at ff is 66 to 73 ps against the 65 aimed at. Over ten mismatch samples at tt the steps stay between 0.79 and 19.75 ps and the carry sigma is 3.0 ps (``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10``). The targets of finding L3 are not met: the carry sigma is 4.4 ps at ss and 2.5 ps at ff (table runs, two seeds each), so carry plus three sigma reaches 34 ps at ss and the smallest carry at ff (4.5 ps) is under two sigma. The delay line now takes 5.55 pJ a clock cycle at tt (sweep), against 0.73 pJ for the first cut, mostly in the wider chain, mux and select drivers.
+   The nominal rows hold at every corner with the final sizes (sweeps: range 1463, 2046 and 1088 ps, steps 8.1 to 13.4, 11.5 to 17.7 and 5.0 to 11.1 ps at tt, ss and ff), and the tap at ff is 66 to 73 ps against the 65 aimed at. Over ten mismatch samples at tt the steps stay between 0.79 and 19.75 ps and the carry sigma is 3.0 ps (``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10``). Three samples each give steps from -1.1 to 26.5 ps and a carry sigma of 4.3 ps at ss, and from -1.47 to 13.38 ps at ff (``--corner ss --samples 3`` and ``--corner ff --samples 3``), so the mismatch rows would fail at both. The targets of finding L3 are not met: the carry sigma is 4.4 ps at ss and 2.5 ps at ff (table runs, two seeds each), so carry plus three sigma reaches 34 ps at ss and the smallest carry at ff (4.5 ps) is under two sigma. The delay line now takes 5.55 pJ a clock cycle at tt (sweep), against 0.73 pJ for the first cut, mostly in the wider chain, mux and select drivers.
 
 Cost of settled edges
    A code must wait a period after its change, half a period for its second edge and then its own delay, so the sweep simulates about 400 ns at ff to 550 ns at ss, and the table about 90 ns. On this machine the sweep took 12.0, 11.2 and 13.5 CPU minutes at tt, ss and ff, and the table 2.4, 2.0 and 3.0 CPU minutes. The fast corner costs most, because its sharper edges need more time steps for each simulated nanosecond. The summed table differs from the sweep by at most 2.4, 4.0 and 2.3 ps at tt, ss and ff.

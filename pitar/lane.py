@@ -468,7 +468,7 @@ def build_model(calibration, table_file):
 
 
 @contextlib.contextmanager
-def _stdout_to(path):
+def stdout_to(path):
     """Send this process's stdout, and its children's, to a file, since signoff reads every line of ours."""
     sys.stdout.flush()
     saved = os.dup(1)
@@ -488,7 +488,7 @@ def train_lane(model, setting, run_dir):
 
     folder = Path(run_dir) / "train"
     folder.mkdir(parents=True, exist_ok=True)
-    with _stdout_to(folder / "train_stdout.log"):
+    with stdout_to(folder / "train_stdout.log"):
         result = train(model, seed=setting.seed, out_dir=folder)
     scanned = measure.edges([count == 0 for count in result["errors"]])
     chosen = None if result["bad"] else (result["left"], result["right"], result["code"])
@@ -532,7 +532,7 @@ def module_figures(parameters, code, setting, run_dir):
 
     folder = Path(run_dir) / "wake"
     folder.mkdir(parents=True, exist_ok=True)
-    with _stdout_to(folder / "wake_stdout.log"):
+    with stdout_to(folder / "wake_stdout.log"):
         wake = wake_figures(parameters, setting.seed, folder)
     figures = {name: wake[name] for name in ("wake_time_us", "retrain_time_us", "margin_ui", "retrain_fallbacks")}
     for case, margin in split_supply_margins(parameters, code, setting.vdd).items():

@@ -1,7 +1,6 @@
 """Self-checking bench of the module's logic around the lane model, on Icarus."""
 
 import argparse
-import contextlib
 import importlib.util
 import os
 import pickle
@@ -16,6 +15,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from pitar import measure, wake
+from pitar.lane import stdout_to
 from pitar.model import LaneModel, LaneParameters
 from pitar.prbs import to_words
 from pitar.wake import (BAD, LANES, MASK, RX_DATA, RX_ERROR, RX_IDLE, TX_DATA, TX_ERROR, TX_IDLE, USED, WORD_NS,
@@ -376,19 +376,6 @@ def _in_order(stream, words):
 
 # runner
 
-@contextlib.contextmanager
-def _stdout_to(path):
-    """Send this process's stdout, and its children's, to a file, since signoff reads every line of ours."""
-    sys.stdout.flush()
-    saved = os.dup(1)
-    with open(path, "w") as log:
-        os.dup2(log.fileno(), 1)
-        try:
-            yield
-        finally:
-            sys.stdout.flush()
-            os.dup2(saved, 1)
-            os.close(saved)
 
 
 def synthetic_parameters():
@@ -410,7 +397,7 @@ def run_bench(parameters, out_dir):
         pickle.dump(parameters, stream)
     environment = {PARAMETERS_VARIABLE: str(parameters_file)}
     outcome = {}
-    with _stdout_to(out_dir / "stdout.log"):
+    with stdout_to(out_dir / "stdout.log"):
         outcome.update(wake.run_cocotb("pitar.logic_bench", MODULE_CASES, wake.TOPLEVEL, wake.SOURCES,
                                        out_dir / "module", environment, seed=SEED))
         outcome.update(wake.run_cocotb("pitar.logic_bench", FIFO_CASES, "pitar_rx_fifo",
