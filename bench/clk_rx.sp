@@ -8,8 +8,11 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrstb rstb 0 {vdd}
 
-* squelched lane with nothing on its pad but pad_esd and the coupling
+* squelched lane with nothing on its pad but pad_esd and the coupling. The running clock's source
+* couples into the floating pad through 5 fF, as a neighbouring trace would, so an open squelch
+* shows up as transitions
 xquiet pad_quiet 0 0 clk_quiet div8_quiet vdd 0 rx_clock
+c_neighbour source pad_quiet 5f
 
 * forwarded clock after the channel: the pad sits at a rail, then swings around vdd/2 at 1 GHz
 vlevel level 0 pwl(0 {idle*vdd+swing/2} {tstart} {idle*vdd+swing/2} {tstart+tedge} {vdd/2})
@@ -27,11 +30,11 @@ foreach level 0 1
   tran 20p 260n
   let vh = mean(v(vdd))/2
 
-  * clk of the squelched lane must not move
+  * clk of the squelched lane must not move, and must not sit high; a spine held high counts once
   if $level = 0
     let above = v(clk_quiet) gt vh
     let n = length(above)
-    let quiet_toggles = mean(abs(above[1,n-1] - above[0,n-2]))*(n-1)
+    let quiet_toggles = mean(abs(above[1,n-1] - above[0,n-2]))*(n-1) + vecmax(above)
     print quiet_toggles
   end
 

@@ -93,6 +93,9 @@ First edge after a select change
 Operating point of the delay line
    The operating point converged only by source stepping, in about 7 s. The bench starts from ``uic`` and starts the clock at 3 ns.
 
+Quiet row blind to an open squelch
+   The clk_rx bench counted spine transitions of a squelched lane whose pad floated with nothing on it. With the squelch's series nmos tied to vdd the spine stayed at 0 V, and with the whole squelch open it sat flat at 1.2 V, so both read 0 transitions. The floating pad now couples to the running clock's source through 5 fF, as a neighbouring trace would, and a spine that is ever high counts once. The tied nmos now gives 3 at tt, and the design still gives 0 at tt, ss and ff (``signoff sim signoff/pitar.toml clk_rx --corner C``).
+
 Carry steps below zero
    At ff the first cut's fine span was about 0.97 of a tap, so a spread of 2 ps between mux paths pushed one carry step just below 0 (-0.23 ps). At ss its carry steps on out were 25 to 35 ps, above the 25 ps limit, and the old bench's window for the last fine code of a tap ended after the next code had reached outb. Part of this was the bench: with settled edges the first cut gives 3.8 ps in place of the -2.2 ps at tt. The rest was tracking, which the second cut in the Delay line section below fixes for the nominal rows.
 

@@ -27,7 +27,7 @@ First review
      - high
      - RX logic on the die's own 125 MHz clock, clock presence counted against it, clk_rx squelched by en until the count is steady and through idle, lane dividers held in reset, asynchronous resets.
      - clk_rx bench with en low and a floating pad (quiet output); logic bench case of a missing clock; Icarus reset test with the forwarded clock stopped.
-     - yes (bench clk_rx; the logic bench's missing-clock case; bench reset). The quiet row counts toggles only, which the pending list holds as open
+     - yes (bench clk_rx, whose floating pad is coupled to a running clock; the logic bench's missing-clock case; bench reset)
    * - R3
      - The even SR latch changes 100 to 300 ps after the rising edge and the /2 clock toggles 100 to 150 ps after the same edge, so even bits are caught old or new at random.
      - high

@@ -60,7 +60,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Fine span against the mean tap, short table run | 0.876 | 0.875 | 0.888 | 0.83 to 1.0 (own row) | schematic, run 1 |
 | Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.28 | 3.36 | 1.43 | 2.7 budgeted | schematic, runs 1 and 2 |
 | Delay line energy a clock cycle (pJ) | 5.55 | 4.81 | 6.35 | | schematic, runs 1 and 2 |
-| clk_rx transitions while squelched with a floating pad | 0 | 0 | 0 | 0 (own row) | schematic, run 1 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 6 |
 | clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 10.8 | 35.5, 19.5 | 10.3, 5.6 | at most 1000 ns (own row) | schematic, run 1 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
@@ -70,6 +70,7 @@ Runs:
 3. `signoff sim signoff/pitar.toml dcdl --corner C --samples 3` for C in ss and ff. `make dcdl-mismatch` runs ten samples at each, which has not been run yet.
 4. The crossed corners below, with a configuration that is not committed (the locked corners stay as they are).
 5. `python3 -m pitar.channel figures` and `make plots`.
+6. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff, after run 1, with the squelched lane's pad coupled to the running clock through 5 fF. Run 1 had the pad uncoupled and also gave 0.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
