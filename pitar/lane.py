@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from pitar import measure, prbs
+from pitar.measure import crossings
 from pitar.spicerun import Setting, SpiceError, read_wrdata, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -219,17 +220,6 @@ def lane_deck(title, setting, design, stimulus, vectors, waves_file):
 
 # waveforms
 
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level in one direction, linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    if rising:
-        index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
-    else:
-        index = np.flatnonzero((v[:-1] > 0) & (v[1:] <= 0))
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def pulse_starts(t, v, level, least_s=0.2e-9):
     """Rising crossings of level after which v stays above it for at least least_s, so glitches are left out."""
     rising = crossings(t, v, level, rising=True)
@@ -392,21 +382,20 @@ def analyse_calibration(waves, vdd, design, stimulus, delay0_ps=None):
         raise LaneError(f"calibration: {node} does not toggle at the end of the run")
     clock_offset = circular_offset((rising - launch0) * 1e12 - delay0, 2 * UI_PS)
 
-    # clk_rx's running state. The coupling gain is taken over the pad's first edge after the
-    # clock starts, which is too fast for the feedback resistor to move the bias.
+    # clk_rx's running state. The coupling gain is taken over the pad's first rising edge after
+    # the clock starts, which is too fast for the feedback resistor to move the bias.
     pad = waves["v(xlane.pad_clock_rx)"]
     bias = waves[f"v({design.clk_rx_input})"]
-    edges_after = np.concatenate([crossings(t, pad, vdd / 2, rising=True), crossings(t, pad, vdd / 2, rising=False)])
-    edges_after = np.sort(edges_after[edges_after > CLOCK_START_NS * 1e-9])
-    if edges_after.size == 0:
-        raise LaneError("calibration: the clock pad never toggles")
-    edge = (t >= edges_after[0] - 0.15e-9) & (t <= edges_after[0] + 0.15e-9)
+    rises = crossings(t, pad, vdd / 2, rising=True)
+    rises = rises[rises > CLOCK_START_NS * 1e-9]
+    if rises.size == 0:
+        raise LaneError("calibration: the clock pad never rises after the clock starts")
+    first_rise = rises[0]
+    edge = (t >= first_rise - 0.15e-9) & (t <= first_rise + 0.15e-9)
     gain = float(np.polyfit(pad[edge], bias[edge], 1)[0])
     if not 0.3 < gain <= 1.05:
         raise LaneError(f"calibration: clk_rx's input follows the pad with a gain of {gain:.2f}")
     # the charge that the bias node gains before the clock runs, as the mean over the clock's first cycle
-    first_rise = crossings(t, pad, vdd / 2, rising=True)
-    first_rise = first_rise[first_rise > CLOCK_START_NS * 1e-9][0]
     first_cycle = (first_rise, first_rise + 2 * UI_PS * 1e-12)
     charge = window_mean(t, bias, *first_cycle) - gain * window_mean(t, pad, *first_cycle) - (bias[0] - gain * pad[0])
     window = RUNNING_WINDOW_NS * 1e-9

@@ -289,6 +289,17 @@ def edges(passing):
     return best[0], best[1], (best[0] + best[1]) // 2
 
 
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if rising:
+        index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    else:
+        index = np.flatnonzero((v[:-1] > 0) & (v[1:] <= 0))
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
 def settling_time(t, v, level, tolerance, reference_cycles=4, average_cycles=1):
     """When a clock's duty cycle has settled: the start of the first rising-edge cycle
     after which the duty, averaged over average_cycles whole cycles from each cycle on,
@@ -304,11 +315,8 @@ def settling_time(t, v, level, tolerance, reference_cycles=4, average_cycles=1):
         if int(count) != count or count < 1:
             raise ValueError(f"{name} must be a positive integer")
 
-    shifted = v - level
-    up = np.flatnonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))
-    down = np.flatnonzero((shifted[:-1] > 0) & (shifted[1:] <= 0))
-    rising = t[up] - shifted[up] * (t[up + 1] - t[up]) / (shifted[up + 1] - shifted[up])
-    falling = t[down] - shifted[down] * (t[down + 1] - t[down]) / (shifted[down + 1] - shifted[down])
+    rising = crossings(t, v, level, rising=True)
+    falling = crossings(t, v, level, rising=False)
 
     duty = []
     for start, stop in zip(rising[:-1], rising[1:]):
