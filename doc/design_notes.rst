@@ -176,6 +176,9 @@ Operating point of the whole lane
 clk_rx from its running state
    The settled bias of clk_rx sits 20 to 30 mV below its DC trip, and the rppd moves it at about 0.13 V/ns before the first edge, so a start from the DC trip still left 15 to 19 ns of settling. A switch that held the inverter at its trip point would have starved det, which must count while the spine is held (the design review's finding L1), so the circuit is unchanged. The calibration run starts cold and runs 25.5 ns. Its last 4 ns give the bias node's and the clock pad's running means, and the pad's first edge gives the coupling gain (0.88 to 0.91). We track the bias node's charge as its voltage less the pad's coupled share. A first try started the lane's bias at the running charge, but the feedback resistor raises the charge by 0.14 to 0.15 V before the clock reaches the pad, so the spine's duty started at 0.60 at ss and took 77 ns to settle within 1%. The lane run now starts the bias lower by the rise that the calibration run shows over the same interval, and the duty at ss starts within 2% of its final 0.52 and settles in 8 ns. The lane bench prints the spine's settling from the pad's first edge (averaged over four cycles, because the clock lane's PRBS neighbours move single cycles by up to 1.5%) and the calibration's bias drift over its last 8 ns.
 
+Bench time-outs under a full load
+   In the first whole CI run of the three-corner lane, the delay line's 128-code sweep at ff passed its 25-minute limit while about 13 simulations shared the 8 cores, and the lane bench at ff took 39 of its 40 minutes. Run alone, the same sweep takes about 14 minutes and the lane about 24. The dcdl and lane benches now allow 60 minutes each. That is not a run-time target: the plan's budgets (25 CPU minutes for the lane, 30 minutes for CI) still stand, and CI's time is on the pending list.
+
 Logic
 -----
 
