@@ -35,8 +35,8 @@ lint: $(RTL)
 pytest: all
 	python3 -m pytest -q -n auto tests tb
 
-# Every configuration in signoff/, each judged whole. The delay line's own configuration is one
-# long run at ff, so it goes alongside the lane's, and its report follows the lane's.
+# Every configuration in signoff/, each judged whole. The delay line's own configuration is short and
+# goes alongside the lane's, and its report follows the lane's.
 signoff: all
 	@mkdir -p build
 	signoff run signoff/dcdl.toml > build/signoff_dcdl.log 2>&1 & dcdl=$$!; \
@@ -44,7 +44,17 @@ signoff: all
 	wait $$dcdl || status=$$?; \
 	cat build/signoff_dcdl.log; exit $$status
 
-test: pytest signoff
+# The tests and the delay line's own configuration run alongside the lane's sign-off, which holds the
+# cores far longer. Their logs follow its report, the delay line's last.
+test: all
+	@mkdir -p build
+	python3 -m pytest -q -n 4 tests tb > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/dcdl.toml > build/signoff_dcdl.log 2>&1 & dcdl=$$!; \
+	status=0; signoff run signoff/pitar.toml || status=$$?; \
+	tests_status=0; wait $$tests || tests_status=$$?; \
+	cat build/pytest.log; [ $$tests_status -eq 0 ] || { echo "pytest failed"; status=1; }; \
+	wait $$dcdl || status=$$?; \
+	cat build/signoff_dcdl.log; exit $$status
 
 # one bench at one corner while designing
 lane model dcdl slicer: all
@@ -52,7 +62,7 @@ lane model dcdl slicer: all
 
 # delay line: ten mismatch samples at the slow and fast corners
 dcdl-mismatch: all
-	signoff sim signoff/pitar.toml dcdl --corner ss,ff --samples 10 -j $(JOBS)
+	signoff sim signoff/pitar.toml dcdl --corner ss,ff --samples 10 -j $(JOBS) --out build/signoff/dcdl_mismatch
 
 # delay line: the lane flow's summed short table against the full sweep at one corner
 DCDL_RUNS := build/signoff/dcdl_check

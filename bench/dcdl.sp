@@ -1,6 +1,6 @@
 PITAR delay line: delay of every code on out and outb at 1 GHz
 
-.param tper=1n tclk=3n edge=50p dvclk=0
+.param tper=1n tclk=3n edge=50p
 
 * Upper bounds on the delay through the line (code 0, one tap, one fine unit) over every corner and
 * mismatch, only to size the two short runs that measure codes 0 and 127 first. The guard covers the
@@ -9,9 +9,9 @@ PITAR delay line: delay of every code on out and outb at 1 GHz
 .csparam tper={tper} tclk={tclk} edge={edge} dline0={dline0} dtap={dtap} dfine={dfine} guard={guard}
 .csparam supply={vdd}
 
-* supplies, dvclk in mV
+* supplies, the line's own for its energy
 vdd vdd 0 {vdd}
-vclk vdd_clk 0 {vdd+dvclk/1000}
+vclk vdd_clk 0 {vdd}
 
 * 1 GHz clock through kit inverters, loaded like the spine
 vsrc src 0 pulse(0 {vdd} {tclk} 60p 60p {tper/2-60p} {tper})
@@ -65,7 +65,6 @@ set num_threads=1
 * vectors that outlive the runs below
 let change = vector(129)
 let ends = vector(2)
-let times = vector(2)
 
 * flat waveforms that hold a code
 let low = vector(4)*0
@@ -134,9 +133,7 @@ while k < 128
   let k = k + 1
 end
 let change[128] = tclk + half*tper/2 - tper
-let times[0] = change[128] + tper
-let times[1] = tclk + 3*tper + ends[1]
-let stop = times[0]
+let stop = change[128] + tper
 
 * waveforms of the code pins: binary coarse select, thermometer fine
 let points = vector(300)
@@ -276,37 +273,4 @@ if vecmax(stepb) > step_max_ps
 end
 print range_ps step_min_ps step_max_ps energy_pj_per_cycle
 
-* Supply sensitivity at code 64, from two short runs with vdd_clk 10 mV up and down, each measured
-* on its third launch.
-let middle = delay[64]
-set guess = "$&middle"
-foreach millivolts 10 -10
-  alterparam dvclk=$millivolts
-  reset
-  foreach name vsel0 vsel1 vsel2 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
-    alter $name pwl = low
-  end
-  alter vsel3 pwl = high
-  let held = times[1]
-  tran 20p $&held uic
-  let vh = mean(v(vdd))/2
-  let launch = tclk + 2*tper
-  let t_in = -1
-  let t_out = -1
-  meas tran t_in when v(in)=$&vh rise=1 td=$&launch > /dev/null
-  let from = t_in + $guess*1e-12 - tper/2
-  meas tran t_out when v(out)=$&vh rise=1 td=$&from > /dev/null
-  if t_out < 0 or t_in < 0
-    echo "Error: no edge with vdd_clk moved by $millivolts mV"
-    quit 1
-  end
-  let shifted = (t_out - t_in)*1e12
-  if $millivolts > 0
-    set shifted_up = "$&shifted"
-  else
-    set shifted_down = "$&shifted"
-  end
-end
-let supply_ps_per_mv = ($shifted_down - $shifted_up)/20
-print supply_ps_per_mv
 .endc

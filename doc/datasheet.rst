@@ -100,11 +100,11 @@ Characteristics
      -
      -
      - ``signoff run signoff/pitar.toml`` (the README's run 1)
-   * - Delay sensitivity to vdd_clk (ps/mV)
-     - 2.28
+   * - Delay sensitivity to vdd_clk at code 64 (ps/mV)
+     - 2.25
      - 3.36
-     - 1.43
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``
+     - 1.38
+     - ``signoff sim signoff/dcdl.toml dcdl --corner tt,ss,ff`` (the README's run 7)
    * - Delay line energy a clock cycle (pJ)
      - 5.55
      - 4.81

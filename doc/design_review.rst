@@ -57,7 +57,7 @@ First review
      - medium
      - Budget redone to 0.35 UI at the 0.65 UI limit, a 0.75 UI design target at ss, and a decoupled supply net vdd_clk for the clock path.
      - The model's bathtub at 1e-12 with both jitter terms (timing-margin row); the dcdl bench's supply sensitivity in ps/mV.
-     - yes (bench model prints margin_ui, bench dcdl prints supply_ps_per_mv)
+     - yes (bench model prints margin_ui, and the dcdl bench of the delay line's own configuration prints supply_ps_per_mv)
    * - R8
      - Each planted fault reruns its row at every corner after the rest, and the lane needs about 240 bits a corner, so the CI time reaches its limit.
      - medium

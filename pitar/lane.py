@@ -74,6 +74,9 @@ class Design:
     dcdl_deck: Path | None = ROOT / "bench/dcdl_table.sp"
     dcdl_table: str = "dcdl_table.txt"
     max_step_ps: float = 20.0
+    # The charge tolerance of whole-lane runs. 1e-13 cuts their time points by 16 to 25%, and at
+    # tt it moved the eye by 0.002 UI and the clock offset by 2.3 ps (design notes, CI over its time).
+    charge_tolerance: float = 1e-13
     clk_rx_input: str = "xlane.xrx_clock.xclk_rx.bias"
     ref_node: str = "xlane.xrx.ref"
     dcdl_out: str = "xlane.xrx.clk"
@@ -212,6 +215,7 @@ def lane_deck(title, setting, design, stimulus, vectors, waves_file):
         lines += ["* clk_rx starts from its running bias", f".ic v({design.clk_rx_input})={stimulus.clk_rx_ic:.6g}", ""]
 
     saved = " ".join(vectors)
+    lines += [f".options chgtol={design.charge_tolerance:g}", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
               _wrap(f"save {saved}"), f"tran 5p {stimulus.stop_ns:g}n 0 {design.max_step_ps:g}p uic",
               _wrap(f"wrdata {waves_file} {saved}"), "quit", ".endc", ".end"]

@@ -58,7 +58,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 0.79, 19.75 | | | above 0, at most 25 | schematic with mismatch, run 1 |
 | Delay steps over 3 mismatch samples, smallest and largest (ps) | | -1.1, 26.5 | -1.47, 13.4 | design targets of the review's finding L3 | schematic with mismatch, run 3 |
 | Fine span against the mean tap, short table run | 0.876 | 0.875 | 0.888 | 0.83 to 1.0 (own row) | schematic, run 1 |
-| Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.28 | 3.36 | 1.43 | 2.7 budgeted | schematic, runs 1 and 2 |
+| Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.25 | 3.36 | 1.38 | 2.7 budgeted | schematic, run 7 |
 | Delay line energy a clock cycle (pJ) | 5.55 | 4.81 | 6.35 | | schematic, runs 1 and 2 |
 | clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 6 |
 | clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 10.8 | 35.5, 19.5 | 10.3, 5.6 | at most 1000 ns (own row) | schematic, run 1 |
@@ -71,6 +71,9 @@ Runs:
 4. The crossed corners below, with a configuration that is not committed (the locked corners stay as they are).
 5. `python3 -m pitar.channel figures` and `make plots`.
 6. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff, after run 1, with the squelched lane's pad coupled to the running clock through 5 fF. Run 1 had the pad uncoupled and also gave 0.
+7. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss,ff`: the delay line's own configuration, whose bench holds codes 0 and 127 and then code 64 with vdd_clk 10 mV up and down, each measured on the third launch with the line running. Its range agrees with the sweep's within 1.2 ps.
+8. `make dcdl-mismatch`: ten mismatch samples of the full sweep at ss and at ff, on a machine with other simulations running.
+9. `signoff sim signoff/pitar.toml lane --corner tt` with ngspice's default charge tolerance and with `chgtol=1e-13` in the whole-lane decks, one after the other on the same tree, to check the second before it went in.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
