@@ -100,6 +100,11 @@ Characteristics
      -
      -
      - ``signoff run signoff/pitar.toml`` (the README's run 1)
+   * - Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps), against the design review's targets
+     -
+     - -1.10, 26.50
+     - -1.47, 13.38
+     - ``make dcdl-mismatch`` (the README's run 3)
    * - Delay sensitivity to vdd_clk at code 64 (ps/mV)
      - 2.25
      - 3.36

@@ -147,7 +147,7 @@ Second cut, sizing attempts
               0.34 at L 0.2
    =========  ============================================  =============  =============  =======  ==============  =============  =======  =============
 
-   The nominal rows hold at every corner with the final sizes (sweeps: range 1463, 2046 and 1088 ps, steps 8.1 to 13.4, 11.5 to 17.7 and 5.0 to 11.1 ps at tt, ss and ff), and the tap at ff is 66 to 73 ps against the 65 aimed at. Over ten mismatch samples at tt the steps stay between 0.79 and 19.75 ps and the carry sigma is 3.0 ps (``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10``). Three samples each give steps from -1.1 to 26.5 ps and a carry sigma of 4.3 ps at ss, and from -1.47 to 13.38 ps at ff (``--corner ss --samples 3`` and ``--corner ff --samples 3``), so the mismatch rows would fail at both. The targets of finding L3 are not met: the carry sigma is 4.4 ps at ss and 2.5 ps at ff (table runs, two seeds each), so carry plus three sigma reaches 34 ps at ss and the smallest carry at ff (4.5 ps) is under two sigma. The delay line now takes 5.55 pJ a clock cycle at tt (sweep), against 0.73 pJ for the first cut, mostly in the wider chain, mux and select drivers.
+   The nominal rows hold at every corner with the final sizes (sweeps: range 1463, 2046 and 1088 ps, steps 8.1 to 13.4, 11.5 to 17.7 and 5.0 to 11.1 ps at tt, ss and ff), and the tap at ff is 66 to 73 ps against the 65 aimed at. Over ten mismatch samples at tt the steps stay between 0.79 and 19.75 ps and the carry sigma is 3.0 ps (``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10``). Three samples each give steps from -1.1 to 26.5 ps and a carry sigma of 4.3 ps at ss, and from -1.47 to 13.38 ps at ff (``--corner ss --samples 3`` and ``--corner ff --samples 3``), so the mismatch rows would fail at both. Ten samples each (``make dcdl-mismatch``) give steps from -1.10 to 26.50 ps at ss, where one sample has a step below 0 and three have one above 25 ps, and from -1.47 to 13.38 ps at ff, where two samples have a step below 0. The targets of finding L3 are not met: the carry sigma is 4.4 ps at ss and 2.5 ps at ff (table runs, two seeds each), so carry plus three sigma reaches 34 ps at ss and the smallest carry at ff (4.5 ps) is under two sigma. The delay line now takes 5.55 pJ a clock cycle at tt (sweep), against 0.73 pJ for the first cut, mostly in the wider chain, mux and select drivers.
 
 Cost of settled edges
    A code must wait a period after its change, half a period for its second edge and then its own delay, so the sweep simulates about 400 ns at ff to 550 ns at ss, and the table about 90 ns. On this machine the sweep took 12.0, 11.2 and 13.5 CPU minutes at tt, ss and ff, and the table 2.4, 2.0 and 3.0 CPU minutes. The fast corner costs most, because its sharper edges need more time steps for each simulated nanosecond. The summed table differs from the sweep by at most 2.4, 4.0 and 2.3 ps at tt, ss and ff.
@@ -178,6 +178,15 @@ clk_rx from its running state
 
 Bench time-outs under a full load
    In the first whole CI run of the three-corner lane, the delay line's 128-code sweep at ff passed its 25-minute limit while about 13 simulations shared the 8 cores, and the lane bench at ff took 39 of its 40 minutes. Run alone, the same sweep takes about 14 minutes and the lane about 24. The dcdl and lane benches now allow 60 minutes each. That is not a run-time target: the plan's budgets (25 CPU minutes for the lane, 30 minutes for CI) still stand, and CI's time is on the pending list.
+
+CI over its time
+   The landed CI run took 47 minutes against the 40 allowed. About 300 CPU minutes of simulation go into it, and half of them are the delay line's 128-code sweep, 13 runs (three corners and ten mismatch samples at tt) of 11 to 14 CPU minutes each. Each code must wait a period after its change, half a period for its second edge and then its own delay, and we found no shorter sweep that still measures every code on settled edges. These changes went in:
+
+   * pytest runs beside the sign-off instead of before it, which takes its 3.4 minutes off the wall time.
+   * The delay line's own configuration swept all 128 codes for its one range row. Its bench now holds codes 0 and 127, and then code 64 for the supply sensitivity, which moved there from the sweep. It takes about 1 CPU minute at three corners, and its range agrees with the sweep's within 1.2 ps (README, run 7).
+   * The whole-lane decks run at ``chgtol=1e-13``. At tt that cut the lane run's time points by 16% and the calibration's by 25%. The trained code stayed at 58, the eye width moved by 0.002 UI, the eye height by 0.1 mV, the energy by 0.002 pJ a bit and the clock offset by 2.3 ps (README, run 8).
+
+   Tighter sweep slots were tried and dropped: 2% and 40 ps over the line through codes 0 and 127, with the clock's measured lead from its source in place of the 200 ps guard. The time points at ss and ff fell by less than 3%, because the measured lead is close to the old guard. Every delay moved by 0.4 to 0.6 ps rms with no mean shift, which is the sweep's own numerical noise, so a step figure is good to about 1 ps. On the delay line's range deck at tt, ngspice's klu, gear, trtol and chgtol options gained at most 10%, a 40 ps largest time step gained 6%, and a 10 ps one moved the range by 8 ps against 20 ps.
 
 Logic
 -----

@@ -1,6 +1,7 @@
 """Lane flow at one corner: block runs, model and training, then the transistor lane."""
 
 import argparse
+import concurrent.futures
 import contextlib
 import dataclasses
 import math
@@ -317,6 +318,12 @@ def calibrate(setting, design, run_dir, delay0_ps=None):
     at the delay line's output in the lane, so that the line's load there counts;
     without it, at the spine.
     """
+    waves, stimulus = calibration_run(setting, design, run_dir)
+    return analyse_calibration(waves, setting.vdd, design, stimulus, delay0_ps)
+
+
+def calibration_run(setting, design, run_dir):
+    """The calibration's lane run at code 0; returns its waves and stimulus."""
     word_change_ns = _first_word_change_ns()
     words = np.zeros(PULSE_WORD + 4, dtype=np.int64)
     words[PULSE_WORD] = 1 << PULSE_BIT
@@ -327,8 +334,7 @@ def calibrate(setting, design, run_dir, delay0_ps=None):
     vectors = calibration_vectors(design)
     deck = lane_deck("PITAR lane calibration at code 0", setting, design, stimulus, vectors, "calibration.txt")
     run(deck, "calibration", run_dir, outputs=["calibration.txt"])
-    waves = read_wrdata(Path(run_dir) / "calibration.txt", vectors)
-    return analyse_calibration(waves, setting.vdd, design, stimulus, delay0_ps)
+    return read_wrdata(Path(run_dir) / "calibration.txt", vectors), stimulus
 
 
 def calibration_vectors(design):
@@ -497,9 +503,15 @@ def train_lane(model, setting, run_dir):
 
 
 def model_stage(setting, design, run_dir, module=True):
-    table = delay_table(setting, design, Path(run_dir) / "dcdl")
+    # The table and the calibration's lane run do not depend on each other, so they run side by
+    # side; only the calibration's analysis needs the table's code-0 delay.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        table_job = pool.submit(delay_table, setting, design, Path(run_dir) / "dcdl")
+        calibration_job = pool.submit(calibration_run, setting, design, run_dir)
+        table = table_job.result()
+        waves, stimulus = calibration_job.result()
     delay_out, _ = read_delay_table(table)
-    calibration = calibrate(setting, design, run_dir, delay0_ps=delay_out[0])
+    calibration = analyse_calibration(waves, setting.vdd, design, stimulus, delay0_ps=delay_out[0])
     parameters, model = build_model(calibration, table)
     parameters.save(Path(run_dir) / "lane_parameters.npz")
     result = train_lane(model, setting, run_dir)

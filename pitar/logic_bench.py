@@ -1,6 +1,7 @@
 """Self-checking bench of the module's logic around the lane model, on Icarus."""
 
 import argparse
+import concurrent.futures
 import importlib.util
 import os
 import pickle
@@ -43,16 +44,16 @@ FIFO_PHASES = 16
 FIFO_WORDS = 1000
 FIFO_STOP_WORDS = 12
 
-# module cases in the order they run; the retrain cases continue the link of the case before
-MODULE_CASES = [
-    "cold_wake",
-    "quick_retrain_after_drift",
-    "edge_outside_window_falls_back",
-    "stuck_lane_goes_to_spare",
-    "three_bad_lanes_end_in_error",
-    "skew_extremes_on_alternate_lanes",
-    "forwarded_clock_never_starts",
+# Module cases, a simulation for each group, the groups side by side. The retrain cases continue
+# the link of the case before, so they share the cold wake's simulation.
+MODULE_GROUPS = [
+    ["cold_wake", "quick_retrain_after_drift", "edge_outside_window_falls_back"],
+    ["stuck_lane_goes_to_spare"],
+    ["three_bad_lanes_end_in_error"],
+    ["skew_extremes_on_alternate_lanes"],
+    ["forwarded_clock_never_starts"],
 ]
+MODULE_CASES = [case for group in MODULE_GROUPS for case in group]
 FIFO_CASES = ["fifo_every_clock_phase"]
 
 _link = {}
@@ -396,12 +397,15 @@ def run_bench(parameters, out_dir):
     with open(parameters_file, "wb") as stream:
         pickle.dump(parameters, stream)
     environment = {PARAMETERS_VARIABLE: str(parameters_file)}
+    runs = [(group, wake.TOPLEVEL, wake.SOURCES, out_dir / f"module_{number}")
+            for number, group in enumerate(MODULE_GROUPS)]
+    runs.append((FIFO_CASES, "pitar_rx_fifo", [ROOT / "rtl" / "pitar_rx_fifo.sv"], out_dir / "fifo"))
     outcome = {}
-    with stdout_to(out_dir / "stdout.log"):
-        outcome.update(wake.run_cocotb("pitar.logic_bench", MODULE_CASES, wake.TOPLEVEL, wake.SOURCES,
-                                       out_dir / "module", environment, seed=SEED))
-        outcome.update(wake.run_cocotb("pitar.logic_bench", FIFO_CASES, "pitar_rx_fifo",
-                                       [ROOT / "rtl" / "pitar_rx_fifo.sv"], out_dir / "fifo", environment, seed=SEED))
+    with stdout_to(out_dir / "stdout.log"), concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        jobs = [pool.submit(wake.run_cocotb, "pitar.logic_bench", cases, toplevel, sources, folder, environment,
+                            seed=SEED) for cases, toplevel, sources, folder in runs]
+        for job in jobs:
+            outcome.update(job.result())
     return [(case, outcome.get(case)) for case in MODULE_CASES + FIFO_CASES]
 
 

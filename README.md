@@ -56,7 +56,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Delay range, code 0 to 127 (ps) | 1463 | 2046 | 1088 | at least 950 at ff | schematic, runs 1 and 2 |
 | Smallest and largest delay step (ps) | 8.1, 13.4 | 11.5, 17.7 | 5.0, 11.1 | above 0, at most 25 | schematic, runs 1 and 2 |
 | Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 0.79, 19.75 | | | above 0, at most 25 | schematic with mismatch, run 1 |
-| Delay steps over 3 mismatch samples, smallest and largest (ps) | | -1.1, 26.5 | -1.47, 13.4 | design targets of the review's finding L3 | schematic with mismatch, run 3 |
+| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | -1.10, 26.50 | -1.47, 13.38 | design targets of the review's finding L3 | schematic with mismatch, run 3 |
 | Fine span against the mean tap, short table run | 0.876 | 0.875 | 0.888 | 0.83 to 1.0 (own row) | schematic, run 1 |
 | Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.25 | 3.36 | 1.38 | 2.7 budgeted | schematic, run 7 |
 | Delay line energy a clock cycle (pJ) | 5.55 | 4.81 | 6.35 | | schematic, runs 1 and 2 |
@@ -67,13 +67,12 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 Runs:
 1. The full `.ci/run` on a clean clone of commit dbf1cce (`make test`: build, pytest, then `signoff run` on `signoff/pitar.toml` and `signoff/dcdl.toml`). It ended in SIGNOFF FAIL for one reason: the delay-line sweep at ff did not finish inside its 25-minute limit, so the delay range and the ff steps came from run 2. The limit is now 60 minutes. Every other failed item was on the pending list. The same run's faults check caught all three planted faults.
 2. `signoff sim signoff/pitar.toml dcdl --corner C --samples 0` for C in tt, ss and ff on the same delay line, each a single run on a machine with other simulations running (716, 669 and 811 CPU seconds).
-3. `signoff sim signoff/pitar.toml dcdl --corner C --samples 3` for C in ss and ff. `make dcdl-mismatch` runs ten samples at each, which has not been run yet.
+3. `make dcdl-mismatch`: ten mismatch samples of the full sweep at ss and at ff, on a machine with other simulations running (311 CPU minutes in all). At ss one sample has a step below 0 and three have one above 25 ps, and at ff two samples have a step below 0 (-1.47 and -0.34 ps).
 4. The crossed corners below, with a configuration that is not committed (the locked corners stay as they are).
 5. `python3 -m pitar.channel figures` and `make plots`.
 6. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff, after run 1, with the squelched lane's pad coupled to the running clock through 5 fF. Run 1 had the pad uncoupled and also gave 0.
 7. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss,ff`: the delay line's own configuration, whose bench holds codes 0 and 127 and then code 64 with vdd_clk 10 mV up and down, each measured on the third launch with the line running. Its range agrees with the sweep's within 1.2 ps.
-8. `make dcdl-mismatch`: ten mismatch samples of the full sweep at ss and at ff, on a machine with other simulations running.
-9. `signoff sim signoff/pitar.toml lane --corner tt` with ngspice's default charge tolerance and with `chgtol=1e-13` in the whole-lane decks, one after the other on the same tree, to check the second before it went in.
+8. `signoff sim signoff/pitar.toml lane --corner tt` with ngspice's default charge tolerance and with `chgtol=1e-13` in the whole-lane decks, on the same tree, to check the second before it went in. The two runs overlapped in time, and the charge tolerance was their only difference.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
@@ -100,11 +99,11 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 
 ```
 make lane             # the whole lane at typical: block runs, model, training, transistor lane
-make test             # builds everything, runs the tests, then signoff run on every configuration
+make test             # builds everything, then the tests and signoff run on every configuration
 make dcdl-mismatch    # ten mismatch samples of the delay line at ss and ff
 make dcdl-table-check # the summed short table against the full sweep, at CORNER
 python3 tb/reset_test.py
 python3 -m pitar.logic_bench
 ```
 
-`make test` is the project's test command and ends in `signoff run` on `signoff/pitar.toml`, with `signoff/dcdl.toml` run alongside and its report printed last. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
+`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the pytest log and then the delay line's report after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
