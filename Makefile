@@ -45,10 +45,11 @@ signoff: all
 	cat build/signoff_dcdl.log; exit $$status
 
 # The tests and the delay line's own configuration run alongside the lane's sign-off, which holds the
-# cores far longer. Their logs follow its report, the delay line's last.
+# cores far longer. The tests run at a lower priority, so that they take the cores that the sign-off's
+# last runs leave idle. Their logs follow its report, the delay line's last.
 test: all
 	@mkdir -p build
-	python3 -m pytest -q -n 4 tests tb > build/pytest.log 2>&1 & tests=$$!; \
+	nice -n 10 python3 -m pytest -q -n 4 tests tb > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/dcdl.toml > build/signoff_dcdl.log 2>&1 & dcdl=$$!; \
 	status=0; signoff run signoff/pitar.toml || status=$$?; \
 	tests_status=0; wait $$tests || tests_status=$$?; \

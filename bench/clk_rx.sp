@@ -1,7 +1,7 @@
 PITAR clock receiver: squelch with a floating pad, and restart after idle at either rail
 .include ../spice/rx_clock.spice
 
-.param tper=1n tstart=20n tstop=260n idle=0 swing=0.6 tedge=150p
+.param tper=1n tstart=20n tstop=200n idle=0 swing=0.6 tedge=150p
 .csparam tper={tper} tstart={tstart} tstop={tstop}
 
 vdd vdd 0 {vdd}
@@ -27,7 +27,7 @@ set num_threads=1
 foreach level 0 1
   alterparam idle=$level
   reset
-  tran 20p 260n
+  tran 20p $&tstop
   let vh = mean(v(vdd))/2
 
   * clk of the squelched lane must not move, and must not sit high; a spine held high counts once

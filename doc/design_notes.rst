@@ -186,6 +186,13 @@ CI over its time
    * The delay line's own configuration swept all 128 codes for its one range row. Its bench now holds codes 0 and 127, and then code 64 for the supply sensitivity, which moved there from the sweep. It takes about 1 CPU minute at three corners, and its range agrees with the sweep's within 1.2 ps (README, run 7).
    * The whole-lane decks run at ``chgtol=1e-13``. At tt that cut the lane run's time points by 16% and the calibration's by 25%. The trained code stayed at 58, the eye width moved by 0.002 UI, the eye height by 0.1 mV, the energy by 0.002 pJ a bit and the clock offset by 2.3 ps (README, run 8).
 
+   With these three, a whole CI run on a clean clone took 46.3 minutes on this machine (README, run 9). Its timeline showed two more costs. The model benches start only after the ten mismatch sweeps, so their 8 to 9 minutes and the own rows' benches, which start last, made the tail. The faults then took 5.6 minutes, because signoff gives each of the three faults 2 of the 8 cores, and the fine-span fault ran the 95 ns table deck at three corners in two rounds. These changes followed:
+
+   * The fine-span row reads codes 0, 7 and 120, each held in a short run (``bench/dcdl_span.sp``, about 40 CPU seconds a corner), and gives the same ratio as the table within 0.005. The table deck no longer runs for a row of its own, only inside the lane and model benches and for ``make dcdl-table-check``.
+   * The logic bench runs its cases as five module simulations and the FIFO's side by side. The three retrain cases share one, since they continue the cold wake's link. Run alone it took 1.7 minutes of wall time, against about 2.7 with the cases one after another.
+   * The lane and model benches run the delay table and the calibration's lane run side by side, since only the calibration's analysis needs the table. On a lightly loaded machine the model bench at tt then took 4.1 minutes of wall time for 6.1 of CPU time.
+   * The own rows are listed longest bench first, because signoff starts the runs in row order after the locked rows'.
+
    Tighter sweep slots were tried and dropped: 2% and 40 ps over the line through codes 0 and 127, with the clock's measured lead from its source in place of the 200 ps guard. The time points at ss and ff fell by less than 3%, because the measured lead is close to the old guard. Every delay moved by 0.4 to 0.6 ps rms with no mean shift, which is the sweep's own numerical noise, so a step figure is good to about 1 ps. On the delay line's range deck at tt, ngspice's klu, gear, trtol and chgtol options gained at most 10%, a 40 ps largest time step gained 6%, and a 10 ps one moved the range by 8 ps against 20 ps.
 
 Logic
