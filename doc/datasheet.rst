@@ -138,8 +138,8 @@ Characteristics
    * - clk_rx settling from a static pad (ns) and duty error (ps)
      - 16.4, 10.8
      - 35.5, 19.5
-     - 10.3, 5.6
-     - ``signoff sim signoff/pitar.toml clk_rx --corner C``
+     - 10.3, 5.7
+     - ``signoff run signoff/pitar.toml`` (the README's run 11), runs of 200 ns
    * - Channel loss at 1 GHz (dB)
      - 4.01
      -

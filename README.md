@@ -35,19 +35,19 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 1 |
-| Trained code, left and right edge | 58, 40, 77 | 15, 2, 29 | 53, 28, 79 | | model with the RTL scan, run 1 |
-| Eye width at the slicer input (UI) | 0.900 | 0.829 | 0.938 | at least 0.65 at ss | schematic, run 1 |
-| Eye height at the slicer input (mV) | 1120 | 961 | 1182 | at least 300 | schematic, run 1 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.19 | 5.55 | at most 10 at tt | schematic, run 1 |
-| Model eye width (UI) and its error against the transistors | 0.973, 8.2% | 0.950, 14.7% | 0.977, 4.1% | at most 20% | model and schematic, run 1 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 1 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 1 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 33.1, 1 | 32.7, 1 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 1 |
-| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.740 | 0.748 | 0.788 | at least 0.3 (stretch) | model, run 1 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 452, 450 | 407, 400 | 497, 504 | | model, run 1 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 1 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 1 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 11 |
+| Trained code, left and right edge | 58, 40, 77 | 15, 2, 29 | 53, 28, 79 | | model with the RTL scan, run 11 |
+| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, run 11 |
+| Eye height at the slicer input (mV) | 1120 | 959 | 1181 | at least 300 | schematic, run 11 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.19 | 5.55 | at most 10 at tt | schematic, run 11 |
+| Model eye width (UI) and its error against the transistors | 0.971, 8.2% | 0.950, 14.8% | 0.977, 3.8% | at most 20% | model and schematic, run 11 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 11 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 11 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 33.1, 1 | 32.7, 1 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 11 |
+| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.740 | 0.749 | 0.780 | at least 0.3 (stretch) | model, run 11 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 455, 452 | 407, 400 | 497, 503 | | model, run 11 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 11 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 11 |
 | TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 1 |
 | Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 1 |
 | Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 1 |
@@ -57,11 +57,11 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Smallest and largest delay step (ps) | 8.1, 13.4 | 11.5, 17.7 | 5.0, 11.1 | above 0, at most 25 | schematic, runs 1 and 2 |
 | Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 0.79, 19.75 | | | above 0, at most 25 | schematic with mismatch, run 1 |
 | Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | -1.10, 26.50 | -1.47, 13.38 | design targets of the review's finding L3 | schematic with mismatch, run 3 |
-| Fine span against the mean tap, short table run | 0.876 | 0.875 | 0.888 | 0.83 to 1.0 (own row) | schematic, run 1 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.881 | 0.880 | 0.889 | 0.83 to 1.0 (own row) | schematic, run 11 |
 | Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.25 | 3.36 | 1.38 | 2.7 budgeted | schematic, run 7 |
 | Delay line energy a clock cycle (pJ) | 5.55 | 4.81 | 6.35 | | schematic, runs 1 and 2 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 6 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 10.8 | 35.5, 19.5 | 10.3, 5.6 | at most 1000 ns (own row) | schematic, run 1 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 11 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 10.8 | 35.5, 19.5 | 10.3, 5.7 | at most 1000 ns (own row) | schematic, run 11 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
 Runs:
@@ -73,10 +73,13 @@ Runs:
 6. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff, after run 1, with the squelched lane's pad coupled to the running clock through 5 fF. Run 1 had the pad uncoupled and also gave 0.
 7. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss,ff`: the delay line's own configuration, whose bench holds codes 0 and 127 and then code 64 with vdd_clk 10 mV up and down, each measured on the third launch with the line running. Its range agrees with the sweep's within 1.2 ps.
 8. `signoff sim signoff/pitar.toml lane --corner tt` with ngspice's default charge tolerance and with `chgtol=1e-13` in the whole-lane decks, on the same tree, to check the second before it went in. The two runs overlapped in time, and the charge tolerance was their only difference.
+9. The full `.ci/run` on a clean clone of commit 8675aa7, on this machine with nothing else running: 46.3 minutes (2777 s). SIGNOFF OPEN for both configurations, every failed item on the pending list, 263 tests passed and all three planted faults caught.
+10. The same on commit 5f15a63: 40.2 minutes (2410 s), with the same verdicts.
+11. The same on commit 41f3c16: 39.9 minutes (2392 s), with the same verdicts. The lane and model figures in the table above come from this run.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
-Cost. In run 1 the lane bench took 33, 28 and 39 minutes at tt, ss and ff, and the model bench 6 to 8 minutes, while about 13 simulations shared the 8 cores. Run alone with `signoff sim` on a less loaded machine, the lane bench took 21.5 minutes at tt and 23.9 at ff, of which the lane transient itself was 15 and 17 minutes (11 to 14 CPU seconds a simulated ns, with no kit flip-flops in the deck), the calibration 4 minutes and the delay table 2.5. The whole of run 1 took 58 minutes of wall time: 3 minutes of pytest (on all cores) and 50 minutes of `signoff run` plus 4 of faults. Its first 20 minutes shared the machine with four other simulations, and the 25-minute time-out of the ff sweep sat on its longest path. The 40 minutes that the plan allows are not met yet. The delay-line sweep (11 to 14 CPU minutes a run, 13 runs) is the largest share.
+Cost. A whole CI run on 8 cores took 39.9 minutes in run 11 (run 10 took 40.2), against the 40 allowed and the 30 aimed at. The sign-off's simulations ended 38.4 minutes in, and the faults took 1.5 minutes more. The largest share is the delay line's 128-code sweep: 13 runs (three corners and ten mismatch samples at tt) of 12.8 to 17.0 minutes each, 181 of the run's single-core minutes. The lane bench took 13.5 to 20.5 minutes a corner and the model bench 6.1 to 6.9, and the tests ran at a lower priority beside the sign-off. The design notes (CI over its time) list what was changed and tried between runs 1 and 11. Run 1, on commit dbf1cce, took 58 minutes while other simulations shared the machine.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
