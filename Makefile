@@ -44,18 +44,15 @@ signoff: all
 	wait $$dcdl || status=$$?; \
 	cat build/signoff_dcdl.log; exit $$status
 
-# The tests and the delay line's own configuration run alongside the lane's sign-off, which holds the
-# cores far longer. The tests run at a lower priority, so that they take the cores that the sign-off's
-# last runs leave idle. Their logs follow its report, the delay line's last.
+# The tests run alongside the sign-off, which holds the cores far longer, at a lower priority, so that
+# they take the cores that the sign-off's last runs leave idle. Their log follows its reports.
 test: all
 	@mkdir -p build
 	nice -n 10 python3 -m pytest -q -n 4 tests tb > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run signoff/dcdl.toml > build/signoff_dcdl.log 2>&1 & dcdl=$$!; \
-	status=0; signoff run signoff/pitar.toml || status=$$?; \
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	tests_status=0; wait $$tests || tests_status=$$?; \
 	cat build/pytest.log; [ $$tests_status -eq 0 ] || { echo "pytest failed"; status=1; }; \
-	wait $$dcdl || status=$$?; \
-	cat build/signoff_dcdl.log; exit $$status
+	exit $$status
 
 # one bench at one corner while designing
 lane model dcdl slicer: all

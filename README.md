@@ -21,7 +21,7 @@ In the lane bench the word flip-flops on both sides are left out to save run tim
 | `xschem/` | leaf cells as xschem schematics (clk_div2, latch, tx_mux2, tx_driver, pad_esd, clk_rx, dcdl, slicer, sr_latch, vref_div); the delay line's own children are in `xschem/dcdl/` |
 | `spice/` | hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, rx_clock, lane) |
 | `channel/` | the coupled RLGC model of the 20 mm package trace, written by `pitar/channel.py` |
-| `bench/` | ngspice decks of the blocks; for the delay line the full sweep (`dcdl.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`) and for the range and supply sensitivity of its own configuration (`dcdl_range.sp`) |
+| `bench/` | ngspice decks of the blocks; for the delay line the full sweep (`dcdl.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`) and for the range and supply sensitivity of its own configuration (`dcdl_range.sp`), both on the circuit in `dcdl_held.inc` |
 | `rtl/` | the logic: PRBS7, checker, phase scan with quick retrain, TX lane, RX FIFO, word alignment, lane map and steering, sideband, wake sequencers, registers, and the tops `pitar_tx`, `pitar_rx`, `pitar_top` (register map in `doc/registers.rst`) |
 | `tb/` | cocotb benches on Icarus, and the reset test |
 | `pitar/` | the lane model, the measurements, the lane script, the 18-lane wake harness and the logic bench |
@@ -109,4 +109,4 @@ python3 tb/reset_test.py
 python3 -m pitar.logic_bench
 ```
 
-`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the pytest log and then the delay line's report after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
+`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
