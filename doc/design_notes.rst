@@ -193,9 +193,12 @@ CI over its time
    * The lane and model benches run the delay table and the calibration's lane run side by side, since only the calibration's analysis needs the table. On a lightly loaded machine the model bench at tt then took 4.1 minutes of wall time for 6.1 of CPU time.
    * The own rows are listed longest bench first, because signoff starts the runs in row order after the locked rows'.
 
-   That run took 40.2 minutes (README, run 10), with the faults down to 1.7 minutes. The last two changes made the clk_rx bench's two runs 200 ns instead of 260 ns (settling is read up to 127 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 180 ns), and ran the tests at a lower priority so that they fill the cores that the sign-off's last runs leave idle. The next run took 39.9 minutes (README, run 11). That is inside the 40 minutes by 8 s only, and the 30 aimed at is not reached, so the item stays on the pending list. The sweep itself is the next thing to shorten. Its two short runs of codes 0 and 127 could be one run of about half their 25 ns.
+   That run took 40.2 minutes (README, run 10), with the faults down to 1.7 minutes. The last two changes made the clk_rx bench's two runs 200 ns instead of 260 ns (settling is read up to 127 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 180 ns), and ran the tests at a lower priority so that they fill the cores that the sign-off's last runs leave idle. The next run took 39.9 minutes (README, run 11). A last run after a clean-up of the Makefile and two decks took 41.2 minutes (README, run 12), so the 40 minutes are not reliably met, and the item stays on the pending list. The sweep itself is the next thing to shorten. Its two short runs of codes 0 and 127 could be one run of about half their 25 ns.
 
    Tighter sweep slots were tried and dropped: 2% and 40 ps over the line through codes 0 and 127, with the clock's measured lead from its source in place of the 200 ps guard. The time points at ss and ff fell by less than 3%, because the measured lead is close to the old guard. Every delay moved by 0.4 to 0.6 ps rms with no mean shift, which is the sweep's own numerical noise, so a step figure is good to about 1 ps. On the delay line's range deck at tt, ngspice's klu, gear, trtol and chgtol options gained at most 10%, a 40 ps largest time step gained 6%, and a 10 ps one moved the range by 8 ps against 20 ps.
+
+Mismatch target on a shared folder
+   ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.
 
 Logic
 -----

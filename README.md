@@ -76,10 +76,11 @@ Runs:
 9. The full `.ci/run` on a clean clone of commit 8675aa7, on this machine with nothing else running: 46.3 minutes (2777 s). SIGNOFF OPEN for both configurations, every failed item on the pending list, 263 tests passed and all three planted faults caught.
 10. The same on commit 5f15a63: 40.2 minutes (2410 s), with the same verdicts.
 11. The same on commit 41f3c16: 39.9 minutes (2392 s), with the same verdicts. The lane and model figures in the table above come from this run.
+12. The same on commit df80318, which changed only how the benches and the Makefile are written: 41.2 minutes (2472 s), with the same verdicts, 263 tests passed and all three faults caught.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
-Cost. A whole CI run on 8 cores took 39.9 minutes in run 11 (run 10 took 40.2), against the 40 allowed and the 30 aimed at. The sign-off's simulations ended 38.4 minutes in, and the faults took 1.5 minutes more. The largest share is the delay line's 128-code sweep: 13 runs (three corners and ten mismatch samples at tt) of 12.8 to 17.0 minutes each, 181 of the run's single-core minutes. The lane bench took 13.5 to 20.5 minutes a corner and the model bench 6.1 to 6.9, and the tests ran at a lower priority beside the sign-off. The design notes (CI over its time) list what was changed and tried between runs 1 and 11. Run 1, on commit dbf1cce, took 58 minutes while other simulations shared the machine.
+Cost. A whole CI run on 8 cores took 39.9 minutes in run 11, 40.2 in run 10 and 41.2 in run 12, so it sits at the 40 allowed and is not reliably inside it, and the 30 aimed at is not reached. The sign-off's simulations ended 38.4 minutes in, and the faults took 1.5 minutes more. The largest share is the delay line's 128-code sweep: 13 runs (three corners and ten mismatch samples at tt) of 12.8 to 17.0 minutes each, 181 of the run's single-core minutes. The lane bench took 13.5 to 20.5 minutes a corner and the model bench 6.1 to 6.9, and the tests ran at a lower priority beside the sign-off. The design notes (CI over its time) list what was changed and tried between runs 1 and 11. Run 1, on commit dbf1cce, took 58 minutes while other simulations shared the machine.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
