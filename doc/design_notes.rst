@@ -197,6 +197,13 @@ CI over its time
 
    Tighter sweep slots were tried and dropped: 2% and 40 ps over the line through codes 0 and 127, with the clock's measured lead from its source in place of the 200 ps guard. The time points at ss and ff fell by less than 3%, because the measured lead is close to the old guard. Every delay moved by 0.4 to 0.6 ps rms with no mean shift, which is the sweep's own numerical noise, so a step figure is good to about 1 ps. On the delay line's range deck at tt, ngspice's klu, gear, trtol and chgtol options gained at most 10%, a 40 ps largest time step gained 6%, and a 10 ps one moved the range by 8 ps against 20 ps.
 
+   The next round looked at the sweep itself (README, run 13), each variant against the committed deck at the same corner, two to four runs side by side:
+
+   * One clock period a code, the clock resting low between codes, so the line is quiet while the code changes and the measured launch is the first one through the new path. It cost 26% less CPU time at tt and 12% less at ss, but every delay on out moved by 5.6 ps at tt and 10.6 ps at ss, and the smallest step at ss went from 11.5 to 9.2 ps: the first edge through a newly selected path is not a settled edge. Dropped.
+   * Two clock periods a code, the first one settling the new path as the running clock does. The delays stayed within 1.5 to 1.9 ps of the committed sweep, but the CPU time fell by 4% at tt and not at all at ss, because a code's time is spent while its edges are in the line, and they are in it for the same time either way. Dropped.
+   * The largest time step. At 10 ps the delays at tt came out 7.2 ps (out) and 7.7 ps (outb) shorter on average than at 20 ps, 2.5 and 2.8 ps rms over the codes, and the steps moved by 0.6 ps rms (2.7 ps at most), for 1.5 times the CPU time; so at 20 ps a step figure is good to about 1 ps and an absolute delay to about 10 ps. At 40 ps (ss) and 80 ps (tt) the runs took longer, not shorter, and at 40 ps the largest step at ss moved from 17.7 to 20.9 ps. The sweep keeps 20 ps.
+   * The lane loads. The slicers, divider and latch on out and outb are a fifth of each time point, and every code's edge leaves the line through the same output stage. Without them every delay moved by 15.7 ps at tt and 12.0 ps at ff, the range by 0.6 and 1.4 ps, and the steps by 0.7 and 0.8 ps rms (2.5 ps at most), which is the sweep's own numerical noise, and the CPU time fell by 15% at tt and 21% at ff. This went in: the sweep drives the route capacitance only, and the table deck, whose delays the model and the lane take, keeps the loads. ``make dcdl-table-check`` now compares the two as delays from each one's code 0, so that the loads' common delay does not count as a difference; at tt the largest difference was 2.84 ps against the unloaded sweep and 2.77 ps against the loaded one, and 3.91 ps at ff.
+
 Mismatch target on a shared folder
    ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.
 
