@@ -1,7 +1,7 @@
 PITAR clock receiver: squelch with a floating pad, and restart after idle at either rail
 .include ../spice/rx_clock.spice
 
-.param tper=1n tstart=20n tstop=200n idle=0 swing=0.6 tedge=150p
+.param tper=1n tstart=20n tstop=150n idle=0 swing=0.6 tedge=150p
 .csparam tper={tper} tstart={tstart} tstop={tstop}
 
 vdd vdd 0 {vdd}

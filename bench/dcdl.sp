@@ -45,14 +45,19 @@ rfine6 fine6_source fine6 1k
 
 xdut in sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out outb vdd_clk 0 dcdl
 
-* About 40 um of route on out and outb. The slicers, divider and latch that load them in the lane are
-* left out: every code's edge leaves through the same output stage, so they add the same delay to
-* every code and drop out of the steps and the range, and they cost a fifth of each time point. At tt
-* and ff they moved every delay by 15.7 and 12.0 ps, the range by 0.6 and 1.4 ps, and the steps by
-* 0.7 and 0.8 ps rms, the sweep's own numerical noise (README, run 13). The table deck, whose delays
-* the model and the lane take, keeps them.
+* lane loads: even slicer and the /2 divider on out, odd slicer and the even retiming latch on outb,
+* and about 40 um of route to each
+xslicer_even data ref out even_p even_n vdd 0 slicer
+xslicer_odd data ref outb odd_p odd_n vdd 0 slicer
+xdiv out vdd half halfb vdd 0 clk_div2
+xretime half outb even evenb vdd 0 latch
 c_out_route out 0 6f
 c_outb_route outb 0 6f
+
+* slicer inputs: a steady level above ref from a 50 ohm source, and the lane's own reference
+vdata data_source 0 {vdd/2+0.1}
+rdata data_source data 50
+xref ref vdd 0 vref_div
 
 .control
 set num_threads=1
@@ -241,16 +246,15 @@ while k < 128
   let k = k + 1
 end
 
-* energy a cycle from vdd_clk over one period of code 64 from its first measured launch, when every
-* edge in the line is code 64's
+* energy a cycle from vdd_clk over two cycles of code 64, from its first measured launch
 let from = change[64] + tper
-let to = from + tper
+let to = from + 2*tper
 if to gt change[65]
   echo "Error: code 64 is shorter than its energy window"
   quit 1
 end
 meas tran charge integ i(vclk) from=$&from to=$&to > /dev/null
-let energy_pj_per_cycle = -charge*mean(v(vdd_clk))*1e12
+let energy_pj_per_cycle = -charge*mean(v(vdd_clk))/2*1e12
 
 let step = delay[1,127] - delay[0,126]
 let stepb = delayb[1,127] - delayb[0,126]

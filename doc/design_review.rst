@@ -140,7 +140,7 @@ The repairs that followed the first lane (ramped start, clk_rx settling, lane co
      - The 128-code table was made about twenty times a CI run, which put CI at 33 to 53 minutes.
      - high
      - The model and lane benches take the table as the sum of sixteen tap delays and seven fine settings from one short run (``bench/dcdl_table.sp``). The dcdl bench keeps the full sweep.
-     - CI's time in the README; ``make dcdl-table-check`` compares the summed table with the full sweep, as delays from code 0.
+     - CI's time in the README; ``make dcdl-table-check`` compares the summed table with the full sweep.
      - yes
    * - L5
      - A fixed code slot lets the next code change hit an edge still in the line (code 127 takes about 2.5 ns at ss), which brings back the -118 and +158 ps artefacts.

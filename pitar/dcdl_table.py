@@ -1,4 +1,4 @@
-"""The delay line's summed short table against its full 128-code sweep, as delays from code 0."""
+"""The delay line's summed short table against its full 128-code sweep."""
 
 import argparse
 import sys
@@ -30,13 +30,8 @@ def read_delays(path):
 
 
 def largest_difference(table_path, sweep_path):
-    """Largest difference in ps of the delays from code 0, over both outputs, with its code and output.
-
-    Delays are taken from each file's own code 0, because the sweep's outputs drive their route only
-    while the table's drive the lane's loads, which add the same delay to every code."""
-    table = read_delays(table_path)
-    sweep = read_delays(sweep_path)
-    difference = np.abs((table - table[0]) - (sweep - sweep[0]))
+    """Largest difference in ps over both outputs, with its code and output."""
+    difference = np.abs(read_delays(table_path) - read_delays(sweep_path))
     code, column = np.unravel_index(np.argmax(difference), difference.shape)
     return float(difference[code, column]), int(code), ("out", "outb")[column]
 
@@ -51,7 +46,7 @@ def main(argv=None):
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"largest difference of the delays from code 0: {difference:.2f} ps at code {code} on {output}")
+    print(f"largest difference {difference:.2f} ps at code {code} on {output}")
     return 0
 
 

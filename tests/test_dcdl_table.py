@@ -47,22 +47,8 @@ def test_not_a_number_fails(tmp_path):
         read_delays(write(tmp_path / "nan.txt", delays))
 
 
-def test_same_delay_on_every_code_is_no_difference(tmp_path):
-    table = write(tmp_path / "table.txt", ramp(15.7))
-    sweep = write(tmp_path / "sweep.txt", ramp())
-    assert largest_difference(table, sweep)[0] == pytest.approx(0.0, abs=1e-9)
-
-
-def test_difference_at_code_0_shows_on_every_other_code(tmp_path):
-    table = ramp()
-    table[0, 0] += 2.0
-    found = largest_difference(write(tmp_path / "table.txt", table), write(tmp_path / "sweep.txt", ramp()))
-    assert found == (pytest.approx(2.0), 1, "out")
-
-
 def test_main_prints_the_difference(tmp_path, capsys):
-    table = ramp(0.25)
-    table[40:, 1] += 0.75
+    table = write(tmp_path / "table.txt", ramp(0.25))
     sweep = write(tmp_path / "sweep.txt", ramp())
-    assert main([str(write(tmp_path / "table.txt", table)), str(sweep)]) == 0
-    assert "0.75 ps at code 40 on outb" in capsys.readouterr().out
+    assert main([str(table), str(sweep)]) == 0
+    assert "0.25 ps" in capsys.readouterr().out

@@ -77,7 +77,9 @@ Runs:
 10. The same on commit 5f15a63: 40.2 minutes (2410 s), with the same verdicts.
 11. The same on commit 41f3c16: 39.9 minutes (2392 s), with the same verdicts. The lane and model figures in the table above come from this run.
 12. The same on commit df80318, which changed only how the benches and the Makefile are written: 41.2 minutes (2472 s), with the same verdicts, 263 tests passed and all three faults caught.
-13. `signoff sim signoff/pitar.toml dcdl --corner C --samples 0 -j 1` on variants of the sweep deck, each in its own worktree, two to four runs side by side on this machine: the deck of commit 08aa111 at tt, ss and ff (715, 681 and 1013 CPU s), the same without the lane loads at tt and ff (605 and 795 s), one clock period a code at tt and ss (530 and 600 s), two clock periods a code at tt and ss (684 and 698 s), and the largest time step at 10 ps (tt, 1078 s), 40 ps (ss, 785 s) and 80 ps (tt, 843 s). The CPU times of runs that did not overlap exactly compare only roughly. `python3 -m pitar.dcdl_table` then compared the model bench's table of run 12 with the unloaded and loaded sweeps.
+13. `signoff sim signoff/pitar.toml dcdl --corner C --samples 0 -j 1` on variants of the sweep deck, each in its own worktree, two to four runs side by side on this machine: the deck of commit 08aa111 at tt, ss and ff (715, 681 and 1013 CPU s), the same without the lane loads at tt and ff (605 and 795 s), one clock period a code at tt and ss (530 and 600 s), two clock periods a code at tt and ss (684 and 698 s), and the largest time step at 10 ps (tt, 1078 s), 40 ps (ss, 785 s) and 80 ps (tt, 843 s). The CPU times of runs that did not overlap exactly compare only roughly.
+14. The full `.ci/run` on a clean clone of commit 0a66704, whose sweep ran without the lane loads, on this machine with nothing else running: 40.0 minutes (2399 s). SIGNOFF FAIL for pitar: besides the pending rows, mismatch sample 2 at tt gave a smallest step of -0.41 ps. 265 tests passed and all three planted faults were caught. The sweep has its loads again.
+15. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff with the bench's runs at 150 ns, three runs side by side on this machine, against run 14's 200 ns runs of the same corners.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
