@@ -36,13 +36,14 @@ pytest: all
 	python3 -m pytest -q -n auto tests tb
 
 # Every configuration in signoff/, each judged whole. The delay line's own configuration is short and
-# goes alongside the lane's, and its report follows the lane's.
+# goes alongside the lane's, and its report follows the lane's. The open items follow both, since
+# signoff prints only the rows of its own checks from them.
 signoff: all
 	@mkdir -p build
 	signoff run signoff/dcdl.toml > build/signoff_dcdl.log 2>&1 & dcdl=$$!; \
 	status=0; signoff run signoff/pitar.toml || status=$$?; \
 	wait $$dcdl || status=$$?; \
-	cat build/signoff_dcdl.log; exit $$status
+	cat build/signoff_dcdl.log; echo; cat signoff/pending; exit $$status
 
 # The tests run alongside the sign-off, which holds the cores far longer, at a lower priority, so that
 # they take the cores that the sign-off's last runs leave idle. Their log follows its reports.

@@ -136,10 +136,10 @@ Characteristics
      - 30.4
      - same
    * - clk_rx settling from a static pad (ns) and duty error (ps)
-     - 16.4, 10.8
+     - 16.4, 11.0
      - 35.5, 19.5
-     - 10.3, 5.7
-     - ``signoff run signoff/pitar.toml`` (the README's run 11), runs of 200 ns
+     - 10.3, 5.8
+     - ``signoff run signoff/pitar.toml`` (the README's run 16), runs of 150 ns
    * - Channel loss at 1 GHz (dB)
      - 4.01
      -

@@ -61,7 +61,7 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.25 | 3.36 | 1.38 | 2.7 budgeted | schematic, run 7 |
 | Delay line energy a clock cycle (pJ) | 5.55 | 4.81 | 6.35 | | schematic, runs 1 and 2 |
 | clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 11 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 10.8 | 35.5, 19.5 | 10.3, 5.7 | at most 1000 ns (own row) | schematic, run 11 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 11.0 | 35.5, 19.5 | 10.3, 5.8 | at most 1000 ns (own row) | schematic, run 16 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
 Runs:
@@ -80,10 +80,11 @@ Runs:
 13. `signoff sim signoff/pitar.toml dcdl --corner C --samples 0 -j 1` on variants of the sweep deck, each in its own worktree, two to four runs side by side on this machine: the deck of commit 08aa111 at tt, ss and ff (715, 681 and 1013 CPU s), the same without the lane loads at tt and ff (605 and 795 s), one clock period a code at tt and ss (530 and 600 s), two clock periods a code at tt and ss (684 and 698 s), and the largest time step at 10 ps (tt, 1078 s), 40 ps (ss, 785 s) and 80 ps (tt, 843 s). The CPU times of runs that did not overlap exactly compare only roughly.
 14. The full `.ci/run` on a clean clone of commit 0a66704, whose sweep ran without the lane loads, on this machine with nothing else running: 40.0 minutes (2399 s). SIGNOFF FAIL for pitar: besides the pending rows, mismatch sample 2 at tt gave a smallest step of -0.41 ps. 265 tests passed and all three planted faults were caught. The sweep has its loads again.
 15. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff with the bench's runs at 150 ns, three runs side by side on this machine, against run 14's 200 ns runs of the same corners.
+16. The full `.ci/run` on a clean clone of commit fee7ff8 (the sweep with its loads, the tx rows before the clk_rx rows, clk_rx runs of 150 ns), on this machine with nothing else running: 39.1 minutes (2347 s). SIGNOFF OPEN for both configurations, every failed item on the pending list, 263 tests passed and all three planted faults caught. Every lane, model, delay-line and logic figure is the same as in runs 11 and 12.
 
 The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
 
-Cost. A whole CI run on 8 cores took 39.9 minutes in run 11, 40.2 in run 10 and 41.2 in run 12, so it sits at the 40 allowed and is not reliably inside it, and the 30 aimed at is not reached. The sign-off's simulations ended 38.4 minutes in, and the faults took 1.5 minutes more. The largest share is the delay line's 128-code sweep: 13 runs (three corners and ten mismatch samples at tt) of 12.8 to 17.0 minutes each, 181 of the run's single-core minutes. The lane bench took 13.5 to 20.5 minutes a corner and the model bench 6.1 to 6.9, and the tests ran at a lower priority beside the sign-off. The design notes (CI over its time) list what was changed and tried between runs 1 and 11. Run 1, on commit dbf1cce, took 58 minutes while other simulations shared the machine.
+Cost. A whole CI run on 8 cores took 39.1 minutes in run 16, and 39.9, 40.2 and 41.2 minutes in runs 11, 10 and 12, so it meets the 40 allowed in its last run by less than the machine's own spread of about 2 minutes between runs of the same work, and the 30 aimed at is not reached. In run 16 the sign-off's simulations ended 37.6 minutes in and the faults took 1.5 minutes more. The largest share is the delay line's 128-code sweep: 13 runs (three corners and ten mismatch samples at tt) of 12.9 to 18.5 minutes each under that load, 184 of the run's single-core minutes. The lane bench took 14.5 to 21.1 minutes a corner and the model bench 5.9 to 6.4, and the tests ran at a lower priority beside the sign-off. The design notes (CI over its time) list what was changed and tried between runs 1 and 16, and why the sweep is near the least time that measures every code on settled edges. Run 1, on commit dbf1cce, took 58 minutes while other simulations shared the machine.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
@@ -113,4 +114,4 @@ python3 tb/reset_test.py
 python3 -m pitar.logic_bench
 ```
 
-`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
+`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
