@@ -204,7 +204,7 @@ CI over its time
    * The largest time step. At 10 ps the delays at tt came out 7.2 ps (out) and 7.7 ps (outb) shorter on average than at 20 ps, 2.5 and 2.8 ps rms over the codes, and the steps moved by 0.6 ps rms (2.7 ps at most), for 1.5 times the CPU time; so at 20 ps a step figure is good to about 1 ps and an absolute delay to about 10 ps. At 40 ps (ss) and 80 ps (tt) the runs took longer, not shorter, and at 40 ps the largest step at ss moved from 17.7 to 20.9 ps. The sweep keeps 20 ps.
    * The lane loads. The slicers, divider and latch on out and outb are a fifth of each time point, and every code's edge leaves the line through the same output stage. Without them every delay moved by 15.7 ps at tt and 12.0 ps at ff, the range by 0.6 and 1.4 ps, and the steps by 0.7 and 0.8 ps rms (2.5 ps at most), the sweep's own numerical noise, and a single sweep took 15% less CPU time at tt and 21% less at ff. It went into a whole CI run (README, run 14) and came out again. That run took 40.0 minutes, no less than before: under the full load the 13 sweeps took 10.9 to 16.3 minutes each, against 12.8 to 17.7 in run 12, but the lane runs took 15.8 to 22.4 minutes, against 14.1 to 20.4, so the machine's own spread ate the gain. And mismatch sample 2 at tt gave a smallest step of -0.41 ps, where the loaded sweep's smallest step of the same sample is 0.79 ps, the smallest of its ten (README, run 12): the carries under mismatch at tt clear zero by less than the sweep's numerical noise, so a change of bench that moves the steps by that noise can flip the row. The sweep keeps the lane loads.
 
-   Run 14's timeline showed the tail once more: the clk_rx bench started 28.5 to 30.3 minutes in and the tx bench, the longer of the two, only at 32.8 to 33.2, and it ended 38.2 minutes in while most cores stood idle. The tx rows now come before the clk_rx rows, and the clk_rx bench's two runs are 150 ns instead of 200 ns. Settling is then read up to 77 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 130 ns. Run alone at tt, ss and ff the shorter bench gave the same settling times to the picosecond and duty errors within 0.18 ps of the 200 ns runs (10.96, 19.49 and 5.84 ps against 10.85, 19.48 and 5.67), in 134 to 144 CPU seconds a corner (README, run 15). The next whole CI run took 39.1 minutes (README, run 16); its simulations ended 37.6 minutes in, with the last tx run ending 4.5 minutes after it started at 33.1. That meets the 40 allowed by less than the spread of about 2 minutes that this machine shows between runs of the same work, so the item stays on the pending list.
+   Run 14's timeline showed the tail once more: the clk_rx bench started 28.5 to 30.3 minutes in and the tx bench, the longer of the two, only at 32.8 to 33.2, and it ended 38.2 minutes in while most cores stood idle. The tx rows now come before the clk_rx rows, and the clk_rx bench's two runs are 150 ns instead of 200 ns. Settling is then read up to 77 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 130 ns. Run alone at tt, ss and ff the shorter bench gave the same settling times to the picosecond and duty errors within 0.18 ps of the 200 ns runs (10.96, 19.49 and 5.84 ps against 10.85, 19.48 and 5.67), in 134 to 144 CPU seconds a corner (README, run 15). The next whole CI run took 39.1 minutes (README, run 16); its simulations ended 37.6 minutes in, with the last tx run ending 4.5 minutes after it started at 33.1. A last run, which added only the printing of the open items, took 37.6 minutes (README, run 17). The 40 allowed is met in both, by 0.9 and 2.4 minutes, where this machine spreads by 1.3 to 1.5 minutes between runs of the same work. The 30 aimed at is not reached, so the item stays on the pending list.
 
 
 Mismatch target on a shared folder
