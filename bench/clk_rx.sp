@@ -1,6 +1,8 @@
 PITAR clock receiver: squelch with a floating pad, and restart after idle at either rail
 .include ../spice/rx_clock.spice
 
+* The runs end at 150 ns: settling is read up to 77 ns after the restart (50 settled cycles must
+* follow it), against 35.5 ns at ss; a slower one stops the bench with an error, never a pass.
 .param tper=1n tstart=20n tstop=150n idle=0 swing=0.6 tedge=150p
 .csparam tper={tper} tstart={tstart} tstop={tstop}
 

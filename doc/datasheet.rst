@@ -114,7 +114,7 @@ Characteristics
      - 5.55
      - 4.81
      - 6.35
-     - same
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's runs 1 and 2)
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
