@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check channel plots clean
+.PHONY: all netlists lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep model-speed channel plots clean
 
 all: netlists lint
 
@@ -64,12 +64,27 @@ dcdl-mismatch: all
 	signoff sim signoff/pitar.toml dcdl --corner ss,ff --samples 10 -j $(JOBS) --out build/signoff/dcdl_mismatch
 
 # delay line: the lane flow's summed short table against the full sweep at one corner
-DCDL_RUNS := build/signoff/dcdl_check
+DCDL_RUNS = build/signoff/dcdl_check_$(CORNER)
 dcdl-table-check: all
 	signoff sim signoff/pitar.toml dcdl_table --corner $(CORNER) --out $(DCDL_RUNS).dcdl_table & table=$$!; \
-	signoff sim signoff/pitar.toml dcdl --corner $(CORNER) --samples 0 --out $(DCDL_RUNS).dcdl; wait $$table
+	signoff sim signoff/pitar.toml dcdl_sweep --corner $(CORNER) --samples 0 --out $(DCDL_RUNS).dcdl_sweep; wait $$table
 	python3 -m pitar.dcdl_table $(DCDL_RUNS).dcdl_table/spec/dcdl_table/$(CORNER)/dcdl_table.txt \
-	  $(DCDL_RUNS).dcdl/spec/dcdl/$(CORNER)/dcdl_delays.txt
+	  $(DCDL_RUNS).dcdl_sweep/spec/dcdl_sweep/$(CORNER)/dcdl_delays.txt
+
+# delay line: the step bench against the full sweep of all 128 codes at one corner
+SWEEP_RUNS = build/signoff/dcdl_sweep_check_$(CORNER)
+dcdl-sweep: all
+	signoff sim signoff/pitar.toml dcdl_sweep --corner $(CORNER) --samples 0 --out $(SWEEP_RUNS).sweep & sweep=$$!; \
+	signoff sim signoff/pitar.toml dcdl --corner $(CORNER) --samples 0 --out $(SWEEP_RUNS).steps; wait $$sweep
+	python3 -m pitar.dcdl_steps $(SWEEP_RUNS).steps/spec/dcdl/$(CORNER)/dcdl_delays.txt \
+	  $(SWEEP_RUNS).steps/spec/dcdl/$(CORNER)/dcdl_measured.txt \
+	  $(SWEEP_RUNS).sweep/spec/dcdl_sweep/$(CORNER)/dcdl_delays.txt
+
+# the lane model's bits a second on a made-up lane, a benchmark to record, never a test
+model-speed:
+	@mkdir -p build
+	python3 tests/cases/synthetic_lane.py build/synthetic_lane.npz
+	python3 -m pitar.model_speed build/synthetic_lane.npz
 
 # the channel netlist and its plot are generated and committed
 channel:

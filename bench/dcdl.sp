@@ -1,23 +1,27 @@
-PITAR delay line: delay of every code on out and outb at 1 GHz
+PITAR delay line: both codes of every carry and the fine codes of taps 0, 8 and 15, the rest from the fine profile
 
 .param tper=1n tclk=3n edge=50p
 
-* Upper bounds on the delay through the line (code 0, one tap, one fine unit) over every corner and
-* mismatch, only to size the two short runs that measure codes 0 and 127 first. The guard covers the
-* clock's delay from its source to in, and some margin.
-.param dline0=1.6n dtap=0.17n dfine=0.025n guard=0.2n
-.csparam tper={tper} tclk={tclk} edge={edge} dline0={dline0} dtap={dtap} dfine={dfine} guard={guard}
-.csparam supply={vdd}
+* clk_rx can lose its first low phase as it starts, and the line's delays follow the spine's duty
+* for the first two or three cycles, so the main run's first code is measured only after the clock
+* has run for settle.
+.param settle=3n
+
+* Worst-corner bounds on the delay through the line (code 0, one tap, one fine unit) and on the clock's
+* lead from the start of a source edge to in, with mismatch. They only size the two short runs that
+* hold codes 0 and 127. The main run's slots take the lead and the two delays measured there.
+.param dline0=1.5n dtap=0.155n dfine=0.02n lead0=0.8n guard=50p
+.csparam tper={tper} tclk={tclk} edge={edge} settle={settle} dline0={dline0} dtap={dtap} dfine={dfine}
+.csparam lead0={lead0} guard={guard} supply={vdd}
 
 * supplies, the line's own for its energy
 vdd vdd 0 {vdd}
 vclk vdd_clk 0 {vdd}
 
-* 1 GHz clock through kit inverters, loaded like the spine
-vsrc src 0 pulse(0 {vdd} {tclk} 60p 60p {tper/2-60p} {tper})
-xdrv1 srcb src vdd 0 sg13g2_inv_1
-xdrv2 in srcb vdd 0 sg13g2_inv_4
-cspine in 0 100f
+* 1 GHz clock through the pad, clk_rx and the spine
+vspine vdd_spine 0 {vdd}
+.include ../spice/spine.spice
+.include spine_drive.inc
 
 * code pins through a 1 kohm source, with waveforms that the control section writes
 vsel0 sel0_source 0 pwl(0 0 1n 0)
@@ -61,10 +65,14 @@ xref ref vdd 0 vref_div
 
 .control
 set num_threads=1
+save v(in) v(out) v(outb) v(vdd) v(vdd_clk) vclk#branch
 
-* vectors that outlive the runs below
-let change = vector(129)
+* vectors that outlive the runs below, set element by element
 let ends = vector(2)
+let lead = vector(1)
+let codes = vector(50)
+let change = vector(51)
+let middle = vector(1)
 
 * flat waveforms that hold a code
 let low = vector(4)*0
@@ -73,18 +81,12 @@ let high = low
 let high[1] = supply
 let high[3] = supply
 
-* Codes 0 and 127, each held in a short run whose clock starts at 6 ns, when the line's own start-up
-* has died out, so the first edges on out and outb belong to the first launches.
-let clock = vector(7)
-let clock[0] = 0
-let clock[1] = supply
-let clock[2] = 6e-9
-let clock[3] = 60e-12
-let clock[4] = 60e-12
-let clock[5] = tper/2 - 60e-12
-let clock[6] = tper
-alter vsrc pulse = clock
-let probe = 6e-9 + 2*tper + dline0 + 15*dtap + 7*dfine
+* Codes 0 and 127, each held from the start in a short run. clk_rx can swallow the first low phase
+* while its bias settles, so the delays and the lead are read on the second cycle, and the first
+* rising launch only tells which output edge belongs to which launch. The lead counts from the start
+* of the source edge, so it holds the 100 ps to the middle of its ramp.
+let t_src = tclk + tper
+let t_srcb = tclk + 1.5*tper
 foreach code 0 127
   foreach name vsel0 vsel1 vsel2 vsel3 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
     if $code > 0
@@ -93,19 +95,39 @@ foreach code 0 127
       alter $name pwl = low
     end
   end
+  let probe = t_srcb + lead0 + dline0
+  if $code > 0
+    let probe = probe + 15*dtap + 7*dfine
+  end
   tran 20p $&probe uic
   let vh = mean(v(vdd))/2
+  let t_first = -1
+  let t_firstout = -1
   let t_in = -1
-  let t_out = -1
   let t_inb = -1
-  let t_outb = -1
-  meas tran t_in when v(in)=$&vh rise=1 td=5.9n > /dev/null
-  meas tran t_out when v(out)=$&vh rise=1 td=5.9n > /dev/null
-  meas tran t_inb when v(in)=$&vh fall=1 td=5.9n > /dev/null
-  meas tran t_outb when v(outb)=$&vh rise=1 td=5.9n > /dev/null
-  if t_in < 0 or t_out < 0 or t_inb < 0 or t_outb < 0
-    echo "Error: no first edge with code $code held"
+  meas tran t_first when v(in)=$&vh rise=1 td=$&tclk > /dev/null
+  meas tran t_firstout when v(out)=$&vh rise=1 td=$&t_first > /dev/null
+  meas tran t_in when v(in)=$&vh rise=1 td=$&t_src > /dev/null
+  meas tran t_inb when v(in)=$&vh fall=1 td=$&t_srcb > /dev/null
+  if t_first < 0 or t_firstout < 0 or t_in < 0 or t_inb < 0
+    echo "Error: no first edges with code $code held"
     quit 1
+  end
+  let from = t_in + t_firstout - t_first - tper/2
+  let fromb = t_inb + t_firstout - t_first - tper/2
+  let t_out = -1
+  let t_outb = -1
+  meas tran t_out when v(out)=$&vh rise=1 td=$&from > /dev/null
+  meas tran t_outb when v(outb)=$&vh rise=1 td=$&fromb > /dev/null
+  if t_out < 0 or t_outb < 0
+    echo "Error: no edge on out or outb with code $code held"
+    quit 1
+  end
+  if t_in - t_src gt lead
+    let lead[0] = t_in - t_src
+  end
+  if t_inb - t_srcb gt lead
+    let lead[0] = t_inb - t_srcb
   end
   let longest = t_out - t_in
   if t_outb - t_inb gt longest
@@ -117,51 +139,80 @@ foreach code 0 127
     let ends[0] = longest
   end
 end
-let clock[2] = tclk
-alter vsrc pulse = clock
+if lead gt lead0
+  echo "Error: the clock's lead of $&lead s is above its bound"
+  quit 1
+end
 
-* Code k is set at change[k], one period before the source edge that first measures it. Its rising
-* and falling launches come half a period apart, and code k+1 waits until both have left the line,
-* allowing 5% and 50 ps over the straight line through codes 0 and 127. The run goes on a period
-* past change[128], so the last pulses end inside it.
-let half = 2
+* the codes measured: both codes of every carry, and all of taps 0, 8 and 15
+let middle[0] = -1
+let n = 0
 let k = 0
 while k < 128
-  let change[k] = tclk + half*tper/2 - tper
-  let bound = 1.05*(ends[0] + (ends[1] - ends[0])*k/127) + 50e-12
-  let half = half + ceil((1.5*tper + bound + guard)/(tper/2))
+  let fine = k - 8*floor(k/8)
+  if fine = 0 or fine = 7 or k lt 8 or (k ge 64 and k lt 72) or k ge 120
+    if n ge 50
+      echo "Error: more than 50 codes to measure"
+      quit 1
+    end
+    let codes[n] = k
+    if k = 64
+      let middle[0] = n
+    end
+    let n = n + 1
+  end
   let k = k + 1
 end
-let change[128] = tclk + half*tper/2 - tper
-let stop = change[128] + tper
+if n ne 50 or middle lt 0
+  echo "Error: $&n codes to measure instead of 50"
+  quit 1
+end
+
+* Code codes[i] is set at change[i], one period and its pin edge before the launch at in that first
+* measures it, so the changes follow the launches at in, not at the source: that spares every slot the
+* clock's lead. Its rising and falling launches come half a period apart, and the next code waits
+* until both have left the line, allowing 2% and 40 ps over the straight line through codes 0 and
+* 127, and the guard for the lead's drift. The run goes on a period past change[50], so the last
+* pulses end inside it.
+let shift = lead - edge - guard
+let half = 2 + 2*settle/tper
+let i = 0
+while i < 50
+  let change[i] = tclk + half*tper/2 - tper + shift
+  let bound = 1.02*(ends[0] + (ends[1] - ends[0])*codes[i]/127) + 40e-12
+  let half = half + ceil((1.5*tper + edge + guard + bound + guard)/(tper/2))
+  let i = i + 1
+end
+let change[50] = tclk + half*tper/2 - tper + shift
+let stop = change[50] + tper
 
 * waveforms of the code pins: binary coarse select, thermometer fine
-let points = vector(300)
+let points = vector(210)
 let bit = 0
 foreach name vsel0 vsel1 vsel2 vsel3 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
   let last = 0
   let points[0] = 0
   let points[1] = 0
   let n = 2
-  let k = 1
-  while k < 128
-    let coarse = floor(k/8)
+  let i = 1
+  while i < 50
+    let coarse = floor(codes[i]/8)
     let level = floor(coarse/2^bit) - 2*floor(coarse/2^(bit + 1))
     if bit > 3
       let level = 0
-      if k - 8*coarse > bit - 4
+      if codes[i] - 8*coarse > bit - 4
         let level = 1
       end
     end
     if level ne last
-      let points[n] = change[k]
+      let points[n] = change[i]
       let points[n + 1] = last*supply
-      let points[n + 2] = change[k] + edge
+      let points[n + 2] = change[i] + edge
       let points[n + 3] = level*supply
       let n = n + 4
       let last = level
     end
-    let k = k + 1
+    let i = i + 1
   end
   let top = n - 1
   let wave = points[0,$&top]
@@ -192,16 +243,19 @@ let guessb = t_outb - t_inb
 * shorter than a quarter period is skipped.
 let delay = vector(128)
 let delayb = vector(128)
-let k = 0
-while k < 128
-  let opened = change[k] + edge + tper
-  let closed = change[k + 1]
+let slack = tper
+let lead_last = 0
+let i = 0
+while i < 50
+  let code = codes[i]
+  let opened = change[i] + tper
+  let closed = change[i + 1]
   let t_in = -1
   let t_inb = -1
   meas tran t_in when v(in)=$&vh rise=1 td=$&opened > /dev/null
   meas tran t_inb when v(in)=$&vh fall=1 td=$&opened > /dev/null
   if t_in < 0 or t_inb < 0
-    echo "Error: no launch for code $&k"
+    echo "Error: no launch for code $&code"
     quit 1
   end
   let from = t_in + guess - tper/2
@@ -225,19 +279,97 @@ while k < 128
     meas tran t_outb when v(outb)=$&vh rise=1 td=$&t_after > /dev/null
   end
   if t_out < 0 or t_outb < 0
-    echo "Error: no edge on out or outb at code $&k"
+    echo "Error: no edge on out or outb at code $&code"
     quit 1
   end
   if t_out gt closed or t_outb gt closed
-    echo "Error: code $&k was still in the line when the next code was set"
+    echo "Error: code $&code was still in the line when the next code was set"
+    quit 1
+  end
+  if closed - t_out lt slack
+    let slack = closed - t_out
+  end
+  if closed - t_outb lt slack
+    let slack = closed - t_outb
+  end
+  let lead_last = t_in - change[i] - tper
+  if t_inb lt t_in
+    let lead_last = t_inb - change[i] - tper
+  end
+  if lead_last lt 0
+    echo "Error: code $&code was measured on a launch less than a period after its change"
     quit 1
   end
   let guess = t_out - t_in
   let guessb = t_outb - t_inb
-  let now = guess*1e12
-  let nowb = guessb*1e12
-  let delay[k] = now
-  let delayb[k] = nowb
+  let delay[code] = guess*1e12
+  let delayb[code] = guessb*1e12
+  let i = i + 1
+end
+let slack_ns = slack*1e9
+let lead_ns = lead*1e9
+let last_ns = lead_last*1e9
+echo "clock lead $&lead_ns ns held, last code measured $&last_ns ns more than a period after its change, least slack to a code change $&slack_ns ns"
+
+* energy a cycle from vdd_clk over two cycles of code 64, from its first measured launch
+let from = change[middle] + tper
+let to = from + 2*tper
+if to gt change[middle + 1]
+  echo "Error: code 64 is shorter than its energy window"
+  quit 1
+end
+meas tran charge integ i(vclk) from=$&from to=$&to > /dev/null
+let energy_pj_per_cycle = -charge*mean(v(vdd_clk))/2*1e12
+
+* Every other code from the fine stage that all taps share: D(8c+j) = D(8c) + (D(8c+7) - D(8c))*P(j),
+* with the fine profile P measured at taps 0, 8 and 15 and taken linearly in c between them.
+let profile = vector(24)
+let profileb = vector(24)
+let row = 0
+foreach base 0 64 120
+  let span = delay[$base + 7] - delay[$base]
+  let spanb = delayb[$base + 7] - delayb[$base]
+  if span le 0 or spanb le 0
+    echo "Error: the fine span at code $base is not above 0"
+    quit 1
+  end
+  let j = 0
+  while j < 8
+    let profile[8*row + j] = (delay[$base + j] - delay[$base])/span
+    let profileb[8*row + j] = (delayb[$base + j] - delayb[$base])/spanb
+    let j = j + 1
+  end
+  let row = row + 1
+end
+let c = 1
+while c < 15
+  if c ne 8
+    let lower = 0
+    let share = c/8
+    if c gt 8
+      let lower = 8
+      let share = (c - 8)/7
+    end
+    let upper = lower + 8
+    let span = delay[8*c + 7] - delay[8*c]
+    let spanb = delayb[8*c + 7] - delayb[8*c]
+    let j = 1
+    while j < 7
+      let p = profile[lower + j] + (profile[upper + j] - profile[lower + j])*share
+      let pb = profileb[lower + j] + (profileb[upper + j] - profileb[lower + j])*share
+      let delay[8*c + j] = delay[8*c] + span*p
+      let delayb[8*c + j] = delayb[8*c] + spanb*pb
+      let j = j + 1
+    end
+  end
+  let c = c + 1
+end
+
+* all 128 codes, and the codes that were measured
+let k = 0
+while k < 128
+  let now = delay[k]
+  let nowb = delayb[k]
   if k = 0
     echo "$&k $&now $&nowb" > dcdl_delays.txt
   else
@@ -245,32 +377,63 @@ while k < 128
   end
   let k = k + 1
 end
-
-* energy a cycle from vdd_clk over two cycles of code 64, from its first measured launch
-let from = change[64] + tper
-let to = from + 2*tper
-if to gt change[65]
-  echo "Error: code 64 is shorter than its energy window"
-  quit 1
+let i = 0
+while i < 50
+  let code = codes[i]
+  if i = 0
+    echo "$&code" > dcdl_measured.txt
+  else
+    echo "$&code" >> dcdl_measured.txt
+  end
+  let i = i + 1
 end
-meas tran charge integ i(vclk) from=$&from to=$&to > /dev/null
-let energy_pj_per_cycle = -charge*mean(v(vdd_clk))/2*1e12
 
-let step = delay[1,127] - delay[0,126]
-let stepb = delayb[1,127] - delayb[0,126]
+* range, and the smallest and largest of the 127 steps of out and outb with their upper codes
 let range_ps = delay[127] - delay[0]
-let range_b = delayb[127] - delayb[0]
-if range_b < range_ps
-  let range_ps = range_b
+if delayb[127] - delayb[0] lt range_ps
+  let range_ps = delayb[127] - delayb[0]
 end
-let step_min_ps = vecmin(step)
-let step_max_ps = vecmax(step)
-if vecmin(stepb) < step_min_ps
-  let step_min_ps = vecmin(stepb)
+let step_min_ps = delay[1] - delay[0]
+let step_max_ps = step_min_ps
+let step_min_code = 1
+let step_max_code = 1
+let k = 1
+while k < 128
+  let step = delay[k] - delay[k - 1]
+  let stepb = delayb[k] - delayb[k - 1]
+  if step lt step_min_ps
+    let step_min_ps = step
+    let step_min_code = k
+  end
+  if stepb lt step_min_ps
+    let step_min_ps = stepb
+    let step_min_code = k
+  end
+  if step gt step_max_ps
+    let step_max_ps = step
+    let step_max_code = k
+  end
+  if stepb gt step_max_ps
+    let step_max_ps = stepb
+    let step_max_code = k
+  end
+  let k = k + 1
 end
-if vecmax(stepb) > step_max_ps
-  let step_max_ps = vecmax(stepb)
+
+* outb against out, each from its own launch
+let skew0_ps = delayb[0] - delay[0]
+let skew64_ps = delayb[64] - delay[64]
+let skew127_ps = delayb[127] - delay[127]
+let skew_max_ps = abs(skew0_ps)
+if abs(skew64_ps) gt skew_max_ps
+  let skew_max_ps = abs(skew64_ps)
 end
-print range_ps step_min_ps step_max_ps energy_pj_per_cycle
+if abs(skew127_ps) gt skew_max_ps
+  let skew_max_ps = abs(skew127_ps)
+end
+
+print range_ps step_min_ps step_max_ps step_min_code step_max_code energy_pj_per_cycle
+print skew0_ps skew64_ps skew127_ps skew_max_ps
 
 .endc
+.end

@@ -1,11 +1,10 @@
-* PITAR delay line with its lane loads, clocked from tclk, its code pins held by the including deck's
-* control section, and its own supply on vdd_line
+* PITAR delay line with its lane loads, clocked from tclk through clk_rx and the spine, its code pins
+* held by the including deck's control section, and its own supply on vdd_line
 
-* 1 GHz clock through kit inverters, loaded like the spine
-vsrc src 0 pulse(0 {vdd} {tclk} 60p 60p {tper/2-60p} {tper})
-xdrv1 srcb src vdd 0 sg13g2_inv_1
-xdrv2 in srcb vdd 0 sg13g2_inv_4
-cspine in 0 100f
+* 1 GHz clock through the pad, clk_rx and the spine, on the line's supply
+.include ../spice/spine.spice
+.include spine_drive.inc
+vspine vdd_spine vdd_line 0
 
 * code pins through a 1 kohm source, set by the control section
 vsel0 sel0_source 0 0

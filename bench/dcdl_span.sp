@@ -1,6 +1,6 @@
 PITAR delay line: fine span against the mean tap, from codes 0, 7 and 120 each held
 
-.param tper=1n tclk=6n
+.param tper=1n tclk=1n
 .csparam tper={tper} tclk={tclk}
 .csparam supply={vdd}
 
@@ -16,13 +16,15 @@ vline vdd_line 0 {vdd}
 set num_threads=1
 save v(in) v(out) v(outb) v(vdd)
 
-* The clock starts at 6 ns, when the line's own start-up has died out. Each code is measured on
-* the third rising and falling launches, with the line running at 1 GHz. Edges on out and outb are
-* counted from the clock's start, since more than one launch is in the line at once, and the run ends
-* 3 ns after the third launch, which is longer than the line at code 120 at any corner.
+* The clock starts at 1 ns from a pad resting at vdd/2, so clk_rx's coupling starts near its running
+* charge, and each code is measured on the third rising and falling launches. Edges on out and outb
+* are counted from the first launch on in, since more than one launch is in the line at once; the
+* line's own start-up edges end before it, and a run stops if out or outb moves between 0.2 ns
+* before that launch and 0.3 ns after it. The run ends 5 ns after the third launch, which is longer
+* than the line at code 120 at any corner.
 let delay = vector(3)
 let delayb = vector(3)
-let stop = tclk + 3*tper + 3e-9
+let stop = tclk + 3*tper + 5e-9
 let counted = tclk - 0.1e-9
 let slot = 0
 foreach code 0 7 120
@@ -41,14 +43,33 @@ foreach code 0 7 120
   end
   tran 20p $&stop uic
   let vh = mean(v(vdd))/2
+
+  let t_first = -1
+  let t_firstb = -1
+  meas tran t_first when v(in)=$&vh rise=1 td=$&counted > /dev/null
+  meas tran t_firstb when v(in)=$&vh fall=1 td=$&counted > /dev/null
+  if t_first < 0 or t_firstb < 0
+    echo "Error: no launch on in with code $code held"
+    quit 1
+  end
+  let quiet = t_first - 0.2e-9
+  let t_moved = 1
+  let t_movedb = 1
+  meas tran t_moved when v(out)=$&vh cross=1 td=$&quiet > /dev/null
+  meas tran t_movedb when v(outb)=$&vh cross=1 td=$&quiet > /dev/null
+  if t_moved < t_first + 0.3e-9 or t_movedb < t_first + 0.3e-9
+    echo "Error: the line's start-up reaches the first launch with code $code held"
+    quit 1
+  end
+
   let t_in = -1
   let t_out = -1
   let t_inb = -1
   let t_outb = -1
   meas tran t_in when v(in)=$&vh rise=3 td=$&counted > /dev/null
-  meas tran t_out when v(out)=$&vh rise=3 td=$&counted > /dev/null
+  meas tran t_out when v(out)=$&vh rise=3 td=$&t_first > /dev/null
   meas tran t_inb when v(in)=$&vh fall=3 td=$&counted > /dev/null
-  meas tran t_outb when v(outb)=$&vh rise=3 td=$&counted > /dev/null
+  meas tran t_outb when v(outb)=$&vh rise=3 td=$&t_firstb > /dev/null
   if t_in < 0 or t_out < 0 or t_inb < 0 or t_outb < 0
     echo "Error: no third launch or edge with code $code held"
     quit 1

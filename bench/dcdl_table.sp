@@ -5,7 +5,9 @@ PITAR delay line: short table of 16 coarse and 7 fine delays, summed to 128 code
 
 * Worst-corner bounds on the delay through the line (code 0, one tap, one fine unit), with mismatch.
 * They size each code's slot, so that a code changes only after its measured edges have left the line.
-.param dline0=1.25n dtap=0.14n dfine=0.02n guard=0.2n
+* The guard covers the clock's way from its source through the pad, clk_rx and the spine to in,
+* about 0.45 ns at ss.
+.param dline0=1.5n dtap=0.155n dfine=0.02n guard=0.6n
 
 * A code is set one period before the source edge that measures it, so that edge is launched at least
 * one period after the change. Its rising and falling launches come half a period apart, and the next
@@ -13,8 +15,9 @@ PITAR delay line: short table of 16 coarse and 7 fine delays, summed to 128 code
 .func slots(bound) {ceil((1.5*tper + bound + guard)/(tper/2))}
 .func change(half) {tclk + half*tper/2 - tper}
 
-* codes 0 to 7, then 8, 16 .. 120
-.param h0=2
+* Codes 0 to 7, then 8, 16 .. 120. Code 0 is measured on the third launch, because the first one
+* comes through clk_rx's start and the line's own.
+.param h0=4
 .param hf1={h0 + slots(dline0)}
 .param hf2={hf1 + slots(dline0 + 1*dfine)}
 .param hf3={hf2 + slots(dline0 + 2*dfine)}
@@ -45,16 +48,15 @@ PITAR delay line: short table of 16 coarse and 7 fine delays, summed to 128 code
 .param tc6={change(hc6)} tc7={change(hc7)} tc8={change(hc8)} tc9={change(hc9)} tc10={change(hc10)}
 .param tc11={change(hc11)} tc12={change(hc12)} tc13={change(hc13)} tc14={change(hc14)} tc15={change(hc15)}
 .param tlast={change(hend)}
-.csparam tper={tper} tclk={tclk} tlast={tlast}
+.csparam tper={tper} tclk={tclk} tlast={tlast} h0={h0}
 
-* supply
+* supplies
 vdd vdd 0 {vdd}
+vspine vdd_spine 0 {vdd}
 
-* 1 GHz clock through kit inverters, loaded like the spine
-vsrc src 0 pulse(0 {vdd} {tclk} 60p 60p {tper/2-60p} {tper})
-xdrv1 srcb src vdd 0 sg13g2_inv_1
-xdrv2 in srcb vdd 0 sg13g2_inv_4
-cspine in 0 100f
+* 1 GHz clock through the pad, clk_rx and the spine
+.include ../spice/spine.spice
+.include spine_drive.inc
 
 * coarse select, binary, one step at each tc
 vsel0 sel0_source 0 pwl(0 0 {tc1} 0 {tc1+edge} {vdd} {tc2} {vdd} {tc2+edge} 0 {tc3} 0 {tc3+edge} {vdd}
@@ -133,7 +135,7 @@ let guessb = t_outb - t_inb
 * sel0 rises at every odd coarse change and falls at every even one.
 let delay = vector(23)
 let delayb = vector(23)
-let opened = tclk + tper
+let opened = tclk + h0*tper/2
 let q = 0
 while q < 23
   let c = q - 7

@@ -41,13 +41,13 @@ Lane ports
      - pad rises when a d0 bit of the data lane starts
    * - rx_clock
      - pad en rstb clk div8 vdd vss
-     - en low holds clk low while the receiver keeps its bias; div8 runs from the unsquelched output
+     - en low holds the spine low while the receiver keeps its bias, and en takes effect only while the spine is low, so every spine pulse is whole; div8 runs from the unsquelched output; clk is the far lane's pin of the spine, which carries 17 more delay-line inputs
    * - rx_lane
      - pad clkin sel0..sel3 fine0..fine6 rstb q0..q7 clkw vdd vdd_clk vss
      - code = 8 x coarse (sel3..sel0) + number of fine bits high; q0 is the earliest bit, captured on the rising edge of clkw
    * - dcdl
      - in sel0..sel3 fine0..fine6 out outb vdd vss
-     - out rises after in rises, outb after in falls
+     - out rises after in rises, outb after in falls; in is a small input stage, about 4 fF of gate on the spine
 
 Characteristics
 ---------------

@@ -66,6 +66,9 @@ Small bits at the cold slow crossing (open)
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
 
+Small bits at ss on the line's own clocks (open)
+   Clocked by the delay line itself in place of exact complements, the rx_deser bench decides 4 of its 48 bits wrong at ss at code 127 and 2 at code 0, and none at ff (README, run 20). Every wrong bit is a 5 mV bit, and four of them follow a full-swing decision of the other sign on the same slicer, which is the signature of the cold slow crossing above. Moving clk to the bit centre left the same four bits wrong, so the phase is not the cause. The line's clocks have slower edges than the old ideal complements and carry clk_rx's duty error, and the slicer's memory of the previous bit is again the suspect, not confirmed. Every capture margin still holds at least 210 ps. The row stays on the pending list with the cold crossing.
+
 Clock path
 ----------
 
@@ -99,10 +102,22 @@ Quiet row blind to an open squelch
 Carry steps below zero
    At ff the first cut's fine span was about 0.97 of a tap, so a spread of 2 ps between mux paths pushed one carry step just below 0 (-0.23 ps). At ss its carry steps on out were 25 to 35 ps, above the 25 ps limit, and the old bench's window for the last fine code of a tap ended after the next code had reached outb. Part of this was the bench: with settled edges the first cut gives 3.8 ps in place of the -2.2 ps at tt. The rest was tracking, which the second cut in the Delay line section below fixes for the nominal rows.
 
+Spine load
+   Each delay line's in pin was its first chain inverter, about 27 fF, while rx_clock counted the 17 other lanes as 1.5 fF each, so the spine carried 303 fF against about 710 fF in silicon and every clock-path figure ran on sharper edges than the spine gives. Each line now starts with a small input stage (``dcdl_input``, about 4 fF of gate), and the spine is a model of its own (``spice/spine.spice``): two branches of 0.75 mm of Metal4 from clk_rx in the middle of the module, three RC sections a branch, and 17 copies of the input stage with the lead inverter that it drives, so that the lane's own line sits at the far end. A test compares the copies' sizes with the schematic. The far lane's 20-80% rise and fall are 75 and 63 ps at tt, 102 and 90 ps at ss and 56 and 50 ps at ff (README, run 19), so clk_rx's output buffer kept its sizes. The input stage inverts, so the phase splitter's outputs are crossed to keep out rising after in rises.
+
+Squelch that cuts a pulse
+   en gated the spine through a NAND with sharp, so en rising or falling while sharp was high cut the first or last spine pulse short, and a hand run of the new bench case counted 5 such runts. en now reaches the NAND through two latches clocked by sharp's own phases (a clock-gating flop), so it changes the gate only while the spine is low and every pulse is whole, and det stays ungated. The first latch is clocked two inverters after detb, because with both latches on the same edge an en falling 82 ps before sharp rose still gave a 312 ps pulse. A clear from an rppd and cmim delay sets both latches off once en has been low for about 4 ns with no clock, so a squelched lane whose pad floats cannot power up with its spine held high. The bench case releases and drops en at eight phases of the clock each and counts no runt at any corner, with 20 edges of det in every 20 ns hold (README, run 19). At ss the spine's duty error of 19.1 ps sits close to the 2% that the settling row's check allows; the heavier spine alone took most of that margin.
+
+Benches on the spine's edge
+   Every delay-line bench now drives in through the clock pad, clk_rx and the loaded spine (``bench/spine_drive.inc``). With the pad resting at a rail before the clock starts, clk_rx's bias took 20 to 30 cycles to settle, the spine's high time fell from 600 to 511 ps at tt and from 600 to 521 ps at ss meanwhile, and the line's delay at code 0 moved with it, by about 20 ps on out at ss (a code-0 run of 35 launches with a deck that is not committed, README run 25). The line's delays follow the spine's duty because an edge meets a line whose nodes have not quite settled from the edge before. The bench's pad now rests at vdd/2, the running clock's mean, so the coupling capacitor starts at its running charge, and the delays settle within about 1 ps by the third launch. Every bench measures code 0 on the third launch or later.
+
+Skew from the input stage
+   With matched taps (Delay line section), outb - out still carried a constant part that changed with the corner. A code-0 run that reads every stage's rising and falling delay (README, run 25) found it in three places: the fine driver into f1 (-8 ps at tt, -15 ps at ss), the splitter's pass-gate and inverter paths (+7 and +11 ps), and the input stage and lead, whose share follows the input stage's p to n ratio. With p 2.3 times n the line gave -31, -40 and -22 ps at tt, ss and ff, and with p 1.4 times n +8, +28 and +5 ps. The input stage is now n 1.2 um and p 1.9 um, which centres the skew between the corners (-3.5, -2.0 and +1.0 ps at codes 0, 64 and 127 at tt, +0.2, +4.7 and +9.5 ps at ss, README run 23). This trims one stage against the others and is not a balanced design: the fine driver and splitter are the places to balance if the skew must shrink further.
+
 Delay line
 ----------
 
-The entries below follow the clock path's delay-line entries above. Figures come from the schematic (xschem netlists, kit models at the corner). "Table run" means ``bench/dcdl_table.sp`` run with ngspice at the named corner, "sweep" means ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``, and a seed is a draw of the kit's mismatch models (``mos_C_mismatch``, ``.option seed``).
+The entries below follow the clock path's delay-line entries above. Figures come from the schematic (xschem netlists, kit models at the corner). "Table run" means ``bench/dcdl_table.sp`` run with ngspice at the named corner, "sweep" means the full 128-code sweep (``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` until the step bench replaced it, ``dcdl_sweep`` since), and a seed is a draw of the kit's mismatch models (``mos_C_mismatch``, ``.option seed``).
 
 Schematic hierarchy
    The delay line was one flat sheet written by a script. It is now an xschem hierarchy under ``xschem/dcdl/``: one chain inverter (``dcdl_stage``), a tap of two of them with its buffer and wire load (``dcdl_tap``), a 2:1 mux cell whose sizes come from its instance (``dcdl_mux``), the fine-node driver (``dcdl_drive``), one fine unit (``dcdl_fine``) and the phase splitter with the output drivers (``dcdl_split``). Before any size changed, the netlist still held 338 transistors and 33 wire-load capacitors, and fixed-code runs of codes 0, 7, 8 and 127 at tt gave the same delays as the flat netlist to 0.001 ps.
@@ -151,6 +166,34 @@ Second cut, sizing attempts
 
 Cost of settled edges
    A code must wait a period after its change, half a period for its second edge and then its own delay, so the sweep simulates about 400 ns at ff to 550 ns at ss, and the table about 90 ns. On this machine the sweep took 12.0, 11.2 and 13.5 CPU minutes at tt, ss and ff, and the table 2.4, 2.0 and 3.0 CPU minutes. The fast corner costs most, because its sharper edges need more time steps for each simulated nanosecond. The summed table differs from the sweep by at most 2.4, 4.0 and 2.3 ps at tt, ss and ff.
+
+Matched taps, last cut
+   Node t of a tap carried the tap buffer and a 1.5 fF wire estimate while node h carried only the next chain inverter, so a tap delayed rising and falling edges differently and outb - out drifted by about 2 ps a tap (-12, -29 and -42 ps at codes 0, 64 and 127 at tt). The tap buffer is now half as wide (3.2/1.6 um at L 0.2), and an equal copy of it with its own 1.5 fF estimate loads h, so both nodes carry the same gate and wire load and the tap keeps its delay. outb - out now stays flat within about 2 ps from code 8 to code 120 at tt (table run). The copies add 16 more wire estimates that go when the line is drawn.
+
+Matching at every carry, last cut
+   Mux levels 3 and 4, which all change at the carry from code 63 to 64, were at the minimum L. Three sizings were tried against finding L3's targets (table runs and ``--samples 3`` step-bench runs, README run 24; sigma pooled over the 30 carries of each sample against the nominal run).
+
+   =========  ==============================================  ================  ================  ===============  ===============  ==================
+   Attempt    Sizes (um, n/p)                                 Tap ff, ss (ps)   Carry ff, ss      Span tt, ff, ss  Sigma ss, ff     Skew tt 0/64/127
+   =========  ==============================================  ================  ================  ===============  ===============  ==================
+   1          tap buffer 3.2/1.6 and its copy on h at L 0.2;  68.9-73.9, none   4.3-9.8, none     0.90, 0.90, -    none             -21.8/-34.1/-44.8
+              mux level 2 3.2/6.4, level 3 4.8/9.6, level 4
+              6/12, all at L 0.2; input 1.0/1.9
+   2, kept    as 1 with level 2 3.2/6.4, level 3 6.4/12.8,    70.1-73.2,        7.3-11.9,         0.87, 0.87,      5.05, 2.31       13.2/8.8/5.2
+              level 4 8/16, all at L 0.16; input 1.3/1.8      129-135           15.5-21.1         0.85
+   3          as 2 with chain 4.5/13.5, tap buffer and copy   68.6-75.4, none   5.0-15.1, none    0.81, 0.85, -    2.70 at tt only  12.5/22.2/31.5
+              4.8/2.4 at L 0.24, level 1 at L 0.24
+   =========  ==============================================  ================  ================  ===============  ===============  ==================
+
+   L 0.2 on levels 2 to 4 (attempt 1) added about 150 ps to code 0, so levels 3 and 4 of the kept sizes use L 0.16 at twice the width. The carry from 63 to 64 is no longer the worst; the spread now comes from the scatter of the taps themselves (2 to 6 ps), and the worst carries sit at taps 4 to 13, which points at the chain, the tap buffers and the first two mux levels. Attempt 3 cut the sigma at tt to 2.7 ps with a wider chain and longer buffers, but its taps were no longer matched on out and outb and its span fell to 0.81. None of the three meets the targets at ss (carry plus three sigma about 36 ps against 23, sigma 5.05 ps against 2.5) or at ff (the smallest carry 3.2 sigma against 4), so they stay on the pending list with the kept sizes' figures; the ten-sample sweeps of those sizes are in the README (run 28). Halving the sigma again would take the longer-L chain and buffers of attempt 3 with its tap balance restored, or fewer devices that change at a carry.
+
+Short table at ss
+   With the clock now coming through clk_rx and the spine, the short table's slots stopped with "still in the line" at ss: its 0.2 ns guard for the clock's way from its source to in was shorter than that way (about 0.45 ns at ss), and the code-0 bound of 1.25 ns was under the new line's 1.33 ns. The bounds are now 1.5 ns for code 0, 155 ps a tap and a guard of 0.6 ns, and code 0 is read on the third launch.
+
+Step bench
+   The 128-code sweep took 170 of CI's 300 CPU minutes in its 13 runs (three corners and ten mismatch samples at tt). The step bench (``bench/dcdl.sp``) keeps the sweep's rules (settled edges, lane loads, 20 ps largest step) and measures 50 codes: both codes of every carry and the fine codes of taps 0, 8 and 15. Every other code comes from the fine stage that all taps share, D(8c+j) = D(8c) + (D(8c+7) - D(8c)) P(j), with the fine profile P taken linearly between the three measured taps, so both ends of every tap's fine run are measured. Its code changes follow the launches at in rather than the source edges, which spares each code the clock's 0.33 to 0.51 ns lead through clk_rx and the spine (about 9% of the run).
+
+   Against the full sweep (``make dcdl-sweep``, README run 26) the step bench's delays agree within 1.0, 1.3 and 1.6 ps on measured codes and 2.1, 2.3 and 2.0 ps on estimated ones at tt, ss and ff, and its steps within 0.7 to 0.8 ps rms, which is the sweep's own numerical noise. Its smallest step reads 0.5 to 0.8 ps higher than the sweep's, because the estimated codes are smoother than measured ones, and its largest step agrees within 0.4 ps. A run simulates about 205 ns at tt, where 50 codes at a period and a half each plus their own delays need at least 160 ns, and costs 360 to 460 CPU seconds on this machine, so the 13 runs come to about 80 CPU minutes against the 60 budgeted. With the spine's driver a simulated nanosecond costs about 1.75 CPU seconds, which puts the floor of this bench near 63 CPU minutes; a cheaper driver (a copy of clk_rx's output buffer into the same spine) or fewer mismatch samples would be the next steps, and neither was tried. The budget stays on the pending list.
 
 Lane
 ----

@@ -82,8 +82,8 @@ Second review
      - From cold reset en is low, so clk_rx holds its output low and rx_div sees no edges. The clock-present count never becomes steady, en is never raised and every wake times out.
      - high
      - clk_rx has a second output, det, that is never squelched and feeds rx_div, so only the spine is held low.
-     - The release of en on transistors and a logic model whose lane clocks depend on en. Neither exists yet, and no bench yet shows det running while clk is held low.
-     - no (listed as open)
+     - The release of en on transistors (clk_rx bench: det's edges while the spine is held, rows clk_rx_held_det and clk_rx_release_runts); a logic model whose lane clocks depend on en.
+     - release on transistors: yes (bench clk_rx); logic model with en-dependent lane clocks: no
    * - C2
      - Both edges of the delayed clock sample data. A fine load on one stage delays the rising and the falling edge differently, so a carry step can pass on one edge and go backwards on the other.
      - high
@@ -123,7 +123,7 @@ The repairs that followed the first lane (ramped start, clk_rx settling, lane co
      - high
      - No switch in clk_rx. Its 15 to 19 ns of settling is far inside the wake's wait. The lane bench starts the clock at the end of the supply ramp, with the bias node and the coupling capacitor at their running values from the calibration run.
      - The lane bench's clk_rx_settle_ns from the pad's first edge, and the release of en on transistors with det running.
-     - settling: yes (bench lane); release of en on transistors: no
+     - yes (bench lane for settling; bench clk_rx for the release)
    * - L2
      - The locked wake row holds at every corner, but a logic bench runs at none, so the row has no figure at ss and ff.
      - high
@@ -148,3 +148,151 @@ The repairs that followed the first lane (ramped start, clk_rx settling, lane co
      - Each code is measured on edges launched at least a period after its last change, and the next change waits until the measured edge has left the line.
      - The dcdl bench's step rows at ss.
      - yes (bench dcdl)
+
+Review of the lane at three corners
+-----------------------------------
+
+The lane that signed off on schematic transistors at tt, ss and ff was reviewed by reading its circuits, netlists, benches, logic, model and tests, with four short decks at tt, one Yosys synthesis, a trial of the stock OpenROAD flow as far as placement and a trial of pyibis-ami's parser. A later reading of the plan's repairs added M17 to M21, and M22 came from a reading of the lane script. Findings whose part is built by later work are listed with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 24 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - M1
+     - Each delay line's in pin was its first chain inverter (about 27 fF), while rx_clock counted the 17 other lanes as 1.5 fF each: 303 fF on the spine against about 710 fF. With the real load the spine's 20-80% rise at tt went from 63 to 151 ps, so every clock-path figure ran on sharper edges than silicon.
+     - high
+     - A small input stage in each delay line (dcdl_input, 0.8/2.4 um). The spine in rx_clock is two RC branches of 0.75 mm with 17 copies of that stage and its lead inverter, and the lane's line sits at the far end. Every delay-line bench drives in through the clock pad, clk_rx and the same spine.
+     - clk_rx bench rows clk_rx_spine_rise and clk_rx_spine_fall at every corner; a test that compares the spine's copies with the delay line's schematic.
+     - yes (bench clk_rx; tests/test_spine.py)
+   * - M2
+     - outb minus out was -12 ps at code 0, -29 at 64 and -42 at 127 at tt, because node t of a tap carried the tap buffer and node h did not. The rx_deser bench used exact complements, so its margins left this out.
+     - medium
+     - Equal loads on both nodes of a tap.
+     - Step bench skew at codes 0, 64 and 127 (row dcdl_skew, 20 ps at every corner); rx_deser clocked by the delay line itself.
+     - yes (benches dcdl and rx_deser)
+   * - M3
+     - Supply sensitivity was measured at code 64 only: 2.25 ps/mV at tt, 3.27 at code 127, about 5 for the whole clock path at code 127 at ss, against 2.7 budgeted.
+     - medium
+     - Measured at codes 0, 64 and 127, for the line alone and from the clock pad with clk_rx on the moved supply, and held in the timing budget.
+     - The delay line's own bench (signoff/dcdl.toml) at every corner; figures in the README and datasheet.
+     - yes (bench dcdl of signoff/dcdl.toml)
+   * - M4
+     - Ten mismatch samples gave steps from -1.10 to 26.50 ps at ss and down to -1.47 ps at ff. Mux levels 3 and 4, which change at the carry from 63 to 64, were at the minimum L.
+     - high
+     - Every mux level that changes at a carry sized for matching.
+     - ``make dcdl-mismatch`` at ss and ff, recorded with each sample's worst step and its code; the mismatch rows at tt.
+     - see the README and the pending list
+   * - M5
+     - The 128-code sweep took 170 of CI's 300 CPU minutes before any extraction.
+     - high
+     - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. The full sweep is ``make dcdl-sweep``, which compares the two.
+     - CI's CPU time of the 13 step-bench runs in the README; ``make dcdl-sweep`` at tt, ss and ff, recorded.
+     - yes (bench dcdl; README)
+   * - M6
+     - The schematic's 33 wire-load capacitors would be counted twice in an extracted lane, and the 16 tap-to-mux routes carry no estimate.
+     - medium
+     - Drop the estimates when the delay line is drawn, and draw the tap-to-mux routes to equal length.
+     - Extracted steps beside the schematic's in the datasheet.
+     - no (with the drawn delay line)
+   * - M7
+     - The code left pitar_rx as a 7-bit binary word through a combinational mux; the four selects and seven thermometer bits existed only in the lane script.
+     - medium
+     - A per-lane code register and decoder in the RTL, every analog pin from a flop.
+     - An RTL test of all 128 codes against the lane script's table; the reset test over the new outputs.
+     - no (with the hardened logic blocks)
+   * - M8
+     - A tie kept the lower of equal runs, so at ss the lane sat at codes 2 to 29 and a drift of 3 codes sent the retrain back to a full scan (33 us).
+     - medium
+     - Among runs of equal length, keep the one whose centre is nearest code 63.5.
+     - The retrain case at every corner; the retrain stretch row.
+     - no (with the hardened logic blocks; pending retrain_stretch)
+   * - M9
+     - Fixed time-outs of 4000 words ignored the settle and window registers: some legal settings time out every fallback or every wake, and a settle of 1 leaves no checked word.
+     - medium
+     - Time-outs derived from the registers; settings with no checked word refused.
+     - Logic bench cases at the largest and smallest settings.
+     - no (with the hardened logic blocks)
+   * - M10
+     - A forwarded clock lost during a scan or alignment was reported as a lane-count or alignment error.
+     - medium
+     - clock_lost checked in every state after detection.
+     - Logic bench case of a clock that stops mid-scan.
+     - no (with the hardened logic blocks)
+   * - M11
+     - The model was compared on eye width only, and without the slicer's offset.
+     - medium
+     - The transistor lane prints the trained sampling instant against its own eye centre; the model takes the offset from the slicer bench.
+     - An own row on the sampling instant's distance from the eye centre at every corner.
+     - no (with the IBIS view and the model work)
+   * - M12
+     - No planted circuit fault moved a row of the model.
+     - high
+     - A circuit slip caught by a row whose figure the model bench prints.
+     - The fault, caught in CI.
+     - no (with the IBIS view and the model work)
+   * - M13
+     - The word aligner's latest and earliest arrivals were one combinational chain over 16 lanes, -15.3 ns of setup slack at the slow corner.
+     - high
+     - Compare over several cycles or in a registered tree.
+     - The flow's setup rows.
+     - no (with the hardened logic blocks)
+   * - M14
+     - The RX logic as one block (97,740 cells) does not fit CI's time in the flow.
+     - high
+     - Harden the per-lane slices and each die's common block; the module top is a make target.
+     - The flow bench's time in CI and its rows.
+     - no (with the hardened logic blocks)
+   * - M15
+     - Some measurement tests could not fail as they must (a worst-of pick checked only by bounds, a crossing finder without a known answer or a garbled input).
+     - low
+     - Unequal values in both orders, a ramp with known crossings both ways, NaN and unequal lengths that must raise.
+     - The tests themselves.
+     - no (with the model work)
+   * - M16
+     - The delay line burns about 2.8 pJ a bit whatever the code, because every tap buffer and mux level toggles.
+     - medium
+     - Gate the unselected tap buffers, after the specification stands.
+     - The lane's energy row and the delay line's energy a cycle.
+     - energy row: yes; gating: not planned yet
+   * - M17
+     - With registered block ports, the wake sees busy still low two cycles after start and goes on with an all-zero mask.
+     - high
+     - The wake waits for a done event from every lane.
+     - The logic bench's cold wake with registered ports.
+     - no (with the hardened logic blocks)
+   * - M18
+     - A registered-tree aligner can decide on stale arrivals and leave a lane 4 words late with no error.
+     - high
+     - Clear the arrivals at start; decide only once the tree's latency has passed after the last lock.
+     - Logic bench case with 1 to 3 words of lane-to-lane skew.
+     - no (with the hardened logic blocks)
+   * - M19
+     - A code override in data moves the code with no framing after it.
+     - medium
+     - An override in data takes effect through a retrain.
+     - Logic bench case of an override in data.
+     - no (with the hardened logic blocks)
+   * - M20
+     - A derived time-out can still fail a retrain that falls back, and overflow a 16-bit timer.
+     - medium
+     - (128 + 2 x (2 x track + 1)) x (settle + window) plus the overhead, on a timer wide enough for the largest values; larger sets refused.
+     - Logic bench cases at the largest and smallest legal registers, with a fallback.
+     - no (with the hardened logic blocks)
+   * - M21
+     - The tie rule alone gives no drift room, since the longest run can still start at code 2.
+     - low
+     - One rule (nearest code 63.5, then the lower); a clipped retrain window tracks the same eye one eye pitch over before a full scan.
+     - The retrain case at every corner, with a lane whose eye starts within 6 codes of code 0.
+     - no (with the hardened logic blocks)
+   * - M22
+     - The neighbours' calibration pulses are steps, which the model superposes as one-UI pulses, so its crosstalk carries a false low-frequency part.
+     - medium
+     - One bit followed by zeros for each neighbour, or the step's response less itself one UI later.
+     - The calibrated neighbour pulses against the channel model's own crosstalk pulse at the lane's corner.
+     - no (with the model work)

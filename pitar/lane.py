@@ -58,8 +58,8 @@ SETTLED_AVERAGE = 4
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/tx_ser2.spice", "spice/tx_ser8.spice", "spice/tx_div.spice", "spice/tx_lane.spice",
-          "spice/tx_clock_lane.spice", "spice/rx_deser.spice", "spice/rx_lane.spice", "spice/rx_clock.spice",
-          "channel/pkg20mm.spice", "spice/lane.spice"]
+          "spice/tx_clock_lane.spice", "spice/rx_deser.spice", "spice/rx_lane.spice", "spice/spine.spice",
+          "spice/rx_clock.spice", "channel/pkg20mm.spice", "spice/lane.spice"]
 
 
 class LaneError(RuntimeError):

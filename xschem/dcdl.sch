@@ -22,8 +22,14 @@ C {opin.sym} -1000 120 0 0 {name=p14 lab=outb}
 C {iopin.sym} -1000 160 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -1000 200 0 0 {name=p16 lab=vss}
 T {coarse chain} -400 -300 0 0 0.25 0.25 {}
+C {dcdl/dcdl_input.sym} -700 -150 0 0 {name=xin}
+C {lab_pin.sym} -780 -150 0 0 {name=l83 lab=in}
+C {lab_pin.sym} -620 -150 0 1 {name=l84 lab=ina}
+C {lab_pin.sym} -700 -200 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} -700 -100 0 1 {name=l86 lab=vss}
+T {input stage on the spine} -760 -220 0 0 0.15 0.15 {}
 C {dcdl/dcdl_stage.sym} -300 -150 0 0 {name=xlead}
-C {lab_pin.sym} -380 -150 0 0 {name=l1 lab=in}
+C {lab_pin.sym} -380 -150 0 0 {name=l1 lab=ina}
 C {lab_pin.sym} -220 -150 0 1 {name=l2 lab=lead}
 C {lab_pin.sym} -300 -200 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -300 -100 0 1 {name=l4 lab=vss}
@@ -94,7 +100,7 @@ C {capa.sym} 300 1050 0 0 {name=C2[3:0] m=1 value=4.0f}
 C {lab_pin.sym} 300 1020 0 1 {name=l47 lab=x2[3:0]}
 C {lab_pin.sym} 300 1080 0 1 {name=l48 lab=vss}
 T {wire-load estimate} 320 1040 0 0 0.15 0.15 {}
-C {dcdl/dcdl_mux.sym} -200 1350 0 0 {name=xmux3[1:0] wn=3.2u wp=6.4u l=0.13u}
+C {dcdl/dcdl_mux.sym} -200 1350 0 0 {name=xmux3[1:0] wn=6.4u wp=12.8u l=0.16u}
 C {lab_pin.sym} -280 1290 0 0 {name=l49 lab=x2[2],x2[0]}
 C {lab_pin.sym} -280 1330 0 0 {name=l50 lab=x2[3],x2[1]}
 C {lab_pin.sym} -280 1370 0 0 {name=l51 lab=selp[2]}
@@ -102,12 +108,12 @@ C {lab_pin.sym} -280 1410 0 0 {name=l52 lab=selb[2]}
 C {lab_pin.sym} -120 1290 0 1 {name=l53 lab=x3[1:0]}
 C {lab_pin.sym} -200 1240 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} -200 1460 0 1 {name=l55 lab=vss}
-T {level 3} -100 1280 0 0 0.15 0.15 {}
+T {level 3, twice the width and L 0.16 for matching at the carries into codes 32, 64 and 96; L 0.2 here and below added about 100 ps to code 0} -100 1280 0 0 0.15 0.15 {}
 C {capa.sym} 300 1350 0 0 {name=C3[1:0] m=1 value=8.0f}
 C {lab_pin.sym} 300 1320 0 1 {name=l56 lab=x3[1:0]}
 C {lab_pin.sym} 300 1380 0 1 {name=l57 lab=vss}
 T {wire-load estimate} 320 1340 0 0 0.15 0.15 {}
-C {dcdl/dcdl_mux.sym} -200 1650 0 0 {name=xmux4 wn=4u wp=8u l=0.13u}
+C {dcdl/dcdl_mux.sym} -200 1650 0 0 {name=xmux4 wn=8u wp=16u l=0.16u}
 C {lab_pin.sym} -280 1590 0 0 {name=l58 lab=x3[0]}
 C {lab_pin.sym} -280 1630 0 0 {name=l59 lab=x3[1]}
 C {lab_pin.sym} -280 1670 0 0 {name=l60 lab=selp[3]}
@@ -115,7 +121,7 @@ C {lab_pin.sym} -280 1710 0 0 {name=l61 lab=selb[3]}
 C {lab_pin.sym} -120 1590 0 1 {name=l62 lab=x4}
 C {lab_pin.sym} -200 1540 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} -200 1760 0 1 {name=l64 lab=vss}
-T {level 4, drives the fine stage} -100 1580 0 0 0.15 0.15 {}
+T {level 4, drives the fine stage; twice the width and L 0.16 for the carry into code 64} -100 1580 0 0 0.15 0.15 {}
 C {capa.sym} 300 1650 0 0 {name=C4 m=1 value=12.0f}
 C {lab_pin.sym} 300 1620 0 1 {name=l65 lab=x4}
 C {lab_pin.sym} 300 1680 0 1 {name=l66 lab=vss}
@@ -141,7 +147,8 @@ T {thermometer, each unit loads f1 and f2 alike} 600 2030 0 0 0.15 0.15 {}
 T {phase splitter and outputs} -400 2350 0 0 0.25 0.25 {}
 C {dcdl/dcdl_split.sym} -200 2500 0 0 {name=xsplit}
 C {lab_pin.sym} -280 2480 0 0 {name=l78 lab=f2}
-C {lab_pin.sym} -120 2480 0 1 {name=l79 lab=out}
-C {lab_pin.sym} -120 2520 0 1 {name=l80 lab=outb}
+C {lab_pin.sym} -120 2480 0 1 {name=l79 lab=outb}
+C {lab_pin.sym} -120 2520 0 1 {name=l80 lab=out}
+T {outputs crossed, since the input stage inverts} -100 2440 0 0 0.15 0.15 {}
 C {lab_pin.sym} -200 2430 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} -200 2570 0 1 {name=l82 lab=vss}

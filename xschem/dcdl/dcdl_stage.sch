@@ -14,7 +14,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=y}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {W sets a tap near 69 ps at ff against the buffer's load, p 3x n evens the taps on out and outb} 70 -20 0 0 0.15 0.15 {}
+T {W sets a tap near 72 ps at ff against the buffer and its copy} 70 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=0.165u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 140 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 20 110 0 1 {name=l6 lab=y}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Delay line: one coarse tap, two chain inverters and the buffer to the mux} -600 -420 0 0 0.3 0.3 {}
+T {Delay line: one coarse tap, two chain inverters, the buffer to the mux and its copy on y} -600 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=a}
 C {opin.sym} -600 -260 0 0 {name=p2 lab=y}
 C {opin.sym} -600 -220 0 0 {name=p3 lab=t}
@@ -26,15 +26,31 @@ C {capa.sym} 150 200 0 0 {name=C1 m=1 value=1.5f}
 C {lab_pin.sym} 150 170 0 1 {name=l9 lab=t}
 C {lab_pin.sym} 150 230 0 1 {name=l10 lab=vss}
 T {wire-load estimate} 170 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M1 l=0.2u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M1 l=0.2u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l11 lab=t}
 C {lab_pin.sym} 20 370 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 20 400 0 1 {name=l14 lab=vdd}
-T {keeps the code off the chain; L 0.2 for matching, since a carry swaps one buffer for another} 70 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=M2 l=0.2u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {keeps the code off the chain; L 0.2 for matching, since a carry swaps one buffer for another; narrow enough that with its copy on y the tap stays near 72 ps at ff} 70 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=M2 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 540 0 0 {name=l15 lab=t}
 C {lab_pin.sym} 20 510 0 1 {name=l16 lab=b}
 C {lab_pin.sym} 20 570 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 540 0 1 {name=l18 lab=vss}
 T {n of the pair above} 70 520 0 0 0.15 0.15 {}
+C {capa.sym} 450 200 0 0 {name=C2 m=1 value=1.5f}
+C {lab_pin.sym} 450 170 0 1 {name=l19 lab=y}
+C {lab_pin.sym} 450 230 0 1 {name=l20 lab=vss}
+T {as on t, so both nodes see the same wire} 470 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M3 l=0.2u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 400 0 0 {name=l21 lab=y}
+C {lab_pin.sym} 320 370 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 320 430 0 1 {name=l23 lab=dummy}
+C {lab_pin.sym} 320 400 0 1 {name=l24 lab=vdd}
+T {copy of the buffer: with equal loads on t and y a tap delays rising and falling edges alike, so outb - out stays flat across the codes} 370 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 540 0 0 {name=M4 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 540 0 0 {name=l25 lab=y}
+C {lab_pin.sym} 320 510 0 1 {name=l26 lab=dummy}
+C {lab_pin.sym} 320 570 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 320 540 0 1 {name=l28 lab=vss}
+T {n of the pair above} 370 520 0 0 0.15 0.15 {}

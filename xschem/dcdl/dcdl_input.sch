@@ -1,0 +1,23 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Delay line: input stage, the only load that a delay line puts on the clock spine} -600 -420 0 0 0.3 0.3 {}
+C {ipin.sym} -600 -300 0 0 {name=p1 lab=a}
+C {opin.sym} -600 -260 0 0 {name=p2 lab=y}
+C {iopin.sym} -600 -220 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -600 -180 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=y}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {small, about 4 fF of gate, so that 18 lines load the spine lightly; p only 1.6x n, because its slower rise cancels the skew of the fine driver and the splitter and centres outb - out over the corners} 70 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 140 0 0 {name=l5 lab=a}
+C {lab_pin.sym} 20 110 0 1 {name=l6 lab=y}
+C {lab_pin.sym} 20 170 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 140 0 1 {name=l8 lab=vss}
+T {n of the pair above} 70 120 0 0 0.15 0.15 {}

@@ -19,9 +19,9 @@ In the lane bench the word flip-flops on both sides are left out to save run tim
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics (clk_div2, latch, tx_mux2, tx_driver, pad_esd, clk_rx, dcdl, slicer, sr_latch, vref_div); the delay line's own children are in `xschem/dcdl/` |
-| `spice/` | hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, rx_clock, lane) |
+| `spice/` | hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, spine, rx_clock, lane); `spine` is the clock spine's wire and the 17 delay-line inputs that a bench does not hold |
 | `channel/` | the coupled RLGC model of the 20 mm package trace, written by `pitar/channel.py` |
-| `bench/` | ngspice decks of the blocks; for the delay line the full sweep (`dcdl.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`) and for the range and supply sensitivity of its own configuration (`dcdl_range.sp`), both on the circuit in `dcdl_held.inc` |
+| `bench/` | ngspice decks of the blocks; for the delay line the step bench (`dcdl.sp`: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (`dcdl_sweep.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`) and for the range and supply sensitivity of its own configuration (`dcdl_range.sp`), both on the circuit in `dcdl_held.inc`; every delay-line deck and the deserialiser's take their clock through the pad, clk_rx and the spine (`spine_drive.inc`) |
 | `rtl/` | the logic: PRBS7, checker, phase scan with quick retrain, TX lane, RX FIFO, word alignment, lane map and steering, sideband, wake sequencers, registers, and the tops `pitar_tx`, `pitar_rx`, `pitar_top` (register map in `doc/registers.rst`) |
 | `tb/` | cocotb benches on Icarus, and the reset test |
 | `pitar/` | the lane model, the measurements, the lane script, the 18-lane wake harness and the logic bench |
@@ -109,8 +109,10 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 ```
 make lane             # the whole lane at typical: block runs, model, training, transistor lane
 make test             # builds everything, then the tests and signoff run on every configuration
-make dcdl-mismatch    # ten mismatch samples of the delay line at ss and ff
+make dcdl-mismatch    # ten mismatch samples of the delay line's step bench at ss and ff
+make dcdl-sweep       # the step bench against the full sweep of all 128 codes, at CORNER
 make dcdl-table-check # the summed short table against the full sweep, at CORNER
+make model-speed      # the lane model's bits a second, a benchmark to record
 python3 tb/reset_test.py
 python3 -m pitar.logic_bench
 ```
