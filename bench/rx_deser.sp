@@ -10,8 +10,8 @@ PITAR rx_deser capture margins, clocked by the delay line at codes 127 and 0
 vdd vdd 0 {vdd}
 vspine vdd_spine vdd 0
 
-* The forwarded clock starts at 1 ns, while clk_rx's bias is still near its running level with the
-* pad low, so the clock settles within a few cycles.
+* The forwarded clock starts at 1 ns from a pad resting at vdd/2, so clk_rx settles within a few
+* cycles.
 
 * delay line on the spine's far pin, its code pins fed through 1 kohm. Codes 0 and 127 set all
 * eleven pins alike, so one source serves them.

@@ -80,66 +80,91 @@ Characteristics
      -
      -
      - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20``
-   * - Deserialiser capture margin, worst stream (ps)
-     - 212
-     - 216
-     - 154
-     - ``signoff sim signoff/pitar.toml rx_deser --corner C``
+   * - Deserialiser on the delay line's own clocks (codes 0 and 127), worst capture margin (ps) and bits wrong of 48
+     -
+     - 224, 1
+     - 154, 0
+     - ``signoff run signoff/pitar.toml`` (the README's run 31); the bit at ss is on the pending list
    * - Delay range (ps)
-     - 1463
-     - 2046
-     - 1088
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0``
+     - 1533
+     - 2118
+     - 1139
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's run 31)
    * - Delay step, smallest and largest (ps)
-     - 8.1, 13.4
-     - 11.5, 17.7
-     - 5.0, 11.1
+     - 7.52, 13.70
+     - 11.40, 18.32
+     - 4.92, 10.30
      - same
    * - Delay steps over 10 mismatch samples, smallest and largest (ps)
-     - 0.79, 19.75
+     - 1.56, 23.03
      -
      -
-     - ``signoff run signoff/pitar.toml`` (the README's run 1)
+     - same, ``--samples 10``
    * - Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps), against the design review's targets
      -
-     - -1.10, 26.50
-     - -1.47, 13.38
-     - ``make dcdl-mismatch`` (the README's run 3)
-   * - Delay sensitivity to vdd_clk at code 64 (ps/mV)
-     - 2.25
-     - 3.36
-     - 1.38
-     - ``signoff sim signoff/dcdl.toml dcdl --corner tt,ss,ff`` (the README's run 7)
+     - 2.79, 33.20
+     - 0.69, 16.20
+     - ``make dcdl-mismatch`` (the README's run 28)
+   * - outb - out at codes 0, 64 and 127 (ps)
+     - -3.5, -2.0, 0.9
+     - 0.2, 4.7, 9.7
+     - -2.2, -0.8, 1.1
+     - step bench (the README's run 31)
+   * - Fine span over the mean tap
+     - 0.893
+     - 0.890
+     - 0.895
+     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (the README's run 31)
+   * - Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV)
+     - 1.41, 2.56, 3.65
+     - 2.07, 3.79, 5.39
+     - 0.98, 1.76, 2.43
+     - ``signoff sim signoff/dcdl.toml dcdl --corner C`` (the README's runs 21 and 31)
+   * - The same from the clock pad, with clk_rx and the spine on the moved supply (ps/mV)
+     - 1.86, 3.00, 4.09
+     - 2.71, 4.42, 6.03
+     - 1.32, 2.10, 2.75
+     - same; the timing budget's design target is 2.7 ps/mV
    * - Delay line energy a clock cycle (pJ)
-     - 5.55
-     - 4.81
-     - 6.35
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's runs 1 and 2)
+     - 5.98
+     - 5.23
+     - 6.86
+     - step bench (the README's run 31)
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 1)
+     - ``signoff run signoff/pitar.toml`` (the README's run 31)
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.900, 1120
-     - 0.829, 961
-     - 0.938, 1182
+     - 0.897, 1120
+     - 0.828, 960
+     - 0.942, 1180
      - same
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
-     - 4.81
-     - 4.19
-     - 5.55
+     - 5.07
+     - 4.41
+     - 5.86
      - same
    * - Cold wake of 18 lanes, model with the RTL (us)
      - 30.4
      - 30.4
      - 30.4
      - same
+   * - Spine 20-80% rise and fall at the far lane (ps)
+     - 74.9, 63.8
+     - 101.4, 89.5
+     - 55.6, 50.0
+     - same
    * - clk_rx settling from a static pad (ns) and duty error (ps)
-     - 16.4, 11.0
-     - 35.5, 19.5
-     - 10.3, 5.8
-     - ``signoff run signoff/pitar.toml`` (the README's run 16), runs of 150 ns
+     - 15.4, 10.5
+     - 31.5, 18.9
+     - 10.3, 5.9
+     - same, runs of 150 ns
+   * - clk_rx release of en: det edges in a 20 ns hold, runts over 16 changes of en
+     - 20, 0
+     - 20, 0
+     - 20, 0
+     - same
    * - Channel loss at 1 GHz (dB)
      - 4.01
      -
@@ -147,6 +172,8 @@ Characteristics
      - model of the channel, ``python3 -m pytest tests/test_channel.py``
 
 The lane's figures come from the whole lane on schematic transistors, started from ramped supplies, at the code that the RTL phase scan found on the model of the same corner. The delay line is not drawn yet, so no figure here comes from an extracted layout.
+
+The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. The full sweep of all 128 codes (``make dcdl-sweep``) agrees with it within 1.6 ps on measured codes and 2.3 ps on the others at tt, ss and ff, and its smallest step reads up to 0.8 ps lower than the step bench's (the README's run 26).
 
 Channel
 -------

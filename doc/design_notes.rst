@@ -106,7 +106,7 @@ Spine load
    Each delay line's in pin was its first chain inverter, about 27 fF, while rx_clock counted the 17 other lanes as 1.5 fF each, so the spine carried 303 fF against about 710 fF in silicon and every clock-path figure ran on sharper edges than the spine gives. Each line now starts with a small input stage (``dcdl_input``, about 4 fF of gate), and the spine is a model of its own (``spice/spine.spice``): two branches of 0.75 mm of Metal4 from clk_rx in the middle of the module, three RC sections a branch, and 17 copies of the input stage with the lead inverter that it drives, so that the lane's own line sits at the far end. A test compares the copies' sizes with the schematic. The far lane's 20-80% rise and fall are 75 and 63 ps at tt, 102 and 90 ps at ss and 56 and 50 ps at ff (README, run 19), so clk_rx's output buffer kept its sizes. The input stage inverts, so the phase splitter's outputs are crossed to keep out rising after in rises.
 
 Squelch that cuts a pulse
-   en gated the spine through a NAND with sharp, so en rising or falling while sharp was high cut the first or last spine pulse short, and a hand run of the new bench case counted 5 such runts. en now reaches the NAND through two latches clocked by sharp's own phases (a clock-gating flop), so it changes the gate only while the spine is low and every pulse is whole, and det stays ungated. The first latch is clocked two inverters after detb, because with both latches on the same edge an en falling 82 ps before sharp rose still gave a 312 ps pulse. A clear from an rppd and cmim delay sets both latches off once en has been low for about 4 ns with no clock, so a squelched lane whose pad floats cannot power up with its spine held high. The bench case releases and drops en at eight phases of the clock each and counts no runt at any corner, with 20 edges of det in every 20 ns hold (README, run 19). At ss the spine's duty error of 19.1 ps sits close to the 2% that the settling row's check allows; the heavier spine alone took most of that margin.
+   en gated the spine through a NAND with sharp, so en rising or falling while sharp was high cut the first or last spine pulse short, and the new bench case, run on the old gate, counted 5 such runts. en now reaches the NAND through two latches clocked by sharp's own phases (a clock-gating flop), so it changes the gate only while the spine is low and every pulse is whole, and det stays ungated. The first latch is clocked two inverters after detb, because with both latches on the same edge an en falling 82 ps before sharp rose still gave a 312 ps pulse. A clear from an rppd and cmim delay sets both latches off once en has been low for about 4 ns with no clock, so a squelched lane whose pad floats cannot power up with its spine held high. The bench case releases and drops en at eight phases of the clock each and counts no runt at any corner, with 20 edges of det in every 20 ns hold (README, run 19). At ss the spine's duty error of 19.1 ps sits close to the 2% that the settling row's check allows; the heavier spine alone took most of that margin.
 
 Benches on the spine's edge
    Every delay-line bench now drives in through the clock pad, clk_rx and the loaded spine (``bench/spine_drive.inc``). With the pad resting at a rail before the clock starts, clk_rx's bias took 20 to 30 cycles to settle, the spine's high time fell from 600 to 511 ps at tt and from 600 to 521 ps at ss meanwhile, and the line's delay at code 0 moved with it, by about 20 ps on out at ss (a code-0 run of 35 launches with a deck that is not committed, README run 25). The line's delays follow the spine's duty because an edge meets a line whose nodes have not quite settled from the edge before. The bench's pad now rests at vdd/2, the running clock's mean, so the coupling capacitor starts at its running charge, and the delays settle within about 1 ps by the third launch. Every bench measures code 0 on the third launch or later.
@@ -187,6 +187,9 @@ Matching at every carry, last cut
 
    L 0.2 on levels 2 to 4 (attempt 1) added about 150 ps to code 0, so levels 3 and 4 of the kept sizes use L 0.16 at twice the width. The carry from 63 to 64 is no longer the worst; the spread now comes from the scatter of the taps themselves (2 to 6 ps), and the worst carries sit at taps 4 to 13, which points at the chain, the tap buffers and the first two mux levels. Attempt 3 cut the sigma at tt to 2.7 ps with a wider chain and longer buffers, but its taps were no longer matched on out and outb and its span fell to 0.81. None of the three meets the targets at ss (carry plus three sigma about 36 ps against 23, sigma 5.05 ps against 2.5) or at ff (the smallest carry 3.2 sigma against 4), so they stay on the pending list with the kept sizes' figures; the ten-sample sweeps of those sizes are in the README (run 28). Halving the sigma again would take the longer-L chain and buffers of attempt 3 with its tap balance restored, or fewer devices that change at a carry.
 
+Carries centred under mismatch
+   With the kept sizes and fine units of 0.34 um, ten mismatch samples at tt gave steps from 4.65 to 26.19 ps (README run 27, first of three), so the row on the largest step failed in sample 8 at the carry into code 16 on outb. The nominal carries at tt were 13 to 16 ps against fine steps of 11 to 13 ps, a span of 0.857 of a tap where 7/8 was aimed at, so the carries' mismatch spread sat high in the 0 to 25 ps window. Every carry is a tap less the span, so a larger fine unit lowers them all alike: 0.35 um moved them by about 0.85 ps and 0.375 um by about 3 ps, which gives steps from 1.56 to 23.03 ps over the same ten samples (README run 27, third), nominal steps from 7.5 to 13.7 ps at tt, and leaves about 1.5 ps to either limit. The same samples show outb - out up to 23.6 ps (sample 5), above the 20 ps that the nominal skew row holds, which is left for the matching work that the pending list holds.
+
 Short table at ss
    With the clock now coming through clk_rx and the spine, the short table's slots stopped with "still in the line" at ss: its 0.2 ns guard for the clock's way from its source to in was shorter than that way (about 0.45 ns at ss), and the code-0 bound of 1.25 ns was under the new line's 1.33 ns. The bounds are now 1.5 ns for code 0, 155 ps a tap and a guard of 0.6 ns, and code 0 is read on the third launch.
 
@@ -249,6 +252,8 @@ CI over its time
 
    Run 14's timeline showed the tail once more: the clk_rx bench started 28.5 to 30.3 minutes in and the tx bench, the longer of the two, only at 32.8 to 33.2, and it ended 38.2 minutes in while most cores stood idle. The tx rows now come before the clk_rx rows, and the clk_rx bench's two runs are 150 ns instead of 200 ns. Settling is then read up to 77 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 130 ns. Run alone at tt, ss and ff the shorter bench gave the same settling times to the picosecond and duty errors within 0.18 ps of the 200 ns runs (10.96, 19.49 and 5.84 ps against 10.85, 19.48 and 5.67), in 134 to 144 CPU seconds a corner (README, run 15). The next whole CI run took 39.1 minutes (README, run 16); its simulations ended 37.6 minutes in, with the last tx run ending 4.5 minutes after it started at 33.1. A last run, which added only the printing of the open items, took 37.6 minutes (README, run 17). The 40 allowed is met in both, by 0.9 and 2.4 minutes, where this machine spreads by 1.3 to 1.5 minutes between runs of the same work. The 30 aimed at is not reached, so the item stays on the pending list.
 
+
+   The step bench that replaced the sweep (Delay line section, Step bench) brought the 13 delay-line runs from 184 to 87 CPU minutes, but the clock path's benches grew with this cut: the clock receiver's bench runs two receivers with their spines and the release case (14.6 CPU minutes at three corners against 7), the deserialiser's runs the delay line at two codes (17.6 against 3) and the delay line's own configuration, which CI runs at ff only, takes 4.2 CPU minutes with the pad, clk_rx and the spine, against about 1 for three corners before. The whole CI run took 40.4 minutes (README, run 31). Its deserialiser run at ff took 607 s and started last of the own rows, so the own rows now start with the deserialiser's and then the clock receiver's, the two longest.
 
 Mismatch target on a shared folder
    ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation; no circuit was simulated in either review. The first review reported eight findings (R1 to R8), the second four cases (C1 to C4). Each row gives the failing case, its severity, the fix that the design now carries, and the test or run that covers it. The last column says whether that test exists in this tree yet.
+The plan was reviewed twice before design work, by reading and hand calculation; no circuit was simulated in either review. The first review reported eight findings (R1 to R8), the second four cases (C1 to C4). The repairs after the first lane were reviewed once more (L1 to L5), and the lane signed off at three corners once again (M1 to M22). Each row gives the failing case, its severity, the fix that the design now carries, and the test or run that covers it. The last column says whether that test exists in this tree yet.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - high
      - A tap of at least 64 ps at ff and a fine span of 0.83 to 1.0 of a tap at every corner.
      - dcdl bench range and step rows at every corner and over mismatch.
-     - yes (bench dcdl, on the schematic until the delay line is drawn)
+     - yes (the step bench dcdl, on the schematic until the delay line is drawn)
    * - R5
      - A quick-retrain window of the kept code plus or minus 8 holds only runs of 15 codes or fewer. The runs are 16 to 37 codes, so every retrain falls back to a 29 us full scan.
      - medium
@@ -57,7 +57,7 @@ First review
      - medium
      - Budget redone to 0.35 UI at the 0.65 UI limit, a 0.75 UI design target at ss, and a decoupled supply net vdd_clk for the clock path.
      - The model's bathtub at 1e-12 with both jitter terms (timing-margin row); the dcdl bench's supply sensitivity in ps/mV.
-     - yes (bench model prints margin_ui, and the dcdl bench of the delay line's own configuration prints supply_ps_per_mv)
+     - yes (bench model prints margin_ui, and the dcdl bench of the delay line's own configuration prints the supply sensitivity at codes 0, 64 and 127)
    * - R8
      - Each planted fault reruns its row at every corner after the rest, and the lane needs about 240 bits a corner, so the CI time reaches its limit.
      - medium
@@ -87,8 +87,8 @@ Second review
    * - C2
      - Both edges of the delayed clock sample data. A fine load on one stage delays the rising and the falling edge differently, so a carry step can pass on one edge and go backwards on the other.
      - high
-     - The dcdl bench measures all 127 steps on the rising edges of both out and outb and reports the worse.
-     - bench dcdl, rows delay_step_min and delay_step_max; both rows are still missed.
+     - The dcdl bench takes all 127 steps on the rising edges of both out and outb and reports the worse; the step bench measures 50 codes on both outputs and takes the rest from the shared fine stage.
+     - bench dcdl, rows delay_step_min and delay_step_max, met at every corner on the schematic; ``make dcdl-sweep`` measures every code.
      - yes
    * - C3
      - In idle the pad sits at a rail and the coupling capacitor charges to it. On restart the inverter input starts about 0.6 V off its bias, and a bias that needs 3 us to settle is still far off after the 1 us that quick retrain allows.
@@ -139,7 +139,7 @@ The repairs that followed the first lane (ramped start, clk_rx settling, lane co
    * - L4
      - The 128-code table was made about twenty times a CI run, which put CI at 33 to 53 minutes.
      - high
-     - The model and lane benches take the table as the sum of sixteen tap delays and seven fine settings from one short run (``bench/dcdl_table.sp``). The dcdl bench keeps the full sweep.
+     - The model and lane benches take the table as the sum of sixteen tap delays and seven fine settings from one short run (``bench/dcdl_table.sp``). The full sweep is ``bench/dcdl_sweep.sp``.
      - CI's time in the README; ``make dcdl-table-check`` compares the summed table with the full sweep.
      - yes
    * - L5
@@ -147,7 +147,7 @@ The repairs that followed the first lane (ramped start, clk_rx settling, lane co
      - medium
      - Each code is measured on edges launched at least a period after its last change, and the next change waits until the measured edge has left the line.
      - The dcdl bench's step rows at ss.
-     - yes (bench dcdl)
+     - yes (bench dcdl, and the full sweep dcdl_sweep)
 
 Review of the lane at three corners
 -----------------------------------
@@ -173,27 +173,27 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
    * - M2
      - outb minus out was -12 ps at code 0, -29 at 64 and -42 at 127 at tt, because node t of a tap carried the tap buffer and node h did not. The rx_deser bench used exact complements, so its margins left this out.
      - medium
-     - Equal loads on both nodes of a tap.
-     - Step bench skew at codes 0, 64 and 127 (row dcdl_skew, 20 ps at every corner); rx_deser clocked by the delay line itself.
-     - yes (benches dcdl and rx_deser)
+     - Equal loads on both nodes of a tap (a half-size tap buffer on t and an equal copy on h), and the input stage's ratio set to centre the skew that the fine driver and the splitter leave.
+     - Step bench skew at codes 0, 64 and 127 (row dcdl_skew, 20 ps at every corner); rx_deser clocked by the delay line itself at codes 0 and 127.
+     - yes (benches dcdl and rx_deser; rx_deser's bits row at ss is on the pending list)
    * - M3
      - Supply sensitivity was measured at code 64 only: 2.25 ps/mV at tt, 3.27 at code 127, about 5 for the whole clock path at code 127 at ss, against 2.7 budgeted.
      - medium
      - Measured at codes 0, 64 and 127, for the line alone and from the clock pad with clk_rx on the moved supply, and held in the timing budget.
-     - The delay line's own bench (signoff/dcdl.toml) at every corner; figures in the README and datasheet.
-     - yes (bench dcdl of signoff/dcdl.toml)
+     - The delay line's own bench (signoff/dcdl.toml) at every corner, printing supply_ps_per_mv and path_ps_per_mv at each code; figures in the README and datasheet.
+     - yes (bench dcdl of signoff/dcdl.toml); the figures are over the budget's 2.7 ps/mV at codes 64 and 127 and stand on the pending list
    * - M4
      - Ten mismatch samples gave steps from -1.10 to 26.50 ps at ss and down to -1.47 ps at ff. Mux levels 3 and 4, which change at the carry from 63 to 64, were at the minimum L.
      - high
-     - Every mux level that changes at a carry sized for matching.
+     - Mux levels 3 and 4 at twice the width and L 0.16 (L 0.2 added 150 ps to code 0), and the fine units sized so that a carry sits near a fine step.
      - ``make dcdl-mismatch`` at ss and ff, recorded with each sample's worst step and its code; the mismatch rows at tt.
-     - see the README and the pending list
+     - tt rows: yes (met); the targets at ss and ff are missed after three attempts and stand on the pending list
    * - M5
      - The 128-code sweep took 170 of CI's 300 CPU minutes before any extraction.
      - high
      - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. The full sweep is ``make dcdl-sweep``, which compares the two.
      - CI's CPU time of the 13 step-bench runs in the README; ``make dcdl-sweep`` at tt, ss and ff, recorded.
-     - yes (bench dcdl; README)
+     - yes (bench dcdl; README); the 60 CPU minutes are not met and stand on the pending list
    * - M6
      - The schematic's 33 wire-load capacitors would be counted twice in an extracted lane, and the 16 tap-to-mux routes carry no estimate.
      - medium

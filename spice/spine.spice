@@ -1,4 +1,4 @@
-* Clock spine from clk_rx to the delay lines of 18 lanes. far is the last lane of the longer branch.
+* Clock spine from clk_rx to the delay lines of 18 lanes; far is the lane at the end of one branch
 .subckt spine drive far vdd vss
 
 * clk_rx sits in the middle of the module, as the clock lane does in the bump map, so the spine

@@ -1,19 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from pitar.logic_bench import synthetic_parameters
 from pitar.model_speed import bits_per_second, main
-
-SYNTHETIC = Path(__file__).parent / "cases" / "synthetic_lane.py"
-
-
-def synthetic_parameters():
-    spec = importlib.util.spec_from_file_location("synthetic_lane", SYNTHETIC)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.synthetic_parameters()
 
 
 def test_speed_is_a_positive_rate():

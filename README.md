@@ -35,34 +35,49 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 11 |
-| Trained code, left and right edge | 58, 40, 77 | 15, 2, 29 | 53, 28, 79 | | model with the RTL scan, run 11 |
-| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, run 11 |
-| Eye height at the slicer input (mV) | 1120 | 959 | 1181 | at least 300 | schematic, run 11 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.19 | 5.55 | at most 10 at tt | schematic, run 11 |
-| Model eye width (UI) and its error against the transistors | 0.971, 8.2% | 0.950, 14.8% | 0.977, 3.8% | at most 20% | model and schematic, run 11 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 11 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 11 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 33.1, 1 | 32.7, 1 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 11 |
-| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.740 | 0.749 | 0.780 | at least 0.3 (stretch) | model, run 11 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 455, 452 | 407, 400 | 497, 503 | | model, run 11 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 11 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 11 |
-| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 1 |
-| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 1 |
-| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 1 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 1 |
-| Deserialiser capture margin, worst stream (ps) | | 216 | 154 | at least 100 at ss and ff (own rows) | schematic, run 1 |
-| Delay range, code 0 to 127 (ps) | 1463 | 2046 | 1088 | at least 950 at ff | schematic, runs 1 and 2 |
-| Smallest and largest delay step (ps) | 8.1, 13.4 | 11.5, 17.7 | 5.0, 11.1 | above 0, at most 25 | schematic, runs 1 and 2 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 0.79, 19.75 | | | above 0, at most 25 | schematic with mismatch, run 1 |
-| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | -1.10, 26.50 | -1.47, 13.38 | design targets of the review's finding L3 | schematic with mismatch, run 3 |
-| Fine span against the mean tap, codes 0, 7 and 120 held | 0.881 | 0.880 | 0.889 | 0.83 to 1.0 (own row) | schematic, run 11 |
-| Delay sensitivity to vdd_clk at code 64 (ps/mV) | 2.25 | 3.36 | 1.38 | 2.7 budgeted | schematic, run 7 |
-| Delay line energy a clock cycle (pJ) | 5.55 | 4.81 | 6.35 | | schematic, runs 1 and 2 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 11 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 16.4, 11.0 | 35.5, 19.5 | 10.3, 5.8 | at most 1000 ns (own row) | schematic, run 16 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 31 |
+| Trained code, left and right edge | 43, 24, 62 | 31, 18, 45 | 38, 12, 64 | | model with the RTL scan, run 31 |
+| Eye width at the slicer input (UI) | 0.897 | 0.828 | 0.942 | at least 0.65 at ss | schematic, run 31 |
+| Eye height at the slicer input (mV) | 1120 | 960 | 1180 | at least 300 | schematic, run 31 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 5.07 | 4.41 | 5.86 | at most 10 at tt | schematic, run 31 |
+| Model eye width (UI) and its error against the transistors | 0.971, 8.2% | 0.950, 14.8% | 0.981, 4.2% | at most 20% | model and schematic, run 31 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 31 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 31 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 33.1, 1 | 32.7, 1 | 32.7, 1 | at most 10 (stretch) | model with the RTL, run 31 |
+| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.824 | 0.752 | 0.819 | at least 0.3 (stretch) | model, run 31 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 480, 466 | 408, 400 | 499, 504 | | model, run 31 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 31 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 31 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 31 |
+| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 31 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 31 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 31 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 224, 1 | 154, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, run 31 |
+| Delay range, code 0 to 127 (ps) | 1533 | 2118 | 1139 | at least 950 at ff | schematic, step bench, run 31 |
+| Smallest and largest delay step (ps), with the upper code of each | 7.52 at 48, 13.70 at 65 | 11.40 at 96, 18.32 at 66 | 4.92 at 64, 10.30 at 121 | above 0, at most 25 | schematic, step bench, run 31 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.56 (sample 5), 23.03 (sample 8) | | | above 0, at most 25 | schematic with mismatch, step bench, run 31 |
+| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 2.79 (sample 7, code 16), 33.20 (sample 2, code 112); 8 of 10 samples above 25 | 0.69 (sample 5, code 64), 16.20 (sample 2, code 112); none below 0 | design targets of the review's finding L3 | schematic with mismatch, step bench, run 28 |
+| outb - out at codes 0, 64 and 127 (ps) | -3.5, -2.0, 0.9 | 0.2, 4.7, 9.7 | -2.2, -0.8, 1.1 | at most 20 in magnitude (own row) | schematic, step bench, run 31 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.893 | 0.890 | 0.895 | 0.83 to 1.0 (own row) | schematic, run 31 |
+| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.41, 2.56, 3.65 | 2.07, 3.79, 5.39 | 0.98, 1.76, 2.43 | | schematic, runs 21 and 31 |
+| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.86, 3.00, 4.09 | 2.71, 4.42, 6.03 | 1.32, 2.10, 2.75 | 2.7 budgeted (pending list) | schematic, runs 21 and 31 |
+| Delay line energy a clock cycle (pJ) | 5.98 | 5.23 | 6.86 | | schematic, step bench, run 31 |
+| Spine 20-80% rise and fall at the far lane (ps) | 74.9, 63.8 | 101.4, 89.5 | 55.6, 50.0 | at most 125 each (own rows) | schematic, run 31 |
+| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 31 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 31 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.5 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 31 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
+
+The delay line's steps come from the step bench: both codes of every carry (codes 8k-1 and 8k) and every fine code of taps 0, 8 and 15 are measured, 50 codes in all, and the other 78 codes are taken from the fine stage that every tap shares, fitted to both measured ends of their tap. Against the full sweep of all 128 codes (`make dcdl-sweep`, run 26) the two agree within 1.0 to 1.6 ps on measured codes and 2.0 to 2.3 ps on estimated ones at the three corners; the step bench's smallest step reads 0.5 to 0.8 ps above the sweep's and its largest within 0.4 ps of it.
+
+| make dcdl-sweep (run 26) | tt | ss | ff |
+|---|---|---|---|
+| Largest delay difference, measured codes (ps) | 1.00 | 1.30 | 1.63 |
+| Largest delay difference, estimated codes (ps) | 2.13 | 2.28 | 1.96 |
+| Steps, rms and largest difference (ps) | 0.69, 2.07 | 0.80, 2.46 | 0.81, 2.23 |
+| Smallest step, step bench against sweep (ps) | 10.50 against 10.00 | 15.06 against 14.60 | 7.61 against 6.80 |
+| Largest step, step bench against sweep (ps) | 15.83 against 15.86 | 21.30 against 21.20 | 13.20 against 12.80 |
+| Summed short table against the sweep, largest difference (ps) | 2.55 | 5.08 | 3.20 |
 
 Runs:
 1. The full `.ci/run` on a clean clone of commit dbf1cce (`make test`: build, pytest, then `signoff run` on `signoff/pitar.toml` and `signoff/dcdl.toml`). It ended in SIGNOFF FAIL for one reason: the delay-line sweep at ff did not finish inside its 25-minute limit, so the delay range and the ff steps came from run 2. The limit is now 60 minutes. Every other failed item was on the pending list. The same run's faults check caught all three planted faults.
@@ -83,9 +98,24 @@ Runs:
 16. The full `.ci/run` on a clean clone of commit fee7ff8 (the sweep with its loads, the tx rows before the clk_rx rows, clk_rx runs of 150 ns), on this machine with nothing else running: 39.1 minutes (2347 s). SIGNOFF OPEN for both configurations, every failed item on the pending list, 263 tests passed and all three planted faults caught. Every lane, model, delay-line and logic figure is the same as in runs 11 and 12.
 17. The full `.ci/run` on a clean clone of commit 6b163e1, which adds only the printing of the open items to run 16's, on this machine with nothing else running: 37.6 minutes (2258 s), with the same verdicts, 263 tests passed and all three faults caught.
 
-The eye below is from run 1 at tt. At ss the passing run starts at code 2, so the quick retrain's drift moves one lane's edge onto code 0 and that lane falls back to a full scan (33 us against the 10 us stretch row). The architecture's rule that a run touching code 0 or 127 is not used is what sends it back.
+19. `signoff sim signoff/pitar.toml clk_rx --corner C` for C in tt, ss and ff on the glitch-free squelch, three runs side by side on a loaded machine (286, 263 and 303 CPU s).
+20. `signoff sim signoff/pitar.toml rx_deser --corner C` with the deserialiser clocked by the delay line at codes 127 and 0: at ss and ff with the clock pad starting from a rail (4 and 0 bits wrong, 302 and 600 CPU s), then at ss once more with the pad resting at vdd/2 before the clock starts, as every delay-line bench now does (1 bit wrong).
+21. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss` on commit 83ad27a's circuits, for the supply sensitivity at tt and ss; CI runs this configuration at ff only, where its figures are run 31's.
+22. `signoff sim signoff/pitar.toml dcdl_table --corner C` for C in tt, ss and ff, with the fine units at 0.34 um.
+23. `signoff sim signoff/pitar.toml dcdl --corner C --samples 0` for C in tt and ss, with the fine units at 0.34 um.
+24. The sizing attempts of the design notes (Matching at every carry, last cut): table runs at tt, ss and ff and step-bench runs with `--samples 3`, each attempt in its own run folder, with other simulations running.
+25. Two held-code decks that are not committed, with code 0 held: one reads every stage's rising and falling delay on the tenth launch at tt, ss and ff for three sizes of the input stage, the other reads out and outb over 35 launches at tt and ss, with the clock pad starting from a rail and then from vdd/2.
+26. `make dcdl-sweep CORNER=C` for C in tt, ss and ff, with the fine units at 0.34 um (the sweep and the step bench side by side on the same netlist, 995, 1095 and 1184 CPU s for the sweep on a loaded machine).
+27. `signoff sim signoff/pitar.toml dcdl --corner tt --samples 10`, with the fine units at 0.34 um (steps 4.65 to 26.19 ps), at 0.35 um (stopped after five samples) and at 0.375 um (1.56 to 23.03 ps; 3897 CPU s for the 11 runs, eight at once).
+28. `make dcdl-mismatch JOBS=6` on commit 83ad27a's circuits: ten samples each at ss and ff with the nominal runs, 11214 CPU s for the 22 runs. The target exits with an error because the rows fail at ss, which is what it records.
+29. `signoff sim signoff/pitar.toml lane --corner C` for C in tt, ss and ff with the fine units at 0.34 um: every lane row met (1130, 944 and 1360 CPU s).
+30. `make model-speed`: 277,000 bits a second of `receive()` (200 calls of 400 bits on the made-up lane of `tests/cases/synthetic_lane.py`), with four other simulations sharing the machine. It is a benchmark to record, and no test holds it.
+31. The full `.ci/run` on a clean clone of commit 83ad27a, with shared/ beside it and an empty HOME, on this machine with nothing else running: 40.4 minutes (2426 s) of wall time and 256 CPU minutes (15245 s user, 92 s system). SIGNOFF OPEN for both configurations, every failed item on the pending list, 288 tests passed and all three planted faults caught. The 13 step-bench runs took 87 CPU minutes (376 to 476 s each, read from the processes every 3 s). The deserialiser's ff run (607 s) started last of the own rows and ended the simulations, so the own rows now start with the deserialiser's, then the clock receiver's.
+32. @RUN32@
 
-Cost. A whole CI run on 8 cores took 37.6 minutes in run 17 and 39.1 in run 16, after 39.9, 40.2 and 41.2 minutes in runs 11, 10 and 12. It meets the 40 allowed in its last two runs, by 0.9 and 2.4 minutes, where this machine spreads by 1.3 to 1.5 minutes between runs of the same work, and the 30 aimed at is not reached. In run 16 the sign-off's simulations ended 37.6 minutes in and the faults took 1.5 minutes more. The largest share is the delay line's 128-code sweep: 13 runs (three corners and ten mismatch samples at tt) of 12.9 to 18.5 minutes each under that load, 184 of the run's single-core minutes. The lane bench took 14.5 to 21.1 minutes a corner and the model bench 5.9 to 6.4, and the tests ran at a lower priority beside the sign-off. The design notes (CI over its time) list what was changed and tried between runs 1 and 16, and why the sweep is near the least time that measures every code on settled edges. Run 1, on commit dbf1cce, took 58 minutes while other simulations shared the machine.
+The eye below is from run 1 at tt, on the delay line before this cut. In run 31 one lane of 18 falls back to a full scan in the quick retrain at every corner (33 us against the 10 us stretch row), where the earlier runs saw it at tt and ss; in those runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and run 31's fallback was not traced to its lane.
+
+Cost. A whole CI run on 8 cores took 40.4 minutes and 256 CPU minutes in run 31, and @RUN32COST@. The delay line's 13 step-bench runs took 87 CPU minutes in run 31, against 184 single-core minutes for the 13 full sweeps in run 16 and against the 60 budgeted, which stays on the pending list (design notes, Step bench). The other large shares in run 31 were the lane and model benches (about 81 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (17.6), the clock receiver with its release case (14.6) and the transmitter (12.1); the tests ran at a lower priority beside the sign-off and took 20.5 minutes of wall time. The 30 minutes aimed at is not reached.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
