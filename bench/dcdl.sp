@@ -9,7 +9,8 @@ PITAR delay line: both codes of every carry and the fine codes of taps 0, 8 and 
 
 * Worst-corner bounds on the delay through the line (code 0, one tap, one fine unit) and on the clock's
 * lead from the start of a source edge to in, with mismatch. They only size the two short runs that
-* hold codes 0 and 127. The main run's slots take the lead and the two delays measured there.
+* hold codes 0 and 127. The main run's slots take the two delays measured there, and its code changes
+* follow the lead measured there.
 .param dline0=1.5n dtap=0.155n dfine=0.02n lead0=0.8n guard=50p
 .csparam tper={tper} tclk={tclk} edge={edge} settle={settle} dline0={dline0} dtap={dtap} dfine={dfine}
 .csparam lead0={lead0} guard={guard} supply={vdd}

@@ -196,7 +196,7 @@ Short table at ss
 Step bench
    The 128-code sweep took 170 of CI's 300 CPU minutes in its 13 runs (three corners and ten mismatch samples at tt). The step bench (``bench/dcdl.sp``) keeps the sweep's rules (settled edges, lane loads, 20 ps largest step) and measures 50 codes: both codes of every carry and the fine codes of taps 0, 8 and 15. Every other code comes from the fine stage that all taps share, D(8c+j) = D(8c) + (D(8c+7) - D(8c)) P(j), with the fine profile P taken linearly between the three measured taps, so both ends of every tap's fine run are measured. Its code changes follow the launches at in rather than the source edges, which spares each code the clock's 0.33 to 0.51 ns lead through clk_rx and the spine (about 9% of the run).
 
-   Against the full sweep (``make dcdl-sweep``, README run 26) the step bench's delays agree within 1.0, 1.3 and 1.6 ps on measured codes and 2.1, 2.3 and 2.0 ps on estimated ones at tt, ss and ff, and its steps within 0.7 to 0.8 ps rms, which is the sweep's own numerical noise. Its smallest step reads 0.5 to 0.8 ps higher than the sweep's, because the estimated codes are smoother than measured ones, and its largest step agrees within 0.4 ps. A run simulates about 205 ns at tt, where 50 codes at a period and a half each plus their own delays need at least 160 ns, and costs 360 to 460 CPU seconds on this machine, so the 13 runs come to about 80 CPU minutes against the 60 budgeted. With the spine's driver a simulated nanosecond costs about 1.75 CPU seconds, which puts the floor of this bench near 63 CPU minutes; a cheaper driver (a copy of clk_rx's output buffer into the same spine) or fewer mismatch samples would be the next steps, and neither was tried. The budget stays on the pending list.
+   Against the full sweep (``make dcdl-sweep``, README run 26) the step bench's delays agree within 1.0, 1.3 and 1.6 ps on measured codes and 2.1, 2.3 and 2.0 ps on estimated ones at tt, ss and ff, and its steps within 0.7 to 0.8 ps rms, which is the sweep's own numerical noise. Its smallest step reads 0.5 to 0.8 ps higher than the sweep's, because the estimated codes are smoother than measured ones, and its largest step agrees within 0.4 ps. A run simulates about 205 ns at tt, where 50 codes at a period and a half each plus their own delays need at least 160 ns, and costs 360 to 460 CPU seconds on this machine, and the 13 runs took 87 and 102 CPU minutes in two whole CI runs (README, runs 31 and 32) against the 60 budgeted. With the spine's driver a simulated nanosecond costs about 1.75 CPU seconds, which puts the floor of this bench near 63 CPU minutes; a cheaper driver (a copy of clk_rx's output buffer into the same spine) or fewer mismatch samples would be the next steps, and neither was tried. The budget stays on the pending list.
 
 Lane
 ----
@@ -253,7 +253,7 @@ CI over its time
    Run 14's timeline showed the tail once more: the clk_rx bench started 28.5 to 30.3 minutes in and the tx bench, the longer of the two, only at 32.8 to 33.2, and it ended 38.2 minutes in while most cores stood idle. The tx rows now come before the clk_rx rows, and the clk_rx bench's two runs are 150 ns instead of 200 ns. Settling is then read up to 77 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 130 ns. Run alone at tt, ss and ff the shorter bench gave the same settling times to the picosecond and duty errors within 0.18 ps of the 200 ns runs (10.96, 19.49 and 5.84 ps against 10.85, 19.48 and 5.67), in 134 to 144 CPU seconds a corner (README, run 15). The next whole CI run took 39.1 minutes (README, run 16); its simulations ended 37.6 minutes in, with the last tx run ending 4.5 minutes after it started at 33.1. A last run, which added only the printing of the open items, took 37.6 minutes (README, run 17). The 40 allowed is met in both, by 0.9 and 2.4 minutes, where this machine spreads by 1.3 to 1.5 minutes between runs of the same work. The 30 aimed at is not reached, so the item stays on the pending list.
 
 
-   The step bench that replaced the sweep (Delay line section, Step bench) brought the 13 delay-line runs from 184 to 87 CPU minutes, but the clock path's benches grew with this cut: the clock receiver's bench runs two receivers with their spines and the release case (14.6 CPU minutes at three corners against 7), the deserialiser's runs the delay line at two codes (17.6 against 3) and the delay line's own configuration, which CI runs at ff only, takes 4.2 CPU minutes with the pad, clk_rx and the spine, against about 1 for three corners before. The whole CI run took 40.4 minutes (README, run 31). Its deserialiser run at ff took 607 s and started last of the own rows, so the own rows now start with the deserialiser's and then the clock receiver's, the two longest.
+   The step bench that replaced the sweep (Delay line section, Step bench) brought the 13 delay-line runs from 184 to 87 CPU minutes, but the clock path's benches grew with this cut: the clock receiver's bench runs two receivers with their spines and the release case (14.6 CPU minutes at three corners against 7), the deserialiser's runs the delay line at two codes (17.6 against 3) and the delay line's own configuration, which CI runs at ff only, takes 4.2 CPU minutes with the pad, clk_rx and the spine, against about 1 for three corners before. The whole CI run took 40.4 minutes (README, run 31). Its deserialiser run at ff took 607 s and started last of the own rows, so the own rows now start with the deserialiser's and then the clock receiver's, the two longest. The next run took 42.9 minutes (README, run 32): every bench took 8 to 18% more CPU time for the same work, and the own rows still start only after the locked rows' runs, so the deserialiser at ff stayed at the tail. Running it at code 127 alone, where the skew is largest, and a cheaper spine driver for the step bench are the next candidates; neither was tried.
 
 Mismatch target on a shared folder
    ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.

@@ -167,7 +167,7 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
    * - M1
      - Each delay line's in pin was its first chain inverter (about 27 fF), while rx_clock counted the 17 other lanes as 1.5 fF each: 303 fF on the spine against about 710 fF. With the real load the spine's 20-80% rise at tt went from 63 to 151 ps, so every clock-path figure ran on sharper edges than silicon.
      - high
-     - A small input stage in each delay line (dcdl_input, 0.8/2.4 um). The spine in rx_clock is two RC branches of 0.75 mm with 17 copies of that stage and its lead inverter, and the lane's line sits at the far end. Every delay-line bench drives in through the clock pad, clk_rx and the same spine.
+     - A small input stage in each delay line (dcdl_input, n 1.2 um and p 1.9 um, about 4 fF of gate). The spine in rx_clock is two RC branches of 0.75 mm with 17 copies of that stage and its lead inverter, and the lane's line sits at the far end. Every delay-line bench drives in through the clock pad, clk_rx and the same spine.
      - clk_rx bench rows clk_rx_spine_rise and clk_rx_spine_fall at every corner; a test that compares the spine's copies with the delay line's schematic.
      - yes (bench clk_rx; tests/test_spine.py)
    * - M2

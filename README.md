@@ -111,11 +111,11 @@ Runs:
 29. `signoff sim signoff/pitar.toml lane --corner C` for C in tt, ss and ff with the fine units at 0.34 um: every lane row met (1130, 944 and 1360 CPU s).
 30. `make model-speed`: 277,000 bits a second of `receive()` (200 calls of 400 bits on the made-up lane of `tests/cases/synthetic_lane.py`), with four other simulations sharing the machine. It is a benchmark to record, and no test holds it.
 31. The full `.ci/run` on a clean clone of commit 83ad27a, with shared/ beside it and an empty HOME, on this machine with nothing else running: 40.4 minutes (2426 s) of wall time and 256 CPU minutes (15245 s user, 92 s system). SIGNOFF OPEN for both configurations, every failed item on the pending list, 288 tests passed and all three planted faults caught. The 13 step-bench runs took 87 CPU minutes (376 to 476 s each, read from the processes every 3 s). The deserialiser's ff run (607 s) started last of the own rows and ended the simulations, so the own rows now start with the deserialiser's, then the clock receiver's.
-32. @RUN32@
+32. The full `.ci/run` on a clean clone of commit dacb90d, whose own rows start with the deserialiser's and the clock receiver's, in the same way as run 31: 42.9 minutes (2574 s) of wall time and 293 CPU minutes (17458 s user, 104 s system), with the same verdicts and figures, 288 tests passed and all three faults caught. Every bench took 8 to 18% more CPU time than in run 31 for the same work (the 13 step-bench runs 102 CPU minutes, 446 to 556 s each), and the tests 27.0 minutes of wall time beside the sign-off, so the new row order bought nothing measurable.
 
 The eye below is from run 1 at tt, on the delay line before this cut. In run 31 one lane of 18 falls back to a full scan in the quick retrain at every corner (33 us against the 10 us stretch row), where the earlier runs saw it at tt and ss; in those runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and run 31's fallback was not traced to its lane.
 
-Cost. A whole CI run on 8 cores took 40.4 minutes and 256 CPU minutes in run 31, and @RUN32COST@. The delay line's 13 step-bench runs took 87 CPU minutes in run 31, against 184 single-core minutes for the 13 full sweeps in run 16 and against the 60 budgeted, which stays on the pending list (design notes, Step bench). The other large shares in run 31 were the lane and model benches (about 81 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (17.6), the clock receiver with its release case (14.6) and the transmitter (12.1); the tests ran at a lower priority beside the sign-off and took 20.5 minutes of wall time. The 30 minutes aimed at is not reached.
+Cost. A whole CI run on 8 cores took 40.4 minutes and 256 CPU minutes in run 31, and 42.9 minutes and 293 CPU minutes in run 32 for the same simulations, so the 40 minutes allowed are not met and stay on the pending list. The delay line's 13 step-bench runs took 87 CPU minutes in run 31 and 102 in run 32, against 184 single-core minutes for the 13 full sweeps in run 16 and against the 60 budgeted, which stays on the pending list (design notes, Step bench). The other large shares in run 31 were the lane and model benches (about 81 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (17.6), the clock receiver with its release case (14.6) and the transmitter (12.1); the tests ran at a lower priority beside the sign-off and took 20.5 minutes of wall time. The 30 minutes aimed at is not reached.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
