@@ -1,28 +1,34 @@
 PITAR delay line: both codes of every carry and the fine codes of taps 0, 8 and 15, the rest from the fine profile
 
-.param tper=1n tclk=3n edge=50p
+.param tper=1n tclk=1n edge=50p
 
-* clk_rx can lose its first low phase as it starts, and the line's delays follow the spine's duty
-* for the first two or three cycles, so the main run's first code is measured only after the clock
-* has run for settle.
-.param settle=3n
+* Every node starts at 0 V (uic), so the main run's first code is measured only after the clock has
+* run for settle.
+.param settle=1n
+
+* Time for which a newly selected path carries the running clock before the launch that measures its
+* code reaches the code's tap: one edge of the other sense has then gone through every stage of the
+* new path, as in the running lane. Half a period gives the same delays as a whole one within the
+* bench's numerical noise (design notes, Step bench).
+.param path_settle=0.5n
 
 * Worst-corner bounds on the delay through the line (code 0, one tap, one fine unit) and on the clock's
-* lead from the start of a source edge to in, with mismatch. They only size the two short runs that
+* lead from the source's lowest point to in, with mismatch. They only size the two short runs that
 * hold codes 0 and 127. The main run's slots take the two delays measured there, and its code changes
 * follow the lead measured there.
 .param dline0=1.5n dtap=0.155n dfine=0.02n lead0=0.8n guard=50p
 .csparam tper={tper} tclk={tclk} edge={edge} settle={settle} dline0={dline0} dtap={dtap} dfine={dfine}
-.csparam lead0={lead0} guard={guard} supply={vdd}
+.csparam lead0={lead0} guard={guard} supply={vdd} path_settle={path_settle}
 
 * supplies, the line's own for its energy
 vdd vdd 0 {vdd}
 vclk vdd_clk 0 {vdd}
 
-* 1 GHz clock through the pad, clk_rx and the spine
+* 1 GHz clock through copies of clk_rx's output stages and the loaded spine; the bench prints the
+* edges at in beside the clock receiver bench's spine rows
 vspine vdd_spine 0 {vdd}
 .include ../spice/spine.spice
-.include spine_drive.inc
+.include spine_buffer.inc
 
 * code pins through a 1 kohm source, with waveforms that the control section writes
 vsel0 sel0_source 0 pwl(0 0 1n 0)
@@ -50,19 +56,15 @@ rfine6 fine6_source fine6 1k
 
 xdut in sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out outb vdd_clk 0 dcdl
 
-* lane loads: even slicer and the /2 divider on out, odd slicer and the even retiming latch on outb,
-* and about 40 um of route to each
-xslicer_even data ref out even_p even_n vdd 0 slicer
-xslicer_odd data ref outb odd_p odd_n vdd 0 slicer
-xdiv out vdd half halfb vdd 0 clk_div2
-xretime half outb even evenb vdd 0 latch
+* lane loads, as the clock inputs of the even slicer and the /2 divider on out and of the odd slicer
+* and the even retiming latch on outb, and about 40 um of route to each
+.include lane_loads.inc
+xslicer_even out vdd 0 slicer_clock
+xslicer_odd outb vdd 0 slicer_clock
+xdiv out vdd 0 div2_clock
+xretime outb vdd 0 latch_clock
 c_out_route out 0 6f
 c_outb_route outb 0 6f
-
-* slicer inputs: a steady level above ref from a 50 ohm source, and the lane's own reference
-vdata data_source 0 {vdd/2+0.1}
-rdata data_source data 50
-xref ref vdd 0 vref_div
 
 .control
 set num_threads=1
@@ -74,6 +76,7 @@ let lead = vector(1)
 let codes = vector(50)
 let change = vector(51)
 let middle = vector(1)
+let early = vector(50)
 
 * flat waveforms that hold a code
 let low = vector(4)*0
@@ -82,10 +85,10 @@ let high = low
 let high[1] = supply
 let high[3] = supply
 
-* Codes 0 and 127, each held from the start in a short run. clk_rx can swallow the first low phase
-* while its bias settles, so the delays and the lead are read on the second cycle, and the first
-* rising launch only tells which output edge belongs to which launch. The lead counts from the start
-* of the source edge, so it holds the 100 ps to the middle of its ramp.
+* Codes 0 and 127, each held from the start in a short run. The line starts from 0 V, so the delays
+* and the lead are read on the second cycle, and the first rising launch only tells which output edge
+* belongs to which launch. The lead counts from the source's lowest point, so it holds the quarter
+* period to its middle.
 let t_src = tclk + tper
 let t_srcb = tclk + 1.5*tper
 foreach code 0 127
@@ -169,22 +172,38 @@ if n ne 50 or middle lt 0
   quit 1
 end
 
-* Code codes[i] is set at change[i], one period and its pin edge before the launch at in that first
-* measures it, so the changes follow the launches at in, not at the source: that spares every slot the
-* clock's lead. Its rising and falling launches come half a period apart, and the next code waits
-* until both have left the line, allowing 2% and 40 ps over the straight line through codes 0 and
-* 127, and the guard for the lead's drift. The run goes on a period past change[50], so the last
-* pulses end inside it.
+* Code codes[i] is set at change[i], early enough that the launch which first measures it reaches
+* the code's tap path_settle and the pin edge after the change. The chain runs whatever the code, so
+* that launch may leave in before the change. The chain's delay from tap 0 to the code's tap counts
+* at most 85% of the mean tap delay through codes 0 and 127, and the main run checks that bound
+* against the measured delays, taking the chain's delay as the code's delay less that of the same
+* fine code at tap 0. The rising and falling launches of a code come half a period apart, and the
+* next code waits until both have left the line, allowing 2% and 40 ps over the straight line through
+* codes 0 and 127, and the guard for the lead's drift. The slot of code 64 is at least three periods,
+* for its energy window. The run goes on a period past change[50], so the last pulses end inside it.
 let shift = lead - edge - guard
+let tap_lb = 0.85*(ends[1] - ends[0])/16
+let i = 0
+while i < 50
+  let early[i] = floor(codes[i]/8)*tap_lb
+  let i = i + 1
+end
 let half = 2 + 2*settle/tper
 let i = 0
 while i < 50
-  let change[i] = tclk + half*tper/2 - tper + shift
+  let change[i] = tclk + half*tper/2 - path_settle + shift + early[i]
   let bound = 1.02*(ends[0] + (ends[1] - ends[0])*codes[i]/127) + 40e-12
-  let half = half + ceil((1.5*tper + edge + guard + bound + guard)/(tper/2))
+  let slot = path_settle + tper/2 + edge + guard + bound + guard
+  if i lt 49
+    let slot = slot - early[i + 1]
+  end
+  if i = middle and slot lt 3*tper + early[i]
+    let slot = 3*tper + early[i]
+  end
+  let half = half + ceil(slot/(tper/2))
   let i = i + 1
 end
-let change[50] = tclk + half*tper/2 - tper + shift
+let change[50] = tclk + half*tper/2 - path_settle + shift
 let stop = change[50] + tper
 
 * waveforms of the code pins: binary coarse select, thermometer fine
@@ -224,6 +243,36 @@ end
 tran 20p $&stop uic
 let vh = mean(v(vdd))/2
 
+* 20-80% edges at in over 20 cycles after the settling time, to be read beside the clock receiver
+* bench's spine rows
+let v20 = 0.4*vh
+let v80 = 1.6*vh
+let rise_sum = 0
+let fall_sum = 0
+let edges = 0
+let t = tclk + settle
+while edges < 20
+  let r20 = -1
+  let r80 = -1
+  let f80 = -1
+  let f20 = -1
+  meas tran r20 when v(in)=$&v20 rise=1 td=$&t > /dev/null
+  meas tran r80 when v(in)=$&v80 rise=1 td=$&r20 > /dev/null
+  meas tran f80 when v(in)=$&v80 fall=1 td=$&r80 > /dev/null
+  meas tran f20 when v(in)=$&v20 fall=1 td=$&f80 > /dev/null
+  if r20 < 0 or r80 < 0 or f80 < 0 or f20 < 0
+    echo "Error: the 20-80% edges at in were not found"
+    quit 1
+  end
+  let rise_sum = rise_sum + r80 - r20
+  let fall_sum = fall_sum + f20 - f80
+  let edges = edges + 1
+  let t = f20
+end
+let in_rise_ps = rise_sum/20*1e12
+let in_fall_ps = fall_sum/20*1e12
+print in_rise_ps in_fall_ps
+
 * the first edges after start-up give a first guess of the code-0 delay
 let t_in = -1
 let t_out = -1
@@ -245,11 +294,11 @@ let guessb = t_outb - t_inb
 let delay = vector(128)
 let delayb = vector(128)
 let slack = tper
-let lead_last = 0
+let ahead_least = tper
 let i = 0
 while i < 50
   let code = codes[i]
-  let opened = change[i] + tper
+  let opened = change[i] + path_settle - early[i]
   let closed = change[i + 1]
   let t_in = -1
   let t_inb = -1
@@ -293,13 +342,28 @@ while i < 50
   if closed - t_outb lt slack
     let slack = closed - t_outb
   end
-  let lead_last = t_in - change[i] - tper
-  if t_inb lt t_in
-    let lead_last = t_inb - change[i] - tper
+  let guess = t_out - t_in
+  let guessb = t_outb - t_inb
+  * the chain's delay from tap 0 to the code's tap, from the same fine code at tap 0
+  let reach = 0
+  if code ge 8
+    let fine = code - 8*floor(code/8)
+    let reach = guess - delay[fine]*1e-12
+    if guessb - delayb[fine]*1e-12 lt reach
+      let reach = guessb - delayb[fine]*1e-12
+    end
   end
-  if lead_last lt 0
-    echo "Error: code $&code was measured on a launch less than a period after its change"
+  let first = t_in
+  if t_inb lt t_in
+    let first = t_inb
+  end
+  let ahead = first + reach - change[i] - path_settle
+  if ahead lt 0
+    echo "Error: code $&code reached its tap sooner than path_settle after its change"
     quit 1
+  end
+  if ahead lt ahead_least
+    let ahead_least = ahead
   end
   let guess = t_out - t_in
   let guessb = t_outb - t_inb
@@ -309,10 +373,10 @@ while i < 50
 end
 let slack_ns = slack*1e9
 let lead_ns = lead*1e9
-let last_ns = lead_last*1e9
-echo "clock lead $&lead_ns ns held, last code measured $&last_ns ns more than a period after its change, least slack to a code change $&slack_ns ns"
+let ahead_ns = ahead_least*1e9
+echo "clock lead $&lead_ns ns held, launches reach their taps at least $&ahead_ns ns later than path_settle after their change, least slack to a code change $&slack_ns ns"
 
-* energy a cycle from vdd_clk over two cycles of code 64, from its first measured launch
+* energy a cycle from vdd_clk over two cycles of code 64, from a period after its change
 let from = change[middle] + tper
 let to = from + 2*tper
 if to gt change[middle + 1]

@@ -2,8 +2,7 @@ PITAR delay line: delay of every code on out and outb at 1 GHz
 
 .param tper=1n tclk=3n edge=50p
 
-* clk_rx can lose its first low phase as it starts, and the line's delays follow the spine's duty
-* for the first two or three cycles, so the first code is measured only after the clock has run for
+* Every node starts at 0 V (uic), so the first code is measured only after the clock has run for
 * settle.
 .param settle=3n
 
@@ -19,10 +18,10 @@ PITAR delay line: delay of every code on out and outb at 1 GHz
 vdd vdd 0 {vdd}
 vclk vdd_clk 0 {vdd}
 
-* 1 GHz clock through the pad, clk_rx and the spine
+* 1 GHz clock through copies of clk_rx's output stages and the spine, as in the step bench
 vspine vdd_spine 0 {vdd}
 .include ../spice/spine.spice
-.include spine_drive.inc
+.include spine_buffer.inc
 
 * code pins through a 1 kohm source, with waveforms that the control section writes
 vsel0 sel0_source 0 pwl(0 0 1n 0)
@@ -80,10 +79,10 @@ let high = low
 let high[1] = supply
 let high[3] = supply
 
-* Codes 0 and 127, each held from the start in a short run. clk_rx can swallow the first low phase
-* while its bias settles, so the delays and the lead are read on the second cycle, and the first
-* rising launch only tells which output edge belongs to which launch. The lead counts from the start
-* of the source edge, so it holds the 100 ps to the middle of its ramp.
+* Codes 0 and 127, each held from the start in a short run. The line starts from 0 V, so the delays
+* and the lead are read on the second cycle, and the first rising launch only tells which output edge
+* belongs to which launch. The lead counts from the source's lowest point, so it holds the quarter
+* period to its middle.
 let t_src = tclk + tper
 let t_srcb = tclk + 1.5*tper
 foreach code 0 127

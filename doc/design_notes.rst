@@ -109,7 +109,7 @@ Squelch that cuts a pulse
    en gated the spine through a NAND with sharp, so en rising or falling while sharp was high cut the first or last spine pulse short, and the new bench case, run on the old gate, counted 5 such runts. en now reaches the NAND through two latches clocked by sharp's own phases (a clock-gating flop), so it changes the gate only while the spine is low and every pulse is whole, and det stays ungated. The first latch is clocked two inverters after detb, because with both latches on the same edge an en falling 82 ps before sharp rose still gave a 312 ps pulse. A clear from an rppd and cmim delay sets both latches off once en has been low for about 4 ns with no clock, so a squelched lane whose pad floats cannot power up with its spine held high. The bench case releases and drops en at eight phases of the clock each and counts no runt at any corner, with 20 edges of det in every 20 ns hold (README, run 19). At ss the spine's duty error of 19.1 ps sits close to the 2% that the settling row's check allows; the heavier spine alone took most of that margin.
 
 Benches on the spine's edge
-   Every delay-line bench now drives in through the clock pad, clk_rx and the loaded spine (``bench/spine_drive.inc``). With the pad resting at a rail before the clock starts, clk_rx's bias took 20 to 30 cycles to settle, the spine's high time fell from 600 to 511 ps at tt and from 600 to 521 ps at ss meanwhile, and the line's delay at code 0 moved with it, by about 20 ps on out at ss (a code-0 run of 35 launches with a deck that is not committed, README run 25). The line's delays follow the spine's duty because an edge meets a line whose nodes have not quite settled from the edge before. The bench's pad now rests at vdd/2, the running clock's mean, so the coupling capacitor starts at its running charge, and the delays settle within about 1 ps by the third launch. Every bench measures code 0 on the third launch or later.
+   Every delay-line bench now drives in through the clock pad, clk_rx and the loaded spine (``bench/spine_drive.inc``); the step bench and the full sweep later took copies of clk_rx's output stages into the same spine instead (Delay line section, Step bench). With the pad resting at a rail before the clock starts, clk_rx's bias took 20 to 30 cycles to settle, the spine's high time fell from 600 to 511 ps at tt and from 600 to 521 ps at ss meanwhile, and the line's delay at code 0 moved with it, by about 20 ps on out at ss (a code-0 run of 35 launches with a deck that is not committed, README run 25). The line's delays follow the spine's duty because an edge meets a line whose nodes have not quite settled from the edge before. The bench's pad now rests at vdd/2, the running clock's mean, so the coupling capacitor starts at its running charge, and the delays settle within about 1 ps by the third launch. Every bench measures code 0 on the third launch or later.
 
 Skew from the input stage
    With matched taps (Delay line section), outb - out still carried a constant part that changed with the corner. A code-0 run that reads every stage's rising and falling delay (README, run 25) found it in three places: the fine driver into f1 (-8 ps at tt, -15 ps at ss), the splitter's pass-gate and inverter paths (+7 and +11 ps), and the input stage and lead, whose share follows the input stage's p to n ratio. With p 2.3 times n the line gave -31, -40 and -22 ps at tt, ss and ff, and with p 1.4 times n +8, +28 and +5 ps. The input stage is now n 1.2 um and p 1.9 um, which centres the skew between the corners (-3.5, -2.0 and +1.0 ps at codes 0, 64 and 127 at tt, +0.2, +4.7 and +9.5 ps at ss, README run 23). This trims one stage against the others and is not a balanced design: the fine driver and splitter are the places to balance if the skew must shrink further.
@@ -190,13 +190,26 @@ Matching at every carry, last cut
 Carries centred under mismatch
    With the kept sizes and fine units of 0.34 um, ten mismatch samples at tt gave steps from 4.65 to 26.19 ps (README run 27, first of three), so the row on the largest step failed in sample 8 at the carry into code 16 on outb. The nominal carries at tt were 13 to 16 ps against fine steps of 11 to 13 ps, a span of 0.857 of a tap where 7/8 was aimed at, so the carries' mismatch spread sat high in the 0 to 25 ps window. Every carry is a tap less the span, so a larger fine unit lowers them all alike: 0.35 um moved them by about 0.85 ps and 0.375 um by about 3 ps, which gives steps from 1.56 to 23.03 ps over the same ten samples (README run 27, third), nominal steps from 7.5 to 13.7 ps at tt, and leaves about 1.5 ps to either limit. The same samples show outb - out up to 23.6 ps (sample 5), above the 20 ps that the nominal skew row holds, which is left for the matching work that the pending list holds.
 
+   A seed draws the mismatch of the deck's devices in their order, so the step bench's new driver (Step bench, below) drew new values for every device of the line at each of the ten seeds. In the new draws sample 3 at tt gave a carry of -0.52 ps at code 48 (README, run 34), and 0.28 ps with a period of settling, so the draw and not the bench put it there. Over the twenty draws seen at tt, the smallest step of a sample was 3.7 ps on average (standard deviation 1.9) and the largest 18.4 ps (1.9): the carries sat low in the window, 10.8 ps on average against fine steps of 12.3 ps, because 0.375 um made the span 0.893 of a tap. Fine units of 0.36 um bring the span to 0.879 of a tap at tt (0.877 at ss and 0.881 at ff, README run 39) and the carries to 12.4 ps on average against fine steps of 12.0 ps, and the new draws then give steps from 2.79 to 22.17 ps (README, run 36), with the smallest step of a sample at 5.8 ps on average and the largest at 19.2. Each limit keeps about 2.8 ps, about one and a half standard deviations of a sample's extreme, so another draw can still cross one; wider margins need the matching that the pending list holds for ss and ff.
+
 Short table at ss
    With the clock now coming through clk_rx and the spine, the short table's slots stopped with "still in the line" at ss: its 0.2 ns guard for the clock's way from its source to in was shorter than that way (about 0.45 ns at ss), and the code-0 bound of 1.25 ns was under the new line's 1.33 ns. The bounds are now 1.5 ns for code 0, 155 ps a tap and a guard of 0.6 ns, and code 0 is read on the third launch.
 
 Step bench
-   The 128-code sweep took 170 of CI's 300 CPU minutes in its 13 runs (three corners and ten mismatch samples at tt). The step bench (``bench/dcdl.sp``) keeps the sweep's rules (settled edges, lane loads, 20 ps largest step) and measures 50 codes: both codes of every carry and the fine codes of taps 0, 8 and 15. Every other code comes from the fine stage that all taps share, D(8c+j) = D(8c) + (D(8c+7) - D(8c)) P(j), with the fine profile P taken linearly between the three measured taps, so both ends of every tap's fine run are measured. Its code changes follow the launches at in rather than the source edges, which spares each code the clock's 0.33 to 0.51 ns lead through clk_rx and the spine (about 9% of the run).
+   The 128-code sweep took 170 of CI's 300 CPU minutes in its 13 runs (three corners and ten mismatch samples at tt). The step bench (``bench/dcdl.sp``) keeps the sweep's rules (settled edges, 20 ps largest step) and measures 50 codes: both codes of every carry and the fine codes of taps 0, 8 and 15. Every other code comes from the fine stage that all taps share, D(8c+j) = D(8c) + (D(8c+7) - D(8c)) P(j), with the fine profile P taken linearly between the three measured taps, so both ends of every tap's fine run are measured. In its first version, driven through the pad, clk_rx and the spine, it agreed with the full sweep within 1.0 to 1.6 ps on measured codes and 2.0 to 2.3 ps on estimated ones at tt, ss and ff (README, run 26), and its 13 runs took 87 and 102 CPU minutes in two whole CI runs (README, runs 31 and 32) against the 60 budgeted.
 
-   Against the full sweep (``make dcdl-sweep``, README run 26) the step bench's delays agree within 1.0, 1.3 and 1.6 ps on measured codes and 2.1, 2.3 and 2.0 ps on estimated ones at tt, ss and ff, and its steps within 0.7 to 0.8 ps rms, which is the sweep's own numerical noise. Its smallest step reads 0.5 to 0.8 ps higher than the sweep's, because the estimated codes are smoother than measured ones, and its largest step agrees within 0.4 ps. A run simulates about 205 ns at tt, where 50 codes at a period and a half each plus their own delays need at least 160 ns, and costs 360 to 460 CPU seconds on this machine, and the 13 runs took 87 and 102 CPU minutes in two whole CI runs (README, runs 31 and 32) against the 60 budgeted. With the spine's driver a simulated nanosecond costs about 1.75 CPU seconds, which puts the floor of this bench near 63 CPU minutes; a cheaper driver (a copy of clk_rx's output buffer into the same spine) or fewer mismatch samples would be the next steps, and neither was tried. The budget stays on the pending list.
+   Six changes brought a run at tt from 478 to 204 CPU seconds on this machine (README, run 33). Each was run against the deck before it at tt, and the first three also at ss and ff:
+
+   * The driver. The pad, clk_rx with its bias and squelch, and the clock-present divider gave way to copies of clk_rx's last four stages (the gate that holds the clock, pre, clkb and the spine driver) into the same loaded spine (``bench/spine_buffer.inc``); a test compares the copies with clk_rx's netlist. The edges at in were 74.2/62.7 ps (20-80% rise/fall) at tt, 101.8/89.4 at ss and 53.6/49.7 at ff, against the clock receiver bench's 74.9/63.8, 101.4/89.5 and 55.6/50.0 at the far lane (README, run 31). The steps moved by 0.7 to 1.0 ps rms at tt, which is the bench's numerical noise, and a run took 13% less CPU time.
+   * Changes timed at the tap. A code is set so that its measured launch reaches the code's tap a settling time after the change, where it used to leave in a period after it: the chain ahead of the tap runs whatever the code. The chain's delay to the tap counts at most 85% of the mean tap through codes 0 and 127, and the run checks that bound against the measured delays. 17% fewer time points, with the delays within 0.6 ps rms and the steps within 0.75 ps rms.
+   * Half a period of settling. The newly selected path carries one edge of the other sense ahead of the measured one, where it carried a rising and a falling edge before. Against one period the delays moved by 0.4 to 0.8 ps rms and the steps by 0.5 to 1.4 ps rms at tt, ss and ff, with no mean shift above 0.35 ps. 15% fewer time points.
+   * A shorter start. The clock starts at 1 ns and the first code is read after 1 ns more, where both were 3 ns while clk_rx's bias settled. Every delay stayed within 0.2 ps; 4% fewer time points.
+   * A sine into the gate. The pulse source's four corners a period each cut ngspice's time step to a tenth and let it grow back, about 13 time points a nanosecond over the 50 that the 20 ps largest step sets. A sine sets no breakpoints, and the gate and three inverters square it; the main run now takes 53 points a nanosecond. The edges at in were 74.6/63.5 ps at tt; the delays moved by +0.8 ps on out and +1.5 ps on outb on average and the steps by 0.5 ps rms. 19% fewer time points.
+   * The lane loads as their clock inputs. The slicers, the divider and the latch gave way to the devices whose gates sit on out and outb or on the cells' inverted clocks, at the schematics' sizes, with drains and sources on the rails (``bench/lane_loads.inc``, 26 devices in place of 78); a test compares them with the cells' netlists. The delays moved by +1.4 ps on out and +0.9 ps on outb, outb - out by at most 1.1 ps, the steps by 0.6 ps rms, and a run took 14% less CPU time.
+
+   Device evaluation is 92% of a run, at 4.4 Newton iterations a time point. KLU (no gain), gear (slower), reltol 2e-3 (5% fewer iterations, smallest step moved by 0.3 ps), abstol 1e-10 and vntol 1e-5 (no gain) were tried and dropped, and so was leaving the lane loads out (15%, but every delay 14 to 17 ps shorter and outb - out 3 ps off).
+
+   The full sweep (``bench/dcdl_sweep.sp``) keeps the real lane loads and a period of settling, and takes the same driver, so ``make dcdl-sweep`` checks the step bench's estimate, its timing and its load copies together. At tt, ss and ff (README, run 37) the step bench's delays agree with it within 2.5, 3.1 and 2.2 ps on measured codes and 2.2, 3.0 and 2.0 ps on estimated ones, its steps within 0.74, 1.01 and 0.80 ps rms (1.9, 3.2 and 2.5 ps at most), and its smallest and largest steps within 0.7 and 1.2 ps. The figure we hold it to is 3.5 ps on any code and 1.5 ps on the smallest and the largest step. Its 13 runs took 44.3 CPU minutes on this machine with the runs side by side (README, run 36).
 
 Lane
 ----

@@ -167,9 +167,9 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
    * - M1
      - Each delay line's in pin was its first chain inverter (about 27 fF), while rx_clock counted the 17 other lanes as 1.5 fF each: 303 fF on the spine against about 710 fF. With the real load the spine's 20-80% rise at tt went from 63 to 151 ps, so every clock-path figure ran on sharper edges than silicon.
      - high
-     - A small input stage in each delay line (dcdl_input, n 1.2 um and p 1.9 um, about 4 fF of gate). The spine in rx_clock is two RC branches of 0.75 mm with 17 copies of that stage and its lead inverter, and the lane's line sits at the far end. Every delay-line bench drives in through the clock pad, clk_rx and the same spine.
-     - clk_rx bench rows clk_rx_spine_rise and clk_rx_spine_fall at every corner; a test that compares the spine's copies with the delay line's schematic.
-     - yes (bench clk_rx; tests/test_spine.py)
+     - A small input stage in each delay line (dcdl_input, n 1.2 um and p 1.9 um, about 4 fF of gate). The spine in rx_clock is two RC branches of 0.75 mm with 17 copies of that stage and its lead inverter, and the lane's line sits at the far end. Every delay-line bench drives in through the clock pad, clk_rx and the same spine, except the step bench and the full sweep, which take copies of clk_rx's output stages into it and print the edges at in.
+     - clk_rx bench rows clk_rx_spine_rise and clk_rx_spine_fall at every corner; tests that compare the spine's copies with the delay line's schematic and the step bench's driver with clk_rx's netlist.
+     - yes (benches clk_rx and dcdl; tests/test_spine.py)
    * - M2
      - outb minus out was -12 ps at code 0, -29 at 64 and -42 at 127 at tt, because node t of a tap carried the tap buffer and node h did not. The rx_deser bench used exact complements, so its margins left this out.
      - medium
@@ -185,13 +185,13 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
    * - M4
      - Ten mismatch samples gave steps from -1.10 to 26.50 ps at ss and down to -1.47 ps at ff. Mux levels 3 and 4, which change at the carry from 63 to 64, were at the minimum L.
      - high
-     - Mux levels 3 and 4 at twice the width and L 0.16 (L 0.2 added 150 ps to code 0), and the fine units sized so that a carry sits near a fine step.
+     - Mux levels 3 and 4 at twice the width and L 0.16 (L 0.2 added 150 ps to code 0), and the fine units sized so that the span is 7/8 of a tap and a carry sits near a fine step.
      - ``make dcdl-mismatch`` at ss and ff, recorded with each sample's worst step and its code; the mismatch rows at tt.
      - tt rows: yes (met); the targets at ss and ff are missed after three attempts and stand on the pending list
    * - M5
      - The 128-code sweep took 170 of CI's 300 CPU minutes before any extraction.
      - high
-     - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. The full sweep is ``make dcdl-sweep``, which compares the two.
+     - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. It takes the spine's edge from copies of clk_rx's output stages and the lane's loads as copies of their clock inputs. The full sweep is ``make dcdl-sweep``, which compares the two.
      - CI's CPU time of the 13 step-bench runs in the README; ``make dcdl-sweep`` at tt, ss and ff, recorded.
      - yes (bench dcdl; README); the 60 CPU minutes are not met and stand on the pending list
    * - M6
