@@ -82,68 +82,68 @@ Characteristics
      - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20``
    * - Deserialiser on the delay line's own clocks (codes 0 and 127), worst capture margin (ps) and bits wrong of 48
      -
-     - 224, 1
+     - 230, 1
      - 154, 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 31); the bit at ss is on the pending list
+     - ``signoff run signoff/pitar.toml`` (the README's run 40); the bit at ss is on the pending list
    * - Delay range (ps)
-     - 1533
-     - 2118
-     - 1139
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's run 31)
+     - 1532
+     - 2116
+     - 1141
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's run 40)
    * - Delay step, smallest and largest (ps)
-     - 7.52, 13.70
-     - 11.40, 18.32
-     - 4.92, 10.30
+     - 10.48, 15.16
+     - 13.60, 19.00
+     - 6.30, 10.37
      - same
    * - Delay steps over 10 mismatch samples, smallest and largest (ps)
-     - 1.56, 23.03
+     - 2.79, 22.17
      -
      -
      - same, ``--samples 10``
    * - Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps), against the design review's targets
      -
-     - 2.79, 33.20
-     - 0.69, 16.20
-     - ``make dcdl-mismatch`` (the README's run 28)
+     - 3.40, 34.91
+     - 1.49, 16.20
+     - ``make dcdl-mismatch`` (the README's run 38)
    * - outb - out at codes 0, 64 and 127 (ps)
-     - -3.5, -2.0, 0.9
-     - 0.2, 4.7, 9.7
-     - -2.2, -0.8, 1.1
-     - step bench (the README's run 31)
+     - -2.7, -1.6, 0.8
+     - 0.2, 4.9, 11.0
+     - -1.3, -0.8, -1.7
+     - step bench (the README's run 40)
    * - Fine span over the mean tap
-     - 0.893
-     - 0.890
-     - 0.895
-     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (the README's run 31)
+     - 0.878
+     - 0.877
+     - 0.881
+     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (the README's run 40)
    * - Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV)
      - 1.41, 2.56, 3.65
      - 2.07, 3.79, 5.39
      - 0.98, 1.76, 2.43
-     - ``signoff sim signoff/dcdl.toml dcdl --corner C`` (the README's runs 21 and 31)
+     - ``signoff sim signoff/dcdl.toml dcdl --corner C`` (the README's runs 40 and 41)
    * - The same from the clock pad, with clk_rx and the spine on the moved supply (ps/mV)
      - 1.86, 3.00, 4.09
-     - 2.71, 4.42, 6.03
+     - 2.71, 4.42, 6.02
      - 1.32, 2.10, 2.75
      - same; the timing budget's design target is 2.7 ps/mV
    * - Delay line energy a clock cycle (pJ)
-     - 5.98
-     - 5.23
-     - 6.86
-     - step bench (the README's run 31)
+     - 5.99
+     - 5.22
+     - 6.85
+     - step bench (the README's run 40)
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 31)
+     - ``signoff run signoff/pitar.toml`` (the README's run 40)
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.897, 1120
-     - 0.828, 960
-     - 0.942, 1180
+     - 0.897, 1119
+     - 0.828, 959
+     - 0.941, 1180
      - same
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
      - 5.07
-     - 4.41
-     - 5.86
+     - 4.38
+     - 5.85
      - same
    * - Cold wake of 18 lanes, model with the RTL (us)
      - 30.4
@@ -173,7 +173,7 @@ Characteristics
 
 The lane's figures come from the whole lane on schematic transistors, started from ramped supplies, at the code that the RTL phase scan found on the model of the same corner. The delay line is not drawn yet, so no figure here comes from an extracted layout.
 
-The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. The full sweep of all 128 codes (``make dcdl-sweep``) agrees with it within 1.6 ps on measured codes and 2.3 ps on the others at tt, ss and ff, and its smallest step reads up to 0.8 ps lower than the step bench's (the README's run 26).
+The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (the README's run 37).
 
 Channel
 -------

@@ -209,7 +209,7 @@ Step bench
 
    Device evaluation is 92% of a run, at 4.4 Newton iterations a time point. KLU (no gain), gear (slower), reltol 2e-3 (5% fewer iterations, smallest step moved by 0.3 ps), abstol 1e-10 and vntol 1e-5 (no gain) were tried and dropped, and so was leaving the lane loads out (15%, but every delay 14 to 17 ps shorter and outb - out 3 ps off).
 
-   The full sweep (``bench/dcdl_sweep.sp``) keeps the real lane loads and a period of settling, and takes the same driver, so ``make dcdl-sweep`` checks the step bench's estimate, its timing and its load copies together. At tt, ss and ff (README, run 37) the step bench's delays agree with it within 2.5, 3.1 and 2.2 ps on measured codes and 2.2, 3.0 and 2.0 ps on estimated ones, its steps within 0.74, 1.01 and 0.80 ps rms (1.9, 3.2 and 2.5 ps at most), and its smallest and largest steps within 0.7 and 1.2 ps. The figure we hold it to is 3.5 ps on any code and 1.5 ps on the smallest and the largest step. Its 13 runs took 44.3 CPU minutes on this machine with the runs side by side (README, run 36).
+   The full sweep (``bench/dcdl_sweep.sp``) keeps the real lane loads and a period of settling, and takes the same driver, so ``make dcdl-sweep`` checks the step bench's estimate, its timing and its load copies together. At tt, ss and ff (README, run 37) the step bench's delays agree with it within 2.5, 3.1 and 2.2 ps on measured codes and 2.2, 3.0 and 2.0 ps on estimated ones, its steps within 0.74, 1.01 and 0.80 ps rms (1.9, 3.2 and 2.5 ps at most), and its smallest and largest steps within 0.7 and 1.2 ps. The figure we hold it to is 3.5 ps on any code and 1.5 ps on the smallest and the largest step. Its 13 runs took 44.3 CPU minutes on this machine with the runs side by side (README, run 36), and 44.5 in a whole CI run (README, run 40).
 
 Lane
 ----
@@ -267,6 +267,8 @@ CI over its time
 
 
    The step bench that replaced the sweep (Delay line section, Step bench) brought the 13 delay-line runs from 184 to 87 CPU minutes, but the clock path's benches grew with this cut: the clock receiver's bench runs two receivers with their spines and the release case (14.6 CPU minutes at three corners against 7), the deserialiser's runs the delay line at two codes (17.6 against 3) and the delay line's own configuration, which CI runs at ff only, takes 4.2 CPU minutes with the pad, clk_rx and the spine, against about 1 for three corners before. The whole CI run took 40.4 minutes (README, run 31). Its deserialiser run at ff took 607 s and started last of the own rows, so the own rows now start with the deserialiser's and then the clock receiver's, the two longest. The next run took 42.9 minutes (README, run 32): every bench took 8 to 18% more CPU time for the same work, and the own rows still start only after the locked rows' runs, so the deserialiser at ff stayed at the tail. Running it at code 127 alone, where the skew is largest, and a cheaper spine driver for the step bench are the next candidates; neither was tried.
+
+   The cheaper step bench (Delay line section, Step bench) was the one taken. With it the whole CI run took 28.2 minutes and 203 CPU minutes (README, run 40), the 13 step-bench runs 44.5 CPU minutes, and the delay-line runs ended 9.4 minutes into the sign-off where they had ended near 29. The own rows' benches then start early enough that the lane at ff (25.0 minutes) and the deserialiser at ff (25.7) end the simulations together, and the deserialiser keeps both codes, since code 0 gave the smaller hold margin at ss in runs 31 and 40 (284 ps against 294 and 290).
 
 Mismatch target on a shared folder
    ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.

@@ -193,7 +193,7 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - high
      - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. It takes the spine's edge from copies of clk_rx's output stages and the lane's loads as copies of their clock inputs. The full sweep is ``make dcdl-sweep``, which compares the two.
      - CI's CPU time of the 13 step-bench runs in the README; ``make dcdl-sweep`` at tt, ss and ff, recorded.
-     - yes (bench dcdl; README); the 60 CPU minutes are not met and stand on the pending list
+     - yes (bench dcdl; README): 44.5 CPU minutes in CI (README, run 40)
    * - M6
      - The schematic's 33 wire-load capacitors would be counted twice in an extracted lane, and the 16 tap-to-mux routes carry no estimate.
      - medium

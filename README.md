@@ -35,37 +35,38 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 31 |
-| Trained code, left and right edge | 43, 24, 62 | 31, 18, 45 | 38, 12, 64 | | model with the RTL scan, run 31 |
-| Eye width at the slicer input (UI) | 0.897 | 0.828 | 0.942 | at least 0.65 at ss | schematic, run 31 |
-| Eye height at the slicer input (mV) | 1120 | 960 | 1180 | at least 300 | schematic, run 31 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 5.07 | 4.41 | 5.86 | at most 10 at tt | schematic, run 31 |
-| Model eye width (UI) and its error against the transistors | 0.971, 8.2% | 0.950, 14.8% | 0.981, 4.2% | at most 20% | model and schematic, run 31 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 31 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 31 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 33.1, 1 | 32.7, 1 | 32.7, 1 | at most 10 (stretch) | model with the RTL, run 31 |
-| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.824 | 0.752 | 0.819 | at least 0.3 (stretch) | model, run 31 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 480, 466 | 408, 400 | 499, 504 | | model, run 31 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 31 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 31 |
-| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 31 |
-| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 31 |
-| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 31 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 31 |
-| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 224, 1 | 154, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, run 31 |
-| Delay range, code 0 to 127 (ps) | 1533 | 2118 | 1139 | at least 950 at ff | schematic, step bench, run 31 |
-| Smallest and largest delay step (ps), with the upper code of each | 7.52 at 48, 13.70 at 65 | 11.40 at 96, 18.32 at 66 | 4.92 at 64, 10.30 at 121 | above 0, at most 25 | schematic, step bench, run 31 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.56 (sample 5), 23.03 (sample 8) | | | above 0, at most 25 | schematic with mismatch, step bench, run 31 |
-| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 2.79 (sample 7, code 16), 33.20 (sample 2, code 112); 8 of 10 samples above 25 | 0.69 (sample 5, code 64), 16.20 (sample 2, code 112); none below 0 | design targets of the review's finding L3 | schematic with mismatch, step bench, run 28 |
-| outb - out at codes 0, 64 and 127 (ps) | -3.5, -2.0, 0.9 | 0.2, 4.7, 9.7 | -2.2, -0.8, 1.1 | at most 20 in magnitude (own row) | schematic, step bench, run 31 |
-| Fine span against the mean tap, codes 0, 7 and 120 held | 0.893 | 0.890 | 0.895 | 0.83 to 1.0 (own row) | schematic, run 31 |
-| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.41, 2.56, 3.65 | 2.07, 3.79, 5.39 | 0.98, 1.76, 2.43 | | schematic, runs 21 and 31 |
-| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.86, 3.00, 4.09 | 2.71, 4.42, 6.03 | 1.32, 2.10, 2.75 | 2.7 budgeted (pending list) | schematic, runs 21 and 31 |
-| Delay line energy a clock cycle (pJ) | 5.98 | 5.23 | 6.86 | | schematic, step bench, run 31 |
-| Spine 20-80% rise and fall at the far lane (ps) | 74.9, 63.8 | 101.4, 89.5 | 55.6, 50.0 | at most 125 each (own rows) | schematic, run 31 |
-| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 31 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 31 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.5 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 31 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 40 |
+| Trained code, left and right edge | 43, 24, 62 | 32, 19, 45 | 38, 12, 64 | | model with the RTL scan, run 40 |
+| Eye width at the slicer input (UI) | 0.897 | 0.828 | 0.941 | at least 0.65 at ss | schematic, run 40 |
+| Eye height at the slicer input (mV) | 1119 | 959 | 1180 | at least 300 | schematic, run 40 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 5.07 | 4.38 | 5.85 | at most 10 at tt | schematic, run 40 |
+| Model eye width (UI) and its error against the transistors | 0.971, 8.2% | 0.950, 14.8% | 0.981, 4.2% | at most 20% | model and schematic, run 40 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 40 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 40 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 32.7, 1 | 32.7, 1 | at most 10 (stretch) | model with the RTL, run 40 |
+| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.822 | 0.750 | 0.817 | at least 0.3 (stretch) | model, run 40 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 479, 465 | 419, 410 | 499, 504 | | model, run 40 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 40 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 40 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 40 |
+| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 40 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 40 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 40 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 230, 1 | 154, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, run 40 |
+| Delay range, code 0 to 127 (ps) | 1532 | 2116 | 1141 | at least 950 at ff | schematic, step bench, run 40 |
+| Smallest and largest delay step (ps), with the upper code of each | 10.48 at 48, 15.16 at 96 | 13.60 at 96, 19.00 at 96 | 6.30 at 64, 10.37 at 112 | above 0, at most 25 | schematic, step bench, run 40 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 2.79 (sample 3), 22.17 (sample 2) | | | above 0, at most 25 | schematic with mismatch, step bench, run 40 |
+| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 3.40 (sample 2, code 96), 34.91 (sample 2, code 56); 7 of 10 samples above 25 | 1.49 (sample 7, code 96), 16.20 (sample 2, code 56); none below 0 | design targets of the review's finding L3 | schematic with mismatch, step bench, run 38 |
+| outb - out at codes 0, 64 and 127 (ps) | -2.7, -1.6, 0.8 | 0.2, 4.9, 11.0 | -1.3, -0.8, -1.7 | at most 20 in magnitude (own row) | schematic, step bench, run 40 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.878 | 0.877 | 0.881 | 0.83 to 1.0 (own row) | schematic, run 40 |
+| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.41, 2.56, 3.65 | 2.07, 3.79, 5.39 | 0.98, 1.76, 2.43 | | schematic, runs 40 and 41 |
+| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.86, 3.00, 4.09 | 2.71, 4.42, 6.02 | 1.32, 2.10, 2.75 | 2.7 budgeted (pending list) | schematic, runs 40 and 41 |
+| Delay line energy a clock cycle (pJ) | 5.99 | 5.22 | 6.85 | | schematic, step bench, run 40 |
+| Spine 20-80% rise and fall at the far lane (ps) | 74.9, 63.8 | 101.4, 89.5 | 55.6, 50.0 | at most 125 each (own rows) | schematic, run 40 |
+| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.6, 63.4 | 102.2, 89.4 | 55.4, 49.6 | | schematic, step bench, run 40 |
+| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 40 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 40 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.5 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 40 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
 The delay line's steps come from the step bench: both codes of every carry (codes 8k-1 and 8k) and every fine code of taps 0, 8 and 15 are measured, 50 codes in all, and the other 78 codes are taken from the fine stage that every tap shares, fitted to both measured ends of their tap. The full sweep of all 128 codes (`make dcdl-sweep`) measures every code with the real lane loads and a period of settling, on the same driver. We hold the two to 3.5 ps on any code and 1.5 ps on the smallest and the largest step, and at the three corners they agree within 3.1 ps on measured codes and 3.0 ps on estimated ones, and within 0.7 and 1.2 ps on the smallest and largest step (run 37).
@@ -119,10 +120,12 @@ Runs:
 37. `signoff sim signoff/pitar.toml dcdl_sweep --corner tt,ss,ff -j 3`, the full sweep on the same circuits, compared with run 36's nominal step-bench runs by `python3 -m pitar.dcdl_steps`, which is what `make dcdl-sweep` does at one corner; and `signoff sim signoff/pitar.toml dcdl_table --corner tt,ss,ff`, compared with the same sweeps by `python3 -m pitar.dcdl_table` (the table takes its clock through the pad and clk_rx, the sweep through the copied stages).
 38. `make dcdl-mismatch JOBS=8` on the committed step bench with the fine units at 0.36 um: ten samples each at ss and ff with the nominal runs, 4818 CPU s for the 22 runs. At ss the steps run from 3.40 ps (sample 2, code 96) to 34.91 ps (sample 2, code 56), with 7 of 10 samples above 25 ps, and at ff from 1.49 ps (sample 7, code 96) to 16.20 ps (sample 2, code 56). The target exits with an error because the rows fail at ss, which is what it records.
 39. `signoff sim signoff/pitar.toml dcdl_span --corner tt,ss,ff` with the fine units at 0.36 um: fine span 0.879, 0.877 and 0.881 of the mean tap.
+40. The full `.ci/run` on a clean clone of commit a1e5da3, with shared/ beside it and an empty HOME, on this machine with nothing else running: 28.2 minutes (1694 s) of wall time and 203 CPU minutes (12094 s user, 92 s system). SIGNOFF OPEN for both configurations, every failed item on the pending list, 295 tests passed and all three planted faults caught. The 13 step-bench runs took 44.5 CPU minutes (187 to 263 s each, read from the processes every 3 s). The lane at ff ended the simulations 25.0 minutes into the sign-off and the deserialiser at ff 25.7 minutes in, and the faults took the next 1.7 minutes.
+41. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss` on commit a1e5da3's circuits, for the supply sensitivity at tt and ss; CI runs this configuration at ff only, where its figures are run 40's.
 
-The eye below is from run 1 at tt, on the delay line before this cut. In run 31 one lane of 18 falls back to a full scan in the quick retrain at every corner (33 us against the 10 us stretch row), where the earlier runs saw it at tt and ss; in those runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and run 31's fallback was not traced to its lane.
+The eye below is from run 1 at tt, on the delay line before this cut. In run 40 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 us). In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
 
-Cost. A whole CI run on 8 cores took 40.4 minutes and 256 CPU minutes in run 31, and 42.9 minutes and 293 CPU minutes in run 32 for the same simulations, so the 40 minutes allowed are not met and stay on the pending list. The delay line's 13 step-bench runs took 87 CPU minutes in run 31 and 102 in run 32, against 184 single-core minutes for the 13 full sweeps in run 16 and against the 60 budgeted, which stays on the pending list (design notes, Step bench). The other large shares in run 31 were the lane and model benches (about 81 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (17.6), the clock receiver with its release case (14.6) and the transmitter (12.1); the tests ran at a lower priority beside the sign-off and took 20.5 minutes of wall time. The 30 minutes aimed at is not reached.
+Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, so both the 40 minutes allowed and the 30 aimed at are met in that run, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
