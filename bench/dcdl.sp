@@ -365,8 +365,6 @@ while i < 50
   if ahead lt ahead_least
     let ahead_least = ahead
   end
-  let guess = t_out - t_in
-  let guessb = t_outb - t_inb
   let delay[code] = guess*1e12
   let delayb[code] = guessb*1e12
   let i = i + 1

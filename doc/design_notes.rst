@@ -211,6 +211,9 @@ Step bench
 
    The full sweep (``bench/dcdl_sweep.sp``) keeps the real lane loads and a period of settling, and takes the same driver, so ``make dcdl-sweep`` checks the step bench's estimate, its timing and its load copies together. At tt, ss and ff (README, run 37) the step bench's delays agree with it within 2.5, 3.1 and 2.2 ps on measured codes and 2.2, 3.0 and 2.0 ps on estimated ones, its steps within 0.74, 1.01 and 0.80 ps rms (1.9, 3.2 and 2.5 ps at most), and its smallest and largest steps within 0.7 and 1.2 ps. The figure we hold it to is 3.5 ps on any code and 1.5 ps on the smallest and the largest step. Its 13 runs took 44.3 CPU minutes on this machine with the runs side by side (README, run 36), and 44.5 in a whole CI run (README, run 40).
 
+Vector lost between runs
+   The first deck with the code changes timed at the tap stopped with "no launch for code 0" after its whole main run: the per-code bound on the chain's delay was a vector made after the two short runs, and ngspice keeps such a vector in the plot of the run before it, so the main run's analysis no longer saw it. It is now made at the top of the control section with the other vectors that outlive the runs.
+
 Lane
 ----
 

@@ -1,4 +1,4 @@
-"""The spine's copies of the delay-line input match the delay line's schematic."""
+"""Copies of cells that the spine and the step bench hold in place of the cells match the cells."""
 
 import re
 from pathlib import Path
@@ -75,6 +75,22 @@ BUFFER_NETS = {"drive": "clk", "vdd_spine": "vdd", "0": "vss"}
 BUFFER_OUTPUTS = {"nclk", "stack", "pre", "clkb", "clk"}
 DEVICE = re.compile(r"^x\w+ (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (w=\S+ l=\S+ ng=\S+ m=\S+)", re.I)
 
+# lane loads of the step bench: copy subcircuit, cell, and the clock nets whose gates the copy holds
+LANE_LOADS = [
+    ("slicer_clock", "slicer", {"clk"}),
+    ("div2_clock", "clk_div2", {"clk", "clkb"}),
+    ("latch_clock", "latch", {"clk", "clkb"}),
+]
+
+
+def subckt_lines(path, name):
+    """Lines of one subcircuit of a SPICE file; a missing one raises."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"{path} holds no subcircuit {name}")
+    return body.group(0).splitlines()
+
 
 def devices(lines, rename):
     """Sorted (drain, gate, source, bulk, model, sizes) of the MOSFET lines, nets renamed."""
@@ -94,24 +110,54 @@ def buffer_devices(path):
 
 def receiver_devices(path):
     """The receiver's devices whose drain is one of the buffer's nets, its held node read as vdd."""
-    text = Path(path).read_text()
-    body = re.search(r"^\.subckt clk_rx .*?^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise ValueError(f"{path} holds no clk_rx subcircuit")
-    found = devices(body.group(0).splitlines(), {"held": "vdd"})
+    found = devices(subckt_lines(path, "clk_rx"), {"held": "vdd"})
     return [device for device in found if device[0] in BUFFER_OUTPUTS]
 
 
+def clock_loads(lines, gates):
+    """Sorted (gate, model, sizes) of the devices gated by the clock nets, and (model, sizes) of the
+    devices that drive clkb from clk."""
+    found = devices(lines, {})
+    gated = sorted((gate, model, sizes) for _, gate, _, _, model, sizes in found if gate in gates)
+    inverter = sorted((model, sizes) for drain, gate, _, _, model, sizes in found if (drain, gate) == ("clkb", "clk"))
+    return gated, inverter
+
+
+def netlist(cell):
+    path = ROOT / f"build/xschem/{cell}.spice"
+    assert path.exists(), f"make netlists writes {path}"
+    return path
+
+
 def test_spine_buffer_copies_the_receivers_output_stages():
-    netlist = ROOT / "build/xschem/clk_rx.spice"
-    assert netlist.exists(), "make netlists writes build/xschem/clk_rx.spice"
     copy = buffer_devices(ROOT / "bench/spine_buffer.inc")
     assert len(copy) == 10
-    assert copy == receiver_devices(netlist)
+    assert copy == receiver_devices(netlist("clk_rx"))
 
 
 def test_a_changed_buffer_size_is_seen(tmp_path):
     text = (ROOT / "bench/spine_buffer.inc").read_text()
     changed = tmp_path / "spine_buffer.inc"
     changed.write_text(text.replace("w=10.0u", "w=11.0u"))
-    assert buffer_devices(changed) != receiver_devices(ROOT / "build/xschem/clk_rx.spice")
+    assert buffer_devices(changed) != receiver_devices(netlist("clk_rx"))
+
+
+@pytest.mark.parametrize("copy, cell, gates", LANE_LOADS)
+def test_lane_load_holds_the_cells_clock_gates(copy, cell, gates):
+    copied = clock_loads(subckt_lines(ROOT / "bench/lane_loads.inc", copy), gates)
+    assert copied == clock_loads(subckt_lines(netlist(cell), cell), gates)
+
+
+def test_a_changed_lane_load_size_is_seen(tmp_path):
+    changed = tmp_path / "lane_loads.inc"
+    text = (ROOT / "bench/lane_loads.inc").read_text()
+    changed.write_text(text.replace("w=3u l=0.13u ng=2", "w=2u l=0.13u ng=2"))
+    original = clock_loads(subckt_lines(netlist("slicer"), "slicer"), {"clk"})
+    assert clock_loads(subckt_lines(changed, "slicer_clock"), {"clk"}) != original
+
+
+def test_a_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "lane_loads.inc"
+    path.write_text(".subckt other clk vdd vss\n.ends other\n")
+    with pytest.raises(ValueError):
+        subckt_lines(path, "slicer_clock")
