@@ -122,10 +122,11 @@ Runs:
 39. `signoff sim signoff/pitar.toml dcdl_span --corner tt,ss,ff` with the fine units at 0.36 um: fine span 0.879, 0.877 and 0.881 of the mean tap.
 40. The full `.ci/run` on a clean clone of commit a1e5da3, with shared/ beside it and an empty HOME, on this machine with nothing else running: 28.2 minutes (1694 s) of wall time and 203 CPU minutes (12094 s user, 92 s system). SIGNOFF OPEN for both configurations, every failed item on the pending list, 295 tests passed and all three planted faults caught. The 13 step-bench runs took 44.5 CPU minutes (187 to 263 s each, read from the processes every 3 s). The lane at ff ended the simulations 25.0 minutes into the sign-off and the deserialiser at ff 25.7 minutes in, and the faults took the next 1.7 minutes.
 41. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss` on commit a1e5da3's circuits, for the supply sensitivity at tt and ss; CI runs this configuration at ff only, where its figures are run 40's.
+42. The full `.ci/run` on a clean clone of commit c1883ba, which reads each code's delays once in the step bench and merges two test files, in the same way as run 40: 29.5 minutes (1772 s) of wall time and 214 CPU minutes (12749 s user, 97 s system), with the same verdicts and every figure the same as run 40's, 295 tests passed and all three faults caught. The 13 step-bench runs took 44.6 CPU minutes (174 to 271 s each).
 
 The eye below is from run 1 at tt, on the delay line before this cut. In run 40 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 us). In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
 
-Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, so both the 40 minutes allowed and the 30 aimed at are met in that run, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
+Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, and 29.5 minutes and 214 CPU minutes in run 42 for the same simulations, so both the 40 minutes allowed and the 30 aimed at are met, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
