@@ -126,7 +126,7 @@ Runs:
 
 The eye below is from run 1 at tt, on the delay line before this cut. In run 40 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 us). In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
 
-Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, and 29.5 minutes and 214 CPU minutes in run 42 for the same simulations, so both the 40 minutes allowed and the 30 aimed at are met, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
+Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40 and 29.5 minutes and 214 CPU minutes in run 42, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, so both the 40 minutes allowed and the 30 aimed at are met, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
