@@ -9,11 +9,28 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep model-speed channel plots clean
+.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep model-speed channel plots clean
 
-all: netlists lint
+all: netlists layout lint
 
 netlists: $(NETLISTS)
+
+# the delay line's layout, drawn by one Magic script; neither the .mag nor the .gds is committed
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/extracted/dcdl_merged.spice
+
+# the benches simulate Magic's extraction (signoff extract) with each transistor's parallel fingers
+# merged into one multi-finger device, as the schematic has them; every capacitor is kept
+build/extracted/dcdl_merged.spice: build/layout/dcdl.gds build/xschem/dcdl.spice pitar/merge_fingers.py
+	@mkdir -p build/extracted
+	signoff extract signoff/dcdl.toml dcdl > build/extracted/dcdl_extract.log 2>&1 || { cat build/extracted/dcdl_extract.log; exit 1; }
+	python3 -m pitar.merge_fingers build/extracted/dcdl.spice $@
+
+# Magic would load a cell's old .mag and keep its old instances, so the folder starts empty
+build/layout/dcdl.gds: layout/dcdl.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dcdl.tcl > dcdl.log 2>&1 < /dev/null
+	@grep -q 'DCDL LAYOUT WRITTEN' build/layout/dcdl.log || { echo "Magic did not finish the delay line (see build/layout/dcdl.log)"; rm -f $@; exit 1; }
 
 # xschem needs its own folder under HOME, and memory undo when many start at once
 build/xschem/%.spice: xschem/%.sch
@@ -90,8 +107,11 @@ model-speed:
 channel:
 	python3 -m pitar.channel write channel/pkg20mm.spice
 
-plots: channel
+# the layout plot needs KLayout's Python module, which the machine's $(PYTHON_EXE) has
+PYTHON_EXE ?= python3
+plots: channel layout
 	python3 -m pitar.channel plot doc/img/channel_loss.png
+	$(PYTHON_EXE) -m pitar.layout_plot build/layout/dcdl.gds doc/img/dcdl_layout.png
 
 clean:
 	rm -rf build

@@ -36,6 +36,6 @@ xload_near3 near3 vdd vss spine_load lanes=3
 .subckt spine_load in vdd vss lanes=1
 xin_p mid in vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 m={lanes}
 xin_n mid in vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m={lanes}
-xlead_p lead mid vdd vdd sg13_lv_pmos w=9u l=0.165u ng=1 m={lanes}
-xlead_n lead mid vss vss sg13_lv_nmos w=3u l=0.165u ng=1 m={lanes}
+xlead_p lead mid vdd vdd sg13_lv_pmos w=9u l=0.2u ng=1 m={lanes}
+xlead_n lead mid vss vss sg13_lv_nmos w=3u l=0.2u ng=1 m={lanes}
 .ends spine_load

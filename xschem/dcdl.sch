@@ -83,10 +83,6 @@ C {lab_pin.sym} -120 690 0 1 {name=l35 lab=x1[7:0]}
 C {lab_pin.sym} -200 640 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} -200 860 0 1 {name=l37 lab=vss}
 T {level 1, L 0.2 for matching, since every carry changes its path} -100 680 0 0 0.15 0.15 {}
-C {capa.sym} 300 750 0 0 {name=C1[7:0] m=1 value=2.0f}
-C {lab_pin.sym} 300 720 0 1 {name=l38 lab=x1[7:0]}
-C {lab_pin.sym} 300 780 0 1 {name=l39 lab=vss}
-T {wire-load estimate} 320 740 0 0 0.15 0.15 {}
 C {dcdl/dcdl_mux.sym} -200 1050 0 0 {name=xmux2[3:0] wn=3.2u wp=6.4u l=0.16u}
 C {lab_pin.sym} -280 990 0 0 {name=l40 lab=x1[6],x1[4],x1[2],x1[0]}
 C {lab_pin.sym} -280 1030 0 0 {name=l41 lab=x1[7],x1[5],x1[3],x1[1]}
@@ -96,10 +92,6 @@ C {lab_pin.sym} -120 990 0 1 {name=l44 lab=x2[3:0]}
 C {lab_pin.sym} -200 940 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -200 1160 0 1 {name=l46 lab=vss}
 T {level 2, L 0.16 for matching} -100 980 0 0 0.15 0.15 {}
-C {capa.sym} 300 1050 0 0 {name=C2[3:0] m=1 value=4.0f}
-C {lab_pin.sym} 300 1020 0 1 {name=l47 lab=x2[3:0]}
-C {lab_pin.sym} 300 1080 0 1 {name=l48 lab=vss}
-T {wire-load estimate} 320 1040 0 0 0.15 0.15 {}
 C {dcdl/dcdl_mux.sym} -200 1350 0 0 {name=xmux3[1:0] wn=6.4u wp=12.8u l=0.16u}
 C {lab_pin.sym} -280 1290 0 0 {name=l49 lab=x2[2],x2[0]}
 C {lab_pin.sym} -280 1330 0 0 {name=l50 lab=x2[3],x2[1]}
@@ -109,10 +101,6 @@ C {lab_pin.sym} -120 1290 0 1 {name=l53 lab=x3[1:0]}
 C {lab_pin.sym} -200 1240 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} -200 1460 0 1 {name=l55 lab=vss}
 T {level 3, twice the width and L 0.16 for matching at the carries into codes 32, 64 and 96; L 0.2 here and below added about 100 ps to code 0} -100 1280 0 0 0.15 0.15 {}
-C {capa.sym} 300 1350 0 0 {name=C3[1:0] m=1 value=8.0f}
-C {lab_pin.sym} 300 1320 0 1 {name=l56 lab=x3[1:0]}
-C {lab_pin.sym} 300 1380 0 1 {name=l57 lab=vss}
-T {wire-load estimate} 320 1340 0 0 0.15 0.15 {}
 C {dcdl/dcdl_mux.sym} -200 1650 0 0 {name=xmux4 wn=8u wp=16u l=0.16u}
 C {lab_pin.sym} -280 1590 0 0 {name=l58 lab=x3[0]}
 C {lab_pin.sym} -280 1630 0 0 {name=l59 lab=x3[1]}
@@ -122,10 +110,6 @@ C {lab_pin.sym} -120 1590 0 1 {name=l62 lab=x4}
 C {lab_pin.sym} -200 1540 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} -200 1760 0 1 {name=l64 lab=vss}
 T {level 4, drives the fine stage; twice the width and L 0.16 for the carry into code 64} -100 1580 0 0 0.15 0.15 {}
-C {capa.sym} 300 1650 0 0 {name=C4 m=1 value=12.0f}
-C {lab_pin.sym} 300 1620 0 1 {name=l65 lab=x4}
-C {lab_pin.sym} 300 1680 0 1 {name=l66 lab=vss}
-T {wire-load estimate} 320 1640 0 0 0.15 0.15 {}
 T {fine stage} -400 1950 0 0 0.25 0.25 {}
 C {dcdl/dcdl_drive.sym} -200 2100 0 0 {name=xdrive[1:0]}
 C {lab_pin.sym} -280 2100 0 0 {name=l67 lab=f1,x4}
@@ -133,10 +117,6 @@ C {lab_pin.sym} -120 2100 0 1 {name=l68 lab=f2,f1}
 C {lab_pin.sym} -200 2050 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} -200 2150 0 1 {name=l70 lab=vss}
 T {fine nodes f1 and f2} -100 2030 0 0 0.15 0.15 {}
-C {capa.sym} 150 2100 0 0 {name=C5[1:0] m=1 value=1.5f}
-C {lab_pin.sym} 150 2070 0 1 {name=l71 lab=f2,f1}
-C {lab_pin.sym} 150 2130 0 1 {name=l72 lab=vss}
-T {wire-load estimate} 170 2090 0 0 0.15 0.15 {}
 C {dcdl/dcdl_fine.sym} 500 2100 0 0 {name=xfine[6:0]}
 C {lab_pin.sym} 420 2080 0 0 {name=l73 lab=fine6,fine5,fine4,fine3,fine2,fine1,fine0}
 C {lab_pin.sym} 580 2080 0 1 {name=l74 lab=f1}

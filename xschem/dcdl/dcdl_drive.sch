@@ -9,13 +9,13 @@ C {ipin.sym} -600 -300 0 0 {name=p1 lab=a}
 C {opin.sym} -600 -260 0 0 {name=p2 lab=y}
 C {iopin.sym} -600 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -600 -180 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.18u w=4.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.18u w=5.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=y}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {drives f1 or f2, L 0.18 and p 3x n even the two edges} 70 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=0.18u w=1.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives f1 or f2, L 0.18 and p 3x n even the two edges; this wide so that, against the 15 to 25 fF of wiring that a drawn fine node carries, the fine span tracks a tap from tt to ss} 70 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=0.18u w=1.82u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 140 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 20 110 0 1 {name=l6 lab=y}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=vss}

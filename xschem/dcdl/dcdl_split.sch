@@ -16,13 +16,13 @@ C {lab_pin.sym} 80 0 0 1 {name=l2 lab=g}
 C {lab_pin.sym} 0 -50 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 50 0 1 {name=l4 lab=vss}
 T {as the fine drivers, so a slow edge on f1 or f2 delays alike} 100 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=g}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=na}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {inverting arm} 370 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverting arm; 1.4/0.7 on the drawn line, whose wiring slows this arm more than the pass arm (at 1.2/0.6 outb trailed out by 7 ps at tt)} 370 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 140 0 0 {name=l9 lab=g}
 C {lab_pin.sym} 320 110 0 1 {name=l10 lab=na}
 C {lab_pin.sym} 320 170 0 1 {name=l11 lab=vss}

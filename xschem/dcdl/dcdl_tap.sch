@@ -22,10 +22,6 @@ C {lab_pin.sym} 380 0 0 1 {name=l6 lab=y}
 C {lab_pin.sym} 300 -50 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 300 50 0 1 {name=l8 lab=vss}
 T {second half of the tap} 400 -70 0 0 0.15 0.15 {}
-C {capa.sym} 150 200 0 0 {name=C1 m=1 value=1.5f}
-C {lab_pin.sym} 150 170 0 1 {name=l9 lab=t}
-C {lab_pin.sym} 150 230 0 1 {name=l10 lab=vss}
-T {wire-load estimate} 170 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M1 l=0.2u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l11 lab=t}
 C {lab_pin.sym} 20 370 0 1 {name=l12 lab=vdd}
@@ -38,10 +34,6 @@ C {lab_pin.sym} 20 510 0 1 {name=l16 lab=b}
 C {lab_pin.sym} 20 570 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 540 0 1 {name=l18 lab=vss}
 T {n of the pair above} 70 520 0 0 0.15 0.15 {}
-C {capa.sym} 450 200 0 0 {name=C2 m=1 value=1.5f}
-C {lab_pin.sym} 450 170 0 1 {name=l19 lab=y}
-C {lab_pin.sym} 450 230 0 1 {name=l20 lab=vss}
-T {as on t, so both nodes see the same wire} 470 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M3 l=0.2u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l21 lab=y}
 C {lab_pin.sym} 320 370 0 1 {name=l22 lab=vdd}

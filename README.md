@@ -19,6 +19,7 @@ In the lane bench the word flip-flops on both sides are left out to save run tim
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics (clk_div2, latch, tx_mux2, tx_driver, pad_esd, clk_rx, dcdl, slicer, sr_latch, vref_div); the delay line's own children are in `xschem/dcdl/` |
+| `layout/` | the delay line drawn for Magic: `dcdl.tcl` draws its cells from rows of fingers, places them and wires them, and `make layout` writes `build/layout/dcdl.gds`, extracts it (`signoff extract`) and merges each transistor's parallel fingers into one instance (`pitar/merge_fingers.py`) in `build/extracted/dcdl_merged.spice`, the netlist that every bench holding the delay line simulates |
 | `spice/` | hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, spine, rx_clock, lane); `spine` is the clock spine's wire and the 17 delay-line inputs that a bench does not hold |
 | `channel/` | the coupled RLGC model of the 20 mm package trace, written by `pitar/channel.py` |
 | `bench/` | ngspice decks of the blocks; for the delay line the step bench (`dcdl.sp`: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (`dcdl_sweep.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`) and for the range and supply sensitivity of its own configuration (`dcdl_range.sp`), both on the circuit in `dcdl_held.inc`; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (`spine_buffer.inc`) and carry the lane's clock loads as copies of their clock inputs (`lane_loads.inc`), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (`spine_drive.inc`) |
@@ -124,6 +125,15 @@ Runs:
 41. `signoff sim signoff/dcdl.toml dcdl --corner tt,ss` on commit a1e5da3's circuits, for the supply sensitivity at tt and ss; CI runs this configuration at ff only, where its figures are run 40's.
 42. The full `.ci/run` on a clean clone of commit c1883ba, which reads each code's delays once in the step bench and merges two test files, in the same way as run 40: 29.5 minutes (1772 s) of wall time and 214 CPU minutes (12749 s user, 97 s system), with the same verdicts and every figure the same as run 40's, 295 tests passed and all three faults caught. The 13 step-bench runs took 44.6 CPU minutes (174 to 271 s each).
 
+43. The drawn delay line's cells, then the whole line, through `signoff run --only drc,lvs` of a configuration that is not committed, and `signoff run signoff/dcdl.toml` on the first drawing (chain inverters at L 0.165, fine loads 0.36 um, each tap its own cell): DRC and LVS clean, and the drawn row met at ff with 978.2 ps on Magic's netlist (608 s for the one ff run).
+44. `signoff sim signoff/pitar.toml dcdl_span --corner tt` on the first drawing, on Magic's netlist (1,218 transistors) and on the merged one (372 instances): fine span 1.0989 and 1.0982 of the mean tap, mean tap 82.38 and 82.37 ps. With the fingers merged by ng instead of m, 1.254 and 72.13 ps. A two-stage deck that is not committed gave 44.51 ps for four single fingers and for m=4, and 37.73 ps for ng=4.
+45. `signoff sim signoff/pitar.toml dcdl_span --corner tt` on variants of the first drawing, each in its own copy of the tree: fine loads 0.36, 0.31, 0.28 and 0.24 um at L 0.165 gave 1.099, 1.057, 1.027 and 0.992 of a tap of 82.4 ps; at L 0.19 and 0.2 with 0.36 um, 0.940 (95.9 ps) and 0.880 (101.5 ps).
+46. `signoff sim signoff/pitar.toml dcdl_span --corner tt,ss,ff` with the chain at L 0.2: 0.902, 0.768 and 0.910 of a tap. The ss deck was run again by hand with capacitors taken out of the extracted netlist: all of f1's and f2's gave 1.001, those between f1 and f2 alone 0.892, f1's 0.957, f2's 0.951, and the fine loads' wiring 0.599.
+47. The same bench at tt, ss and ff on variants with the f1 and f2 buses apart and the chain in one cell, each in its own copy: with the fine driver at 4.68/1.56 um and loads 0.33 um, 0.910, 0.860 and 0.888; at 6.24/2.08 um with loads 0.40, 0.70 and 0.90 um, 0.710, 0.695 and 0.694, then 0.859, 0.829 and 0.841, then 0.958, 0.911 and 0.939; at 3.6/1.2 um with 0.27 um, 1.142, 0.994 and 1.113; at 5.46/1.82 um with 0.55 um, 0.907, 0.873 and 0.882. Switches of 1.2 um with loads 0.30 um gave 1.041, 0.958 and 1.038, and of 0.5 um with 0.44 um 0.800, 0.766 and 0.801.
+48. `signoff sim signoff/pitar.toml dcdl --corner ss,ff` and `--corner tt --samples 10` on the kept driver (5.46/1.82 um) with loads of 0.5 um: steps 15.4 to 29.32 ps at ss (29.32 at code 64) and outb - out 19.8 ps at code 127; at tt 10.98 to 15.82 ps, and 5.15 to 23.04 ps over the ten samples.
+49. Held codes 48, 56, 64 and 72 at tt, ss and ff by a deck that is not committed, across the fixes of the last mux's inputs: the tap from code 56 to 64 came to 147.5 ps at ss against 140.7 for its neighbours, then to 146.1 with the tracks of the mux's inner nodes moved away from its output, and to 143.6 with the runs into the last mux across row 3; at ff it went from 70.9 against 75.1 to 72.9 against 73.5.
+50. The step bench at tt, ss and ff (`signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --samples 0`) for the splitter's inverting arm at 1.2/0.6, 1.4/0.7 and 1.6/0.8 um, and then with the fine loads at 0.5 and 0.55 um and the tt mismatch samples of the latter.
+
 The eye below is from run 1 at tt, on the delay line before this cut. In run 40 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 us). In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
 
 Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40 and 29.5 minutes and 214 CPU minutes in run 42, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, so both the 40 minutes allowed and the 30 aimed at are met, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
@@ -154,8 +164,10 @@ make dcdl-mismatch    # ten mismatch samples of the delay line's step bench at s
 make dcdl-sweep       # the step bench against the full sweep of all 128 codes, at CORNER
 make dcdl-table-check # the summed short table against the full sweep, at CORNER
 make model-speed      # the lane model's bits a second, a benchmark to record
+make layout           # the delay line's GDS, its extraction and the merged netlist that the benches simulate
+make plots            # the channel plot and the layout plot (the latter with $PYTHON_EXE, which has KLayout)
 python3 tb/reset_test.py
 python3 -m pitar.logic_bench
 ```
 
-`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
+`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
