@@ -1,7 +1,7 @@
 PITAR lane datasheet
 ====================
 
-PITAR is a die-to-die PHY module on IHP SG13G2 at 1.2 V. This sheet covers one data lane and the forwarded clock path as they stand in this tree, on schematic transistors. Every figure names the run that made it, and all come from the schematic unless they say model.
+PITAR is a die-to-die PHY module on IHP SG13G2 at 1.2 V. This sheet covers one data lane and the forwarded clock path as they stand in this tree, on schematic transistors with the delay line as drawn. Every figure names the run that made it, and all come from the schematic unless they say model or extracted; the delay line is simulated from its layout's extraction in every bench that holds it.
 
 Operating conditions
 --------------------
@@ -82,68 +82,68 @@ Characteristics
      - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20``
    * - Deserialiser on the delay line's own clocks (codes 0 and 127), worst capture margin (ps) and bits wrong of 48
      -
-     - 230, 1
-     - 154, 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 40); the bit at ss is on the pending list
+     - 244, 1
+     - 156, 0
+     - ``signoff run signoff/pitar.toml`` (the README's run 51), delay line extracted; the bit at ss is on the pending list
    * - Delay range (ps)
-     - 1532
-     - 2116
-     - 1141
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's run 40)
+     - 1586
+     - 2224
+     - 1168
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's run 51), extracted
    * - Delay step, smallest and largest (ps)
-     - 10.48, 15.16
-     - 13.60, 19.00
-     - 6.30, 10.37
+     - 9.71, 13.56
+     - 15.50, 23.58
+     - 7.63, 11.65
      - same
    * - Delay steps over 10 mismatch samples, smallest and largest (ps)
-     - 2.79, 22.17
+     - 2.26, 20.92
      -
      -
      - same, ``--samples 10``
    * - Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps), against the design review's targets
      -
-     - 3.40, 34.91
-     - 1.49, 16.20
-     - ``make dcdl-mismatch`` (the README's run 38)
+     - 3.81, 34.75 (9 of 10 samples ran)
+     - 2.80, 17.49
+     - ``make dcdl-mismatch`` (the README's run 52), extracted
    * - outb - out at codes 0, 64 and 127 (ps)
-     - -2.7, -1.6, 0.8
-     - 0.2, 4.9, 11.0
-     - -1.3, -0.8, -1.7
-     - step bench (the README's run 40)
+     - -6.1, -4.6, -1.9
+     - -14.5, -9.3, 2.0
+     - -3.3, -1.7, 0.7
+     - step bench (the README's run 51), extracted
    * - Fine span over the mean tap
-     - 0.878
-     - 0.877
-     - 0.881
-     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (the README's run 40)
+     - 0.891
+     - 0.865
+     - 0.864
+     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (the README's run 51), extracted
    * - Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV)
      - 1.41, 2.56, 3.65
      - 2.07, 3.79, 5.39
-     - 0.98, 1.76, 2.43
-     - ``signoff sim signoff/dcdl.toml dcdl --corner C`` (the README's runs 40 and 41)
+     - 0.95, 1.59, 2.22
+     - ``signoff sim signoff/dcdl.toml dcdl --corner C``: tt and ss on the schematic before the drawn cut (the README's runs 40 and 41), ff extracted (run 51)
    * - The same from the clock pad, with clk_rx and the spine on the moved supply (ps/mV)
      - 1.86, 3.00, 4.09
      - 2.71, 4.42, 6.02
-     - 1.32, 2.10, 2.75
+     - 1.24, 1.87, 2.53
      - same; the timing budget's design target is 2.7 ps/mV
    * - Delay line energy a clock cycle (pJ)
-     - 5.99
-     - 5.22
-     - 6.85
-     - step bench (the README's run 40)
+     - 5.39
+     - 4.71
+     - 6.15
+     - step bench (the README's run 51), extracted
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 40)
+     - ``signoff run signoff/pitar.toml`` (the README's run 51), delay line extracted
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.897, 1119
-     - 0.828, 959
-     - 0.941, 1180
+     - 0.898, 1120
+     - 0.828, 960
+     - 0.940, 1183
      - same
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
-     - 5.07
-     - 4.38
-     - 5.85
+     - 4.77
+     - 4.16
+     - 5.47
      - same
    * - Cold wake of 18 lanes, model with the RTL (us)
      - 30.4
@@ -151,12 +151,12 @@ Characteristics
      - 30.4
      - same
    * - Spine 20-80% rise and fall at the far lane (ps)
-     - 74.9, 63.8
-     - 101.4, 89.5
-     - 55.6, 50.0
+     - 74.6, 63.7
+     - 101.1, 89.2
+     - 55.3, 49.8
      - same
    * - clk_rx settling from a static pad (ns) and duty error (ps)
-     - 15.4, 10.5
+     - 15.4, 10.4
      - 31.5, 18.9
      - 10.3, 5.9
      - same, runs of 150 ns
@@ -171,9 +171,71 @@ Characteristics
      -
      - model of the channel, ``python3 -m pytest tests/test_channel.py``
 
-The lane's figures come from the whole lane on schematic transistors, started from ramped supplies, at the code that the RTL phase scan found on the model of the same corner. The delay line is not drawn yet, so no figure here comes from an extracted layout.
+The lane's figures come from the whole lane on schematic transistors with the delay line's extracted netlist, started from ramped supplies, at the code that the RTL phase scan found on the model of the same corner.
 
-The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (the README's run 37).
+The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (the README's run 37); that comparison ran on the schematic before the line was drawn and was not repeated on its extraction.
+
+Delay line layout
+-----------------
+
+.. image:: img/dcdl_layout.png
+   :width: 100%
+
+The delay line is drawn by one Magic script, ``layout/dcdl.tcl``, and ``make layout`` builds it (the plot comes from ``make plots``, on commit 51bcc8e). Its rows, from the top: the chain in one cell (input inverter, lead stage, 16 taps of chain inverter, tap buffer, chain inverter and the buffer's copy, and the tail stage); the eight first-level muxes, each centred under its two taps; the four second-level and the two third-level muxes, each centred between its two sources; and the last mux, the first fine-node driver, the seven fine units at one pitch, the second driver and the phase splitter. The four select buffers sit at the left of the mux rows, and the vss and vdd straps on Metal2 at the far left. Every cell is one row of fingers between its vss rail and its vdd rail, which is the clock path's own supply (vdd_clk in the lane), with a substrate tie and an n-well tie along its rails. The f1 bus runs just above the bottom row and the f2 bus just below it, so that neither runs beside the other or over another net.
+
+The 16 tap-to-mux routes are one shape: the tap buffer's pin, a 2.5 um drop on Metal5 and a 0.09 um run on Metal4 into the mux, whose two inputs are mirror images; their extracted capacitance is 6.31 to 6.38 fF. Each pair of routes into a mux of the next levels is a mirror pair in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn line
+     - Value
+     - Run
+   * - Area, bounding box (um2)
+     - 7160 (176.8 x 40.5 um)
+     - ``signoff run signoff/dcdl.toml`` (the README's run 51)
+   * - Wiring capacitance, all nets, Magic's capacitance-only extraction (fF)
+     - 932
+     - same
+   * - Transistors: drawn fingers, and instances after the merge
+     - 1230, 372
+     - ``make layout``
+
+Schematic beside extracted, the same sizes; the schematic carries no wiring at all, since its wire estimates were taken out when the line was drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step bench
+     - tt
+     - ss
+     - ff
+   * - Delay range (ps), schematic and extracted
+     - 1814, 1586
+     - 2521, 2224
+     - 1354, 1168
+   * - Smallest and largest step (ps), schematic
+     - 10.79, 34.83
+     - 15.45, 48.19
+     - 7.47, 26.35
+   * - Smallest and largest step (ps), extracted
+     - 9.71, 13.56
+     - 15.50, 23.58
+     - 7.63, 11.65
+   * - outb - out at codes 0, 64 and 127 (ps), schematic
+     - -1.4, -1.7, 0.9
+     - 1.8, 11.5, 19.6
+     - -0.6, 0.1, 2.4
+   * - outb - out at codes 0, 64 and 127 (ps), extracted
+     - -6.1, -4.6, -1.9
+     - -14.5, -9.3, 2.0
+     - -3.3, -1.7, 0.7
+   * - Energy a clock cycle (pJ), schematic and extracted
+     - 6.09, 5.39
+     - 5.29, 4.71
+     - 6.99, 6.15
+
+The extracted figures are the README's run 51 and the schematic ones its run 52 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1170 ps of range at ff in the line's own configuration, against 1168 ps on the merged one. The schematic with these sizes misses the largest step at every corner: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge.
 
 Channel
 -------

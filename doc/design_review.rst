@@ -193,13 +193,13 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - high
      - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. It takes the spine's edge from copies of clk_rx's output stages and the lane's loads as copies of their clock inputs. The full sweep is ``make dcdl-sweep``, which compares the two.
      - CI's CPU time of the 13 step-bench runs in the README; ``make dcdl-sweep`` at tt, ss and ff, recorded.
-     - yes (bench dcdl; README): 44.5 CPU minutes in CI (README, run 40)
+     - yes (bench dcdl; README): 44.5 CPU minutes in CI (README, run 40), and 45.7 on the extracted line (run 51)
    * - M6
      - The schematic's 33 wire-load capacitors would be counted twice in an extracted lane, and the 16 tap-to-mux routes carry no estimate.
      - medium
      - Drop the estimates when the delay line is drawn, and draw the tap-to-mux routes to equal length.
      - Extracted steps beside the schematic's in the datasheet.
-     - no (with the drawn delay line)
+     - yes (datasheet, Delay line layout; README, runs 51 and 52): the estimates are gone (there were 49, not 33), the 16 tap-to-mux routes are one shape with 6.31 to 6.38 fF on each tap's output, and the extracted steps stand beside the schematic's
    * - M7
      - The code left pitar_rx as a 7-bit binary word through a combinational mux; the four selects and seven thermometer bits existed only in the lane script.
      - medium

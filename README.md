@@ -32,45 +32,47 @@ In the lane bench the word flip-flops on both sides are left out to save run tim
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells, kit models at the corner) unless it says model. The run that made each one is named under the table. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, resistors and capacitors wcs) and ff (1.26 V, -40 C, bcs). A run of 136 compared bits proves no low error rate, and ngspice's devices carry no noise in a transient.
+Every figure below comes from the schematic (xschem netlists of the leaf cells, kit models at the corner) unless it says model or extracted. Since run 51 the delay line is simulated as drawn: every bench that holds it takes its extracted netlist (Magic's capacitance-only extraction with each transistor's parallel fingers merged, `make layout`), while the other blocks stay schematics; its rows say "extracted". The run that made each figure is named under the table. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, resistors and capacitors wcs) and ff (1.26 V, -40 C, bcs). A run of 136 compared bits proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, run 40 |
-| Trained code, left and right edge | 43, 24, 62 | 32, 19, 45 | 38, 12, 64 | | model with the RTL scan, run 40 |
-| Eye width at the slicer input (UI) | 0.897 | 0.828 | 0.941 | at least 0.65 at ss | schematic, run 40 |
-| Eye height at the slicer input (mV) | 1119 | 959 | 1180 | at least 300 | schematic, run 40 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 5.07 | 4.38 | 5.85 | at most 10 at tt | schematic, run 40 |
-| Model eye width (UI) and its error against the transistors | 0.971, 8.2% | 0.950, 14.8% | 0.981, 4.2% | at most 20% | model and schematic, run 40 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 40 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 40 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 32.7, 1 | 32.7, 1 | at most 10 (stretch) | model with the RTL, run 40 |
-| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.822 | 0.750 | 0.817 | at least 0.3 (stretch) | model, run 40 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 479, 465 | 419, 410 | 499, 504 | | model, run 40 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 40 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 40 |
-| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 40 |
-| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 40 |
-| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 40 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 40 |
-| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 230, 1 | 154, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, run 40 |
-| Delay range, code 0 to 127 (ps) | 1532 | 2116 | 1141 | at least 950 at ff | schematic, step bench, run 40 |
-| Smallest and largest delay step (ps), with the upper code of each | 10.48 at 48, 15.16 at 96 | 13.60 at 96, 19.00 at 96 | 6.30 at 64, 10.37 at 112 | above 0, at most 25 | schematic, step bench, run 40 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 2.79 (sample 3), 22.17 (sample 2) | | | above 0, at most 25 | schematic with mismatch, step bench, run 40 |
-| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 3.40 (sample 2, code 96), 34.91 (sample 2, code 56); 7 of 10 samples above 25 | 1.49 (sample 7, code 96), 16.20 (sample 2, code 56); none below 0 | design targets of the review's finding L3 | schematic with mismatch, step bench, run 38 |
-| outb - out at codes 0, 64 and 127 (ps) | -2.7, -1.6, 0.8 | 0.2, 4.9, 11.0 | -1.3, -0.8, -1.7 | at most 20 in magnitude (own row) | schematic, step bench, run 40 |
-| Fine span against the mean tap, codes 0, 7 and 120 held | 0.878 | 0.877 | 0.881 | 0.83 to 1.0 (own row) | schematic, run 40 |
-| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.41, 2.56, 3.65 | 2.07, 3.79, 5.39 | 0.98, 1.76, 2.43 | | schematic, runs 40 and 41 |
-| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.86, 3.00, 4.09 | 2.71, 4.42, 6.02 | 1.32, 2.10, 2.75 | 2.7 budgeted (pending list) | schematic, runs 40 and 41 |
-| Delay line energy a clock cycle (pJ) | 5.99 | 5.22 | 6.85 | | schematic, step bench, run 40 |
-| Spine 20-80% rise and fall at the far lane (ps) | 74.9, 63.8 | 101.4, 89.5 | 55.6, 50.0 | at most 125 each (own rows) | schematic, run 40 |
-| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.6, 63.4 | 102.2, 89.4 | 55.4, 49.6 | | schematic, step bench, run 40 |
-| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 40 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 40 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.5 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 40 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 51 |
+| Trained code, left and right edge | 43, 25, 61 | 87, 75, 100 | 40, 15, 65 | | model with the RTL scan, delay line extracted, run 51 |
+| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.940 | at least 0.65 at ss | schematic, delay line extracted, run 51 |
+| Eye height at the slicer input (mV) | 1120 | 960 | 1183 | at least 300 | schematic, delay line extracted, run 51 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.77 | 4.16 | 5.47 | at most 10 at tt | schematic, delay line extracted, run 51 |
+| Model eye width (UI) and its error against the transistors | 0.969, 7.9% | 0.951, 14.9% | 0.981, 4.3% | at most 20% | model and schematic, delay line extracted, run 51 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 51 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 51 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 32.7, 1 | 32.9, 1 | at most 10 (stretch) | model with the RTL, run 51 |
+| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.795 | 0.762 | 0.817 | at least 0.3 (stretch) | model, run 51 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 477, 459 | 405, 397 | 498, 505 | | model, run 51 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 51 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 51 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 51 |
+| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 51 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 51 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 51 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 244, 1 | 156, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, delay line extracted, run 51 |
+| Delay range, code 0 to 127 (ps) | 1586 | 2224 | 1168 | at least 950 at ff | extracted, step bench, run 51 |
+| The same on Magic's own netlist, fingers unmerged (ps) | | | 1170 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 51 |
+| Smallest and largest delay step (ps), with the upper code of each | 9.71 at 88, 13.56 at 104 | 15.50 at 127, 23.58 at 64 | 7.63 at 122, 11.65 at 112 | above 0, at most 25 | extracted, step bench, run 51 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 2.26 (sample 5), 20.92 (sample 6) | | | above 0, at most 25 | extracted with mismatch, step bench, run 51 |
+| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 3.81 (sample 5), 34.75 (sample 7) over 9 samples, all 9 above 25; sample 1 stopped in ngspice (timestep too small) | 2.80 (sample 5), 17.49 (sample 2); none below 0 | design targets of the review's finding L3 | extracted with mismatch, step bench, run 52 |
+| outb - out at codes 0, 64 and 127 (ps) | -6.1, -4.6, -1.9 | -14.5, -9.3, 2.0 | -3.3, -1.7, 0.7 | at most 20 in magnitude (own row) | extracted, step bench, run 51 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.891 | 0.865 | 0.864 | 0.83 to 1.0 (own row) | extracted, run 51 |
+| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.41, 2.56, 3.65 | 2.07, 3.79, 5.39 | 0.95, 1.59, 2.22 | | tt and ss on the schematic before the drawn cut, runs 40 and 41; ff extracted (Magic's netlist), run 51 |
+| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.86, 3.00, 4.09 | 2.71, 4.42, 6.02 | 1.24, 1.87, 2.53 | 2.7 budgeted (pending list) | as above |
+| Delay line energy a clock cycle (pJ) | 5.39 | 4.71 | 6.15 | | extracted, step bench, run 51 |
+| Delay line area (um2) and its wiring capacitance (fF) | 7160, 932 | | | | drawn, `signoff run signoff/dcdl.toml`, run 51 |
+| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 51 |
+| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.2, 63.1 | 101.8, 89.1 | 54.5, 49.2 | | schematic, step bench, run 51 |
+| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 51 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 51 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 51 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
-The delay line's steps come from the step bench: both codes of every carry (codes 8k-1 and 8k) and every fine code of taps 0, 8 and 15 are measured, 50 codes in all, and the other 78 codes are taken from the fine stage that every tap shares, fitted to both measured ends of their tap. The full sweep of all 128 codes (`make dcdl-sweep`) measures every code with the real lane loads and a period of settling, on the same driver. We hold the two to 3.5 ps on any code and 1.5 ps on the smallest and the largest step, and at the three corners they agree within 3.1 ps on measured codes and 3.0 ps on estimated ones, and within 0.7 and 1.2 ps on the smallest and largest step (run 37).
+The delay line's steps come from the step bench: both codes of every carry (codes 8k-1 and 8k) and every fine code of taps 0, 8 and 15 are measured, 50 codes in all, and the other 78 codes are taken from the fine stage that every tap shares, fitted to both measured ends of their tap. The full sweep of all 128 codes (`make dcdl-sweep`) measures every code with the real lane loads and a period of settling, on the same driver. We hold the two to 3.5 ps on any code and 1.5 ps on the smallest and the largest step, and at the three corners they agree within 3.1 ps on measured codes and 3.0 ps on estimated ones, and within 0.7 and 1.2 ps on the smallest and largest step (run 37). That check ran on the schematic before the delay line was drawn, and was not run again on its extraction.
 
 | make dcdl-sweep (run 37) | tt | ss | ff |
 |---|---|---|---|
@@ -133,10 +135,12 @@ Runs:
 48. `signoff sim signoff/pitar.toml dcdl --corner ss,ff` and `--corner tt --samples 10` on the kept driver (5.46/1.82 um) with loads of 0.5 um: steps 15.4 to 29.32 ps at ss (29.32 at code 64) and outb - out 19.8 ps at code 127; at tt 10.98 to 15.82 ps, and 5.15 to 23.04 ps over the ten samples.
 49. Held codes 48, 56, 64 and 72 at tt, ss and ff by a deck that is not committed, across the fixes of the last mux's inputs: the tap from code 56 to 64 came to 147.5 ps at ss against 140.7 for its neighbours, then to 146.1 with the tracks of the mux's inner nodes moved away from its output, and to 143.6 with the runs into the last mux across row 3; at ff it went from 70.9 against 75.1 to 72.9 against 73.5.
 50. The step bench at tt, ss and ff (`signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --samples 0`) for the splitter's inverting arm at 1.2/0.6, 1.4/0.7 and 1.6/0.8 um, and then with the fine loads at 0.5 and 0.55 um and the tt mismatch samples of the latter.
+51. The full `.ci/run` on a clean clone of commit 51bcc8e, with shared/ beside it and an empty HOME, on this machine with nothing else running: 37.3 minutes (2239 s) of wall time and 235 CPU minutes (13968 s user, 118 s system). SIGNOFF OPEN for pitar, with every failed item on the pending list, and SIGNOFF PASS for the delay line's own configuration (DRC, LVS, extraction and the drawn row); 303 tests passed and all four planted faults were caught (two in each configuration). The 13 step-bench runs took 45.7 CPU minutes (3.3 to 4.5 each, read from the processes every 3 s); the lane's three whole-lane runs 45.0, its table runs 27.6 and its calibration runs 22.1; the drawn row on Magic's own netlist 10.2.
+52. `make dcdl-mismatch JOBS=6` on commit 51bcc8e's drawn line, beside `signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0 -j 3` (the same sizes on the schematic, with no wiring), both after run 51 (91 CPU minutes for the 22 mismatch runs, 11 for the three schematic runs). The mismatch target exits with an error, because ss sample 1 stopped in ngspice with "timestep too small" at 147 ns and because the rows fail at ss, which is what it records; the failed sample was not traced. The schematic runs gave a range of 1814, 2521 and 1354 ps and largest steps of 34.83, 48.19 and 26.35 ps at tt, ss and ff (datasheet, Delay line layout).
 
-The eye below is from run 1 at tt, on the delay line before this cut. In run 40 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 us). In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
+The eye below is from run 1 at tt, on the delay line before this cut. In run 51 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 and 32.9 us), as in run 40. In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
 
-Cost. A whole CI run on 8 cores took 28.2 minutes and 203 CPU minutes in run 40 and 29.5 minutes and 214 CPU minutes in run 42, against 40.4 and 42.9 minutes (256 and 293 CPU minutes) in runs 31 and 32, so both the 40 minutes allowed and the 30 aimed at are met, with this machine's spread of a minute or two between runs of the same work. The delay line's 13 step-bench runs took 44.5 CPU minutes in run 40, against 87 and 102 in runs 31 and 32, 184 single-core minutes for the 13 full sweeps in run 16 and the 60 budgeted (design notes, Step bench). The other large shares in run 40 were the lane and model benches (about 84 CPU minutes over three corners with their calibration and table runs), the deserialiser on the delay line's own clocks (16.0), the clock receiver with its release case (11.5), the transmitter (9.3) and the three faults (4.3). The tests ran at a lower priority beside the sign-off and took 22.3 minutes of wall time.
+Cost. A whole CI run on 8 cores took 37.3 minutes and 235 CPU minutes in run 51, against 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42, so the 40 minutes allowed are met and the 30 aimed at are not. The sign-off of `signoff/pitar.toml` took 35.3 minutes of it. The new work is the drawn row on Magic's own netlist (10.2 CPU minutes, beside the other configuration), about 10 CPU minutes more in the lane and model benches (94.7 against about 84 in run 40), and the drawn line's DRC, LVS and extraction (about a minute). The step bench simulates the merged netlist and stayed at 45.7 CPU minutes (44.5 in run 40); on Magic's netlist of 1,230 single fingers it would take about three times as long (design notes, Fingers extracted one by one). The tests ran at a lower priority beside the sign-off and took 28.1 minutes of wall time, against 22.3 in run 40, and the machine ran at 6.3 cores on average.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
@@ -154,6 +158,8 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 ![Channel loss and pulse response, S21 and in situ](doc/img/channel_loss.png)
 
 ![Eye at the slicer input, tt, run 1](doc/img/eye_tt.png)
+
+![The delay line as drawn, from layout/dcdl.tcl at commit 51bcc8e (make plots)](doc/img/dcdl_layout.png)
 
 ## Commands
 
