@@ -227,7 +227,7 @@ Fingers extracted one by one
    Magic extracts each finger as a device, so the drawn line came out with 1,218 transistors against the schematic's 372, and a step-bench run took more than three times as long. ``pitar.merge_fingers`` writes the fingers of each transistor as one instance with m set to their number and their mean junction areas; it agrees with Magic's netlist within 0.1% on the fine span and the mean tap (README, run 44). Written with ng instead, the kit's model gives a multi-finger device less fringe capacitance than the same number of single fingers, and the taps came out 12% faster (72.1 against 82.4 ps at tt), so ng is not used. The line's own configuration still simulates Magic's netlist itself, for its drawn row.
 
 Drawn taps faster than the schematic's
-   On the first drawing the mean tap was 82.4 ps at tt against about 96 ps on the schematic, and the fine span 1.10 of a tap, so every carry was negative. The schematic's single-finger devices carry the kit's default junction areas (0.34 um a side), which the four-finger chain inverters, sharing their diffusion, do not have, and the 1.5 fF wire estimates on t and h were more than the drawn wiring. Narrower fine loads alone moved the span little (0.99 at 0.24 um), because most of a unit's switched charge sits in its switches and wiring. The chain inverters went from L 0.165 to L 0.2, which put the tap at 101.5 ps at tt and the span at 0.88 (README, run 45); the spine's copies of the lead stage follow.
+   On the first drawing the mean tap was 82.4 ps at tt against about 96 ps on the schematic, and the fine span 1.10 of a tap, so every carry was negative. The schematic's single-finger devices carry the kit's default junction areas (0.34 um a side), larger than those of the four-finger chain inverters that share their diffusion, and that difference outweighs the drawn wiring on t and h (4.6 to 4.8 fF each in the final drawing, against the schematic's 1.5 fF estimates). Narrower fine loads alone moved the span little (0.99 at 0.24 um), because most of a unit's switched charge sits in its switches and wiring. The chain inverters went from L 0.165 to L 0.2, which put the tap at 101.5 ps at tt and the span at 0.88 (README, run 45); the spine's copies of the lead stage follow.
 
 Fine span at ss on the drawn line
    With the taps at L 0.2 the fine span was 0.90 of a tap at tt and ff but 0.77 at ss. Runs of the same netlist with capacitors taken out (README, run 46) found the cause in the fine nodes' wiring: f2 is f1 inverted, and the 9.6 fF between their buses, laid 0.3 um apart, took the span at ss from 0.89 to 0.77, and the rest of their fixed wiring (about 25 and 15 fF, most of it inside the units and their pins) slows the fine nodes at ss more than it slows the taps. The buses now run apart, outside the row (f1 above it, f2 below it); the tap nodes run as one cell, where t and h each go on Metal2 to the next two gates and carry the same wiring (4.8 and 4.6 fF, where h carried 0.5 fF more through the hop between tap cells); a stronger fine driver makes the fixed wiring count for less; and the fine loads, whose MOS charge shrinks at ss, are sized for 7/8 of a tap at tt. Over the variants of run 47 the span at ss stayed at about 0.96 of the span at tt, so the loads trade the smallest step under mismatch at tt against the largest step at ss: at 0.5 um the largest step at ss was 24.89 ps, at 0.55 um one of ten samples at tt had a step of -0.50 ps (README, run 50), and the kept 0.52 um (with the driver at 5.46/1.82 um) gives a span of 0.891, 0.865 and 0.864 of a tap at tt, ss and ff, a largest step of 23.58 ps at ss and a smallest of 2.26 ps over the ten samples at tt (run 51). The margin at ss is 1.4 ps, and the carry into code 64 takes it (next note).
