@@ -20,7 +20,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/extracted/dcdl_merged.spice
 
 # the benches simulate Magic's extraction (signoff extract) with each transistor's parallel fingers
-# merged into one multi-finger device, as the schematic has them; every capacitor is kept
+# merged into one instance with a multiplier; every capacitor is kept
 build/extracted/dcdl_merged.spice: build/layout/dcdl.gds build/xschem/dcdl.spice pitar/merge_fingers.py
 	@mkdir -p build/extracted
 	signoff extract signoff/dcdl.toml dcdl > build/extracted/dcdl_extract.log 2>&1 || { cat build/extracted/dcdl_extract.log; exit 1; }

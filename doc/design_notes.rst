@@ -233,7 +233,7 @@ Fine span at ss on the drawn line
    With the taps at L 0.2 the fine span was 0.90 of a tap at tt and ff but 0.77 at ss. Runs of the same netlist with capacitors taken out (README, run 46) found the cause in the fine nodes' wiring: f2 is f1 inverted, and the 9.6 fF between their buses, laid 0.3 um apart, took the span at ss from 0.89 to 0.77, and the rest of their fixed wiring (about 25 and 15 fF, most of it inside the units and their pins) slows the fine nodes at ss more than it slows the taps. The buses now run apart, outside the row (f1 above it, f2 below it); the tap nodes run as one cell, where t and h each go on Metal2 to the next two gates and carry the same wiring (4.8 and 4.6 fF, where h carried 0.5 fF more through the hop between tap cells); a stronger fine driver makes the fixed wiring count for less; and the fine loads, whose MOS charge shrinks at ss, are sized for 7/8 of a tap at tt. Over the variants of run 47 the span at ss stayed at about 0.96 of the span at tt, so the loads trade the smallest step under mismatch at tt against the largest step at ss: at 0.5 um the largest step at ss was 24.89 ps, at 0.55 um one of ten samples at tt had a step of -0.50 ps (README, run 50), and the kept 0.52 um (with the driver at 5.46/1.82 um) gives a span of 0.891, 0.865 and 0.864 of a tap at tt, ss and ff, a largest step of 23.58 ps at ss and a smallest of 2.26 ps over the ten samples at tt (run 51). The margin at ss is 1.4 ps, and the carry into code 64 takes it (next note).
 
 A half of the tree that drives the other's neighbour
-   Held codes 48, 56, 64 and 72 (README, run 49) showed the carry into code 64 7 ps longer than the others at ss and 4 ps shorter at ff: every tap of the upper half came through x3[1], whose run to the last mux lay 1.25 um from the f1 bus for 26 um (1.4 fF), while x3[0]'s lay over nothing. The runs into the last mux now cross the middle of row 3, x4 leaves the last mux below its row, where it passes over neither half, and each diffusion net's Metal2 track is the free one farthest from the tracks that run beside it, which took the last mux's inner nodes from 3.7 to 2.5 fF on its output. The carry into 64 is still 3.5 to 4 ps longer than the others at ss; taking out the last mux's output-to-inner-node coupling and the level-3 ones did not move it, and its cause was not found.
+   Held codes 48, 56, 64 and 72 (README, run 49) showed the tap from code 56 to 64 at 147.5 ps at ss against 140.7 ps for its neighbours, and at 70.9 against 75.1 ps at ff: every tap of the upper half comes through x3[1] and the last mux's a1 half, every tap of the lower half through x3[0] and its a0 half. Three changes were tried. Taking x4 out of the last mux below its row, so that it passes over neither half, did not move the step (29.34 ps at ss in the step bench, against 29.32 before; README, run 50). Giving each diffusion net the free Metal2 track farthest from the tracks beside it took the last mux's inner nodes from 3.7 to 2.5 fF on its output and the tap to 146.1 ps. Taking the runs into the last mux across the middle of row 3, where x3[1]'s had lain 1.25 um from the f1 bus for 26 um (1.4 fF, where x3[0]'s lay over nothing), took it to 143.6 ps, and to 72.9 against 73.5 ps at ff. The tap into code 64 is still 3.5 to 4 ps longer than its neighbours at ss; taking out the last mux's output-to-inner-node coupling and the level-3 ones in the netlist did not move it, and its cause was not found.
 
 Skew of the splitter on the drawn line
    outb trailed out by 7 ps at tt and 5 ps at ss from code 0 on the drawn line, where the schematic was within 3 ps: its wiring slows the inverting arm more than the pass arm. The inverting arm went from 1.2/0.6 to 1.4/0.7 um (1.6/0.8 overshot to -24 ps at ss, README run 50). With the kept fine loads outb - out runs from -6.1 to -1.9 ps at tt, from -14.5 to +2.0 ps at ss and from -3.3 to +0.7 ps at ff over codes 0, 64 and 127 (run 51); the drift along the chain at ss (16.5 ps over 127 codes) is the taps' own, and the schematic drifted 10.8 ps there.

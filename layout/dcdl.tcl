@@ -32,6 +32,12 @@ set PIN  {0.70 6.60}     ;# the span of a pin's Metal3 line, so the top level ca
 set EDGE 0.35            ;# cell edge to the first diffusion: the n-well's 0.31 um enclosure of p+
 
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+# lo and hi, each moved out by half of what the span lacks of len (on the grid, a hair long)
+proc atleast {lo hi len} {
+    if {$hi - $lo >= $len} { return [list $lo $hi] }
+    set d [expr {($len - ($hi - $lo)) / 2.0}]
+    return [list [g [expr {$lo - $d - 0.0025}]] [g [expr {$hi + $d + 0.0025}]]]
+}
 proc R {layer x1 y1 x2 y2} {
     box values [g $x1] [g $y1] [g $x2] [g $y2]
     paint $layer
@@ -49,7 +55,8 @@ proc stack13 {x y} {
 # ---- the cell painter -------------------------------------------------------------------------------
 # groups: list of {wp wn l cols}; cols alternate diffusion entries {pnet nnet} and gate entries
 # {pgate ngate}, starting and ending with diffusion. wp or wn of 0 leaves that half out.
-# joins: list of {net x pin}: the Metal3 line of net at x; pin 1 makes it span the pin range.
+# joins: list of {net x pin ?pieces?}: the Metal3 line of net at x, through the pieces named (p and
+# n tracks, gate tracks T1 to T3, rail; all by default); pin 1 makes it span the pin range.
 # Returns the cell's width.
 proc cell {name groups joins} {
     global H VSS PTAP NTAP VDD NWELL YN YP TRK NTRK PTRK PIN EDGE
@@ -58,8 +65,8 @@ proc cell {name groups joins} {
     erase
     array unset ::PINS $name,*
     set x $EDGE
-    set bars {}      ;# {net track x} gate contacts
-    set cols {}      ;# {net side x} diffusion contacts (side p or n)
+    set bars {}      ;# {net track x}: gate contacts
+    set cols {}      ;# {net side x w left right index count}: diffusion contacts (side p or n)
     set colx {}
     foreach grp $groups {
         lassign $grp wp wn l clist
@@ -138,24 +145,18 @@ proc cell {name groups joins} {
     }
     set joins $js
 
-    # diffusion contacts, widened islands, and each column's Metal1 strip
-    set ptracks {}; set ntracks {}
+    # diffusion contacts and the widened islands of narrow fingers
     foreach c $cols {
         lassign $c net side cx w cl cr i n
         set d [expr {$w < 0.3 ? 0.3 : $w}]
+        # a narrow finger's contact island keeps 0.07 um from the gates beside it
+        set a [expr {$i == 0 ? $cl : $cl + 0.07}]
+        set b [expr {$i == $n - 1 ? $cr : $cr - 0.07}]
         if {$side eq "p"} {
-            if {$w < 0.3} {
-                set a [expr {$i == 0 ? $cl : $cl + 0.07}]
-                set b [expr {$i == $n - 1 ? $cr : $cr - 0.07}]
-                R pdiff $a $YP $b [expr {$YP + 0.3}]
-            }
+            if {$w < 0.3} { R pdiff $a $YP $b [expr {$YP + 0.3}] }
             R pdc [expr {$cx - 0.08}] [expr {$YP + 0.07}] [expr {$cx + 0.08}] [expr {$YP + $d - 0.07}]
         } else {
-            if {$w < 0.3} {
-                set a [expr {$i == 0 ? $cl : $cl + 0.07}]
-                set b [expr {$i == $n - 1 ? $cr : $cr - 0.07}]
-                R ndiff $a [expr {$YN - 0.3}] $b $YN
-            }
+            if {$w < 0.3} { R ndiff $a [expr {$YN - 0.3}] $b $YN }
             R ndc [expr {$cx - 0.08}] [expr {$YN - $d + 0.07}] [expr {$cx + 0.08}] [expr {$YN - 0.07}]
         }
     }
@@ -182,11 +183,7 @@ proc cell {name groups joins} {
             set lo [expr {min($lo, [tcl::mathfunc::min {*}$ext($net,$t)] - 0.15)}]
             set hi [expr {max($hi, [tcl::mathfunc::max {*}$ext($net,$t)] + 0.15)}]
         }
-        if {$hi - $lo < 0.30} {
-            set d [expr {(0.30 - ($hi - $lo)) / 2.0}]
-            set lo [g [expr {$lo - $d - 0.0025}]]; set hi [g [expr {$hi + $d + 0.0025}]]
-        }
-        set bar($key) [list $lo $hi]
+        set bar($key) [atleast $lo $hi 0.30]
     }
     # two nets' bars on one track must keep 0.18 um apart
     foreach k1 [array names bar] {
@@ -203,7 +200,7 @@ proc cell {name groups joins} {
         lassign $bar($key) lo hi
         R m1 $lo [expr {$TRK($t) - 0.15}] $hi [expr {$TRK($t) + 0.15}]
     }
-    # Metal2 tracks: one per diffusion net that is not a rail, on each half, first fit
+    # Metal2 tracks: one per diffusion net that is not a rail, on each half
     array unset trk
     foreach side {p n} {
         array unset span
@@ -218,14 +215,12 @@ proc cell {name groups joins} {
             if {[info exists ext($net,$side)]} { set xs [concat $xs $ext($net,$side)] }
             set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
             set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-            if {$hi - $lo < 0.76} {
-                set d [expr {(0.76 - ($hi - $lo)) / 2.0}]
-                set lo [g [expr {$lo - $d - 0.0025}]]; set hi [g [expr {$hi + $d + 0.0025}]]
-            }
+            lassign [atleast $lo $hi 0.76] lo hi
             set ys [expr {$side eq "p" ? $PTRK : $NTRK}]
             # of the free tracks, the one farthest from the tracks of nets that run alongside, so
-            # that a stack's inner node keeps away from the output it could kick (3.7 fF between
-            # neighbouring tracks in the last mux moved the carry into code 64 by 7 ps at ss)
+            # that a stack's inner node keeps away from the output beside it (in the last mux it
+            # took the inner nodes from 3.7 to 2.5 fF on the output, and the carry into code 64 at
+            # ss from 147.5 to 146.1 ps)
             set got ""; set best -1
             foreach ty $ys {
                 set free 1; set near 99
@@ -442,7 +437,7 @@ proc drop {from fnet to tnet {early 0}} {
     set x1 [pin $from $fnet]; set x2 [pin $to $tnet]
     if {$early} {
         # across the middle of the source row, 3.5 um from the f1 bus above row 4 (1.25 um away,
-        # 1.4 fF to f1 on x3[1] alone added 6 ps to the carry into code 64 at ss)
+        # x3[1] alone had 1.4 fF to f1, and the carry into code 64 at ss was 2.5 ps longer)
         set ys [expr {[rowy $from] + 3.2}]
         v3 $x1 $ys; h4 $x1 $x2 $ys; v4 $x2 $ys; d5 $x2 $ys $yd; v4 $x2 $yd; v3 $x2 $yd
     } else {
@@ -518,8 +513,8 @@ proc top {} {
     }
     place xdrive1 dcdl_drive $x $Y(4); set x [expr {$x + $W(drive) + 1.0}]
     place xsplit dcdl_split $x $Y(4); set x4end [expr {$x + $W(split)}]
-    # x4 leaves the last mux below the row, so that it passes over neither half of the mux (over
-    # its a1 half it added 7 ps to the carry into code 64 at ss)
+    # x4 leaves the last mux below the row, so that it passes over neither half of the mux (the
+    # carry into code 64 at ss did not move with it)
     set yx [expr {$Y(4) - 1.0}]
     foreach {inst net} {xmux4.0 y xdrive0 a} {
         set x [pin $inst $net]
@@ -528,7 +523,7 @@ proc top {} {
     }
     h4 [pin xmux4.0 y] [pin xdrive0 a] $yx
     # The fine nodes' fixed wiring slows them at ss more than it slows the taps, so it sets how well
-    # the fine span tracks a tap (halving it took the span at ss from 0.85 to 0.92 of a tap), and
+    # the fine span tracks a tap (without it the span at ss was 1.00 of a tap, against 0.77), and
     # f2 is f1 inverted, so charge between them counts twice (9.6 fF with the buses 0.3 um apart
     # took the span at ss from 0.89 to 0.77). The f1 bus runs in the gap above the row and f2's
     # below it, over no other net, with their pins' Metal3 carried out to them
@@ -542,7 +537,6 @@ proc top {} {
 
     # rows: rails, n-well and ties run the whole row, over the gaps between cells
     set xl [expr {-1.0 - $W(sel)}]
-    set xr [tcl::mathfunc::max $xend $x4end]
     for {set r 0} {$r < 5} {incr r} {
         set y $Y($r)
         set a [expr {$r == 0 ? 0.0 : $xl}]

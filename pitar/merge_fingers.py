@@ -82,7 +82,7 @@ def merge(text: str) -> tuple[str, int, int]:
             count += 1
             p = device["params"]
             key = (device["model"], device["g"], device["b"], frozenset((device["d"], device["s"])),
-                   number(p["w"]), number(p["l"]), tuple(sorted((k, v) for k, v in p.items() if k not in AREAS)))
+                   tuple(sorted((k, v) for k, v in p.items() if k not in AREAS)))
             if key not in groups:
                 groups[key] = []
                 out.append(key)
