@@ -137,6 +137,7 @@ Runs:
 50. The step bench at tt, ss and ff (`signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --samples 0`) for the splitter's inverting arm at 1.2/0.6, 1.4/0.7 and 1.6/0.8 um, and then with the fine loads at 0.5 and 0.55 um and the tt mismatch samples of the latter.
 51. The full `.ci/run` on a clean clone of commit 51bcc8e, with shared/ beside it and an empty HOME, on this machine with nothing else running: 37.3 minutes (2239 s) of wall time and 235 CPU minutes (13968 s user, 118 s system). SIGNOFF OPEN for pitar, with every failed item on the pending list, and SIGNOFF PASS for the delay line's own configuration (DRC, LVS, extraction and the drawn row); 303 tests passed and all four planted faults were caught (two in each configuration). The 13 step-bench runs took 45.7 CPU minutes (3.3 to 4.5 each, read from the processes every 3 s); the lane's three whole-lane runs 45.0, its table runs 27.6 and its calibration runs 22.1; the drawn row on Magic's own netlist 10.2.
 52. `make dcdl-mismatch JOBS=6` on commit 51bcc8e's drawn line, beside `signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0 -j 3` (the same sizes on the schematic, with no wiring), both after run 51 (91 CPU minutes for the 22 mismatch runs, 11 for the three schematic runs). The mismatch target exits with an error, because ss sample 1 stopped in ngspice with "timestep too small" at 147 ns and because the rows fail at ss, which is what it records; the failed sample was not traced. The schematic runs gave a range of 1814, 2521 and 1354 ps and largest steps of 34.83, 48.19 and 26.35 ps at tt, ss and ff (datasheet, Delay line layout).
+53. `signoff run signoff/dcdl.toml --only drc,lvs,faults` after commit aa3d856, which rewrote parts of `layout/dcdl.tcl` (a helper for minimum lengths, one block for narrow fingers' islands, comments) without changing what it draws: DRC and LVS passed and both faults were caught, and the merged extracted netlist equals run 51's line for line. The whole `.ci/run` was not run again after it.
 
 The eye below is from run 1 at tt, on the delay line before this cut. In run 51 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 and 32.9 us), as in run 40. In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
 
