@@ -41,7 +41,14 @@ proc atleast {lo hi len} {
 proc R {layer x1 y1 x2 y2} {
     box values [g $x1] [g $y1] [g $x2] [g $y2]
     paint $layer
+    if {$::RECORD} { lappend ::SHAPES [list $layer [g $x1] [g $y1] [g $x2] [g $y2] $::TAG] }
 }
+# the top level's own shapes, which the supply grid keeps clear of; those tagged fine are the fine
+# nodes' buses and risers
+set RECORD 0
+set SHAPES {}
+set TAG ""
+
 # via cuts are drawn 0.2 um wide (a 0.19 um cut with its grid); their metal is drawn by the caller
 proc via {layer x y} { R $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 # a stack from Metal1 up to Metal3 at (x, y), with a Metal2 pad of 0.3 by 0.48 um (0.144 um2 area
@@ -65,6 +72,7 @@ proc cell {name groups joins} {
     erase
     array unset ::PINS $name,*
     set x $EDGE
+    set spans {}     ;# {x0 x1} of each group
     set bars {}      ;# {net track x}: gate contacts
     set cols {}      ;# {net side x w left right index count}: diffusion contacts (side p or n)
     set colx {}
@@ -125,10 +133,13 @@ proc cell {name groups joins} {
         if {$wp > 0} { R pdiff $x0 $YP $x [expr {$YP + $wp}] }
         if {$wn > 0} { R ndiff $x0 [expr {$YN - $wn}] $x $YN }
         lappend colx $cxs
+        lappend spans [list $x0 $x]
         # 0.3 um between islands keeps diffusion space and the end contacts' Metal1 0.34 um apart
         set x [expr {$x + 0.30}]
     }
     set width [g [expr {$x - 0.30 + $EDGE}]]
+    set ::CW($name) $width
+    set ::GX($name) $spans
     # a join's x is a number, c for the cell's middle, or {group column dx}: that column's centre
     # plus dx
     set js {}
@@ -286,6 +297,7 @@ proc cell {name groups joins} {
             set ry [expr {$net eq "vdd" ? ([lindex $VDD 0] + [lindex $VDD 1]) / 2.0 : ([lindex $VSS 0] + [lindex $VSS 1]) / 2.0 + 0.02}]
             stack13 $jx $ry
             lappend ys $ry
+            lappend ::RAILJOIN($name) [list $net $jx]
         }
         if {![llength $ys]} { error "$name: join of $net at $jx meets nothing" }
         set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
@@ -379,18 +391,22 @@ proc leaf_cells {} {
     # select buffers of one bit, 19.2/9.6 at L 0.13 each (eight fingers): sel to selb to selp
     set W(sel) [cell dcdl_sel [list [list 2.4 1.2 0.13 [invcols 8 a selb]] [list 2.4 1.2 0.13 [invcols 8 selb selp]]] \
         {{a {0 1 0} 1} {selb {1 1 0} 1} {selp {1 15 0} 1}}]
-    # fine-node driver 5.46/1.82 at L 0.18, four fingers
+    # fine-node driver 5.46/1.82 at L 0.18, four fingers; y joins at its second drain, 2 um from
+    # a, because beside a's pin line it put 0.88 fF between the driver's input and f1
     set W(drive) [cell dcdl_drive [list [list 1.365 0.455 0.18 [invcols 4 a y]]] \
-        {{a {0 1 -0.35} 1} {y {0 2 0} 1}}]
-    # fine unit: enable inverters 0.6/0.3, switches 0.8/0.8, loads 0.52 at L 0.2 on each node;
-    # switch, load, load, switch mirror about the unit's middle so f1 and f2 see the same wiring
+        {{a {0 1 -0.35} 1} {y {0 6 0} 1}}]
+    # fine unit: enable inverters 0.6/0.3, switches 0.8/0.8, loads 0.52 at L 0.2 on each node.
+    # f1 and f2 sit at the unit's two ends, each beside its own switch and load, and the enable
+    # inverters and their joins in the middle, so the two nodes carry mirror-image wiring (with
+    # the enable joins beside f1's pin, f1 had 11.6 fF into the enable gates and 25.4 fF against
+    # f2's 14.8)
     set W(fine) [cell dcdl_fine [list \
-        {0.6 0.3 0.13 {{enb enb} {en en} {vdd vss} {enb enb} {enp enp}}} \
         {0.8 0.8 0.13 {{f1 f1} {enb enp} {load1 load1}}} \
         {0.52 0.52 0.2 {{vdd vss} {load1 load1} {vdd vss}}} \
+        {0.6 0.3 0.13 {{enb enb} {en en} {vdd vss} {enb enb} {enp enp}}} \
         {0.52 0.52 0.2 {{vdd vss} {load2 load2} {vdd vss}}} \
         {0.8 0.8 0.13 {{load2 load2} {enb enp} {f2 f2}}}] \
-        {{en {0 1 0} 1} {enb {0 3 0} 0} {f1 {1 0 -0.3} 1} {enp {1 1 0} 0} {load1 {2 1 0} 0} \
+        {{f1 {0 0 -0.2} 1} {load1 {1 1 0} 0} {en {2 1 0} 1} {enb {2 3 0} 0} {enp {2 4 0.3} 0} \
          {load2 {3 1 0} 0} {f2 {4 2 0.2} 1}}]
     # phase splitter: driver, inverter to na, an always-on pass pair to nb (gates on the rails),
     # the output inverters 3/1.5 (two fingers) and the weak cross-coupled pair 0.3/0.15 at L 0.3
@@ -414,17 +430,23 @@ proc v4 {x y} { via v4 $x $y; R m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {
 proc h4 {x1 x2 y} { R m4 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}] }
 proc d5 {x y1 y2} { R m5 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}] }
 # an instance of cell at (x, y); its pins' x in the top cell come back through pin
-proc place {inst cell x y} {
+# (mirror 1 flips it left to right in its own outline)
+proc place {inst cell x y {mirror 0}} {
     global AT
     box values [g $x] [g $y] [g $x] [g $y]
     getcell $cell
+    if {$mirror} { sideways }
     identify $inst
-    set AT($inst) [list $cell [g $x] [g $y]]
+    set AT($inst) [list $cell [g $x] [g $y] $mirror]
 }
 proc pin {inst net {k 0}} {
     global AT PINS
-    lassign $AT($inst) cell x y
-    return [g [expr {$x + [lindex $PINS($cell,$net) $k]}]]
+    lassign $AT($inst) cell x y mirror
+    set px [lindex $PINS($cell,$net) $k]
+    if {$mirror} {
+        set px [expr {$::CW($cell) - $px}]
+    }
+    return [g [expr {$x + $px}]]
 }
 proc rowy {inst} { global AT; return [lindex $AT($inst) 2] }
 # a net down from one row to the next: Metal4 landing at the source pin, Metal5 down, Metal4 along
@@ -452,12 +474,270 @@ proc port4 {name n x y} {
     port make $n
 }
 
+# ---- supply grid ------------------------------------------------------------------------------------
+# Every row's rails are Metal1 with Metal2 over them, stitched by a Via1 cut every micron, and run
+# from the straps at the left end to those at the right. TopMetal1 straps run down the whole block,
+# vss and vdd alternating every 5 um, and meet their own rail of every row through a stack of six
+# cuts a level from Metal2 to Metal5 and two TopVia1 cuts; the level above feeds the straps. One
+# rail at 0.44 um carries 0.44 mA (1 mA/um for Metal1), against about 2.7 mA that the chain row
+# draws, so no rail may carry a row's current to its ends.
+set GRID(strap) 2.4
+set GRID(pitch) 5.0
+set GRID(cuts) 6
+# heights in a row: Metal1 and Metal2 rail, Metal3, Metal4 and Metal5 pads, cut centre. The pads
+# keep 0.22 um from the pins' Metal3 (up to 0.60 and from 6.60), from the Metal4 landings at 6.4
+# and from the fine nodes' Metal4 buses in the gaps
+array set RAIL {
+    vss {0.00 0.44  0.00 0.38  0.06 0.39  -0.25 0.37  0.22}
+    vdd {6.70 7.14  6.82 7.14  6.81 7.14   6.81 7.43  6.97}
+}
+
+# a top-level shape of layer within space of the box. No stack comes within 1 um of the fine
+# nodes' wiring on any layer: with Metal4 and Metal5 pads beside their buses, f1 took 3.5 fF more
+# of the supplies than f2, and both nodes' fixed load sets how the fine span tracks a tap
+proc blocked {layer x1 y1 x2 y2 space} {
+    foreach shape $::SHAPES {
+        lassign $shape l a b c d tag
+        set gap [expr {$tag eq "fine" ? 1.0 : $space}]
+        if {($l eq $layer || $tag eq "fine") && $a < $x2 + $gap && $x1 < $c + $gap && $b < $y2 + $gap && $y1 < $d + $gap} { return 1 }
+    }
+    return 0
+}
+
+# a via stack's lower levels (Metal2 to Metal5, cuts a level) centred at xc on net's rail of the
+# row at y0, with its TopVia1 pair at xs; 1 if it was drawn, 0 where the top level's wiring leaves
+# no room
+proc stack {net y0 xc xs joins cuts {draw 1}} {
+    global RAIL
+    lassign $RAIL($net) r0 r1 m3a m3b m4a m4b m5a m5b yc
+    set half [expr {($cuts * 0.42 - 0.22) / 2.0 + 0.05}]
+    set a [expr {min($xc - $half, $xs - 0.73)}]; set b [expr {max($xc + $half, $xs + 0.73)}]
+    if {[blocked m3 [expr {$xc - $half}] [expr {$y0 + $m3a}] [expr {$xc + $half}] [expr {$y0 + $m3b}] 0.22]} { return 0 }
+    if {[blocked m4 [expr {$xc - $half}] [expr {$y0 + $m4a}] [expr {$xc + $half}] [expr {$y0 + $m4b}] 0.22]} { return 0 }
+    if {[blocked m5 $a [expr {$y0 + $m5a}] $b [expr {$y0 + $m5b}] 0.30]} { return 0 }
+    foreach j $joins { if {abs($j - $xc) < $half + 0.25} { return 0 } }
+    if {!$draw} { return 1 }
+    R m3 [expr {$xc - $half}] [expr {$y0 + $m3a}] [expr {$xc + $half}] [expr {$y0 + $m3b}]
+    R m4 [expr {$xc - $half}] [expr {$y0 + $m4a}] [expr {$xc + $half}] [expr {$y0 + $m4b}]
+    R m5 $a [expr {$y0 + $m5a}] $b [expr {$y0 + $m5b}]
+    for {set i 0} {$i < $cuts} {incr i} {
+        set x [expr {$xc - $half + 0.15 + 0.42 * $i}]
+        foreach v {v2 v3 v4} { via $v $x [expr {$y0 + $yc}] }
+    }
+    foreach dx {-0.42 0.42} {
+        R v5 [expr {$xs + $dx - 0.31}] [expr {$y0 + $m5a}] [expr {$xs + $dx + 0.31}] [expr {$y0 + $m5b}]
+    }
+    set yc [expr {$y0 + $yc}]
+    set y3 [expr {$y0 + ($m3a + $m3b) / 2.0}]; set y4 [expr {$y0 + ($m4a + $m4b) / 2.0}]
+    set y5 [expr {$y0 + ($m5a + $m5b) / 2.0}]
+    set ::STACK [list \
+        [format "via v2 %.3f %.3f %d" $xc $yc $cuts] \
+        [format "wire m3 %.3f %.3f %.3f %.3f %.3f" [expr {$xc - $half}] $y3 [expr {$xc + $half}] $y3 [expr {$m3b - $m3a}]] \
+        [format "via v3 %.3f %.3f %d" $xc $yc $cuts] \
+        [format "wire m4 %.3f %.3f %.3f %.3f %.3f" [expr {$xc - $half}] $y4 [expr {$xc + $half}] $y4 [expr {$m4b - $m4a}]] \
+        [format "via v4 %.3f %.3f %d" $xc $yc $cuts] \
+        [format "wire m5 %.3f %.3f %.3f %.3f %.3f" $a $y5 $b $y5 [expr {$m5b - $m5a}]] \
+        [format "via v5 %.3f %.3f 2" $xs $y5]]
+    return 1
+}
+
+# where net's rails of a row that ends at e stop: at the far edge of the last strap of net that
+# starts before e, so the row's last cells are fed from a strap at its end
+proc rail_end {straps net e} {
+    set xe $e
+    foreach strap $straps {
+        lassign $strap sn xs
+        if {$sn eq $net && $xs - $::GRID(strap) / 2.0 <= $e} { set xe [expr {max($xe, $xs + $::GRID(strap) / 2.0)}] }
+    }
+    return $xe
+}
+
+# the grid over rows at heights y (row -> y) between xl and xr, and its description for the
+# supply measurement (pitar/supply_grid.py) in dcdl_supply.txt
+proc supply_grid {ylist rowlist xl xr} {
+    global GRID RAIL AT H
+    array set Y $ylist
+    array set ROWX $rowlist
+    set out [open dcdl_supply.txt w]
+    puts $out "# generated by layout/dcdl.tcl: the drawn delay line's supply wiring and its loads, in um"
+
+    # straps, from the lowest row's vss pads to the highest row's vdd pads
+    set ybot [expr {$Y(4) + [lindex $RAIL(vss) 6] - 0.35}]
+    set ytop [expr {$Y(0) + [lindex $RAIL(vdd) 7] + 0.35}]
+    set x0 [expr {$xl}]
+
+    # the cells' own rail joins, which the stacks keep clear of
+    foreach inst [array names AT] {
+        lassign $AT($inst) cell x y mirror
+        if {![info exists ::RAILJOIN($cell)]} continue
+        foreach j $::RAILJOIN($cell) {
+            lassign $j net jx
+            if {$mirror} { set jx [expr {$::CW($cell) - $jx}] }
+            foreach r [array names Y] { if {abs($Y($r) - $y) < 0.01} { lappend joins($r,$net) [expr {$x + $jx}] } }
+        }
+    }
+
+    # straps near an even pitch, each moved by up to 0.9 um to where the most rows take a stack
+    # (the routes between rows cross the rails on Metal5), and 1.64 um apart at least
+    set straps {}
+    set n [expr {int(floor(($xr - $xl - $GRID(strap)) / $GRID(pitch)))}]
+    set last -1e9
+    for {set i 0} {$i <= $n} {incr i} {
+        set net [expr {$i % 2 ? "vdd" : "vss"}]
+        set nominal [expr {$xl + $GRID(strap) / 2.0 + $i * $GRID(pitch)}]
+        set best ""; set most -1
+        foreach dx {0 -0.1 0.1 -0.2 0.2 -0.3 0.3 -0.4 0.4 -0.5 0.5 -0.6 0.6 -0.7 0.7 -0.8 0.8 -0.9 0.9} {
+            set xs [g [expr {$nominal + $dx}]]
+            if {$xs < $last + $GRID(strap) + 1.64 || ($i == 0 && $dx != 0)} continue
+            set fits 0
+            foreach r [array names Y] {
+                if {![info exists joins($r,$net)]} { set joins($r,$net) {} }
+                foreach c {0 -0.42 0.42 -0.84 0.84 -1.26 1.26 -1.68 1.68} {
+                    if {[stack $net $Y($r) [expr {$xs + $c}] $xs $joins($r,$net) 3 0]} { incr fits; break }
+                }
+            }
+            if {$fits > $most} { set most $fits; set best $xs }
+        }
+        lappend straps [list $net $best]
+        set last $best
+    }
+
+    # a strap past every row's end is left out
+    set kept {}
+    foreach strap $straps {
+        lassign $strap net xs
+        set used 0
+        foreach r [array names Y] { if {$xs - $GRID(strap) / 2.0 <= [lindex $ROWX($r) 1]} { set used 1 } }
+        if {$used} { lappend kept $strap }
+    }
+    set straps $kept
+    set x1 [expr {[lindex $straps end 1] + $GRID(strap) / 2.0}]
+
+    # A strap over the fine nodes' wiring stops 1 um above it: over their buses the straps added
+    # 2.0 fF to f1 and 1.4 fF to f2
+    set drawn 0; set missed {}
+    foreach strap $straps {
+        lassign $strap net xs
+        set y0 $ybot
+        foreach shape $::SHAPES {
+            lassign $shape l a b c d tag
+            if {$tag eq "fine" && $a < $xs + $GRID(strap) / 2.0 + 1.0 && $c > $xs - $GRID(strap) / 2.0 - 1.0} {
+                set y0 [expr {max($y0, $d + 1.0)}]
+            }
+        }
+        R m6 [expr {$xs - $GRID(strap) / 2.0}] $y0 [expr {$xs + $GRID(strap) / 2.0}] $ytop
+        puts $out [format "wire grid %s m6 %.3f %.3f %.3f %.3f %.3f" $net $xs $y0 $xs $ytop $GRID(strap)]
+        puts $out [format "pin %s m6 %.3f %.3f" $net $xs [expr {$y0 + 0.1}]]
+        puts $out [format "pin %s m6 %.3f %.3f" $net $xs [expr {$ytop - 0.1}]]
+        foreach r [lsort [array names Y]] {
+            if {$xs - $GRID(strap) / 2.0 > [lindex $ROWX($r) 1]} continue
+            if {$Y($r) + [lindex $RAIL($net) 6] - 0.32 < $y0} continue
+            if {![info exists joins($r,$net)]} { set joins($r,$net) {} }
+            # the lower levels may move off the strap's centre, where a route passes there
+            # and a stack of fewer cuts takes a narrower gap
+            set done 0
+            foreach cuts [list $GRID(cuts) 4 3] {
+                foreach dx {0 -0.42 0.42 -0.84 0.84 -1.26 1.26 -1.68 1.68} {
+                    if {[stack $net $Y($r) [expr {$xs + $dx}] $xs $joins($r,$net) $cuts]} { set done 1; break }
+                }
+                if {$done} break
+            }
+            if {$done} {
+                incr drawn
+                foreach line $::STACK {
+                    lassign $line kind layer
+                    puts $out "$kind $r $net [lrange $line 1 end]"
+                }
+            } else {
+                lappend missed "$net strap at $xs, row $r"
+            }
+        }
+    }
+    puts "supply grid: [llength $straps] straps, $drawn stacks drawn, [llength $missed] left out: $missed"
+
+    # rails: Metal1 over the whole width, and Metal2 over it with a Via1 cut every micron, except
+    # beside the fine nodes' buses, which the rows' rails there flank on Metal1 alone
+    foreach r [lsort [array names Y]] {
+        foreach net {vss vdd} {
+            lassign $RAIL($net) r0 r1 m3a m3b m4a m4b m5a m5b yc
+            set ya [expr {$Y($r) + $r0}]; set yb [expr {$Y($r) + $r1}]
+            set ym [expr {($ya + $yb) / 2.0}]
+            set xe [rail_end $straps $net [lindex $ROWX($r) 1]]
+            R m1 $x0 $ya $xe $yb
+            puts $out [format "wire %s %s m1 %.3f %.3f %.3f %.3f %.3f" $r $net $x0 $ym $xe $ym [expr {$r1 - $r0}]]
+            set pieces [list [list $x0 $xe]]
+            foreach shape $::SHAPES {
+                lassign $shape l a b c d tag
+                if {$tag ne "fine" || $b > $yb + 1.0 || $d < $ya - 1.0} continue
+                set kept {}
+                foreach piece $pieces {
+                    lassign $piece p q
+                    if {$c + 1.0 <= $p || $a - 1.0 >= $q} { lappend kept $piece; continue }
+                    if {$a - 1.0 > $p + 1.0} { lappend kept [list $p [expr {$a - 1.0}]] }
+                    if {$c + 1.0 < $q - 1.0} { lappend kept [list [expr {$c + 1.0}] $q] }
+                }
+                set pieces $kept
+            }
+            foreach piece $pieces {
+                lassign $piece p q
+                R m2 $p $ya $q $yb
+                puts $out [format "wire %s %s m2 %.3f %.3f %.3f %.3f %.3f" $r $net $p $ym $q $ym [expr {$r1 - $r0}]]
+                for {set x [expr {$p + 0.5}]} {$x < $q - 0.4} {set x [expr {$x + 1.0}]} {
+                    set clear 1
+                    foreach j $joins($r,$net) { if {abs($j - $x) < 0.45} { set clear 0 } }
+                    if {!$clear} continue
+                    via v1 $x [expr {$Y($r) + $yc}]
+                    puts $out [format "via %s %s v1 %.3f %.3f 1" $r $net $x [expr {$Y($r) + $yc}]]
+                }
+            }
+        }
+    }
+
+    # loads: each cell's current, spread over its width; the chain's by its taps
+    foreach inst [lsort [array names AT]] {
+        lassign $AT($inst) cell x y mirror
+        set row ""
+        foreach r [array names Y] { if {abs($Y($r) - $y) < 0.01} { set row $r } }
+        set parts {}
+        if {$cell eq "dcdl_chain"} {
+            set gx $::GX($cell)
+            lappend parts [list chain.input [lindex $gx 0 0] [lindex $gx 1 1]]
+            for {set k 0} {$k < 16} {incr k} {
+                lappend parts [list chain.tap$k [lindex $gx [expr {2 + 4 * $k}] 0] [lindex $gx [expr {5 + 4 * $k}] 1]]
+            }
+            lappend parts [list chain.tail [lindex $gx end 0] [lindex $gx end 1]]
+        } else {
+            lappend parts [list [string range $inst 1 end] 0 $::CW($cell)]
+        }
+        foreach part $parts {
+            lassign $part group a b
+            foreach net {vss vdd} {
+                lassign $RAIL($net) r0 r1
+                puts $out [format "load %s %s %s %.3f %.3f %.3f" $group $row $net [expr {$x + $a}] [expr {$x + $b}] [expr {$y + ($r0 + $r1) / 2.0}]]
+            }
+        }
+    }
+    close $out
+
+    # supply ports on the first strap of each net
+    foreach {net number} {vdd 15 vss 16} {
+        foreach strap $straps {
+            lassign $strap sn xs
+            if {$sn eq $net} break
+        }
+        box values [g [expr {$xs - 0.5}]] [g [expr {$ytop - 2.0}]] [g [expr {$xs + 0.5}]] [g [expr {$ytop - 1.0}]]
+        label $net c m6
+        port make $number
+    }
+}
+
 # ---- the delay line ---------------------------------------------------------------------------------
 proc top {} {
     global W H AT
     load dcdl -silent
     select top cell
     erase
+    set ::RECORD 1
     set pitch 8.0            ;# rows 0.7 um apart: a tie's p+ keeps clear of the n-well below
     for {set r 0} {$r < 5} {incr r} { set Y($r) [expr {(4 - $r) * $pitch}] }
 
@@ -509,7 +789,7 @@ proc top {} {
     set x [expr {[lindex $AT(xmux4.0) 1] + $W(mux4) + 1.0}]
     place xdrive0 dcdl_drive $x $Y(4); set x [expr {$x + $W(drive) + 1.0}]
     for {set k 0} {$k < 7} {incr k} {
-        place xfine$k dcdl_fine $x $Y(4); set x [expr {$x + $W(fine) + 1.0}]
+        place xfine$k dcdl_fine $x $Y(4) [expr {$k % 2}]; set x [expr {$x + $W(fine) + 1.0}]
     }
     place xdrive1 dcdl_drive $x $Y(4); set x [expr {$x + $W(drive) + 1.0}]
     place xsplit dcdl_split $x $Y(4); set x4end [expr {$x + $W(split)}]
@@ -530,31 +810,20 @@ proc top {} {
     set y1 [expr {$Y(4) + $H + 0.35}]; set y2 [expr {$Y(4) - 0.35}]
     set f1 [list [pin xdrive0 y] [pin xdrive1 a]]; set f2 [list [pin xdrive1 y] [pin xsplit a]]
     for {set k 0} {$k < 7} {incr k} { lappend f1 [pin xfine$k f1]; lappend f2 [pin xfine$k f2] }
+    set ::TAG fine
     foreach x $f1 { R m3 [expr {$x - 0.13}] [expr {$Y(4) + 6.4}] [expr {$x + 0.13}] [expr {$y1 + 0.2}]; v3 $x $y1 }
     foreach x $f2 { R m3 [expr {$x - 0.13}] [expr {$y2 - 0.2}] [expr {$x + 0.13}] [expr {$Y(4) + 0.9}]; v3 $x $y2 }
     h4 [tcl::mathfunc::min {*}$f1] [tcl::mathfunc::max {*}$f1] $y1
     h4 [tcl::mathfunc::min {*}$f2] [tcl::mathfunc::max {*}$f2] $y2
+    set ::TAG ""
 
-    # rows: rails, n-well and ties run the whole row, over the gaps between cells
+    # rows: n-well and ties run the whole row, over the gaps between cells
     set xl [expr {-1.0 - $W(sel)}]
     for {set r 0} {$r < 5} {incr r} {
-        set y $Y($r)
         set a [expr {$r == 0 ? 0.0 : $xl}]
         set e [expr {$r == 0 ? $xend : ($r == 4 ? $x4end : [lindex $AT(xmux$r.[expr {(1 << (4 - $r)) - 1}]) 1] + $W(mux$r))}]
-        R nwell $a [expr {$y + 3.0}] $e [expr {$y + $H}]
-        # vss rails run left to the vss strap, vdd rails past it to the vdd strap
-        R m1 [expr {$xl - 2.0}] $y $e [expr {$y + 0.44}]
-        R m1 [expr {$xl - 4.0}] [expr {$y + 6.70}] $e [expr {$y + 7.14}]
-    }
-    # supply straps on Metal2 at the left: vss 1 um wide, vdd 1 um wide further out
-    set top [expr {$Y(0) + $H}]
-    R m2 [expr {$xl - 2.0}] 0 [expr {$xl - 1.0}] $top
-    R m2 [expr {$xl - 4.0}] 0 [expr {$xl - 3.0}] $top
-    for {set r 0} {$r < 5} {incr r} {
-        foreach dx {0.25 0.75} {
-            via v1 [expr {$xl - 2.0 + $dx}] [expr {$Y($r) + 0.22}]
-            via v1 [expr {$xl - 4.0 + $dx}] [expr {$Y($r) + 6.92}]
-        }
+        set ROWX($r) [list $a $e]
+        R nwell $a [expr {$Y($r) + 3.0}] $e [expr {$Y($r) + $H}]
     }
 
     # ports, in the schematic's order, on Metal4 pads over their pins (supplies on their straps)
@@ -564,12 +833,9 @@ proc top {} {
     # the splitter's outb is the line's out, as in the schematic
     port4 out 13 [pin xsplit outb] [expr {$Y(4) + 5.2}]
     port4 outb 14 [pin xsplit out] [expr {$Y(4) + 5.2}]
-    box values [g [expr {$xl - 3.6}]] 1.0 [g [expr {$xl - 3.4}]] 1.2
-    label vdd c m2
-    port make 15
-    box values [g [expr {$xl - 1.6}]] 1.0 [g [expr {$xl - 1.4}]] 1.2
-    label vss c m2
-    port make 16
+
+    set ::RECORD 0
+    supply_grid [array get Y] [array get ROWX] [expr {$xl - 8.0}] [expr {$x4end + 8.0}]
     save dcdl
 }
 
@@ -583,6 +849,7 @@ if {[catch {
     gds write dcdl.gds
 } problem]} {
     puts "Error: $problem"
+    puts $::errorInfo
     quit -noprompt
 }
 puts "DCDL LAYOUT WRITTEN"
