@@ -477,12 +477,11 @@ proc port4 {name n x y} {
 # ---- supply grid ------------------------------------------------------------------------------------
 # Every row's rails are Metal1 with Metal2 over them, stitched by a Via1 cut every micron, and run
 # from the straps at the left end to those at the right. TopMetal1 straps run down the whole block,
-# vss and vdd alternating every 5 um, and meet their own rail of every row through a stack of six
+# vss and vdd alternating every half tap, and meet their own rail of every row through a stack of six
 # cuts a level from Metal2 to Metal5 and two TopVia1 cuts; the level above feeds the straps. One
 # rail at 0.44 um carries 0.44 mA (1 mA/um for Metal1), against about 2.7 mA that the chain row
 # draws, so no rail may carry a row's current to its ends.
-set GRID(strap) 2.4
-set GRID(pitch) 5.0
+set GRID(strap) 3.0
 set GRID(cuts) 6
 # heights in a row: Metal1 and Metal2 rail, Metal3, Metal4 and Metal5 pads, cut centre. The pads
 # keep 0.22 um from the pins' Metal3 (up to 0.60 and from 6.60), from the Metal4 landings at 6.4
@@ -504,57 +503,67 @@ proc blocked {layer x1 y1 x2 y2 space} {
     return 0
 }
 
-# a via stack's lower levels (Metal2 to Metal5, cuts a level) centred at xc on net's rail of the
-# row at y0, with its TopVia1 pair at xs; 1 if it was drawn, 0 where the top level's wiring leaves
-# no room
-proc stack {net y0 xc xs joins cuts {draw 1}} {
+# A via stack on net's rail of the row at y0, under a strap at xs: parts is a list of {xc cuts
+# v5s}, each an array of cuts a level from Metal2 to Metal5 centred at xc with its Metal5 pad
+# reaching its TopVia1 cuts at v5s. Returns the stack's lines for dcdl_supply.txt, or nothing
+# where the top level's wiring leaves no room.
+proc stack {net y0 parts joins {draw 1}} {
     global RAIL
     lassign $RAIL($net) r0 r1 m3a m3b m4a m4b m5a m5b yc
-    set half [expr {($cuts * 0.42 - 0.22) / 2.0 + 0.05}]
-    set a [expr {min($xc - $half, $xs - 0.73)}]; set b [expr {max($xc + $half, $xs + 0.73)}]
-    if {[blocked m3 [expr {$xc - $half}] [expr {$y0 + $m3a}] [expr {$xc + $half}] [expr {$y0 + $m3b}] 0.22]} { return 0 }
-    if {[blocked m4 [expr {$xc - $half}] [expr {$y0 + $m4a}] [expr {$xc + $half}] [expr {$y0 + $m4b}] 0.22]} { return 0 }
-    if {[blocked m5 $a [expr {$y0 + $m5a}] $b [expr {$y0 + $m5b}] 0.30]} { return 0 }
-    foreach j $joins { if {abs($j - $xc) < $half + 0.25} { return 0 } }
-    if {!$draw} { return 1 }
-    R m3 [expr {$xc - $half}] [expr {$y0 + $m3a}] [expr {$xc + $half}] [expr {$y0 + $m3b}]
-    R m4 [expr {$xc - $half}] [expr {$y0 + $m4a}] [expr {$xc + $half}] [expr {$y0 + $m4b}]
-    R m5 $a [expr {$y0 + $m5a}] $b [expr {$y0 + $m5b}]
-    for {set i 0} {$i < $cuts} {incr i} {
-        set x [expr {$xc - $half + 0.15 + 0.42 * $i}]
-        foreach v {v2 v3 v4} { via $v $x [expr {$y0 + $yc}] }
+    set shapes {}
+    foreach part $parts {
+        lassign $part xc cuts v5s
+        set half [expr {($cuts * 0.42 - 0.22) / 2.0 + 0.05}]
+        set a [expr {$xc - $half}]; set b [expr {$xc + $half}]
+        foreach v $v5s { set a [expr {min($a, $v - 0.31)}]; set b [expr {max($b, $v + 0.31)}] }
+        if {[blocked m3 [expr {$xc - $half}] [expr {$y0 + $m3a}] [expr {$xc + $half}] [expr {$y0 + $m3b}] 0.22]} { return {} }
+        if {[blocked m4 [expr {$xc - $half}] [expr {$y0 + $m4a}] [expr {$xc + $half}] [expr {$y0 + $m4b}] 0.22]} { return {} }
+        if {[blocked m5 $a [expr {$y0 + $m5a}] $b [expr {$y0 + $m5b}] 0.25]} { return {} }
+        foreach j $joins { if {$j > $a - 0.25 && $j < $b + 0.25} { return {} } }
+        lappend shapes [list $xc $cuts $v5s $half $a $b]
     }
-    foreach dx {-0.42 0.42} {
-        R v5 [expr {$xs + $dx - 0.31}] [expr {$y0 + $m5a}] [expr {$xs + $dx + 0.31}] [expr {$y0 + $m5b}]
-    }
-    set yc [expr {$y0 + $yc}]
     set y3 [expr {$y0 + ($m3a + $m3b) / 2.0}]; set y4 [expr {$y0 + ($m4a + $m4b) / 2.0}]
-    set y5 [expr {$y0 + ($m5a + $m5b) / 2.0}]
-    set ::STACK [list \
-        [format "via v2 %.3f %.3f %d" $xc $yc $cuts] \
-        [format "wire m3 %.3f %.3f %.3f %.3f %.3f" [expr {$xc - $half}] $y3 [expr {$xc + $half}] $y3 [expr {$m3b - $m3a}]] \
-        [format "via v3 %.3f %.3f %d" $xc $yc $cuts] \
-        [format "wire m4 %.3f %.3f %.3f %.3f %.3f" [expr {$xc - $half}] $y4 [expr {$xc + $half}] $y4 [expr {$m4b - $m4a}]] \
-        [format "via v4 %.3f %.3f %d" $xc $yc $cuts] \
-        [format "wire m5 %.3f %.3f %.3f %.3f %.3f" $a $y5 $b $y5 [expr {$m5b - $m5a}]] \
-        [format "via v5 %.3f %.3f 2" $xs $y5]]
-    return 1
-}
-
-# where net's rails of a row that ends at e stop: at the far edge of the last strap of net that
-# starts before e, so the row's last cells are fed from a strap at its end
-proc rail_end {straps net e} {
-    set xe $e
-    foreach strap $straps {
-        lassign $strap sn xs
-        if {$sn eq $net && $xs - $::GRID(strap) / 2.0 <= $e} { set xe [expr {max($xe, $xs + $::GRID(strap) / 2.0)}] }
+    set y5 [expr {$y0 + ($m5a + $m5b) / 2.0}]; set yv [expr {$y0 + $yc}]
+    set lines {}
+    foreach shape $shapes {
+        lassign $shape xc cuts v5s half a b
+        if {$draw} {
+            R m3 [expr {$xc - $half}] [expr {$y0 + $m3a}] [expr {$xc + $half}] [expr {$y0 + $m3b}]
+            R m4 [expr {$xc - $half}] [expr {$y0 + $m4a}] [expr {$xc + $half}] [expr {$y0 + $m4b}]
+            R m5 $a [expr {$y0 + $m5a}] $b [expr {$y0 + $m5b}]
+            for {set i 0} {$i < $cuts} {incr i} {
+                set x [expr {$xc - $half + 0.15 + 0.42 * $i}]
+                foreach v {v2 v3 v4} { via $v $x $yv }
+            }
+            foreach v $v5s { R v5 [expr {$v - 0.31}] [expr {$y0 + $m5a}] [expr {$v + 0.31}] [expr {$y0 + $m5b}] }
+        }
+        lappend lines [format "via v2 %.3f %.3f %d" $xc $yv $cuts] \
+            [format "wire m3 %.3f %.3f %.3f %.3f %.3f" [expr {$xc - $half}] $y3 [expr {$xc + $half}] $y3 [expr {$m3b - $m3a}]] \
+            [format "via v3 %.3f %.3f %d" $xc $yv $cuts] \
+            [format "wire m4 %.3f %.3f %.3f %.3f %.3f" [expr {$xc - $half}] $y4 [expr {$xc + $half}] $y4 [expr {$m4b - $m4a}]] \
+            [format "via v4 %.3f %.3f %d" $xc $yv $cuts] \
+            [format "wire m5 %.3f %.3f %.3f %.3f %.3f" $a $y5 $b $y5 [expr {$m5b - $m5a}]]
+        foreach v $v5s { lappend lines [format "via v5 %.3f %.3f 1" $v $y5] }
     }
-    return $xe
+    return $lines
 }
 
-# the grid over rows at heights y (row -> y) between xl and xr, and its description for the
-# supply measurement (pitar/supply_grid.py) in dcdl_supply.txt
-proc supply_grid {ylist rowlist xl xr} {
+# A stack of six cuts a level centred on the strap, or, where a route between rows crosses the rail
+# at the strap's centre, two of three cuts a level on either side of it; both are symmetric about
+# the strap, so a mux whose two inputs mirror each other keeps them equal.
+proc stacks {net y0 xs joins {draw 1}} {
+    set lines [stack $net $y0 [list [list $xs $::GRID(cuts) [list [expr {$xs - 0.42}] [expr {$xs + 0.42}]]]] $joins $draw]
+    if {![llength $lines]} {
+        set lines [stack $net $y0 [list [list [expr {$xs - 1.04}] 3 [expr {$xs - 0.78}]] \
+                                        [list [expr {$xs + 1.04}] 3 [expr {$xs + 0.78}]]] $joins $draw]
+    }
+    return $lines
+}
+
+# the grid over rows at heights y (row -> y) between xl and xr, on a lattice of pitch (the taps')
+# from base, and its description for the supply measurement (pitar/supply_grid.py) in
+# dcdl_supply.txt
+proc supply_grid {ylist rowlist xl xr base pitch} {
     global GRID RAIL AT H
     array set Y $ylist
     array set ROWX $rowlist
@@ -577,40 +586,19 @@ proc supply_grid {ylist rowlist xl xr} {
         }
     }
 
-    # straps near an even pitch, each moved by up to 0.9 um to where the most rows take a stack
-    # (the routes between rows cross the rails on Metal5), and 1.64 um apart at least
+    # Straps every half tap from the first tap's output, vss and vdd alternating, so that every tap
+    # sees the same straps and stacks over it, and every mux of a level has a vdd strap on its axis
+    # of symmetry (on a 5 um pitch the tap nets' wiring spread by 0.5 fF). The routes between rows
+    # leave the taps and the muxes on those axes too, and so cross the rails under the straps.
+    set half [expr {$pitch / 2.0}]
     set straps {}
-    set n [expr {int(floor(($xr - $xl - $GRID(strap)) / $GRID(pitch)))}]
-    set last -1e9
-    for {set i 0} {$i <= $n} {incr i} {
-        set net [expr {$i % 2 ? "vdd" : "vss"}]
-        set nominal [expr {$xl + $GRID(strap) / 2.0 + $i * $GRID(pitch)}]
-        set best ""; set most -1
-        foreach dx {0 -0.1 0.1 -0.2 0.2 -0.3 0.3 -0.4 0.4 -0.5 0.5 -0.6 0.6 -0.7 0.7 -0.8 0.8 -0.9 0.9} {
-            set xs [g [expr {$nominal + $dx}]]
-            if {$xs < $last + $GRID(strap) + 1.64 || ($i == 0 && $dx != 0)} continue
-            set fits 0
-            foreach r [array names Y] {
-                if {![info exists joins($r,$net)]} { set joins($r,$net) {} }
-                foreach c {0 -0.42 0.42 -0.84 0.84 -1.26 1.26 -1.68 1.68} {
-                    if {[stack $net $Y($r) [expr {$xs + $c}] $xs $joins($r,$net) 3 0]} { incr fits; break }
-                }
-            }
-            if {$fits > $most} { set most $fits; set best $xs }
-        }
-        lappend straps [list $net $best]
-        set last $best
+    set m [expr {int(ceil(($xl + $GRID(strap) / 2.0 - $base) / $half))}]
+    for {} {$base + $m * $half <= $xr} {incr m} {
+        lappend straps [list [expr {$m % 2 ? "vdd" : "vss"}] [g [expr {$base + $m * $half}]]]
     }
 
-    # a strap past every row's end is left out
-    set kept {}
-    foreach strap $straps {
-        lassign $strap net xs
-        set used 0
-        foreach r [array names Y] { if {$xs - $GRID(strap) / 2.0 <= [lindex $ROWX($r) 1]} { set used 1 } }
-        if {$used} { lappend kept $strap }
-    }
-    set straps $kept
+    # rails run over every row's full width, so that the last mux of a level sees the same rails
+    # under its routes as the others
     set x1 [expr {[lindex $straps end 1] + $GRID(strap) / 2.0}]
 
     # A strap over the fine nodes' wiring stops 1 um above it: over their buses the straps added
@@ -630,21 +618,12 @@ proc supply_grid {ylist rowlist xl xr} {
         puts $out [format "pin %s m6 %.3f %.3f" $net $xs [expr {$y0 + 0.1}]]
         puts $out [format "pin %s m6 %.3f %.3f" $net $xs [expr {$ytop - 0.1}]]
         foreach r [lsort [array names Y]] {
-            if {$xs - $GRID(strap) / 2.0 > [lindex $ROWX($r) 1]} continue
             if {$Y($r) + [lindex $RAIL($net) 6] - 0.32 < $y0} continue
             if {![info exists joins($r,$net)]} { set joins($r,$net) {} }
-            # the lower levels may move off the strap's centre, where a route passes there
-            # and a stack of fewer cuts takes a narrower gap
-            set done 0
-            foreach cuts [list $GRID(cuts) 4 3] {
-                foreach dx {0 -0.42 0.42 -0.84 0.84 -1.26 1.26 -1.68 1.68} {
-                    if {[stack $net $Y($r) [expr {$xs + $dx}] $xs $joins($r,$net) $cuts]} { set done 1; break }
-                }
-                if {$done} break
-            }
-            if {$done} {
+            set lines [stacks $net $Y($r) $xs $joins($r,$net)]
+            if {[llength $lines]} {
                 incr drawn
-                foreach line $::STACK {
+                foreach line $lines {
                     lassign $line kind layer
                     puts $out "$kind $r $net [lrange $line 1 end]"
                 }
@@ -662,7 +641,7 @@ proc supply_grid {ylist rowlist xl xr} {
             lassign $RAIL($net) r0 r1 m3a m3b m4a m4b m5a m5b yc
             set ya [expr {$Y($r) + $r0}]; set yb [expr {$Y($r) + $r1}]
             set ym [expr {($ya + $yb) / 2.0}]
-            set xe [rail_end $straps $net [lindex $ROWX($r) 1]]
+            set xe $x1
             R m1 $x0 $ya $xe $yb
             puts $out [format "wire %s %s m1 %.3f %.3f %.3f %.3f %.3f" $r $net $x0 $ym $xe $ym [expr {$r1 - $r0}]]
             set pieces [list [list $x0 $xe]]
@@ -835,7 +814,8 @@ proc top {} {
     port4 outb 14 [pin xsplit out] [expr {$Y(4) + 5.2}]
 
     set ::RECORD 0
-    supply_grid [array get Y] [array get ROWX] [expr {$xl - 8.0}] [expr {$x4end + 8.0}]
+    supply_grid [array get Y] [array get ROWX] [expr {$xl - 8.0}] [expr {$x4end + 8.0}] \
+        [pin xchain b0] [expr {[pin xchain b1] - [pin xchain b0]}]
     save dcdl
 }
 

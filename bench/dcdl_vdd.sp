@@ -1,0 +1,97 @@
+PITAR delay line: supply sensitivity at codes 0, 64 and 127, each code held
+
+.param tper=1n tclk=1n dvclk=0
+.csparam tper={tper} tclk={tclk}
+.csparam supply={vdd}
+
+* supplies, the line's own moved by dvclk in mV, which dcdl_held.inc also gives the pad, clk_rx and the spine
+vdd vdd 0 {vdd}
+vclk vdd_line 0 {vdd+dvclk/1000}
+
+.include dcdl_held.inc
+
+.control
+set num_threads=1
+save v(pad) v(in) v(out) v(outb) v(vdd)
+
+* The clock starts at 1 ns from a pad resting at vdd/2, so clk_rx's coupling starts near its running
+* charge. Edges on out and outb are counted from the first launch on in. The line's own start-up
+* edges end before it (the last leaves outb at 1.1 ns at ss), and a run stops if out or outb moves
+* between 0.2 ns before that launch and 0.3 ns after it, which is less than the line's shortest delay.
+let counted = tclk - 0.1e-9
+let vh = supply/2
+let supply_stop = tclk + 7*tper + 5e-9
+
+* Supply sensitivity from two runs with vdd_line 10 mV up and down, for the line alone (in to out)
+* and for the clock path from the pad (pad to out). Each delay is the mean over rising launches 4 to 7:
+* at tt, ss and ff that mean is within 5% of the value 30 launches in, where a single early launch
+* can be 10% off at ff. Alternate cycles differ by about 1 ps at ff, because the divider on clk_rx's
+* det output toggles every other cycle, so the mean takes an even number of launches.
+foreach code 0 64 127
+  foreach millivolts 10 -10
+    alterparam dvclk=$millivolts
+    reset
+    foreach name vsel0 vsel1 vsel2 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
+      if $code = 127
+        alter $name dc = $&supply
+      else
+        alter $name dc = 0
+      end
+    end
+    if $code > 0
+      alter vsel3 dc = $&supply
+    end
+    tran 20p $&supply_stop uic
+
+    let t_first = -1
+    meas tran t_first when v(in)=$&vh rise=1 td=$&counted > /dev/null
+    if t_first < 0
+      echo "Error: no launch on in with code $code and vdd_line moved by $millivolts mV"
+      quit 1
+    end
+    let quiet = t_first - 0.2e-9
+    let t_moved = 1
+    meas tran t_moved when v(out)=$&vh cross=1 td=$&quiet > /dev/null
+    if t_moved < t_first + 0.3e-9
+      echo "Error: the line's start-up reaches the first launch with code $code and vdd_line moved by $millivolts mV"
+      quit 1
+    end
+
+    let line_sum = 0
+    let path_sum = 0
+    let launch = 4
+    while launch <= 7
+      let t_pad = -1
+      let t_in = -1
+      let t_out = -1
+      meas tran t_in when v(in)=$&vh rise=$&launch td=$&counted > /dev/null
+      meas tran t_out when v(out)=$&vh rise=$&launch td=$&t_first > /dev/null
+
+      * the pad edge that launched it: clk_rx and the spine take less than a period, and the
+      * squelch latches may hold the first pad edges back, so pad edges are not counted
+      let pad_from = t_in - tper
+      meas tran t_pad when v(pad)=$&vh rise=1 td=$&pad_from > /dev/null
+      if t_pad < 0 or t_in < 0 or t_out < 0 or t_pad > t_in
+        echo "Error: no launch $&launch with code $code and vdd_line moved by $millivolts mV"
+        quit 1
+      end
+      let line_sum = line_sum + t_out - t_in
+      let path_sum = path_sum + t_out - t_pad
+      let launch = launch + 1
+    end
+    let line_delay = line_sum/4*1e12
+    let path_delay = path_sum/4*1e12
+    if $millivolts > 0
+      set line_up = "$&line_delay"
+      set path_up = "$&path_delay"
+    else
+      set line_down = "$&line_delay"
+      set path_down = "$&path_delay"
+    end
+  end
+  let supply_ps_per_mv_$code = ($line_down - $line_up)/20
+  let path_ps_per_mv_$code = ($path_down - $path_up)/20
+  print supply_ps_per_mv_$code path_ps_per_mv_$code
+end
+.endc
+.end
