@@ -240,7 +240,10 @@ foreach name vsel0 vsel1 vsel2 vsel3 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 v
   let bit = bit + 1
 end
 
-tran 20p $&stop uic
+* The largest step is 19 ps, not 20: the codes of one tap change whole half periods apart, and on a
+* 20 ps grid a time point fell within 3e-21 s of a code pin's corner at ss, where ngspice stopped with
+* "timestep too small" (at 146.8 ns, and in run 52's first mismatch sample at 147 ns).
+tran 20p $&stop 0 19p uic
 let vh = mean(v(vdd))/2
 
 * 20-80% edges at in over 20 cycles after the settling time, to be read beside the clock receiver

@@ -395,16 +395,16 @@ proc leaf_cells {} {
     # a, because beside a's pin line it put 0.88 fF between the driver's input and f1
     set W(drive) [cell dcdl_drive [list [list 1.365 0.455 0.18 [invcols 4 a y]]] \
         {{a {0 1 -0.35} 1} {y {0 6 0} 1}}]
-    # fine unit: enable inverters 0.6/0.3, switches 0.8/0.8, loads 0.52 at L 0.2 on each node.
+    # fine unit: enable inverters 0.6/0.3, switches 0.8/0.8, loads 0.56 at L 0.2 on each node.
     # f1 and f2 sit at the unit's two ends, each beside its own switch and load, and the enable
     # inverters and their joins in the middle, so the two nodes carry mirror-image wiring (with
     # the enable joins beside f1's pin, f1 had 11.6 fF into the enable gates and 25.4 fF against
     # f2's 14.8)
     set W(fine) [cell dcdl_fine [list \
         {0.8 0.8 0.13 {{f1 f1} {enb enp} {load1 load1}}} \
-        {0.52 0.52 0.2 {{vdd vss} {load1 load1} {vdd vss}}} \
+        {0.56 0.56 0.2 {{vdd vss} {load1 load1} {vdd vss}}} \
         {0.6 0.3 0.13 {{enb enb} {en en} {vdd vss} {enb enb} {enp enp}}} \
-        {0.52 0.52 0.2 {{vdd vss} {load2 load2} {vdd vss}}} \
+        {0.56 0.56 0.2 {{vdd vss} {load2 load2} {vdd vss}}} \
         {0.8 0.8 0.13 {{load2 load2} {enb enp} {f2 f2}}}] \
         {{f1 {0 0 -0.2} 1} {load1 {1 1 0} 0} {en {2 1 0} 1} {enb {2 3 0} 0} {enp {2 4 0.3} 0} \
          {load2 {3 1 0} 0} {f2 {4 2 0.2} 1}}]

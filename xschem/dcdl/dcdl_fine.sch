@@ -46,13 +46,13 @@ C {lab_pin.sym} 720 110 0 1 {name=l22 lab=f1}
 C {lab_pin.sym} 720 170 0 1 {name=l23 lab=load1}
 C {lab_pin.sym} 720 140 0 1 {name=l24 lab=vdd}
 T {p half of the switch} 770 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M7 l=0.2u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M7 l=0.2u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l25 lab=load1}
 C {lab_pin.sym} 1020 -30 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l28 lab=vss}
 T {seven on give about 7/8 of a tap over f1 and f2 on the drawn line, so a carry sits near a fine step and centred in its limits under mismatch; L 0.2 for matching} 1070 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=M8 l=0.2u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=M8 l=0.2u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 140 0 0 {name=l29 lab=load1}
 C {lab_pin.sym} 1020 110 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1020 170 0 1 {name=l31 lab=vdd}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 1420 110 0 1 {name=l38 lab=f2}
 C {lab_pin.sym} 1420 170 0 1 {name=l39 lab=load2}
 C {lab_pin.sym} 1420 140 0 1 {name=l40 lab=vdd}
 T {p half of the switch} 1470 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M11 l=0.2u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M11 l=0.2u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l41 lab=load2}
 C {lab_pin.sym} 1720 -30 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1720 30 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1720 0 0 1 {name=l44 lab=vss}
 T {as on f1} 1770 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 140 0 0 {name=M12 l=0.2u w=0.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 140 0 0 {name=M12 l=0.2u w=0.56u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 140 0 0 {name=l45 lab=load2}
 C {lab_pin.sym} 1720 110 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1720 170 0 1 {name=l47 lab=vdd}
