@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep model-speed channel plots clean
+.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel plots clean
 
 all: netlists layout lint
 
@@ -96,6 +96,44 @@ dcdl-sweep: all
 	python3 -m pitar.dcdl_steps $(SWEEP_RUNS).steps/spec/dcdl/$(CORNER)/dcdl_delays.txt \
 	  $(SWEEP_RUNS).steps/spec/dcdl/$(CORNER)/dcdl_measured.txt \
 	  $(SWEEP_RUNS).sweep/spec/dcdl_sweep/$(CORNER)/dcdl_delays.txt
+
+# delay line: the step and span benches on Magic's high-capacitance wiring at ss and its
+# low-capacitance wiring at ff, one corner after the other, each with JOBS cores. A missed row at
+# ss must not keep the ff runs from starting, so the target fails only after both.
+WIRING_RUNS = build/signoff/dcdl_wiring
+dcdl-wiring: all build/extracted/dcdl_hc_merged.spice build/extracted/dcdl_lc_merged.spice
+	status=0; \
+	signoff sim signoff/pitar.toml dcdl dcdl_span --corner ss --samples 0 -j $(JOBS) \
+	  -D dcdl_extracted=build/extracted/dcdl_hc_merged.spice --out $(WIRING_RUNS)_hc || status=$$?; \
+	signoff sim signoff/pitar.toml dcdl dcdl_span --corner ff --samples 0 -j $(JOBS) \
+	  -D dcdl_extracted=build/extracted/dcdl_lc_merged.spice --out $(WIRING_RUNS)_lc || status=$$?; \
+	exit $$status
+
+# The variants come from the kit's extraction style (ngspice(hrhc) and ngspice(lrlc)), run on the same
+# GDS as the nominal netlist. Their net names are Magic's own, since only signoff's extraction
+# renames nets to the schematic's, so they are checked on the ports and the device count alone.
+build/extracted/dcdl_hc.spice: VARIANT = hrhc
+build/extracted/dcdl_lc.spice: VARIANT = lrlc
+build/extracted/dcdl_hc.spice build/extracted/dcdl_lc.spice: build/layout/dcdl.gds build/extracted/dcdl_merged.spice layout/extract_variant.tcl
+	rm -rf $(basename $@) && mkdir -p $(basename $@)
+	cd $(basename $@) && VARIANT=$(VARIANT) GDS=../../layout/dcdl.gds NETLIST=../$(notdir $@) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract_variant.tcl > extract.log 2>&1 < /dev/null
+	@grep -q 'DCDL VARIANT EXTRACTED' $(basename $@)/extract.log || { echo "Magic did not extract $@ (see $(basename $@)/extract.log)"; rm -f $@; exit 1; }
+	@cmp -s <(grep '^\.subckt' $@) <(grep '^\.subckt' build/extracted/dcdl.spice) || { echo "$@: ports differ from build/extracted/dcdl.spice"; rm -f $@; exit 1; }
+	@[ "$$(grep -c '^X' $@)" = "$$(grep -c '^X' build/extracted/dcdl.spice)" ] || { echo "$@: transistor count differs from build/extracted/dcdl.spice"; rm -f $@; exit 1; }
+
+build/extracted/dcdl_hc_merged.spice build/extracted/dcdl_lc_merged.spice: build/extracted/dcdl_%_merged.spice: build/extracted/dcdl_%.spice pitar/merge_fingers.py
+	python3 -m pitar.merge_fingers $< $@
+
+# delay line: ten mismatch samples at ss on Magic's netlist with every finger its own device, about
+# two CPU hours
+dcdl-mismatch-magic: all
+	signoff sim signoff/pitar.toml dcdl --corner ss --samples 10 -j $(JOBS) \
+	  -D dcdl_extracted=build/extracted/dcdl.spice --out build/signoff/dcdl_mismatch_magic
+
+# delay line, drawn: supply sensitivity at codes 0, 64 and 127 at every corner, on Magic's netlist
+dcdl-vdd: all
+	signoff sim signoff/dcdl.toml dcdl_vdd --corner tt,ss,ff -j $(JOBS) --out build/signoff/dcdl_vdd
 
 # the lane model's bits a second on a made-up lane, a benchmark to record, never a test
 model-speed:

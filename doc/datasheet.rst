@@ -181,9 +181,11 @@ Delay line layout
 .. image:: img/dcdl_layout.png
    :width: 100%
 
-The delay line is drawn by one Magic script, ``layout/dcdl.tcl``, and ``make layout`` builds it (the plot comes from ``make plots``, on commit 51bcc8e). Its rows, from the top: the chain in one cell (input inverter, lead stage, 16 taps of chain inverter, tap buffer, chain inverter and the buffer's copy, and the tail stage); the eight first-level muxes, each centred under its two taps; the four second-level and the two third-level muxes, each centred between its two sources; and the last mux, the first fine-node driver, the seven fine units at one pitch, the second driver and the phase splitter. The four select buffers sit at the left of the mux rows, and the vss and vdd straps on Metal2 at the far left. Every cell is one row of fingers between its vss rail and its vdd rail, which is the clock path's own supply (vdd_clk in the lane), with a substrate tie and an n-well tie along its rails. The f1 bus runs just above the bottom row and the f2 bus just below it, so that neither runs beside the other or over another net.
+The delay line is drawn by one Magic script, ``layout/dcdl.tcl``, and ``make layout`` builds it (the plot comes from ``make plots``, on commit 335adfd; TopMetal1 is hatched). Its rows, from the top: the chain in one cell (input inverter, lead stage, 16 taps of chain inverter, tap buffer, chain inverter and the buffer's copy, and the tail stage); the eight first-level muxes, each centred under its two taps; the four second-level and the two third-level muxes, each centred between its two sources; and the last mux, the first fine-node driver, the seven fine units at one pitch (every other one mirrored), the second driver and the phase splitter. The four select buffers sit at the left of the mux rows. Every cell is one row of fingers between its vss rail and its vdd rail, which is the clock path's own supply (vdd_clk in the lane), with a substrate tie and an n-well tie along its rails. The f1 bus runs just above the bottom row and the f2 bus just below it, so that neither runs beside the other or over another net.
 
-The 16 tap-to-mux routes are one shape: the tap buffer's pin, a 2.5 um drop on Metal5 and a 0.09 um run on Metal4 into the mux, whose two inputs are mirror images; their extracted capacitance is 6.31 to 6.38 fF. Each pair of routes into a mux of the next levels is a mirror pair in the same way.
+The 16 tap-to-mux routes are one shape: the tap buffer's pin, a 2.5 um drop on Metal5 and a 0.09 um run on Metal4 into the mux, whose two inputs are mirror images. Each pair of routes into a mux of the next levels is a mirror pair in the same way. Over the 16 taps t, h and b each agree within 0.05 fF, and the first-level mux outputs within 0.03 fF.
+
+The supplies come in on TopMetal1 straps, 3 um wide and one every half tap (4.68 um), vss and vdd alternating, which run down the whole block and are the block's supply pins; the level above lands on them. Each strap meets its own rail of every row through a stack of six cuts a level from Metal2 to Metal5 and two TopVia1 cuts, or, where a route between rows crosses the rail under the strap, two stacks of three cuts a level on either side of it. The rails are Metal1 with Metal2 over them, joined by a Via1 cut every micron, across the block's full width. The straps stop 1 um above the fine nodes' buses, and nothing of the grid comes within 1 um of their wiring, so f1 and f2 carry 14.47 and 13.61 fF.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +194,10 @@ The 16 tap-to-mux routes are one shape: the tap buffer's pin, a 2.5 um drop on M
      - Value
      - Run
    * - Area, bounding box (um2)
-     - 7160 (176.8 x 40.5 um)
-     - ``signoff run signoff/dcdl.toml`` (the README's run 51)
+     - 7692 (187.7 x 41.0 um)
+     - ``signoff run signoff/dcdl.toml`` (the README's run 59)
    * - Wiring capacitance, all nets, Magic's capacitance-only extraction (fF)
-     - 932
+     - 1264
      - same
    * - Transistors: drawn fingers, and instances after the merge
      - 1230, 372
@@ -211,31 +213,72 @@ Schematic beside extracted, the same sizes; the schematic carries no wiring at a
      - ss
      - ff
    * - Delay range (ps), schematic and extracted
-     - 1814, 1586
-     - 2521, 2224
-     - 1354, 1168
+     - 1815, 1595
+     - 2524, 2241
+     - 1355, 1174
    * - Smallest and largest step (ps), schematic
-     - 10.79, 34.83
-     - 15.45, 48.19
-     - 7.47, 26.35
+     - 11.2, 31.81
+     - 16.10, 43.93
+     - 7.30, 23.87
    * - Smallest and largest step (ps), extracted
-     - 9.71, 13.56
-     - 15.50, 23.58
-     - 7.63, 11.65
+     - 10.5, 14.11
+     - 13.6, 22.4
+     - 7.71, 12.77
    * - outb - out at codes 0, 64 and 127 (ps), schematic
-     - -1.4, -1.7, 0.9
-     - 1.8, 11.5, 19.6
-     - -0.6, 0.1, 2.4
+     - -1.9, -1.8, 1.3
+     - 1.5, 11.4, 19.9
+     - -1.4, 0.0, 1.8
    * - outb - out at codes 0, 64 and 127 (ps), extracted
-     - -6.1, -4.6, -1.9
-     - -14.5, -9.3, 2.0
-     - -3.3, -1.7, 0.7
+     - -3.8, -2.2, -2.8
+     - -8.2, -3.1, 3.4
+     - -2.3, 0.0, 2.1
    * - Energy a clock cycle (pJ), schematic and extracted
-     - 6.09, 5.39
-     - 5.29, 4.71
-     - 6.99, 6.15
+     - 6.08, 5.45
+     - 5.29, 4.76
+     - 6.99, 6.23
 
-The extracted figures are the README's run 51 and the schematic ones its run 52 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1170 ps of range at ff in the line's own configuration, against 1168 ps on the merged one. The schematic with these sizes misses the largest step at every corner: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge.
+The extracted figures are the README's run 54 and the schematic ones its run 59 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). The schematic with these sizes misses the largest step at every corner but ff: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge.
+
+Delay line supply grid
+~~~~~~~~~~~~~~~~~~~~~~
+
+The supply bench (``dcdl_supply``) runs the extracted line with codes 0 and 127 held, its clock through the pad, clk_rx and the spine and its lane loads in place, and gives every cell group (each tap, mux, select buffer, fine unit, driver and the splitter) its own supply probe. Each group's current is its mean over four clock periods from 6 ns after the clock starts, the larger of the two codes. ``pitar/supply_grid.py`` then solves the drawn supply wiring, as ``layout/dcdl.tcl`` writes it while it draws (``build/layout/dcdl_supply.txt``), with each group's current spread over its width along its rails and the straps' ends held at the supply. The worst current of a wire and of a via cut in each row, and the worst drop from the straps to a cell group's rail, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst wire (mA), ss / ff
+     - Worst via cut (mA), ss / ff
+     - Worst drop (mV), ss / ff
+   * - 0, chain
+     - 0.113 / 0.118
+     - 0.027 / 0.032
+     - 2.30 / 0.71
+   * - 1, first-level muxes
+     - 0.037 / 0.038
+     - 0.006 / 0.008
+     - 0.58 / 0.18
+   * - 2, second-level muxes
+     - 0.028 / 0.031
+     - 0.004 / 0.005
+     - 0.32 / 0.11
+   * - 3, third-level muxes
+     - 0.071 / 0.081
+     - 0.008 / 0.010
+     - 1.19 / 0.47
+   * - 4, last mux, fine stage, splitter
+     - 0.095 / 0.102
+     - 0.017 / 0.022
+     - 1.56 / 0.54
+   * - TopMetal1 straps
+     - 0.217 / 0.262
+     - (none)
+     - 0.012 / 0.006
+
+Every worst wire is a 0.44 um Metal1 rail, whose limit is 0.44 mA, and every via cut's limit is 0.4 mA, so the worst wire carries 0.27 of its limit and the worst cut 0.08 (own rows ``dcdl_supply_wire`` and ``dcdl_supply_via``, at most 1); the worst drop, 2.30 mV at ss, holds the own row ``dcdl_supply_drop`` at most 5 mV. The line draws 4.70, 4.34 and 5.12 mA at tt, ss and ff. Figures from the README's run 54, on the extracted line.
+
+The limits are average DC currents for 11 years at 105 C (SG13G2 Process Specification, section Maximum Current Densities): Metal1 1 mA/um of width over 0.36 um wide, Metal2 to Metal5 2 mA/um over 0.3 um, TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. ss runs at 125 C, above the temperature that the limits are given for, and is held to them all the same. Sheet resistances are the process specification's (section Sheet Resistances; typical, minimum and maximum Metal1 110, 85 and 135 mohm/sq, Metal2 to Metal5 88, 73 and 103, TopMetal1 18), and a cut's resistance is that of the kit's Magic extraction rules (9, 5 and 20 ohm for Via1 to Via4, 2.2, 1.0 and 4.0 ohm for TopVia1). tt takes the typical values, ss the highest and ff the lowest, and metal resistance grows by 0.3% a kelvin from 25 C. The drops are static: the bench sees the grid's resistance only through this solve, since the extraction is capacitance only and every other bench drives the supplies as ideal sources.
 
 Channel
 -------

@@ -238,6 +238,21 @@ A half of the tree that drives the other's neighbour
 Skew of the splitter on the drawn line
    outb trailed out by 7 ps at tt and 5 ps at ss from code 0 on the drawn line, where the schematic was within 3 ps: its wiring slows the inverting arm more than the pass arm. The inverting arm went from 1.2/0.6 to 1.4/0.7 um (1.6/0.8 overshot to -24 ps at ss, README run 50). With the kept fine loads outb - out runs from -6.1 to -1.9 ps at tt, from -14.5 to +2.0 ps at ss and from -3.3 to +0.7 ps at ff over codes 0, 64 and 127 (run 51); the drift along the chain at ss (16.5 ps over 127 codes) is the taps' own, and the schematic drifted 10.8 ps there.
 
+Supply rails over their current density
+   The first drawing fed each row's Metal1 rails, 0.44 um wide, from Metal2 straps at the left end only, through two Via1 cuts a rail. The chain row draws about 2.7 mA on average, where such a rail carries 0.44 mA and a cut 0.4 mA (SG13G2 Process Specification, section Maximum Current Densities), and its 157 um of rail would have left the far taps tens of mV low. No bench could show it, because the extraction is capacitance only and every bench drives the supplies as ideal sources. The line now carries a grid: TopMetal1 straps 3 um wide every half tap (4.68 um), vss and vdd alternating, run down the whole block, and each meets its own rail of every row through a stack of six cuts a level from Metal2 to Metal5 and two TopVia1 cuts. Metal2 runs over every rail, joined to it by a Via1 cut every micron, and the level above feeds the straps. The supply bench (``dcdl_supply``) measures each cell group's current with codes 0 and 127 held and solves the drawn wiring for it (``pitar/supply_grid.py``, from the wiring that ``layout/dcdl.tcl`` writes as it draws). At ss and ff the worst wire carries 0.27 of its limit (row 0's Metal1 rail, 0.118 mA at ff), the worst cut 0.08 of its limit, and the worst static drop from the straps is 2.30 mV at ss, at a tap of row 0 (README, run 54); most of the drop lies in the via stacks at the high variant's 20 ohm a cut. The grid added about 0.3 fF to each tap node and 1.3 to 1.7 fF to each mux output, and took the block from 7160 to 7692 um2.
+
+Straps off the taps' pitch
+   With the straps on an even 5 um pitch, the tap nodes' wiring spread by up to 0.1 fF over the 16 taps and the first-level mux outputs' by 0.5 fF, where the drawing had held them within 0.1 fF, and the largest step at ss rose from 23.6 to 26.1 ps (at code 96). The straps now sit on a lattice of half a tap from the first tap's output, so every tap sees the same straps and stacks over it and every mux has a vdd strap on its axis of symmetry. The routes between rows leave the taps and the muxes on those axes, so they cross the rails right under a strap; there the stack is split into two of three cuts a level on either side of the route, which keeps it symmetric about the strap. The rails run the block's full width, because the last mux of each level lost 0.4 fF where its route crossed the end of a shorter row. t, h and b now agree within 0.05 fF over the 16 taps and the first-level outputs within 0.03 fF.
+
+f1 loaded by the enable gates
+   In the first drawing f1 carried 25.4 fF of wiring and f2 14.8 fF, and 11.6 fF of f1's went into the fine units' own enable gates, because f1's pin ran 0.3 um from the enable joins. A unit is now switch, load, enable inverters, load and switch, with f1 and f2 at its two ends, and every other unit is mirrored, so that f1 faces f1 and f2 faces f2 across the 1 um gaps. The fine driver's output joins at its second drain, 2 um from its input, since beside the input's pin it put 0.88 fF between x4 and f1. The supply grid keeps 1 um from the fine nodes' buses and risers on every layer, leaves Metal2 off the rails beside the buses, and stops its straps 1 um above them: with straps and stacks over the buses f1 had 3.5 fF more than f2. f1 now carries 14.47 fF and f2 13.61 fF, and a test holds them within 1 fF; most of the rest is f1's 0.82 fF to the third mux row's select line.
+
+Fine span of the rearranged unit
+   With lighter fine nodes the span fell from 0.891, 0.865 and 0.864 of a tap at tt, ss and ff to 0.862, 0.857 and 0.837, and the largest step at ss reached 25.4 ps at code 96. Fine loads of 0.56 um (from 0.52) give 0.886, 0.878 and 0.861, and steps of 10.5 to 14.11 ps at tt, 13.6 to 22.4 ps at ss and 7.71 to 12.77 ps at ff (README, run 54).
+
+Time step lost in the step bench at ss
+   The step bench at ss stopped at 146.8 ns with "timestep too small", as the first ss mismatch sample of run 52 had at 147 ns. The codes of one tap change whole half periods apart, and with the largest step at 20 ps the time points fell on a grid that put one within 3e-21 s of a code pin's corner, a gap that ngspice neither merged with the corner nor could step across. The main run's largest step is now 19 ps, which half a period is not a multiple of.
+
 Lane
 ----
 

@@ -296,3 +296,49 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - One bit followed by zeros for each neighbour, or the step's response less itself one UI later.
      - The calibrated neighbour pulses against the channel model's own crosstalk pulse at the lane's corner.
      - no (with the model work)
+
+Review of the drawn delay line
+------------------------------
+
+The drawn delay line was reviewed by reading its layout script, the finger merge, the schematics, the step bench, the extracted netlists and the sign-off logs of a clean CI run, with hand calculation and no simulation. It reported N1 to N9. N3, N6, N8 and N9 (the clock path's supply sensitivity, the slicer at ss, CI's time and the sampling clock's wander) are listed with the work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 24 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - N1
+     - Each row's 0.44 um Metal1 rails are fed from the left end only, through two Via1 cuts, while the chain row draws about 2.7 mA against 0.44 mA for the rail and 0.4 mA a cut; no bench sees the drop.
+     - high
+     - A grid of TopMetal1 straps every half tap, vss and vdd alternating, each meeting its rail of every row through six cuts a level from Metal2 to Metal5 and two TopVia1 cuts; Metal2 over every rail.
+     - The supply bench ``dcdl_supply`` at ss and ff, with its own rows on the worst wire and via current against their limits and the worst drop against 5 mV.
+     - yes
+   * - N2
+     - Every finished ss mismatch sample exceeds 25 ps, and the merged netlist draws one width and length error for all of a transistor's fingers.
+     - medium
+     - Both spreads measured side by side, and the ff range lowered toward 1030 ps as one attempt.
+     - ``make dcdl-mismatch`` at ss and ff on the merged netlist and ``make dcdl-mismatch-magic`` at ss on Magic's, README runs 55 and 56; the attempt, run 58.
+     - yes (the targets stay on the pending list)
+   * - N4
+     - ss and ff are judged on Magic's nominal wiring.
+     - medium
+     - A second extraction with Magic's high-capacitance variant for ss and its low-capacitance variant for ff.
+     - ``make dcdl-wiring``, README run 57.
+     - yes
+   * - N5
+     - f1 carries 25.4 fF of wiring and f2 14.8 fF, 11.6 fF of f1's into the fine units' own enable gates.
+     - medium
+     - f1 and f2 at the two ends of a mirrored fine unit, the enable joins in its middle, the grid kept off the fine nodes' buses.
+     - ``tests/test_dcdl_wiring.py`` on the built extraction (within 1 fF), and the span row at every corner.
+     - yes
+   * - N7
+     - The finger merge's tests pass with the gate, or the channel nets, dropped from its grouping key.
+     - low
+     - Cases with the same gate and other channel nets, and with the same channel nets and another gate.
+     - ``tests/test_merge_fingers.py``.
+     - yes

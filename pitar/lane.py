@@ -14,7 +14,7 @@ import numpy as np
 
 from pitar import measure, prbs
 from pitar.measure import crossings
-from pitar.spicerun import Setting, SpiceError, read_wrdata, run
+from pitar.spicerun import Setting, SpiceError, continued, read_wrdata, run
 
 ROOT = Path(__file__).resolve().parents[1]
 UI_PS = 500.0
@@ -125,14 +125,7 @@ def _pwl(levels, times_s, start_level, edge_s):
 
 
 def _wrap(text, width=100):
-    words, lines, line = text.split(" "), [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    return "\n".join(lines + [line])
+    return continued(text.split(" "), width)
 
 
 def _bit_times(t0_s, count, period_s):

@@ -17,6 +17,7 @@ LAYERS = [
     ((30, 0), "Metal3", 0x9467BD),
     ((50, 0), "Metal4", 0x8C564B),
     ((67, 0), "Metal5", 0x17BECF),
+    ((126, 0), "TopMetal1", 0x7F7F7F),
 ]
 
 
@@ -35,7 +36,8 @@ def render(gds: Path, png: Path, width: int = 1600, height: int = 520) -> None:
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5 if name == "NWell" else 2
+        # the supply straps hatched sparsely, so the cells show through them
+        props.dither_pattern = {"NWell": 5, "TopMetal1": 9}.get(name, 2)
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -20,6 +20,18 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w
 MEASURE_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
 
 
+def continued(words, width=100):
+    """Words as SPICE lines of at most width characters, each after the first a '+' continuation."""
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    return "\n".join(lines + [line])
+
+
 class SpiceError(RuntimeError):
     """A simulation that failed or left something out."""
 

@@ -56,6 +56,24 @@ def test_fingers_of_other_widths_or_gates_stay_apart():
     assert (before, after) == (5, 4)
 
 
+def test_fingers_on_one_gate_between_other_nets_stay_apart():
+    # X1 keeps X0's gate, model, bulk and size but drives z in place of y
+    text, before, after = merge(EXTRACTED.replace("X1 y a vss vss", "X1 z a vss vss"))
+    assert (before, after) == (5, 4)
+    nmos = [d for d in devices(text) if d[5] == "sg13_lv_nmos" and params(d)["w"] == "0.75u"]
+    assert [d[1:5] for d in nmos] == [["vss", "a", "y", "vss"], ["z", "a", "vss", "vss"]]
+    assert [params(d)["m"] for d in nmos] == ["1", "1"]
+
+
+def test_fingers_between_one_pair_of_nets_on_other_gates_stay_apart():
+    # X1 joins X0's nets, flipped, but on gate b
+    text, before, after = merge(EXTRACTED.replace("X1 y a vss vss", "X1 y b vss vss"))
+    assert (before, after) == (5, 4)
+    nmos = [d for d in devices(text) if d[5] == "sg13_lv_nmos" and params(d)["w"] == "0.75u"]
+    assert [d[1:5] for d in nmos] == [["vss", "a", "y", "vss"], ["y", "b", "vss", "vss"]]
+    assert [params(d)["m"] for d in nmos] == ["1", "1"]
+
+
 @pytest.mark.parametrize("bad", [
     "X9 a b c d sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u",
     "X9 a b c d sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u",

@@ -19,13 +19,13 @@ In the lane bench the word flip-flops on both sides are left out to save run tim
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics (clk_div2, latch, tx_mux2, tx_driver, pad_esd, clk_rx, dcdl, slicer, sr_latch, vref_div); the delay line's own children are in `xschem/dcdl/` |
-| `layout/` | the delay line drawn for Magic: `dcdl.tcl` draws its cells from rows of fingers, places them and wires them, and `make layout` writes `build/layout/dcdl.gds`, extracts it (`signoff extract`) and merges each transistor's parallel fingers into one instance (`pitar/merge_fingers.py`) in `build/extracted/dcdl_merged.spice`, the netlist that every bench holding the delay line simulates |
+| `layout/` | the delay line drawn for Magic: `dcdl.tcl` draws its cells from rows of fingers, places them, wires them and lays its supply grid, writing the grid's wiring and loads in `build/layout/dcdl_supply.txt`, and `make layout` writes `build/layout/dcdl.gds`, extracts it (`signoff extract`) and merges each transistor's parallel fingers into one instance (`pitar/merge_fingers.py`) in `build/extracted/dcdl_merged.spice`, the netlist that every bench holding the delay line simulates; `extract_variant.tcl` extracts the same GDS with Magic's high- or low-capacitance wiring (`make dcdl-wiring`) |
 | `spice/` | hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, spine, rx_clock, lane); `spine` is the clock spine's wire and the 17 delay-line inputs that a bench does not hold |
 | `channel/` | the coupled RLGC model of the 20 mm package trace, written by `pitar/channel.py` |
-| `bench/` | ngspice decks of the blocks; for the delay line the step bench (`dcdl.sp`: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (`dcdl_sweep.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`) and for the range and supply sensitivity of its own configuration (`dcdl_range.sp`), both on the circuit in `dcdl_held.inc`; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (`spine_buffer.inc`) and carry the lane's clock loads as copies of their clock inputs (`lane_loads.inc`), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (`spine_drive.inc`) |
+| `bench/` | ngspice decks of the blocks; for the delay line the step bench (`dcdl.sp`: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (`dcdl_sweep.sp`), the short table run that the lane and model take (`dcdl_table.sp`), and held-code runs for the fine span (`dcdl_span.sp`), for the range of its own configuration (`dcdl_range.sp`) and for its supply sensitivity (`dcdl_vdd.sp`, `make dcdl-vdd`), all on the circuit in `dcdl_held.inc`, which the supply bench (`pitar/dcdl_supply.py`) also takes with every cell group on its own supply probe; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (`spine_buffer.inc`) and carry the lane's clock loads as copies of their clock inputs (`lane_loads.inc`), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (`spine_drive.inc`) |
 | `rtl/` | the logic: PRBS7, checker, phase scan with quick retrain, TX lane, RX FIFO, word alignment, lane map and steering, sideband, wake sequencers, registers, and the tops `pitar_tx`, `pitar_rx`, `pitar_top` (register map in `doc/registers.rst`) |
 | `tb/` | cocotb benches on Icarus, and the reset test |
-| `pitar/` | the lane model, the measurements, the lane script, the 18-lane wake harness and the logic bench |
+| `pitar/` | the lane model, the measurements, the lane script, the 18-lane wake harness, the logic bench, and the delay line's supply grid solver (`supply_grid.py`) and wiring sums (`wiring.py`) |
 | `signoff/` | the sign-off configurations (`pitar.toml`, `dcdl.toml`), the locked limits and the list of open items |
 | `tests/` | pytest, behavioural stand-ins in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots |
@@ -160,7 +160,7 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 
 ![Eye at the slicer input, tt, run 1](doc/img/eye_tt.png)
 
-![The delay line as drawn, from layout/dcdl.tcl at commit 51bcc8e (make plots)](doc/img/dcdl_layout.png)
+![The delay line as drawn, from layout/dcdl.tcl at commit 335adfd (make plots)](doc/img/dcdl_layout.png)
 
 ## Commands
 
@@ -168,6 +168,9 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 make lane             # the whole lane at typical: block runs, model, training, transistor lane
 make test             # builds everything, then the tests and signoff run on every configuration
 make dcdl-mismatch    # ten mismatch samples of the delay line's step bench at ss and ff
+make dcdl-mismatch-magic # ten ss mismatch samples on Magic's netlist, each finger its own device
+make dcdl-wiring      # the step and span benches on Magic's high-C wiring at ss and low-C at ff
+make dcdl-vdd         # the drawn line's supply sensitivity at codes 0, 64 and 127, every corner
 make dcdl-sweep       # the step bench against the full sweep of all 128 codes, at CORNER
 make dcdl-table-check # the summed short table against the full sweep, at CORNER
 make model-speed      # the lane model's bits a second, a benchmark to record
