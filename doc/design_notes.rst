@@ -253,6 +253,12 @@ Fine span of the rearranged unit
 Time step lost in the step bench at ss
    The step bench at ss stopped at 146.8 ns with "timestep too small", as the first ss mismatch sample of run 52 had at 147 ns. The codes of one tap change whole half periods apart, and with the largest step at 20 ps the time points fell on a grid that put one within 3e-21 s of a code pin's corner, a gap that ngspice neither merged with the corner nor could step across. The main run's largest step is now 19 ps, which half a period is not a multiple of.
 
+Mismatch on Magic's own netlist, and a shorter range
+   The finger merge writes each transistor as one instance with m fingers, and the kit draws one width and length error an instance, so the merged netlist could overstate the carries' spread. Ten ss samples of Magic's own netlist, where each finger draws its own, give steps from 5.15 to 32.40 ps, against 1.55 to 32.94 ps on the merged netlist (README, runs 56 and 55); every sample of both stays above 25 ps, so the merge overstates the worst step by about half a picosecond and the spread is the circuit's. At ff the merged samples run from 2.03 to 16.53 ps. A cut with the chain inverters at L 0.18 and fine loads of 0.38 um took the ff range from 1174 to 1041 ps, the nominal steps at ss from 13.6 to 22.4 ps down to 11.4 to 19.59 ps and the worst ss sample to 30.73 ps, with 7 of 10 samples above 25 ps, but the smallest step fell to 1.00 ps and outb - out at ss reached 12.4 ps nominal (README, run 58). It moves the worst step by 2.2 ps, not the 8 ps that the target needs, so it was not kept.
+
+Wiring corners
+   Magic's high-capacitance wiring adds 10.4% to the line's extracted capacitance and its low-capacitance wiring takes 10.6% off (1395 and 1130 fF against 1264). On the high-capacitance extraction at ss the range is 2267 ps, the steps 13.8 to 21.9 ps and the span 0.885; on the low-capacitance one at ff the range is 1163 ps, the steps 7.64 to 13.71 ps and the span 0.852 (README, run 57). Every row holds on both, and the ff range keeps 213 ps over its 950.
+
 Lane
 ----
 

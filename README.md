@@ -36,40 +36,42 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 51 |
-| Trained code, left and right edge | 43, 25, 61 | 87, 75, 100 | 40, 15, 65 | | model with the RTL scan, delay line extracted, run 51 |
-| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.940 | at least 0.65 at ss | schematic, delay line extracted, run 51 |
-| Eye height at the slicer input (mV) | 1120 | 960 | 1183 | at least 300 | schematic, delay line extracted, run 51 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.77 | 4.16 | 5.47 | at most 10 at tt | schematic, delay line extracted, run 51 |
-| Model eye width (UI) and its error against the transistors | 0.969, 7.9% | 0.951, 14.9% | 0.981, 4.3% | at most 20% | model and schematic, delay line extracted, run 51 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 51 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 51 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 32.7, 1 | 32.9, 1 | at most 10 (stretch) | model with the RTL, run 51 |
-| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.795 | 0.762 | 0.817 | at least 0.3 (stretch) | model, run 51 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 477, 459 | 405, 397 | 498, 505 | | model, run 51 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 51 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 51 |
-| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 51 |
-| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 51 |
-| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 51 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 51 |
-| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 244, 1 | 156, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, delay line extracted, run 51 |
-| Delay range, code 0 to 127 (ps) | 1586 | 2224 | 1168 | at least 950 at ff | extracted, step bench, run 51 |
-| The same on Magic's own netlist, fingers unmerged (ps) | | | 1170 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 51 |
-| Smallest and largest delay step (ps), with the upper code of each | 9.71 at 88, 13.56 at 104 | 15.50 at 127, 23.58 at 64 | 7.63 at 122, 11.65 at 112 | above 0, at most 25 | extracted, step bench, run 51 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 2.26 (sample 5), 20.92 (sample 6) | | | above 0, at most 25 | extracted with mismatch, step bench, run 51 |
-| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 3.81 (sample 5), 34.75 (sample 7) over 9 samples, all 9 above 25; sample 1 stopped in ngspice (timestep too small) | 2.80 (sample 5), 17.49 (sample 2); none below 0 | design targets of the review's finding L3 | extracted with mismatch, step bench, run 52 |
-| outb - out at codes 0, 64 and 127 (ps) | -6.1, -4.6, -1.9 | -14.5, -9.3, 2.0 | -3.3, -1.7, 0.7 | at most 20 in magnitude (own row) | extracted, step bench, run 51 |
-| Fine span against the mean tap, codes 0, 7 and 120 held | 0.891 | 0.865 | 0.864 | 0.83 to 1.0 (own row) | extracted, run 51 |
-| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.41, 2.56, 3.65 | 2.07, 3.79, 5.39 | 0.95, 1.59, 2.22 | | tt and ss on the schematic before the drawn cut, runs 40 and 41; ff extracted (Magic's netlist), run 51 |
-| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.86, 3.00, 4.09 | 2.71, 4.42, 6.02 | 1.24, 1.87, 2.53 | 2.7 budgeted (pending list) | as above |
-| Delay line energy a clock cycle (pJ) | 5.39 | 4.71 | 6.15 | | extracted, step bench, run 51 |
-| Delay line area (um2) and its wiring capacitance (fF) | 7160, 932 | | | | drawn, `signoff run signoff/dcdl.toml`, run 51 |
-| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 51 |
-| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.2, 63.1 | 101.8, 89.1 | 54.5, 49.2 | | schematic, step bench, run 51 |
-| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 51 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 51 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 51 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 61 |
+| Trained code, left and right edge | 43, 25, 61 | 31, 19, 44 | 40, 15, 65 | | model with the RTL scan, delay line extracted, run 61 |
+| Eye width at the slicer input (UI) | 0.898 | 0.827 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 61 |
+| Eye height at the slicer input (mV) | 1120 | 959 | 1182 | at least 300 | schematic, delay line extracted, run 61 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.19 | 5.51 | at most 10 at tt | schematic, delay line extracted, run 61 |
+| Model eye width (UI) and its error against the transistors | 0.969, 8.0% | 0.951, 14.9% | 0.981, 4.2% | at most 20% | model and schematic, delay line extracted, run 61 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 61 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 61 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 32.7, 1 | 9.1, 0 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 61 |
+| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.799 | 0.755 | 0.824 | at least 0.3 (stretch) | model, run 61 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 477, 458 | 413, 402 | 498, 505 | | model, run 61 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 61 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 61 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 61 |
+| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 61 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 61 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 61 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 248, 2 | 156, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, delay line extracted, run 61 |
+| Delay range, code 0 to 127 (ps) | 1595 | 2240 | 1174 | at least 950 at ff | extracted, step bench, run 61 |
+| The same on Magic's own netlist, fingers unmerged (ps) | | | 1175 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 61 |
+| Smallest and largest delay step (ps), with the upper code of each | 10.5 at 120, 14.11 at 16 | 13.6 at 96, 22.4 at 96 | 7.71 at 122, 12.77 at 80 | above 0, at most 25 | extracted, step bench, run 61 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.32 (sample 2), 21.56 (sample 10) | | | above 0, at most 25 | extracted with mismatch, step bench, run 61 |
+| Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 1.55 (sample 5), 32.94 (sample 2), all 10 samples above 25; on Magic's netlist 5.15 (sample 2), 32.40 (sample 1), all 10 above 25 | 2.03 (sample 2), 16.53 (sample 6); none below 0 | design targets of the review's finding L3 | extracted with mismatch, step bench, runs 55 and 56 |
+| outb - out at codes 0, 64 and 127 (ps) | -3.8, -2.2, -2.8 | -8.2, -3.1, 3.4 | -2.3, 0.0, 2.1 | at most 20 in magnitude (own row) | extracted, step bench, run 61 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.886 | 0.878 | 0.861 | 0.83 to 1.0 (own row) | extracted, run 61 |
+| Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.42, 2.50, 3.57 | 2.15, 3.81, 5.46 | 0.94, 1.59, 2.30 | | extracted (Magic's netlist), `make dcdl-vdd`, run 60 |
+| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.89, 2.97, 4.04 | 2.78, 4.45, 6.10 | 1.22, 1.87, 2.60 | 2.7 budgeted (pending list) | as above |
+| Delay line energy a clock cycle (pJ) | 5.45 | 4.76 | 6.23 | | extracted, step bench, run 61 |
+| Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 61 |
+| Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 61 |
+| Steps (ps) and fine span on Magic's high-capacitance wiring at ss and its low-capacitance wiring at ff | | 13.8 to 21.9, 0.885 | 7.64 to 13.71, 0.852 | | extracted, `make dcdl-wiring`, run 57 |
+| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 61 |
+| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.0, 63.1 | 101.3, 88.9 | 53.9, 49.3 | | schematic, step bench, run 61 |
+| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 61 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 61 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 61 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
 The delay line's steps come from the step bench: both codes of every carry (codes 8k-1 and 8k) and every fine code of taps 0, 8 and 15 are measured, 50 codes in all, and the other 78 codes are taken from the fine stage that every tap shares, fitted to both measured ends of their tap. The full sweep of all 128 codes (`make dcdl-sweep`) measures every code with the real lane loads and a period of settling, on the same driver. We hold the two to 3.5 ps on any code and 1.5 ps on the smallest and the largest step, and at the three corners they agree within 3.1 ps on measured codes and 3.0 ps on estimated ones, and within 0.7 and 1.2 ps on the smallest and largest step (run 37). That check ran on the schematic before the delay line was drawn, and was not run again on its extraction.
@@ -138,10 +140,18 @@ Runs:
 51. The full `.ci/run` on a clean clone of commit 51bcc8e, with shared/ beside it and an empty HOME, on this machine with nothing else running: 37.3 minutes (2239 s) of wall time and 235 CPU minutes (13968 s user, 118 s system). SIGNOFF OPEN for pitar, with every failed item on the pending list, and SIGNOFF PASS for the delay line's own configuration (DRC, LVS, extraction and the drawn row); 303 tests passed and all four planted faults were caught (two in each configuration). The 13 step-bench runs took 45.7 CPU minutes (3.3 to 4.5 each, read from the processes every 3 s); the lane's three whole-lane runs 45.0, its table runs 27.6 and its calibration runs 22.1; the drawn row on Magic's own netlist 10.2.
 52. `make dcdl-mismatch JOBS=6` on commit 51bcc8e's drawn line, beside `signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0 -j 3` (the same sizes on the schematic, with no wiring), both after run 51 (91 CPU minutes for the 22 mismatch runs, 11 for the three schematic runs). The mismatch target exits with an error, because ss sample 1 stopped in ngspice with "timestep too small" at 147 ns and because the rows fail at ss, which is what it records; the failed sample was not traced. The schematic runs gave a range of 1814, 2521 and 1354 ps and largest steps of 34.83, 48.19 and 26.35 ps at tt, ss and ff (datasheet, Delay line layout).
 53. `signoff run signoff/dcdl.toml --only drc,lvs,faults` after commit aa3d856, which rewrote parts of `layout/dcdl.tcl` (a helper for minimum lengths, one block for narrow fingers' islands, comments) without changing what it draws: DRC and LVS passed and both faults were caught, and the merged extracted netlist equals run 51's line for line. The whole `.ci/run` was not run again after it.
+54. `signoff sim signoff/pitar.toml dcdl dcdl_span dcdl_supply --corner tt,ss,ff --samples 0 -j 8` and `signoff sim signoff/pitar.toml dcdl --corner tt --samples 10 -j 4` on commit 335adfd, the delay line with its supply grid, the rearranged fine units and fine loads of 0.56 um: the nominal steps, span, skew and energy, the supply bench's figures, and steps from 1.32 (sample 2) to 21.56 ps (sample 10) over the ten tt samples (19.9 CPU minutes for the 11 runs of the second command). Runs of the same benches on the way there, on the earlier drawings of commits 8d6921e and ebd3493 and of the working tree between them, are in the design notes (Straps off the taps' pitch, Fine span of the rearranged unit, Time step lost in the step bench at ss).
+55. `make dcdl-mismatch JOBS=4` on commit 335adfd's circuits, beside run 56: ten samples each at ss and ff with the nominal runs, 11.7 minutes of wall time and 40.7 CPU minutes for the 22 runs. At ss the steps run from 1.55 ps (sample 5) to 32.94 ps (sample 2), every sample above 25 ps; at ff from 2.03 ps (sample 2) to 16.53 ps (sample 6). The target exits with an error because the rows fail at ss, which is what it records.
+56. `make dcdl-mismatch-magic JOBS=4` on the same circuits: ten ss samples on Magic's netlist, each finger its own device, 19.2 minutes of wall time and 66.1 CPU minutes for the 11 runs. The steps run from 5.15 ps (sample 2) to 32.40 ps (sample 1), every sample above 25 ps; the target exits with an error for the same reason.
+57. `make dcdl-wiring JOBS=2` on the same circuits: Magic's hrhc extraction at ss (1395 fF of wiring against the nominal 1264) gives a range of 2267.3 ps, steps of 13.8 to 21.9 ps and a span of 0.885; its lrlc extraction at ff (1130 fF) gives 1162.6 ps, 7.64 to 13.71 ps and 0.852 (4.7 minutes, 5.9 CPU minutes for the four runs).
+58. The ff range lowered, in a copy of commit 335adfd that is not committed: chain inverters at L 0.18 (with the spine's copies of the lead stage) and fine loads first at 0.50 um (span 0.952, 0.956 and 0.929 at tt, ss and ff), then at 0.38 um (0.875, 0.883 and 0.846). With 0.38 um the step bench gave ranges of 1416.6, 1985.7 and 1041.2 ps, steps of 9.81 to 14.14, 11.4 to 19.59 and 6.75 to 11.69 ps and outb - out up to 8.0, 12.4 and 5.8 ps at tt, ss and ff, and ten ss samples gave steps from 1.00 ps (sample 5) to 30.73 ps (sample 6), 7 of 10 samples above 25 ps (19.3 CPU minutes for the ten samples and their nominal run).
+59. `signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0 -j 3` on commit 335adfd's sizes, with no wiring: ranges of 1815, 2523.6 and 1355 ps, steps of 11.2 to 31.81, 16.10 to 43.93 and 7.30 to 23.87 ps (datasheet, Delay line layout).
+60. `make dcdl-vdd JOBS=3` on commit 335adfd's drawn line (Magic's netlist): the supply sensitivity at codes 0, 64 and 127 of the line alone is 1.42, 2.50 and 3.57 ps/mV at tt, 2.15, 3.81 and 5.46 at ss and 0.94, 1.59 and 2.30 at ff, and from the clock pad 1.89, 2.97 and 4.04, 2.78, 4.45 and 6.10, and 1.22, 1.87 and 2.60 ps/mV (5.2 minutes, 14.2 CPU minutes).
+61. The full `.ci/run` on a clean clone of commit a7350c1, with shared/ beside it and an empty HOME, on this machine with nothing else running: 17.3 minutes (1039 s) of wall time and 124 CPU minutes (7389 s user, 65 s system). SIGNOFF OPEN for pitar, with every failed item on the pending list (the deserialiser decided 2 of 48 bits wrong at ss, both 5 mV bits, at code 127, and 1 at code 0), and SIGNOFF PASS for the delay line's own configuration (DRC, LVS, extraction, the drawn row at 1175.3 ps on Magic's netlist at ff, and both faults caught); 411 tests passed and both planted faults of `signoff/pitar.toml` were caught. The lane and delay-line figures of the table above come from this run, and every delay-line figure equals run 54's.
 
-The eye below is from run 1 at tt, on the delay line before this cut. In run 51 the quick retrain meets its 10 us stretch row at tt (9.1 us), and at ss and ff one lane of 18 falls back to a full scan (32.7 and 32.9 us), as in run 40. In run 31 the same happened at every corner; in the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use, and the fallbacks of runs 31 and 40 were not traced to their lane.
+The eye below is from run 1 at tt, on the delay line before this cut. In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us); in run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use; the fallbacks of runs 31, 40, 51 and 61 were not traced to their lane.
 
-Cost. A whole CI run on 8 cores took 37.3 minutes and 235 CPU minutes in run 51, against 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42, so the 40 minutes allowed are met and the 30 aimed at are not. The sign-off of `signoff/pitar.toml` took 35.3 minutes of it. The new work is the drawn row on Magic's own netlist (10.2 CPU minutes, beside the other configuration), about 10 CPU minutes more in the lane and model benches (94.7 against about 84 in run 40), and the drawn line's DRC, LVS and extraction (about a minute). The step bench simulates the merged netlist and stayed at 45.7 CPU minutes (44.5 in run 40); on Magic's netlist of 1,230 single fingers it would take about three times as long (design notes, Fingers extracted one by one). The tests ran at a lower priority beside the sign-off and took 28.1 minutes of wall time, against 22.3 in run 40, and the machine ran at 6.3 cores on average.
+Cost. A whole CI run on 8 cores took 17.3 minutes and 124 CPU minutes in run 61, against 37.3 minutes and 235 CPU minutes in run 51 and 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42. The sign-off of `signoff/pitar.toml` took 16.2 minutes of it and the tests, at a lower priority beside it, 12.6. Little of the difference is the work's: the drawn row now measures the range alone, where its supply sensitivity had taken about 8 CPU minutes (it moved to `make dcdl-vdd`), and the supply bench adds two runs of about half a CPU minute each. Most of it is the machine: on this session's machine a step-bench run took 1.8 CPU minutes (run 54, ten mismatch samples and the nominal run in 19.9), against 3.5 in run 51's CI, so CPU minutes compare only between runs on the same machine. The 30 minutes aimed at are met in run 61, and on 2 cores its 124 CPU minutes would take about an hour against the 120 allowed.
 
 Crossed corners (run 4, each block's shortest bench once; the rows are those of the locked corners):
 
