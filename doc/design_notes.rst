@@ -251,7 +251,7 @@ Fine span of the rearranged unit
    With lighter fine nodes the span fell from 0.891, 0.865 and 0.864 of a tap at tt, ss and ff to 0.862, 0.857 and 0.837, and the largest step at ss reached 25.4 ps at code 96. Fine loads of 0.56 um (from 0.52) give 0.886, 0.878 and 0.861, and steps of 10.5 to 14.11 ps at tt, 13.6 to 22.4 ps at ss and 7.71 to 12.77 ps at ff (README, run 54).
 
 Time step lost in the step bench at ss
-   The step bench at ss stopped at 146.8 ns with "timestep too small", as the first ss mismatch sample of run 52 had at 147 ns. The codes of one tap change whole half periods apart, and with the largest step at 20 ps the time points fell on a grid that put one within 3e-21 s of a code pin's corner, a gap that ngspice neither merged with the corner nor could step across. The main run's largest step is now 19 ps, which half a period is not a multiple of.
+   The step bench at ss stopped at 146.8 ns with "timestep too small", as the first ss mismatch sample of run 52 had at 147 ns. The codes of one tap change whole half periods apart, and with the largest step at 20 ps the time points fell on a grid that put one within 3e-21 s of a code pin's corner, a gap that ngspice neither merged with the corner nor could step across. The main run's largest step is now 19 ps, which half a period is not a multiple of. The short table (``bench/dcdl_table.sp``) and the full sweep (``bench/dcdl_sweep.sp``) also change their code pins by PWL corners under a 20 ps largest step; neither has stopped this way, and they were left as they are, since a new step would move the table that the model and the lane take.
 
 Mismatch on Magic's own netlist, and a shorter range
    The finger merge writes each transistor as one instance with m fingers, and the kit draws one width and length error an instance, so the merged netlist could overstate the carries' spread. Ten ss samples of Magic's own netlist, where each finger draws its own, give steps from 5.15 to 32.40 ps, against 1.55 to 32.94 ps on the merged netlist (README, runs 56 and 55); every sample of both stays above 25 ps, so the merge overstates the worst step by about half a picosecond and the spread is the circuit's. At ff the merged samples run from 2.03 to 16.53 ps. A cut with the chain inverters at L 0.18 and fine loads of 0.38 um took the ff range from 1174 to 1041 ps, the nominal steps at ss from 13.6 to 22.4 ps down to 11.4 to 19.59 ps and the worst ss sample to 30.73 ps, with 7 of 10 samples above 25 ps, but the smallest step fell to 1.00 ps and outb - out at ss reached 12.4 ps nominal (README, run 58). It moves the worst step by 2.2 ps, not the 8 ps that the target needs, so it was not kept.
