@@ -84,12 +84,12 @@ Characteristics
      -
      - 248, 2
      - 156, 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 61), delay line extracted; the bits at ss are on the pending list
+     - ``signoff run signoff/pitar.toml`` (run record, run 61), delay line extracted; the bits at ss are on the pending list
    * - Delay range (ps)
      - 1595
      - 2240
      - 1174
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (the README's run 61), extracted
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (run record, run 61), extracted
    * - Delay step, smallest and largest (ps)
      - 10.5, 14.11
      - 13.6, 22.4
@@ -104,22 +104,22 @@ Characteristics
      -
      - 1.55, 32.94; on Magic's netlist 5.15, 32.40
      - 2.03, 16.53
-     - ``make dcdl-mismatch`` and ``make dcdl-mismatch-magic`` (the README's runs 55 and 56), extracted
+     - ``make dcdl-mismatch`` and ``make dcdl-mismatch-magic`` (run record, runs 55 and 56), extracted
    * - outb - out at codes 0, 64 and 127 (ps)
      - -3.8, -2.2, -2.8
      - -8.2, -3.1, 3.4
      - -2.3, 0.0, 2.1
-     - step bench (the README's run 61), extracted
+     - step bench (run record, run 61), extracted
    * - Fine span over the mean tap
      - 0.886
      - 0.878
      - 0.861
-     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (the README's run 61), extracted
+     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (run record, run 61), extracted
    * - Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV)
      - 1.42, 2.50, 3.57
      - 2.15, 3.81, 5.46
      - 0.94, 1.59, 2.30
-     - ``make dcdl-vdd`` (the README's run 60), extracted, Magic's netlist
+     - ``make dcdl-vdd`` (run record, run 60), extracted, Magic's netlist
    * - The same from the clock pad, with clk_rx and the spine on the moved supply (ps/mV)
      - 1.89, 2.97, 4.04
      - 2.78, 4.45, 6.10
@@ -129,17 +129,17 @@ Characteristics
      - 5.45
      - 4.76
      - 6.23
-     - step bench (the README's run 61), extracted
+     - step bench (run record, run 61), extracted
    * - Delay line supply grid: worst wire and via cut current over their limits, worst static drop (mV)
      -
      - 0.26, 0.07, 2.30
      - 0.27, 0.08, 0.71
-     - supply bench (the README's run 61), extracted; own rows at most 1, 1 and 5
+     - supply bench (run record, run 61), extracted; own rows at most 1, 1 and 5
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (the README's run 61), delay line extracted
+     - ``signoff run signoff/pitar.toml`` (run record, run 61), delay line extracted
    * - Eye width (UI) and height (mV) at the slicer input
      - 0.898, 1120
      - 0.827, 959
@@ -178,7 +178,7 @@ Characteristics
 
 The lane's figures come from the whole lane on schematic transistors with the delay line's extracted netlist, started from ramped supplies, at the code that the RTL phase scan found on the model of the same corner.
 
-The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (the README's run 37); that comparison ran on the schematic before the line was drawn and was not repeated on its extraction.
+The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (run record, run 37); that comparison ran on the schematic before the line was drawn. On the extraction at ss it agrees within 2.10 ps on measured codes, 2.31 ps on the others and 0.50 ps on the largest step, while the step bench's smallest step reads 1.70 ps above the sweep's, 13.60 against 11.90 ps (run record, run 62); it was not repeated on the extraction at tt and ff.
 
 Delay line layout
 -----------------
@@ -200,7 +200,7 @@ The supplies come in on TopMetal1 straps, 3 um wide and one every half tap (4.68
      - Run
    * - Area, bounding box (um2)
      - 7692 (187.7 x 41.0 um)
-     - ``signoff run signoff/dcdl.toml`` (the README's run 61)
+     - ``signoff run signoff/dcdl.toml`` (run record, run 61)
    * - Wiring capacitance, all nets, Magic's capacitance-only extraction (fF)
      - 1264
      - same
@@ -242,7 +242,7 @@ Schematic beside extracted, the same sizes; the schematic carries no wiring at a
      - 5.29, 4.76
      - 6.99, 6.23
 
-The extracted figures are the README's runs 54 and 61 and the schematic ones its run 59 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1175.3 ps of range at ff in the line's own configuration (run 61), against 1173.9 ps on the merged one in the step bench. The schematic with these sizes misses the largest step at every corner but ff: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge.
+The extracted figures are runs 54 and 61 of the run record and the schematic ones its run 59 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1175.3 ps of range at ff in the line's own configuration (run 61), against 1173.9 ps on the merged one in the step bench. The schematic with these sizes misses the largest step at every corner but ff: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge.
 
 Delay line supply grid
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -281,7 +281,7 @@ The supply bench (``dcdl_supply``) runs the extracted line with codes 0 and 127 
      - (none)
      - 0.012 / 0.006
 
-Every worst wire is a 0.44 um Metal1 rail, whose limit is 0.44 mA, and every via cut's limit is 0.4 mA, so the worst wire carries 0.27 of its limit and the worst cut 0.08 (own rows ``dcdl_supply_wire`` and ``dcdl_supply_via``, at most 1); the worst drop, 2.30 mV at ss, holds the own row ``dcdl_supply_drop`` at most 5 mV. The line draws 4.70, 4.34 and 5.12 mA at tt, ss and ff. Figures from the README's runs 54 and 61 (the same in both), on the extracted line.
+Every worst wire is a 0.44 um Metal1 rail, whose limit is 0.44 mA, and every via cut's limit is 0.4 mA, so the worst wire carries 0.27 of its limit and the worst cut 0.08 (own rows ``dcdl_supply_wire`` and ``dcdl_supply_via``, at most 1); the worst drop, 2.30 mV at ss, holds the own row ``dcdl_supply_drop`` at most 5 mV. The line draws 4.70, 4.34 and 5.12 mA at tt, ss and ff. Figures from runs 54 and 61 of the run record (the same in both), on the extracted line.
 
 The limits are average DC currents for 11 years at 105 C (SG13G2 Process Specification, section Maximum Current Densities): Metal1 1 mA/um of width over 0.36 um wide, Metal2 to Metal5 2 mA/um over 0.3 um, TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut. ss runs at 125 C, above the temperature that the limits are given for, and is held to them all the same. Sheet resistances are the process specification's (section Sheet Resistances; typical, minimum and maximum Metal1 110, 85 and 135 mohm/sq, Metal2 to Metal5 88, 73 and 103, TopMetal1 18), and a cut's resistance is that of the kit's Magic extraction rules (9, 5 and 20 ohm for Via1 to Via4, 2.2, 1.0 and 4.0 ohm for TopVia1). tt takes the typical values, ss the highest and ff the lowest, and metal resistance grows by 0.3% a kelvin from 25 C. The drops are static: the bench sees the grid's resistance only through this solve, since the extraction is capacitance only and every other bench drives the supplies as ideal sources.
 

@@ -61,13 +61,13 @@ Odd setup margin
    The odd stream had only 146 ps of setup at ss. One kit buffer in c2 and c2b and one after the retiming latch give 216 ps.
 
 Small bits at the cold slow crossing (open)
-   The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 208 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. A slicer bench that steps the pad from a rail to 5 mV at that crossing would confirm it, and has not been run. The crossings' figures are in the README.
+   The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 208 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. A slicer bench that steps the pad from a rail to 5 mV at that crossing would confirm it, and has not been run. The crossings' figures are in the run record (Crossed corners).
 
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
 
 Small bits at ss on the line's own clocks (open)
-   Clocked by the delay line itself in place of exact complements, the rx_deser bench decides 4 of its 48 bits wrong at ss at code 127 and 2 at code 0, and none at ff (README, run 20). Every wrong bit is a 5 mV bit, and four of them follow a full-swing decision of the other sign on the same slicer, which is the signature of the cold slow crossing above. Moving clk to the bit centre left the same four bits wrong, so the phase is not the cause. The line's clocks have slower edges than the old ideal complements and carry clk_rx's duty error, and the slicer's memory of the previous bit is again the suspect, not confirmed. Every capture margin still holds at least 210 ps. The row stays on the pending list with the cold crossing.
+   Clocked by the delay line itself in place of exact complements, the rx_deser bench decides 4 of its 48 bits wrong at ss at code 127 and 2 at code 0, and none at ff (run record, run 20). Every wrong bit is a 5 mV bit, and four of them follow a full-swing decision of the other sign on the same slicer, which is the signature of the cold slow crossing above. Moving clk to the bit centre left the same four bits wrong, so the phase is not the cause. The line's clocks have slower edges than the old ideal complements and carry clk_rx's duty error, and the slicer's memory of the previous bit is again the suspect, not confirmed. Every capture margin still holds at least 210 ps. The row stays on the pending list with the cold crossing.
 
 Clock path
 ----------
@@ -103,16 +103,22 @@ Carry steps below zero
    At ff the first cut's fine span was about 0.97 of a tap, so a spread of 2 ps between mux paths pushed one carry step just below 0 (-0.23 ps). At ss its carry steps on out were 25 to 35 ps, above the 25 ps limit, and the old bench's window for the last fine code of a tap ended after the next code had reached outb. Part of this was the bench: with settled edges the first cut gives 3.8 ps in place of the -2.2 ps at tt. The rest was tracking, which the second cut in the Delay line section below fixes for the nominal rows.
 
 Spine load
-   Each delay line's in pin was its first chain inverter, about 27 fF, while rx_clock counted the 17 other lanes as 1.5 fF each, so the spine carried 303 fF against about 710 fF in silicon and every clock-path figure ran on sharper edges than the spine gives. Each line now starts with a small input stage (``dcdl_input``, about 4 fF of gate), and the spine is a model of its own (``spice/spine.spice``): two branches of 0.75 mm of Metal4 from clk_rx in the middle of the module, three RC sections a branch, and 17 copies of the input stage with the lead inverter that it drives, so that the lane's own line sits at the far end. A test compares the copies' sizes with the schematic. The far lane's 20-80% rise and fall are 75 and 63 ps at tt, 102 and 90 ps at ss and 56 and 50 ps at ff (README, run 19), so clk_rx's output buffer kept its sizes. The input stage inverts, so the phase splitter's outputs are crossed to keep out rising after in rises.
+   Each delay line's in pin was its first chain inverter, about 27 fF, while rx_clock counted the 17 other lanes as 1.5 fF each, so the spine carried 303 fF against about 710 fF in silicon and every clock-path figure ran on sharper edges than the spine gives. Each line now starts with a small input stage (``dcdl_input``, about 4 fF of gate), and the spine is a model of its own (``spice/spine.spice``): two branches of 0.75 mm of Metal4 from clk_rx in the middle of the module, three RC sections a branch, and 17 copies of the input stage with the lead inverter that it drives, so that the lane's own line sits at the far end. A test compares the copies' sizes with the schematic. The far lane's 20-80% rise and fall are 75 and 63 ps at tt, 102 and 90 ps at ss and 56 and 50 ps at ff (run record, run 19), so clk_rx's output buffer kept its sizes. The input stage inverts, so the phase splitter's outputs are crossed to keep out rising after in rises.
 
 Squelch that cuts a pulse
-   en gated the spine through a NAND with sharp, so en rising or falling while sharp was high cut the first or last spine pulse short, and the new bench case, run on the old gate, counted 5 such runts. en now reaches the NAND through two latches clocked by sharp's own phases (a clock-gating flop), so it changes the gate only while the spine is low and every pulse is whole, and det stays ungated. The first latch is clocked two inverters after detb, because with both latches on the same edge an en falling 82 ps before sharp rose still gave a 312 ps pulse. A clear from an rppd and cmim delay sets both latches off once en has been low for about 4 ns with no clock, so a squelched lane whose pad floats cannot power up with its spine held high. The bench case releases and drops en at eight phases of the clock each and counts no runt at any corner, with 20 edges of det in every 20 ns hold (README, run 19). At ss the spine's duty error of 19.1 ps sits close to the 2% that the settling row's check allows; the heavier spine alone took most of that margin.
+   en gated the spine through a NAND with sharp, so en rising or falling while sharp was high cut the first or last spine pulse short, and the new bench case, run on the old gate, counted 5 such runts. en now reaches the NAND through two latches clocked by sharp's own phases (a clock-gating flop), so it changes the gate only while the spine is low and every pulse is whole, and det stays ungated. The first latch is clocked two inverters after detb, because with both latches on the same edge an en falling 82 ps before sharp rose still gave a 312 ps pulse. A clear from an rppd and cmim delay sets both latches off once en has been low for about 4 ns with no clock, so a squelched lane whose pad floats cannot power up with its spine held high. The bench case releases and drops en at eight phases of the clock each and counts no runt at any corner, with 20 edges of det in every 20 ns hold (run record, run 19). At ss the spine's duty error of 19.1 ps sits close to the 2% that the settling row's check allows; the heavier spine alone took most of that margin.
 
 Benches on the spine's edge
-   Every delay-line bench now drives in through the clock pad, clk_rx and the loaded spine (``bench/spine_drive.inc``); the step bench and the full sweep later took copies of clk_rx's output stages into the same spine instead (Delay line section, Step bench). With the pad resting at a rail before the clock starts, clk_rx's bias took 20 to 30 cycles to settle, the spine's high time fell from 600 to 511 ps at tt and from 600 to 521 ps at ss meanwhile, and the line's delay at code 0 moved with it, by about 20 ps on out at ss (a code-0 run of 35 launches with a deck that is not committed, README run 25). The line's delays follow the spine's duty because an edge meets a line whose nodes have not quite settled from the edge before. The bench's pad now rests at vdd/2, the running clock's mean, so the coupling capacitor starts at its running charge, and the delays settle within about 1 ps by the third launch. Every bench measures code 0 on the third launch or later.
+   Every delay-line bench now drives in through the clock pad, clk_rx and the loaded spine (``bench/spine_drive.inc``); the step bench and the full sweep later took copies of clk_rx's output stages into the same spine instead (Delay line section, Step bench). With the pad resting at a rail before the clock starts, clk_rx's bias took 20 to 30 cycles to settle, the spine's high time fell from 600 to 511 ps at tt and from 600 to 521 ps at ss meanwhile, and the line's delay at code 0 moved with it, by about 20 ps on out at ss (a code-0 run of 35 launches with a deck that is not committed, run record, run 25). The line's delays follow the spine's duty because an edge meets a line whose nodes have not quite settled from the edge before. The bench's pad now rests at vdd/2, the running clock's mean, so the coupling capacitor starts at its running charge, and the delays settle within about 1 ps by the third launch. Every bench measures code 0 on the third launch or later.
 
 Skew from the input stage
-   With matched taps (Delay line section), outb - out still carried a constant part that changed with the corner. A code-0 run that reads every stage's rising and falling delay (README, run 25) found it in three places: the fine driver into f1 (-8 ps at tt, -15 ps at ss), the splitter's pass-gate and inverter paths (+7 and +11 ps), and the input stage and lead, whose share follows the input stage's p to n ratio. With p 2.3 times n the line gave -31, -40 and -22 ps at tt, ss and ff, and with p 1.4 times n +8, +28 and +5 ps. The input stage is now n 1.2 um and p 1.9 um, which centres the skew between the corners (-3.5, -2.0 and +1.0 ps at codes 0, 64 and 127 at tt, +0.2, +4.7 and +9.5 ps at ss, README run 23). This trims one stage against the others and is not a balanced design: the fine driver and splitter are the places to balance if the skew must shrink further.
+   With matched taps (Delay line section), outb - out still carried a constant part that changed with the corner. A code-0 run that reads every stage's rising and falling delay (run record, run 25) found it in three places: the fine driver into f1 (-8 ps at tt, -15 ps at ss), the splitter's pass-gate and inverter paths (+7 and +11 ps), and the input stage and lead, whose share follows the input stage's p to n ratio. With p 2.3 times n the line gave -31, -40 and -22 ps at tt, ss and ff, and with p 1.4 times n +8, +28 and +5 ps. The input stage is now n 1.2 um and p 1.9 um, which centres the skew between the corners (-3.5, -2.0 and +1.0 ps at codes 0, 64 and 127 at tt, +0.2, +4.7 and +9.5 ps at ss, run record, run 23). This trims one stage against the others and is not a balanced design: the fine driver and splitter are the places to balance if the skew must shrink further.
+
+Sampling clock that wanders with its neighbours' data
+   In the whole lane at ss the delay line's rising output edges wandered by 34.6 ps peak to peak (8.2 ps rms) about a straight line over 68 settled cycles, the spine's by 30.3 ps and the RX clock pad's mid-swing crossing by 12.7 ps, while the model assumed only 3 ps rms on the clock. Copies of the lane deck traced it (run record, run 63). With the clock lane's two neighbours quiet, the line's output wanders by 3.2 ps, and at a 4 ps time step in place of 20 ps it still wanders by 35.7 ps, so the cause is their crosstalk, not the simulation. The crosstalk moves the clock's edges by 12.9 ps at the TX pad already and by 12.7 ps at the RX pad, and clk_rx passes on more than it receives: its self-biased input stage and the stage after it switch slowly on the slow top of the pad's rising edge, where the crosstalk moves the crossing most (the pad's crossing at 0.85 V wanders by 71 ps). The wander grows from 12.5 ps at the bias node to 24.5 ps at swing and 29.0 ps at sharp. Input and second stages at twice their width cut the spine's wander only from 30.3 to 27.4 ps, so clk_rx was left as it is. The model now carries the wander as deterministic jitter, 45 ps peak to peak on the clock beside its 3 ps rms, and the lane bench measures it at the trained code of every corner against the same 45 ps (own row ``clock_wander``). With 40 ps carried, the model's worst margin of 18 lanes at ss fell from 0.755 to 0.671 UI, and because two of its passing runs at ss are nearly equal in length (25 and 24 codes), the trained code moved from 31 to 87 (run record, runs 61 and 65). Grounded traces on both sides of the clock lane in the bump map would take most of the wander away, at the cost of two bumps a module.
+
+Clock path on its supply at the trained code
+   The lane bench now runs the supply deck (``bench/dcdl_vdd.sp``) at its own trained code beside the lane run, with the pad's receiver, the spine and the line on the moved supply, and its own row holds the figure to the timing budget's design target of 2.7 ps/mV. At ss it reads 5.02 ps/mV at code 87 (run record, run 65), so the row stays on the pending list; the budget's 27 ps for ripple then allows 5.4 mV peak to peak, and 4.4 mV at code 127. The figure is the delay of the path's chain of inverters moving with their supply, which no sizing inside the path takes away. Decoupling in the line's footprint helps only against ripple above the word rate, and a regulated vdd_clk is the fix, which lies outside the lane.
 
 Delay line
 ----------
@@ -171,7 +177,7 @@ Matched taps, last cut
    Node t of a tap carried the tap buffer and a 1.5 fF wire estimate while node h carried only the next chain inverter, so a tap delayed rising and falling edges differently and outb - out drifted by about 2 ps a tap (-12, -29 and -42 ps at codes 0, 64 and 127 at tt). The tap buffer is now half as wide (3.2/1.6 um at L 0.2), and an equal copy of it with its own 1.5 fF estimate loads h, so both nodes carry the same gate and wire load and the tap keeps its delay. outb - out now stays flat within about 2 ps from code 8 to code 120 at tt (table run). The copies add 16 more wire estimates that go when the line is drawn.
 
 Matching at every carry, last cut
-   Mux levels 3 and 4, which all change at the carry from code 63 to 64, were at the minimum L. Three sizings were tried against finding L3's targets (table runs and ``--samples 3`` step-bench runs, README run 24; sigma pooled over the 30 carries of each sample against the nominal run).
+   Mux levels 3 and 4, which all change at the carry from code 63 to 64, were at the minimum L. Three sizings were tried against finding L3's targets (table runs and ``--samples 3`` step-bench runs, run record, run 24; sigma pooled over the 30 carries of each sample against the nominal run).
 
    =========  ==============================================  ================  ================  ===============  ===============  ==================
    Attempt    Sizes (um, n/p)                                 Tap ff, ss (ps)   Carry ff, ss      Span tt, ff, ss  Sigma ss, ff     Skew tt 0/64/127
@@ -185,22 +191,22 @@ Matching at every carry, last cut
               4.8/2.4 at L 0.24, level 1 at L 0.24
    =========  ==============================================  ================  ================  ===============  ===============  ==================
 
-   L 0.2 on levels 2 to 4 (attempt 1) added about 150 ps to code 0, so levels 3 and 4 of the kept sizes use L 0.16 at twice the width. The carry from 63 to 64 is no longer the worst; the spread now comes from the scatter of the taps themselves (2 to 6 ps), and the worst carries sit at taps 4 to 13, which points at the chain, the tap buffers and the first two mux levels. Attempt 3 cut the sigma at tt to 2.7 ps with a wider chain and longer buffers, but its taps were no longer matched on out and outb and its span fell to 0.81. None of the three meets the targets at ss (carry plus three sigma about 36 ps against 23, sigma 5.05 ps against 2.5) or at ff (the smallest carry 3.2 sigma against 4), so they stay on the pending list with the kept sizes' figures; the ten-sample sweeps of those sizes are in the README (run 28). Halving the sigma again would take the longer-L chain and buffers of attempt 3 with its tap balance restored, or fewer devices that change at a carry.
+   L 0.2 on levels 2 to 4 (attempt 1) added about 150 ps to code 0, so levels 3 and 4 of the kept sizes use L 0.16 at twice the width. The carry from 63 to 64 is no longer the worst; the spread now comes from the scatter of the taps themselves (2 to 6 ps), and the worst carries sit at taps 4 to 13, which points at the chain, the tap buffers and the first two mux levels. Attempt 3 cut the sigma at tt to 2.7 ps with a wider chain and longer buffers, but its taps were no longer matched on out and outb and its span fell to 0.81. None of the three meets the targets at ss (carry plus three sigma about 36 ps against 23, sigma 5.05 ps against 2.5) or at ff (the smallest carry 3.2 sigma against 4), so they stay on the pending list with the kept sizes' figures; the ten-sample sweeps of those sizes are in the run record (run 28). Halving the sigma again would take the longer-L chain and buffers of attempt 3 with its tap balance restored, or fewer devices that change at a carry.
 
 Carries centred under mismatch
-   With the kept sizes and fine units of 0.34 um, ten mismatch samples at tt gave steps from 4.65 to 26.19 ps (README run 27, first of three), so the row on the largest step failed in sample 8 at the carry into code 16 on outb. The nominal carries at tt were 13 to 16 ps against fine steps of 11 to 13 ps, a span of 0.857 of a tap where 7/8 was aimed at, so the carries' mismatch spread sat high in the 0 to 25 ps window. Every carry is a tap less the span, so a larger fine unit lowers them all alike: 0.35 um moved them by about 0.85 ps and 0.375 um by about 3 ps, which gives steps from 1.56 to 23.03 ps over the same ten samples (README run 27, third), nominal steps from 7.5 to 13.7 ps at tt, and leaves about 1.5 ps to either limit. The same samples show outb - out up to 23.6 ps (sample 5), above the 20 ps that the nominal skew row holds, which is left for the matching work that the pending list holds.
+   With the kept sizes and fine units of 0.34 um, ten mismatch samples at tt gave steps from 4.65 to 26.19 ps (run record, run 27, first of three), so the row on the largest step failed in sample 8 at the carry into code 16 on outb. The nominal carries at tt were 13 to 16 ps against fine steps of 11 to 13 ps, a span of 0.857 of a tap where 7/8 was aimed at, so the carries' mismatch spread sat high in the 0 to 25 ps window. Every carry is a tap less the span, so a larger fine unit lowers them all alike: 0.35 um moved them by about 0.85 ps and 0.375 um by about 3 ps, which gives steps from 1.56 to 23.03 ps over the same ten samples (run record, run 27, third), nominal steps from 7.5 to 13.7 ps at tt, and leaves about 1.5 ps to either limit. The same samples show outb - out up to 23.6 ps (sample 5), above the 20 ps that the nominal skew row holds, which is left for the matching work that the pending list holds.
 
-   A seed draws the mismatch of the deck's devices in their order, so the step bench's new driver (Step bench, below) drew new values for every device of the line at each of the ten seeds. In the new draws sample 3 at tt gave a carry of -0.52 ps at code 48 (README, run 34), and 0.28 ps with a period of settling, so the draw and not the bench put it there. Over the twenty draws seen at tt, the smallest step of a sample was 3.7 ps on average (standard deviation 1.9) and the largest 18.4 ps (1.9): the carries sat low in the window, 10.8 ps on average against fine steps of 12.3 ps, because 0.375 um made the span 0.893 of a tap. Fine units of 0.36 um bring the span to 0.879 of a tap at tt (0.877 at ss and 0.881 at ff, README run 39) and the carries to 12.4 ps on average against fine steps of 12.0 ps, and the new draws then give steps from 2.79 to 22.17 ps (README, run 36), with the smallest step of a sample at 5.8 ps on average and the largest at 19.2. Each limit keeps about 2.8 ps, about one and a half standard deviations of a sample's extreme, so another draw can still cross one; wider margins need the matching that the pending list holds for ss and ff.
+   A seed draws the mismatch of the deck's devices in their order, so the step bench's new driver (Step bench, below) drew new values for every device of the line at each of the ten seeds. In the new draws sample 3 at tt gave a carry of -0.52 ps at code 48 (run record, run 34), and 0.28 ps with a period of settling, so the draw and not the bench put it there. Over the twenty draws seen at tt, the smallest step of a sample was 3.7 ps on average (standard deviation 1.9) and the largest 18.4 ps (1.9): the carries sat low in the window, 10.8 ps on average against fine steps of 12.3 ps, because 0.375 um made the span 0.893 of a tap. Fine units of 0.36 um bring the span to 0.879 of a tap at tt (0.877 at ss and 0.881 at ff, run record, run 39) and the carries to 12.4 ps on average against fine steps of 12.0 ps, and the new draws then give steps from 2.79 to 22.17 ps (run record, run 36), with the smallest step of a sample at 5.8 ps on average and the largest at 19.2. Each limit keeps about 2.8 ps, about one and a half standard deviations of a sample's extreme, so another draw can still cross one; wider margins need the matching that the pending list holds for ss and ff.
 
 Short table at ss
    With the clock now coming through clk_rx and the spine, the short table's slots stopped with "still in the line" at ss: its 0.2 ns guard for the clock's way from its source to in was shorter than that way (about 0.45 ns at ss), and the code-0 bound of 1.25 ns was under the new line's 1.33 ns. The bounds are now 1.5 ns for code 0, 155 ps a tap and a guard of 0.6 ns, and code 0 is read on the third launch.
 
 Step bench
-   The 128-code sweep took 170 of CI's 300 CPU minutes in its 13 runs (three corners and ten mismatch samples at tt). The step bench (``bench/dcdl.sp``) keeps the sweep's rules (settled edges, 20 ps largest step) and measures 50 codes: both codes of every carry and the fine codes of taps 0, 8 and 15. Every other code comes from the fine stage that all taps share, D(8c+j) = D(8c) + (D(8c+7) - D(8c)) P(j), with the fine profile P taken linearly between the three measured taps, so both ends of every tap's fine run are measured. In its first version, driven through the pad, clk_rx and the spine, it agreed with the full sweep within 1.0 to 1.6 ps on measured codes and 2.0 to 2.3 ps on estimated ones at tt, ss and ff (README, run 26), and its 13 runs took 87 and 102 CPU minutes in two whole CI runs (README, runs 31 and 32) against the 60 budgeted.
+   The 128-code sweep took 170 of CI's 300 CPU minutes in its 13 runs (three corners and ten mismatch samples at tt). The step bench (``bench/dcdl.sp``) keeps the sweep's rules (settled edges, 20 ps largest step) and measures 50 codes: both codes of every carry and the fine codes of taps 0, 8 and 15. Every other code comes from the fine stage that all taps share, D(8c+j) = D(8c) + (D(8c+7) - D(8c)) P(j), with the fine profile P taken linearly between the three measured taps, so both ends of every tap's fine run are measured. In its first version, driven through the pad, clk_rx and the spine, it agreed with the full sweep within 1.0 to 1.6 ps on measured codes and 2.0 to 2.3 ps on estimated ones at tt, ss and ff (run record, run 26), and its 13 runs took 87 and 102 CPU minutes in two whole CI runs (run record, runs 31 and 32) against the 60 budgeted.
 
-   Six changes brought a run at tt from 478 to 204 CPU seconds on this machine (README, run 33). Each was run against the deck before it at tt, and the first three also at ss and ff:
+   Six changes brought a run at tt from 478 to 204 CPU seconds on this machine (run record, run 33). Each was run against the deck before it at tt, and the first three also at ss and ff:
 
-   * The driver. The pad, clk_rx with its bias and squelch, and the clock-present divider gave way to copies of clk_rx's last four stages (the gate that holds the clock, pre, clkb and the spine driver) into the same loaded spine (``bench/spine_buffer.inc``); a test compares the copies with clk_rx's netlist. The edges at in were 74.2/62.7 ps (20-80% rise/fall) at tt, 101.8/89.4 at ss and 53.6/49.7 at ff, against the clock receiver bench's 74.9/63.8, 101.4/89.5 and 55.6/50.0 at the far lane (README, run 31). The steps moved by 0.7 to 1.0 ps rms at tt, which is the bench's numerical noise, and a run took 13% less CPU time.
+   * The driver. The pad, clk_rx with its bias and squelch, and the clock-present divider gave way to copies of clk_rx's last four stages (the gate that holds the clock, pre, clkb and the spine driver) into the same loaded spine (``bench/spine_buffer.inc``); a test compares the copies with clk_rx's netlist. The edges at in were 74.2/62.7 ps (20-80% rise/fall) at tt, 101.8/89.4 at ss and 53.6/49.7 at ff, against the clock receiver bench's 74.9/63.8, 101.4/89.5 and 55.6/50.0 at the far lane (run record, run 31). The steps moved by 0.7 to 1.0 ps rms at tt, which is the bench's numerical noise, and a run took 13% less CPU time.
    * Changes timed at the tap. A code is set so that its measured launch reaches the code's tap a settling time after the change, where it used to leave in a period after it: the chain ahead of the tap runs whatever the code. The chain's delay to the tap counts at most 85% of the mean tap through codes 0 and 127, and the run checks that bound against the measured delays. 17% fewer time points, with the delays within 0.6 ps rms and the steps within 0.75 ps rms.
    * Half a period of settling. The newly selected path carries one edge of the other sense ahead of the measured one, where it carried a rising and a falling edge before. Against one period the delays moved by 0.4 to 0.8 ps rms and the steps by 0.5 to 1.4 ps rms at tt, ss and ff, with no mean shift above 0.35 ps. 15% fewer time points.
    * A shorter start. The clock starts at 1 ns and the first code is read after 1 ns more, where both were 3 ns while clk_rx's bias settled. Every delay stayed within 0.2 ps; 4% fewer time points.
@@ -209,7 +215,7 @@ Step bench
 
    Device evaluation is 92% of a run, at 4.4 Newton iterations a time point. KLU (no gain), gear (slower), reltol 2e-3 (5% fewer iterations, smallest step moved by 0.3 ps), abstol 1e-10 and vntol 1e-5 (no gain) were tried and dropped, and so was leaving the lane loads out (15%, but every delay 14 to 17 ps shorter and outb - out 3 ps off).
 
-   The full sweep (``bench/dcdl_sweep.sp``) keeps the real lane loads and a period of settling, and takes the same driver, so ``make dcdl-sweep`` checks the step bench's estimate, its timing and its load copies together. At tt, ss and ff (README, run 37) the step bench's delays agree with it within 2.5, 3.1 and 2.2 ps on measured codes and 2.2, 3.0 and 2.0 ps on estimated ones, its steps within 0.74, 1.01 and 0.80 ps rms (1.9, 3.2 and 2.5 ps at most), and its smallest and largest steps within 0.7 and 1.2 ps. The figure we hold it to is 3.5 ps on any code and 1.5 ps on the smallest and the largest step. Its 13 runs took 44.3 CPU minutes on this machine with the runs side by side (README, run 36), and 44.5 in a whole CI run (README, run 40).
+   The full sweep (``bench/dcdl_sweep.sp``) keeps the real lane loads and a period of settling, and takes the same driver, so ``make dcdl-sweep`` checks the step bench's estimate, its timing and its load copies together. At tt, ss and ff (run record, run 37) the step bench's delays agree with it within 2.5, 3.1 and 2.2 ps on measured codes and 2.2, 3.0 and 2.0 ps on estimated ones, its steps within 0.74, 1.01 and 0.80 ps rms (1.9, 3.2 and 2.5 ps at most), and its smallest and largest steps within 0.7 and 1.2 ps. The figure we hold it to is 3.5 ps on any code and 1.5 ps on the smallest and the largest step. Its 13 runs took 44.3 CPU minutes on this machine with the runs side by side (run record, run 36), and 44.5 in a whole CI run (run record, run 40).
 
 Vector lost between runs
    The first deck with the code changes timed at the tap stopped with "no launch for code 0" after its whole main run: the per-code bound on the chain's delay was a vector made after the two short runs, and ngspice keeps such a vector in the plot of the run before it, so the main run's analysis no longer saw it. It is now made at the top of the control section with the other vectors that outlive the runs.
@@ -224,22 +230,22 @@ Outputs swapped at the top
    LVS of the whole line matched every device but reported the splitter's na and nb wired differently: the splitter's outb is the line's out in the schematic (``xsplit f2 outb out``), and the first drawing labelled them the other way round. The ports now follow the schematic's instance.
 
 Fingers extracted one by one
-   Magic extracts each finger as a device, so the drawn line came out with 1,218 transistors against the schematic's 372, and a step-bench run took more than three times as long. ``pitar.merge_fingers`` writes the fingers of each transistor as one instance with m set to their number and their mean junction areas; it agrees with Magic's netlist within 0.1% on the fine span and the mean tap (README, run 44). Written with ng instead, the kit's model gives a multi-finger device less fringe capacitance than the same number of single fingers, and the taps came out 12% faster (72.1 against 82.4 ps at tt), so ng is not used. The line's own configuration still simulates Magic's netlist itself, for its drawn row.
+   Magic extracts each finger as a device, so the drawn line came out with 1,218 transistors against the schematic's 372, and a step-bench run took more than three times as long. ``pitar.merge_fingers`` writes the fingers of each transistor as one instance with m set to their number and their mean junction areas; it agrees with Magic's netlist within 0.1% on the fine span and the mean tap (run record, run 44). Written with ng instead, the kit's model gives a multi-finger device less fringe capacitance than the same number of single fingers, and the taps came out 12% faster (72.1 against 82.4 ps at tt), so ng is not used. The line's own configuration still simulates Magic's netlist itself, for its drawn row.
 
 Drawn taps faster than the schematic's
-   On the first drawing the mean tap was 82.4 ps at tt against about 96 ps on the schematic, and the fine span 1.10 of a tap, so every carry was negative. The schematic's single-finger devices carry the kit's default junction areas (0.34 um a side), larger than those of the four-finger chain inverters that share their diffusion, and that difference outweighs the drawn wiring on t and h (4.6 to 4.8 fF each in the final drawing, against the schematic's 1.5 fF estimates). Narrower fine loads alone moved the span little (0.99 at 0.24 um), because most of a unit's switched charge sits in its switches and wiring. The chain inverters went from L 0.165 to L 0.2, which put the tap at 101.5 ps at tt and the span at 0.88 (README, run 45); the spine's copies of the lead stage follow.
+   On the first drawing the mean tap was 82.4 ps at tt against about 96 ps on the schematic, and the fine span 1.10 of a tap, so every carry was negative. The schematic's single-finger devices carry the kit's default junction areas (0.34 um a side), larger than those of the four-finger chain inverters that share their diffusion, and that difference outweighs the drawn wiring on t and h (4.6 to 4.8 fF each in the final drawing, against the schematic's 1.5 fF estimates). Narrower fine loads alone moved the span little (0.99 at 0.24 um), because most of a unit's switched charge sits in its switches and wiring. The chain inverters went from L 0.165 to L 0.2, which put the tap at 101.5 ps at tt and the span at 0.88 (run record, run 45); the spine's copies of the lead stage follow.
 
 Fine span at ss on the drawn line
-   With the taps at L 0.2 the fine span was 0.90 of a tap at tt and ff but 0.77 at ss. Runs of the same netlist with capacitors taken out (README, run 46) found the cause in the fine nodes' wiring: f2 is f1 inverted, and the 9.6 fF between their buses, laid 0.3 um apart, took the span at ss from 0.89 to 0.77, and the rest of their fixed wiring (about 25 and 15 fF, most of it inside the units and their pins) slows the fine nodes at ss more than it slows the taps. The buses now run apart, outside the row (f1 above it, f2 below it); the tap nodes run as one cell, where t and h each go on Metal2 to the next two gates and carry the same wiring (4.8 and 4.6 fF, where h carried 0.5 fF more through the hop between tap cells); a stronger fine driver makes the fixed wiring count for less; and the fine loads, whose MOS charge shrinks at ss, are sized for 7/8 of a tap at tt. Over the variants of run 47 the span at ss stayed at about 0.96 of the span at tt, so the loads trade the smallest step under mismatch at tt against the largest step at ss: at 0.5 um the largest step at ss was 24.89 ps, at 0.55 um one of ten samples at tt had a step of -0.50 ps (README, run 50), and the kept 0.52 um (with the driver at 5.46/1.82 um) gives a span of 0.891, 0.865 and 0.864 of a tap at tt, ss and ff, a largest step of 23.58 ps at ss and a smallest of 2.26 ps over the ten samples at tt (run 51). The margin at ss is 1.4 ps, and the carry into code 64 takes it (next note).
+   With the taps at L 0.2 the fine span was 0.90 of a tap at tt and ff but 0.77 at ss. Runs of the same netlist with capacitors taken out (run record, run 46) found the cause in the fine nodes' wiring: f2 is f1 inverted, and the 9.6 fF between their buses, laid 0.3 um apart, took the span at ss from 0.89 to 0.77, and the rest of their fixed wiring (about 25 and 15 fF, most of it inside the units and their pins) slows the fine nodes at ss more than it slows the taps. The buses now run apart, outside the row (f1 above it, f2 below it); the tap nodes run as one cell, where t and h each go on Metal2 to the next two gates and carry the same wiring (4.8 and 4.6 fF, where h carried 0.5 fF more through the hop between tap cells); a stronger fine driver makes the fixed wiring count for less; and the fine loads, whose MOS charge shrinks at ss, are sized for 7/8 of a tap at tt. Over the variants of run 47 the span at ss stayed at about 0.96 of the span at tt, so the loads trade the smallest step under mismatch at tt against the largest step at ss: at 0.5 um the largest step at ss was 24.89 ps, at 0.55 um one of ten samples at tt had a step of -0.50 ps (run record, run 50), and the kept 0.52 um (with the driver at 5.46/1.82 um) gives a span of 0.891, 0.865 and 0.864 of a tap at tt, ss and ff, a largest step of 23.58 ps at ss and a smallest of 2.26 ps over the ten samples at tt (run 51). The margin at ss is 1.4 ps, and the carry into code 64 takes it (next note).
 
 A half of the tree that drives the other's neighbour
-   Held codes 48, 56, 64 and 72 (README, run 49) showed the tap from code 56 to 64 at 147.5 ps at ss against 140.7 ps for its neighbours, and at 70.9 against 75.1 ps at ff: every tap of the upper half comes through x3[1] and the last mux's a1 half, every tap of the lower half through x3[0] and its a0 half. Three changes were tried. Taking x4 out of the last mux below its row, so that it passes over neither half, did not move the step (29.34 ps at ss in the step bench, against 29.32 before; README, run 50). Giving each diffusion net the free Metal2 track farthest from the tracks beside it took the last mux's inner nodes from 3.7 to 2.5 fF on its output and the tap to 146.1 ps. Taking the runs into the last mux across the middle of row 3, where x3[1]'s had lain 1.25 um from the f1 bus for 26 um (1.4 fF, where x3[0]'s lay over nothing), took it to 143.6 ps, and to 72.9 against 73.5 ps at ff. The tap into code 64 is still 3.5 to 4 ps longer than its neighbours at ss; taking out the last mux's output-to-inner-node coupling and the level-3 ones in the netlist did not move it, and its cause was not found.
+   Held codes 48, 56, 64 and 72 (run record, run 49) showed the tap from code 56 to 64 at 147.5 ps at ss against 140.7 ps for its neighbours, and at 70.9 against 75.1 ps at ff: every tap of the upper half comes through x3[1] and the last mux's a1 half, every tap of the lower half through x3[0] and its a0 half. Three changes were tried. Taking x4 out of the last mux below its row, so that it passes over neither half, did not move the step (29.34 ps at ss in the step bench, against 29.32 before; run record, run 50). Giving each diffusion net the free Metal2 track farthest from the tracks beside it took the last mux's inner nodes from 3.7 to 2.5 fF on its output and the tap to 146.1 ps. Taking the runs into the last mux across the middle of row 3, where x3[1]'s had lain 1.25 um from the f1 bus for 26 um (1.4 fF, where x3[0]'s lay over nothing), took it to 143.6 ps, and to 72.9 against 73.5 ps at ff. The tap into code 64 is still 3.5 to 4 ps longer than its neighbours at ss; taking out the last mux's output-to-inner-node coupling and the level-3 ones in the netlist did not move it, and its cause was not found.
 
 Skew of the splitter on the drawn line
-   outb trailed out by 7 ps at tt and 5 ps at ss from code 0 on the drawn line, where the schematic was within 3 ps: its wiring slows the inverting arm more than the pass arm. The inverting arm went from 1.2/0.6 to 1.4/0.7 um (1.6/0.8 overshot to -24 ps at ss, README run 50). With the kept fine loads outb - out runs from -6.1 to -1.9 ps at tt, from -14.5 to +2.0 ps at ss and from -3.3 to +0.7 ps at ff over codes 0, 64 and 127 (run 51); the drift along the chain at ss (16.5 ps over 127 codes) is the taps' own, and the schematic drifted 10.8 ps there.
+   outb trailed out by 7 ps at tt and 5 ps at ss from code 0 on the drawn line, where the schematic was within 3 ps: its wiring slows the inverting arm more than the pass arm. The inverting arm went from 1.2/0.6 to 1.4/0.7 um (1.6/0.8 overshot to -24 ps at ss, run record, run 50). With the kept fine loads outb - out runs from -6.1 to -1.9 ps at tt, from -14.5 to +2.0 ps at ss and from -3.3 to +0.7 ps at ff over codes 0, 64 and 127 (run 51); the drift along the chain at ss (16.5 ps over 127 codes) is the taps' own, and the schematic drifted 10.8 ps there.
 
 Supply rails over their current density
-   The first drawing fed each row's Metal1 rails, 0.44 um wide, from Metal2 straps at the left end only, through two Via1 cuts a rail. The chain row draws about 2.7 mA on average, where such a rail carries 0.44 mA and a cut 0.4 mA (SG13G2 Process Specification, section Maximum Current Densities), and its 157 um of rail would have left the far taps tens of mV low. No bench could show it, because the extraction is capacitance only and every bench drives the supplies as ideal sources. The line now carries a grid: TopMetal1 straps 3 um wide every half tap (4.68 um), vss and vdd alternating, run down the whole block, and each meets its own rail of every row through a stack of six cuts a level from Metal2 to Metal5 and two TopVia1 cuts. Metal2 runs over every rail, joined to it by a Via1 cut every micron, and the level above feeds the straps. The supply bench (``dcdl_supply``) measures each cell group's current with codes 0 and 127 held and solves the drawn wiring for it (``pitar/supply_grid.py``, from the wiring that ``layout/dcdl.tcl`` writes as it draws). At ss and ff the worst wire carries 0.27 of its limit (row 0's Metal1 rail, 0.118 mA at ff), the worst cut 0.08 of its limit, and the worst static drop from the straps is 2.30 mV at ss, at a tap of row 0 (README, run 54); most of the drop lies in the via stacks at the high variant's 20 ohm a cut. The grid added about 0.3 fF to each tap node and 1.3 to 1.7 fF to each mux output, and took the block from 7160 to 7692 um2.
+   The first drawing fed each row's Metal1 rails, 0.44 um wide, from Metal2 straps at the left end only, through two Via1 cuts a rail. The chain row draws about 2.7 mA on average, where such a rail carries 0.44 mA and a cut 0.4 mA (SG13G2 Process Specification, section Maximum Current Densities), and its 157 um of rail would have left the far taps tens of mV low. No bench could show it, because the extraction is capacitance only and every bench drives the supplies as ideal sources. The line now carries a grid: TopMetal1 straps 3 um wide every half tap (4.68 um), vss and vdd alternating, run down the whole block, and each meets its own rail of every row through a stack of six cuts a level from Metal2 to Metal5 and two TopVia1 cuts. Metal2 runs over every rail, joined to it by a Via1 cut every micron, and the level above feeds the straps. The supply bench (``dcdl_supply``) measures each cell group's current with codes 0 and 127 held and solves the drawn wiring for it (``pitar/supply_grid.py``, from the wiring that ``layout/dcdl.tcl`` writes as it draws). At ss and ff the worst wire carries 0.27 of its limit (row 0's Metal1 rail, 0.118 mA at ff), the worst cut 0.08 of its limit, and the worst static drop from the straps is 2.30 mV at ss, at a tap of row 0 (run record, run 54); most of the drop lies in the via stacks at the high variant's 20 ohm a cut. The grid added about 0.3 fF to each tap node and 1.3 to 1.7 fF to each mux output, and took the block from 7160 to 7692 um2.
 
 Straps off the taps' pitch
    With the straps on an even 5 um pitch, the tap nodes' wiring spread by up to 0.1 fF over the 16 taps and the first-level mux outputs' by 0.5 fF, where the drawing had held them within 0.1 fF, and the largest step at ss rose from 23.6 to 26.1 ps (at code 96). The straps now sit on a lattice of half a tap from the first tap's output, so every tap sees the same straps and stacks over it and every mux has a vdd strap on its axis of symmetry. The routes between rows leave the taps and the muxes on those axes, so they cross the rails right under a strap; there the stack is split into two of three cuts a level on either side of the route, which keeps it symmetric about the strap. The rails run the block's full width, because the last mux of each level lost 0.4 fF where its route crossed the end of a shorter row. t, h and b now agree within 0.05 fF over the 16 taps and the first-level outputs within 0.03 fF.
@@ -248,16 +254,19 @@ f1 loaded by the enable gates
    In the first drawing f1 carried 25.4 fF of wiring and f2 14.8 fF, and 11.6 fF of f1's went into the fine units' own enable gates, because f1's pin ran 0.3 um from the enable joins. A unit is now switch, load, enable inverters, load and switch, with f1 and f2 at its two ends, and every other unit is mirrored, so that f1 faces f1 and f2 faces f2 across the 1 um gaps. The fine driver's output joins at its second drain, 2 um from its input, since beside the input's pin it put 0.88 fF between x4 and f1. The supply grid keeps 1 um from the fine nodes' buses and risers on every layer, leaves Metal2 off the rails beside the buses, and stops its straps 1 um above them: with straps and stacks over the buses f1 had 3.5 fF more than f2. f1 now carries 14.47 fF and f2 13.61 fF, and a test holds them within 1 fF; most of the rest is f1's 0.82 fF to the third mux row's select line.
 
 Fine span of the rearranged unit
-   With lighter fine nodes the span fell from 0.891, 0.865 and 0.864 of a tap at tt, ss and ff to 0.862, 0.857 and 0.837, and the largest step at ss reached 25.4 ps at code 96. Fine loads of 0.56 um (from 0.52) give 0.886, 0.878 and 0.861, and steps of 10.5 to 14.11 ps at tt, 13.6 to 22.4 ps at ss and 7.71 to 12.77 ps at ff (README, run 54).
+   With lighter fine nodes the span fell from 0.891, 0.865 and 0.864 of a tap at tt, ss and ff to 0.862, 0.857 and 0.837, and the largest step at ss reached 25.4 ps at code 96. Fine loads of 0.56 um (from 0.52) give 0.886, 0.878 and 0.861, and steps of 10.5 to 14.11 ps at tt, 13.6 to 22.4 ps at ss and 7.71 to 12.77 ps at ff (run record, run 54).
 
 Time step lost in the step bench at ss
    The step bench at ss stopped at 146.8 ns with "timestep too small", as the first ss mismatch sample of run 52 had at 147 ns. The codes of one tap change whole half periods apart, and with the largest step at 20 ps the time points fell on a grid that put one within 3e-21 s of a code pin's corner, a gap that ngspice neither merged with the corner nor could step across. The main run's largest step is now 19 ps, which half a period is not a multiple of. The short table (``bench/dcdl_table.sp``) and the full sweep (``bench/dcdl_sweep.sp``) also change their code pins by PWL corners under a 20 ps largest step; neither has stopped this way, and they were left as they are, since a new step would move the table that the model and the lane take.
 
 Mismatch on Magic's own netlist, and a shorter range
-   The finger merge writes each transistor as one instance with m fingers, and the kit draws one width and length error an instance, so the merged netlist could overstate the carries' spread. Ten ss samples of Magic's own netlist, where each finger draws its own, give steps from 5.15 to 32.40 ps, against 1.55 to 32.94 ps on the merged netlist (README, runs 56 and 55); every sample of both stays above 25 ps, so the merge overstates the worst step by about half a picosecond and the spread is the circuit's. At ff the merged samples run from 2.03 to 16.53 ps. A cut with the chain inverters at L 0.18 and fine loads of 0.38 um took the ff range from 1174 to 1041 ps, the nominal steps at ss from 13.6 to 22.4 ps down to 11.4 to 19.59 ps and the worst ss sample to 30.73 ps, with 7 of 10 samples above 25 ps, but the smallest step fell to 1.00 ps and outb - out at ss reached 12.4 ps nominal (README, run 58). It moves the worst step by 2.2 ps, not the 8 ps that the target needs, so it was not kept.
+   The finger merge writes each transistor as one instance with m fingers, and the kit draws one width and length error an instance, so the merged netlist could overstate the carries' spread. Ten ss samples of Magic's own netlist, where each finger draws its own, give steps from 5.15 to 32.40 ps, against 1.55 to 32.94 ps on the merged netlist (run record, runs 56 and 55); every sample of both stays above 25 ps, so the merge overstates the worst step by about half a picosecond and the spread is the circuit's. At ff the merged samples run from 2.03 to 16.53 ps. A cut with the chain inverters at L 0.18 and fine loads of 0.38 um took the ff range from 1174 to 1041 ps, the nominal steps at ss from 13.6 to 22.4 ps down to 11.4 to 19.59 ps and the worst ss sample to 30.73 ps, with 7 of 10 samples above 25 ps, but the smallest step fell to 1.00 ps and outb - out at ss reached 12.4 ps nominal (run record, run 58). It moves the worst step by 2.2 ps, not the 8 ps that the target needs, so it was not kept.
 
 Wiring corners
-   Magic's high-capacitance wiring adds 10.4% to the line's extracted capacitance and its low-capacitance wiring takes 10.6% off (1395 and 1130 fF against 1264). On the high-capacitance extraction at ss the range is 2267 ps, the steps 13.8 to 21.9 ps and the span 0.885; on the low-capacitance one at ff the range is 1163 ps, the steps 7.64 to 13.71 ps and the span 0.852 (README, run 57). Every row holds on both, and the ff range keeps 213 ps over its 950.
+   Magic's high-capacitance wiring adds 10.4% to the line's extracted capacitance and its low-capacitance wiring takes 10.6% off (1395 and 1130 fF against 1264). On the high-capacitance extraction at ss the range is 2267 ps, the steps 13.8 to 21.9 ps and the span 0.885; on the low-capacitance one at ff the range is 1163 ps, the steps 7.64 to 13.71 ps and the span 0.852 (run record, run 57). Every row holds on both, and the ff range keeps 213 ps over its 950.
+
+Step bench against the sweep on the drawn line
+   ``make dcdl-sweep`` had compared the step bench with the full sweep on the schematic only. On the extraction at ss (run record, run 62) the two agree within 2.10 ps on measured codes and 2.31 ps on estimated ones, and the largest steps within 0.50 ps, but the step bench's smallest step (13.60 ps) is 1.70 ps above the sweep's (11.90 ps), over the 1.5 ps we hold it to. Both place it at code 96, far from the row's bound of 0 ps, so no row changes. The comparison stays on the pending list until it is understood and run at tt and ff.
 
 Lane
 ----
@@ -284,39 +293,41 @@ clk_rx from its running state
    The settled bias of clk_rx sits 20 to 30 mV below its DC trip, and the rppd moves it at about 0.13 V/ns before the first edge, so a start from the DC trip still left 15 to 19 ns of settling. A switch that held the inverter at its trip point would have starved det, which must count while the spine is held (the design review's finding L1), so the circuit is unchanged. The calibration run starts cold and runs 25.5 ns. Its last 4 ns give the bias node's and the clock pad's running means, and the pad's first edge gives the coupling gain (0.88 to 0.91). We track the bias node's charge as its voltage less the pad's coupled share. A first try started the lane's bias at the running charge, but the feedback resistor raises the charge by 0.14 to 0.15 V before the clock reaches the pad, so the spine's duty started at 0.60 at ss and took 77 ns to settle within 1%. The lane run now starts the bias lower by the rise that the calibration run shows over the same interval, and the duty at ss starts within 2% of its final 0.52 and settles in 8 ns. The lane bench prints the spine's settling from the pad's first edge (averaged over four cycles, because the clock lane's PRBS neighbours move single cycles by up to 1.5%) and the calibration's bias drift over its last 8 ns.
 
 Bench time-outs under a full load
-   In the first whole CI run of the three-corner lane, the delay line's 128-code sweep at ff passed its 25-minute limit while about 13 simulations shared the 8 cores, and the lane bench at ff took 39 of its 40 minutes. Run alone, the same sweep takes about 14 minutes and the lane about 24. The dcdl and lane benches now allow 60 minutes each. That is not a run-time target: the plan's budgets (25 CPU minutes for the lane, 30 minutes for CI) still stand, and CI's time is on the pending list.
+   In the first whole CI run of the three-corner lane, the delay line's 128-code sweep at ff passed its 25-minute limit while about 13 simulations shared the 8 cores, and the lane bench at ff took 39 of its 40 minutes. Run alone, the same sweep takes about 14 minutes and the lane about 24. The dcdl and lane benches now allow 60 minutes each. That is not a run-time target: the plan's budgets (25 CPU minutes for the lane, 30 minutes for CI) still stand, and CI's time is recorded with every whole CI run (CI over its time, below).
 
 CI over its time
    The landed CI run took 47 minutes against the 40 allowed. About 300 CPU minutes of simulation go into it, and half of them are the delay line's 128-code sweep, 13 runs (three corners and ten mismatch samples at tt) of 11 to 14 CPU minutes each. Each code must wait a period after its change, half a period for its second edge and then its own delay, and we found no shorter sweep that still measures every code on settled edges. These changes went in:
 
    * pytest runs beside the sign-off instead of before it, which takes its 3.4 minutes off the wall time.
-   * The delay line's own configuration swept all 128 codes for its one range row. Its bench now holds codes 0 and 127, and then code 64 for the supply sensitivity, which moved there from the sweep. It takes about 1 CPU minute at three corners, and its range agrees with the sweep's within 1.2 ps (README, run 7).
-   * The whole-lane decks run at ``chgtol=1e-13``. At tt that cut the lane run's time points by 16% and the calibration's by 25%. The trained code stayed at 58, the eye width moved by 0.002 UI, the eye height by 0.1 mV, the energy by 0.002 pJ a bit and the clock offset by 2.3 ps (README, run 8).
+   * The delay line's own configuration swept all 128 codes for its one range row. Its bench now holds codes 0 and 127, and then code 64 for the supply sensitivity, which moved there from the sweep. It takes about 1 CPU minute at three corners, and its range agrees with the sweep's within 1.2 ps (run record, run 7).
+   * The whole-lane decks run at ``chgtol=1e-13``. At tt that cut the lane run's time points by 16% and the calibration's by 25%. The trained code stayed at 58, the eye width moved by 0.002 UI, the eye height by 0.1 mV, the energy by 0.002 pJ a bit and the clock offset by 2.3 ps (run record, run 8).
 
-   With these three, a whole CI run on a clean clone took 46.3 minutes on this machine (README, run 9). Its timeline showed two more costs. The model benches start only after the ten mismatch sweeps, so their 8 to 9 minutes and the own rows' benches, which start last, made the tail. The faults then took 5.6 minutes, because signoff gives each of the three faults 2 of the 8 cores, and the fine-span fault ran the 95 ns table deck at three corners in two rounds. These changes followed:
+   With these three, a whole CI run on a clean clone took 46.3 minutes on this machine (run record, run 9). Its timeline showed two more costs. The model benches start only after the ten mismatch sweeps, so their 8 to 9 minutes and the own rows' benches, which start last, made the tail. The faults then took 5.6 minutes, because signoff gives each of the three faults 2 of the 8 cores, and the fine-span fault ran the 95 ns table deck at three corners in two rounds. These changes followed:
 
    * The fine-span row reads codes 0, 7 and 120, each held in a short run (``bench/dcdl_span.sp``, about 40 CPU seconds a corner), and gives the same ratio as the table within 0.005. The table deck no longer runs for a row of its own, only inside the lane and model benches and for ``make dcdl-table-check``.
    * The logic bench runs its cases as five module simulations and the FIFO's side by side. The three retrain cases share one, since they continue the cold wake's link. Run alone it took 1.7 minutes of wall time, against about 2.7 with the cases one after another.
    * The lane and model benches run the delay table and the calibration's lane run side by side, since only the calibration's analysis needs the table. On a lightly loaded machine the model bench at tt then took 4.1 minutes of wall time for 6.1 of CPU time.
    * The own rows are listed longest bench first, because signoff starts the runs in row order after the locked rows'.
 
-   That run took 40.2 minutes (README, run 10), with the faults down to 1.7 minutes. The last two changes made the clk_rx bench's two runs 200 ns instead of 260 ns (settling is read up to 127 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 180 ns), and ran the tests at a lower priority so that they fill the cores that the sign-off's last runs leave idle. The next run took 39.9 minutes (README, run 11). A last run after a clean-up of the Makefile and two decks took 41.2 minutes (README, run 12), so the 40 minutes are not reliably met, and the item stays on the pending list. The sweep itself is the next thing to shorten. Its two short runs of codes 0 and 127 could be one run of about half their 25 ns.
+   That run took 40.2 minutes (run record, run 10), with the faults down to 1.7 minutes. The last two changes made the clk_rx bench's two runs 200 ns instead of 260 ns (settling is read up to 127 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 180 ns), and ran the tests at a lower priority so that they fill the cores that the sign-off's last runs leave idle. The next run took 39.9 minutes (run record, run 11). A last run after a clean-up of the Makefile and two decks took 41.2 minutes (run record, run 12), so the 40 minutes were not reliably met, and the item stayed on the pending list. The sweep itself is the next thing to shorten. Its two short runs of codes 0 and 127 could be one run of about half their 25 ns.
 
    Tighter sweep slots were tried and dropped: 2% and 40 ps over the line through codes 0 and 127, with the clock's measured lead from its source in place of the 200 ps guard. The time points at ss and ff fell by less than 3%, because the measured lead is close to the old guard. Every delay moved by 0.4 to 0.6 ps rms with no mean shift, which is the sweep's own numerical noise, so a step figure is good to about 1 ps. On the delay line's range deck at tt, ngspice's klu, gear, trtol and chgtol options gained at most 10%, a 40 ps largest time step gained 6%, and a 10 ps one moved the range by 8 ps against 20 ps.
 
-   The next round looked at the sweep itself (README, run 13), each variant against the committed deck at the same corner, two to four runs side by side:
+   The next round looked at the sweep itself (run record, run 13), each variant against the committed deck at the same corner, two to four runs side by side:
 
    * One clock period a code, the clock resting low between codes, so the line is quiet while the code changes and the measured launch is the first one through the new path. It cost 26% less CPU time at tt and 12% less at ss, but every delay on out moved by 5.6 ps at tt and 10.6 ps at ss, and the smallest step at ss went from 11.5 to 9.2 ps: the first edge through a newly selected path is not a settled edge. Dropped.
    * Two clock periods a code, the first one settling the new path as the running clock does. The delays stayed within 1.5 to 1.9 ps of the committed sweep, but the CPU time fell by 4% at tt and not at all at ss, because a code's time is spent while its edges are in the line, and they are in it for the same time either way. Dropped.
    * The largest time step. At 10 ps the delays at tt came out 7.2 ps (out) and 7.7 ps (outb) shorter on average than at 20 ps, 2.5 and 2.8 ps rms over the codes, and the steps moved by 0.6 ps rms (2.7 ps at most), for 1.5 times the CPU time; so at 20 ps a step figure is good to about 1 ps and an absolute delay to about 10 ps. At 40 ps (ss) and 80 ps (tt) the runs took longer, not shorter, and at 40 ps the largest step at ss moved from 17.7 to 20.9 ps. The sweep keeps 20 ps.
-   * The lane loads. The slicers, divider and latch on out and outb are a fifth of each time point, and every code's edge leaves the line through the same output stage. Without them every delay moved by 15.7 ps at tt and 12.0 ps at ff, the range by 0.6 and 1.4 ps, and the steps by 0.7 and 0.8 ps rms (2.5 ps at most), the sweep's own numerical noise, and a single sweep took 15% less CPU time at tt and 21% less at ff. It went into a whole CI run (README, run 14) and came out again. That run took 40.0 minutes, no less than before: under the full load the 13 sweeps took 10.9 to 16.3 minutes each, against 12.8 to 17.7 in run 12, but the lane runs took 15.8 to 22.4 minutes, against 14.1 to 20.4, so the machine's own spread ate the gain. And mismatch sample 2 at tt gave a smallest step of -0.41 ps, where the loaded sweep's smallest step of the same sample is 0.79 ps, the smallest of its ten (README, run 12): the carries under mismatch at tt clear zero by less than the sweep's numerical noise, so a change of bench that moves the steps by that noise can flip the row. The sweep keeps the lane loads.
+   * The lane loads. The slicers, divider and latch on out and outb are a fifth of each time point, and every code's edge leaves the line through the same output stage. Without them every delay moved by 15.7 ps at tt and 12.0 ps at ff, the range by 0.6 and 1.4 ps, and the steps by 0.7 and 0.8 ps rms (2.5 ps at most), the sweep's own numerical noise, and a single sweep took 15% less CPU time at tt and 21% less at ff. It went into a whole CI run (run record, run 14) and came out again. That run took 40.0 minutes, no less than before: under the full load the 13 sweeps took 10.9 to 16.3 minutes each, against 12.8 to 17.7 in run 12, but the lane runs took 15.8 to 22.4 minutes, against 14.1 to 20.4, so the machine's own spread ate the gain. And mismatch sample 2 at tt gave a smallest step of -0.41 ps, where the loaded sweep's smallest step of the same sample is 0.79 ps, the smallest of its ten (run record, run 12): the carries under mismatch at tt clear zero by less than the sweep's numerical noise, so a change of bench that moves the steps by that noise can flip the row. The sweep keeps the lane loads.
 
-   Run 14's timeline showed the tail once more: the clk_rx bench started 28.5 to 30.3 minutes in and the tx bench, the longer of the two, only at 32.8 to 33.2, and it ended 38.2 minutes in while most cores stood idle. The tx rows now come before the clk_rx rows, and the clk_rx bench's two runs are 150 ns instead of 200 ns. Settling is then read up to 77 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 130 ns. Run alone at tt, ss and ff the shorter bench gave the same settling times to the picosecond and duty errors within 0.18 ps of the 200 ns runs (10.96, 19.49 and 5.84 ps against 10.85, 19.48 and 5.67), in 134 to 144 CPU seconds a corner (README, run 15). The next whole CI run took 39.1 minutes (README, run 16); its simulations ended 37.6 minutes in, with the last tx run ending 4.5 minutes after it started at 33.1. A last run, which added only the printing of the open items, took 37.6 minutes (README, run 17). The 40 allowed is met in both, by 0.9 and 2.4 minutes, where this machine spreads by 1.3 to 1.5 minutes between runs of the same work. The 30 aimed at is not reached, so the item stays on the pending list.
+   Run 14's timeline showed the tail once more: the clk_rx bench started 28.5 to 30.3 minutes in and the tx bench, the longer of the two, only at 32.8 to 33.2, and it ended 38.2 minutes in while most cores stood idle. The tx rows now come before the clk_rx rows, and the clk_rx bench's two runs are 150 ns instead of 200 ns. Settling is then read up to 77 ns after the restart, against 35.5 ns at ss, and the quiet lane is watched for 130 ns. Run alone at tt, ss and ff the shorter bench gave the same settling times to the picosecond and duty errors within 0.18 ps of the 200 ns runs (10.96, 19.49 and 5.84 ps against 10.85, 19.48 and 5.67), in 134 to 144 CPU seconds a corner (run record, run 15). The next whole CI run took 39.1 minutes (run record, run 16); its simulations ended 37.6 minutes in, with the last tx run ending 4.5 minutes after it started at 33.1. A last run, which added only the printing of the open items, took 37.6 minutes (run record, run 17). The 40 allowed is met in both, by 0.9 and 2.4 minutes, where this machine spreads by 1.3 to 1.5 minutes between runs of the same work. The 30 aimed at was not reached, so the item stayed on the pending list.
 
 
-   The step bench that replaced the sweep (Delay line section, Step bench) brought the 13 delay-line runs from 184 to 87 CPU minutes, but the clock path's benches grew with this cut: the clock receiver's bench runs two receivers with their spines and the release case (14.6 CPU minutes at three corners against 7), the deserialiser's runs the delay line at two codes (17.6 against 3) and the delay line's own configuration, which CI runs at ff only, takes 4.2 CPU minutes with the pad, clk_rx and the spine, against about 1 for three corners before. The whole CI run took 40.4 minutes (README, run 31). Its deserialiser run at ff took 607 s and started last of the own rows, so the own rows now start with the deserialiser's and then the clock receiver's, the two longest. The next run took 42.9 minutes (README, run 32): every bench took 8 to 18% more CPU time for the same work, and the own rows still start only after the locked rows' runs, so the deserialiser at ff stayed at the tail. Running it at code 127 alone, where the skew is largest, and a cheaper spine driver for the step bench are the next candidates; neither was tried.
+   The step bench that replaced the sweep (Delay line section, Step bench) brought the 13 delay-line runs from 184 to 87 CPU minutes, but the clock path's benches grew with this cut: the clock receiver's bench runs two receivers with their spines and the release case (14.6 CPU minutes at three corners against 7), the deserialiser's runs the delay line at two codes (17.6 against 3) and the delay line's own configuration, which CI runs at ff only, takes 4.2 CPU minutes with the pad, clk_rx and the spine, against about 1 for three corners before. The whole CI run took 40.4 minutes (run record, run 31). Its deserialiser run at ff took 607 s and started last of the own rows, so the own rows now start with the deserialiser's and then the clock receiver's, the two longest. The next run took 42.9 minutes (run record, run 32): every bench took 8 to 18% more CPU time for the same work, and the own rows still start only after the locked rows' runs, so the deserialiser at ff stayed at the tail. Running it at code 127 alone, where the skew is largest, and a cheaper spine driver for the step bench are the next candidates; neither was tried.
 
-   The cheaper step bench (Delay line section, Step bench) was the one taken. With it the whole CI run took 28.2 minutes and 203 CPU minutes (README, run 40), the 13 step-bench runs 44.5 CPU minutes, and the delay-line runs ended 9.4 minutes into the sign-off where they had ended near 29. The own rows' benches then start early enough that the lane at ff (25.0 minutes) and the deserialiser at ff (25.7) end the simulations together, and the deserialiser keeps both codes, since code 0 gave the smaller hold margin at ss in runs 31 and 40 (284 ps against 294 and 290).
+   The cheaper step bench (Delay line section, Step bench) was the one taken. With it the whole CI run took 28.2 minutes and 203 CPU minutes (run record, run 40), the 13 step-bench runs 44.5 CPU minutes, and the delay-line runs ended 9.4 minutes into the sign-off where they had ended near 29. The own rows' benches then start early enough that the lane at ff (25.0 minutes) and the deserialiser at ff (25.7) end the simulations together, and the deserialiser keeps both codes, since code 0 gave the smaller hold margin at ss in runs 31 and 40 (284 ps against 294 and 290).
+
+   CI's time left the pending list with run 40. Every whole CI run now records both its wall time and its CPU time, and the aim is judged on both, because the wall time of the same work swings by about a quarter between runs. Run 61 meets it on both counts, and no row of the pending list holds it (run record, CI time).
 
 Mismatch target on a shared folder
    ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.
@@ -353,3 +364,35 @@ Reference edge of outb
 
 Weak tests
    The offset test was symmetric and no test covered data jitter, so planted changes of both went uncaught. Asymmetric offset tests and data-jitter tests were added.
+
+Source tree
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Folder
+     - Contents
+   * - ``xschem/``
+     - leaf cells as xschem schematics (clk_div2, latch, tx_mux2, tx_driver, pad_esd, clk_rx, dcdl, slicer, sr_latch, vref_div); the delay line's own children are in ``xschem/dcdl/``
+   * - ``layout/``
+     - the delay line drawn for Magic: ``dcdl.tcl`` draws its cells from rows of fingers, places them, wires them and lays its supply grid, writing the grid's wiring and loads in ``build/layout/dcdl_supply.txt``, and ``make layout`` writes ``build/layout/dcdl.gds``, extracts it (``signoff extract``) and merges each transistor's parallel fingers into one instance (``pitar/merge_fingers.py``) in ``build/extracted/dcdl_merged.spice``, the netlist that every bench holding the delay line simulates; ``extract_variant.tcl`` extracts the same GDS with Magic's high- or low-capacitance wiring (``make dcdl-wiring``)
+   * - ``spice/``
+     - hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, spine, rx_clock, lane); ``spine`` is the clock spine's wire and the 17 delay-line inputs that a bench does not hold
+   * - ``channel/``
+     - the coupled RLGC model of the 20 mm package trace, written by ``pitar/channel.py``
+   * - ``bench/``
+     - ngspice decks of the blocks; for the delay line the step bench (``dcdl.sp``: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (``dcdl_sweep.sp``), the short table run that the lane and model take (``dcdl_table.sp``), and held-code runs for the fine span (``dcdl_span.sp``), for the range of its own configuration (``dcdl_range.sp``) and for its supply sensitivity (``dcdl_vdd.sp``, ``make dcdl-vdd``), all on the circuit in ``dcdl_held.inc``, which the supply bench (``pitar/dcdl_supply.py``) also takes with every cell group on its own supply probe; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (``spine_buffer.inc``) and carry the lane's clock loads as copies of their clock inputs (``lane_loads.inc``), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (``spine_drive.inc``)
+   * - ``rtl/``
+     - the logic: PRBS7, checker, phase scan with quick retrain, TX lane, RX FIFO, word alignment, lane map and steering, sideband, wake sequencers, registers, and the tops ``pitar_tx``, ``pitar_rx``, ``pitar_top`` (register map in ``doc/registers.rst``)
+   * - ``tb/``
+     - cocotb benches on Icarus, and the reset test
+   * - ``pitar/``
+     - the lane model, the measurements, the lane script, the 18-lane wake harness, the logic bench, and the delay line's supply grid solver (``supply_grid.py``) and wiring sums (``wiring.py``)
+   * - ``signoff/``
+     - the sign-off configurations (``pitar.toml``, ``dcdl.toml``), the locked limits and the list of open items
+   * - ``tests/``
+     - pytest, behavioural stand-ins in ``tests/cases/``, planted faults in ``tests/faults/``
+   * - ``doc/``
+     - datasheet, design review, design notes and plots

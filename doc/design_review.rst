@@ -62,8 +62,8 @@ First review
      - Each planted fault reruns its row at every corner after the rest, and the lane needs about 240 bits a corner, so the CI time reaches its limit.
      - medium
      - Faults aimed at block decks, the model and the logic bench, and the lane started from clk_rx's settled bias.
-     - CI's own timing, recorded in the README with each run.
-     - yes (README)
+     - CI's own timing, recorded in the run record with each run.
+     - yes (run record)
 
 Second review
 -------------
@@ -134,13 +134,13 @@ The repairs that followed the first lane (ramped start, clk_rx settling, lane co
      - A step target set as a fraction of the tap breaks the 25 ps limit at ss under mismatch, and at ff a carry of 6.2 ps sits 2.5 sigma from zero. CI draws mismatch at tt only.
      - high
      - Targets per corner in ps: at ss the carry plus three sigma at most 23 ps, at ff the carry at least four sigma, a carry sigma of at most 2.5 ps at ss.
-     - Mismatch sweeps at ss and ff (``make dcdl-mismatch``, recorded in the README); the step rows at every corner.
-     - see the README
+     - Mismatch sweeps at ss and ff (``make dcdl-mismatch``, recorded in the run record); the step rows at every corner.
+     - see the run record
    * - L4
      - The 128-code table was made about twenty times a CI run, which put CI at 33 to 53 minutes.
      - high
      - The model and lane benches take the table as the sum of sixteen tap delays and seven fine settings from one short run (``bench/dcdl_table.sp``). The full sweep is ``bench/dcdl_sweep.sp``.
-     - CI's time in the README; ``make dcdl-table-check`` compares the summed table with the full sweep.
+     - CI's time in the run record; ``make dcdl-table-check`` compares the summed table with the full sweep.
      - yes
    * - L5
      - A fixed code slot lets the next code change hit an edge still in the line (code 127 takes about 2.5 ns at ss), which brings back the -118 and +158 ps artefacts.
@@ -180,7 +180,7 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - Supply sensitivity was measured at code 64 only: 2.25 ps/mV at tt, 3.27 at code 127, about 5 for the whole clock path at code 127 at ss, against 2.7 budgeted.
      - medium
      - Measured at codes 0, 64 and 127, for the line alone and from the clock pad with clk_rx on the moved supply, and held in the timing budget.
-     - The delay line's own bench (signoff/dcdl.toml) at every corner, printing supply_ps_per_mv and path_ps_per_mv at each code; figures in the README and datasheet.
+     - The delay line's own bench (signoff/dcdl.toml) at every corner, printing supply_ps_per_mv and path_ps_per_mv at each code; figures in the run record and datasheet.
      - yes (bench dcdl of signoff/dcdl.toml); the figures are over the budget's 2.7 ps/mV at codes 64 and 127 and stand on the pending list
    * - M4
      - Ten mismatch samples gave steps from -1.10 to 26.50 ps at ss and down to -1.47 ps at ff. Mux levels 3 and 4, which change at the carry from 63 to 64, were at the minimum L.
@@ -192,14 +192,14 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - The 128-code sweep took 170 of CI's 300 CPU minutes before any extraction.
      - high
      - The step bench measures both codes of every carry and the fine codes of taps 0, 8 and 15 on settled edges, and takes the other fine steps from the shared fine stage. It takes the spine's edge from copies of clk_rx's output stages and the lane's loads as copies of their clock inputs. The full sweep is ``make dcdl-sweep``, which compares the two.
-     - CI's CPU time of the 13 step-bench runs in the README; ``make dcdl-sweep`` at tt, ss and ff, recorded.
-     - yes (bench dcdl; README): 44.5 CPU minutes in CI (README, run 40), and 45.7 on the extracted line (run 51)
+     - CI's CPU time of the 13 step-bench runs in the run record; ``make dcdl-sweep`` at tt, ss and ff, recorded.
+     - yes (bench dcdl; run record): 44.5 CPU minutes in CI (run record, run 40), and 45.7 on the extracted line (run 51)
    * - M6
      - The schematic's 33 wire-load capacitors would be counted twice in an extracted lane, and the 16 tap-to-mux routes carry no estimate.
      - medium
      - Drop the estimates when the delay line is drawn, and draw the tap-to-mux routes to equal length.
      - Extracted steps beside the schematic's in the datasheet.
-     - yes (datasheet, Delay line layout; README, runs 51 and 52): the estimates are gone (there were 49, not 33), the 16 tap-to-mux routes are one shape with 6.31 to 6.38 fF on each tap's output, and the extracted steps stand beside the schematic's
+     - yes (datasheet, Delay line layout; run record, runs 51 and 52): the estimates are gone (there were 49, not 33), the 16 tap-to-mux routes are one shape with 6.31 to 6.38 fF on each tap's output, and the extracted steps stand beside the schematic's
    * - M7
      - The code left pitar_rx as a 7-bit binary word through a combinational mux; the four selects and seven thermometer bits existed only in the lane script.
      - medium
@@ -322,13 +322,13 @@ The drawn delay line was reviewed by reading its layout script, the finger merge
      - Every finished ss mismatch sample exceeds 25 ps, and the merged netlist draws one width and length error for all of a transistor's fingers.
      - medium
      - Both spreads measured side by side, and the ff range lowered toward 1030 ps as one attempt.
-     - ``make dcdl-mismatch`` at ss and ff on the merged netlist and ``make dcdl-mismatch-magic`` at ss on Magic's, README runs 55 and 56; the attempt, run 58.
+     - ``make dcdl-mismatch`` at ss and ff on the merged netlist and ``make dcdl-mismatch-magic`` at ss on Magic's, run record, runs 55 and 56; the attempt, run 58.
      - yes (the targets stay on the pending list)
    * - N4
      - ss and ff are judged on Magic's nominal wiring.
      - medium
      - A second extraction with Magic's high-capacitance variant for ss and its low-capacitance variant for ff.
-     - ``make dcdl-wiring``, README run 57.
+     - ``make dcdl-wiring``, run record, run 57.
      - yes
    * - N5
      - f1 carries 25.4 fF of wiring and f2 14.8 fF, 11.6 fF of f1's into the fine units' own enable gates.

@@ -1,0 +1,329 @@
+Run record
+==========
+
+This record holds the runs that made the figures of the results table (PITAR, Results), the datasheet and the design notes. The runs are numbered in the order they were made and are never renumbered. Number 18 is not used.
+
+Runs
+----
+
+**1.** The full ``.ci/run`` on a clean clone of commit dbf1cce (``make test``: build, pytest, then ``signoff run`` on ``signoff/pitar.toml`` and ``signoff/dcdl.toml``). It ended in SIGNOFF FAIL for one reason: the delay-line sweep at ff did not finish inside its 25-minute limit, so the delay range and the ff steps came from run 2. The limit is now 60 minutes. Every other failed item was on the pending list. The same run's faults check caught all three planted faults.
+
+**2.** ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` for C in tt, ss and ff on the same delay line, each a single run on a machine with other simulations running (716, 669 and 811 CPU seconds).
+
+**3.** ``make dcdl-mismatch``: ten mismatch samples of the full sweep at ss and at ff, on a machine with other simulations running (311 CPU minutes in all). At ss one sample has a step below 0 and three have one above 25 ps, and at ff two samples have a step below 0 (-1.47 and -0.34 ps).
+
+**4.** The crossed corners below, with a configuration that is not committed (the locked corners stay as they are).
+
+**5.** ``python3 -m pitar.channel figures`` and ``make plots``.
+
+**6.** ``signoff sim signoff/pitar.toml clk_rx --corner C`` for C in tt, ss and ff, after run 1, with the squelched lane's pad coupled to the running clock through 5 fF. Run 1 had the pad uncoupled and also gave 0.
+
+**7.** ``signoff sim signoff/dcdl.toml dcdl --corner tt,ss,ff``: the delay line's own configuration, whose bench holds codes 0 and 127 and then code 64 with vdd_clk 10 mV up and down, each measured on the third launch with the line running. Its range agrees with the sweep's within 1.2 ps.
+
+**8.** ``signoff sim signoff/pitar.toml lane --corner tt`` with ngspice's default charge tolerance and with ``chgtol=1e-13`` in the whole-lane decks, on the same tree, to check the second before it went in. The two runs overlapped in time, and the charge tolerance was their only difference.
+
+**9.** The full ``.ci/run`` on a clean clone of commit 8675aa7, on this machine with nothing else running: 46.3 minutes (2777 s). SIGNOFF OPEN for both configurations, every failed item on the pending list, 263 tests passed and all three planted faults caught.
+
+**10.** The same on commit 5f15a63: 40.2 minutes (2410 s), with the same verdicts.
+
+**11.** The same on commit 41f3c16: 39.9 minutes (2392 s), with the same verdicts. The lane and model figures of the results table (PITAR, Results) came from this run.
+
+**12.** The same on commit df80318, which changed only how the benches and the Makefile are written: 41.2 minutes (2472 s), with the same verdicts, 263 tests passed and all three faults caught.
+
+**13.** ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0 -j 1`` on variants of the sweep deck, each in its own worktree, two to four runs side by side on this machine: the deck of commit 08aa111 at tt, ss and ff (715, 681 and 1013 CPU s), the same without the lane loads at tt and ff (605 and 795 s), one clock period a code at tt and ss (530 and 600 s), two clock periods a code at tt and ss (684 and 698 s), and the largest time step at 10 ps (tt, 1078 s), 40 ps (ss, 785 s) and 80 ps (tt, 843 s). The CPU times of runs that did not overlap exactly compare only roughly.
+
+**14.** The full ``.ci/run`` on a clean clone of commit 0a66704, whose sweep ran without the lane loads, on this machine with nothing else running: 40.0 minutes (2399 s). SIGNOFF FAIL for pitar: besides the pending rows, mismatch sample 2 at tt gave a smallest step of -0.41 ps. 265 tests passed and all three planted faults were caught. The sweep has its loads again.
+
+**15.** ``signoff sim signoff/pitar.toml clk_rx --corner C`` for C in tt, ss and ff with the bench's runs at 150 ns, three runs side by side on this machine, against run 14's 200 ns runs of the same corners.
+
+**16.** The full ``.ci/run`` on a clean clone of commit fee7ff8 (the sweep with its loads, the tx rows before the clk_rx rows, clk_rx runs of 150 ns), on this machine with nothing else running: 39.1 minutes (2347 s). SIGNOFF OPEN for both configurations, every failed item on the pending list, 263 tests passed and all three planted faults caught. Every lane, model, delay-line and logic figure is the same as in runs 11 and 12.
+
+**17.** The full ``.ci/run`` on a clean clone of commit 6b163e1, which adds only the printing of the open items to run 16's, on this machine with nothing else running: 37.6 minutes (2258 s), with the same verdicts, 263 tests passed and all three faults caught.
+
+**19.** ``signoff sim signoff/pitar.toml clk_rx --corner C`` for C in tt, ss and ff on the glitch-free squelch, three runs side by side on a loaded machine (286, 263 and 303 CPU s).
+
+**20.** ``signoff sim signoff/pitar.toml rx_deser --corner C`` with the deserialiser clocked by the delay line at codes 127 and 0: at ss and ff with the clock pad starting from a rail (4 and 0 bits wrong, 302 and 600 CPU s), then at ss once more with the pad resting at vdd/2 before the clock starts, as every delay-line bench now does (1 bit wrong).
+
+**21.** ``signoff sim signoff/dcdl.toml dcdl --corner tt,ss`` on commit 83ad27a's circuits, for the supply sensitivity at tt and ss; CI runs this configuration at ff only, where its figures are run 31's.
+
+**22.** ``signoff sim signoff/pitar.toml dcdl_table --corner C`` for C in tt, ss and ff, with the fine units at 0.34 um.
+
+**23.** ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` for C in tt and ss, with the fine units at 0.34 um.
+
+**24.** The sizing attempts of the design notes (Matching at every carry, last cut): table runs at tt, ss and ff and step-bench runs with ``--samples 3``, each attempt in its own run folder, with other simulations running.
+
+**25.** Two held-code decks that are not committed, with code 0 held: one reads every stage's rising and falling delay on the tenth launch at tt, ss and ff for three sizes of the input stage, the other reads out and outb over 35 launches at tt and ss, with the clock pad starting from a rail and then from vdd/2.
+
+**26.** ``make dcdl-sweep CORNER=C`` for C in tt, ss and ff, with the fine units at 0.34 um (the sweep and the step bench side by side on the same netlist, 995, 1095 and 1184 CPU s for the sweep on a loaded machine).
+
+**27.** ``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10``, with the fine units at 0.34 um (steps 4.65 to 26.19 ps), at 0.35 um (stopped after five samples) and at 0.375 um (1.56 to 23.03 ps; 3897 CPU s for the 11 runs, eight at once).
+
+**28.** ``make dcdl-mismatch JOBS=6`` on commit 83ad27a's circuits: ten samples each at ss and ff with the nominal runs, 11214 CPU s for the 22 runs. The target exits with an error because the rows fail at ss, which is what it records.
+
+**29.** ``signoff sim signoff/pitar.toml lane --corner C`` for C in tt, ss and ff with the fine units at 0.34 um: every lane row met (1130, 944 and 1360 CPU s).
+
+**30.** ``make model-speed``: 277,000 bits a second of ``receive()`` (200 calls of 400 bits on the made-up lane of ``tests/cases/synthetic_lane.py``), with four other simulations sharing the machine. It is a benchmark to record, and no test holds it.
+
+**31.** The full ``.ci/run`` on a clean clone of commit 83ad27a, with shared/ beside it and an empty HOME, on this machine with nothing else running: 40.4 minutes (2426 s) of wall time and 256 CPU minutes (15245 s user, 92 s system). SIGNOFF OPEN for both configurations, every failed item on the pending list, 288 tests passed and all three planted faults caught. The 13 step-bench runs took 87 CPU minutes (376 to 476 s each, read from the processes every 3 s). The deserialiser's ff run (607 s) started last of the own rows and ended the simulations, so the own rows now start with the deserialiser's, then the clock receiver's.
+
+**32.** The full ``.ci/run`` on a clean clone of commit dacb90d, whose own rows start with the deserialiser's and the clock receiver's, in the same way as run 31: 42.9 minutes (2574 s) of wall time and 293 CPU minutes (17458 s user, 104 s system), with the same verdicts and figures, 288 tests passed and all three faults caught. Every bench took 8 to 18% more CPU time than in run 31 for the same work (the 13 step-bench runs 102 CPU minutes, 446 to 556 s each), and the tests 27.0 minutes of wall time beside the sign-off, so the new row order bought nothing measurable.
+
+**33.** ``signoff sim`` of variants of the step bench at tt, each in a configuration that is not committed, one to eight runs side by side on this machine, so their CPU times compare only roughly: the deck of commit dacb90d (478 CPU s); with copies of clk_rx's output stages in place of the pad and clk_rx (417 s, and 430 and 488 s at ss and ff); with the code changes timed at the tap (332 s); with half a period of settling (282 s, and 312 and 358 s at ss and ff); with the clock from 1 ns and the first code after 1 ns (301 s, against 309 s for the same deck from 3 ns side by side); with a sine into the gate (252 s); and with the lane loads as copies of their clock inputs (204 s, against 238 s for the deck before it side by side). Tried and dropped: KLU (293 s against 282), gear (slower in its short runs, stopped), reltol 2e-3 (279 s), abstol 1e-10 (300 s), vntol 1e-5 (293 s), and no lane loads (232 s against 273 s).
+
+**34.** ``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10 -j 6`` and ``--corner ss,ff --samples 0 -j 2`` side by side, on the step bench with the copied output stages, the timing at the tap, half a period of settling and the short start, and the fine units at 0.375 um: 3928 CPU s for the 13 runs, and steps from -0.52 ps (sample 3, code 48) to 20.85 ps over the ten samples. The same samples 1 to 3 with a period of settling and the code changes timed at in (the first variant of run 33) gave smallest steps of 6.20, 3.80 and 0.28 ps.
+
+**35.** The same as run 34 with the sine into the gate and the fine units at 0.36 um: 3349 CPU s for the 13 runs, steps from 2.28 to 22.56 ps over the ten samples.
+
+**36.** The same as run 35 with the lane loads as copies of their clock inputs, the committed step bench, with ``-j 5`` at tt and the three sweeps of run 37 beside it for its first ten minutes: 2656 CPU s (44.3 CPU minutes) for the 13 runs, steps from 2.79 ps (sample 3, code 48) to 22.17 ps (sample 2, code 56) over the ten samples.
+
+**37.** ``signoff sim signoff/pitar.toml dcdl_sweep --corner tt,ss,ff -j 3``, the full sweep on the same circuits, compared with run 36's nominal step-bench runs by ``python3 -m pitar.dcdl_steps``, which is what ``make dcdl-sweep`` does at one corner; and ``signoff sim signoff/pitar.toml dcdl_table --corner tt,ss,ff``, compared with the same sweeps by ``python3 -m pitar.dcdl_table`` (the table takes its clock through the pad and clk_rx, the sweep through the copied stages).
+
+**38.** ``make dcdl-mismatch JOBS=8`` on the committed step bench with the fine units at 0.36 um: ten samples each at ss and ff with the nominal runs, 4818 CPU s for the 22 runs. At ss the steps run from 3.40 ps (sample 2, code 96) to 34.91 ps (sample 2, code 56), with 7 of 10 samples above 25 ps, and at ff from 1.49 ps (sample 7, code 96) to 16.20 ps (sample 2, code 56). The target exits with an error because the rows fail at ss, which is what it records.
+
+**39.** ``signoff sim signoff/pitar.toml dcdl_span --corner tt,ss,ff`` with the fine units at 0.36 um: fine span 0.879, 0.877 and 0.881 of the mean tap.
+
+**40.** The full ``.ci/run`` on a clean clone of commit a1e5da3, with shared/ beside it and an empty HOME, on this machine with nothing else running: 28.2 minutes (1694 s) of wall time and 203 CPU minutes (12094 s user, 92 s system). SIGNOFF OPEN for both configurations, every failed item on the pending list, 295 tests passed and all three planted faults caught. The 13 step-bench runs took 44.5 CPU minutes (187 to 263 s each, read from the processes every 3 s). The lane at ff ended the simulations 25.0 minutes into the sign-off and the deserialiser at ff 25.7 minutes in, and the faults took the next 1.7 minutes.
+
+**41.** ``signoff sim signoff/dcdl.toml dcdl --corner tt,ss`` on commit a1e5da3's circuits, for the supply sensitivity at tt and ss; CI runs this configuration at ff only, where its figures are run 40's.
+
+**42.** The full ``.ci/run`` on a clean clone of commit c1883ba, which reads each code's delays once in the step bench and merges two test files, in the same way as run 40: 29.5 minutes (1772 s) of wall time and 214 CPU minutes (12749 s user, 97 s system), with the same verdicts and every figure the same as run 40's, 295 tests passed and all three faults caught. The 13 step-bench runs took 44.6 CPU minutes (174 to 271 s each).
+
+**43.** The drawn delay line's cells, then the whole line, through ``signoff run --only drc,lvs`` of a configuration that is not committed, and ``signoff run signoff/dcdl.toml`` on the first drawing (chain inverters at L 0.165, fine loads 0.36 um, each tap its own cell): DRC and LVS clean, and the drawn row met at ff with 978.2 ps on Magic's netlist (608 s for the one ff run).
+
+**44.** ``signoff sim signoff/pitar.toml dcdl_span --corner tt`` on the first drawing, on Magic's netlist (1,218 transistors) and on the merged one (372 instances): fine span 1.0989 and 1.0982 of the mean tap, mean tap 82.38 and 82.37 ps. With the fingers merged by ng instead of m, 1.254 and 72.13 ps. A two-stage deck that is not committed gave 44.51 ps for four single fingers and for m=4, and 37.73 ps for ng=4.
+
+**45.** ``signoff sim signoff/pitar.toml dcdl_span --corner tt`` on variants of the first drawing, each in its own copy of the tree: fine loads 0.36, 0.31, 0.28 and 0.24 um at L 0.165 gave 1.099, 1.057, 1.027 and 0.992 of a tap of 82.4 ps; at L 0.19 and 0.2 with 0.36 um, 0.940 (95.9 ps) and 0.880 (101.5 ps).
+
+**46.** ``signoff sim signoff/pitar.toml dcdl_span --corner tt,ss,ff`` with the chain at L 0.2: 0.902, 0.768 and 0.910 of a tap. The ss deck was run again by hand with capacitors taken out of the extracted netlist: all of f1's and f2's gave 1.001, those between f1 and f2 alone 0.892, f1's 0.957, f2's 0.951, and the fine loads' wiring 0.599.
+
+**47.** The same bench at tt, ss and ff on variants with the f1 and f2 buses apart and the chain in one cell, each in its own copy: with the fine driver at 4.68/1.56 um and loads 0.33 um, 0.910, 0.860 and 0.888; at 6.24/2.08 um with loads 0.40, 0.70 and 0.90 um, 0.710, 0.695 and 0.694, then 0.859, 0.829 and 0.841, then 0.958, 0.911 and 0.939; at 3.6/1.2 um with 0.27 um, 1.142, 0.994 and 1.113; at 5.46/1.82 um with 0.55 um, 0.907, 0.873 and 0.882. Switches of 1.2 um with loads 0.30 um gave 1.041, 0.958 and 1.038, and of 0.5 um with 0.44 um 0.800, 0.766 and 0.801.
+
+**48.** ``signoff sim signoff/pitar.toml dcdl --corner ss,ff`` and ``--corner tt --samples 10`` on the kept driver (5.46/1.82 um) with loads of 0.5 um: steps 15.4 to 29.32 ps at ss (29.32 at code 64) and outb - out 19.8 ps at code 127; at tt 10.98 to 15.82 ps, and 5.15 to 23.04 ps over the ten samples.
+
+**49.** Held codes 48, 56, 64 and 72 at tt, ss and ff by a deck that is not committed, across the fixes of the last mux's inputs: the tap from code 56 to 64 came to 147.5 ps at ss against 140.7 for its neighbours, then to 146.1 with the tracks of the mux's inner nodes moved away from its output, and to 143.6 with the runs into the last mux across row 3; at ff it went from 70.9 against 75.1 to 72.9 against 73.5.
+
+**50.** The step bench at tt, ss and ff (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --samples 0``) for the splitter's inverting arm at 1.2/0.6, 1.4/0.7 and 1.6/0.8 um, and then with the fine loads at 0.5 and 0.55 um and the tt mismatch samples of the latter.
+
+**51.** The full ``.ci/run`` on a clean clone of commit 51bcc8e, with shared/ beside it and an empty HOME, on this machine with nothing else running: 37.3 minutes (2239 s) of wall time and 235 CPU minutes (13968 s user, 118 s system). SIGNOFF OPEN for pitar, with every failed item on the pending list, and SIGNOFF PASS for the delay line's own configuration (DRC, LVS, extraction and the drawn row); 303 tests passed and all four planted faults were caught (two in each configuration). The 13 step-bench runs took 45.7 CPU minutes (3.3 to 4.5 each, read from the processes every 3 s); the lane's three whole-lane runs 45.0, its table runs 27.6 and its calibration runs 22.1; the drawn row on Magic's own netlist 10.2.
+
+**52.** ``make dcdl-mismatch JOBS=6`` on commit 51bcc8e's drawn line, beside ``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0 -j 3`` (the same sizes on the schematic, with no wiring), both after run 51 (91 CPU minutes for the 22 mismatch runs, 11 for the three schematic runs). The mismatch target exits with an error, because ss sample 1 stopped in ngspice with "timestep too small" at 147 ns and because the rows fail at ss, which is what it records; the failed sample was not traced. The schematic runs gave a range of 1814, 2521 and 1354 ps and largest steps of 34.83, 48.19 and 26.35 ps at tt, ss and ff (datasheet, Delay line layout).
+
+**53.** ``signoff run signoff/dcdl.toml --only drc,lvs,faults`` after commit aa3d856, which rewrote parts of ``layout/dcdl.tcl`` (a helper for minimum lengths, one block for narrow fingers' islands, comments) without changing what it draws: DRC and LVS passed and both faults were caught, and the merged extracted netlist equals run 51's line for line. The whole ``.ci/run`` was not run again after it.
+
+**54.** ``signoff sim signoff/pitar.toml dcdl dcdl_span dcdl_supply --corner tt,ss,ff --samples 0 -j 8`` and ``signoff sim signoff/pitar.toml dcdl --corner tt --samples 10 -j 4`` on commit 335adfd, the delay line with its supply grid, the rearranged fine units and fine loads of 0.56 um: the nominal steps, span, skew and energy, the supply bench's figures, and steps from 1.32 (sample 2) to 21.56 ps (sample 10) over the ten tt samples (19.9 CPU minutes for the 11 runs of the second command). Runs of the same benches on the way there, on the earlier drawings of commits 8d6921e and ebd3493 and of the working tree between them, are in the design notes (Straps off the taps' pitch, Fine span of the rearranged unit, Time step lost in the step bench at ss).
+
+**55.** ``make dcdl-mismatch JOBS=4`` on commit 335adfd's circuits, beside run 56: ten samples each at ss and ff with the nominal runs, 11.7 minutes of wall time and 40.7 CPU minutes for the 22 runs. At ss the steps run from 1.55 ps (sample 5) to 32.94 ps (sample 2), every sample above 25 ps; at ff from 2.03 ps (sample 2) to 16.53 ps (sample 6). The target exits with an error because the rows fail at ss, which is what it records.
+
+**56.** ``make dcdl-mismatch-magic JOBS=4`` on the same circuits: ten ss samples on Magic's netlist, each finger its own device, 19.2 minutes of wall time and 66.1 CPU minutes for the 11 runs. The steps run from 5.15 ps (sample 2) to 32.40 ps (sample 1), every sample above 25 ps; the target exits with an error for the same reason.
+
+**57.** ``make dcdl-wiring JOBS=2`` on the same circuits: Magic's hrhc extraction at ss (1395 fF of wiring against the nominal 1264) gives a range of 2267.3 ps, steps of 13.8 to 21.9 ps and a span of 0.885; its lrlc extraction at ff (1130 fF) gives 1162.6 ps, 7.64 to 13.71 ps and 0.852 (4.7 minutes, 5.9 CPU minutes for the four runs).
+
+**58.** The ff range lowered, in a copy of commit 335adfd that is not committed: chain inverters at L 0.18 (with the spine's copies of the lead stage) and fine loads first at 0.50 um (span 0.952, 0.956 and 0.929 at tt, ss and ff), then at 0.38 um (0.875, 0.883 and 0.846). With 0.38 um the step bench gave ranges of 1416.6, 1985.7 and 1041.2 ps, steps of 9.81 to 14.14, 11.4 to 19.59 and 6.75 to 11.69 ps and outb - out up to 8.0, 12.4 and 5.8 ps at tt, ss and ff, and ten ss samples gave steps from 1.00 ps (sample 5) to 30.73 ps (sample 6), 7 of 10 samples above 25 ps (19.3 CPU minutes for the ten samples and their nominal run).
+
+**59.** ``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0 -j 3`` on commit 335adfd's sizes, with no wiring: ranges of 1815, 2523.6 and 1355 ps, steps of 11.2 to 31.81, 16.10 to 43.93 and 7.30 to 23.87 ps (datasheet, Delay line layout).
+
+**60.** ``make dcdl-vdd JOBS=3`` on commit 335adfd's drawn line (Magic's netlist): the supply sensitivity at codes 0, 64 and 127 of the line alone is 1.42, 2.50 and 3.57 ps/mV at tt, 2.15, 3.81 and 5.46 at ss and 0.94, 1.59 and 2.30 at ff, and from the clock pad 1.89, 2.97 and 4.04, 2.78, 4.45 and 6.10, and 1.22, 1.87 and 2.60 ps/mV (5.2 minutes, 14.2 CPU minutes).
+
+**61.** The full ``.ci/run`` on a clean clone of commit a7350c1, with shared/ beside it and an empty HOME, on this machine with nothing else running: 17.3 minutes (1039 s) of wall time and 124 CPU minutes (7389 s user, 65 s system). SIGNOFF OPEN for pitar, with every failed item on the pending list (the deserialiser decided 2 of 48 bits wrong at ss, both 5 mV bits, at code 127, and 1 at code 0), and SIGNOFF PASS for the delay line's own configuration (DRC, LVS, extraction, the drawn row at 1175.3 ps on Magic's netlist at ff, and both faults caught); 411 tests passed and both planted faults of ``signoff/pitar.toml`` were caught. The lane and delay-line figures of the results table (PITAR, Results) come from this run, and every delay-line figure equals run 54's.
+
+**62.** ``make dcdl-sweep CORNER=ss`` on commit 4905151's drawn line (the merged extraction), the full sweep and the step bench side by side, beside other simulations (8.7 minutes of wall time for the sweep; CPU time not recorded). The step bench agrees with the sweep within 2.10 ps on its 50 measured codes (code 88) and 2.31 ps on its 78 estimated ones (code 37); its smallest step is 13.60 ps against the sweep's 11.90 ps (+1.70 ps, both at code 96) and its largest 22.40 against 21.90 ps (+0.50 ps, code 96); the ranges are 2240.5 and 2240.8 ps.
+
+**63.** Copies of run 61's whole-lane deck at ss, with the spine, the delay line's output, the clock pads, clk1g and clk500 saved and not committed, each run alone on one thread beside other simulations: the deck as it is (404 CPU s), with the four neighbour sources held at 0 (365 CPU s), with a largest time step of 4 ps in place of 20 ps (1220 CPU s), with clk_rx's input stage and second stage at twice their width (450 CPU s), and with clk_rx's inner nodes saved (432 CPU s). Rising edges after 20 ns, with a straight line taken out, wander by 34.6, 3.2, 35.7, 32.9 and 34.6 ps peak to peak at the delay line's output, 30.3, 3.1, 30.7, 27.4 and 30.3 ps at the spine, and 12.7, 3.3, 14.0, 12.7 and 12.7 ps at the RX clock pad's mid-swing crossing; in the last run 12.5 ps at clk_rx's bias node, 24.5 ps at swing and 29.0 ps at sharp.
+
+**64.** The lane script's supply run (``supply_sensitivity`` of ``pitar/lane.py``) at ss, code 64, on run 61's header and cell netlists (the merged extraction), by a script that is not committed: 4.60 ps/mV from the pad and 3.96 for the line alone, against 4.45 and 3.81 on Magic's netlist in run 60 (31 s of wall time for the two runs).
+
+**65.** ``signoff sim signoff/pitar.toml lane model --corner ss -j 2`` on the work tree after commit 4905151, with the lane bench's supply run and wander figures and the model carrying 40 ps of clock wander: trained code 87 (75 to 99, against 31 in run 61), 0 errors of 136 bits, eye 0.828 UI, clock path 5.02 ps/mV from the pad and 4.38 for the line at code 87 (ripple limit 5.4 mV), wander 14.4 ps at the clock pad, 32.4 ps at the spine and 37.6 ps (8.6 ps rms) at the line's output, and on the model a worst margin of 0.671 UI over 18 lanes with one retrain fallback (32.9 us).
+
+CI time
+-------
+
+Every whole ``.ci/run`` of this record is listed below with its wall time and its CPU time, user and system together, where the run recorded it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Wall time (minutes)
+     - CPU time (minutes)
+   * - 1
+     - dbf1cce
+     - not recorded
+     - not recorded
+   * - 9
+     - 8675aa7
+     - 46.3
+     - not recorded
+   * - 10
+     - 5f15a63
+     - 40.2
+     - not recorded
+   * - 11
+     - 41f3c16
+     - 39.9
+     - not recorded
+   * - 12
+     - df80318
+     - 41.2
+     - not recorded
+   * - 14
+     - 0a66704
+     - 40.0
+     - not recorded
+   * - 16
+     - fee7ff8
+     - 39.1
+     - not recorded
+   * - 17
+     - 6b163e1
+     - 37.6
+     - not recorded
+   * - 31
+     - 83ad27a
+     - 40.4
+     - 256 (15245 s user, 92 s system)
+   * - 32
+     - dacb90d
+     - 42.9
+     - 293 (17458 s user, 104 s system)
+   * - 40
+     - a1e5da3
+     - 28.2
+     - 203 (12094 s user, 92 s system)
+   * - 42
+     - c1883ba
+     - 29.5
+     - 214 (12749 s user, 97 s system)
+   * - 51
+     - 51bcc8e
+     - 37.3
+     - 235 (13968 s user, 118 s system)
+   * - 61
+     - a7350c1
+     - 17.3
+     - 124 (7389 s user, 65 s system)
+
+CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Run 61 (17.3 minutes, 124 CPU minutes) meets both, so no row of the pending list holds CI's time.
+
+A whole CI run on 8 cores took 17.3 minutes and 124 CPU minutes in run 61, against 37.3 minutes and 235 CPU minutes in run 51 and 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42. The sign-off of ``signoff/pitar.toml`` took 16.2 minutes of it and the tests, at a lower priority beside it, 12.6. Little of the difference is the work's: the drawn row now measures the range alone, where its supply sensitivity had taken about 8 CPU minutes (it moved to ``make dcdl-vdd``), and the supply bench adds two runs of about half a CPU minute each. Most of it is the machine: on the machine of run 54 a step-bench run took 1.8 CPU minutes (ten mismatch samples and the nominal run in 19.9), against 3.5 in run 51's CI, so CPU minutes compare only between runs on the same machine. The 30 minutes aimed at are met in run 61, and on 2 cores its 124 CPU minutes would take about an hour against the 120 allowed.
+
+Step bench against the full sweep
+---------------------------------
+
+The delay line's steps come from the step bench: both codes of every carry (codes 8k-1 and 8k) and every fine code of taps 0, 8 and 15 are measured, 50 codes in all, and the other 78 codes are taken from the fine stage that every tap shares, fitted to both measured ends of their tap. The full sweep of all 128 codes (``make dcdl-sweep``) measures every code with the real lane loads and a period of settling, on the same driver. We hold the two to 3.5 ps on any code and 1.5 ps on the smallest and the largest step, and at the three corners they agree within 3.1 ps on measured codes and 3.0 ps on estimated ones, and within 0.7 and 1.2 ps on the smallest and largest step (run 37). That check ran on the schematic before the delay line was drawn. On the extraction it ran once, at ss (run 62): 2.10 ps on measured codes and 2.31 ps on estimated ones, and +0.50 ps on the largest step, but +1.70 ps on the smallest (13.60 ps against 11.90), over the 1.5 ps we hold it to, so the step bench's smallest step at ss reads high by that much. It was not run on the extraction at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - make dcdl-sweep (run 37)
+     - tt
+     - ss
+     - ff
+   * - Largest delay difference, measured codes (ps)
+     - 2.48
+     - 3.13
+     - 2.20
+   * - Largest delay difference, estimated codes (ps)
+     - 2.19
+     - 3.04
+     - 2.03
+   * - Steps, rms and largest difference (ps)
+     - 0.74, 1.90
+     - 1.01, 3.20
+     - 0.80, 2.50
+   * - Smallest step, step bench against sweep (ps)
+     - 10.48 against 10.60
+     - 13.60 against 13.19
+     - 6.30 against 7.00
+   * - Largest step, step bench against sweep (ps)
+     - 15.16 against 14.00
+     - 19.00 against 19.80
+     - 10.37 against 10.60
+   * - Summed short table against the sweep, largest difference (ps)
+     - 3.32
+     - 4.15
+     - 5.20
+
+Crossed corners
+---------------
+
+Run 4 ran each block's shortest bench once at four crossings that the locked corners do not cover. The rows are those of the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.14 V, -40 C
+     - ff, 1.14 V, 125 C
+     - ss, passives bcs
+     - ff, 1.26 V, -40 C, passives wcs
+   * - TX pad bits wrong of 128
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Driver output impedance (ohm)
+     - 59.4
+     - 48.6
+     - 63.8
+     - 47.3
+   * - Deserialiser bits wrong of 48, worst capture margin (ps)
+     - 2, 216
+     - 0, 200
+     - 0, 208
+     - 0, 152
+   * - clk_rx quiet transitions, settling (ns)
+     - 0, 29.5
+     - 0, 12.3
+     - 0, 23.5
+     - 0, 15.3
+   * - Fine span against the mean tap, range (ps)
+     - 0.840, 1798
+     - 0.908, 1503
+     - 0.875, 2047
+     - 0.888, 1089
+   * - Slicer offset without mismatch (mV)
+     - 3.7
+     - 1.5
+     - 0.9
+     - 2.3
+
+The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes follow up and the pending list holds.
+
+Quick retrain
+-------------
+
+In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane.
+
+Commands
+--------
+
+Besides ``make test`` and ``make lane`` (PITAR, Commands), these commands run parts of the flow on their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it runs
+   * - ``make dcdl-mismatch``
+     - Ten mismatch samples of the delay line's step bench at ss and ff
+   * - ``make dcdl-mismatch-magic``
+     - Ten ss mismatch samples on Magic's netlist, each finger its own device
+   * - ``make dcdl-wiring``
+     - The step and span benches on Magic's high-C wiring at ss and low-C at ff
+   * - ``make dcdl-vdd``
+     - The drawn line's supply sensitivity at codes 0, 64 and 127, every corner
+   * - ``make dcdl-sweep``
+     - The step bench against the full sweep of all 128 codes, at ``CORNER``
+   * - ``make dcdl-table-check``
+     - The summed short table against the full sweep, at ``CORNER``
+   * - ``make model-speed``
+     - The lane model's bits a second, a benchmark to record
+   * - ``make layout``
+     - The delay line's GDS, its extraction and the merged netlist that the benches simulate
+   * - ``make plots``
+     - The channel plot and the layout plot (the latter with ``$PYTHON_EXE``, which has KLayout)
+   * - ``python3 tb/reset_test.py``
+     - The reset test
+   * - ``python3 -m pitar.logic_bench``
+     - The logic bench
