@@ -31,15 +31,21 @@ foreach code 0 64 127
   foreach millivolts 10 -10
     alterparam dvclk=$millivolts
     reset
-    foreach name vsel0 vsel1 vsel2 vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
-      if $code = 127
-        alter $name dc = $&supply
-      else
-        alter $name dc = 0
-      end
+
+    * code pins: four binary selects of the tap, then the fine units as a thermometer
+    let coarse = floor($code/8)
+    let fine = $code - 8*coarse
+    let bit = 0
+    foreach name vsel0 vsel1 vsel2 vsel3
+      let level = (floor(coarse/2^bit) % 2)*supply
+      alter $name dc = $&level
+      let bit = bit + 1
     end
-    if $code > 0
-      alter vsel3 dc = $&supply
+    let bit = 0
+    foreach name vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6
+      let level = (bit < fine)*supply
+      alter $name dc = $&level
+      let bit = bit + 1
     end
     tran 20p $&supply_stop uic
 

@@ -55,6 +55,16 @@ LANE_TAIL_NS = 10.0
 # clock neighbours' crosstalk, stays within 1% of a period of its final value
 SETTLED_DUTY = 0.01
 SETTLED_AVERAGE = 4
+# least settled clock edges over which the sampling clock's wander is taken
+WANDER_EDGES = 40
+# The sampling clock's wander, peak to peak, that the model carries on top of its random jitter.
+# The clock neighbours' crosstalk moves the clock pad's edges, and clk_rx passes the movement on
+# the slow top of each rising edge, so the line's output wanders about 2.5 times as far as the
+# pad's mid-swing crossing. The lane bench's clock_wander row holds the transistors to it.
+CLOCK_WANDER_PS = 45.0
+# The timing budget's share for vdd_clk ripple below the word rate, as sampling-phase error peak
+# to peak: 10 mV at the clock path's design target of 2.7 ps/mV
+RIPPLE_BUDGET_PS = 27.0
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/tx_ser2.spice", "spice/tx_ser8.spice", "spice/tx_div.spice", "spice/tx_lane.spice",
@@ -74,6 +84,7 @@ class Design:
     kit_cells: Path | None = KIT_CELLS
     dcdl_deck: Path | None = ROOT / "bench/dcdl_table.sp"
     dcdl_table: str = "dcdl_table.txt"
+    supply_deck: Path | None = ROOT / "bench/dcdl_vdd.sp"
     max_step_ps: float = 20.0
     # The charge tolerance of whole-lane runs. 1e-13 cuts their time points by 16 to 25%, and at
     # tt it moved the eye by 0.002 UI and the clock offset by 2.3 ps (design notes, CI over its time).
@@ -416,9 +427,12 @@ def analyse_calibration(waves, vdd, design, stimulus, delay0_ps=None):
 
 # delay table
 
-def delay_table(setting, design, run_dir):
-    """Run the delay line's short table deck at this corner and return its delay table file."""
-    deck_path = Path(design.dcdl_deck)
+def bench_text(setting, design, deck_path, title, edit=None):
+    """A deck of bench/ as one run at this corner: its includes made absolute and the corner's models first.
+
+    edit, where given, maps each line of the deck's body to the line that the run takes.
+    """
+    deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise LaneError(f"missing file {deck_path}")
     body = deck_path.read_text().splitlines()[1:]
@@ -429,16 +443,47 @@ def delay_table(setting, design, run_dir):
             line = f'.include "{(deck_path.parent / match[1]).resolve()}"'
         if re.match(r"(?i)^\s*\.end\s*$", line):
             continue
-        kept.append(line)
+        kept.append(edit(line) if edit else line)
     # A default vdd in the deck is overridden by the corner's, which must come last to win.
     # ngspice then loses track of one of the later parameters, so spare ones follow it.
     tail = []
     if any(re.match(r"(?i)^\s*\.param\s+vdd\s*=", line) for line in kept):
         tail = [f".param vdd={setting.vdd}", ".param " + " ".join(f"lane_spare{n}=0" for n in range(20))]
-    text = "\n".join([f"* delay table of {deck_path.name} at {setting.corner}", *setting.include_lines(),
-                      *design.kit_lines(setting), *kept, *tail, ".end"])
+    return "\n".join([f"* {title} at {setting.corner}", *setting.include_lines(), *design.kit_lines(setting), *kept,
+                      *tail, ".end"])
+
+
+def delay_table(setting, design, run_dir):
+    """Run the delay line's short table deck at this corner and return its delay table file."""
+    text = bench_text(setting, design, design.dcdl_deck, f"delay table of {Path(design.dcdl_deck).name}")
     run(text, "dcdl", run_dir, outputs=[design.dcdl_table])
     return Path(run_dir) / design.dcdl_table
+
+
+SUPPLY_CODES = re.compile(r"(?i)^\s*foreach\s+code(\s+\d+)+\s*$")
+
+
+def supply_sensitivity(setting, design, run_dir, code):
+    """The clock path's delay change for a move of vdd_clk at one held code (ps/mV), from the pad and for the line alone.
+
+    The supply deck's list of codes gives way to this one code; its runs move the supply
+    of the pad's receiver, the spine and the line 10 mV up and down.
+    """
+    code_levels(code)
+    replaced = []
+
+    def one_code(line):
+        if SUPPLY_CODES.match(line):
+            replaced.append(line)
+            return f"foreach code {int(code)}"
+        return line
+
+    text = bench_text(setting, design, design.supply_deck, "clock path supply sensitivity", one_code)
+    if len(replaced) != 1:
+        raise LaneError(f"{design.supply_deck} holds {len(replaced)} lists of codes, not one")
+    names = [f"path_ps_per_mv_{int(code)}", f"supply_ps_per_mv_{int(code)}"]
+    measures = run(text, "supply", run_dir, required=names).measures
+    return measures[names[0]], measures[names[1]]
 
 
 # model and training
@@ -455,7 +500,8 @@ def build_model(calibration, table_file):
     parameters = LaneParameters.from_measurements(
         dt_ps=PULSE_DT_PS, pulse_victim=calibration.pulse_victim, pulse_left=calibration.pulse_left,
         pulse_right=calibration.pulse_right, v_zero=calibration.v_zero, delay_table=table_file,
-        clock_offset_ps=calibration.clock_offset_ps, threshold_v=calibration.threshold_v)
+        clock_offset_ps=calibration.clock_offset_ps, threshold_v=calibration.threshold_v,
+        wander_clock_ps=CLOCK_WANDER_PS)
     return parameters, LaneModel(parameters)
 
 
@@ -554,6 +600,7 @@ class LaneResult:
     threshold: float
     clk_rx_settle_ns: float
     capture_violations: int
+    wander_ps: dict
 
 
 def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
@@ -576,7 +623,8 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     stimulus, sent_stream = lane_stimulus(code, calibration, clk_rx_ic, words)
     outputs = [f"v(q{bit})" for bit in range(WORD_BITS)]
     supplies = {"tx": "i(v_tx)", "rx": "i(v_rx)", "dcdl": "i(v_dcdl)", "clock": "i(v_clk)"}
-    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", "v(xlane.pad_clock_rx)", "v(xlane.spine)",
+    clocks = {"pad": "v(xlane.pad_clock_rx)", "spine": "v(xlane.spine)", "line": f"v({design.dcdl_out})"}
+    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", *clocks.values(),
                f"v({design.clk_rx_input})", *outputs, *supplies.values()]
     deck = lane_deck(f"PITAR lane at code {code}", setting, design, stimulus, vectors, "lane.txt")
     run(deck, "lane", run_dir, outputs=["lane.txt"])
@@ -609,6 +657,18 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     settle = measure.settling_time(t, waves["v(xlane.spine)"], vdd / 2, SETTLED_DUTY,
                                    average_cycles=SETTLED_AVERAGE) - pad_edges[0]
 
+    # rising edges' wander at the clock pad, the spine and the line's output, once clk_rx has
+    # settled and while the compared bits arrive
+    settled = max(pad_edges[0] + settle, launch0 + first * ui)
+    wander = {}
+    for name, vector in clocks.items():
+        rising = crossings(t, waves[vector], vdd / 2, rising=True)
+        rising = rising[(rising > settled) & (rising < t[-1] - 1e-9)]
+        if rising.size < WANDER_EDGES:
+            raise LaneError(f"only {rising.size} settled rising edges at {vector}, fewer than {WANDER_EDGES}")
+        peak, rms = measure.wander(rising)
+        wander[f"{name}_pp"], wander[f"{name}_rms"] = peak * 1e12, rms * 1e12
+
     # eye at the slicer input over the same bits
     threshold = float(np.mean(waves[f"v({design.ref_node})"]))
     expected = latency_ps * 1e-12 if latency_ps is not None else 0.25e-9
@@ -625,7 +685,7 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     energy = measure.energy_per_bit(t, currents, vdd, t_start, t_stop, span_bits)
 
     return LaneResult(errors, compared, latency, eye, energy, t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, threshold,
-                      settle * 1e9, violations)
+                      settle * 1e9, violations, wander)
 
 
 def plot_eye(result, path):
@@ -651,8 +711,13 @@ def plot_eye(result, path):
 
 
 def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
-    result = run_lane(setting, design, run_dir, code, calibration, calibration.clk_rx_start(),
-                      latency_ps=model.latency_ps())
+    # the supply runs hold the trained code on the clock path alone, beside the lane run
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        supply_job = pool.submit(supply_sensitivity, setting, design, Path(run_dir) / "supply", code)
+        lane_job = pool.submit(run_lane, setting, design, run_dir, code, calibration, calibration.clk_rx_start(),
+                               latency_ps=model.latency_ps())
+        result = lane_job.result()
+        path_ps_per_mv, line_ps_per_mv = supply_job.result()
     np.savez(Path(setting.run_dir) / "lane_eye.npz", t=result.t, v=result.v, bits=result.eye_bits, t_first=result.t_first,
              ui=UI_PS * 1e-12, threshold=result.threshold)
     if plot:
@@ -665,6 +730,13 @@ def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
         "energy_pj_per_bit": result.energy_pj_per_bit,
         "capture_violations": result.capture_violations,
         "clk_rx_settle_ns": result.clk_rx_settle_ns,
+        "clock_supply_ps_per_mv": path_ps_per_mv,
+        "line_supply_ps_per_mv": line_ps_per_mv,
+        "vdd_clk_ripple_mv": RIPPLE_BUDGET_PS / path_ps_per_mv,
+        "pad_clock_wander_pp_ps": result.wander_ps["pad_pp"],
+        "spine_wander_pp_ps": result.wander_ps["spine_pp"],
+        "clock_wander_pp_ps": result.wander_ps["line_pp"],
+        "clock_wander_rms_ps": result.wander_ps["line_rms"],
     }
     if result.eye.width_ui <= 0:
         raise LaneError("the transistor eye is closed, so the model's eye width cannot be compared", figures)

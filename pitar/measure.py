@@ -335,3 +335,18 @@ def settling_time(t, v, level, tolerance, reference_cycles=4, average_cycles=1):
     if first_settled > duty.size - reference_cycles:
         raise ValueError("the duty cycle is still moving in the last cycles")
     return float(rising[first_settled])
+
+
+def wander(edges, least=16):
+    """Peak-to-peak and rms spread of a clock's edge times about their best straight line (s).
+
+    The line takes out the clock's period and any frequency offset, so what stays is
+    the edges' own movement from cycle to cycle.
+    """
+    edges = _finite_vector("edges", edges, minimum=least)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must rise")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    residual = edges - (offset + slope * index)
+    return float(np.ptp(residual)), float(np.sqrt(np.mean(residual**2)))

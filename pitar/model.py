@@ -59,6 +59,9 @@ class LaneParameters:
     outb's rising edge from the input's falling edge. clock_offset_ps is the
     time from a bit's launch to the delay-line input edge that samples it.
     A positive skew_ps makes the lane sample later against its data.
+    wander_clock_ps is the sampling clock's bounded wander, peak to peak,
+    which the clock neighbours' crosstalk puts on the forwarded clock; it
+    adds to the random clock jitter.
     """
 
     ui_ps: float = 500.0
@@ -75,6 +78,7 @@ class LaneParameters:
     skew_ps: float = 0.0
     jitter_clock_ps: float = 3.0
     jitter_data_ps: float = 3.0
+    wander_clock_ps: float = 0.0
     seed: int = 1
 
     def __post_init__(self):
@@ -102,7 +106,7 @@ class LaneParameters:
             raise ValueError("delay_outb_ps must be measured from the input's falling edge")
         if abs(self.skew_ps) > self.ui_ps:
             raise ValueError("skew_ps is limited to one UI either way")
-        if self.jitter_clock_ps < 0 or self.jitter_data_ps < 0:
+        if self.jitter_clock_ps < 0 or self.jitter_data_ps < 0 or self.wander_clock_ps < 0:
             raise ValueError("jitter must not be negative")
 
     @classmethod
@@ -273,6 +277,8 @@ class LaneModel:
         generator = np.random.default_rng(lane.seed)
         self._clock_jitter = generator.standard_normal(JITTER_TABLE_BITS) * lane.jitter_clock_ps
         self._data_jitter = generator.standard_normal(JITTER_TABLE_BITS) * lane.jitter_data_ps
+        # the wander is drawn after the jitter, so a lane without it keeps its old draws
+        self._clock_jitter += (generator.random(JITTER_TABLE_BITS) - 0.5) * lane.wander_clock_ps
 
     def __getstate__(self):
         return {"parameters": self.parameters, "neighbours": self.neighbours}
@@ -403,7 +409,7 @@ class LaneModel:
         """How many bits past a decided bit its sample can need, at any code and skew."""
         lane = self.parameters
         latest = lane.clock_offset_ps + max(lane.delay_ps.max(), lane.delay_outb_ps.max()) + lane.ui_ps
-        latest += 8 * max(lane.jitter_clock_ps, lane.jitter_data_ps)
+        latest += 8 * max(lane.jitter_clock_ps, lane.jitter_data_ps) + lane.wander_clock_ps / 2
         return max(int(np.ceil(latest / lane.ui_ps)) + 1, 1)
 
     def scan_errors(self, settle_words=8, window_words=16, word_bits=16, first_bit=0):
@@ -526,13 +532,14 @@ class LaneModel:
         """The dual-Dirac terms that bathtub() assumes, in UI: (DJ, RJ rms).
 
         DJ is the closure of the eye without jitter over n_bits of PRBS7 on the
-        victim and both neighbours (ISI and crosstalk); RJ is the clock and data
-        jitter in quadrature (4.24 ps for 3 ps on each). Duty error, supply noise
-        and the slicer's aperture are in neither.
+        victim and both neighbours (ISI and crosstalk) plus the clock's wander;
+        RJ is the clock and data jitter in quadrature (4.24 ps for 3 ps on each).
+        Duty error, supply noise and the slicer's aperture are in neither.
         """
         lane = self.parameters
         width = self.eye(n_bits, jitter=False).width_ui
-        return float(1.0 - width), float(np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps)
+        closure = 1.0 - width + lane.wander_clock_ps / lane.ui_ps
+        return float(closure), float(np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps)
 
     def _bathtub_edges(self, ber, n_bits):
         ber = _number("ber", ber)
@@ -542,7 +549,11 @@ class LaneModel:
         found = self.eye(n_bits, jitter=False)
         if found.width_ui <= 0:
             return None
-        left, right = found.left_ui, found.left_ui + found.width_ui
+        # the clock's wander moves both edges inward by half its peak to peak
+        half_wander = 0.5 * lane.wander_clock_ps / lane.ui_ps
+        left, right = found.left_ui + half_wander, found.left_ui + found.width_ui - half_wander
+        if right <= left:
+            return None
         sigma = np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps
         if sigma == 0:
             return left, right
@@ -585,7 +596,7 @@ class LaneModel:
 
         The deterministic jitter is taken as two Diracs at the edges of the eye
         without jitter (ISI and both neighbours' crosstalk over n_bits of PRBS7),
-        and the random jitter as a Gaussian of the clock and data jitter in
+        each moved inward by half the clock's wander, and the random jitter as a Gaussian of the clock and data jitter in
         quadrature, 4.24 ps rms for the default 3 ps on each, around each edge.
         We take every transition at the edge (transition density 1), which is
         the conservative end of the form. The rate is an estimate: duty error,

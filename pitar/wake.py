@@ -451,8 +451,8 @@ def wake_figures(parameters, seed=1, out_dir="build/wake"):
     lane's code_margin_ui at its trained code, after the cold wake and after the
     retrain: a dual-Dirac estimate at 1e-12 with the lanes' random jitter (3 ps rms
     on clock and on data unless the parameters say otherwise) and the deterministic
-    jitter of the eye without jitter (ISI and PRBS7 crosstalk of both neighbours),
-    less twice the centring and duty error of the code. Raises RuntimeError when the
+    jitter of the eye without jitter (ISI and PRBS7 crosstalk of both neighbours)
+    with the clock's wander, less twice the centring and duty error of the code. Raises RuntimeError when the
     RTL does not reach data or trains a lane outside its passing run.
     """
     lanes = module_lanes(parameters, seed)

@@ -32,6 +32,30 @@ end
 """
 
 
+FAKE_SUPPLY = """fake supply deck, the pad's path 0.02 ps/mV a code above the line's 0.5
+.include ../cells/load.spice
+v1 a 0 {vdd}
+x1 a 0 load
+.control
+op
+foreach code 0 64 127
+  let path_ps_per_mv_$code = 0.5 + 0.02*$code
+  let supply_ps_per_mv_$code = 0.01*$code
+  print path_ps_per_mv_$code supply_ps_per_mv_$code
+end
+.endc
+.end
+"""
+
+
+def fake_supply_deck(folder, text=FAKE_SUPPLY):
+    (folder / "cells").mkdir(exist_ok=True)
+    (folder / "cells/load.spice").write_text(".subckt load a vss\nr1 a vss 1k\n.ends load\n")
+    (folder / "bench").mkdir(exist_ok=True)
+    (folder / "bench/supply.sp").write_text(text)
+    return folder / "bench/supply.sp"
+
+
 def fake_dcdl_deck(folder):
     (folder / "cells").mkdir()
     (folder / "cells/load.spice").write_text(".subckt load a vss\nr1 a vss 1k\n.ends load\n")
@@ -91,6 +115,9 @@ def test_correct_lane_has_no_errors(calibrated, tmp_path):
     assert result.eye.width_ui > 0.8
     assert result.eye.height_v > 1.0
     assert result.energy_pj_per_bit > 0
+    # the stand-in clock path is quiet, and its ideal switches move edges by up to a time step
+    assert set(result.wander_ps) == {f"{name}_{kind}" for name in ("pad", "spine", "line") for kind in ("pp", "rms")}
+    assert all(0 <= value < 10 for value in result.wander_ps.values())
 
 
 def test_dead_lane_reports_every_bit(calibrated, tmp_path):
@@ -110,6 +137,32 @@ def test_delay_table_takes_corner_vdd_and_relative_includes(tmp_path):
     assert delay_out[0] == pytest.approx(100.0)
     assert delay_out[127] - delay_out[0] == pytest.approx(127 * 8.0)
     assert np.array_equal(delay_out, delay_outb)
+
+
+def test_supply_sensitivity_runs_the_trained_code_alone(tmp_path):
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path))
+    path, line = lane.supply_sensitivity(setting, design, tmp_path / "run", 43)
+    assert path == pytest.approx(0.5 + 0.02 * 43)
+    assert line == pytest.approx(0.43)
+    deck = (tmp_path / "run/supply.sp").read_text()
+    assert "foreach code 43\n" in deck and "0 64 127" not in deck
+
+
+@pytest.mark.parametrize("lists", [0, 2])
+def test_supply_sensitivity_needs_one_list_of_codes(tmp_path, lists):
+    text = FAKE_SUPPLY.replace("foreach code 0 64 127", "\n".join(["foreach code 0 64 127"] * lists) or "foreach k 1")
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path, text))
+    with pytest.raises(lane.LaneError, match="lists of codes"):
+        lane.supply_sensitivity(setting, design, tmp_path / "run", 43)
+
+
+def test_supply_sensitivity_code_outside_range_raises(tmp_path):
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path))
+    with pytest.raises(lane.LaneError, match="outside"):
+        lane.supply_sensitivity(setting, design, tmp_path / "run", 128)
 
 
 def test_model_stage_on_stand_ins(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pitar.measure import compare_bits, edges, energy_per_bit, eye, find_t_first, settling_time
+from pitar.measure import compare_bits, edges, energy_per_bit, eye, find_t_first, settling_time, wander
 from pitar.prbs import prbs7
 
 UI = 500.0
@@ -326,3 +326,30 @@ def test_settling_time_averages_cycle_to_cycle_noise():
     with pytest.raises(ValueError, match="still moving"):
         settling_time(t, v, 0.5, 0.01)
     assert settling_time(t, v, 0.5, 0.01, average_cycles=2) == pytest.approx(10.25e-9, abs=2e-12)
+
+
+# wander
+
+def test_wander_takes_out_period_and_offset():
+    index = np.arange(60)
+    steady = 3e-9 + index * 1.0002e-9
+    assert wander(steady) == pytest.approx((0.0, 0.0), abs=1e-18)
+    alternating = steady + np.where(index % 2, 5e-12, -5e-12)
+    peak, rms = wander(alternating)
+    assert peak == pytest.approx(10e-12, rel=0.02)
+    assert rms == pytest.approx(5e-12, rel=0.02)
+
+
+def test_wander_of_one_late_edge():
+    edges_s = np.arange(40) * 1e-9
+    edges_s[20] += 8e-12
+    peak, rms = wander(edges_s)
+    assert peak == pytest.approx(8e-12, rel=0.01)
+    assert rms == pytest.approx(8e-12 * np.sqrt(39) / 40, rel=0.01)
+
+
+@pytest.mark.parametrize("edges_s", [np.arange(10) * 1e-9, np.r_[np.arange(30) * 1e-9, np.nan],
+                                     np.r_[np.arange(30), 28.5] * 1e-9, np.ones((20, 2))])
+def test_wander_bad_input_raises(edges_s):
+    with pytest.raises(ValueError):
+        wander(edges_s)

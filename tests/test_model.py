@@ -261,6 +261,7 @@ def test_pulse_from_waveform():
     {"delay_outb_ps": 600.0 + STEP * np.arange(CODES)},
     {"skew_ps": 501.0},
     {"jitter_clock_ps": -1.0},
+    {"wander_clock_ps": -1.0},
     {"threshold_v": None},
     {"seed": 1.5},
 ])
@@ -388,6 +389,25 @@ def test_jitter_terms():
     assert dj == pytest.approx(0.0, abs=0.002) and rj == pytest.approx(5.0 / UI)
     dj, _ = LaneModel(parameters(pulse_victim=trapezoid(rise=100.0), threshold_v=0.45)).jitter_terms()
     assert dj == pytest.approx(0.1, abs=0.005)
+
+
+def test_clock_wander_is_deterministic_jitter():
+    quiet = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0))
+    wandering = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0, wander_clock_ps=40.0))
+    assert wandering.bathtub(1e-12) == pytest.approx(quiet.bathtub(1e-12) - 40.0 / UI, abs=1e-6)
+    assert wandering.code_margin_ui(56) == pytest.approx(quiet.code_margin_ui(56) - 40.0 / UI, abs=1e-6)
+    assert wandering.jitter_terms()[0] == pytest.approx(quiet.jitter_terms()[0] + 40.0 / UI, abs=1e-9)
+    assert wandering.jitter_terms()[1] == quiet.jitter_terms()[1]
+
+    # each sample moves by at most half the wander beyond its random jitter
+    moved = wandering.sample_times(56, 4000, 0) - quiet.sample_times(56, 4000, 0)
+    assert np.abs(moved).max() <= 20.0 and np.abs(moved).max() > 19.0
+    assert abs(moved.mean()) < 1.0
+
+
+def test_clock_wander_wider_than_the_eye_closes_it():
+    model = LaneModel(parameters(jitter_clock_ps=3.0, jitter_data_ps=3.0, wander_clock_ps=2 * UI))
+    assert model.bathtub(1e-12) == 0.0
 
 
 def test_code_margin_counts_twice_the_centring_error():
