@@ -4,13 +4,15 @@
 * rails, n on vss and p on vdd, so that each device's channel forms as it turns on. The cells'
 * internal states and their outputs are left out; a test compares these sizes with the netlists.
 
-* even slicer on out: the four precharge p and the tail n
+* even slicer on out: the four precharge p, the two reset shorts and the tail n
 .subckt slicer_clock clk vdd vss
 xm7 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xm8 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xm9 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xm10 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xm0 vss clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+xm19 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xm20 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xm0 vss clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 .ends slicer_clock
 
 * rx_div's first stage: its clock inverter, the gates on clk, and the gates on its inverted clock

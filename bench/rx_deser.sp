@@ -156,7 +156,7 @@ foreach code 127 0
   echo code $code: clkb rises $&skew_ps ps away from half a period after clk
   set origin = "$&origin"
 
-  linearize v(vdd) v(source) v(clkb) v(even) v(odd) v(clkw) v(xdeser.c2) v(xdeser.c2b) v(xdeser.c4) v(xdeser.c4b) v(xdeser.er) v(xdeser.ea) v(xdeser.eb) v(xdeser.oa) v(xdeser.ob) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
+  linearize v(vdd) v(source) v(clk) v(pad_rx) v(ref) v(even_p) v(even_n) v(odd_p) v(odd_n) v(xslicer_even.latn) v(xslicer_even.latp) v(xslicer_even.dn) v(xslicer_even.dp) v(xslicer_odd.latn) v(xslicer_odd.latp) v(xslicer_odd.dn) v(xslicer_odd.dp) v(clkb) v(even) v(odd) v(clkw) v(xdeser.c2) v(xdeser.c2b) v(xdeser.c4) v(xdeser.c4b) v(xdeser.er) v(xdeser.ea) v(xdeser.eb) v(xdeser.oa) v(xdeser.ob) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 
   * logic levels on the 2 ps grid
   let h = time[1] - time[0]
@@ -379,6 +379,62 @@ foreach code 127 0
         let level = v(source)[floor((0.8n + $origin + (bit + 0.5) * 0.5n)/h + 0.5)]
         let small = abs(level - vth) lt 0.01
         echo code $code: pattern bit $&bit taken wrong, 5 mV bit $&small
+      end
+      let b = b + 1
+    end
+  end
+
+  * Each 5 mV bit: its slicer's decision time (outputs apart by vdd/2, -1 when they never part
+  * within 700 ps), that slicer's clock high time, and the input, ref and inner nodes at the rising
+  * edge that takes it.
+  if latency >= 0
+    let apart_even = abs(v(even_p) - v(even_n))
+    let apart_odd = abs(v(odd_p) - v(odd_n))
+    let around = floor(150p/h)
+    let late = floor(700p/h)
+    let probe_index = vector(late + 1)
+    let b = 0
+    while b < ncap
+      let bit = latency + b
+      let centre = 0.8n + $origin + (bit + 0.5) * 0.5n
+      let level = v(source)[floor(centre/h + 0.5)]
+      if abs(level - vth) lt 0.01
+        let low = floor((centre - 40p)/h + 0.5) - around
+        let high = low + 2*around
+        let even_slicer = 0
+        if v(clk)[low] lt vth
+          if v(clk)[high] gt vth
+            let even_slicer = 1
+          end
+        end
+        if even_slicer = 1
+          let clock = v(clk)
+          let apart = apart_even
+          let latch_nodes = v(xslicer_even.latn) - v(xslicer_even.latp)
+          let drains = v(xslicer_even.dn) - v(xslicer_even.dp)
+        else
+          let clock = v(clkb)
+          let apart = apart_odd
+          let latch_nodes = v(xslicer_odd.latn) - v(xslicer_odd.latp)
+          let drains = v(xslicer_odd.dn) - v(xslicer_odd.dp)
+        end
+        let rise = low + floor(mean(clock[low, high] lt vth)*(high - low + 1) + 0.5)
+        let lead_ps = (centre - time[rise])/1p
+        let falling = clock[rise, rise + late] lt vth
+        let fall = vecmin(falling*probe_index + (1 - falling)*1e9)
+        let high_ps = fall*h/1p
+        let separated = apart[rise, rise + late] gt vth
+        let decided = vecmin(separated*probe_index + (1 - separated)*1e9)
+        let decision_ps = -1
+        if decided < 1e9
+          let decision_ps = decided*h/1p
+        end
+        let input_mv = (v(pad_rx)[rise] - v(ref)[rise])/1m
+        let ref_mv = (v(ref)[rise] - vth)/1m
+        let latch_mv = latch_nodes[rise]/1m
+        let drains_mv = drains[rise]/1m
+        let right = captured[b] eq sent[bit]
+        echo code $code: 5 mV bit $&bit, even slicer $&even_slicer, right $&right: edge $&lead_ps ps before the bit centre, clock high $&high_ps ps, decided after $&decision_ps ps, input $&input_mv mV, ref $&ref_mv mV, latn - latp $&latch_mv mV, dn - dp $&drains_mv mV
       end
       let b = b + 1
     end

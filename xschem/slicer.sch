@@ -17,14 +17,14 @@ C {lab_pin.sym} -20 -500 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 20 -530 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=latn}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=vdd}
-T {precharge, resets latn in under 100 ps} 70 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge of latn; M19 takes out what is left between the two sides} 70 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -500 0 0 {name=M5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -500 0 0 {name=l5 lab=latp}
 C {lab_pin.sym} 320 -530 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 320 -470 0 1 {name=l7 lab=latn}
 C {lab_pin.sym} 320 -500 0 1 {name=l8 lab=vdd}
-T {pulls the winning side back to vdd} 370 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls the high side back to vdd; a wider pair slows regeneration at ss} 370 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=M6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -500 0 0 {name=l9 lab=latn}
 C {lab_pin.sym} 620 -530 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 620 -470 0 1 {name=l11 lab=latp}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 920 -330 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 920 -270 0 1 {name=l23 lab=dp}
 C {lab_pin.sym} 920 -300 0 1 {name=l24 lab=vdd}
 T {as M9} 970 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l25 lab=latp}
 C {lab_pin.sym} 320 -330 0 1 {name=l26 lab=latn}
 C {lab_pin.sym} 320 -270 0 1 {name=l27 lab=dn}
 C {lab_pin.sym} 320 -300 0 1 {name=l28 lab=vss}
 T {regeneration; its mismatch is divided by the gain of the pair} 370 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=l29 lab=latn}
 C {lab_pin.sym} 620 -330 0 1 {name=l30 lab=latp}
 C {lab_pin.sym} 620 -270 0 1 {name=l31 lab=dp}
@@ -72,19 +72,19 @@ C {lab_pin.sym} 620 -130 0 1 {name=l38 lab=dp}
 C {lab_pin.sym} 620 -70 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 620 -100 0 1 {name=l40 lab=vss}
 T {as M1} 670 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=M0 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=M0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 430 100 0 0 {name=l41 lab=clk}
 C {lab_pin.sym} 470 70 0 1 {name=l42 lab=tail}
 C {lab_pin.sym} 470 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 470 100 0 1 {name=l44 lab=vss}
-T {tail, sized for a quick start of evaluation} 520 80 0 0 0.15 0.15 {}
+T {tail, sized for a quick start of evaluation; 6 um saves about 30 ps of a 5 mV decision at ss} 520 80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -500 0 0 {name=l45 lab=latn}
 C {lab_pin.sym} 1320 -530 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1320 -470 0 1 {name=l47 lab=bufn}
 C {lab_pin.sym} 1320 -500 0 1 {name=l48 lab=vdd}
-T {first buffer, small and equal on both sides} 1370 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first buffer, small and equal on both sides, its threshold below the latch's common-mode dip} 1370 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -300 0 0 {name=l49 lab=latn}
 C {lab_pin.sym} 1320 -330 0 1 {name=l50 lab=bufn}
 C {lab_pin.sym} 1320 -270 0 1 {name=l51 lab=vss}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1320 -70 0 1 {name=l63 lab=bufp}
 C {lab_pin.sym} 1320 -100 0 1 {name=l64 lab=vdd}
 T {as M11} 1370 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 100 0 0 {name=l65 lab=latp}
 C {lab_pin.sym} 1320 70 0 1 {name=l66 lab=bufp}
 C {lab_pin.sym} 1320 130 0 1 {name=l67 lab=vss}
@@ -130,3 +130,15 @@ C {capa.sym} 1900 0 0 0 {name=C2 m=1 value=2f}
 C {lab_pin.sym} 1900 -30 0 1 {name=l79 lab=outp}
 C {lab_pin.sym} 1900 30 0 1 {name=l80 lab=vss}
 T {wire-load estimate, as C1} 1940 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -700 0 0 {name=l81 lab=clk}
+C {lab_pin.sym} 20 -730 0 1 {name=l82 lab=latp}
+C {lab_pin.sym} 20 -670 0 1 {name=l83 lab=latn}
+C {lab_pin.sym} 20 -700 0 1 {name=l84 lab=vdd}
+T {shorts latn to latp while clk is low; at ss the precharge alone left up to 30 mV of the last decision} 70 -720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -700 0 0 {name=l85 lab=clk}
+C {lab_pin.sym} 920 -730 0 1 {name=l86 lab=dp}
+C {lab_pin.sym} 920 -670 0 1 {name=l87 lab=dn}
+C {lab_pin.sym} 920 -700 0 1 {name=l88 lab=vdd}
+T {as M19, for the pair drains} 970 -720 0 0 0.15 0.15 {}
