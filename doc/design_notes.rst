@@ -55,19 +55,22 @@ Deserialiser bit order
    After the /4 stage was cut to three latches, the outputs of the single latch were first put on q0 to q3, but the word flip-flops see them as the newest bits. They now drive q4 to q7.
 
 Slow decisions at ss
-   Two of 48 bits that sat 5 mV from ref were decided wrong at ss when the next full-swing bit arrived 180 ps after the clock edge. A StrongARM follows its input until it decides, and a 5 mV decision takes about 200 ps at ss. Delayed pull-downs on the input pair's drains (3 errors) and no drain precharge (8 errors) were both worse. The bench now puts the sampling edges mid-bit, as training does.
+   Two of 48 bits that sat 5 mV from ref were decided wrong at ss when the next full-swing bit arrived 180 ps after the clock edge. A StrongARM follows its input until it decides. The latch nodes of a 5 mV decision cross vdd/2 together after about 200 ps at ss, but the outputs stand vdd/2 apart only after 424 to 438 ps (slicer decision bench on the slicer of that time, Slicer memory of the last decision, below). Delayed pull-downs on the input pair's drains (3 errors) and no drain precharge (8 errors) were both worse. The bench now puts the sampling edges mid-bit, as training does.
 
 Odd setup margin
    The odd stream had only 146 ps of setup at ss. One kit buffer in c2 and c2b and one after the retiming latch give 216 ps.
 
-Small bits at the cold slow crossing (open)
-   The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 208 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. A slicer bench that steps the pad from a rail to 5 mV at that crossing would confirm it, and has not been run. The crossings' figures are in the run record (Crossed corners).
+Small bits at the cold slow crossing
+   The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 216 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. The crossings' figures are in the run record (Crossed corners). The slicer decision bench later confirmed the memory and found slow regeneration beside it (Slicer memory of the last decision, below).
 
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
 
-Small bits at ss on the line's own clocks (open)
-   Clocked by the delay line itself in place of exact complements, the rx_deser bench decides 4 of its 48 bits wrong at ss at code 127 and 2 at code 0, and none at ff (run record, run 20). Every wrong bit is a 5 mV bit, and four of them follow a full-swing decision of the other sign on the same slicer, which is the signature of the cold slow crossing above. Moving clk to the bit centre left the same four bits wrong, so the phase is not the cause. The line's clocks have slower edges than the old ideal complements and carry clk_rx's duty error, and the slicer's memory of the previous bit is again the suspect, not confirmed. Every capture margin still holds at least 210 ps. The row stays on the pending list with the cold crossing.
+Small bits at ss on the line's own clocks
+   Clocked by the delay line itself in place of exact complements, the rx_deser bench decides 4 of its 48 bits wrong at ss at code 127 and 2 at code 0, and none at ff (run record, run 20). Every wrong bit is a 5 mV bit, and four of them follow a full-swing decision of the other sign on the same slicer, which is the signature of the cold slow crossing above. Moving clk to the bit centre left the same four bits wrong, so the phase is not the cause. The line's clocks have slower edges than the old ideal complements and carry clk_rx's duty error, and the slicer's memory of the previous bit is again the suspect, not confirmed. Every capture margin still holds at least 210 ps. The row stayed on the pending list with the cold crossing until the slicer's repair below.
+
+Slicer memory of the last decision
+   The slicer's precharge did not finish its reset at ss. On the delay line's clk, whose low phase lasts only about 430 ps at ss, latn and latp started each decision up to 35 mV apart in favour of the last one. In the rx_deser bench both wrong bits at ss had this against them (-28.8 and -13.6 mV), while their input (-5.1 mV) and ref (within 0.2 mV of vdd/2) were clean (run record, run 66). The slicer decision bench (``bench/slicer_decision.sp``) shows the same on kit clocks: at ss a 5 mV decision took 438 ps after a decision of the other sign and 401 ps after one of the same sign, with latn - latp at -7.1 and +0.57 mV at the edge. Two PMOS switches on clk (M19 and M20) now short latn to latp and dn to dp during reset, which leaves less than 0.3 mV (attempt 1, run 66). That alone cleared ss but left a 5 mV decision filling most of the odd slicer's 480 ps of clock high, and 4 of 48 bits wrong at ss and -40 C, where regeneration is the main mechanism: the latch regenerates at a common mode near 0.6 V, where both its NMOS and PMOS are barely on. So the tail was doubled to 6 um, the latch went to 1 um NMOS and 0.75 um PMOS and the first buffers' NMOS to 0.3 um (attempt 2, kept, run 67). A 5 mV decision now takes 366 to 383 ps at ss and 470 ps at ss and -40 C, the regeneration time constant is 38.8, 53.8 and 31.5 ps at tt, ss and ff and 83.5 ps at the cold crossing, and the deserialiser decides every bit right at ss, ff and the cold crossing. The nominal offset at ff moved from 1.9 to 2.8 mV. Trial sizings outside the record were worse: a pair at twice the width decided faster at the cold crossing but carried 5.0 mV of nominal offset at ff from its kickback, which the 50 ohm pad and the 1.9 pF ref absorb unequally, a pair at L 0.13 um did not decide there, and a wider latch was slower. The cold crossing still has no timing margin: its slowest decision ends 52 ps after clkb falls.
 
 Clock path
 ----------
@@ -293,7 +296,7 @@ clk_rx from its running state
    The settled bias of clk_rx sits 20 to 30 mV below its DC trip, and the rppd moves it at about 0.13 V/ns before the first edge, so a start from the DC trip still left 15 to 19 ns of settling. A switch that held the inverter at its trip point would have starved det, which must count while the spine is held (the design review's finding L1), so the circuit is unchanged. The calibration run starts cold and runs 25.5 ns. Its last 4 ns give the bias node's and the clock pad's running means, and the pad's first edge gives the coupling gain (0.88 to 0.91). We track the bias node's charge as its voltage less the pad's coupled share. A first try started the lane's bias at the running charge, but the feedback resistor raises the charge by 0.14 to 0.15 V before the clock reaches the pad, so the spine's duty started at 0.60 at ss and took 77 ns to settle within 1%. The lane run now starts the bias lower by the rise that the calibration run shows over the same interval, and the duty at ss starts within 2% of its final 0.52 and settles in 8 ns. The lane bench prints the spine's settling from the pad's first edge (averaged over four cycles, because the clock lane's PRBS neighbours move single cycles by up to 1.5%) and the calibration's bias drift over its last 8 ns.
 
 Bench time-outs under a full load
-   In the first whole CI run of the three-corner lane, the delay line's 128-code sweep at ff passed its 25-minute limit while about 13 simulations shared the 8 cores, and the lane bench at ff took 39 of its 40 minutes. Run alone, the same sweep takes about 14 minutes and the lane about 24. The dcdl and lane benches now allow 60 minutes each. That is not a run-time target: the plan's budgets (25 CPU minutes for the lane, 30 minutes for CI) still stand, and CI's time is recorded with every whole CI run (CI over its time, below).
+   In the first whole CI run of the three-corner lane, the delay line's 128-code sweep at ff passed its 25-minute limit while about 13 simulations shared the 8 cores, and the lane bench at ff took 39 of its 40 minutes. Run alone, the same sweep takes about 14 minutes and the lane about 24. The dcdl and lane benches now allow 60 minutes each. That is not a run-time target: the run-time budgets (PITAR architecture, Budgets; CI aims at 30 minutes) still stand, and CI's time is recorded with every whole CI run (CI over its time, below).
 
 CI over its time
    The landed CI run took 47 minutes against the 40 allowed. About 300 CPU minutes of simulation go into it, and half of them are the delay line's 128-code sweep, 13 runs (three corners and ten mismatch samples at tt) of 11 to 14 CPU minutes each. Each code must wait a period after its change, half a period for its second edge and then its own delay, and we found no shorter sweep that still measures every code on settled edges. These changes went in:

@@ -300,7 +300,7 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
 Review of the drawn delay line
 ------------------------------
 
-The drawn delay line was reviewed by reading its layout script, the finger merge, the schematics, the step bench, the extracted netlists and the sign-off logs of a clean CI run, with hand calculation and no simulation. It reported N1 to N9. N3, N6, N8 and N9 (the clock path's supply sensitivity, the slicer at ss, CI's time and the sampling clock's wander) are listed with the work that covers them.
+The drawn delay line was reviewed by reading its layout script, the finger merge, the schematics, the step bench, the extracted netlists and the sign-off logs of a clean CI run, with hand calculation and no simulation. It reported N1 to N9.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +324,12 @@ The drawn delay line was reviewed by reading its layout script, the finger merge
      - Both spreads measured side by side, and the ff range lowered toward 1030 ps as one attempt.
      - ``make dcdl-mismatch`` at ss and ff on the merged netlist and ``make dcdl-mismatch-magic`` at ss on Magic's, run record, runs 55 and 56; the attempt, run 58.
      - yes (the targets stay on the pending list)
+   * - N3
+     - The clock path's supply sensitivity is twice its budget (6.02 ps/mV from the pad at code 127 at ss on the schematic), held by no row, and measured on the drawn line at ff only.
+     - medium
+     - Measured on the drawn line at codes 0, 64 and 127 at every corner, and at the trained code in the lane bench; the datasheet's operating conditions give the vdd_clk ripple that the timing budget allows.
+     - ``make dcdl-vdd`` (run record, run 60); the lane bench's own row ``clock_supply_sensitivity`` at the trained code of every corner, against 2.7 ps/mV.
+     - yes (the row stays on the pending list at ss)
    * - N4
      - ss and ff are judged on Magic's nominal wiring.
      - medium
@@ -336,9 +342,27 @@ The drawn delay line was reviewed by reading its layout script, the finger merge
      - f1 and f2 at the two ends of a mirrored fine unit, the enable joins in its middle, the grid kept off the fine nodes' buses.
      - ``tests/test_dcdl_wiring.py`` on the built extraction (within 1 fF), and the span row at every corner.
      - yes
+   * - N6
+     - The slicer's 5 mV misses at ss have stood unconfirmed since the first lane.
+     - medium
+     - The slicer decision bench confirmed an incomplete reset of the latch nodes and pair drains, worst on the delay line's short clock low phase, with slow regeneration beside it at the cold crossing; two reset switches on clk, a 6 um tail and a smaller latch.
+     - The slicer decision bench at every corner and both temperature ends (own row ``slicer_small_decisions``), and ``deser_bits`` at ss and ff; run record, runs 66 and 67.
+     - yes
    * - N7
      - The finger merge's tests pass with the gate, or the channel nets, dropped from its grouping key.
      - low
      - Cases with the same gate and other channel nets, and with the same channel nets and another gate.
      - ``tests/test_merge_fingers.py``.
+     - yes
+   * - N8
+     - The design notes say that CI's time is on the pending list, and it is not; wall time swings by a quarter between runs of the same work.
+     - low
+     - CPU minutes beside wall time for every whole CI run, the aim judged on both, and the notes and the pending list made to agree with the last run.
+     - The run record's table of CI runs and the design notes (Lane, CI over its time), against the last CI run.
+     - yes
+   * - N9
+     - The sampling clock wanders three times the rms jitter that the model assumes (39 ps peak to peak at the line's output at ss).
+     - medium
+     - Traced to the clock neighbours' crosstalk, passed on with a gain of about 2.5 by clk_rx's first two stages; the model carries 45 ps peak to peak of clock wander as deterministic jitter.
+     - The lane bench's wander figures at every corner and its own row ``clock_wander``; the traced runs, run record, run 63.
      - yes

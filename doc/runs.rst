@@ -134,6 +134,10 @@ Runs
 
 **65.** ``signoff sim signoff/pitar.toml lane model --corner ss -j 2`` on the work tree after commit 4905151, with the lane bench's supply run and wander figures and the model carrying 40 ps of clock wander: trained code 87 (75 to 99, against 31 in run 61), 0 errors of 136 bits, eye 0.828 UI, clock path 5.02 ps/mV from the pad and 4.38 for the line at code 87 (ripple limit 5.4 mV), wander 14.4 ps at the clock pad, 32.4 ps at the spine and 37.6 ps (8.6 ps rms) at the line's output, and on the model a worst margin of 0.671 UI over 18 lanes with one retrain fallback (32.9 us).
 
+**66.** The slicer decision bench and the deserialiser bench with its probes, first on the slicer of commit 4905151 and then with two reset switches added (M19 and M20, attempt 1), each by ``signoff sim signoff/pitar.toml BENCH --corner C -j 1 --samples 0`` in its own run folder, and ``--at temp=-40`` at ss for the cold slow crossing. Before the repair, at ss, latn - latp stood at +3.8 and -7.1 mV at the slicer bench's edges, always in favour of the last decision, and a 5 mV decision took 438 ps after a decision of the other sign and 401 ps after one of the same sign; in the deserialiser bench the two wrong bits at ss started from -28.8 and -13.6 mV with an input of -5.1 and -5.3 mV and ref within 0.2 mV of vdd/2. With attempt 1 the deserialiser decided 0 of 48 bits wrong at ss (margins 404, 274, 312 and 360 ps) and at ff (572, 156, 436 and 424 ps), and 4 of 48 at ss and -40 C, every one a slow decision on the odd slicer.
+
+**67.** The same benches with attempt 2 of the slicer (attempt 1 with the tail at 6 um, the latch NMOS at 1 um and PMOS at 0.75 um, the first buffers' NMOS at 0.3 um), kept: the deserialiser decides 0 of 48 bits wrong at ss (margins 470, 268, 398 and 324 ps), at ff (572, 138, 478 and 404 ps) and at ss and -40 C (364, 266, 196 and 328 ps, the slowest decision ending 52 ps after clkb falls); the slicer decision bench's 5 mV decisions take 383 and 366 ps at ss, 472 and 470 ps at ss and -40 C, and its regeneration time constant is 38.8, 53.8 and 31.5 ps at tt, ss and ff and 83.5 ps at ss and -40 C, with no wrong decision from 5 to 50 mV at either temperature of any corner (``signoff sim signoff/pitar.toml slicer_decision -j 2 --samples 0``). The slicer's nominal offset is 1.30, 1.12 and 2.83 mV at tt, ss and ff, and over 20 mismatch samples at tt the row reads 23.4 mV (samples -6.87 to 16.11 mV). The whole lane at ss (``lane --corner ss``, on a tree whose model carried 40 ps of clock wander) trained code 59 and decided 0 of 136 bits wrong, with an eye of 0.828 UI and 956 mV, 4.18 pJ a bit, and 4.27 ps/mV from the clock pad at that code.
+
 CI time
 -------
 
