@@ -23,6 +23,8 @@ Operating conditions
      - 16 bits at 125 MHz a lane; 8 bits at 250 MHz at the serialiser and deserialiser
    * - Channel
      - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
+   * - vdd_clk ripple below the word rate, peak to peak
+     - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 6.3, 10.6 and 11.9 mV at the lane bench's trained codes (Clock path on its supply, below)
 
 Lane ports
 ----------
@@ -76,27 +78,37 @@ Characteristics
      - 1.77
      - same
    * - Slicer offset, mean and 3 sigma, 20 samples (mV)
-     - -15.9 to 23.4
+     - -15.3 to 23.4
      -
      -
-     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20``
+     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20`` (run record, run 68)
+   * - Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref, at -40 C and 125 C (ps)
+     - 285, 259; 264, 238
+     - 472, 470; 383, 366
+     - 202, 164; 202, 169
+     - ``signoff sim signoff/pitar.toml slicer_decision --corner C`` (run record, run 68)
+   * - Slicer regeneration time constant at -40 C and 125 C (ps)
+     - 43.3, 33.7
+     - 83.5, 53.8
+     - 31.5, 27.2
+     - same; no wrong decision from 5 to 50 mV at either temperature (own row)
    * - Deserialiser on the delay line's own clocks (codes 0 and 127), worst capture margin (ps) and bits wrong of 48
      -
-     - 248, 2
-     - 156, 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 61), delay line extracted; the bits at ss are on the pending list
+     - 268, 0
+     - 138, 0
+     - ``signoff run signoff/pitar.toml`` (run record, run 68), delay line extracted
    * - Delay range (ps)
      - 1595
-     - 2240
+     - 2241
      - 1174
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (run record, run 61), extracted
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (run record, run 68), extracted
    * - Delay step, smallest and largest (ps)
-     - 10.5, 14.11
-     - 13.6, 22.4
-     - 7.71, 12.77
+     - 10.6, 14.25
+     - 13.5, 22.5
+     - 7.40, 12.62
      - same
    * - Delay steps over 10 mismatch samples, smallest and largest (ps)
-     - 1.32, 21.56
+     - 1.17, 21.53
      -
      -
      - same, ``--samples 10``
@@ -106,15 +118,15 @@ Characteristics
      - 2.03, 16.53
      - ``make dcdl-mismatch`` and ``make dcdl-mismatch-magic`` (run record, runs 55 and 56), extracted
    * - outb - out at codes 0, 64 and 127 (ps)
-     - -3.8, -2.2, -2.8
-     - -8.2, -3.1, 3.4
-     - -2.3, 0.0, 2.1
-     - step bench (run record, run 61), extracted
+     - -4.3, -2.6, -3.3
+     - -8.9, -3.8, 2.9
+     - -2.6, -0.3, 1.8
+     - step bench (run record, run 68), extracted
    * - Fine span over the mean tap
-     - 0.886
-     - 0.878
-     - 0.861
-     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (run record, run 61), extracted
+     - 0.888
+     - 0.877
+     - 0.869
+     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (run record, run 68), extracted
    * - Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV)
      - 1.42, 2.50, 3.57
      - 2.15, 3.81, 5.46
@@ -124,31 +136,41 @@ Characteristics
      - 1.89, 2.97, 4.04
      - 2.78, 4.45, 6.10
      - 1.22, 1.87, 2.60
-     - same; the timing budget's design target is 2.7 ps/mV
+     - same
+   * - The same at the trained code (43, 59 and 94), in the lane bench (ps/mV)
+     - 2.56
+     - 4.27
+     - 2.26
+     - ``signoff run signoff/pitar.toml`` (run record, run 68), delay line extracted; own row at most 2.7, the timing budget's design target (ss on the pending list)
+   * - Sampling clock wander, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output
+     - 11.2, 24.7, 27.1; 6.2
+     - 14.7, 32.4, 35.5; 8.2
+     - 9.1, 18.0, 21.7; 4.6
+     - same; own row at most 45 at the output, the wander that the model carries
    * - Delay line energy a clock cycle (pJ)
-     - 5.45
-     - 4.76
-     - 6.23
-     - step bench (run record, run 61), extracted
+     - 5.46
+     - 4.78
+     - 6.25
+     - step bench (run record, run 68), extracted
    * - Delay line supply grid: worst wire and via cut current over their limits, worst static drop (mV)
      -
      - 0.26, 0.07, 2.30
      - 0.27, 0.08, 0.71
-     - supply bench (run record, run 61), extracted; own rows at most 1, 1 and 5
+     - supply bench (run record, run 68), extracted; own rows at most 1, 1 and 5
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 61), delay line extracted
+     - ``signoff run signoff/pitar.toml`` (run record, run 68), delay line extracted
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.898, 1120
-     - 0.827, 959
-     - 0.941, 1182
+     - 0.898, 1121
+     - 0.828, 956
+     - 0.941, 1179
      - same
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
-     - 4.81
-     - 4.19
-     - 5.51
+     - 4.82
+     - 4.18
+     - 5.57
      - same
    * - Cold wake of 18 lanes, model with the RTL (us)
      - 30.4
@@ -180,6 +202,33 @@ The lane's figures come from the whole lane on schematic transistors with the de
 
 The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (run record, run 37); that comparison ran on the schematic before the line was drawn. On the extraction at ss it agrees within 2.10 ps on measured codes, 2.31 ps on the others and 0.50 ps on the largest step, while the step bench's smallest step reads 1.70 ps above the sweep's, 13.60 against 11.90 ps (run record, run 62); it was not repeated on the extraction at tt and ff.
 
+Clock path on its supply
+------------------------
+
+The clock path (clk_rx, the spine and the delay line) runs on vdd_clk, and its delay moves with that supply almost one for one into the sampling phase, because the clock path is several nanoseconds longer than the data path. The lane bench measures the delay from the clock pad to the line's output with vdd_clk 10 mV up and down at its trained code, and the supply deck does the same at codes 0, 64 and 127. The timing budget gives 27 ps of sampling phase to supply ripple, so the largest ripple below the word rate is 27 ps over the sensitivity, peak to peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd_clk ripple allowed (mV peak to peak)
+     - tt
+     - ss
+     - ff
+   * - At code 0, 64 and 127 (run record, run 60)
+     - 14.3, 9.1, 6.7
+     - 9.7, 6.1, 4.4
+     - 22.1, 14.4, 10.4
+   * - At the lane bench's trained code (run record, run 68)
+     - 10.6 (code 43)
+     - 6.3 (code 59)
+     - 11.9 (code 94)
+
+A lane can train to any code, so the board and the package must hold vdd_clk within 4.4 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. At ss the clock path's 4.27 ps/mV at the trained code is above the 2.7 ps/mV of the timing budget's design target, which the row ``clock_supply_sensitivity`` holds; that row stands on the pending list.
+
+The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 27.1, 35.5 and 21.7 ps peak to peak at tt, ss and ff (run record, run 68). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.667 UI at ss, worst of 18 lanes) counts it.
+
+The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one, and a 5 mV input after a full-swing decision of the other sign is decided within 472 ps at ss and -40 C and 383 ps at ss. The slicer decision bench holds every 5 to 50 mV case right at both ends of the temperature range at every corner. Inputs of 2 mV lie within the slicer's offset and are not held.
+
 Delay line layout
 -----------------
 
@@ -200,7 +249,7 @@ The supplies come in on TopMetal1 straps, 3 um wide and one every half tap (4.68
      - Run
    * - Area, bounding box (um2)
      - 7692 (187.7 x 41.0 um)
-     - ``signoff run signoff/dcdl.toml`` (run record, run 61)
+     - ``signoff run signoff/dcdl.toml`` (run record, run 68)
    * - Wiring capacitance, all nets, Magic's capacitance-only extraction (fF)
      - 1264
      - same
@@ -242,7 +291,7 @@ Schematic beside extracted, the same sizes; the schematic carries no wiring at a
      - 5.29, 4.76
      - 6.99, 6.23
 
-The extracted figures are runs 54 and 61 of the run record and the schematic ones its run 59 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1175.3 ps of range at ff in the line's own configuration (run 61), against 1173.9 ps on the merged one in the step bench. The schematic with these sizes misses the largest step at every corner but ff: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge.
+The extracted figures are runs 54 and 61 of the run record and the schematic ones its run 59 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1175.3 ps of range at ff in the line's own configuration (run 61), against 1173.9 ps on the merged one in the step bench. The schematic with these sizes misses the largest step at every corner but ff: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge. The slicer's repair later added to the lane's loads on out (run record, run 68), which moved the extracted steps by at most 0.31 ps and outb - out by at most 0.8 ps, and Magic's own netlist then gave 1176.3 ps at ff.
 
 Delay line supply grid
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -118,10 +118,10 @@ Skew from the input stage
    With matched taps (Delay line section), outb - out still carried a constant part that changed with the corner. A code-0 run that reads every stage's rising and falling delay (run record, run 25) found it in three places: the fine driver into f1 (-8 ps at tt, -15 ps at ss), the splitter's pass-gate and inverter paths (+7 and +11 ps), and the input stage and lead, whose share follows the input stage's p to n ratio. With p 2.3 times n the line gave -31, -40 and -22 ps at tt, ss and ff, and with p 1.4 times n +8, +28 and +5 ps. The input stage is now n 1.2 um and p 1.9 um, which centres the skew between the corners (-3.5, -2.0 and +1.0 ps at codes 0, 64 and 127 at tt, +0.2, +4.7 and +9.5 ps at ss, run record, run 23). This trims one stage against the others and is not a balanced design: the fine driver and splitter are the places to balance if the skew must shrink further.
 
 Sampling clock that wanders with its neighbours' data
-   In the whole lane at ss the delay line's rising output edges wandered by 34.6 ps peak to peak (8.2 ps rms) about a straight line over 68 settled cycles, the spine's by 30.3 ps and the RX clock pad's mid-swing crossing by 12.7 ps, while the model assumed only 3 ps rms on the clock. Copies of the lane deck traced it (run record, run 63). With the clock lane's two neighbours quiet, the line's output wanders by 3.2 ps, and at a 4 ps time step in place of 20 ps it still wanders by 35.7 ps, so the cause is their crosstalk, not the simulation. The crosstalk moves the clock's edges by 12.9 ps at the TX pad already and by 12.7 ps at the RX pad, and clk_rx passes on more than it receives: its self-biased input stage and the stage after it switch slowly on the slow top of the pad's rising edge, where the crosstalk moves the crossing most (the pad's crossing at 0.85 V wanders by 71 ps). The wander grows from 12.5 ps at the bias node to 24.5 ps at swing and 29.0 ps at sharp. Input and second stages at twice their width cut the spine's wander only from 30.3 to 27.4 ps, so clk_rx was left as it is. The model now carries the wander as deterministic jitter, 45 ps peak to peak on the clock beside its 3 ps rms, and the lane bench measures it at the trained code of every corner against the same 45 ps (own row ``clock_wander``). With 40 ps carried, the model's worst margin of 18 lanes at ss fell from 0.755 to 0.671 UI, and because two of its passing runs at ss are nearly equal in length (25 and 24 codes), the trained code moved from 31 to 87 (run record, runs 61 and 65). Grounded traces on both sides of the clock lane in the bump map would take most of the wander away, at the cost of two bumps a module.
+   In the whole lane at ss the delay line's rising output edges wandered by 34.6 ps peak to peak (8.2 ps rms) about a straight line over 68 settled cycles, the spine's by 30.3 ps and the RX clock pad's mid-swing crossing by 12.7 ps, while the model assumed only 3 ps rms on the clock. Copies of the lane deck traced it (run record, run 63). With the clock lane's two neighbours quiet, the line's output wanders by 3.2 ps, and at a 4 ps time step in place of 20 ps it still wanders by 35.7 ps, so the cause is their crosstalk, not the simulation. The crosstalk moves the clock's edges by 12.9 ps at the TX pad already and by 12.7 ps at the RX pad, and clk_rx passes on more than it receives: its self-biased input stage and the stage after it switch slowly on the slow top of the pad's rising edge, where the crosstalk moves the crossing most (the pad's crossing at 0.85 V wanders by 71 ps). The wander grows from 12.5 ps at the bias node to 24.5 ps at swing and 29.0 ps at sharp. Input and second stages at twice their width cut the spine's wander only from 30.3 to 27.4 ps, so clk_rx was left as it is. The model now carries the wander as deterministic jitter, 45 ps peak to peak on the clock beside its 3 ps rms, and the lane bench measures it at the trained code of every corner against the same 45 ps (own row ``clock_wander``). With 40 ps carried, the model's worst margin of 18 lanes at ss fell from 0.755 to 0.671 UI, and because two of its passing runs at ss are nearly equal in length (25 and 24 codes), the trained code moved from 31 to 87 (run record, runs 61 and 65). With 45 ps and the slicer's repair (Receiver data path, Slicer memory of the last decision) the worst margins are 0.718, 0.667 and 0.727 UI at tt, ss and ff, and the line's output wanders by 27.1, 35.5 and 21.7 ps at the trained codes 43, 59 and 94 (run 68). Grounded traces on both sides of the clock lane in the bump map would take most of the wander away, at the cost of two bumps a module.
 
 Clock path on its supply at the trained code
-   The lane bench now runs the supply deck (``bench/dcdl_vdd.sp``) at its own trained code beside the lane run, with the pad's receiver, the spine and the line on the moved supply, and its own row holds the figure to the timing budget's design target of 2.7 ps/mV. At ss it reads 5.02 ps/mV at code 87 (run record, run 65), so the row stays on the pending list; the budget's 27 ps for ripple then allows 5.4 mV peak to peak, and 4.4 mV at code 127. The figure is the delay of the path's chain of inverters moving with their supply, which no sizing inside the path takes away. Decoupling in the line's footprint helps only against ripple above the word rate, and a regulated vdd_clk is the fix, which lies outside the lane.
+   The lane bench now runs the supply deck (``bench/dcdl_vdd.sp``) at its own trained code beside the lane run, with the pad's receiver, the spine and the line on the moved supply, and its own row holds the figure to the timing budget's design target of 2.7 ps/mV. At ss it reads 5.02 ps/mV at code 87 (run record, run 65) and 4.27 ps/mV at code 59 after the slicer's repair, against 2.56 at tt and 2.26 at ff (run 68), so the row stays on the pending list at ss; the budget's 27 ps for ripple then allows 6.3 mV peak to peak at ss, and 4.4 mV at code 127. The figure is the delay of the path's chain of inverters moving with their supply, which no sizing inside the path takes away. Decoupling in the line's footprint helps only against ripple above the word rate, and a regulated vdd_clk is the fix, which lies outside the lane.
 
 Delay line
 ----------

@@ -175,13 +175,13 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - medium
      - Equal loads on both nodes of a tap (a half-size tap buffer on t and an equal copy on h), and the input stage's ratio set to centre the skew that the fine driver and the splitter leave.
      - Step bench skew at codes 0, 64 and 127 (row dcdl_skew, 20 ps at every corner); rx_deser clocked by the delay line itself at codes 0 and 127.
-     - yes (benches dcdl and rx_deser; rx_deser's bits row at ss is on the pending list)
+     - yes (benches dcdl and rx_deser; rx_deser's bits row at ss met since the slicer's repair, run 68 of the run record)
    * - M3
      - Supply sensitivity was measured at code 64 only: 2.25 ps/mV at tt, 3.27 at code 127, about 5 for the whole clock path at code 127 at ss, against 2.7 budgeted.
      - medium
      - Measured at codes 0, 64 and 127, for the line alone and from the clock pad with clk_rx on the moved supply, and held in the timing budget.
      - The delay line's own bench (signoff/dcdl.toml) at every corner, printing supply_ps_per_mv and path_ps_per_mv at each code; figures in the run record and datasheet.
-     - yes (bench dcdl of signoff/dcdl.toml); the figures are over the budget's 2.7 ps/mV at codes 64 and 127 and stand on the pending list
+     - yes (bench dcdl_vdd of signoff/dcdl.toml, make dcdl-vdd, and the lane bench at its trained code); the figures are over the budget's 2.7 ps/mV at codes 64 and 127, and the lane bench's own row stands on the pending list at ss
    * - M4
      - Ten mismatch samples gave steps from -1.10 to 26.50 ps at ss and down to -1.47 ps at ff. Mux levels 3 and 4, which change at the carry from 63 to 64, were at the minimum L.
      - high
@@ -211,7 +211,7 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - medium
      - Among runs of equal length, keep the one whose centre is nearest code 63.5.
      - The retrain case at every corner; the retrain stretch row.
-     - no (with the hardened logic blocks; pending retrain_stretch)
+     - no (with the hardened logic blocks); the stretch row met at every corner in run 68 of the run record, with no fallback, and missed at ss in run 65
    * - M9
      - Fixed time-outs of 4000 words ignored the settle and window registers: some legal settings time out every fallback or every wake, and a settle of 1 leaves no checked word.
      - medium

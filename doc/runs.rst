@@ -138,6 +138,8 @@ Runs
 
 **67.** The same benches with attempt 2 of the slicer (attempt 1 with the tail at 6 um, the latch NMOS at 1 um and PMOS at 0.75 um, the first buffers' NMOS at 0.3 um), kept: the deserialiser decides 0 of 48 bits wrong at ss (margins 470, 268, 398 and 324 ps), at ff (572, 138, 478 and 404 ps) and at ss and -40 C (364, 266, 196 and 328 ps, the slowest decision ending 52 ps after clkb falls); the slicer decision bench's 5 mV decisions take 383 and 366 ps at ss, 472 and 470 ps at ss and -40 C, and its regeneration time constant is 38.8, 53.8 and 31.5 ps at tt, ss and ff and 83.5 ps at ss and -40 C, with no wrong decision from 5 to 50 mV at either temperature of any corner (``signoff sim signoff/pitar.toml slicer_decision -j 2 --samples 0``). The slicer's nominal offset is 1.30, 1.12 and 2.83 mV at tt, ss and ff, and over 20 mismatch samples at tt the row reads 23.4 mV (samples -6.87 to 16.11 mV). The whole lane at ss (``lane --corner ss``, on a tree whose model carried 40 ps of clock wander) trained code 59 and decided 0 of 136 bits wrong, with an eye of 0.828 UI and 956 mV, 4.18 pJ a bit, and 4.27 ps/mV from the clock pad at that code.
 
+**68.** The full ``.ci/run`` on a clean clone of commit 7631333, with shared/ beside it and an empty HOME, on this machine with nothing else running: 19.8 minutes (1187 s) of wall time and 145 CPU minutes (8606 s user, 74 s system). SIGNOFF OPEN for pitar, every failed item on the pending list (the IBIS and flow rows, which have no bench yet, and ``clock_supply_sensitivity`` at ss, 4.267 ps/mV at code 59), and SIGNOFF PASS for the delay line's own configuration (the drawn row at 1176.3 ps on Magic's netlist at ff, and both faults caught); 424 tests passed and both planted faults of ``signoff/pitar.toml`` were caught. The trained codes are 43, 59 and 94 at tt, ss and ff, the clock path reads 2.56, 4.27 and 2.26 ps/mV there, the line's output wanders by 27.1, 35.5 and 21.7 ps, the deserialiser decides 0 of 48 bits wrong at ss and ff, the model's worst margin with 45 ps of clock wander is 0.718, 0.667 and 0.727 UI, and the quick retrain takes 9.1 us at every corner with no fallback. The lane, slicer and delay-line figures of the results table (PITAR, Results) come from this run.
+
 CI time
 -------
 
@@ -206,8 +208,12 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - a7350c1
      - 17.3
      - 124 (7389 s user, 65 s system)
+   * - 68
+     - 7631333
+     - 19.8
+     - 145 (8606 s user, 74 s system)
 
-CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Run 61 (17.3 minutes, 124 CPU minutes) meets both, so no row of the pending list holds CI's time.
+CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes) and 68 (19.8 minutes, 145 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed.
 
 A whole CI run on 8 cores took 17.3 minutes and 124 CPU minutes in run 61, against 37.3 minutes and 235 CPU minutes in run 51 and 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42. The sign-off of ``signoff/pitar.toml`` took 16.2 minutes of it and the tests, at a lower priority beside it, 12.6. Little of the difference is the work's: the drawn row now measures the range alone, where its supply sensitivity had taken about 8 CPU minutes (it moved to ``make dcdl-vdd``), and the supply bench adds two runs of about half a CPU minute each. Most of it is the machine: on the machine of run 54 a step-bench run took 1.8 CPU minutes (ten mismatch samples and the nominal run in 19.9), against 3.5 in run 51's CI, so CPU minutes compare only between runs on the same machine. The 30 minutes aimed at are met in run 61, and on 2 cores its 124 CPU minutes would take about an hour against the 120 allowed.
 
@@ -297,7 +303,7 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 Quick retrain
 -------------
 
-In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane.
+In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane. In run 65 one lane fell back at ss (32.9 us), and in run 68 the retrain meets the row at every corner with no fallback (9.1 us); the row's figure moves with the lanes' jitter draws and trained codes from run to run, and the fallback's lane is still not traced.
 
 Commands
 --------

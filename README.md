@@ -22,42 +22,46 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 61 |
-| Trained code, left and right edge | 43, 25, 61 | 31, 19, 44 | 40, 15, 65 | | model with the RTL scan, delay line extracted, run 61 |
-| Eye width at the slicer input (UI) | 0.898 | 0.827 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 61 |
-| Eye height at the slicer input (mV) | 1120 | 959 | 1182 | at least 300 | schematic, delay line extracted, run 61 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.19 | 5.51 | at most 10 at tt | schematic, delay line extracted, run 61 |
-| Model eye width (UI) and its error against the transistors | 0.969, 8.0% | 0.951, 14.9% | 0.981, 4.2% | at most 20% | model and schematic, delay line extracted, run 61 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 61 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 61 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 32.7, 1 | 9.1, 0 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 61 |
-| Timing margin at 1e-12, worst of 18 lanes (UI) | 0.799 | 0.755 | 0.824 | at least 0.3 (stretch) | model, run 61 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 477, 458 | 413, 402 | 498, 505 | | model, run 61 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 61 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 61 |
-| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 61 |
-| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 61 |
-| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 61 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 61 |
-| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 248, 2 | 156, 0 | margins at least 100 and 0 bits at ss and ff (own rows; the bits at ss are on the pending list) | schematic, delay line extracted, run 61 |
-| Delay range, code 0 to 127 (ps) | 1595 | 2240 | 1174 | at least 950 at ff | extracted, step bench, run 61 |
-| The same on Magic's own netlist, fingers unmerged (ps) | | | 1175 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 61 |
-| Smallest and largest delay step (ps), with the upper code of each | 10.5 at 120, 14.11 at 16 | 13.6 at 96, 22.4 at 96 | 7.71 at 122, 12.77 at 80 | above 0, at most 25 | extracted, step bench, run 61 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.32 (sample 2), 21.56 (sample 10) | | | above 0, at most 25 | extracted with mismatch, step bench, run 61 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 68 |
+| Trained code, left and right edge | 43, 26, 60 | 59, 47, 71 | 94, 70, 118 | | model with the RTL scan, delay line extracted, run 68 |
+| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 68 |
+| Eye height at the slicer input (mV) | 1121 | 956 | 1179 | at least 300 | schematic, delay line extracted, run 68 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.82 | 4.18 | 5.57 | at most 10 at tt | schematic, delay line extracted, run 68 |
+| Model eye width (UI) and its error against the transistors | 0.969, 7.9% | 0.951, 14.8% | 0.981, 4.3% | at most 20% | model and schematic, delay line extracted, run 68 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 68 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 68 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 9.1, 0 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 68 |
+| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.718 | 0.667 | 0.727 | at least 0.3 (stretch) | model, run 68 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 482, 460 | 418, 406 | 497, 506 | | model, run 68 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 68 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 68 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 68 |
+| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 68 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 68 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 68 |
+| Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref (ps), at -40 C and 125 C | 285, 259; 264, 238 | 472, 470; 383, 366 | 202, 164; 202, 169 | | schematic, slicer decision bench, run 68 |
+| Slicer regeneration time constant at -40 C and 125 C (ps), and wrong decisions of 5 to 50 mV after a full-swing bit | 43.3, 33.7; 0 | 83.5, 53.8; 0 | 31.5, 27.2; 0 | 0 wrong at both temperatures (own row) | schematic, slicer decision bench, run 68 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 268, 0 | 138, 0 | margins at least 100 and 0 bits at ss and ff (own rows) | schematic, delay line extracted, run 68 |
+| Delay range, code 0 to 127 (ps) | 1595 | 2241 | 1174 | at least 950 at ff | extracted, step bench, run 68 |
+| The same on Magic's own netlist, fingers unmerged (ps) | | | 1176 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 68 |
+| Smallest and largest delay step (ps), with the upper code of each | 10.6 at 120, 14.25 at 16 | 13.5 at 96, 22.5 at 96 | 7.40 at 126, 12.62 at 80 | above 0, at most 25 | extracted, step bench, run 68 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.17 (sample 2), 21.53 (sample 10) | | | above 0, at most 25 | extracted with mismatch, step bench, run 68 |
 | Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 1.55 (sample 5), 32.94 (sample 2), all 10 samples above 25; on Magic's netlist 5.15 (sample 2), 32.40 (sample 1), all 10 above 25 | 2.03 (sample 2), 16.53 (sample 6); none below 0 | design targets of the review's finding L3 | extracted with mismatch, step bench, runs 55 and 56 |
-| outb - out at codes 0, 64 and 127 (ps) | -3.8, -2.2, -2.8 | -8.2, -3.1, 3.4 | -2.3, 0.0, 2.1 | at most 20 in magnitude (own row) | extracted, step bench, run 61 |
-| Fine span against the mean tap, codes 0, 7 and 120 held | 0.886 | 0.878 | 0.861 | 0.83 to 1.0 (own row) | extracted, run 61 |
+| outb - out at codes 0, 64 and 127 (ps) | -4.3, -2.6, -3.3 | -8.9, -3.8, 2.9 | -2.6, -0.3, 1.8 | at most 20 in magnitude (own row) | extracted, step bench, run 68 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.888 | 0.877 | 0.869 | 0.83 to 1.0 (own row) | extracted, run 68 |
 | Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.42, 2.50, 3.57 | 2.15, 3.81, 5.46 | 0.94, 1.59, 2.30 | | extracted (Magic's netlist), `make dcdl-vdd`, run 60 |
-| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.89, 2.97, 4.04 | 2.78, 4.45, 6.10 | 1.22, 1.87, 2.60 | 2.7 budgeted (pending list) | as above |
-| Delay line energy a clock cycle (pJ) | 5.45 | 4.76 | 6.23 | | extracted, step bench, run 61 |
-| Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 61 |
-| Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 61 |
+| The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.89, 2.97, 4.04 | 2.78, 4.45, 6.10 | 1.22, 1.87, 2.60 | | as above |
+| Clock path from the pad at the trained code (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 2.56, 10.6 | 4.27, 6.3 | 2.26, 11.9 | at most 2.7 ps/mV (own row; ss on the pending list) | schematic, delay line extracted, lane bench, run 68 |
+| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 11.2, 24.7, 27.1; 6.2 | 14.7, 32.4, 35.5; 8.2 | 9.1, 18.0, 21.7; 4.6 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 68 |
+| Delay line energy a clock cycle (pJ) | 5.46 | 4.78 | 6.25 | | extracted, step bench, run 68 |
+| Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 68 |
+| Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 68 |
 | Steps (ps) and fine span on Magic's high-capacitance wiring at ss and its low-capacitance wiring at ff | | 13.8 to 21.9, 0.885 | 7.64 to 13.71, 0.852 | | extracted, `make dcdl-wiring`, run 57 |
-| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 61 |
-| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.0, 63.1 | 101.3, 88.9 | 53.9, 49.3 | | schematic, step bench, run 61 |
-| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 61 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 61 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 61 |
+| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 68 |
+| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.0, 63.1 | 101.3, 88.9 | 54.0, 49.3 | | schematic, step bench, run 68 |
+| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 68 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 68 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 68 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
 The eye plot below is from run 1 at tt, on the delay line before its last cut.
