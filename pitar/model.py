@@ -596,8 +596,9 @@ class LaneModel:
 
         The deterministic jitter is taken as two Diracs at the edges of the eye
         without jitter (ISI and both neighbours' crosstalk over n_bits of PRBS7),
-        each moved inward by half the clock's wander, and the random jitter as a Gaussian of the clock and data jitter in
-        quadrature, 4.24 ps rms for the default 3 ps on each, around each edge.
+        each moved inward by half the clock's wander, and the random jitter as a
+        Gaussian of the clock and data jitter in quadrature, 4.24 ps rms for the
+        default 3 ps on each, around each edge.
         We take every transition at the edge (transition density 1), which is
         the conservative end of the form. The rate is an estimate: duty error,
         supply noise and the slicer's aperture are not in it.
