@@ -540,36 +540,31 @@ def _check_connected(network, geometry):
 
 # solution
 
-@dataclasses.dataclass
-class WireWorst:
+@dataclasses.dataclass(kw_only=True)
+class Worst:
+    """The most loaded wire or via cut of a row, where it lies and what its limit is."""
+
     current_a: float
     limit_a: float
     layer: str
+    line: int
+    x: float
+    y: float
+    net: str
+
+    @property
+    def ratio(self):
+        return self.current_a / self.limit_a
+
+
+@dataclasses.dataclass(kw_only=True)
+class WireWorst(Worst):
     width_um: float
-    line: int
-    x: float
-    y: float
-    net: str
-
-    @property
-    def ratio(self):
-        return self.current_a / self.limit_a
 
 
-@dataclasses.dataclass
-class ViaWorst:
-    current_a: float      # a cut
-    limit_a: float
-    layer: str
-    cuts: int
-    line: int
-    x: float
-    y: float
-    net: str
-
-    @property
-    def ratio(self):
-        return self.current_a / self.limit_a
+@dataclasses.dataclass(kw_only=True)
+class ViaWorst(Worst):
+    cuts: int     # current_a is a cut's
 
 
 @dataclasses.dataclass
@@ -704,7 +699,8 @@ def _wire_worst(rows, geometry, network, entering, leaving):
         held = rows[wire.row].wire
         if held is None or current / limit > held.ratio:
             x, y = network.node_xy[node]
-            rows[wire.row].wire = WireWorst(current, limit, wire.layer, wire.width, wire.line, x, y, network.net)
+            rows[wire.row].wire = WireWorst(current_a=current, limit_a=limit, layer=wire.layer, width_um=wire.width,
+                                            line=wire.line, x=x, y=y, net=network.net)
 
 
 def _via_worst(rows, geometry, network, drops):
@@ -715,7 +711,8 @@ def _via_worst(rows, geometry, network, drops):
         limit = VIAS[via.layer].limit_ma * 1e-3
         held = rows[via.row].via
         if held is None or current / limit > held.ratio:
-            rows[via.row].via = ViaWorst(current, limit, via.layer, via.cuts, via.line, via.x, via.y, network.net)
+            rows[via.row].via = ViaWorst(current_a=current, limit_a=limit, layer=via.layer, cuts=via.cuts,
+                                          line=via.line, x=via.x, y=via.y, net=network.net)
 
 
 def _segment_peak(start, stop, ohm, per_um, length):
