@@ -541,10 +541,8 @@ class LaneModel:
         closure = 1.0 - width + lane.wander_clock_ps / lane.ui_ps
         return float(closure), float(np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps)
 
-    def _bathtub_edges(self, ber, n_bits):
-        ber = _number("ber", ber)
-        if not 0 < ber < 0.5:
-            raise ValueError("ber must lie between 0 and 0.5")
+    def _dirac_edges(self, n_bits):
+        """The dual-Dirac edges (UI) and the random jitter's sigma (UI), or None for a closed eye."""
         lane = self.parameters
         found = self.eye(n_bits, jitter=False)
         if found.width_ui <= 0:
@@ -554,7 +552,34 @@ class LaneModel:
         left, right = found.left_ui + half_wander, found.left_ui + found.width_ui - half_wander
         if right <= left:
             return None
-        sigma = np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps
+        return left, right, np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps
+
+    def bathtub_curve(self, phases_ui, n_bits=1270):
+        """log10 of the bit error rate at each sampling phase (UI, as the eye counts them), in bathtub()'s form.
+
+        Every transition is taken at the edge, so 0 (a rate of 1) stands for a phase beyond
+        an edge without random jitter; a closed eye gives 0 everywhere.
+        """
+        phases = np.asarray(phases_ui, dtype=float)
+        if not np.all(np.isfinite(phases)):
+            raise ValueError("phases must be finite")
+        found = self._dirac_edges(n_bits)
+        if found is None:
+            return np.zeros_like(phases)
+        left, right, sigma = found
+        if sigma == 0:
+            return np.where((phases > left) & (phases < right), -np.inf, 0.0)
+        tails = np.logaddexp(log_ndtr(-(phases - left) / sigma), log_ndtr(-(right - phases) / sigma))
+        return np.minimum(tails / np.log(10), 0.0)
+
+    def _bathtub_edges(self, ber, n_bits):
+        ber = _number("ber", ber)
+        if not 0 < ber < 0.5:
+            raise ValueError("ber must lie between 0 and 0.5")
+        found = self._dirac_edges(n_bits)
+        if found is None:
+            return None
+        left, right, sigma = found
         if sigma == 0:
             return left, right
 
