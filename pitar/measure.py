@@ -291,8 +291,14 @@ def edges(passing):
 
 def crossings(t, v, level, rising=True):
     """Times where v crosses level in one direction, linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
+    # t may repeat a point, as read_wrdata lets it, so only a decreasing t raises
+    t = _finite_vector("t", t, minimum=2)
+    v = _finite_vector("v", v, minimum=2)
+    if v.size != t.size:
+        raise ValueError("t and v differ in length")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    v = v - _finite_scalar("level", level)
     if rising:
         index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
     else:

@@ -472,17 +472,27 @@ def wake_figures(parameters, seed=1, out_dir="build/wake"):
     if "failure" in result:
         raise RuntimeError(result["failure"])
 
-    margins = []
+    margins = {}
     for phase, phase_lanes in (("cold_lanes", lanes), ("retrain_lanes", drifted(lanes, seed))):
+        margins[phase] = []
         for lane, (status, lane_parameters) in enumerate(zip(result[phase], phase_lanes)):
             if status["bad"] or not code_inside_run(lane_parameters, status):
                 raise RuntimeError(f"lane {lane} after the {phase.split('_')[0]} wake holds code {status['code']} "
                                    f"with edges {status['left']} and {status['right']}, outside its passing run")
-            margins.append(LaneModel(lane_parameters).code_margin_ui(status["code"]))
+            margins[phase].append(LaneModel(lane_parameters).code_margin_ui(status["code"]))
+    return wake_summary(result, margins)
+
+
+def wake_summary(result, margins):
+    """wake_figures' figures from the bench's result and the lanes' margins (UI) of each wake.
+
+    margins holds a list of margins under cold_lanes and one under retrain_lanes, and
+    margin_ui is the smallest of all of them.
+    """
     return {
         "wake_time_us": result["cold_words"] * WORD_NS / 1000,
         "retrain_time_us": result["retrain_words"] * WORD_NS / 1000,
-        "margin_ui": float(min(margins)),
+        "margin_ui": float(min(margin for phase in margins.values() for margin in phase)),
         "retrain_fallbacks": sum(1 for status in result["retrain_lanes"] if status["fallback"]),
     }
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pitar.measure import compare_bits, edges, energy_per_bit, eye, find_t_first, settling_time, wander
+from pitar.measure import compare_bits, crossings, edges, energy_per_bit, eye, find_t_first, settling_time, wander
 from pitar.prbs import prbs7
 
 UI = 500.0
@@ -351,5 +351,113 @@ def test_wander_of_one_late_edge():
 @pytest.mark.parametrize("edges_s", [np.arange(10) * 1e-9, np.r_[np.arange(30) * 1e-9, np.nan],
                                      np.r_[np.arange(30), 28.5] * 1e-9, np.ones((20, 2))])
 def test_wander_bad_input_raises(edges_s):
+    with pytest.raises(ValueError):
+        wander(edges_s)
+
+
+# crossings
+
+def triangle(times_ns, points=60, seed=3):
+    """A piecewise-linear wave through (ns, V) vertices, sampled at irregular times that include each vertex."""
+    times_ns = np.asarray(times_ns, dtype=float)
+    generator = np.random.default_rng(seed)
+    between = generator.uniform(times_ns[0], times_ns[-1], points)
+    return np.unique(np.concatenate((times_ns, between))) * 1e-9
+
+
+@pytest.mark.parametrize("level, rising_ns, falling_ns", [
+    (0.3, [0.5, 5.25], [4.25, 8.25]),
+    (0.9, [1.5, 5.75], [2.75, 6.75]),
+])
+def test_crossings_of_a_triangle_in_both_directions(level, rising_ns, falling_ns):
+    vertices_ns = [0.0, 2.0, 5.0, 6.0, 9.0]
+    vertices_v = [0.0, 1.2, 0.0, 1.2, 0.0]
+    t = triangle(vertices_ns)
+    v = np.interp(t, np.array(vertices_ns) * 1e-9, vertices_v)
+    assert crossings(t, v, level, rising=True) == pytest.approx(np.array(rising_ns) * 1e-9, rel=1e-12)
+    assert crossings(t, v, level, rising=False) == pytest.approx(np.array(falling_ns) * 1e-9, rel=1e-12)
+
+    # the same wave upside down swaps the directions
+    assert crossings(t, 1.2 - v, 1.2 - level, rising=True) == pytest.approx(np.array(falling_ns) * 1e-9, rel=1e-12)
+    assert crossings(t, 1.2 - v, 1.2 - level, rising=False) == pytest.approx(np.array(rising_ns) * 1e-9, rel=1e-12)
+
+
+def test_crossing_on_a_sample_counts_once():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert crossings(t, [0.0, 0.5, 1.0, 0.5, 0.0], 0.5, rising=True) == pytest.approx([1.0])
+    assert crossings(t, [0.0, 0.5, 1.0, 0.5, 0.0], 0.5, rising=False) == pytest.approx([3.0])
+    assert crossings(t, [0.0, 0.2, 0.4, 0.2, 0.0], 0.5).size == 0
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: crossings(t, v, np.nan),
+    lambda t, v: crossings(t[::-1], v, 0.5),
+    lambda t, v: crossings(t[:1], v[:1], 0.5),
+    lambda t, v: crossings(np.stack((t, t)), np.stack((v, v)), 0.5),
+])
+def test_crossings_bad_input_raises(call):
+    t, v = _clock(lambda k: 500e-12)
+    with pytest.raises(ValueError):
+        call(t, v)
+
+
+# NaN and unequal lengths in every waveform measurement
+
+def spoiled(kind, t, v):
+    t = np.array(t, dtype=float)
+    v = np.array(v, dtype=float)
+    if kind == "NaN in t":
+        t[t.size // 2] = np.nan
+    elif kind == "NaN in v":
+        v[v.size // 2] = np.nan
+    elif kind == "t short":
+        t = t[:-1]
+    elif kind == "v short":
+        v = v[:-1]
+    return t, v
+
+
+def _eye_case():
+    bits = prbs7(64)
+    t, v = nrz(bits, 700.0)
+    return t, v, lambda t, v: eye(t, v, bits, 700.0, UI, 0.6)
+
+
+def _t_first_case():
+    bits = prbs7(127)
+    t, v = nrz(bits, 1234.0, rise=60.0)
+    return t, v, lambda t, v: find_t_first(t, v, bits, UI, 0.0, 2000.0)
+
+
+def _crossings_case():
+    t, v = _clock(lambda k: 500e-12)
+    return t, v, lambda t, v: crossings(t, v, 0.5)
+
+
+def _settling_case():
+    t, v = _clock(lambda k: 500e-12)
+    return t, v, lambda t, v: settling_time(t, v, 0.5, 0.01)
+
+
+def _energy_case():
+    t = np.linspace(0.0, 10e-9, 11)
+    return t, np.full(t.size, -1e-3), lambda t, current: energy_per_bit(t, {"vdd": current}, 1.2, 0.0, 5e-9, 10)
+
+
+@pytest.mark.parametrize("kind", ["NaN in t", "NaN in v", "t short", "v short"])
+@pytest.mark.parametrize("case", [_eye_case, _t_first_case, _crossings_case, _settling_case, _energy_case])
+def test_waveform_faults_raise(case, kind):
+    t, v, measure = case()
+    measure(t, v)
+    with pytest.raises(ValueError):
+        measure(*spoiled(kind, t, v))
+
+
+@pytest.mark.parametrize("fault", [np.nan, np.inf])
+@pytest.mark.parametrize("place", [0, 20, -1])
+def test_wander_of_an_edge_not_finite_raises(fault, place):
+    edges_s = np.arange(40) * 1e-9
+    wander(edges_s)
+    edges_s[place] = fault
     with pytest.raises(ValueError):
         wander(edges_s)
