@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel plots clean
+.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel ibis plots clean
 
 all: netlists layout lint
 
@@ -145,11 +145,24 @@ model-speed:
 channel:
 	python3 -m pitar.channel write channel/pkg20mm.spice
 
-# the layout plot needs KLayout's Python module, which the machine's $(PYTHON_EXE) has
+# The IBIS file is generated and committed. Its bench sweeps each corner afresh and leaves the sweep
+# in its run folder even where the old file is stale or missing and the bench fails, so the write
+# step, which needs all three sweeps, decides whether the target fails.
+IBIS_RUNS = build/signoff/ibis
+ibis: netlists
+	rm -rf $(IBIS_RUNS)
+	signoff sim signoff/pitar.toml ibis --corner tt,ss,ff -j 1 --out $(IBIS_RUNS) || true
+	python3 -m pitar.ibis write $(foreach corner,tt ss ff,$(IBIS_RUNS)/spec/ibis/$(corner)/ibis_sweep.json)
+
+# The layout plot needs KLayout's Python module, which the machine's $(PYTHON_EXE) has. The
+# datasheet's other plots are drawn from one sign-off run's spec folder (make plots RUN=69).
 PYTHON_EXE ?= python3
+FROM ?= build/signoff/pitar/spec
 plots: channel layout
+	@[ -n "$(RUN)" ] || { echo "give the run's number, e.g. make plots RUN=69 FROM=$(FROM)"; exit 1; }
 	python3 -m pitar.channel plot doc/img/channel_loss.png
 	$(PYTHON_EXE) -m pitar.layout_plot build/layout/dcdl.gds doc/img/dcdl_layout.png
+	python3 -m pitar.plots $(FROM) --run $(RUN) --out doc/img
 
 clean:
 	rm -rf build
