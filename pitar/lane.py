@@ -66,6 +66,16 @@ CLOCK_WANDER_PS = 45.0
 # to peak: 10 mV at the clock path's design target of 2.7 ps/mV
 RIPPLE_BUDGET_PS = 27.0
 
+# The slicer offset that the model carries: the nominal run at the corner, and 3 sigma over runs
+# with the kit's mismatch sections and fixed seeds, on whichever side costs the model more margin
+SLICER_SAMPLES = 20
+# The calibrated neighbour pulses are held to the channel model's crosstalk pulse (the FFT of the same
+# line values) from a source edge of this rise, searched over this much lag
+CHANNEL_RISE_PS = 50.0
+PULSE_LAG_PS = 300.0
+# the timing budget's centring term, one step each side of 25 ps
+STEP_BUDGET_PS = 25.0
+
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/tx_ser2.spice", "spice/tx_ser8.spice", "spice/tx_div.spice", "spice/tx_lane.spice",
           "spice/tx_clock_lane.spice", "spice/rx_deser.spice", "spice/rx_lane.spice", "spice/spine.spice",
@@ -85,6 +95,7 @@ class Design:
     dcdl_deck: Path | None = ROOT / "bench/dcdl_table.sp"
     dcdl_table: str = "dcdl_table.txt"
     supply_deck: Path | None = ROOT / "bench/dcdl_vdd.sp"
+    slicer_deck: Path | None = ROOT / "bench/slicer.sp"
     max_step_ps: float = 20.0
     # The charge tolerance of whole-lane runs. 1e-13 cuts their time points by 16 to 25%, and at
     # tt it moved the eye by 0.002 UI and the clock offset by 2.3 ps (design notes, CI over its time).
@@ -92,6 +103,7 @@ class Design:
     clk_rx_input: str = "xlane.xrx_clock.xclk_rx.bias"
     ref_node: str = "xlane.xrx.ref"
     dcdl_out: str = "xlane.xrx.clk"
+    dcdl_outb: str = "xlane.xrx.clkb"
 
     @classmethod
     def repository(cls):
@@ -331,8 +343,9 @@ def calibration_run(setting, design, run_dir):
     word_change_ns = _first_word_change_ns()
     words = np.zeros(PULSE_WORD + 4, dtype=np.int64)
     words[PULSE_WORD] = 1 << PULSE_BIT
-    neighbours = {"left": (np.array([1], dtype=np.uint8), NEIGHBOUR_PULSE_NS[0]),
-                  "right": (np.array([1], dtype=np.uint8), NEIGHBOUR_PULSE_NS[1])}
+    # one bit and back to zero, since a source holds its last level and a step's response is no pulse
+    single = np.array([1, 0], dtype=np.uint8)
+    neighbours = {"left": (single, NEIGHBOUR_PULSE_NS[0]), "right": (single, NEIGHBOUR_PULSE_NS[1])}
     stimulus = Stimulus(0, words, word_change_ns, neighbours, CALIBRATION_STOP_NS)
 
     vectors = calibration_vectors(design)
@@ -488,20 +501,102 @@ def supply_sensitivity(setting, design, run_dir, code):
 
 # model and training
 
+# slicer offset
+
+MISMATCH_SECTION = re.compile(r"(?i)^(\s*\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$")
+
+
+def mismatch_header(header, path, seed):
+    """A copy of the corner's header with the kit's mismatch sections and a seed of its own."""
+    lines, changed = [], 0
+    for line in Path(header).read_text().splitlines():
+        match = MISMATCH_SECTION.match(line)
+        if match:
+            library = Path(match[1].split()[1])
+            section = f"{match[2]}_mismatch"
+            if not re.search(rf"(?im)^\s*\.lib\s+{section}\s*$", library.read_text(errors="replace")):
+                raise LaneError(f"{library} has no section {section}")
+            line, changed = f"{match[1]}{section}", changed + 1
+        elif re.match(r"(?i)^\s*\.option\s+seed\s*=", line):
+            continue
+        lines.append(line)
+    if changed == 0:
+        raise LaneError(f"{header} names no corner section that has a mismatch variant")
+    Path(path).write_text("\n".join([*lines, f".option seed={seed}", ""]))
+    return Path(path)
+
+
+def slicer_offset_run(setting, design, folder, name):
+    text = bench_text(setting, design, design.slicer_deck, f"slicer offset of {Path(design.slicer_deck).name}")
+    return run(text, name, folder, required=["offset_mv"]).measures["offset_mv"]
+
+
+def slicer_offsets(setting, design, run_dir, samples=SLICER_SAMPLES):
+    """The slicer bench's offset (mV) at the corner without mismatch, and its sigma over mismatch samples.
+
+    Without a header (behavioural cells) there is no mismatch to draw, and the sigma is 0.
+    """
+    folder = Path(run_dir) / "slicer"
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = slicer_offset_run(setting, design, folder, "nominal")
+    if setting.header is None:
+        return nominal, 0.0
+    drawn = []
+    for seed in range(1, samples + 1):
+        header = mismatch_header(setting.header, folder / f"header_{seed}.spice", seed)
+        drawn.append(slicer_offset_run(dataclasses.replace(setting, header=header), design, folder, f"sample_{seed}"))
+    return nominal, float(np.std(drawn, ddof=1))
+
+
+def costlier_offset(parameters, nominal_v, sigma_v):
+    """nominal_v plus or minus 3 sigma_v, whichever leaves the model the smaller margin at 1e-12."""
+    from pitar.model import LaneModel
+
+    candidates = [nominal_v + 3 * sigma_v, nominal_v - 3 * sigma_v]
+    margins = [LaneModel(dataclasses.replace(parameters, offset_v=offset)).bathtub(1e-12) for offset in candidates]
+    return candidates[int(np.argmin(margins))]
+
+
+# neighbour pulses against the channel model
+
+def neighbour_pulse_error(calibration, vdd):
+    """Worst rms difference of the calibrated neighbour pulses from the channel model's, in % of its peak to peak.
+
+    The channel model's crosstalk pulse at the victim's far end comes from a source of vdd
+    behind the driver's nominal impedance into the open receiver, and each calibrated pulse
+    is compared at the lag that fits it best, since it starts at its own pad's launch.
+    """
+    from pitar import channel
+
+    reference = channel.in_situ_pulse(ui_ps=UI_PS, dt_ps=PULSE_DT_PS, rise_ps=CHANNEL_RISE_PS,
+                                      span_ps=PULSE_LENGTH_PS + PULSE_LAG_PS + UI_PS)
+    worst = 0.0
+    for side in ("left", "right"):
+        measured = getattr(calibration, f"pulse_{side}")
+        model = getattr(reference, side) * vdd
+        spread = np.ptp(model)
+        if spread <= 0:
+            raise LaneError(f"the channel model gives no crosstalk pulse from the {side} neighbour")
+        errors = [np.sqrt(np.mean((measured - model[lag:lag + measured.size]) ** 2))
+                  for lag in range(int(PULSE_LAG_PS / PULSE_DT_PS) + 1)]
+        worst = max(worst, 100 * min(errors) / spread)
+    return float(worst)
+
+
 def read_delay_table(path):
     from pitar.model import read_delay_table as read
 
     return read(path)
 
 
-def build_model(calibration, table_file):
+def build_model(calibration, table_file, offset_v=0.0):
     from pitar.model import LaneModel, LaneParameters
 
     parameters = LaneParameters.from_measurements(
         dt_ps=PULSE_DT_PS, pulse_victim=calibration.pulse_victim, pulse_left=calibration.pulse_left,
         pulse_right=calibration.pulse_right, v_zero=calibration.v_zero, delay_table=table_file,
         clock_offset_ps=calibration.clock_offset_ps, threshold_v=calibration.threshold_v,
-        wander_clock_ps=CLOCK_WANDER_PS)
+        wander_clock_ps=CLOCK_WANDER_PS, offset_v=offset_v)
     return parameters, LaneModel(parameters)
 
 
@@ -544,15 +639,21 @@ def train_lane(model, setting, run_dir):
 def model_stage(setting, design, run_dir, module=True):
     # The table and the calibration's lane run do not depend on each other, so they run side by
     # side; only the calibration's analysis needs the table's code-0 delay.
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # The slicer's mismatch runs go alongside; without a slicer bench the model's slicer has no offset.
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         table_job = pool.submit(delay_table, setting, design, Path(run_dir) / "dcdl")
         calibration_job = pool.submit(calibration_run, setting, design, run_dir)
+        slicer_job = pool.submit(slicer_offsets, setting, design, run_dir) if design.slicer_deck else None
         table = table_job.result()
         waves, stimulus = calibration_job.result()
-    delay_out, _ = read_delay_table(table)
+        nominal_mv, sigma_mv = slicer_job.result() if slicer_job else (0.0, 0.0)
+    delay_out, delay_outb = read_delay_table(table)
     calibration = analyse_calibration(waves, setting.vdd, design, stimulus, delay0_ps=delay_out[0])
-    parameters, model = build_model(calibration, table)
+    parameters, _ = build_model(calibration, table)
+    offset_v = costlier_offset(parameters, nominal_mv * 1e-3, sigma_mv * 1e-3)
+    parameters, model = build_model(calibration, table, offset_v)
     parameters.save(Path(run_dir) / "lane_parameters.npz")
+    steps = np.maximum(np.diff(delay_out), np.diff(delay_outb))
     result = train_lane(model, setting, run_dir)
     if result["bad"]:
         raise LaneError("training found no passing run of codes on the model")
@@ -563,6 +664,12 @@ def model_stage(setting, design, run_dir, module=True):
         "model_eye_width_ui": model.eye_width_ui(),
         "lane_margin_ui": model.bathtub(1e-12),
         "clk_rx_bias_drift_mv": calibration.clock_bias_drift * 1e3,
+        "neighbour_pulse_error_pct": neighbour_pulse_error(calibration, setting.vdd),
+        "slicer_nominal_mv": nominal_mv,
+        "slicer_sigma_mv": sigma_mv,
+        "slicer_offset_mv": offset_v * 1e3,
+        "code_step_max_ps": float(steps.max()),
+        "code_step_max_code": int(np.argmax(steps)) + 1,
     }
     if module:
         figures |= module_figures(parameters, result["code"], setting, run_dir)
@@ -601,6 +708,7 @@ class LaneResult:
     clk_rx_settle_ns: float
     capture_violations: int
     wander_ps: dict
+    centre_ui: dict | None         # each slicer's sampling instant less its eye's centre, None when closed
 
 
 def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
@@ -624,7 +732,8 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     outputs = [f"v(q{bit})" for bit in range(WORD_BITS)]
     supplies = {"tx": "i(v_tx)", "rx": "i(v_rx)", "dcdl": "i(v_dcdl)", "clock": "i(v_clk)"}
     clocks = {"pad": "v(xlane.pad_clock_rx)", "spine": "v(xlane.spine)", "line": f"v({design.dcdl_out})"}
-    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", *clocks.values(),
+    slicer_clocks = {"even": f"v({design.dcdl_out})", "odd": f"v({design.dcdl_outb})"}
+    vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", *clocks.values(), slicer_clocks["odd"],
                f"v({design.clk_rx_input})", *outputs, *supplies.values()]
     deck = lane_deck(f"PITAR lane at code {code}", setting, design, stimulus, vectors, "lane.txt")
     run(deck, "lane", run_dir, outputs=["lane.txt"])
@@ -675,6 +784,10 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     start = launch0 + first * ui + expected
     t_first = measure.find_t_first(t, waves["v(xlane.pad_rx)"], sent[:-4], ui, start - ui, start + ui)
     eye = measure.eye(t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, ui, threshold)
+    centres = None
+    if eye.width_ui > 0:
+        centres = sampling_centres(t, {name: waves[vector] for name, vector in slicer_clocks.items()}, vdd,
+                                   waves["v(xlane.pad_rx)"], sent[:-4], t_first, ui, threshold)
 
     # energy over whole words in the same span
     t_start = launch0 + first * ui
@@ -685,7 +798,40 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     energy = measure.energy_per_bit(t, currents, vdd, t_start, t_stop, span_bits)
 
     return LaneResult(errors, compared, latency, eye, energy, t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, threshold,
-                      settle * 1e9, violations, wander)
+                      settle * 1e9, violations, wander, centres)
+
+
+def sampling_centres(t, clocks, vdd, v, bits, t_first, ui, threshold, least_edges=16):
+    """Each slicer's mean sampling instant less the centre of the eye of the bits it takes, in UI.
+
+    clocks maps a slicer to its clock, whose rising mid-swing crossing is taken as the sampling
+    instant, as the model takes it. A slicer's bits are those whose slot holds its instants, and
+    its eye is the eye of those bits alone at the threshold; a positive figure samples late.
+    """
+    whole = measure.eye(t, v, bits, t_first, ui, threshold)
+    if whole.width_ui <= 0:
+        raise LaneError("the eye is closed, so no sampling instant can be placed in it")
+    middle = 0.5 * (whole.left_ui + whole.right_ui)
+    phases = measure.eye_phases(64)
+    index = np.arange(bits.size)
+    inside = (t_first + (index + phases[0]) * ui >= t[0]) & (t_first + (index + phases[-1]) * ui <= t[-1])
+    centres = {}
+    for name, clock in clocks.items():
+        position = (crossings(t, clock, vdd / 2, rising=True) - t_first) / ui
+        position = position[(position > 1) & (position < bits.size - 2)]
+        if position.size < least_edges:
+            raise LaneError(f"only {position.size} {name} clock edges fall among the compared bits")
+        slot = np.floor(position - middle + 0.5).astype(np.int64)
+        parity = int(np.argmax(np.bincount(slot % 2, minlength=2)))
+        if np.count_nonzero(slot % 2 != parity):
+            raise LaneError(f"the {name} slicer's clock edges fall in slots of both parities")
+        mine = inside & (index % 2 == parity)
+        times = t_first + (index[mine][None, :] + phases[:, None]) * ui
+        found = measure.eye_from_samples(phases, np.interp(times, t, v), bits[mine], threshold)
+        if found.width_ui <= 0:
+            raise LaneError(f"the {name} slicer's eye is closed")
+        centres[name] = float(np.mean(position - slot) - 0.5 * (found.left_ui + found.right_ui))
+    return centres
 
 
 def plot_eye(result, path):
@@ -740,7 +886,13 @@ def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
     }
     if result.eye.width_ui <= 0:
         raise LaneError("the transistor eye is closed, so the model's eye width cannot be compared", figures)
-    model_width = model.eye_width_ui()
+    figures["even_centre_ui"] = result.centre_ui["even"]
+    figures["odd_centre_ui"] = result.centre_ui["odd"]
+    figures["sample_centre_ui"] = max(abs(value) for value in result.centre_ui.values())
+    from pitar.model import LaneModel
+
+    # the transistor eye is taken at ref, so the model's is taken without the slicer's offset
+    model_width = LaneModel(dataclasses.replace(model.parameters, offset_v=0.0)).eye_width_ui()
     figures["model_eye_error_pct"] = 100 * abs(model_width - result.eye.width_ui) / result.eye.width_ui
     return figures
 

@@ -74,6 +74,8 @@ def behavioural_design(tx_lane="tx_lane.spice", dcdl_deck=None):
         # the stand-in line's ideal switches act on time steps, so its output edges jitter by
         # up to a step and the spine stands in for it
         dcdl_out="xlane.spine",
+        dcdl_outb="xlane.xrx.ckb",
+        slicer_deck=None,
         # ideal switches move on time steps, so the stand-ins need a finer step than transistors
         max_step_ps=5.0,
     )
@@ -118,6 +120,8 @@ def test_correct_lane_has_no_errors(calibrated, tmp_path):
     # the stand-in clock path is quiet, and its ideal switches move edges by up to a time step
     assert set(result.wander_ps) == {f"{name}_{kind}" for name in ("pad", "spine", "line") for kind in ("pp", "rms")}
     assert all(0 <= value < 10 for value in result.wander_ps.values())
+    assert set(result.centre_ui) == {"even", "odd"}
+    assert all(abs(value) < 0.5 for value in result.centre_ui.values())
 
 
 def test_dead_lane_reports_every_bit(calibrated, tmp_path):
@@ -163,6 +167,82 @@ def test_supply_sensitivity_code_outside_range_raises(tmp_path):
     design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path))
     with pytest.raises(lane.LaneError, match="outside"):
         lane.supply_sensitivity(setting, design, tmp_path / "run", 128)
+
+
+FAKE_SLICER = """fake slicer bench, a fixed offset
+.include ../cells/load.spice
+v1 a 0 1
+x1 a 0 load
+.control
+op
+echo offset_mv = 4.5
+.endc
+.end
+"""
+
+
+def test_slicer_offsets_without_mismatch_take_the_nominal_run(tmp_path):
+    fake_supply_deck(tmp_path, FAKE_SLICER)
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None)
+    design = dataclasses.replace(behavioural_design(), slicer_deck=tmp_path / "bench/supply.sp")
+    assert lane.slicer_offsets(setting, design, tmp_path / "run") == (pytest.approx(4.5), 0.0)
+
+
+def test_mismatch_header_takes_the_kit_sections(tmp_path):
+    kit = tmp_path / "cornerMOSlv.lib"
+    kit.write_text(".LIB mos_ss\n.ENDL mos_ss\n.LIB mos_ss_mismatch\n.ENDL mos_ss_mismatch\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit} mos_ss\n.option seed=1\n.temp 125\n")
+    text = lane.mismatch_header(header, tmp_path / "sample.spice", 7).read_text()
+    assert f".lib {kit} mos_ss_mismatch" in text
+    assert ".option seed=7" in text and ".option seed=1" not in text
+
+
+def test_mismatch_header_without_kit_section_raises(tmp_path):
+    kit = tmp_path / "cornerMOSlv.lib"
+    kit.write_text(".LIB mos_ss\n.ENDL mos_ss\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit} mos_ss\n")
+    with pytest.raises(lane.LaneError, match="no section mos_ss_mismatch"):
+        lane.mismatch_header(header, tmp_path / "sample.spice", 1)
+    header.write_text(".temp 25\n")
+    with pytest.raises(lane.LaneError, match="no corner section"):
+        lane.mismatch_header(header, tmp_path / "sample.spice", 1)
+
+
+def _square_lane(bits, ui, t_first, edge):
+    """A waveform whose bits change at their slot boundaries with linear edges of width edge."""
+    boundaries = t_first + np.arange(1, bits.size) * ui
+    times = np.concatenate([[t_first - 2 * ui], np.ravel(np.column_stack([boundaries - edge / 2, boundaries + edge / 2])),
+                            [t_first + (bits.size + 2) * ui]])
+    levels = np.concatenate([[bits[0]], np.ravel(np.column_stack([bits[:-1], bits[1:]])), [bits[-1]]]).astype(float)
+    t = np.arange(times[0], times[-1], ui / 200)
+    return t, np.interp(t, times, levels)
+
+
+@pytest.mark.parametrize("late", [-0.12, 0.0, 0.08])
+def test_sampling_centres_place_known_instants(late):
+    from pitar import prbs
+
+    ui, t_first = 500e-12, 2e-9
+    bits = prbs.prbs7(200)
+    t, v = _square_lane(bits, ui, t_first, 60e-12)
+    # the eye of these edges is centred at 0.5 UI of every slot; even samples odd slots here
+    even = t_first + (np.arange(1, bits.size, 2) + 0.5 + late) * ui
+    odd = t_first + (np.arange(0, bits.size, 2) + 0.5 - late / 2) * ui
+
+    found = lane.sampling_centres(t, {"even": _clock(t, even, ui), "odd": _clock(t, odd, ui)}, 1.2, v, bits,
+                                  t_first, ui, 0.5)
+    assert found["even"] == pytest.approx(late, abs=0.01)
+    assert found["odd"] == pytest.approx(-late / 2, abs=0.01)
+
+
+def _clock(t, rising, ui):
+    """A clock that rises at the given instants and falls a UI later, with 10 ps edges."""
+    level = np.zeros_like(t)
+    for start in rising:
+        level += np.clip((t - start) / 10e-12 + 0.5, 0, 1) - np.clip((t - start - ui) / 10e-12 + 0.5, 0, 1)
+    return 1.2 * level
 
 
 def test_model_stage_on_stand_ins(tmp_path):
