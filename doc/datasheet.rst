@@ -1,7 +1,7 @@
 PITAR lane datasheet
 ====================
 
-PITAR is a die-to-die PHY module on IHP SG13G2 at 1.2 V. This sheet covers one data lane and the forwarded clock path as they stand in this tree, on schematic transistors with the delay line as drawn. Every figure names the run that made it, and all come from the schematic unless they say model or extracted; the delay line is simulated from its layout's extraction in every bench that holds it.
+PITAR is a die-to-die PHY module on IHP SG13G2 at 1.2 V. This sheet covers one data lane and the forwarded clock path as they stand in this tree, on schematic transistors with the delay line as drawn, and the IBIS view of the lane's pads. Every figure names the run that made it, and all come from the schematic unless they say model or extracted; the delay line is simulated from its layout's extraction in every bench that holds it.
 
 Operating conditions
 --------------------
@@ -24,7 +24,7 @@ Operating conditions
    * - Channel
      - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
    * - vdd_clk ripple below the word rate, peak to peak
-     - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 6.3, 10.6 and 11.9 mV at the lane bench's trained codes (Clock path on its supply, below)
+     - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 7.8, 10.6 and 15.9 mV at the lane bench's trained codes (Clock path on its supply, below)
 
 Lane ports
 ----------
@@ -66,7 +66,7 @@ Characteristics
      - 50.4
      - 65.5
      - 42.1
-     - ``signoff sim signoff/pitar.toml tx --corner C``
+     - ``signoff sim signoff/pitar.toml tx --corner C`` (run record, run 73)
    * - Far-pad swing (mV) and 20-80% rise (ps)
      - 1187, 137
      - 1065, 158
@@ -81,12 +81,12 @@ Characteristics
      - -15.3 to 23.4
      -
      -
-     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20`` (run record, run 68)
+     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20`` (run record, run 73)
    * - Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref, at -40 C and 125 C (ps)
      - 285, 259; 264, 238
      - 472, 470; 383, 366
      - 202, 164; 202, 169
-     - ``signoff sim signoff/pitar.toml slicer_decision --corner C`` (run record, run 68)
+     - ``signoff sim signoff/pitar.toml slicer_decision --corner C`` (run record, run 73)
    * - Slicer regeneration time constant at -40 C and 125 C (ps)
      - 43.3, 33.7
      - 83.5, 53.8
@@ -96,12 +96,12 @@ Characteristics
      -
      - 268, 0
      - 138, 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 68), delay line extracted
+     - ``signoff run signoff/pitar.toml`` (run record, run 73), delay line extracted
    * - Delay range (ps)
      - 1595
      - 2241
      - 1174
-     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (run record, run 68), extracted
+     - ``signoff sim signoff/pitar.toml dcdl --corner C --samples 0`` (run record, run 73), extracted
    * - Delay step, smallest and largest (ps)
      - 10.6, 14.25
      - 13.5, 22.5
@@ -121,12 +121,12 @@ Characteristics
      - -4.3, -2.6, -3.3
      - -8.9, -3.8, 2.9
      - -2.6, -0.3, 1.8
-     - step bench (run record, run 68), extracted
+     - step bench (run record, run 73), extracted
    * - Fine span over the mean tap
      - 0.888
      - 0.877
      - 0.869
-     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (run record, run 68), extracted
+     - ``signoff sim signoff/pitar.toml dcdl_span --corner C`` (run record, run 73), extracted
    * - Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV)
      - 1.42, 2.50, 3.57
      - 2.15, 3.81, 5.46
@@ -137,45 +137,50 @@ Characteristics
      - 2.78, 4.45, 6.10
      - 1.22, 1.87, 2.60
      - same
-   * - The same at the trained code (43, 59 and 94), in the lane bench (ps/mV)
+   * - The same at the trained code (42, 31 and 40), in the lane bench (ps/mV)
      - 2.56
-     - 4.27
-     - 2.26
-     - ``signoff run signoff/pitar.toml`` (run record, run 68), delay line extracted; own row at most 2.7, the timing budget's design target (ss on the pending list)
+     - 3.48
+     - 1.70
+     - ``signoff run signoff/pitar.toml`` (run record, run 73), delay line extracted; own row at most 2.7, the timing budget's design target (ss on the pending list)
    * - Sampling clock wander, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output
-     - 11.2, 24.7, 27.1; 6.2
-     - 14.7, 32.4, 35.5; 8.2
-     - 9.1, 18.0, 21.7; 4.6
+     - 10.9, 24.6, 27.0; 6.3
+     - 14.4, 32.5, 38.9; 8.9
+     - 9.3, 18.3, 19.6; 4.4
      - same; own row at most 45 at the output, the wander that the model carries
    * - Delay line energy a clock cycle (pJ)
      - 5.46
      - 4.78
      - 6.25
-     - step bench (run record, run 68), extracted
+     - step bench (run record, run 73), extracted
    * - Delay line supply grid: worst wire and via cut current over their limits, worst static drop (mV)
      -
      - 0.26, 0.07, 2.30
      - 0.27, 0.08, 0.71
-     - supply bench (run record, run 68), extracted; own rows at most 1, 1 and 5
+     - supply bench (run record, run 73), extracted; own rows at most 1, 1 and 5
    * - PRBS7 errors of 136 compared bits in the whole lane
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 68), delay line extracted
+     - ``signoff run signoff/pitar.toml`` (run record, run 73), delay line extracted
+   * - Trained code, left and right edge, found by the RTL scan on the model
+     - 42, 26, 59
+     - 31, 20, 42
+     - 40, 17, 63
+     - same
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.898, 1121
-     - 0.828, 956
-     - 0.941, 1179
+     - 0.898, 1120
+     - 0.828, 959
+     - 0.941, 1183
      - same
+   * - Each slicer's sampling instant less the centre of its eye, even and odd (UI, positive late)
+     - -0.011, -0.025
+     - -0.019, +0.050
+     - -0.015, +0.021
+     - same; own row ``sampling_centre`` at most 0.07 in magnitude
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
-     - 4.82
-     - 4.18
-     - 5.57
-     - same
-   * - Cold wake of 18 lanes, model with the RTL (us)
-     - 30.4
-     - 30.4
-     - 30.4
+     - 4.81
+     - 4.20
+     - 5.52
      - same
    * - Spine 20-80% rise and fall at the far lane (ps)
      - 74.6, 63.7
@@ -202,6 +207,116 @@ The lane's figures come from the whole lane on schematic transistors with the de
 
 The delay line's step figures come from its step bench. It measures 50 codes on settled edges, both codes of every carry (8k-1 and 8k) and all eight codes of taps 0, 8 and 15, and takes the other 78 codes from the fine stage that every tap shares, fitted to both measured ends of each tap. Its clock comes through copies of clk_rx's output stages into the loaded spine, and the lane's loads on out and outb are copies of their clock inputs. The full sweep of all 128 codes (``make dcdl-sweep``), with the lane's real loads, agrees with it within 3.1 ps on measured codes and 3.0 ps on the others at tt, ss and ff, and within 0.7 ps on the smallest step and 1.2 ps on the largest (run record, run 37); that comparison ran on the schematic before the line was drawn. On the extraction at ss it agrees within 2.10 ps on measured codes, 2.31 ps on the others and 0.50 ps on the largest step, while the step bench's smallest step reads 1.70 ps above the sweep's, 13.60 against 11.90 ps (run record, run 62); it was not repeated on the extraction at tt and ff.
 
+Sampling in the receiver
+------------------------
+
+The lane bench places each slicer's sampling instant in its own transistor eye. The instant is the rising mid-swing crossing of the slicer's clock at the slicer (clk for the even slicer, clkb for the odd one), which is how the model defines it, and the eye is that of the slicer's own bits alone at ref, with its centre in the middle of the open region. The figure is the mean instant less that centre, positive when the slicer samples late. The own row ``sampling_centre`` holds the larger magnitude to 0.07 UI (35 ps) at every corner: one 25 ps step of the timing budget's centring term and half of its 20 ps even/odd duty error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sampling instant less the eye centre (UI)
+     - tt
+     - ss
+     - ff
+   * - Even slicer (clk)
+     - -0.011
+     - -0.019
+     - -0.015
+   * - Odd slicer (clkb)
+     - -0.025
+     - +0.050
+     - +0.021
+   * - Larger magnitude, against 0.07
+     - 0.025
+     - 0.050
+     - 0.021
+
+Figures from the schematic with the delay line extracted, at the trained codes 42, 31 and 40 (run record, run 73, the same as run 70). At ss the odd slicer samples 0.069 UI (35 ps) later in its eye than the even one.
+
+.. figure:: img/eye_ss.png
+   :width: 100%
+
+   Eye at the slicer input at ss; schematic with the delay line extracted, run record, run 73.
+
+Lane model
+----------
+
+The lane model takes its parameters at each corner from the same CI run: the victim's and both neighbours' pulses from the calibration run on transistors, the delay table of the extracted line, and the slicer's offset from the slicer bench's deck. The RTL phase scan trains on the model, and the transistor lane then runs at the code that it found. The model carries 3 ps rms of random jitter on clock and on data and 45 ps peak to peak of clock wander, and its margins at 1e-12 are estimates with those terms alone, since ngspice's devices carry no noise.
+
+Each neighbour's calibration pulse is one bit and then zero, and it is compared with the channel model's own crosstalk pulse (the FFT of the same RLGC values, a 50 ohm source of vdd with a 50 ps 20-80% edge, and the open receiver's 210 fF). The figure is the rms difference at the lag from 0 to 300 ps that fits best, over the channel model's peak to peak, the worse of the two neighbours. The slicer's offset is taken at the model's own corner, from one run on the corner's models and 20 runs on the kit's mismatch sections (seeds 1 to 20), and the model carries the nominal offset plus or minus 3 sigma, whichever leaves the smaller margin at 1e-12. The model's eye width is compared with the transistors' without that offset, because the transistor eye is measured at ref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Model eye width (UI) and its error against the transistors
+     - 0.950, 7.2%
+     - 0.913, 12.3%
+     - 0.968, 4.0%
+     - at most 20%
+   * - Timing margin of one lane at 1e-12 (UI)
+     - 0.740
+     - 0.704
+     - 0.759
+     -
+   * - Timing margin at 1e-12, worst of 18 lanes after the cold wake and the retrain (UI)
+     - 0.687
+     - 0.629
+     - 0.709
+     - at least 0.3 (stretch)
+   * - Neighbour pulses against the channel model's crosstalk pulse (%)
+     - 1.8
+     - 1.8
+     - 3.8
+     - at most 10 (own row ``neighbour_pulses``)
+   * - Slicer offset, nominal and sigma over 20 mismatch runs (mV)
+     - 1.30, 6.45
+     - 1.12, 6.40
+     - 2.83, 6.54
+     -
+   * - Slicer offset carried by the model (mV)
+     - +20.6
+     - +20.3
+     - +22.4
+     -
+   * - Largest step of the model's delay table, out and outb (ps), and its upper code
+     - 13.42 at 15
+     - 21.49 at 96
+     - 11.65 at 80
+     - at most 25 at ss (own row ``model_code_step``)
+   * - Cold wake of 18 lanes on the RTL (us)
+     - 30.4
+     - 30.4
+     - 30.4
+     - at most 60
+   * - Quick retrain after a drift of 3 codes (us), and lanes that fell back to a full scan
+     - 9.1, 0
+     - 33.1, 2
+     - 32.9, 1
+     - at most 10 (stretch)
+   * - Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV)
+     - 492, 365
+     - 446, 324
+     - 511, 424
+     -
+
+Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 73). The quick retrain misses its stretch row at ss and ff, where 2 and 1 of the 18 lanes fell back to a full scan; the fallbacks were not traced to their lanes. At ss the RTL scan found three passing runs of 23 codes and at ff two of 47, and it keeps the first of equal runs (design notes, Trained codes moved by equal runs).
+
+.. figure:: img/bathtub.png
+   :width: 100%
+
+   Bathtub of the lane model at tt, ss and ff; model, run record, run 73.
+
+.. figure:: img/training.png
+   :width: 100%
+
+   Phase scan at tt, errors at each code and the trained code; model driving the RTL scan, run record, run 73.
+
 Clock path on its supply
 ------------------------
 
@@ -218,24 +333,26 @@ The clock path (clk_rx, the spine and the delay line) runs on vdd_clk, and its d
      - 14.3, 9.1, 6.7
      - 9.7, 6.1, 4.4
      - 22.1, 14.4, 10.4
-   * - At the lane bench's trained code (run record, run 68)
-     - 10.6 (code 43)
-     - 6.3 (code 59)
-     - 11.9 (code 94)
+   * - At the lane bench's trained code (run record, run 73)
+     - 10.6 (code 42)
+     - 7.8 (code 31)
+     - 15.9 (code 40)
 
-A lane can train to any code, so the board and the package must hold vdd_clk within 4.4 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. At ss the clock path's 4.27 ps/mV at the trained code is above the 2.7 ps/mV of the timing budget's design target, which the row ``clock_supply_sensitivity`` holds; that row stands on the pending list.
+A lane can train to any code, so the board and the package must hold vdd_clk within 4.4 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. At ss the clock path's 3.48 ps/mV at the trained code is above the 2.7 ps/mV of the timing budget's design target, which the row ``clock_supply_sensitivity`` holds; that row stands on the pending list.
 
-The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 27.1, 35.5 and 21.7 ps peak to peak at tt, ss and ff (run record, run 68). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.667 UI at ss, worst of 18 lanes) counts it.
+The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 27.0, 38.9 and 19.6 ps peak to peak at tt, ss and ff (run record, run 73). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.629 UI at ss, worst of 18 lanes, run 73) counts it.
 
 The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one, and a 5 mV input after a full-swing decision of the other sign is decided within 472 ps at ss and -40 C and 383 ps at ss. The slicer decision bench holds every 5 to 50 mV case right at both ends of the temperature range at every corner. Inputs of 2 mV lie within the slicer's offset and are not held.
 
 Delay line layout
 -----------------
 
-.. image:: img/dcdl_layout.png
+.. figure:: img/dcdl_layout.png
    :width: 100%
 
-The delay line is drawn by one Magic script, ``layout/dcdl.tcl``, and ``make layout`` builds it (the plot comes from ``make plots``, on commit 335adfd; TopMetal1 is hatched). Its rows, from the top: the chain in one cell (input inverter, lead stage, 16 taps of chain inverter, tap buffer, chain inverter and the buffer's copy, and the tail stage); the eight first-level muxes, each centred under its two taps; the four second-level and the two third-level muxes, each centred between its two sources; and the last mux, the first fine-node driver, the seven fine units at one pitch (every other one mirrored), the second driver and the phase splitter. The four select buffers sit at the left of the mux rows. Every cell is one row of fingers between its vss rail and its vdd rail, which is the clock path's own supply (vdd_clk in the lane), with a substrate tie and an n-well tie along its rails. The f1 bus runs just above the bottom row and the f2 bus just below it, so that neither runs beside the other or over another net.
+   The delay line as drawn by ``layout/dcdl.tcl`` at commit 335adfd, TopMetal1 hatched; drawn layout, from ``make plots``.
+
+The delay line is drawn by one Magic script, ``layout/dcdl.tcl``, and ``make layout`` builds it (the plot comes from ``make plots``). Its rows, from the top: the chain in one cell (input inverter, lead stage, 16 taps of chain inverter, tap buffer, chain inverter and the buffer's copy, and the tail stage); the eight first-level muxes, each centred under its two taps; the four second-level and the two third-level muxes, each centred between its two sources; and the last mux, the first fine-node driver, the seven fine units at one pitch (every other one mirrored), the second driver and the phase splitter. The four select buffers sit at the left of the mux rows. Every cell is one row of fingers between its vss rail and its vdd rail, which is the clock path's own supply (vdd_clk in the lane), with a substrate tie and an n-well tie along its rails. The f1 bus runs just above the bottom row and the f2 bus just below it, so that neither runs beside the other or over another net.
 
 The 16 tap-to-mux routes are one shape: the tap buffer's pin, a 2.5 um drop on Metal5 and a 0.09 um run on Metal4 into the mux, whose two inputs are mirror images. Each pair of routes into a mux of the next levels is a mirror pair in the same way. Over the 16 taps t, h and b each agree within 0.05 fF, and the first-level mux outputs within 0.03 fF.
 
@@ -249,7 +366,7 @@ The supplies come in on TopMetal1 straps, 3 um wide and one every half tap (4.68
      - Run
    * - Area, bounding box (um2)
      - 7692 (187.7 x 41.0 um)
-     - ``signoff run signoff/dcdl.toml`` (run record, run 68)
+     - ``signoff run signoff/dcdl.toml`` (run record, run 73)
    * - Wiring capacitance, all nets, Magic's capacitance-only extraction (fF)
      - 1264
      - same
@@ -292,6 +409,13 @@ Schematic beside extracted, the same sizes; the schematic carries no wiring at a
      - 6.99, 6.23
 
 The extracted figures are runs 54 and 61 of the run record and the schematic ones its run 59 (``signoff sim signoff/pitar.toml dcdl --corner tt,ss,ff --schematic --samples 0``). Magic's own netlist, with each finger a device, gives 1175.3 ps of range at ff in the line's own configuration (run 61), against 1173.9 ps on the merged one in the step bench. The schematic with these sizes misses the largest step at every corner but ff: its single-finger devices carry the kit's default drain areas, which make its line 13 to 16% slower than the drawn one, and against them the fine span falls short, so every carry grows. The sizes are set for the drawn line, which is the one the rows judge. The slicer's repair later added to the lane's loads on out (run record, run 68), which moved the extracted steps by at most 0.31 ps and outb - out by at most 0.8 ps, and Magic's own netlist then gave 1176.3 ps at ff.
+
+The steps that the model trains on come from the short table (``bench/dcdl_table.sp``) on the extracted line, summed from sixteen tap delays and seven fine settings. Its largest step on out or outb is 13.42 ps at code 15, 21.49 ps at code 96 and 11.65 ps at code 80 at tt, ss and ff (run record, run 73), and the model bench's own row ``model_code_step`` holds it to 25 ps at ss, where the steps are longest. The planted fault with the fine loads at L 0.13 um takes it to 36.29 ps at code 96 (run record, run 71).
+
+.. figure:: img/dcdl_steps.png
+   :width: 100%
+
+   Delay steps of the model's table at tt, ss and ff, out solid and outb dotted; extracted layout, run record, run 73.
 
 Delay line supply grid
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -381,5 +505,86 @@ The transfer rises by 0.12 dB near 260 MHz before it falls, so the pulse peaks 2
 
 All figures in this section are from the model of the channel, not from transistors, and come from ``python3 -m pitar.channel figures``. The figure below comes from ``make plots`` (``python3 -m pitar.channel plot doc/img/channel_loss.png``). It is also from the model: the solid curves are inverse FFTs of the transfer, and the dashed ones are ngspice transients of the same ladder with the same source and load. The pulses between 50 ohm ends are drawn at twice the far-end voltage, as S21 is, so that they compare directly with the in-situ ones. ``python3 -m pytest tests/test_channel.py`` checks that the two agree within 0.5% of the pulse's peak for the in-situ pulse and within 3% between 50 ohm ends.
 
-.. image:: img/channel_loss.png
+.. figure:: img/channel_loss.png
+   :width: 100%
    :alt: Victim transfer against frequency for S21 and in situ, the two 1 UI pulses and the crosstalk from one neighbour
+
+   Channel loss, S21 and in situ, with the pulse responses; model of the channel, from ``make plots``.
+
+IBIS view
+---------
+
+``ibis/pitar.ibs`` is the IBIS view (version 5.1) of the lane's pads for board and package work. It holds two models: ``pitar_tx`` (Output) is tx_driver with its pad_esd, and ``pitar_rx`` (Input) is the receive pad. The typ, min and max columns are the tt, ss and ff corners. The file is generated by ``pitar/ibis.py`` and committed, and ``make ibis`` writes it anew from the IBIS bench's sweeps at all three corners, so it is never edited by hand.
+
+The IBIS bench (``python3 -m pitar.ibis bench``, bench ``ibis`` of ``signoff/pitar.toml``) sweeps these at its corner:
+
+* tx_driver with its pad_esd, the input held high and held low, DC from -1.26 to 2.52 V in 60 mV steps, for the pull-up and pull-down tables;
+* pad_esd alone, for the clamp tables, which are subtracted from the pull-up and pull-down tables;
+* the receive pad (pad_esd, two slicer inputs with their clocks held low, vref_div and 8 fF of wire);
+* C_comp at 1 GHz with the pad at VDD/2 (for the driver, the mean of its input held high and held low);
+* the V-t tables, rising and falling into 50 ohm to ground and 50 ohm to VDD, from a 40 ps source edge that reaches the driver through 1 kohm and a kit buffer.
+
+The fresh sweep is compared with the file's column for the corner, each table and C_comp against its own full scale. The file rounds its numbers to 4 or 5 digits, which costs about 0.02% of full scale, and the own row ``ibis_table`` holds the difference to 1%, so a file that no longer matches the schematics fails. The bench then drives the package channel (pkg20mm, with both neighbours held low by their own tx_driver and pad_esd) into the receive pad on transistors twice: once from tx_driver with its pad_esd, and once from the file's behavioural driver. The behavioural driver solves the pull-up and pull-down weights at each time point from the two waveforms of each edge and drives B-sources of weight times the I-V tables, with the clamps and C_comp. It holds no separate TX pad, since the tables already contain it. The specification holds the far pad's swing and 20-80% rise within 15% of the transistors at every corner (rows ``ibis_swing`` and ``ibis_rise``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIS bench, transistors against the IBIS driver
+     - tt
+     - ss
+     - ff
+   * - Far-pad swing (mV)
+     - 1201.7, 1201.7
+     - 1141.6, 1141.6
+     - 1261.8, 1261.8
+   * - Far-pad 20-80% rise (ps) and its error
+     - 136.00, 136.15; 0.11%
+     - 172.99, 173.38; 0.23%
+     - 111.68, 111.72; 0.03%
+   * - Far-pad 80-20% fall (ps) and its error
+     - 130.94, 131.17; 0.17%
+     - 169.55, 170.41; 0.51%
+     - 112.24, 112.31; 0.06%
+   * - File against a fresh sweep, worst of full scale
+     - 0.017%
+     - 0.020%
+     - 0.019%
+   * - C_comp of the driver and of the receive pad (fF)
+     - 260.9, 216.7
+     - 287.8, 219.3
+     - 246.9, 214.2
+
+Figures from the schematics (run record, runs 72 and 73, which agree in every digit). The swings agree to better than 0.0001%.
+
+.. figure:: img/ibis_far_pad.png
+   :width: 100%
+
+   Far pad driven through the channel by the IBIS model and by the schematic driver; IBIS model and schematic, run record, run 73.
+
+The view has these limits:
+
+* The driver has no high-impedance state, so the clamp tables are those of pad_esd swept alone, and the pull-up and pull-down tables keep the driver's own junctions.
+* The far end of the bench is an open receiver, so both drivers settle to the rails and the swings agree by construction. The rise and fall times are the figures that test the view.
+* The receive pad's C_comp is taken with the slicer clocks held low.
+
+pyibis-ami 10.1.0 (``requirements.txt``) loads the file in ``tests/test_ibis.py`` and reads the driver at 50.2 ohm. It refuses or misreads some forms that the IBIS specification allows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - pyibis-ami 10.1.0
+   * - ``C_comp typ NA NA``
+     - a list of one item
+   * - NA in [Ramp]
+     - kept as None
+   * - A suffix after an exponent (``0.2609e-3n``)
+     - the suffix is dropped (0.0002609)
+   * - A trailing dot (``50.``), a missing [End]
+     - both fail with the same message, which does not say what is wrong
+   * - An I-V row of three columns
+     - taken without a warning, max copied from typ
+   * - [Rising Waveform] and [Falling Waveform]
+     - skipped
+
+The file therefore writes plain numbers with one suffix and no exponent, typ, min and max in every column, no NA, a [Package] and an [End]. Because pyibis-ami skips the waveforms, the project's own reader in ``pitar/ibis.py`` reads them back, and the test checks them against [Ramp] and the I-V tables. The same reader refuses the malformed cases of ``tests/cases/ibis``.

@@ -121,7 +121,7 @@ Sampling clock that wanders with its neighbours' data
    In the whole lane at ss the delay line's rising output edges wandered by 34.6 ps peak to peak (8.2 ps rms) about a straight line over 68 settled cycles, the spine's by 30.3 ps and the RX clock pad's mid-swing crossing by 12.7 ps, while the model assumed only 3 ps rms on the clock. Copies of the lane deck traced it (run record, run 63). With the clock lane's two neighbours quiet, the line's output wanders by 3.2 ps, and at a 4 ps time step in place of 20 ps it still wanders by 35.7 ps, so the cause is their crosstalk, not the simulation. The crosstalk moves the clock's edges by 12.9 ps at the TX pad already and by 12.7 ps at the RX pad, and clk_rx passes on more than it receives: its self-biased input stage and the stage after it switch slowly on the slow top of the pad's rising edge, where the crosstalk moves the crossing most (the pad's crossing at 0.85 V wanders by 71 ps). The wander grows from 12.5 ps at the bias node to 24.5 ps at swing and 29.0 ps at sharp. Input and second stages at twice their width cut the spine's wander only from 30.3 to 27.4 ps, so clk_rx was left as it is. The model now carries the wander as deterministic jitter, 45 ps peak to peak on the clock beside its 3 ps rms, and the lane bench measures it at the trained code of every corner against the same 45 ps (own row ``clock_wander``). With 40 ps carried, the model's worst margin of 18 lanes at ss fell from 0.755 to 0.671 UI, and because two of its passing runs at ss are nearly equal in length (25 and 24 codes), the trained code moved from 31 to 87 (run record, runs 61 and 65). With 45 ps and the slicer's repair (Receiver data path, Slicer memory of the last decision) the worst margins are 0.718, 0.667 and 0.727 UI at tt, ss and ff, and the line's output wanders by 27.1, 35.5 and 21.7 ps at the trained codes 43, 59 and 94 (run 68). Grounded traces on both sides of the clock lane in the bump map would take most of the wander away, at the cost of two bumps a module.
 
 Clock path on its supply at the trained code
-   The lane bench now runs the supply deck (``bench/dcdl_vdd.sp``) at its own trained code beside the lane run, with the pad's receiver, the spine and the line on the moved supply, and its own row holds the figure to the timing budget's design target of 2.7 ps/mV. At ss it reads 5.02 ps/mV at code 87 (run record, run 65) and 4.27 ps/mV at code 59 after the slicer's repair, against 2.56 at tt and 2.26 at ff (run 68), so the row stays on the pending list at ss; the budget's 27 ps for ripple then allows 6.3 mV peak to peak at ss, and 4.4 mV at code 127. The figure is the delay of the path's chain of inverters moving with their supply, which no sizing inside the path takes away. Decoupling in the line's footprint helps only against ripple above the word rate, and a regulated vdd_clk is the fix, which lies outside the lane.
+   The lane bench now runs the supply deck (``bench/dcdl_vdd.sp``) at its own trained code beside the lane run, with the pad's receiver, the spine and the line on the moved supply, and its own row holds the figure to the timing budget's design target of 2.7 ps/mV. At ss it reads 5.02 ps/mV at code 87 (run record, run 65) and 4.27 ps/mV at code 59 after the slicer's repair, against 2.56 at tt and 2.26 at ff (run 68), so the row stays on the pending list at ss; the budget's 27 ps for ripple then allows 6.3 mV peak to peak at ss, and 4.4 mV at code 127. The figure is the delay of the path's chain of inverters moving with their supply, which no sizing inside the path takes away. Decoupling in the line's footprint helps only against ripple above the word rate, and a regulated vdd_clk is the fix, which lies outside the lane. With the lanes trained to code 31 at ss the row reads 3.48 ps/mV there, against 2.56 at tt and 1.70 at ff, and stays on the pending list (run record, run 73; Model and measurements, Trained codes moved by equal runs).
 
 Delay line
 ----------
@@ -271,6 +271,9 @@ Wiring corners
 Step bench against the sweep on the drawn line
    ``make dcdl-sweep`` had compared the step bench with the full sweep on the schematic only. On the extraction at ss (run record, run 62) the two agree within 2.10 ps on measured codes and 2.31 ps on estimated ones, and the largest steps within 0.50 ps, but the step bench's smallest step (13.60 ps) is 1.70 ps above the sweep's (11.90 ps), over the 1.5 ps we hold it to. Both place it at code 96, far from the row's bound of 0 ps, so no row changes. The comparison stays on the pending list until it is understood and run at tt and ff.
 
+A fault that LVS stops before the model
+   The circuit fault that must move a row of the model (design review, finding M12) was first a slip of connectivity: the loop of ``layout/dcdl.tcl`` that gathers the fine units' f1 and f2 pins stopped one unit short, so the last unit hung unconnected. signoff's extraction refuses a layout that fails LVS ("201 nets in the layout, 199 in the schematic"), so no slip in the drawn line's connectivity can ever reach a simulation, and that try was dropped (run record, run 71). A fault here must keep both views alike. The one kept draws and netlists the fine units' four load devices at L 0.13 um in place of 0.2 um, in the layout script and in the schematic (``tests/faults/dcdl_fine_load_length.patch``, built by ``make layout``). Each load then holds less charge, the fine span falls to 0.772 of a tap, the carries grow to 28.7 to 36.3 ps, and the delay table that the model trains on at ss has its largest step of 36.29 ps at code 96, against 21.49 ps without the fault (runs 71 and 70). The model bench's own row ``model_code_step`` holds that step to 25 ps at ss and catches it.
+
 Lane
 ----
 
@@ -335,6 +338,15 @@ CI over its time
 Mismatch target on a shared folder
    ``make dcdl-mismatch`` wrote to the same run folder as ``signoff sim signoff/pitar.toml dcdl``, which signoff empties before it starts, so starting it beside a tt sweep of the delay line would have deleted that sweep's runs. It was stopped before its simulations began, and the target now has a folder of its own.
 
+IBIS view
+---------
+
+Duplicate instance name in the sweep deck
+   ngspice stopped the IBIS sweep deck with "device already exists", because the clamp sweep's pad and the pad of the V-t run into the fixture to ground were both named ``xesd_gnd``. The V-t pads are now ``xesd_wave_gnd`` and ``xesd_wave_vdd``.
+
+Sweep wiped by the next run
+   A ``signoff sim --out`` call into a folder that already held a tt run of the IBIS bench wiped that run's sweep, which the file's writer needs beside the ss and ff sweeps. ``make ibis`` now empties its folder itself and runs tt, ss and ff in one call, and the write step, which reads all three sweeps, decides whether the target fails.
+
 Logic
 -----
 
@@ -368,6 +380,21 @@ Reference edge of outb
 Weak tests
    The offset test was symmetric and no test covered data jitter, so planted changes of both went uncaught. Asymmetric offset tests and data-jitter tests were added.
 
+Crossings that took any input
+   ``crossings`` checked none of its inputs, so NaN, infinite values or a time vector of another length went through it to a wrong answer, and 8 of the new measurement tests (design review, finding M15) failed against it. It now raises on a value that is not finite, on unequal lengths and on a decreasing time, and still takes a repeated time point, which ngspice's wrdata output can hold.
+
+Neighbour pulses that were steps
+   The calibration run's neighbour sources sent the single bit 1, and a source holds its last level, so each recorded neighbour pulse was the victim's response to a neighbour step. The model superposed it as a one-UI pulse, which gave its crosstalk a false low-frequency part (design review, finding M22). Each neighbour now sends 1 and then 0. The model bench compares each calibrated neighbour pulse (3.5 ns at 5 ps, left and right) with the channel model's own crosstalk pulse (``pitar.channel.in_situ_pulse``: the FFT of the same RLGC values, a 50 ohm source of vdd with a 50 ps 20-80% edge, and the open receiver with its 210 fF). The rms difference is taken at the lag from 0 to 300 ps that fits best, over the channel model's peak to peak, and the worse side is the figure, held to 10% at every corner by the own row ``neighbour_pulses``. Put through the same comparison, run 68's step pulses read 15, 17 and 14% at tt, ss and ff: at tt their peak was right (40.6 against 40.2 mV), but their lowest point was -13.8 mV against -37.2 mV and they held an area of 0.026 V*UI where the channel model's pulse holds none. With one bit and back the error at tt is 2% (1.4 mV rms, peak 40.6 against 40.2 mV, lowest -38.6 against -37.2 mV). The model's eye at tt went from 0.969 to 0.962 UI and its worst margin from 0.718 to 0.700 UI, and the trained code stayed at 43 (run record, runs 68 and 69; run 69 came before the slicer's offset below).
+
+Slicer offset in the model
+   The model's slicer had no offset (finding M11). The model bench now runs the slicer bench's deck (``bench/slicer.sp``) at its own corner, once on the corner's models and 20 times on the kit's mismatch sections of the same corner (the mos, res, cap and hbt ``_mismatch`` sections, seeds 1 to 20), and the model carries the nominal offset plus or minus 3 sigma, whichever leaves the smaller bathtub margin at 1e-12. The offset is drawn at the model's own corner, because its nominal part moves with the corner and the kit's mismatch sections belong to one, while CI's slicer row draws its 20 samples at tt only. The nominal offset is 1.30, 1.12 and 2.83 mV at tt, ss and ff, the sigma 6.45, 6.40 and 6.54 mV, and the model carries +20.6, +20.3 and +22.4 mV (run record, run 70). The bench prints the three as slicer_nominal_mv, slicer_sigma_mv and slicer_offset_mv. The model's eye width is compared with the transistors' without the offset, because the transistor eye is measured at ref and carries no offset either.
+
+Sampling instant against the eye centre
+   The model and the transistors were compared on eye width alone, which says nothing of where the trained code samples inside the eye (finding M11). The lane bench now saves clkb beside clk and prints each slicer's mean sampling instant less the centre of the eye of the bits that it takes, in UI, positive when late (even_centre_ui and odd_centre_ui). The sampling instant is the rising mid-swing crossing of the slicer's own clock at the slicer (clk for the even slicer, clkb for the odd one), which is how the model defines it. The eye is that of the slicer's bits alone at ref, and its centre is the middle of the open region. The larger magnitude, sample_centre_ui, is held to 0.07 UI at every corner by the own row ``sampling_centre``: the 25 ps step that the timing budget's centring term allows on each side and half of its 20 ps even/odd duty error, 35 ps in all (PITAR architecture, Budgets). Run 70 gives -0.011, -0.019 and -0.015 UI for the even slicer and -0.025, +0.050 and +0.021 UI for the odd one at tt, ss and ff, so at ss the odd slicer samples 0.069 UI (35 ps) later in its eye than the even one.
+
+Trained codes moved by equal runs
+   In run 70 the lanes trained to codes 42, 31 and 40 at tt, ss and ff, against 43, 59 and 94 in run 68. At ss the scan found three passing runs of 23 codes (20 to 42, 48 to 70 and 76 to 98), and at ff two of 47 (17 to 63 and 71 to 117). The scan keeps the first of equal runs, while in run 68 the middle run at ss and the second at ff had been one or two codes longer. The plan's tie rule (nearest code 63.5, then the lower; design review, finding M8) comes with the hardened logic blocks and is not built yet. At the lower code the clock path at ss moves by 3.48 ps/mV of vdd_clk, against 4.27 at code 59, which is still above the 2.7 ps/mV that the row ``clock_supply_sensitivity`` allows. With the same codes in run 73 the quick retrain fell back to a full scan on 2 of 18 lanes at ss and 1 at ff, where run 68 had none; those lanes were not traced.
+
 Source tree
 -----------
 
@@ -385,14 +412,16 @@ Source tree
      - hand-written levels above the leaves (tx_ser2, tx_ser8, tx_div, tx_lane, tx_clock_lane, rx_deser, rx_lane, spine, rx_clock, lane); ``spine`` is the clock spine's wire and the 17 delay-line inputs that a bench does not hold
    * - ``channel/``
      - the coupled RLGC model of the 20 mm package trace, written by ``pitar/channel.py``
+   * - ``ibis/``
+     - the IBIS view ``pitar.ibs`` of the TX driver and the receive pad, generated by ``make ibis`` and committed
    * - ``bench/``
-     - ngspice decks of the blocks; for the delay line the step bench (``dcdl.sp``: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (``dcdl_sweep.sp``), the short table run that the lane and model take (``dcdl_table.sp``), and held-code runs for the fine span (``dcdl_span.sp``), for the range of its own configuration (``dcdl_range.sp``) and for its supply sensitivity (``dcdl_vdd.sp``, ``make dcdl-vdd``), all on the circuit in ``dcdl_held.inc``, which the supply bench (``pitar/dcdl_supply.py``) also takes with every cell group on its own supply probe; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (``spine_buffer.inc``) and carry the lane's clock loads as copies of their clock inputs (``lane_loads.inc``), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (``spine_drive.inc``)
+     - ngspice decks of the blocks; for the delay line the step bench (``dcdl.sp``: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (``dcdl_sweep.sp``), the short table run that the lane and model take (``dcdl_table.sp``), and held-code runs for the fine span (``dcdl_span.sp``), for the range of its own configuration (``dcdl_range.sp``) and for its supply sensitivity (``dcdl_vdd.sp``, ``make dcdl-vdd``), all on the circuit in ``dcdl_held.inc``, which the supply bench (``pitar/dcdl_supply.py``) also takes with every cell group on its own supply probe; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (``spine_buffer.inc``) and carry the lane's clock loads as copies of their clock inputs (``lane_loads.inc``), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (``spine_drive.inc``); ``ibis_pads.inc`` holds the receive pad and the data channel as the lane holds them, for the IBIS bench
    * - ``rtl/``
      - the logic: PRBS7, checker, phase scan with quick retrain, TX lane, RX FIFO, word alignment, lane map and steering, sideband, wake sequencers, registers, and the tops ``pitar_tx``, ``pitar_rx``, ``pitar_top`` (register map in ``doc/registers.rst``)
    * - ``tb/``
      - cocotb benches on Icarus, and the reset test
    * - ``pitar/``
-     - the lane model, the measurements, the lane script, the 18-lane wake harness, the logic bench, and the delay line's supply grid solver (``supply_grid.py``) and wiring sums (``wiring.py``)
+     - the lane model, the measurements, the lane script, the 18-lane wake harness, the logic bench, and the delay line's supply grid solver (``supply_grid.py``) and wiring sums (``wiring.py``), the IBIS sweeps, writer, reader and bench (``ibis.py``), and the datasheet's plots (``plots.py``)
    * - ``signoff/``
      - the sign-off configurations (``pitar.toml``, ``dcdl.toml``), the locked limits and the list of open items
    * - ``tests/``

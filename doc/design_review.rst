@@ -100,8 +100,8 @@ Second review
      - The IBIS driver tables would be swept on tx_driver alone, without the TX pad's ESD diodes and 200 fF, so the published file lacks clamps and C_comp of the pad.
      - medium
      - Sweep tx_driver together with its pad_esd for every driver table and C_comp, and take the separate TX pad out of the behavioural bench.
-     - IBIS rows, once the IBIS view is built.
-     - no (IBIS view not built)
+     - The bench ``ibis`` at every corner: its own row ``ibis_table`` (the committed file against a fresh sweep) and the specification's rows ``ibis_swing`` and ``ibis_rise``, from the channel driven by tx_driver with pad_esd and by the file's behavioural driver, which holds no TX pad of its own; ``tests/test_ibis.py``.
+     - yes (bench ibis; run record, runs 72 and 73)
 
 Review of the lane repairs
 --------------------------
@@ -211,7 +211,7 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - medium
      - Among runs of equal length, keep the one whose centre is nearest code 63.5.
      - The retrain case at every corner; the retrain stretch row.
-     - no (with the hardened logic blocks); the stretch row met at every corner in run 68 of the run record, with no fallback, and missed at ss in run 65
+     - no (with the hardened logic blocks); the stretch row met at every corner in run 68 of the run record, with no fallback, missed at ss in run 65, and missed at ss and ff in run 73 (2 and 1 fallbacks), where the scan kept the first of equal runs
    * - M9
      - Fixed time-outs of 4000 words ignored the settle and window registers: some legal settings time out every fallback or every wake, and a settle of 1 leaves no checked word.
      - medium
@@ -228,14 +228,14 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - The model was compared on eye width only, and without the slicer's offset.
      - medium
      - The transistor lane prints the trained sampling instant against its own eye centre; the model takes the offset from the slicer bench.
-     - An own row on the sampling instant's distance from the eye centre at every corner.
-     - no (with the IBIS view and the model work)
+     - The lane bench's own row ``sampling_centre`` at every corner (even_centre_ui, odd_centre_ui and the larger, sample_centre_ui); the model bench's slicer_nominal_mv, slicer_sigma_mv and slicer_offset_mv from the slicer bench's deck with 20 mismatch runs at its corner.
+     - yes (benches lane and model; run record, runs 70 and 73)
    * - M12
      - No planted circuit fault moved a row of the model.
      - high
      - A circuit slip caught by a row whose figure the model bench prints.
-     - The fault, caught in CI.
-     - no (with the IBIS view and the model work)
+     - ``tests/faults/dcdl_fine_load_length.patch`` (the fine units' loads at L 0.13 um in the layout script and the schematic alike, so LVS still matches), built by ``make layout`` and caught by the model bench's own row ``model_code_step`` at ss.
+     - yes (caught in CI, run record, run 73; the fault's figures, run 71)
    * - M13
      - The word aligner's latest and earliest arrivals were one combinational chain over 16 lanes, -15.3 ns of setup slack at the slow corner.
      - high
@@ -252,8 +252,8 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - Some measurement tests could not fail as they must (a worst-of pick checked only by bounds, a crossing finder without a known answer or a garbled input).
      - low
      - Unequal values in both orders, a ramp with known crossings both ways, NaN and unequal lengths that must raise.
-     - The tests themselves.
-     - no (with the model work)
+     - ``tests/test_measure.py``: crossings of an irregularly sampled triangle against its exact times, rising and falling, and NaN, infinite and unequal-length inputs that must raise in eye, find_t_first, crossings, settling_time, energy_per_bit and wander; ``tests/test_wake_figures.py``: wake_summary picks the worst margin in both orders and in either wake.
+     - yes (8 of the new tests failed against the old crossings, which raised on nothing)
    * - M16
      - The delay line burns about 2.8 pJ a bit whatever the code, because every tap buffer and mux level toggles.
      - medium
@@ -294,8 +294,8 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - The neighbours' calibration pulses are steps, which the model superposes as one-UI pulses, so its crosstalk carries a false low-frequency part.
      - medium
      - One bit followed by zeros for each neighbour, or the step's response less itself one UI later.
-     - The calibrated neighbour pulses against the channel model's own crosstalk pulse at the lane's corner.
-     - no (with the model work)
+     - The model bench's own row ``neighbour_pulses`` at every corner: each calibrated neighbour pulse against the channel model's own crosstalk pulse (neighbour_pulse_error_pct).
+     - yes (each neighbour now sends one bit and then zero; run record, runs 69 and 73)
 
 Review of the drawn delay line
 ------------------------------

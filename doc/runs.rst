@@ -140,6 +140,16 @@ Runs
 
 **68.** The full ``.ci/run`` on a clean clone of commit 7631333, with shared/ beside it and an empty HOME, on this machine with nothing else running: 19.8 minutes (1187 s) of wall time and 145 CPU minutes (8606 s user, 74 s system). SIGNOFF OPEN for pitar, every failed item on the pending list (the IBIS and flow rows, which have no bench yet, and ``clock_supply_sensitivity`` at ss, 4.267 ps/mV at code 59), and SIGNOFF PASS for the delay line's own configuration (the drawn row at 1176.3 ps on Magic's netlist at ff, and both faults caught); 424 tests passed and both planted faults of ``signoff/pitar.toml`` were caught. The trained codes are 43, 59 and 94 at tt, ss and ff, the clock path reads 2.56, 4.27 and 2.26 ps/mV there, the line's output wanders by 27.1, 35.5 and 21.7 ps, the deserialiser decides 0 of 48 bits wrong at ss and ff, the model's worst margin with 45 ps of clock wander is 0.718, 0.667 and 0.727 UI, and the quick retrain takes 9.1 us at every corner with no fallback. The lane, slicer and delay-line figures of the results table (PITAR, Results) come from this run.
 
+**69.** ``signoff sim signoff/pitar.toml model --corner tt`` on a tree whose neighbour sources send one bit and then zero, before the slicer's offset went into the model: the calibrated neighbour pulses differ from the channel model's crosstalk pulse by 2% of its peak to peak (1.4 mV rms; peak 40.6 mV against 40.2, lowest point -38.6 mV against -37.2), the model's eye is 0.962 UI and its worst margin 0.700 UI, and the trained code is 43. Run 68's step pulses, read from its ``lane_parameters.npz`` and put through the same comparison, give 15, 17 and 14% at tt, ss and ff (at tt a peak of 40.6 mV against 40.2 but a lowest point of only -13.8 mV against -37.2, and an area of 0.026 V*UI where the channel model's pulse has none).
+
+**70.** ``signoff sim signoff/pitar.toml lane --corner C`` for C in tt, ss and ff on the tree that became commit 584ad4f. Trained codes 42 (26 to 59), 31 (20 to 42) and 40 (17 to 63), against 43, 59 and 94 in run 68: at ss the scan found three passing runs of 23 codes (20 to 42, 48 to 70 and 76 to 98) and at ff two of 47 (17 to 63 and 71 to 117), and it keeps the first of equal runs. 0 errors of 136 bits at every corner; eye 0.898, 0.828 and 0.941 UI and 1120, 959 and 1183 mV; 4.81, 4.20 and 5.52 pJ a bit; model eye 0.950, 0.913 and 0.968 UI, 7.2, 12.3 and 4.0% from the transistors'; one lane's margin at 1e-12 on the model 0.740, 0.704 and 0.759 UI. The slicer bench's deck at the corner gives a nominal offset of 1.30, 1.12 and 2.83 mV and a sigma of 6.45, 6.40 and 6.54 mV over 20 mismatch runs, and the model carries +20.6, +20.3 and +22.4 mV. Each slicer's sampling instant less its eye's centre is -0.011, -0.019 and -0.015 UI (even) and -0.025, +0.050 and +0.021 UI (odd). The model's largest delay step is 13.42 ps (code 15), 21.49 ps (code 96) and 11.65 ps (code 80). The clock path from the pad reads 2.56, 3.48 and 1.70 ps/mV at the trained code (ripple allowed 10.6, 7.8 and 15.9 mV peak to peak), the line's output wanders by 27.0, 38.9 and 19.6 ps peak to peak (6.3, 8.9 and 4.4 ps rms), the spine by 24.6, 32.5 and 18.3 ps and the clock pad by 10.9, 14.4 and 9.3 ps, and clk_rx settles in 2.3, 8.4 and 1.2 ns.
+
+**71.** The planted fault ``tests/faults/dcdl_fine_load_length.patch`` in a copy of the tree: ``make layout``, then ``signoff sim signoff/pitar.toml dcdl_table --corner ss`` (111 CPU s). The fine span is 0.772 of a tap, the carries 28.7 to 36.3 ps, and the largest step 36.29 ps at code 96. A first version of the fault, whose loop over the fine units' f1 and f2 pins stopped one unit short, was dropped: signoff's extraction in ``make layout`` refused the layout, because LVS found 201 nets in the layout and 199 in the schematic.
+
+**72.** ``signoff sim signoff/pitar.toml ibis --corner C`` for C in tt, ss and ff (about 95 CPU s for the three), and ``make ibis``, which wrote a file byte for byte the same as the committed ``ibis/pitar.ibs``. The far pad swings by 1201.7, 1141.6 and 1261.8 mV on transistors and on the IBIS driver alike (below 0.0001% apart), the 20-80% rise is 136.00 and 136.15 ps, 172.99 and 173.38 ps and 111.68 and 111.72 ps (0.11, 0.23 and 0.03% apart) and the 80-20% fall 130.94 and 131.17 ps, 169.55 and 170.41 ps and 112.24 and 112.31 ps (0.17, 0.51 and 0.06%), transistors first. The file differs from the fresh sweep by 0.017, 0.020 and 0.019% of full scale, and C_comp is 260.9, 287.8 and 246.9 fF for the driver and 216.7, 219.3 and 214.2 fF for the receive pad at tt, ss and ff.
+
+**73.** The full ``.ci/run`` on a clean clone of commit 584ad4f, with shared/ beside it and a HOME of its own, on this machine: 22.9 minutes (1376 s) of wall time and 153 CPU minutes (9065 s user, 87 s system). SIGNOFF OPEN for pitar, every failed item on the pending list (the seven flow rows, which have no bench yet, and ``clock_supply_sensitivity`` at ss, 3.48 ps/mV at code 31), and SIGNOFF PASS for the delay line's own configuration (the drawn row at 1176.3 ps on Magic's netlist at ff, and both faults caught); 526 tests passed and all three planted faults of ``signoff/pitar.toml`` were caught, the new one by ``model_code_step`` with 36.29 ps at ss. Every figure of the lane bench is the same as in run 70, and every IBIS figure the same as in run 72. The neighbour pulses differ from the channel model's by 1.8, 1.8 and 3.8% at tt, ss and ff. On the model the worst margin of 18 lanes is 0.687, 0.629 and 0.709 UI, the cold wake takes 30.4 us at every corner, and the quick retrain takes 9.1 us at tt and 33.1 and 32.9 us at ss and ff, where 2 and 1 lanes fell back to a full scan, so the stretch row is missed there. The split supplies leave 492 and 365, 446 and 324, and 511 and 424 mV. The slicer, deserialiser, clk_rx, TX and delay-line figures equal run 68's. The figures of the results table (PITAR, Results) come from this run, except where a row names another.
+
 CI time
 -------
 
@@ -212,8 +222,12 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - 7631333
      - 19.8
      - 145 (8606 s user, 74 s system)
+   * - 73
+     - 584ad4f
+     - 22.9
+     - 153 (9065 s user, 87 s system)
 
-CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes) and 68 (19.8 minutes, 145 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed.
+CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 
 A whole CI run on 8 cores took 17.3 minutes and 124 CPU minutes in run 61, against 37.3 minutes and 235 CPU minutes in run 51 and 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42. The sign-off of ``signoff/pitar.toml`` took 16.2 minutes of it and the tests, at a lower priority beside it, 12.6. Little of the difference is the work's: the drawn row now measures the range alone, where its supply sensitivity had taken about 8 CPU minutes (it moved to ``make dcdl-vdd``), and the supply bench adds two runs of about half a CPU minute each. Most of it is the machine: on the machine of run 54 a step-bench run took 1.8 CPU minutes (ten mismatch samples and the nominal run in 19.9), against 3.5 in run 51's CI, so CPU minutes compare only between runs on the same machine. The 30 minutes aimed at are met in run 61, and on 2 cores its 124 CPU minutes would take about an hour against the 120 allowed.
 
@@ -303,7 +317,7 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 Quick retrain
 -------------
 
-In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane. In run 65 one lane fell back at ss (32.9 us), and in run 68 the retrain meets the row at every corner with no fallback (9.1 us); the row's figure moves with the lanes' jitter draws and trained codes from run to run, and the fallback's lane is still not traced.
+In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane. In run 65 one lane fell back at ss (32.9 us), and in run 68 the retrain meets the row at every corner with no fallback (9.1 us). In run 73, with the trained codes moved to the first of equal runs (design notes, Trained codes moved by equal runs), 2 lanes fell back at ss (33.1 us) and 1 at ff (32.9 us), while tt meets the row (9.1 us). The row's figure moves with the lanes' jitter draws and trained codes from run to run, and the fallbacks' lanes are still not traced.
 
 Commands
 --------
@@ -331,8 +345,10 @@ Besides ``make test`` and ``make lane`` (PITAR, Commands), these commands run pa
      - The lane model's bits a second, a benchmark to record
    * - ``make layout``
      - The delay line's GDS, its extraction and the merged netlist that the benches simulate
-   * - ``make plots``
-     - The channel plot and the layout plot (the latter with ``$PYTHON_EXE``, which has KLayout)
+   * - ``make ibis``
+     - The IBIS bench at tt, ss and ff in one call, then ``ibis/pitar.ibs`` written anew from its sweeps
+   * - ``make plots RUN=N FROM=folder``
+     - The channel plot, the layout plot (with ``$PYTHON_EXE``, which has KLayout) and the datasheet's plots of run N from a sign-off run's spec folder (``build/signoff/pitar/spec`` by default)
    * - ``python3 tb/reset_test.py``
      - The reset test
    * - ``python3 -m pitar.logic_bench``

@@ -2,7 +2,7 @@
 
 PITAR is a die-to-die PHY module for chiplets on an organic package, designed at transistor level on IHP SG13G2 at 1.2 V. A module carries 16 data lanes and 2 spares at 2 Gb/s, a forwarded half-rate clock at 1 GHz, and a 16-bit word a lane at 125 MHz. Every lane trains itself: its own 128-code delay line sweeps the sampling clock while a PRBS7 checker counts errors, and the lane keeps the centre of its largest passing run. Nothing under the package has to be probed to bring a lane up.
 
-This tree holds one data lane and the forwarded clock on transistors, carrying PRBS7 through pads and a 20 mm package channel in ngspice at tt, ss and ff, at a delay-line code found by the phase-scan logic running against the lane model. It also holds the module's logic for both dies (18 lanes, lane repair, word alignment, sideband, wake and quick retrain), which wakes all 18 lanes on the model at each corner.
+This tree holds one data lane and the forwarded clock on transistors, carrying PRBS7 through pads and a 20 mm package channel in ngspice at tt, ss and ff, at a delay-line code found by the phase-scan logic running against the lane model. It also holds the module's logic for both dies (18 lanes, lane repair, word alignment, sideband, wake and quick retrain), which wakes all 18 lanes on the model at each corner. The IBIS view of the TX driver and the receive pad (`ibis/pitar.ibs`, written by `make ibis`) is checked against the transistors through the same channel.
 
 ## Block diagram
 
@@ -22,55 +22,63 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 68 |
-| Trained code, left and right edge | 43, 26, 60 | 59, 47, 71 | 94, 70, 118 | | model with the RTL scan, delay line extracted, run 68 |
-| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 68 |
-| Eye height at the slicer input (mV) | 1121 | 956 | 1179 | at least 300 | schematic, delay line extracted, run 68 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.82 | 4.18 | 5.57 | at most 10 at tt | schematic, delay line extracted, run 68 |
-| Model eye width (UI) and its error against the transistors | 0.969, 7.9% | 0.951, 14.8% | 0.981, 4.3% | at most 20% | model and schematic, delay line extracted, run 68 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 68 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 68 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 9.1, 0 | 9.1, 0 | at most 10 (stretch) | model with the RTL, run 68 |
-| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.718 | 0.667 | 0.727 | at least 0.3 (stretch) | model, run 68 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 482, 460 | 418, 406 | 497, 506 | | model, run 68 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 68 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 68 |
-| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 68 |
-| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 68 |
-| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 68 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 68 |
-| Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref (ps), at -40 C and 125 C | 285, 259; 264, 238 | 472, 470; 383, 366 | 202, 164; 202, 169 | | schematic, slicer decision bench, run 68 |
-| Slicer regeneration time constant at -40 C and 125 C (ps), and wrong decisions of 5 to 50 mV after a full-swing bit | 43.3, 33.7; 0 | 83.5, 53.8; 0 | 31.5, 27.2; 0 | 0 wrong at both temperatures (own row) | schematic, slicer decision bench, run 68 |
-| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 268, 0 | 138, 0 | margins at least 100 and 0 bits at ss and ff (own rows) | schematic, delay line extracted, run 68 |
-| Delay range, code 0 to 127 (ps) | 1595 | 2241 | 1174 | at least 950 at ff | extracted, step bench, run 68 |
-| The same on Magic's own netlist, fingers unmerged (ps) | | | 1176 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 68 |
-| Smallest and largest delay step (ps), with the upper code of each | 10.6 at 120, 14.25 at 16 | 13.5 at 96, 22.5 at 96 | 7.40 at 126, 12.62 at 80 | above 0, at most 25 | extracted, step bench, run 68 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.17 (sample 2), 21.53 (sample 10) | | | above 0, at most 25 | extracted with mismatch, step bench, run 68 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 73 |
+| Trained code, left and right edge | 42, 26, 59 | 31, 20, 42 | 40, 17, 63 | | model with the RTL scan, delay line extracted, run 73 |
+| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 73 |
+| Eye height at the slicer input (mV) | 1120 | 959 | 1183 | at least 300 | schematic, delay line extracted, run 73 |
+| Sampling instant less the centre of the slicer's own eye, even and odd slicer (UI, positive late) | -0.011, -0.025 | -0.019, +0.050 | -0.015, +0.021 | at most 0.07 in magnitude (own row) | schematic, delay line extracted, run 73 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.20 | 5.52 | at most 10 at tt | schematic, delay line extracted, run 73 |
+| Model eye width (UI) and its error against the transistors | 0.950, 7.2% | 0.913, 12.3% | 0.968, 4.0% | at most 20% | model and schematic, delay line extracted, run 73 |
+| Neighbour calibration pulses against the channel model's crosstalk pulse, rms over its peak to peak (%) | 1.8 | 1.8 | 3.8 | at most 10 (own row) | model, pulses from the schematic, run 73 |
+| Slicer offset carried by the model, nominal plus or minus 3 sigma of 20 mismatch runs at the corner (mV) | +20.6 | +20.3 | +22.4 | | model, from the slicer's schematic, run 73 |
+| Largest step of the model's delay table (ps), with its upper code | 13.42 at 15 | 21.49 at 96 | 11.65 at 80 | at most 25 at ss (own row) | model, delay line extracted, run 73 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 73 |
+| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 73 |
+| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 33.1, 2 | 32.9, 1 | at most 10 (stretch) | model with the RTL, run 73 |
+| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.687 | 0.629 | 0.709 | at least 0.3 (stretch) | model, run 73 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 492, 365 | 446, 324 | 511, 424 | | model, run 73 |
+| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 73 |
+| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 73 |
+| TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 73 |
+| Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 73 |
+| IBIS driver against the transistors at the far pad, swing and 20-80% rise errors (%) | below 0.0001, 0.11 | below 0.0001, 0.23 | below 0.0001, 0.03 | at most 15 each | IBIS model and schematic, run 73 |
+| IBIS file against a fresh sweep, worst of each table's full scale (%) | 0.017 | 0.020 | 0.019 | at most 1 (own row) | schematic, run 73 |
+| Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 73 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 73 |
+| Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref (ps), at -40 C and 125 C | 285, 259; 264, 238 | 472, 470; 383, 366 | 202, 164; 202, 169 | | schematic, slicer decision bench, run 73 |
+| Slicer regeneration time constant at -40 C and 125 C (ps), and wrong decisions of 5 to 50 mV after a full-swing bit | 43.3, 33.7; 0 | 83.5, 53.8; 0 | 31.5, 27.2; 0 | 0 wrong at both temperatures (own row) | schematic, slicer decision bench, run 73 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 268, 0 | 138, 0 | margins at least 100 and 0 bits at ss and ff (own rows) | schematic, delay line extracted, run 73 |
+| Delay range, code 0 to 127 (ps) | 1595 | 2241 | 1174 | at least 950 at ff | extracted, step bench, run 73 |
+| The same on Magic's own netlist, fingers unmerged (ps) | | | 1176 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 73 |
+| Smallest and largest delay step (ps), with the upper code of each | 10.6 at 120, 14.25 at 16 | 13.5 at 96, 22.5 at 96 | 7.40 at 126, 12.62 at 80 | above 0, at most 25 | extracted, step bench, run 73 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.17 (sample 2), 21.53 (sample 10) | | | above 0, at most 25 | extracted with mismatch, step bench, run 73 |
 | Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 1.55 (sample 5), 32.94 (sample 2), all 10 samples above 25; on Magic's netlist 5.15 (sample 2), 32.40 (sample 1), all 10 above 25 | 2.03 (sample 2), 16.53 (sample 6); none below 0 | design targets of the review's finding L3 | extracted with mismatch, step bench, runs 55 and 56 |
-| outb - out at codes 0, 64 and 127 (ps) | -4.3, -2.6, -3.3 | -8.9, -3.8, 2.9 | -2.6, -0.3, 1.8 | at most 20 in magnitude (own row) | extracted, step bench, run 68 |
-| Fine span against the mean tap, codes 0, 7 and 120 held | 0.888 | 0.877 | 0.869 | 0.83 to 1.0 (own row) | extracted, run 68 |
+| outb - out at codes 0, 64 and 127 (ps) | -4.3, -2.6, -3.3 | -8.9, -3.8, 2.9 | -2.6, -0.3, 1.8 | at most 20 in magnitude (own row) | extracted, step bench, run 73 |
+| Fine span against the mean tap, codes 0, 7 and 120 held | 0.888 | 0.877 | 0.869 | 0.83 to 1.0 (own row) | extracted, run 73 |
 | Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.42, 2.50, 3.57 | 2.15, 3.81, 5.46 | 0.94, 1.59, 2.30 | | extracted (Magic's netlist), `make dcdl-vdd`, run 60 |
 | The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.89, 2.97, 4.04 | 2.78, 4.45, 6.10 | 1.22, 1.87, 2.60 | | as above |
-| Clock path from the pad at the trained code (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 2.56, 10.6 | 4.27, 6.3 | 2.26, 11.9 | at most 2.7 ps/mV (own row; ss on the pending list) | schematic, delay line extracted, lane bench, run 68 |
-| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 11.2, 24.7, 27.1; 6.2 | 14.7, 32.4, 35.5; 8.2 | 9.1, 18.0, 21.7; 4.6 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 68 |
-| Delay line energy a clock cycle (pJ) | 5.46 | 4.78 | 6.25 | | extracted, step bench, run 68 |
-| Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 68 |
-| Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 68 |
+| Clock path from the pad at the trained code (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 2.56, 10.6 | 3.48, 7.8 | 1.70, 15.9 | at most 2.7 ps/mV (own row; ss on the pending list) | schematic, delay line extracted, lane bench, run 73 |
+| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 10.9, 24.6, 27.0; 6.3 | 14.4, 32.5, 38.9; 8.9 | 9.3, 18.3, 19.6; 4.4 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 73 |
+| Delay line energy a clock cycle (pJ) | 5.46 | 4.78 | 6.25 | | extracted, step bench, run 73 |
+| Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 73 |
+| Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 73 |
 | Steps (ps) and fine span on Magic's high-capacitance wiring at ss and its low-capacitance wiring at ff | | 13.8 to 21.9, 0.885 | 7.64 to 13.71, 0.852 | | extracted, `make dcdl-wiring`, run 57 |
-| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 68 |
-| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.0, 63.1 | 101.3, 88.9 | 54.0, 49.3 | | schematic, step bench, run 68 |
-| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 68 |
-| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 68 |
-| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 68 |
+| Spine 20-80% rise and fall at the far lane (ps) | 74.6, 63.7 | 101.1, 89.2 | 55.3, 49.8 | at most 125 each (own rows) | schematic, run 73 |
+| The same at in in the step bench, from copies of clk_rx's output stages (ps) | 74.0, 63.1 | 101.3, 88.9 | 54.0, 49.3 | | schematic, step bench, run 73 |
+| clk_rx: det's rising edges in a 20 ns hold with en low, and runts as en rises and falls at 16 phases | 20, 0 | 20, 0 | 20, 0 | at least 19, and 0 (own rows) | schematic, run 73 |
+| clk_rx transitions while squelched, its floating pad coupled to a running clock | 0 | 0 | 0 | 0 (own row) | schematic, run 73 |
+| clk_rx settling after a restart from a static pad (ns) and duty error (ps) | 15.4, 10.4 | 31.5, 18.9 | 10.3, 5.9 | at most 1000 ns (own row) | schematic, run 73 |
 | Channel loss at 1 GHz, S21 between 50 ohm ends and in situ (dB) | 4.01, 1.39 | | | 4 (S21) | model of the channel, run 5 |
 
-The eye plot below is from run 1 at tt, on the delay line before its last cut.
+The eye and the bathtub below are drawn by `make plots RUN=73` from run 73's sign-off folder; the channel plot comes from the channel model and the layout plot from the drawn line at commit 335adfd, by the same target.
 
-![Channel loss and pulse response, S21 and in situ](doc/img/channel_loss.png)
+![Channel loss and pulse response, S21 and in situ; model of the channel](doc/img/channel_loss.png)
 
-![Eye at the slicer input, tt, run 1](doc/img/eye_tt.png)
+![Eye at the slicer input at ss; schematic with the delay line extracted, run 73](doc/img/eye_ss.png)
 
-![The delay line as drawn, from layout/dcdl.tcl at commit 335adfd (make plots)](doc/img/dcdl_layout.png)
+![Bathtub of the lane model at tt, ss and ff; model, run 73](doc/img/bathtub.png)
+
+![The delay line as drawn by layout/dcdl.tcl at commit 335adfd; drawn layout](doc/img/dcdl_layout.png)
 
 ## Documents
 
@@ -87,6 +95,6 @@ make test             # builds everything, then the tests and signoff run on eve
 make lane             # the whole lane at typical: block runs, model, training, transistor lane
 ```
 
-The other make targets are listed in the Makefile and in the run record.
+The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 73) took 22.9 minutes of wall time and 153 CPU minutes on 8 cores, and it flows no module top, because the logic's OpenROAD flow is not built yet (its seven rows stand on the pending list).
 
-`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest and pytest-xdist (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
+`make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest, pytest-xdist and pyibis-ami (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
