@@ -305,7 +305,7 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - 511, 424
      -
 
-Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 73). The quick retrain misses its stretch row at ss and ff, where 2 and 1 of the 18 lanes fell back to a full scan; the fallbacks were not traced to their lanes. At ss the RTL scan found three passing runs of 23 codes and at ff two of 47, and it keeps the first of equal runs (design notes, Trained codes moved by equal runs).
+Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 73). The quick retrain misses its stretch row at ss and ff, where 2 and 1 of the 18 lanes fell back to a full scan; each had been trained on a run of codes near an end of the range, so that its drifted eye touched code 0 or 127 (pending list, retrain_stretch). At ss the RTL scan found three passing runs of 23 codes and at ff two of 47, and it keeps the first of equal runs (design notes, Trained codes moved by equal runs).
 
 .. figure:: img/bathtub.png
    :width: 100%

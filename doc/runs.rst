@@ -148,7 +148,7 @@ Runs
 
 **72.** ``signoff sim signoff/pitar.toml ibis --corner C`` for C in tt, ss and ff (about 95 CPU s for the three), and ``make ibis``, which wrote a file byte for byte the same as the committed ``ibis/pitar.ibs``. The far pad swings by 1201.7, 1141.6 and 1261.8 mV on transistors and on the IBIS driver alike (below 0.0001% apart), the 20-80% rise is 136.00 and 136.15 ps, 172.99 and 173.38 ps and 111.68 and 111.72 ps (0.11, 0.23 and 0.03% apart) and the 80-20% fall 130.94 and 131.17 ps, 169.55 and 170.41 ps and 112.24 and 112.31 ps (0.17, 0.51 and 0.06%), transistors first. The file differs from the fresh sweep by 0.017, 0.020 and 0.019% of full scale, and C_comp is 260.9, 287.8 and 246.9 fF for the driver and 216.7, 219.3 and 214.2 fF for the receive pad at tt, ss and ff.
 
-**73.** The full ``.ci/run`` on a clean clone of commit 584ad4f, with shared/ beside it and a HOME of its own, on this machine: 22.9 minutes (1376 s) of wall time and 153 CPU minutes (9065 s user, 87 s system). SIGNOFF OPEN for pitar, every failed item on the pending list (the seven flow rows, which have no bench yet, and ``clock_supply_sensitivity`` at ss, 3.48 ps/mV at code 31), and SIGNOFF PASS for the delay line's own configuration (the drawn row at 1176.3 ps on Magic's netlist at ff, and both faults caught); 526 tests passed and all three planted faults of ``signoff/pitar.toml`` were caught, the new one by ``model_code_step`` with 36.29 ps at ss. Every figure of the lane bench is the same as in run 70, and every IBIS figure the same as in run 72. The neighbour pulses differ from the channel model's by 1.8, 1.8 and 3.8% at tt, ss and ff. On the model the worst margin of 18 lanes is 0.687, 0.629 and 0.709 UI, the cold wake takes 30.4 us at every corner, and the quick retrain takes 9.1 us at tt and 33.1 and 32.9 us at ss and ff, where 2 and 1 lanes fell back to a full scan, so the stretch row is missed there. The split supplies leave 492 and 365, 446 and 324, and 511 and 424 mV. The slicer, deserialiser, clk_rx, TX and delay-line figures equal run 68's. The figures of the results table (PITAR, Results) come from this run, except where a row names another.
+**73.** The full ``.ci/run`` on a clean clone of commit 584ad4f, with shared/ beside it and an empty HOME, on this machine with no other simulation running: 22.9 minutes (1376 s) of wall time and 153 CPU minutes (9065 s user, 87 s system). SIGNOFF OPEN for pitar, every failed item on the pending list (the seven flow rows, which have no bench yet, and ``clock_supply_sensitivity`` at ss, 3.48 ps/mV at code 31), and SIGNOFF PASS for the delay line's own configuration (the drawn row at 1176.3 ps on Magic's netlist at ff, and both faults caught); 526 tests passed and all three planted faults of ``signoff/pitar.toml`` were caught, the new one by ``model_code_step`` with 36.29 ps at ss. Every figure of the lane bench is the same as in run 70, and every IBIS figure the same as in run 72. The neighbour pulses differ from the channel model's by 1.8, 1.8 and 3.8% at tt, ss and ff. On the model the worst margin of 18 lanes is 0.687, 0.629 and 0.709 UI, the cold wake takes 30.4 us at every corner, and the quick retrain takes 9.1 us at tt and 33.1 and 32.9 us at ss and ff, where 2 and 1 lanes fell back to a full scan, so the stretch row is missed there. The split supplies leave 492 and 365, 446 and 324, and 511 and 424 mV. The slicer, deserialiser, clk_rx, TX and delay-line figures equal run 68's. The figures of the results table (PITAR, Results) come from this run, except where a row names another.
 
 CI time
 -------
@@ -317,7 +317,7 @@ The deserialiser misses two 5 mV bits at ss and -40 C, which the design notes fo
 Quick retrain
 -------------
 
-In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane. In run 65 one lane fell back at ss (32.9 us), and in run 68 the retrain meets the row at every corner with no fallback (9.1 us). In run 73, with the trained codes moved to the first of equal runs (design notes, Trained codes moved by equal runs), 2 lanes fell back at ss (33.1 us) and 1 at ff (32.9 us), while tt meets the row (9.1 us). The row's figure moves with the lanes' jitter draws and trained codes from run to run, and the fallbacks' lanes are still not traced.
+In run 61 the quick retrain meets its 10 us stretch row at ss and ff (9.1 us), and at tt one lane of 18 falls back to a full scan (32.7 us). In run 51 it was the other way round (9.1 us at tt, 32.7 and 32.9 us at ss and ff), and in run 31 the fallback came at every corner. In the earlier runs the lane's passing run touched code 0 after the drift, which the architecture's edge rule does not use. The fallbacks of runs 31, 40, 51 and 61 were not traced to their lane. In run 65 one lane fell back at ss (32.9 us), and in run 68 the retrain meets the row at every corner with no fallback (9.1 us). In run 73, with the trained codes moved to the first of equal runs (design notes, Trained codes moved by equal runs), 2 lanes fell back at ss (33.1 us) and 1 at ff (32.9 us), while tt meets the row (9.1 us). Read from the wake's own record, each lane that fell back had been trained on a run of codes near an end of the range (at ss lane 14 on 2 to 25 and lane 8 on 101 to 124, at ff lane 16 on 2 to 48), so that the drifted eye touched code 0 or 127. The row's figure moves with the lanes' jitter draws and trained codes from run to run.
 
 Commands
 --------
