@@ -233,11 +233,15 @@ def parse_geometry(text, source="geometry"):
     return geometry
 
 
-def read_geometry(path):
+def _read(path, what, parse):
     path = Path(path)
     if not path.is_file():
-        raise SupplyGridError(f"missing geometry {path}")
-    return parse_geometry(path.read_text(), str(path))
+        raise SupplyGridError(f"missing {what} {path}")
+    return parse(path.read_text(), str(path))
+
+
+def read_geometry(path):
+    return _read(path, "geometry", parse_geometry)
 
 
 # currents
@@ -263,10 +267,7 @@ def parse_currents(text, source="currents"):
 
 
 def read_currents(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SupplyGridError(f"missing currents {path}")
-    return parse_currents(path.read_text(), str(path))
+    return _read(path, "currents", parse_currents)
 
 
 def write_currents(path, currents, heading=""):
