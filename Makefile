@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel ibis plots clean
+.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel ibis plots flow flow-top clean
 
 all: netlists layout lint
 
@@ -163,6 +163,17 @@ plots: channel layout
 	python3 -m pitar.channel plot doc/img/channel_loss.png
 	$(PYTHON_EXE) -m pitar.layout_plot build/layout/dcdl.gds doc/img/dcdl_layout.png
 	python3 -m pitar.plots $(FROM) --run $(RUN) --out doc/img
+
+# The logic's four hardened blocks through the kit's stock OpenROAD flow, side by side, each in
+# build/flow/BLOCK with its log, then each block's slack at both corners. FLOW_JOBS caps the number
+# of blocks run at once.
+FLOW_BLOCKS := rx_common rx_slice tx_common tx_slice
+flow:
+	flow/flow.sh $(FLOW_BLOCKS)
+
+# the whole RX logic as one block, about 55,000 instances, which does not route in CI's time
+flow-top:
+	flow/flow.sh rx_top
 
 clean:
 	rm -rf build

@@ -685,7 +685,8 @@ def module_figures(parameters, code, setting, run_dir):
     folder.mkdir(parents=True, exist_ok=True)
     with stdout_to(folder / "wake_stdout.log"):
         wake = wake_figures(parameters, setting.seed, folder)
-    figures = {name: wake[name] for name in ("wake_time_us", "retrain_time_us", "margin_ui", "retrain_fallbacks")}
+    figures = {name: wake[name] for name in ("wake_time_us", "retrain_time_us", "margin_ui", "retrain_fallbacks",
+                                             "retrain_pitch_moves", "near_zero_left_edge")}
     for case, margin in split_supply_margins(parameters, code, setting.vdd).items():
         figures[f"split_{case}_mv"] = margin.margin_v * 1e3
     return figures

@@ -262,14 +262,17 @@ def energy_per_bit(t, currents_by_supply, volts, t_start, t_stop, bits):
 
 
 def edges(passing):
-    """Largest passing run of codes whose two edges lie inside the range.
+    """Longest passing run of codes whose two edges lie inside the range, as the phase scan keeps it.
 
-    A run that touches the first or the last code is not used, and of runs
-    of equal length the lower wins. Returns (left, right, centre) with the
-    centre rounded down, or None when no run qualifies.
+    A run that touches the first or the last code is not used. Of runs of equal
+    length the one whose centre lies nearest the middle of the range wins, and of
+    two equally near the lower. Returns (left, right, centre) with the centre
+    rounded down, or None when no run qualifies.
     """
     passing = _bit_vector("passing", passing, minimum=3).astype(bool)
+    middle_twice = passing.size - 1
     best = None
+    best_key = None
     code = 0
     while code < passing.size:
         if not passing[code]:
@@ -282,8 +285,10 @@ def edges(passing):
         code += 1
         if left == 0 or right == passing.size - 1:
             continue
-        if best is None or right - left > best[1] - best[0]:
-            best = (left, right)
+        # longer first, then nearer the middle; runs come in rising order, so a tie keeps the lower
+        key = (-(right - left), abs(left + right - middle_twice))
+        if best is None or key < best_key:
+            best, best_key = (left, right), key
     if best is None:
         return None
     return best[0], best[1], (best[0] + best[1]) // 2

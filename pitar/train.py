@@ -27,8 +27,9 @@ STEP_WORDS = 24
 WORD_PERIOD_NS = 8
 PRBS_PERIOD = 127
 
-# The FIFO holds its output after a clear until it is half full and the
-# pointer has crossed into the word clock, about six words.
+# The FIFO holds its output after a clear until it is half full and the pointer has
+# crossed into the word clock. Its first word comes 5 or 6 words after the clear's word,
+# so the bench takes the later.
 FIFO_FILL_WORDS = 6
 
 MODEL_VARIABLE = "PITAR_LANE_MODEL"
@@ -47,12 +48,13 @@ def _received(lane, code, n_bits, start_bit):
     return bits.astype(np.int64)
 
 
-async def run_scan(dut, lane, first_bit=0, fifo_fault=None):
+async def run_scan(dut, lane, first_bit=0, fifo_fault=None, fill_words=None):
     """Reset scan_top, start one scan and feed it the lane's words until done.
 
     The TX stream runs on from first_bit, one word a clock, whatever the code.
     fifo_fault, if given, tells whether the FIFO overflows at a code, which
-    raises the FIFO's sticky flag until the next clear.
+    raises the FIFO's sticky flag until the next clear. fill_words, if given,
+    gives the invalid words after each clear at a code in place of FIFO_FILL_WORDS.
     """
     Clock(dut.clk, WORD_PERIOD_NS, unit="ns").start()
 
@@ -95,7 +97,7 @@ async def run_scan(dut, lane, first_bit=0, fifo_fault=None):
 
         clear = bool(dut.clear.value)
         if clear:
-            hold = FIFO_FILL_WORDS
+            hold = fill_words(code) if fill_words else FIFO_FILL_WORDS
         dut.valid.value = 0 if hold else 1
         hold = max(hold - 1, 0)
 
@@ -114,6 +116,7 @@ async def run_scan(dut, lane, first_bit=0, fifo_fault=None):
         "left": int(dut.left.value),
         "right": int(dut.right.value),
         "bad": bool(dut.bad.value),
+        "pitch": int(dut.pitch.value),
         "errors": [errors[code] for code in range(CODES)],
         "first_bit": first_bit,
     }

@@ -2,7 +2,9 @@
 // Every bit is predicted from the seven received before it (b[n] = b[n-7] ^ b[n-6]),
 // so the checker needs no seed and no word alignment. A mismatch costs three
 // errors for one flipped bit, because that bit also feeds two later predictions.
-// Note that an all-zero stream predicts itself and counts no errors.
+// It also counts the fully checked words (every bit predicted from seven received ones),
+// so a window with missing words cannot pass on a zero error count. Note that an
+// all-zero stream predicts itself and counts no errors.
 module pitar_prbs7_check #(
   parameter int ERROR_WIDTH = 16
 ) (
@@ -14,7 +16,9 @@ module pitar_prbs7_check #(
   input  logic                   enable,
   // bit 0 is the earliest bit on the wire
   input  logic [15:0]            data,
-  output logic [ERROR_WIDTH-1:0] errors
+  output logic [ERROR_WIDTH-1:0] errors,
+  // words counted while enable is high whose every bit was checked, saturating
+  output logic [7:0]             checked
 );
 
   // last seven bits, bit 0 the oldest
@@ -47,15 +51,19 @@ module pitar_prbs7_check #(
       history <= '0;
       primed  <= 1'b0;
       errors  <= '0;
+      checked <= '0;
     end else if (clear) begin
       history <= '0;
       primed  <= 1'b0;
       errors  <= '0;
+      checked <= '0;
     end else if (valid) begin
       history <= data[15:9];
       primed  <= 1'b1;
       if (enable)
         errors <= total[ERROR_WIDTH] ? '1 : total[ERROR_WIDTH-1:0];
+      if (enable && primed && checked != '1)
+        checked <= checked + 8'd1;
     end
   end
 

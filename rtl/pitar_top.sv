@@ -1,7 +1,8 @@
 // Both dies' logic connected back to back through the sideband wires, for the training
-// flow, the logic bench and the stock OpenROAD flow. The forwarded clock and the lanes'
-// analog path stay outside: the TX bytes leave here and the RX bytes, byte clocks and
-// div8 come back in.
+// flow, the logic bench and the module-level flow. The forwarded clock and the lanes'
+// analog path stay outside: the TX bytes and the delay lines' selects leave here, and
+// the RX bytes, byte clocks and div8 come back in. Lane i's delay line takes
+// sel[i*4 +: 4] and fine[i*7 +: 7].
 module pitar_top (
   // TX die
   input  logic         tx_clk_word,
@@ -23,7 +24,8 @@ module pitar_top (
   input  logic         div8,
   input  logic [17:0]  clkw,
   input  logic [143:0] rx_byte_in,
-  output logic [125:0] code,
+  output logic [71:0]  sel,
+  output logic [125:0] fine,
   output logic         en,
   output logic         lane_rstb,
   output logic         detect_rstb,
@@ -69,7 +71,8 @@ module pitar_top (
     .div8         (div8),
     .clkw         (clkw),
     .byte_in      (rx_byte_in),
-    .code         (code),
+    .sel          (sel),
+    .fine         (fine),
     .en           (en),
     .lane_rstb    (lane_rstb),
     .detect_rstb  (detect_rstb),

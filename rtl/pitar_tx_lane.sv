@@ -13,7 +13,9 @@ module pitar_tx_lane #(
 ) (
   input  logic        clk_word,
   input  logic        clk_byte,
+  // reset released on clk_word and on clk_byte
   input  logic        rstb,
+  input  logic        byte_rstb,
   input  logic [2:0]  pattern,
   input  logic [15:0] data,
   input  logic        prbs_load,
@@ -102,8 +104,8 @@ module pitar_tx_lane #(
   // edge is a hold check against clk_word's flops, which the clock tree must meet.
   assign low_next = toggle ^ toggle_seen;
 
-  always_ff @(posedge clk_byte or negedge rstb) begin
-    if (!rstb) begin
+  always_ff @(posedge clk_byte or negedge byte_rstb) begin
+    if (!byte_rstb) begin
       toggle_seen <= 1'b0;
       high_byte   <= '0;
       byte_out    <= '0;

@@ -4,7 +4,8 @@
 // sends the bad-lane mask, applies the lane map and waits for word alignment. Idle
 // squelches the clock and holds the dividers in reset but keeps codes, edges and the
 // map, so the next wake is a quick retrain. Every wait has a time-out into an error
-// state whose cause stays readable.
+// state whose cause stays readable, and a forwarded clock lost after detection ends
+// every state in that error.
 module pitar_wake_rx #(
   parameter int LANES          = 18,
   // clock-present count, in word clocks
@@ -15,27 +16,40 @@ module pitar_wake_rx #(
   parameter int RESET_DELAY    = 16,
   parameter int COLD_SETTLE    = 230,
   parameter int QUICK_SETTLE   = 16,
-  parameter int SCAN_TIMEOUT   = 4000,
   parameter int ALIGN_TIMEOUT  = 500,
   // off time after an error or an aborted wake, longer than two sideband frames
-  parameter int QUIET_WORDS    = 512
+  parameter int QUIET_WORDS    = 512,
+  // The slices sit behind port registers: one out of this block, one into the slice,
+  // one out of it and one back in. Starts wait until no lane has been busy for longer
+  // than that round trip, the slice's start-to-busy cycle and its toggle's lag behind
+  // busy.
+  parameter int PORT_ROUND_TRIP  = 4,
+  parameter int BUSY_QUIET_WORDS = 8,
+  // words the slice's longest scan takes beyond its codes
+  parameter int SLICE_OVERHEAD   = 16
 ) (
   input  logic             clk,
   input  logic             rstb,
   input  logic             link_enable,
 
-  // forwarded clock divided by 8, asynchronous to clk
+  // forwarded clock divided by 8, asynchronous to clk, with its own reset release
   input  logic             div8,
+  input  logic             div8_rstb,
   output logic             detect_rstb,
   output logic             clock_enable,
   output logic             lane_rstb,
   output logic [7:0]       clock_count,
 
-  // phase scans
+  // phase scans; each lane's done toggle flips once a scan, retrain or forced code ends
   output logic [LANES-1:0] scan_start,
   output logic [LANES-1:0] scan_retrain,
   input  logic [LANES-1:0] scan_busy,
+  input  logic [LANES-1:0] done_toggle,
   input  logic [LANES-1:0] lane_bad,
+  output logic [LANES-1:0] lane_finished,
+  input  logic [7:0]       settle_words,
+  input  logic [7:0]       window_words,
+  input  logic [3:0]       track_width,
 
   // lane map
   input  logic             force_mask_enable,
@@ -75,6 +89,15 @@ module pitar_wake_rx #(
   localparam logic [3:0] CAUSE_PEER          = 4'd6;
   localparam logic [3:0] CAUSE_CLOCK_LOST    = 4'd7;
 
+  // The longest legal scan is a retrain that tracks both edges, moves one pitch over
+  // and tracks again (four windows of 2 x track + 1 codes), then falls back to a full
+  // scan of 128 codes, each code settle + window words. The timer is as wide as that
+  // scan at the largest register values (settle 255, window 255, track 15), so no
+  // register set can overflow it.
+  localparam int SCAN_OVERHEAD = SLICE_OVERHEAD + PORT_ROUND_TRIP;
+  localparam int LONGEST_SCAN  = (128 + 4 * (2 * 15 + 1)) * (255 + 255) + SCAN_OVERHEAD;
+  localparam int TIMER_BITS    = $clog2(LONGEST_SCAN + 1);
+
   typedef enum logic [3:0] {
     OFF    = 4'd0,
     DETECT = 4'd1,
@@ -88,19 +111,37 @@ module pitar_wake_rx #(
     ERROR  = 4'd9
   } state_t;
 
-  state_t      state;
-  logic [15:0] timer;
-  logic        kept;
-  logic        report;
-  logic [15:0] quiet;
-  logic        waking;
-  logic        peer_error;
-  logic        unused_payload;
+  state_t                state;
+  logic [TIMER_BITS-1:0] timer;
+  logic [TIMER_BITS-1:0] scan_timeout;
+  logic                  kept;
+  logic                  report;
+  logic [15:0]           quiet;
+  logic                  waking;
+  logic                  detected;
+  logic                  peer_error;
+  logic                  unused_payload;
 
   assign waking = (state != OFF) && (state != IDLE) && (state != ERROR) && (state != DATA);
+  assign detected = (state == ENABLE) || (state == SETTLE) || (state == SCAN) || (state == MASK)
+                 || (state == ALIGN) || (state == DATA);
   assign peer_error = message && (message_type == MESSAGE_STATE)
                    && (message_payload[7:4] != CAUSE_NONE) && (waking || state == DATA);
   assign unused_payload = ^{message_payload[17:8], message_payload[3:0]};
+
+  // scan time-out, (128 + 4 x (2 x track + 1)) x (settle + window) + overhead
+  logic [7:0] scan_codes;
+  logic [8:0] code_words;
+
+  assign scan_codes = 8'd132 + {1'b0, track_width, 3'b000};
+  assign code_words = {1'b0, settle_words} + {1'b0, window_words};
+
+  always_ff @(posedge clk or negedge rstb) begin
+    if (!rstb)
+      scan_timeout <= '0;
+    else
+      scan_timeout <= TIMER_BITS'(scan_codes) * TIMER_BITS'(code_words) + TIMER_BITS'(SCAN_OVERHEAD);
+  end
 
   // clock-present count
 
@@ -129,8 +170,8 @@ module pitar_wake_rx #(
     return binary;
   endfunction
 
-  always_ff @(posedge div8 or negedge rstb) begin
-    if (!rstb)
+  always_ff @(posedge div8 or negedge div8_rstb) begin
+    if (!div8_rstb)
       div_gray <= '0;
     else
       div_gray <= (gray_to_binary(div_gray) + 4'd1) ^ ((gray_to_binary(div_gray) + 4'd1) >> 1);
@@ -172,8 +213,31 @@ module pitar_wake_rx #(
     end
   end
 
+  // scan handshake
+
+  // A lane has finished when its done toggle differs from its value when the start
+  // went out. Busy only tells that no old scan can still toggle: the start waits
+  // until no lane has been busy for BUSY_QUIET_WORDS.
+  logic [LANES-1:0] started;
+  logic [LANES-1:0] toggle_at_start;
+  logic [LANES-1:0] finished;
+  logic [7:0]       busy_quiet;
+  logic             lanes_quiet;
+
+  assign finished      = (done_toggle ^ toggle_at_start) & started;
+  assign lanes_quiet   = (busy_quiet >= 8'(BUSY_QUIET_WORDS));
+  assign lane_finished = finished;
+
+  always_ff @(posedge clk or negedge rstb) begin
+    if (!rstb)
+      busy_quiet <= '0;
+    else if (scan_busy != '0 || scan_start != '0 || scan_retrain != '0)
+      busy_quiet <= '0;
+    else if (!lanes_quiet)
+      busy_quiet <= busy_quiet + 8'd1;
+  end
+
   // sequence
-  logic             scanning;
   logic             aligning;
   logic [LANES-1:0] next_mask;
 
@@ -186,25 +250,26 @@ module pitar_wake_rx #(
 
   always_ff @(posedge clk or negedge rstb) begin
     if (!rstb) begin
-      state        <= OFF;
-      timer        <= '0;
-      quiet        <= '0;
-      kept         <= 1'b0;
-      retraining   <= 1'b0;
-      report       <= 1'b0;
-      lane_rstb    <= 1'b0;
-      scan_start   <= '0;
-      scan_retrain <= '0;
-      scanning     <= 1'b0;
-      aligning     <= 1'b0;
-      mask         <= '0;
-      align_start  <= 1'b0;
-      error_cause  <= CAUSE_NONE;
-      send         <= 1'b0;
-      send_type    <= '0;
-      send_payload <= '0;
+      state           <= OFF;
+      timer           <= '0;
+      quiet           <= '0;
+      kept            <= 1'b0;
+      retraining      <= 1'b0;
+      report          <= 1'b0;
+      lane_rstb       <= 1'b0;
+      scan_start      <= '0;
+      scan_retrain    <= '0;
+      started         <= '0;
+      toggle_at_start <= '0;
+      aligning        <= 1'b0;
+      mask            <= '0;
+      align_start     <= 1'b0;
+      error_cause     <= CAUSE_NONE;
+      send            <= 1'b0;
+      send_type       <= '0;
+      send_payload    <= '0;
     end else begin
-      timer        <= timer + 16'd1;
+      timer        <= timer + 1'b1;
       quiet        <= (quiet == '0) ? quiet : quiet - 16'd1;
       scan_start   <= '0;
       scan_retrain <= '0;
@@ -226,7 +291,7 @@ module pitar_wake_rx #(
           if (clock_steady) begin
             state <= ENABLE;
             timer <= '0;
-          end else if (timer == 16'(DETECT_TIMEOUT)) begin
+          end else if (timer == TIMER_BITS'(DETECT_TIMEOUT)) begin
             state       <= ERROR;
             error_cause <= CAUSE_CLOCK_TIMEOUT;
             report      <= 1'b1;
@@ -234,26 +299,29 @@ module pitar_wake_rx #(
         end
 
         ENABLE: begin
-          if (timer == 16'(RESET_DELAY)) begin
+          if (timer == TIMER_BITS'(RESET_DELAY)) begin
             state     <= SETTLE;
             timer     <= '0;
             lane_rstb <= 1'b1;
           end
         end
 
-        // A scan left running by an aborted wake would ignore the start, so it
-        // must finish first.
+        // A scan left running by an aborted wake would ignore the start and could
+        // toggle into the new wait, so it must have ended first.
         SETTLE: begin
-          if (timer >= 16'(retraining ? QUICK_SETTLE : COLD_SETTLE) && scan_busy == '0) begin
-            state    <= SCAN;
-            timer    <= '0;
-            scanning <= 1'b0;
+          if (timer >= TIMER_BITS'(retraining ? QUICK_SETTLE : COLD_SETTLE) && lanes_quiet) begin
+            state           <= SCAN;
+            timer           <= '0;
+            toggle_at_start <= done_toggle;
             // lanes already steered out keep their verdict in a quick retrain
-            if (retraining)
+            if (retraining) begin
               scan_retrain <= ~lane_bad;
-            else
+              started      <= ~lane_bad;
+            end else begin
               scan_start <= '1;
-          end else if (timer == 16'(SCAN_TIMEOUT)) begin
+              started    <= '1;
+            end
+          end else if (timer == scan_timeout) begin
             state       <= ERROR;
             error_cause <= CAUSE_SCAN_TIMEOUT;
             report      <= 1'b1;
@@ -261,13 +329,11 @@ module pitar_wake_rx #(
         end
 
         SCAN: begin
-          // busy rises the cycle after the start pulse
-          scanning <= 1'b1;
-          if (scanning && scan_busy == '0) begin
+          if (finished == started) begin
             state <= MASK;
             timer <= '0;
             mask  <= next_mask;
-          end else if (timer == 16'(SCAN_TIMEOUT)) begin
+          end else if (timer == scan_timeout) begin
             state       <= ERROR;
             error_cause <= CAUSE_SCAN_TIMEOUT;
             report      <= 1'b1;
@@ -288,7 +354,7 @@ module pitar_wake_rx #(
               align_start <= 1'b1;
               aligning    <= 1'b0;
             end
-          end else if (timer == 16'(ALIGN_TIMEOUT)) begin
+          end else if (timer == TIMER_BITS'(ALIGN_TIMEOUT)) begin
             state       <= ERROR;
             error_cause <= CAUSE_ALIGN_TIMEOUT;
             report      <= 1'b1;
@@ -305,7 +371,7 @@ module pitar_wake_rx #(
             state  <= DATA;
             kept   <= 1'b1;
             report <= 1'b1;
-          end else if ((aligning && align_error) || timer == 16'(ALIGN_TIMEOUT)) begin
+          end else if ((aligning && align_error) || timer == TIMER_BITS'(ALIGN_TIMEOUT)) begin
             state       <= ERROR;
             error_cause <= CAUSE_ALIGN_TIMEOUT;
             report      <= 1'b1;
@@ -316,10 +382,6 @@ module pitar_wake_rx #(
           if (!link_enable) begin
             state     <= IDLE;
             lane_rstb <= 1'b0;
-          end else if (clock_lost) begin
-            state       <= ERROR;
-            error_cause <= CAUSE_CLOCK_LOST;
-            report      <= 1'b1;
           end
         end
 
@@ -334,6 +396,16 @@ module pitar_wake_rx #(
 
         default: state <= OFF;
       endcase
+
+      // A clock lost after detection wins over whatever the state waits for, since
+      // the scans, the map and the aligner would all fail on it. A dropped enable
+      // stops the clock on purpose and is handled below.
+      if (detected && link_enable && clock_lost) begin
+        state       <= ERROR;
+        error_cause <= CAUSE_CLOCK_LOST;
+        report      <= 1'b1;
+        lane_rstb   <= 1'b0;
+      end
 
       // an error reported by the TX die ends any wake, and so does a dropped enable
       if (peer_error) begin

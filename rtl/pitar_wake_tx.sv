@@ -7,7 +7,11 @@
 module pitar_wake_tx #(
   parameter int LANES         = 18,
   parameter int CLOCK_WORDS   = 16,
-  parameter int MASK_TIMEOUT  = 7500,
+  // The RX die may first wait for a scan left by an aborted wake and then scan at
+  // the largest legal registers itself, each up to 252 codes of 510 words, and it
+  // reports its own failures over the sideband. The mask wait outlasts both scans
+  // with room for detection and the frame.
+  parameter int MASK_TIMEOUT  = 2 * ((128 + 4 * (2 * 15 + 1)) * (255 + 255) + 64) + 2048,
   parameter int FRAMING_WORDS = 128,
   // off time after an error or an aborted wake, longer than two sideband frames
   parameter int QUIET_WORDS   = 512
@@ -63,8 +67,10 @@ module pitar_wake_tx #(
     ERROR   = 4'd7
   } state_t;
 
-  state_t      state;
-  logic [15:0] timer;
+  localparam int TIMER_BITS = $clog2(MASK_TIMEOUT + 1);
+
+  state_t                state;
+  logic [TIMER_BITS-1:0] timer;
   logic        report;
   logic [15:0] quiet;
   logic        waking;
@@ -105,7 +111,7 @@ module pitar_wake_tx #(
       send_type    <= '0;
       send_payload <= '0;
     end else begin
-      timer     <= timer + 16'd1;
+      timer     <= timer + 1'b1;
       quiet     <= (quiet == '0) ? quiet : quiet - 16'd1;
       prbs_load <= 1'b0;
       send      <= 1'b0;
@@ -120,7 +126,7 @@ module pitar_wake_tx #(
         end
 
         CLOCK: begin
-          if (timer == 16'(CLOCK_WORDS)) begin
+          if (timer == TIMER_BITS'(CLOCK_WORDS)) begin
             state     <= PRBS;
             timer     <= '0;
             prbs_load <= 1'b1;
@@ -131,7 +137,7 @@ module pitar_wake_tx #(
           if (mask_message) begin
             state <= APPLY;
             mask  <= message_payload[LANES-1:0];
-          end else if (timer == 16'(MASK_TIMEOUT)) begin
+          end else if (timer == TIMER_BITS'(MASK_TIMEOUT)) begin
             state       <= ERROR;
             error_cause <= CAUSE_MASK_TIMEOUT;
             report      <= 1'b1;
@@ -150,7 +156,7 @@ module pitar_wake_tx #(
         end
 
         FRAMING: begin
-          if (timer == 16'(FRAMING_WORDS - 1))
+          if (timer == TIMER_BITS'(FRAMING_WORDS - 1))
             state <= DATA;
         end
 

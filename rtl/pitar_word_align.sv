@@ -1,9 +1,11 @@
 // Word alignment of the logical lanes on the framing sequence. After start each lane
 // searches the 16 bit offsets across its last two words for the marker, and locks when
 // the marker comes back at the same offset four words later, after at least four words
-// without one. Each lane's words are then rotated to that offset and delayed by whole
-// words so that all lanes' markers leave together; a lane that does not lock within the
-// time-out, or a spread of more than MAX_SKEW words, ends in error.
+// without one. The lanes' arrivals meet in a registered tree of latest and earliest,
+// and the decision waits for the tree's latency after the last lane locked. Each lane's
+// words are then rotated to that offset and delayed by whole words so that all lanes'
+// markers leave together; a lane that does not lock within the time-out, or a spread of
+// more than MAX_SKEW words, ends in error.
 //
 // Start must come at least four words before the framing sequence reaches any lane,
 // while the lanes still carry PRBS7 or idle words. The sequence repeats every four words,
@@ -31,6 +33,13 @@ module pitar_word_align #(
   localparam logic [COUNT_BITS-1:0] TIMEOUT = COUNT_BITS'(TIMEOUT_WORDS);
   localparam logic [COUNT_BITS-1:0] REPEAT  = COUNT_BITS'(4);
   localparam logic [COUNT_BITS-1:0] SPREAD  = COUNT_BITS'(MAX_SKEW);
+
+  // arrival tree, one register level per halving
+  localparam int TREE_LEVELS = (LANES > 1) ? $clog2(LANES) : 1;
+  localparam int TREE_LEAVES = 1 << TREE_LEVELS;
+  localparam int TREE_NODES  = TREE_LEAVES - 1;
+  localparam int WAIT_BITS   = $clog2(TREE_LEVELS + 1);
+  localparam logic [WAIT_BITS-1:0] TREE_LATENCY = WAIT_BITS'(TREE_LEVELS);
 
   typedef enum logic [1:0] {
     IDLE,
@@ -66,8 +75,12 @@ module pitar_word_align #(
   logic [LANES-1:0]      lane_valid;
 
   // alignment result
+  logic [COUNT_BITS-1:0] latest_node  [TREE_NODES];
+  logic [COUNT_BITS-1:0] earliest_node[TREE_NODES];
   logic [COUNT_BITS-1:0] latest;
   logic [COUNT_BITS-1:0] earliest;
+  logic [WAIT_BITS-1:0]  tree_wait;
+  logic                  decide;
 
   assign done  = (state == ALIGNED);
   assign error = (state == FAILED);
@@ -88,30 +101,55 @@ module pitar_word_align #(
     end
   end
 
-  always_comb begin
-    latest   = '0;
-    earliest = '1;
-    for (int lane = 0; lane < LANES; lane++) begin
-      if (arrival[lane] > latest)
-        latest = arrival[lane];
-      if (arrival[lane] < earliest)
-        earliest = arrival[lane];
+  // Node n takes nodes 2n+1 and 2n+2; the leaves are the arrivals, with the last lane
+  // repeated where the tree is wider than the lanes.
+  function automatic logic [COUNT_BITS-1:0] child(input int index, input logic is_latest);
+    int leaf;
+    leaf = index - TREE_NODES;
+    if (index < TREE_NODES)
+      return is_latest ? latest_node[index] : earliest_node[index];
+    else
+      return arrival[(leaf < LANES) ? leaf : LANES - 1];
+  endfunction
+
+  always_ff @(posedge clk_word or negedge rstb) begin
+    if (!rstb) begin
+      for (int node = 0; node < TREE_NODES; node++) begin
+        latest_node[node]   <= '0;
+        earliest_node[node] <= '0;
+      end
+    end else begin
+      for (int node = 0; node < TREE_NODES; node++) begin
+        latest_node[node]   <= (child(2 * node + 1, 1'b1) > child(2 * node + 2, 1'b1))
+                               ? child(2 * node + 1, 1'b1) : child(2 * node + 2, 1'b1);
+        earliest_node[node] <= (child(2 * node + 1, 1'b0) < child(2 * node + 2, 1'b0))
+                               ? child(2 * node + 1, 1'b0) : child(2 * node + 2, 1'b0);
+      end
     end
   end
 
+  assign latest   = latest_node[0];
+  assign earliest = earliest_node[0];
+
   // control
+  assign decide = (state == SEARCH) && &locked && (tree_wait == TREE_LATENCY);
+
   always_ff @(posedge clk_word or negedge rstb) begin
     if (!rstb) begin
-      state <= IDLE;
-      count <= '0;
+      state     <= IDLE;
+      count     <= '0;
+      tree_wait <= '0;
     end else if (start) begin
-      state <= SEARCH;
-      count <= '0;
+      state     <= SEARCH;
+      count     <= '0;
+      tree_wait <= '0;
     end else if (state == SEARCH) begin
-      if (&locked && latest - earliest > SPREAD)
+      if (decide && latest - earliest > SPREAD)
         state <= FAILED;
-      else if (&locked)
+      else if (decide)
         state <= ALIGNED;
+      else if (&locked)
+        tree_wait <= tree_wait + 1'b1;
       else if (count == TIMEOUT)
         state <= FAILED;
       else
@@ -145,6 +183,7 @@ module pitar_word_align #(
           quiet[lane]     <= '0;
           candidate[lane] <= 1'b0;
           locked[lane]    <= 1'b0;
+          arrival[lane]   <= '0;
         end else if (state == SEARCH && !locked[lane]) begin
           if (!window_valid[lane]) begin
             quiet[lane]     <= '0;
@@ -166,7 +205,7 @@ module pitar_word_align #(
           end
         end
 
-        if (state == SEARCH && &locked)
+        if (decide)
           delay[lane] <= SKEW_BITS'(latest - arrival[lane]);
       end
     end

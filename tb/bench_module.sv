@@ -28,7 +28,9 @@ module bench_module #(
   output logic         tx_link_up,
   output logic [17:0]  tx_mask,
 
-  output logic [125:0] code,
+  // lane i's delay line selects at [i*4 +: 4] and [i*7 +: 7]
+  output logic [71:0]  sel,
+  output logic [125:0] fine,
   output logic         en,
   output logic         lane_rstb,
   output logic         detect_rstb,
@@ -109,7 +111,8 @@ module bench_module #(
     .div8              (div8),
     .clkw              ({18{clkw}}),
     .rx_byte_in        (rx_byte_in),
-    .code              (code),
+    .sel               (sel),
+    .fine              (fine),
     .en                (en),
     .lane_rstb         (lane_rstb),
     .detect_rstb       (detect_rstb),

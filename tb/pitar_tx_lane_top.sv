@@ -1,7 +1,9 @@
-// One TX lane with its word clock divided from the byte clock, as the TX divider does
+// One TX lane, or the TX slice around it, with its word clock divided from the byte clock as the TX divider does
 `timescale 1ns / 1ps
 
-module pitar_tx_lane_top (
+module pitar_tx_lane_top #(
+  parameter bit SLICE = 1'b0
+) (
   input  logic        clk_byte,
   input  logic        rstb,
   input  logic [2:0]  pattern,
@@ -17,15 +19,29 @@ module pitar_tx_lane_top (
   always @(posedge clk_byte)
     clk_word <= !clk_word;
 
-  pitar_tx_lane lane (
-    .clk_word  (clk_word),
-    .clk_byte  (clk_byte),
-    .rstb      (rstb),
-    .pattern   (pattern),
-    .data      (data),
-    .prbs_load (prbs_load),
-    .prbs_seed (prbs_seed),
-    .byte_out  (byte_out)
-  );
+  if (SLICE) begin : hardened
+    pitar_tx_slice slice (
+      .clk_word  (clk_word),
+      .clk_byte  (clk_byte),
+      .rstb      (rstb),
+      .pattern   (pattern),
+      .data      (data),
+      .prbs_load (prbs_load),
+      .prbs_seed (prbs_seed),
+      .byte_out  (byte_out)
+    );
+  end else begin : bare
+    pitar_tx_lane lane (
+      .clk_word  (clk_word),
+      .clk_byte  (clk_byte),
+      .rstb      (rstb),
+      .byte_rstb (rstb),
+      .pattern   (pattern),
+      .data      (data),
+      .prbs_load (prbs_load),
+      .prbs_seed (prbs_seed),
+      .byte_out  (byte_out)
+    );
+  end
 
 endmodule

@@ -17,6 +17,8 @@ module retrain_top (
   output logic        done,
   output logic        bad,
   output logic        fallback,
+  output logic        pitch_moved,
+  output logic [6:0]  pitch,
   output logic [6:0]  left,
   output logic [6:0]  right,
   output logic        result_valid,
@@ -26,36 +28,45 @@ module retrain_top (
 
   logic        window;
   logic [15:0] errors;
+  logic [7:0]  checked;
 
   pitar_prbs7_check prbs_check (
-    .clk    (clk),
-    .rstb   (rstb),
-    .clear  (clear),
-    .valid  (valid),
-    .enable (window),
-    .data   (data),
-    .errors (errors)
+    .clk     (clk),
+    .rstb    (rstb),
+    .clear   (clear),
+    .valid   (valid),
+    .enable  (window),
+    .data    (data),
+    .errors  (errors),
+    .checked (checked)
   );
 
   pitar_phase_scan scan (
     .clk           (clk),
     .rstb          (rstb),
     .start         (start),
-    .errors        (errors),
-    .fifo_error    (fifo_error),
     .retrain       (retrain),
+    .force_enable  (1'b0),
+    .force_code    (7'd0),
     .settle_words  (8'd8),
     .window_words  (8'd16),
     .track_width   (track_width),
+    .errors        (errors),
+    .checked_words (checked),
+    .fifo_error    (fifo_error),
     .code          (code),
     .clear         (clear),
     .window        (window),
     .busy          (busy),
     .done          (done),
+    .done_toggle   (),
     .bad           (bad),
     .left          (left),
     .right         (right),
+    .pitch         (pitch),
     .fallback      (fallback),
+    .pitch_moved   (pitch_moved),
+    .forced        (),
     .result_valid  (result_valid),
     .result_code   (result_code),
     .result_pass   (result_pass),

@@ -16,6 +16,7 @@ module scan_top (
   output logic        bad,
   output logic [6:0]  left,
   output logic [6:0]  right,
+  output logic [6:0]  pitch,
   output logic [15:0] errors,
   output logic        result_valid,
   output logic [6:0]  result_code,
@@ -23,32 +24,46 @@ module scan_top (
   output logic [15:0] result_errors
 );
 
-  logic window;
+  logic       window;
+  logic [7:0] checked;
 
   pitar_prbs7_check prbs_check (
-    .clk    (clk),
-    .rstb   (rstb),
-    .clear  (clear),
-    .valid  (valid),
-    .enable (window),
-    .data   (data),
-    .errors (errors)
+    .clk     (clk),
+    .rstb    (rstb),
+    .clear   (clear),
+    .valid   (valid),
+    .enable  (window),
+    .data    (data),
+    .errors  (errors),
+    .checked (checked)
   );
 
   pitar_phase_scan scan (
     .clk           (clk),
     .rstb          (rstb),
     .start         (start),
+    .retrain       (1'b0),
+    .force_enable  (1'b0),
+    .force_code    (7'd0),
+    .settle_words  (8'd8),
+    .window_words  (8'd16),
+    .track_width   (4'd6),
     .errors        (errors),
+    .checked_words (checked),
     .fifo_error    (fifo_error),
     .code          (code),
     .clear         (clear),
     .window        (window),
     .busy          (busy),
     .done          (done),
+    .done_toggle   (),
     .bad           (bad),
     .left          (left),
     .right         (right),
+    .pitch         (pitch),
+    .fallback      (),
+    .pitch_moved   (),
+    .forced        (),
     .result_valid  (result_valid),
     .result_code   (result_code),
     .result_pass   (result_pass),

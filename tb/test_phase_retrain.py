@@ -73,15 +73,18 @@ class Feeder:
             "right": int(dut.right.value),
             "bad": bool(dut.bad.value),
             "fallback": bool(dut.fallback.value),
+            "pitch_moved": bool(dut.pitch_moved.value),
+            "pitch": int(dut.pitch.value),
             "scanned": scanned,
             "words": words,
         }
 
 
-def expect(result, code, left, right, fallback):
-    found = (result["bad"], result["code"], result["left"], result["right"], result["fallback"])
-    wanted = (False, code, left, right, fallback)
-    assert found == wanted, f"got bad, code, left, right, fallback = {found}, not {wanted}"
+def expect(result, code, left, right, fallback, pitch_moved=False):
+    found = (result["bad"], result["code"], result["left"], result["right"], result["fallback"],
+             result["pitch_moved"])
+    wanted = (False, code, left, right, fallback, pitch_moved)
+    assert found == wanted, f"got bad, code, left, right, fallback, pitch_moved = {found}, not {wanted}"
 
 
 def windows(left, right, width=TRACK_WIDTH):
@@ -93,7 +96,7 @@ def windows(left, right, width=TRACK_WIDTH):
 async def trained(dut, runs):
     feeder = Feeder(dut, TableLane(runs=runs))
     await feeder.reset()
-    await feeder.run("start")
+    feeder.pitch = (await feeder.run("start"))["pitch"]
     return feeder
 
 
@@ -170,6 +173,64 @@ async def retrain_width_is_a_port(dut):
     feeder.lane = TableLane(runs=[(45, 68)])
     result = await feeder.run("retrain")
     expect(result, 56, 45, 68, True)
+
+
+# one pitch over
+
+@cocotb.test()
+async def clipped_left_window_moves_one_pitch_up(dut):
+    # kept 3 to 30 (one code longer than the next eye), pitch 50
+    feeder = await trained(dut, [(3, 30), (53, 79), (103, 127)])
+    assert feeder.pitch == 50
+    feeder.lane = TableLane(runs=[(0, 26), (49, 75), (99, 125)])
+    result = await feeder.run("retrain")
+    expect(result, 62, 49, 75, False, pitch_moved=True)
+    assert result["pitch"] == 50
+    assert result["scanned"] == windows(3, 30) + windows(53, 80)
+    assert len(result["scanned"]) == 10 + 13 + 2 * 13
+
+
+@cocotb.test()
+async def clipped_right_window_moves_one_pitch_down(dut):
+    # kept 96 to 121 (one code longer than the eye below), pitch 50
+    feeder = await trained(dut, [(46, 70), (96, 121)])
+    assert feeder.pitch == 50
+    feeder.lane = TableLane(runs=[(52, 76), (102, 127)])
+    result = await feeder.run("retrain")
+    expect(result, 64, 52, 76, False, pitch_moved=True)
+    assert result["scanned"] == windows(96, 121) + windows(46, 71)
+
+
+@cocotb.test()
+async def no_eye_one_pitch_over_falls_back(dut):
+    feeder = await trained(dut, [(3, 30), (53, 79), (103, 127)])
+    feeder.lane = TableLane(runs=[(0, 26), (90, 110)])
+    result = await feeder.run("retrain")
+    expect(result, 100, 90, 110, True)
+    assert result["scanned"] == windows(3, 30) + windows(53, 80) + list(range(CODES))
+    # the full scan's own pitch: one start only
+    assert result["pitch"] == 0
+
+
+@cocotb.test()
+async def lost_edge_without_pitch_falls_back(dut):
+    feeder = await trained(dut, [(3, 30)])
+    assert feeder.pitch == 0
+    feeder.lane = TableLane(runs=[(0, 26), (50, 76)])
+    result = await feeder.run("retrain")
+    expect(result, 63, 50, 76, True)
+    assert result["scanned"] == windows(3, 30) + list(range(CODES))
+
+
+@cocotb.test()
+async def unclipped_lost_edge_does_not_move(dut):
+    # the left window 34 to 46 misses the moved edge and is not clipped
+    feeder = await trained(dut, [(40, 65), (90, 114)])
+    assert feeder.pitch == 50
+    feeder.lane = TableLane(runs=[(30, 56), (80, 106)])
+    result = await feeder.run("retrain")
+    expect(result, 43, 30, 56, True)
+    assert result["scanned"] == windows(40, 65) + list(range(CODES))
 
 
 # fallback to a full scan

@@ -54,6 +54,7 @@ async def reset_gives_known_outputs(dut):
     dut.rstb.value = 0
     await Timer(1, unit="ns")
     assert dut.errors.value.is_resolvable and errors(dut) == 0
+    assert dut.checked.value.is_resolvable and int(dut.checked.value) == 0
 
 
 @cocotb.test()
@@ -126,3 +127,33 @@ async def stuck_at_zero_passes(dut):
     await started(dut)
     await feed(dut, np.zeros(20 * WORD_BITS, dtype=np.uint8))
     assert errors(dut) == 0
+
+
+# fully checked words
+
+@cocotb.test()
+async def first_word_after_clear_is_not_checked(dut):
+    await started(dut)
+    await feed(dut, stream(0, 10))
+    assert int(dut.checked.value) == 9
+    await clear(dut)
+    assert int(dut.checked.value) == 0
+    await feed(dut, stream(20, 3), enable=0)
+    await feed(dut, stream(23, 5))
+    assert int(dut.checked.value) == 5
+
+
+@cocotb.test()
+async def checked_words_skip_invalid_ones(dut):
+    await started(dut)
+    await feed(dut, stream(0, 4))
+    await feed(dut, stream(4, 6), valid=0)
+    await feed(dut, stream(4, 2))
+    assert int(dut.checked.value) == 5
+
+
+@cocotb.test()
+async def checked_words_saturate(dut):
+    await started(dut)
+    await feed(dut, stream(0, 300))
+    assert int(dut.checked.value) == 255

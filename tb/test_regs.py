@@ -5,7 +5,13 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 LANES = 18
-STATUS, BAD, MASK, USED, FORCE_MASK, SCAN, LANE, FORCE_CODE = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x20, 0x40
+STATUS, BAD, MASK, USED, FORCE_MASK, SCAN, LANE, FORCE_CODE, PITCH = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x20, 0x40, 0x60
+SETTLE_MIN = 8
+REFUSED_BIT = 10
+
+
+# every lane's pitch differs, and one is 0 (not found)
+PITCHES = [0 if lane == 6 else (9 * lane + 20) % 128 for lane in range(LANES)]
 
 
 def pack(values, width):
@@ -34,6 +40,9 @@ async def started(dut):
     dut.lane_bad.value = 1 << 4
     dut.lane_trained.value = ((1 << LANES) - 1) & ~(1 << 4)
     dut.lane_fallback.value = 1 << 9
+    dut.lane_pitch.value = pack(PITCHES, 7)
+    dut.lane_pitch_moved.value = (1 << 2) | (1 << 11)
+    dut.lane_forced.value = 1 << 13
     dut.lane_logical.value = pack(logical, 5)
     dut.lane_used.value = ((1 << LANES) - 1) & ~((1 << 4) | (1 << 17))
     dut.mask.value = 1 << 4
@@ -73,6 +82,7 @@ async def status_fields(dut):
     status = await read(dut, STATUS)
     assert (field(status, 0, 4), field(status, 4, 4), field(status, 8, 1), field(status, 9, 1)) == (7, 5, 1, 0)
     assert field(status, 16, 8) == 33 and field(status, 10, 6) == 0 and field(status, 24, 8) == 0
+    assert field(status, REFUSED_BIT, 1) == 0
     assert await read(dut, BAD) == 1 << 4
     assert await read(dut, MASK) == 1 << 4
     assert await read(dut, USED) == ((1 << LANES) - 1) & ~((1 << 4) | (1 << 17))
@@ -124,10 +134,52 @@ async def forced_mask_and_scan_timing(dut):
 
     await write(dut, SCAN, (4 << 16) | (32 << 8) | 12)
     assert (int(dut.settle_words.value), int(dut.window_words.value), int(dut.track_width.value)) == (12, 32, 4)
+    assert field(await read(dut, STATUS), REFUSED_BIT, 1) == 0
 
-    # no window word would let every code pass, so zero is stored as one
-    await write(dut, SCAN, 0)
-    assert (int(dut.settle_words.value), int(dut.window_words.value), int(dut.track_width.value)) == (1, 1, 0)
+
+def scan_word(settle, window, track):
+    return (track << 16) | (window << 8) | settle
+
+
+def scan_outputs(dut):
+    return int(dut.settle_words.value), int(dut.window_words.value), int(dut.track_width.value)
+
+
+@cocotb.test()
+async def scan_timing_that_checks_nothing_is_refused(dut):
+    await started(dut)
+    await write(dut, SCAN, scan_word(12, 32, 4))
+    refused = [(SETTLE_MIN - 1, 32, 4), (0, 32, 4), (12, 0, 4), (12, 32, 0), (0, 0, 0), (255, 0, 15)]
+    for timing in refused:
+        await write(dut, SCAN, scan_word(*timing))
+        assert scan_outputs(dut) == (12, 32, 4), f"{timing} was taken"
+        assert field(await read(dut, SCAN), 0, 20) == scan_word(12, 32, 4)
+        assert field(await read(dut, STATUS), REFUSED_BIT, 1) == 1, f"{timing} not flagged"
+
+    # the flag holds through reads and other writes, and the next accepted write clears it
+    await write(dut, FORCE_MASK, 0)
+    assert field(await read(dut, STATUS), REFUSED_BIT, 1) == 1
+    await write(dut, SCAN, scan_word(SETTLE_MIN, 1, 1))
+    assert scan_outputs(dut) == (SETTLE_MIN, 1, 1)
+    assert field(await read(dut, STATUS), REFUSED_BIT, 1) == 0
+
+    # the largest values are legal
+    await write(dut, SCAN, scan_word(255, 255, 15))
+    assert scan_outputs(dut) == (255, 255, 15)
+    assert field(await read(dut, STATUS), REFUSED_BIT, 1) == 0
+
+
+@cocotb.test()
+async def pitch_page_fields(dut):
+    await started(dut)
+    for lane in range(LANES):
+        word = await read(dut, PITCH + lane)
+        found = (field(word, 0, 7), field(word, 8, 1), field(word, 9, 1))
+        wanted = (PITCHES[lane], int(lane in (2, 11)), int(lane == 13))
+        assert found == wanted, f"lane {lane}: {found}, not {wanted}"
+        assert field(word, 7, 1) == 0 and field(word, 10, 22) == 0
+    await write(dut, PITCH + 4, 0xFFFFFFFF)
+    assert field(await read(dut, PITCH + 4), 0, 7) == PITCHES[4]
 
 
 @cocotb.test()
@@ -137,7 +189,7 @@ async def read_only_and_empty_addresses(dut):
         await write(dut, address, 0xFFFFFFFF)
     assert int(dut.force_code_enable.value) == 0 and int(dut.force_mask_enable.value) == 0
     assert field(await read(dut, LANE + 2), 0, 7) == codes[2]
-    for address in (0x06, 0x1F, LANE + LANES, 0x3F, FORCE_CODE + LANES, 0x60, 0xFF):
+    for address in (0x06, 0x1F, LANE + LANES, 0x3F, FORCE_CODE + LANES, 0x5F, PITCH + LANES, 0x7F, 0x80, 0xFF):
         assert await read(dut, address) == 0, f"address {address:#x} reads data"
     await write(dut, FORCE_CODE + LANES, (1 << 31) | 5)
     assert int(dut.force_code_enable.value) == 0

@@ -11,6 +11,8 @@ BYTE_PS = 4000
 DEPTH = 16
 START_LEVEL = 5
 STREAM_WORDS = 1100
+FIRST_WORD_EARLIEST = 5
+FIRST_WORD_LATEST = 6
 
 OUTPUTS = ["word_out", "word_valid", "overflow", "underflow"]
 
@@ -300,6 +302,33 @@ async def clear_restarts_at_half_full(dut):
         start = next(offset for offset in range(len(lane.sent)) if lane.sent[offset:offset + 8] == received[:8])
         assert start >= old_bytes - 8, f"phase {phase} ps: old bytes read after the clear"
         await stopped(*clocks)
+
+
+@cocotb.test()
+async def first_word_after_clear(dut):
+    # Word j is the one the word clock takes j edges after the edge that takes the clear
+    # (the scan's word count). The latest first word over every phase sets the smallest
+    # settle, because the checker needs that word to fill its history.
+    firsts = []
+    for step in range(32):
+        phase = step * WORD_PS // 32
+        clocks = await started(dut, phase, seed=100 + step)
+        await words(dut, 60)
+        dut.clear.value = 1
+        first = None
+        for index in range(20):
+            await FallingEdge(dut.clk_word)
+            dut.clear.value = 0
+            if int(dut.word_valid.value) and first is None:
+                first = index + 1
+        assert first is not None, f"phase {phase} ps: no word within 20 after the clear"
+        firsts.append(first)
+        await stopped(*clocks)
+
+    dut._log.info("first valid word after a clear by phase step: %s", firsts)
+    dut._log.info("latest first word %d, so a settle of %d words leaves every window word checked",
+                  max(firsts), max(firsts) + 1)
+    assert min(firsts) == FIRST_WORD_EARLIEST and max(firsts) == FIRST_WORD_LATEST
 
 
 @cocotb.test()

@@ -14,6 +14,24 @@ TX_ERROR = 7
 CAUSE_CLOCK_TIMEOUT, CAUSE_LANES, CAUSE_PEER = 1, 3, 6
 STATUS = 0x00
 LANE = 0x20
+FORCE_CODE = 0x40
+PITCH = 0x60
+READ_WORDS = 4
+
+
+def lane_codes(dut):
+    """Each lane's code from its delay line selects: sel x 8 plus the fine bits that are set."""
+    sel = int(dut.sel.value)
+    fine = int(dut.fine.value)
+    codes = []
+    for lane in range(LANES):
+        coarse = (sel >> (4 * lane)) & 0xF
+        bits = (fine >> (7 * lane)) & 0x7F
+        count = bin(bits).count("1")
+        if bits != (1 << count) - 1:
+            raise AssertionError(f"lane {lane}: fine bits {bits:07b} are no thermometer code")
+        codes.append(8 * coarse + count)
+    return codes
 
 
 class Lanes:
@@ -95,13 +113,12 @@ class Lanes:
                 level = 1 - (int(dut.clkw.value) & 1)
                 if level == 0:
                     # bytes change on the falling edge and are taken on the rising edge
-                    codes = int(dut.code.value)
+                    codes = lane_codes(dut)
                     if self.read_bit is None:
                         self.read_bit = 8 * len(self.sent[0]) - LATENCY_BITS
                     value = 0
                     for lane in range(LANES):
-                        code = (codes >> (7 * lane)) & 0x7F
-                        value |= self.received(lane, self.read_bit - self.skews[lane], code) << (8 * lane)
+                        value |= self.received(lane, self.read_bit - self.skews[lane], codes[lane]) << (8 * lane)
                     dut.rx_byte_in.value = value
                     self.read_bit += 8
                 dut.clkw.value = (1 << LANES) - 1 if level else 0
@@ -135,13 +152,27 @@ class Lanes:
         raise AssertionError(f"no link within {limit_us} us")
 
     async def read(self, address):
+        # the register bus is registered at the common block's ports, so read_valid is awaited
         dut = self.dut
         await FallingEdge(dut.rx_clk_word)
         dut.address.value = address
         dut.read.value = 1
         await FallingEdge(dut.rx_clk_word)
         dut.read.value = 0
-        return int(dut.read_data.value)
+        for _ in range(READ_WORDS):
+            if dut.read_valid.value:
+                return int(dut.read_data.value)
+            await FallingEdge(dut.rx_clk_word)
+        raise AssertionError(f"no read data for register {address:#04x}")
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.rx_clk_word)
+        dut.address.value = address
+        dut.write_data.value = data
+        dut.write.value = 1
+        await FallingEdge(dut.rx_clk_word)
+        dut.write.value = 0
 
 
 def data_word(word, lane):
@@ -254,4 +285,51 @@ async def clock_that_never_starts_is_reported(dut):
     assert (status & 0xF, (status >> 4) & 0xF, (status >> 16) & 0xFF) == (RX_ERROR, CAUSE_CLOCK_TIMEOUT, 0)
     assert (int(dut.tx_state.value), int(dut.tx_error_cause.value)) == (TX_ERROR, CAUSE_PEER)
     assert not dut.en.value and not dut.lane_rstb.value and not dut.detect_rstb.value
-    assert int(dut.code.value) == 0
+    assert int(dut.sel.value) == 0 and int(dut.fine.value) == 0
+
+
+@cocotb.test()
+async def code_override_in_data_waits_for_the_next_wake(dut):
+    # The override is written in data: the delay line keeps its code until the next
+    # wake, whose retrain applies it without a scan and ends with the framing sequence.
+    lanes = Lanes(dut, RUNS, SKEWS)
+    await lanes.start()
+    await lanes.enable(1)
+    await lanes.wait_link(60)
+    before = lane_codes(dut)
+    low, high = RUNS[5]
+    forced_code = high - 4
+    assert forced_code != before[5]
+    await lanes.write(FORCE_CODE + 5, (1 << 31) | forced_code)
+    for _ in range(50):
+        await FallingEdge(dut.rx_clk_word)
+    assert lane_codes(dut) == before
+    assert (await lanes.read(PITCH + 5)) >> 9 & 1 == 0
+    await check_data(dut)
+
+    await lanes.enable(0)
+    for _ in range(100):
+        await FallingEdge(dut.rx_clk_word)
+    assert lane_codes(dut) == before
+    await lanes.enable(1)
+    await lanes.wait_link(20)
+    after = lane_codes(dut)
+    assert after[5] == forced_code
+    assert [code for lane, code in enumerate(after) if lane != 5] == \
+        [code for lane, code in enumerate(before) if lane != 5]
+    result = await lane_result(lanes, 5)
+    assert (result["code"], result["bad"]) == (forced_code, 0)
+    assert (await lanes.read(PITCH + 5)) >> 9 & 1 == 1
+    await check_data(dut)
+
+
+@cocotb.test()
+async def pitch_page_shows_each_lane(dut):
+    lanes = Lanes(dut, RUNS, SKEWS)
+    await lanes.start()
+    await lanes.enable(1)
+    await lanes.wait_link(60)
+    for lane in range(LANES):
+        word = await lanes.read(PITCH + lane)
+        # one passing run a lane, so no eye pitch was found, nothing moved and nothing forced
+        assert word == 0, f"lane {lane}: pitch page {word:#x}"

@@ -1,10 +1,12 @@
-"""cocotb tests of pitar_tx_lane against a reference of its patterns and byte order."""
+"""cocotb tests of pitar_tx_lane, and of pitar_tx_slice around it, against a reference of its patterns and byte order."""
 
+import os
 import random
 from pathlib import Path
 
 import cocotb
 import numpy as np
+import pytest
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
@@ -14,8 +16,13 @@ IDLE, PRBS, FRAMING, CLOCK, DATA = range(5)
 FRAME = [0xF0C5, 0x0000, 0xFFFF, 0x0000]
 CLOCK_WORD = 0x5555
 
+# The slice registers its inputs, which adds a word, and releases its own reset two
+# words after rstb.
+SLICE = os.environ.get("PITAR_TX_SLICE") == "1"
+
 # input cycle to the word whose bytes it sets
-LATENCY = 2
+LATENCY = 3 if SLICE else 2
+RELEASE_WORDS = 2 if SLICE else 0
 
 
 class TxLaneReference:
@@ -65,6 +72,8 @@ async def started(dut):
     for _ in range(3):
         await FallingEdge(dut.clk_word)
     dut.rstb.value = 1
+    for _ in range(RELEASE_WORDS):
+        await FallingEdge(dut.clk_word)
 
 
 async def send(dut, schedule):
@@ -198,18 +207,20 @@ async def random_schedule_matches_the_reference(dut):
     assert not misses, f"{len(misses)} words differ, first at cycle {misses[0]}"
 
 
-def test_tx_lane_bench():
+@pytest.mark.parametrize("slice_block", [False, True], ids=["lane", "slice"])
+def test_tx_lane_bench(slice_block):
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
     root = Path(__file__).resolve().parents[1]
-    build_dir = root / "build" / "tb" / "pitar_tx_lane_top"
+    build_dir = root / "build" / "tb" / ("pitar_tx_slice" if slice_block else "pitar_tx_lane_top")
     runner = get_runner("icarus")
     runner.build(
         sources=[root / "rtl" / "pitar_prbs7.sv", root / "rtl" / "pitar_tx_lane.sv",
-                 root / "tb" / "pitar_tx_lane_top.sv"],
+                 root / "rtl" / "pitar_tx_slice.sv", root / "tb" / "pitar_tx_lane_top.sv"],
         hdl_toplevel="pitar_tx_lane_top",
         build_dir=build_dir,
+        parameters={"SLICE": int(slice_block)},
         always=True,
         timescale=("1ns", "1ps"),
     )
@@ -218,6 +229,7 @@ def test_tx_lane_bench():
         hdl_toplevel="pitar_tx_lane_top",
         build_dir=build_dir,
         test_dir=build_dir,
+        extra_env={"PITAR_TX_SLICE": str(int(slice_block))},
         results_xml=str(build_dir / "results.xml"),
     )
     tests, failed = get_results(results)

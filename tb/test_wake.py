@@ -1,5 +1,7 @@
 """cocotb tests of pitar_wake_rx and pitar_wake_tx on wake_top, with scans and aligner stood in by Python."""
 
+from collections import deque
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
@@ -7,10 +9,18 @@ from cocotb.utils import get_sim_time
 
 LANES = 18
 WORD_NS = 8
-FULL_SCAN_WORDS = 128 * 24 + 3
-TRACK_SCAN_WORDS = 26 * 24 + 3
+SCAN_EXTRA_WORDS = 3
 ALIGN_GIVE_UP_WORDS = 384
 ALIGN_FRAMING_WORDS = 6
+
+# scan registers at reset, and the legal extremes
+DEFAULT_REGISTERS = (8, 16, 6)
+SMALLEST_REGISTERS = (8, 1, 1)
+LARGEST_REGISTERS = (255, 255, 15)
+
+# the slice's overhead and the round trip through the port registers, in words
+SCAN_OVERHEAD_WORDS = 16 + 4
+TX_MASK_TIMEOUT_WORDS = 2 * ((128 + 4 * (2 * 15 + 1)) * (255 + 255) + 64) + 2048
 
 # states and causes of the sequencers
 RX_OFF, RX_DETECT, RX_ENABLE, RX_SETTLE, RX_SCAN, RX_MASK, RX_ALIGN, RX_DATA, RX_IDLE, RX_ERROR = range(10)
@@ -27,25 +37,69 @@ def now_us():
     return get_sim_time("ns") / 1000
 
 
-class Dies:
-    """Clocks, the forwarded clock's /8, stand-in scans and aligner around wake_top."""
+def now_words():
+    return get_sim_time("ns") // WORD_NS
 
-    def __init__(self, dut, bad=(), fallback=(), rx_phase_ns=2.7, div8_half_ps=4000):
+
+def scan_timeout_words(settle, window, track):
+    """The longest legal scan: a retrain that tracks, moves one pitch, tracks again and falls back."""
+    return (128 + 4 * (2 * track + 1)) * (settle + window) + SCAN_OVERHEAD_WORDS
+
+
+def full_scan_words(settle, window, track):
+    return 128 * (settle + window) + SCAN_EXTRA_WORDS
+
+
+def track_scan_words(settle, window, track):
+    return 2 * (2 * track + 1) * (settle + window) + SCAN_EXTRA_WORDS
+
+
+FULL_SCAN_WORDS = full_scan_words(*DEFAULT_REGISTERS)
+TRACK_SCAN_WORDS = track_scan_words(*DEFAULT_REGISTERS)
+
+
+class Dies:
+    """Clocks, the forwarded clock's /8, stand-in lane slices and aligner around wake_top.
+
+    A stand-in slice sees a start start_delay words after the sequencer sent it, and its
+    busy, done toggle and bad reach the sequencer report_delay words after they change,
+    as through the block's port registers. A busy slice ignores a start. A forced lane
+    toggles at once and never raises busy. Lanes in fallback track and then scan in
+    full, and lanes in moved track twice (one pitch over) before the full scan. A
+    toggle may reach the sequencer toggle_lag words after busy fell, as it does where
+    the slice registers its toggle with the code.
+    """
+
+    def __init__(self, dut, bad=(), fallback=(), moved=(), forced=(), slow=None, rx_phase_ns=2.7,
+                 div8_half_ps=4000, registers=DEFAULT_REGISTERS, start_delay=2, report_delay=2,
+                 toggle_lag=0):
         self.dut = dut
         self.bad = set(bad)
         self.fallback = set(fallback)
+        self.moved = set(moved)
+        self.forced = set(forced)
+        self.slow = dict(slow or {})
         self.div8_half_ps = div8_half_ps
         self.rx_phase_ns = rx_phase_ns
+        self.registers = registers
         self.clock_works = True
         self.scans_finish = True
         self.align_works = True
         self.started = {}
         self.retrained = {}
         self.ignored = {}
+        self.forced_applied = {}
+        self.scan_begun = []
+        self.scan_ended = {}
+        self.scan_ends = []
         self.events = []
         self.patterns = []
         self.scan_left = [0] * LANES
         self.scan_bad = 0
+        self.toggles = 0
+        self.pulses = deque([(0, 0)] * start_delay)
+        self.reports = deque([(0, 0)] * report_delay)
+        self.toggle_reports = deque([0] * (report_delay + toggle_lag))
 
     async def start(self):
         dut = self.dut
@@ -54,11 +108,13 @@ class Dies:
         dut.link_enable_rx.value = 0
         dut.div8.value = 0
         dut.scan_busy.value = 0
+        dut.done_toggle.value = 0
         dut.lane_bad.value = 0
         dut.force_mask_enable.value = 0
         dut.force_mask.value = 0
         dut.align_done.value = 0
         dut.align_error.value = 0
+        self.set_registers(*self.registers)
         Clock(dut.clk_tx, WORD_NS, unit="ns").start()
         await Timer(self.rx_phase_ns, unit="ns")
         Clock(dut.clk_rx, WORD_NS, unit="ns").start()
@@ -68,6 +124,12 @@ class Dies:
         cocotb.start_soon(self.forwarded_clock())
         cocotb.start_soon(self.rx_side())
         cocotb.start_soon(self.tx_side())
+
+    def set_registers(self, settle, window, track):
+        self.registers = (settle, window, track)
+        self.dut.settle_words.value = settle
+        self.dut.window_words.value = window
+        self.dut.track_width.value = track
 
     async def forwarded_clock(self):
         # div8 runs only while the TX drives the clock and rx_div is out of reset
@@ -80,6 +142,20 @@ class Dies:
                 level ^= 1
                 dut.div8.value = level
 
+    def scan_words(self, lane, retrain):
+        words = track_scan_words(*self.registers) if retrain else full_scan_words(*self.registers)
+        if retrain and lane in self.moved:
+            words += track_scan_words(*self.registers)
+        if retrain and lane in self.fallback | self.moved:
+            words += full_scan_words(*self.registers)
+        return words + self.slow.get(lane, 0)
+
+    def end_scan(self, lane):
+        self.toggles ^= 1 << lane
+        self.scan_ended[lane] = now_words()
+        self.scan_ends.append(now_words())
+        self.scan_bad = (self.scan_bad & ~(1 << lane)) | ((lane in self.bad and lane not in self.forced) << lane)
+
     async def rx_side(self):
         dut = self.dut
         align_words = None
@@ -89,8 +165,7 @@ class Dies:
         while True:
             await RisingEdge(dut.clk_rx)
             await ReadOnly()
-            start = int(dut.scan_start.value)
-            retrain = int(dut.scan_retrain.value)
+            self.pulses.append((int(dut.scan_start.value), int(dut.scan_retrain.value)))
             align_start = bool(dut.align_start.value)
             pattern = int(dut.pattern.value)
             watched = {name: int(getattr(dut, name).value) for name in (
@@ -101,24 +176,35 @@ class Dies:
             last = watched
             await FallingEdge(dut.clk_rx)
 
-            # stand-in scans
-            # like the phase scan, a lane that is busy ignores a start
+            # stand-in slices
+            start, retrain = self.pulses.popleft()
+            if start | retrain:
+                self.scan_begun.append(now_words())
             for lane in range(LANES):
-                if self.scan_left[lane] and (((start | retrain) >> lane) & 1):
+                pulse = ((start | retrain) >> lane) & 1
+                if self.scan_left[lane] and pulse:
                     self.ignored[lane] = self.ignored.get(lane, 0) + 1
+                elif pulse and lane in self.forced:
+                    self.forced_applied[lane] = self.forced_applied.get(lane, 0) + 1
+                    self.end_scan(lane)
                 elif (start >> lane) & 1:
                     self.started[lane] = self.started.get(lane, 0) + 1
-                    self.scan_left[lane] = FULL_SCAN_WORDS
+                    self.scan_left[lane] = self.scan_words(lane, retrain=False)
                 elif (retrain >> lane) & 1:
                     self.retrained[lane] = self.retrained.get(lane, 0) + 1
-                    extra = FULL_SCAN_WORDS if lane in self.fallback else 0
-                    self.scan_left[lane] = TRACK_SCAN_WORDS + extra
+                    self.scan_left[lane] = self.scan_words(lane, retrain=True)
                 elif self.scan_left[lane] and self.scans_finish:
                     self.scan_left[lane] -= 1
                     if not self.scan_left[lane]:
-                        self.scan_bad = (self.scan_bad & ~(1 << lane)) | ((lane in self.bad) << lane)
-            dut.scan_busy.value = sum(1 << lane for lane in range(LANES) if self.scan_left[lane])
-            dut.lane_bad.value = self.scan_bad
+                        self.end_scan(lane)
+            busy = sum(1 << lane for lane in range(LANES) if self.scan_left[lane])
+            self.reports.append((busy, self.scan_bad))
+            self.toggle_reports.append(self.toggles)
+            busy, bad = self.reports.popleft()
+            toggles = self.toggle_reports.popleft()
+            dut.scan_busy.value = busy
+            dut.done_toggle.value = toggles
+            dut.lane_bad.value = bad
 
             # stand-in aligner: done and error are levels that hold until it takes the next start
             taken, pending_start = pending_start, align_start
@@ -163,6 +249,9 @@ class Dies:
 
     def first(self, name, value):
         return next(time for time, event, level in self.events if event == name and level == value)
+
+    def last(self, name, value):
+        return [time for time, event, level in self.events if event == name and level == value][-1]
 
     def states(self, name):
         return [level for _, event, level in self.events if event == name]
@@ -269,6 +358,81 @@ async def forced_mask_replaces_the_scan(dut):
     assert int(dut.mask_tx.value) == (1 << 7) | (1 << 11)
 
 
+# scan handshake across the port registers
+
+def words_at(time_us):
+    return round(time_us * 1000 / WORD_NS)
+
+
+@cocotb.test()
+async def scans_end_on_every_done_toggle_not_on_busy(dut):
+    # Busy reaches the sequencer five words after the start and lane 9 ends 700 words
+    # after the others, so a wait on busy alone would take the mask while lane 9 scans.
+    dies = Dies(dut, bad=[9], slow={9: 700}, start_delay=3, report_delay=2)
+    await dies.start()
+    await cold_wake(dies)
+    scan = words_at(dies.first("state_rx", RX_SCAN))
+    mask = words_at(dies.first("state_rx", RX_MASK))
+    assert mask >= dies.scan_ended[9] + 2, f"mask at word {mask}, lane 9 ended at {dies.scan_ended[9]}"
+    assert mask - scan >= FULL_SCAN_WORDS + 700
+    assert int(dut.mask_rx.value) == 1 << 9 and int(dut.mask_tx.value) == 1 << 9
+    assert dies.started == {lane: 1 for lane in range(LANES)} and dies.ignored == {}
+    assert int(dut.lane_finished.value) == (1 << LANES) - 1
+
+
+@cocotb.test()
+async def forced_lanes_toggle_without_busy(dut):
+    # a forced lane applies its code and toggles at once; the wait still covers the others
+    dies = Dies(dut, bad=[3], forced=[3, 12])
+    await dies.start()
+    await cold_wake(dies)
+    scan = words_at(dies.first("state_rx", RX_SCAN))
+    mask = words_at(dies.first("state_rx", RX_MASK))
+    assert mask - scan >= FULL_SCAN_WORDS
+    assert dies.forced_applied == {3: 1, 12: 1}
+    assert dies.started == {lane: 1 for lane in range(LANES) if lane not in (3, 12)}
+    assert int(dut.mask_rx.value) == 0
+
+
+@cocotb.test()
+async def every_lane_forced_ends_the_scan_at_once(dut):
+    dies = Dies(dut, forced=range(LANES))
+    await dies.start()
+    await cold_wake(dies)
+    scan = words_at(dies.first("state_rx", RX_SCAN))
+    mask = words_at(dies.first("state_rx", RX_MASK))
+    assert mask - scan <= 10, f"{mask - scan} words in the scan state"
+    assert dies.started == {} and dies.forced_applied == {lane: 1 for lane in range(LANES)}
+
+
+@cocotb.test()
+async def late_toggle_of_an_old_scan_does_not_end_the_new_wait(dut):
+    # The wake is dropped 200 words into its scan and comes back while the old scans
+    # still run. They end in the new wake's settle time, each toggle three words after
+    # its busy fell; the new scans start only after that, and the new wait ends on the
+    # new scans' toggles.
+    dies = Dies(dut, start_delay=3, report_delay=3, toggle_lag=3)
+    await dies.start()
+    await dies.enable()
+    await dies.wait_for(lambda: state(dut, "rx") == RX_SCAN, 5, "scan")
+    for _ in range(200):
+        await FallingEdge(dut.clk_rx)
+    await dies.enable(False, False)
+    for _ in range(4):
+        await FallingEdge(dut.clk_rx)
+    dies.events.clear()
+    await cold_wake(dies)
+    assert dies.ignored == {}
+    assert dies.started == {lane: 2 for lane in range(LANES)}
+    assert len(dies.scan_begun) == 2
+    mask = words_at(dies.first("state_rx", RX_MASK))
+    assert mask - dies.scan_begun[1] >= FULL_SCAN_WORDS
+    # every old scan ended before the new ones began, once busy had been low long enough
+    old_ends = [word for word in dies.scan_ends if dies.scan_begun[0] < word < dies.scan_begun[1]]
+    assert len(old_ends) == LANES and len(dies.scan_ends) == 2 * LANES
+    assert dies.scan_begun[1] - max(old_ends) >= 8
+
+
 # forwarded clock
 
 @cocotb.test()
@@ -315,6 +479,51 @@ async def clock_lost_in_data_ends_in_error(dut):
     assert cause(dut, "tx") == CAUSE_PEER
 
 
+@cocotb.test()
+async def clock_lost_in_the_scan_is_reported_as_such(dut):
+    dies = Dies(dut)
+    await dies.start()
+    await dies.enable()
+    await dies.wait_for(lambda: state(dut, "rx") == RX_SCAN, 10, "scan")
+    for _ in range(300):
+        await FallingEdge(dut.clk_rx)
+    dies.clock_works = False
+    lost = now_us()
+    failed = await dies.wait_for(lambda: state(dut, "rx") == RX_ERROR, 5, "error")
+    assert failed - lost < 1.0
+    assert cause(dut, "rx") == CAUSE_CLOCK_LOST
+    assert not dut.clock_enable_rx.value and not dut.lane_rstb.value
+    await dies.wait_for(lambda: state(dut, "tx") == TX_ERROR, 3, "TX error")
+    assert cause(dut, "tx") == CAUSE_PEER
+
+
+@cocotb.test()
+async def clock_lost_in_the_alignment_is_reported_as_such(dut):
+    dies = Dies(dut)
+    dies.align_works = False
+    await dies.start()
+    await dies.enable()
+    await dies.wait_for(lambda: state(dut, "rx") == RX_ALIGN, 40, "alignment")
+    dies.clock_works = False
+    lost = now_us()
+    failed = await dies.wait_for(lambda: state(dut, "rx") == RX_ERROR, 5, "error")
+    assert failed - lost < 1.0
+    assert cause(dut, "rx") == CAUSE_CLOCK_LOST
+    await dies.wait_for(lambda: state(dut, "tx") == TX_ERROR, 3, "TX error")
+    assert cause(dut, "tx") == CAUSE_PEER
+
+
+@cocotb.test()
+async def clock_lost_while_settling_is_reported_as_such(dut):
+    dies = Dies(dut)
+    await dies.start()
+    await dies.enable()
+    await dies.wait_for(lambda: state(dut, "rx") == RX_SETTLE, 10, "settle")
+    dies.clock_works = False
+    await dies.wait_for(lambda: state(dut, "rx") == RX_ERROR, 5, "error")
+    assert cause(dut, "rx") == CAUSE_CLOCK_LOST and dies.started == {}
+
+
 # time-outs of the other waits
 
 @cocotb.test()
@@ -327,6 +536,71 @@ async def scan_that_never_ends_times_out(dut):
     assert cause(dut, "rx") == CAUSE_SCAN_TIMEOUT
     await dies.wait_for(lambda: state(dut, "tx") == TX_ERROR, 3, "TX error")
     assert cause(dut, "tx") == CAUSE_PEER
+
+
+async def scan_time_out(dut, registers):
+    """Words from the scan state to the error with scans that never end, and the sequencer's own figure."""
+    dies = Dies(dut, registers=registers)
+    dies.scans_finish = False
+    await dies.start()
+    await dies.enable()
+    limit_us = (scan_timeout_words(*registers) + 2000) * WORD_NS / 1000
+    await dies.wait_for(lambda: state(dut, "rx") == RX_ERROR, limit_us, "error")
+    assert cause(dut, "rx") == CAUSE_SCAN_TIMEOUT
+    scan = words_at(dies.first("state_rx", RX_SCAN))
+    error = words_at(dies.first("state_rx", RX_ERROR))
+    return error - scan, int(dut.wake_rx.scan_timeout.value)
+
+
+@cocotb.test()
+async def scan_time_out_at_the_smallest_legal_registers(dut):
+    words, figure = await scan_time_out(dut, SMALLEST_REGISTERS)
+    wanted = scan_timeout_words(*SMALLEST_REGISTERS)
+    assert wanted == 140 * 9 + SCAN_OVERHEAD_WORDS
+    assert figure == wanted, f"time-out {figure}, not {wanted}"
+    assert words == wanted + 1, f"error {words} words into the scan"
+
+
+@cocotb.test()
+async def scan_time_out_at_the_largest_legal_registers(dut):
+    words, figure = await scan_time_out(dut, LARGEST_REGISTERS)
+    wanted = scan_timeout_words(*LARGEST_REGISTERS)
+    assert wanted == 252 * 510 + SCAN_OVERHEAD_WORDS and wanted > 1 << 16
+    assert figure == wanted, f"time-out {figure}, not {wanted}"
+    assert words == wanted + 1, f"error {words} words into the scan"
+
+
+async def longest_retrain(dut, registers):
+    """Cold wake at the reset registers, then a retrain at registers in which lane 4 tracks,
+    moves one pitch over, tracks again and falls back, the longest legal scan."""
+    dies = Dies(dut, moved=[4])
+    await dies.start()
+    await cold_wake(dies)
+    await dies.enable(False, False)
+    dies.set_registers(*registers)
+    for _ in range(50):
+        await FallingEdge(dut.clk_rx)
+    dies.events.clear()
+    await dies.enable()
+    limit_us = (scan_timeout_words(*registers) + 3000) * WORD_NS / 1000
+    await dies.wait_for(lambda: linked(dut) or state(dut, "rx") == RX_ERROR, limit_us, "link or error")
+    assert cause(dut, "rx") == 0 and linked(dut)
+    scan = words_at(dies.first("state_rx", RX_SCAN))
+    mask = words_at(dies.first("state_rx", RX_MASK))
+    assert dies.retrained == {lane: 1 for lane in range(LANES)}
+    return mask - scan
+
+
+@cocotb.test()
+async def longest_retrain_fits_at_the_smallest_legal_registers(dut):
+    words = await longest_retrain(dut, SMALLEST_REGISTERS)
+    assert scan_timeout_words(*SMALLEST_REGISTERS) - 30 < words <= scan_timeout_words(*SMALLEST_REGISTERS)
+
+
+@cocotb.test()
+async def longest_retrain_fits_at_the_largest_legal_registers(dut):
+    words = await longest_retrain(dut, LARGEST_REGISTERS)
+    assert scan_timeout_words(*LARGEST_REGISTERS) - 30 < words <= scan_timeout_words(*LARGEST_REGISTERS)
 
 
 @cocotb.test()
@@ -346,8 +620,9 @@ async def mask_that_never_comes_times_out(dut):
     dies = Dies(dut)
     await dies.start()
     start = await dies.enable(tx=True, rx=False)
-    failed = await dies.wait_for(lambda: state(dut, "tx") == TX_ERROR, 70, "TX error")
-    assert abs((failed - start) * 1000 - (7500 + 17) * WORD_NS) <= 3 * WORD_NS
+    limit_us = (TX_MASK_TIMEOUT_WORDS + 100) * WORD_NS / 1000
+    failed = await dies.wait_for(lambda: state(dut, "tx") == TX_ERROR, limit_us, "TX error")
+    assert abs((failed - start) * 1000 - (TX_MASK_TIMEOUT_WORDS + 17) * WORD_NS) <= 3 * WORD_NS
     assert cause(dut, "tx") == CAUSE_MASK_TIMEOUT and not dut.clock_enable_tx.value
     assert state(dut, "rx") == RX_OFF
 

@@ -165,6 +165,21 @@ async def aligns_random_rotations_and_skews(dut):
 
 
 @cocotb.test()
+async def last_lane_late_by_one_to_three_words(dut):
+    # The review's case: lanes 0 to 14 lock together and lane 15 two words later, so
+    # the arrival tree still holds the earlier lanes' values when the last lane locks.
+    # The other trials put one lane early or late by 1 to 3 words, low and high in turn.
+    rng = random.Random(21)
+    trials = [[0] * 15 + [2], [0] * 15 + [1], [0] * 15 + [3], [3] + [0] * 15, [1] * 15 + [0],
+              [0] * 7 + [3] + [0] * 8, [2] * 15 + [0], [0, 1, 2, 3] * 4]
+    for skews in trials:
+        sent, received, valid_from = link(rng, skews, [rng.randrange(16) for _ in range(LANES)])
+        outputs = await run(dut, received, valid_from)
+        latency = check_aligned(outputs, sent)
+        assert latency - max(skews) == 2, f"skews {skews}: latency {latency}"
+
+
+@cocotb.test()
 async def restart_aligns_again(dut):
     rng = random.Random(3)
     sent, received, valid_from = link(rng, [3, 0] * 8, [9] * LANES)

@@ -252,10 +252,34 @@ def test_runs_touching_the_range_are_not_used():
 @pytest.mark.parametrize("runs, expected", [
     (((10, 20), (40, 60)), (40, 60, 50)),
     (((10, 30), (40, 50)), (10, 30, 20)),
-    (((10, 20), (40, 50)), (10, 20, 15)),
+    (((5, 30), (52, 76)), (5, 30, 17)),
+    (((50, 74), (100, 125)), (100, 125, 112)),
 ])
-def test_largest_run_wins_and_tie_goes_low(runs, expected):
+def test_longest_run_wins_wherever_it_lies(runs, expected):
     assert edges(passing_codes(*runs)) == expected
+
+
+@pytest.mark.parametrize("runs, expected", [
+    (((20, 30), (60, 70)), (60, 70, 65)),
+    (((55, 65), (100, 110)), (55, 65, 60)),
+    (((2, 29), (52, 79), (102, 126)), (52, 79, 65)),
+])
+def test_equal_runs_keep_the_one_nearer_the_middle(runs, expected):
+    assert edges(passing_codes(*runs)) == expected
+
+
+def test_equally_near_runs_keep_the_lower():
+    # centres 45 and 82, each 18.5 codes from 63.5
+    assert edges(passing_codes((40, 50), (77, 87))) == (40, 50, 45)
+    assert edges(passing_codes((10, 20), (107, 117))) == (10, 20, 15)
+    # one code higher, the upper run is nearer
+    assert edges(passing_codes((10, 20), (106, 116))) == (106, 116, 111)
+
+
+def test_middle_follows_the_range():
+    # on 64 codes the middle is 31.5
+    assert edges(passing_codes((5, 15), (30, 40), codes=64)) == (30, 40, 35)
+    assert edges(passing_codes((20, 30), (40, 50), codes=64)) == (20, 30, 25)
 
 
 def test_one_failing_code_splits_a_run():

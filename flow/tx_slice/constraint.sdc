@@ -1,0 +1,31 @@
+# pitar_tx_slice: word and byte clocks from one divider, timed as one group
+source /opt/signoff/sdc.tcl
+
+create_clock -name clk_byte -period 4.0 [get_ports clk_byte]
+create_clock -name clk_word -period 8.0 [get_ports clk_word]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} { set_propagated_clock [all_clocks] }
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set word_inputs [get_ports {pattern[*] data[*] prbs_load prbs_seed[*]}]
+set byte_outputs [get_ports {byte_out[*]}]
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Each side of a port between blocks keeps 30% of the period from its mean clock arrival,
+# which leaves 40% for the wire and the skew between the blocks' trees. A hold budget of
+# 0.1 ns at the outputs covers that skew.
+set word_side [at_mean_arrival clk_word]
+set_input_delay {*}$word_side -max 5.6 $word_inputs
+set_input_delay {*}$word_side -min 0.0 $word_inputs
+set byte_side [at_mean_arrival clk_byte]
+set_output_delay {*}$byte_side -max 2.8 $byte_outputs
+set_output_delay {*}$byte_side -min -0.1 $byte_outputs
+
+# The reset is released asynchronously into the block's own synchronisers, so it is
+# bounded to a word period with no hold check.
+set_input_delay -clock clk_word 0.0 [get_ports rstb]
+set_max_delay -ignore_clock_latency -from [get_ports rstb] 8.0
+set_false_path -hold -from [get_ports rstb]

@@ -1,0 +1,193 @@
+// One physical RX lane as a hardened block: the lane's FIFO from its byte clock, the
+// PRBS7 checker and phase scan on the die's word clock, and the code register that
+// drives the delay line's binary coarse selects and thermometer fine bits. Every input
+// enters a flop and every output leaves one, and reset is synchronised into both clocks
+// here, so the module top only wires slices to the common block.
+module pitar_rx_slice (
+  input  logic        clk_word,
+  input  logic        rstb,
+
+  // forwarded clock side
+  input  logic        clk_byte,
+  input  logic [7:0]  byte_in,
+  output logic [3:0]  sel,
+  output logic [6:0]  fine,
+
+  // scan control
+  input  logic        scan_start,
+  input  logic        scan_retrain,
+  input  logic [7:0]  settle_words,
+  input  logic [7:0]  window_words,
+  input  logic [3:0]  track_width,
+  input  logic        force_enable,
+  input  logic [6:0]  force_code,
+
+  // scan status
+  output logic        done_toggle,
+  output logic        busy,
+  output logic [6:0]  code,
+  output logic [6:0]  left,
+  output logic [6:0]  right,
+  output logic [6:0]  pitch,
+  output logic        bad,
+  output logic        fallback,
+  output logic        pitch_moved,
+  output logic        forced,
+
+  output logic [15:0] word,
+  output logic        word_valid
+);
+
+  // resets, asserted at once and released on each clock
+  logic [1:0] word_reset;
+  logic [1:0] byte_reset;
+  logic       rstb_word;
+  logic       rstb_byte;
+
+  always_ff @(posedge clk_word or negedge rstb) begin
+    if (!rstb)
+      word_reset <= '0;
+    else
+      word_reset <= {word_reset[0], 1'b1};
+  end
+
+  always_ff @(posedge clk_byte or negedge rstb) begin
+    if (!rstb)
+      byte_reset <= '0;
+    else
+      byte_reset <= {byte_reset[0], 1'b1};
+  end
+
+  assign rstb_word = word_reset[1];
+  assign rstb_byte = byte_reset[1];
+
+  // input registers
+  logic [7:0] byte_held;
+  logic       start_held;
+  logic       retrain_held;
+  logic [7:0] settle_held;
+  logic [7:0] window_held;
+  logic [3:0] track_held;
+  logic       force_enable_held;
+  logic [6:0] force_code_held;
+
+  always_ff @(posedge clk_byte or negedge rstb_byte) begin
+    if (!rstb_byte)
+      byte_held <= '0;
+    else
+      byte_held <= byte_in;
+  end
+
+  always_ff @(posedge clk_word or negedge rstb_word) begin
+    if (!rstb_word) begin
+      start_held        <= 1'b0;
+      retrain_held      <= 1'b0;
+      settle_held       <= '0;
+      window_held       <= '0;
+      track_held        <= '0;
+      force_enable_held <= 1'b0;
+      force_code_held   <= '0;
+    end else begin
+      start_held        <= scan_start;
+      retrain_held      <= scan_retrain;
+      settle_held       <= settle_words;
+      window_held       <= window_words;
+      track_held        <= track_width;
+      force_enable_held <= force_enable;
+      force_code_held   <= force_code;
+    end
+  end
+
+  // FIFO, checker and scan
+  logic        clear;
+  logic        window;
+  logic        overflow;
+  logic        underflow;
+  logic [15:0] errors;
+  logic [7:0]  checked;
+  logic [6:0]  scan_code;
+  logic        scan_done;
+  logic        scan_toggle;
+  logic        result_valid;
+  logic [6:0]  result_code;
+  logic        result_pass;
+  logic [15:0] result_errors;
+  logic        unused_result;
+
+  // the per-code results are for benches that watch a single scan
+  assign unused_result = ^{scan_done, result_valid, result_code, result_pass, result_errors};
+
+  pitar_rx_fifo fifo (
+    .clk_byte   (clk_byte),
+    .wrstb      (rstb_byte),
+    .byte_in    (byte_held),
+    .clk_word   (clk_word),
+    .rstb       (rstb_word),
+    .clear      (clear),
+    .word_out   (word),
+    .word_valid (word_valid),
+    .overflow   (overflow),
+    .underflow  (underflow)
+  );
+
+  pitar_prbs7_check prbs_check (
+    .clk     (clk_word),
+    .rstb    (rstb_word),
+    .clear   (clear),
+    .valid   (word_valid),
+    .enable  (window),
+    .data    (word),
+    .errors  (errors),
+    .checked (checked)
+  );
+
+  pitar_phase_scan scan (
+    .clk           (clk_word),
+    .rstb          (rstb_word),
+    .start         (start_held),
+    .retrain       (retrain_held),
+    .force_enable  (force_enable_held),
+    .force_code    (force_code_held),
+    .settle_words  (settle_held),
+    .window_words  (window_held),
+    .track_width   (track_held),
+    .errors        (errors),
+    .checked_words (checked),
+    .fifo_error    (overflow || underflow),
+    .code          (scan_code),
+    .clear         (clear),
+    .window        (window),
+    .busy          (busy),
+    .done          (scan_done),
+    .done_toggle   (scan_toggle),
+    .bad           (bad),
+    .left          (left),
+    .right         (right),
+    .pitch         (pitch),
+    .fallback      (fallback),
+    .pitch_moved   (pitch_moved),
+    .forced        (forced),
+    .result_valid  (result_valid),
+    .result_code   (result_code),
+    .result_pass   (result_pass),
+    .result_errors (result_errors)
+  );
+
+  // Code register and decoder, so the delay line's pins never see a decode glitch.
+  // done_toggle flips on the same edge, so the code is final when the common block sees it.
+  always_ff @(posedge clk_word or negedge rstb_word) begin
+    if (!rstb_word) begin
+      code        <= '0;
+      sel         <= '0;
+      fine        <= '0;
+      done_toggle <= 1'b0;
+    end else begin
+      code        <= scan_code;
+      sel         <= scan_code[6:3];
+      done_toggle <= scan_toggle;
+      for (int bit_index = 0; bit_index < 7; bit_index++)
+        fine[bit_index] <= (scan_code[2:0] > 3'(bit_index));
+    end
+  end
+
+endmodule
