@@ -359,6 +359,21 @@ Loop in always_comb
 FIFO flag one code late
    The scan judges a code in the cycle that already shows the next code, so a per-code FIFO flag in the bench put every edge one code low. The bench now holds the flag until the clear, as the FIFO's sticky flag will.
 
+Busy read too early across registered ports
+   Once every block port was registered, the wake saw busy still low two cycles after it sent the start and would have gone on to the mask with every lane still sweeping (design review, finding M17). The wake now records each lane's done toggle when the start goes out and waits until every started lane's toggle has flipped. Busy is used only before a start: the wake waits until no lane has been busy for 8 words, so a scan left running by an aborted wake cannot toggle into the new wait. The slice flips its toggle on the same edge as the new code leaves its flops, because one cycle earlier the common block read the old code.
+
+A pass with no checked word
+   The checker counted errors only on valid words, so a settle too short for the FIFO's start let a code pass on words that were never checked (finding M9). A code now passes only with no error, no FIFO flag and exactly the window's count of fully checked words, which the checker counts. Across 32 phase steps of the two clocks the FIFO's first valid word after a clear comes at word 5, or at word 6 where the byte clock's edge meets the word clock's, and the checker needs that word to fill its history, so a settle of 7 words is the least that checks every window word. At a settle of 6 the first passing code after a failing one also failed at some phases, because the first word after a clear still carries bytes of the old code. The SCAN register refuses a settle below 8, which keeps one word for the deserialiser's own latency that the bench's instant code change leaves out.
+
+Time-out without the pitch windows
+   The plan derives the scan time-out from (128 + 2 x (2 x track + 1)) x (settle + window) words, a retrain that falls back. With the one-pitch move the longest legal scan tracks four windows before the full scan, so the time-out is (128 + 4 x (2 x track + 1)) x (settle + window) words plus 20 words of overhead, on a 17-bit timer sized for settle 255, window 255 and track 15 (128,540 words). The slice's longest scan measured 8 words beyond its codes from the start at its port to its toggle. The TX die's fixed wait for the mask (7,500 words) would have ended a legal wake at large registers, so it is now 259,216 words (2.07 ms), an old scan left by an aborted wake and then the longest legal one.
+
+The edge eye kept on a linear delay line
+   The logic bench's case of a lane trained on a run near code 0 could not set itself up on the synthetic lane, whose delay line is linear: its eyes are equal in codes within a code of edge jitter, the model's own scan found runs 2 to 37 and 42 to 76, and the RTL's scan, on other bits, saw a tie and kept the run nearer code 63.5 (42 to 77), which is what the tie rule is for (finding M8). The case stays in the bench as a listed miss. A second case on lanes whose passing runs are given outright (runs 3 to 36, 43 to 75, 83 to 115 and 123 to 127, so the scan keeps 3 to 36 with a pitch of 40) drifts that lane 4 codes onto code 0, and the retrain finds no left edge in its clipped window, moves one pitch over to windows 37 to 49 and 70 to 82 and recentres at code 55 on edges 39 and 71 with no full scan. The model bench prints the left edge of its near-zero lane after the cold wake (near_zero_left_edge), so each corner's record says whether its retrain held a clipped lane.
+
+Module runs on Icarus too slow for the largest registers
+   At settle 255, window 255 and track 15 a full scan is 65,280 words, and the largest-register case simulates 1.31 ms. On Icarus it took 451 CPU s, of which about 2.6 s in 3 were the simulator itself, not the Python lanes. The module cases now run on Verilator (``--timing``, built once for the bench in 34 CPU s), where the same case takes 54 s and the whole bench 188 CPU s with its build. The two simulators first ran one word clock apart because each treats the clock at time 0 differently; the lane feed now counts from the first rising edge of the RX word clock, after which every verdict, every log line and the module wake's codes, edges and pitches agreed between them. The reset test and the FIFO case stay on Icarus, because Verilator has no unknown values to count and the FIFO case builds in a second.
+
 Model and measurements
 ----------------------
 
@@ -393,7 +408,7 @@ Sampling instant against the eye centre
    The model and the transistors were compared on eye width alone, which says nothing of where the trained code samples inside the eye (finding M11). The lane bench now saves clkb beside clk and prints each slicer's mean sampling instant less the centre of the eye of the bits that it takes, in UI, positive when late (even_centre_ui and odd_centre_ui). The sampling instant is the rising mid-swing crossing of the slicer's own clock at the slicer (clk for the even slicer, clkb for the odd one), which is how the model defines it. The eye is that of the slicer's bits alone at ref, and its centre is the middle of the open region. The larger magnitude, sample_centre_ui, is held to 0.07 UI at every corner by the own row ``sampling_centre``: the 25 ps step that the timing budget's centring term allows on each side and half of its 20 ps even/odd duty error, 35 ps in all (PITAR architecture, Budgets). Run 70 gives -0.011, -0.019 and -0.015 UI for the even slicer and -0.025, +0.050 and +0.021 UI for the odd one at tt, ss and ff, so at ss the odd slicer samples 0.069 UI (35 ps) later in its eye than the even one.
 
 Trained codes moved by equal runs
-   In run 70 the lanes trained to codes 42, 31 and 40 at tt, ss and ff, against 43, 59 and 94 in run 68. At ss the scan found three passing runs of 23 codes (20 to 42, 48 to 70 and 76 to 98), and at ff two of 47 (17 to 63 and 71 to 117). The scan keeps the first of equal runs, while in run 68 the middle run at ss and the second at ff had been one or two codes longer. The plan's tie rule (nearest code 63.5, then the lower; design review, finding M8) comes with the hardened logic blocks and is not built yet. At the lower code the clock path at ss moves by 3.48 ps/mV of vdd_clk, against 4.27 at code 59, which is still above the 2.7 ps/mV that the row ``clock_supply_sensitivity`` allows. With the same codes in run 73 the quick retrain fell back to a full scan on 2 of 18 lanes at ss and 1 at ff, where run 68 had none; those lanes were not traced.
+   In run 70 the lanes trained to codes 42, 31 and 40 at tt, ss and ff, against 43, 59 and 94 in run 68. At ss the scan found three passing runs of 23 codes (20 to 42, 48 to 70 and 76 to 98), and at ff two of 47 (17 to 63 and 71 to 117). The scan keeps the first of equal runs, while in run 68 the middle run at ss and the second at ff had been one or two codes longer. The plan's tie rule (nearest code 63.5, then the lower; design review, finding M8) was not built then; it came with the hardened logic blocks (Logic, The edge eye kept on a linear delay line). At the lower code the clock path at ss moves by 3.48 ps/mV of vdd_clk, against 4.27 at code 59, which is still above the 2.7 ps/mV that the row ``clock_supply_sensitivity`` allows. With the same codes in run 73 the quick retrain fell back to a full scan on 2 of 18 lanes at ss and 1 at ff, where run 68 had none; those lanes were not traced.
 
 Source tree
 -----------
@@ -417,9 +432,11 @@ Source tree
    * - ``bench/``
      - ngspice decks of the blocks; for the delay line the step bench (``dcdl.sp``: both codes of every carry and the fine codes of taps 0, 8 and 15), the full sweep of all 128 codes (``dcdl_sweep.sp``), the short table run that the lane and model take (``dcdl_table.sp``), and held-code runs for the fine span (``dcdl_span.sp``), for the range of its own configuration (``dcdl_range.sp``) and for its supply sensitivity (``dcdl_vdd.sp``, ``make dcdl-vdd``), all on the circuit in ``dcdl_held.inc``, which the supply bench (``pitar/dcdl_supply.py``) also takes with every cell group on its own supply probe; the step bench and the sweep take their clock through copies of clk_rx's output stages into the loaded spine (``spine_buffer.inc``) and carry the lane's clock loads as copies of their clock inputs (``lane_loads.inc``), and every other delay-line deck and the deserialiser's take it through the pad, clk_rx and the spine (``spine_drive.inc``); ``ibis_pads.inc`` holds the receive pad and the data channel as the lane holds them, for the IBIS bench
    * - ``rtl/``
-     - the logic: PRBS7, checker, phase scan with quick retrain, TX lane, RX FIFO, word alignment, lane map and steering, sideband, wake sequencers, registers, and the tops ``pitar_tx``, ``pitar_rx``, ``pitar_top`` (register map in ``doc/registers.rst``)
+     - the logic as four hardened blocks: the RX slice (``pitar_rx_slice``: FIFO, checker, phase scan with quick retrain, code register and decoder), the TX slice (``pitar_tx_slice``: pattern select, PRBS7, gearbox), and each die's common block (``pitar_rx_common``, ``pitar_tx_common``: wake sequencer, sideband, lane map and steering, word alignment, registers), with the tops ``pitar_tx``, ``pitar_rx`` and ``pitar_top`` as wires between them (register map in ``doc/registers.rst``)
+   * - ``flow/``
+     - the stock OpenROAD flow of the four blocks (``flow.sh``, run by ``make flow``): a config.mk and an SDC a block, the settings they share, and the script that reads each block's slack at both corners on its final database; ``rx_top`` is the whole RX logic as one block (``make flow-top``)
    * - ``tb/``
-     - cocotb benches on Icarus, and the reset test
+     - cocotb benches on Icarus and, for the module cases of the logic bench, Verilator, and the reset test
    * - ``pitar/``
      - the lane model, the measurements, the lane script, the 18-lane wake harness, the logic bench, and the delay line's supply grid solver (``supply_grid.py``) and wiring sums (``wiring.py``), the IBIS sweeps, writer, reader and bench (``ibis.py``), and the datasheet's plots (``plots.py``)
    * - ``signoff/``

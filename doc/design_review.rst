@@ -205,25 +205,25 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - medium
      - A per-lane code register and decoder in the RTL, every analog pin from a flop.
      - An RTL test of all 128 codes against the lane script's table; the reset test over the new outputs.
-     - no (with the hardened logic blocks)
+     - yes (the RX slice's code register and decoder, ``tb/test_rx_slice.py``; the model-driven benches decode the pins back by the same table and fail on a word that is no code; the reset test samples sel and fine of every lane)
    * - M8
      - A tie kept the lower of equal runs, so at ss the lane sat at codes 2 to 29 and a drift of 3 codes sent the retrain back to a full scan (33 us).
      - medium
      - Among runs of equal length, keep the one whose centre is nearest code 63.5.
      - The retrain case at every corner; the retrain stretch row.
-     - no (with the hardened logic blocks); the stretch row met at every corner in run 68 of the run record, with no fallback, missed at ss in run 65, and missed at ss and ff in run 73 (2 and 1 fallbacks), where the scan kept the first of equal runs
+     - yes (the phase scan, ``pitar.measure.edges`` and their tests); the stretch row is missed at every corner in run 76 of the run record, where the retrain holds a lane near code 0 that moves one pitch over (pending list, retrain_stretch)
    * - M9
      - Fixed time-outs of 4000 words ignored the settle and window registers: some legal settings time out every fallback or every wake, and a settle of 1 leaves no checked word.
      - medium
      - Time-outs derived from the registers; settings with no checked word refused.
      - Logic bench cases at the largest and smallest settings.
-     - no (with the hardened logic blocks)
+     - yes (logic bench cases smallest_legal_registers, largest_legal_registers and refused_scan_write_keeps_registers; the wake's own bench measures the time-out to the word at both ends)
    * - M10
      - A forwarded clock lost during a scan or alignment was reported as a lane-count or alignment error.
      - medium
      - clock_lost checked in every state after detection.
      - Logic bench case of a clock that stops mid-scan.
-     - no (with the hardened logic blocks)
+     - yes (logic bench case clock_lost_mid_scan; the wake's own bench in SETTLE, SCAN and ALIGN)
    * - M11
      - The model was compared on eye width only, and without the slicer's offset.
      - medium
@@ -241,13 +241,13 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - high
      - Compare over several cycles or in a registered tree.
      - The flow's setup rows.
-     - no (with the hardened logic blocks)
+     - yes (each lane's marker search, rotation and delay sit in its RX slice, and the common block compares the arrivals in a registered tree; the flow bench, run 76 of the run record)
    * - M14
      - The RX logic as one block (97,740 cells) does not fit CI's time in the flow.
      - high
      - Harden the per-lane slices and each die's common block; the module top is a make target.
      - The flow bench's time in CI and its rows.
-     - no (with the hardened logic blocks)
+     - yes (``make flow``, the flow bench in CI, run 76 of the run record; the whole RX top is ``make flow-top``, run 75)
    * - M15
      - Some measurement tests could not fail as they must (a worst-of pick checked only by bounds, a crossing finder without a known answer or a garbled input).
      - low
@@ -265,31 +265,31 @@ The lane that signed off on schematic transistors at tt, ss and ff was reviewed 
      - high
      - The wake waits for a done event from every lane.
      - The logic bench's cold wake with registered ports.
-     - no (with the hardened logic blocks)
+     - yes (every block port registered; the wake waits for each lane's done toggle; the wake's own bench with a late toggle from an old scan)
    * - M18
      - A registered-tree aligner can decide on stale arrivals and leave a lane 4 words late with no error.
      - high
      - Clear the arrivals at start; decide only once the tree's latency has passed after the last lock.
      - Logic bench case with 1 to 3 words of lane-to-lane skew.
-     - no (with the hardened logic blocks)
+     - yes (logic bench case lane_skew_one_to_three_words; ``tb/test_word_align.py`` with the finding's own case)
    * - M19
      - A code override in data moves the code with no framing after it.
      - medium
      - An override in data takes effect through a retrain.
      - Logic bench case of an override in data.
-     - no (with the hardened logic blocks)
+     - yes (logic bench case override_in_data_through_retrain; ``tb/test_top.py``)
    * - M20
      - A derived time-out can still fail a retrain that falls back, and overflow a 16-bit timer.
      - medium
-     - (128 + 2 x (2 x track + 1)) x (settle + window) plus the overhead, on a timer wide enough for the largest values; larger sets refused.
+     - (128 + 2 x (2 x track + 1)) x (settle + window) plus the overhead, on a timer wide enough for the largest values; larger sets refused. With the one-pitch move of M21 the longest legal scan tracks four windows, so the time-out is built as (128 + 4 x (2 x track + 1)) x (settle + window) plus 20 words, on a 17-bit timer that holds the largest set, and sets that leave no checked word are refused.
      - Logic bench cases at the largest and smallest legal registers, with a fallback.
-     - no (with the hardened logic blocks)
+     - yes (logic bench cases smallest_legal_registers and largest_legal_registers, each with a retrain that falls back)
    * - M21
      - The tie rule alone gives no drift room, since the longest run can still start at code 2.
      - low
      - One rule (nearest code 63.5, then the lower); a clipped retrain window tracks the same eye one eye pitch over before a full scan.
      - The retrain case at every corner, with a lane whose eye starts within 6 codes of code 0.
-     - no (with the hardened logic blocks)
+     - yes (the model bench's retrain at every corner places a lane near code 0 where its model allows and prints its edge, near_zero_left_edge; logic bench case retrain_clipped_window_on_explicit_runs); the logic bench's case on the synthetic lane cannot place its lane there and is a listed miss (design notes, The edge eye kept on a linear delay line)
    * - M22
      - The neighbours' calibration pulses are steps, which the model superposes as one-UI pulses, so its crosstalk carries a false low-frequency part.
      - medium

@@ -1,8 +1,8 @@
 // Logic of the RX die as wires between its hardened blocks: 18 lane slices (FIFO,
-// checker, phase scan, code register and decoder), each on the die's word clock and its
-// own lane's byte clock, and the common block (wake, sideband, lane map and steering,
-// word alignment, registers) on the word clock alone. The forwarded clock enters only
-// as div8 and as the lanes' byte clocks.
+// checker, phase scan, code register and decoder, the lane's word rotation and delay),
+// each on the die's word clock and its own lane's byte clock, and the common block
+// (wake, sideband, lane map and steering, the aligner's decision, registers) on the word
+// clock alone. The forwarded clock enters only as div8 and as the lanes' byte clocks.
 module pitar_rx #(
   parameter logic [15:0] MARKER = 16'hF0C5,
   parameter int ALIGN_SEARCH_WORDS = 384
@@ -41,6 +41,9 @@ module pitar_rx #(
   output logic         read_valid
 );
 
+  // the slices' arrival count must outlast the aligner's search
+  localparam int ARRIVAL_BITS = $clog2(ALIGN_SEARCH_WORDS + 2);
+
   logic [17:0]  scan_start;
   logic [17:0]  scan_retrain;
   logic [7:0]   settle_words;
@@ -60,9 +63,16 @@ module pitar_rx #(
   logic [125:0] pitch;
   logic [287:0] lane_words;
   logic [17:0]  lane_valid;
+  logic [17:0]  lane_marker;
+  logic         align_epoch;
+  logic [35:0]  word_delay;
+  logic [17:0]  locked;
+  logic [17:0]  locked_epoch;
+  logic [18*ARRIVAL_BITS-1:0] arrival;
+  logic [35:0]  delay_echo;
 
   for (genvar lane = 0; lane < 18; lane++) begin : lanes
-    pitar_rx_slice slice (
+    pitar_rx_slice #(.MARKER(MARKER), .ARRIVAL_BITS(ARRIVAL_BITS)) slice (
       .clk_word     (clk_word),
       .rstb         (rstb),
       .clk_byte     (clkw[lane]),
@@ -86,12 +96,22 @@ module pitar_rx #(
       .fallback     (fallback[lane]),
       .pitch_moved  (pitch_moved[lane]),
       .forced       (forced[lane]),
+      .align_epoch  (align_epoch),
+      .word_delay   (word_delay[lane*2 +: 2]),
+      .locked       (locked[lane]),
+      .locked_epoch (locked_epoch[lane]),
+      .arrival      (arrival[lane*ARRIVAL_BITS +: ARRIVAL_BITS]),
+      .delay_echo   (delay_echo[lane*2 +: 2]),
       .word         (lane_words[lane*16 +: 16]),
-      .word_valid   (lane_valid[lane])
+      .word_valid   (lane_valid[lane]),
+      .marker       (lane_marker[lane])
     );
   end
 
-  pitar_rx_common #(.MARKER(MARKER), .ALIGN_SEARCH_WORDS(ALIGN_SEARCH_WORDS)) common (
+  pitar_rx_common #(
+    .ALIGN_SEARCH_WORDS (ALIGN_SEARCH_WORDS),
+    .ARRIVAL_BITS       (ARRIVAL_BITS)
+  ) common (
     .clk_word     (clk_word),
     .rstb         (rstb),
     .link_enable  (link_enable),
@@ -120,6 +140,13 @@ module pitar_rx #(
     .pitch        (pitch),
     .lane_words   (lane_words),
     .lane_valid   (lane_valid),
+    .lane_marker  (lane_marker),
+    .align_epoch  (align_epoch),
+    .word_delay   (word_delay),
+    .locked       (locked),
+    .locked_epoch (locked_epoch),
+    .arrival      (arrival),
+    .delay_echo   (delay_echo),
     .words_out    (words_out),
     .words_valid  (words_valid),
     .state        (state),

@@ -1,13 +1,14 @@
 // Common block of the RX die on its own word clock: wake sequencer, sideband, lane map
-// and steering, word alignment and the register block, around the 18 lane slices.
-// Every input port is registered before any logic and every output port leaves a flop,
-// so the block is timed on its own; the handshakes with the slices use their done
-// toggles and never a fixed latency. The forwarded clock enters only as div8, whose
-// Gray count has its own reset release.
+// and steering, the word aligner's decision and the register block, around the 18 lane
+// slices. Every input port is registered before any logic and every output port leaves
+// a flop, so the block is timed on its own; the handshakes with the slices use their
+// done toggles, alignment epochs and delay echoes, and never a fixed latency. The
+// forwarded clock enters only as div8, whose Gray count has its own reset release.
 module pitar_rx_common #(
-  parameter logic [15:0] MARKER = 16'hF0C5,
-  // the aligner's own search must outlast the mask's trip to the TX die and back as framing
-  parameter int ALIGN_SEARCH_WORDS = 384
+  // the aligner's own search must outlast the mask's trip to the TX die and back as
+  // framing, and end before the slices' arrival count runs out
+  parameter int ALIGN_SEARCH_WORDS = 384,
+  parameter int ARRIVAL_BITS = 9
 ) (
   input  logic         clk_word,
   input  logic         rstb,
@@ -42,6 +43,15 @@ module pitar_rx_common #(
   input  logic [125:0] pitch,
   input  logic [287:0] lane_words,
   input  logic [17:0]  lane_valid,
+  input  logic [17:0]  lane_marker,
+
+  // word alignment; one epoch for all slices, lane i's delay at [i*2 +: 2]
+  output logic         align_epoch,
+  output logic [35:0]  word_delay,
+  input  logic [17:0]  locked,
+  input  logic [17:0]  locked_epoch,
+  input  logic [18*ARRIVAL_BITS-1:0] arrival,
+  input  logic [35:0]  delay_echo,
 
   // 16 aligned logical words, lane 0 in the low bits
   output logic [255:0] words_out,
@@ -98,6 +108,11 @@ module pitar_rx_common #(
   logic [17:0][6:0] pitch_in;
   logic [287:0]     lane_words_in;
   logic [17:0]      lane_valid_in;
+  logic [17:0]      lane_marker_in;
+  logic [17:0]      locked_in;
+  logic [17:0]      locked_epoch_in;
+  logic [18*ARRIVAL_BITS-1:0] arrival_in;
+  logic [35:0]      delay_echo_in;
   logic [7:0]       address_in;
   logic             write_in;
   logic [31:0]      write_data_in;
@@ -119,6 +134,11 @@ module pitar_rx_common #(
       pitch_in        <= '0;
       lane_words_in   <= '0;
       lane_valid_in   <= '0;
+      lane_marker_in  <= '0;
+      locked_in       <= '0;
+      locked_epoch_in <= '0;
+      arrival_in      <= '0;
+      delay_echo_in   <= '0;
       address_in      <= '0;
       write_in        <= 1'b0;
       write_data_in   <= '0;
@@ -138,6 +158,11 @@ module pitar_rx_common #(
       pitch_in        <= pitch;
       lane_words_in   <= lane_words;
       lane_valid_in   <= lane_valid;
+      lane_marker_in  <= lane_marker;
+      locked_in       <= locked;
+      locked_epoch_in <= locked_epoch;
+      arrival_in      <= arrival;
+      delay_echo_in   <= delay_echo;
       address_in      <= address;
       write_in        <= write;
       write_data_in   <= write_data;
@@ -165,6 +190,9 @@ module pitar_rx_common #(
   logic [17:0][4:0] logical_of_physical;
   logic [17:0]      used;
   logic             map_error;
+  logic [15:0][4:0] physical_of_logical_next;
+  logic [17:0][4:0] logical_of_physical_next;
+  logic [17:0]      used_next;
 
   pitar_regs regs (
     .clk               (clk_word),
@@ -274,23 +302,60 @@ module pitar_rx_common #(
     .frame_error      (frame_error)
   );
 
-  // lane map, steering and alignment
+  // Lane map, steering and alignment. The map's outputs leave flops, so no path runs
+  // from the mask through the map's chain into the steering or the aligner. Only its
+  // error goes straight to the sequencer, which reads it in the cycle after the mask.
   logic [255:0] logical_words;
   logic [15:0]  logical_valid;
-  logic [255:0] aligned_words;
-  logic         aligned_valid;
+  logic [15:0]  logical_marker;
+  logic         align_epoch_value;
+  logic [35:0]  word_delay_value;
   logic         unused_status;
 
   assign unused_status = ^{frame_error};
 
   pitar_lane_map lane_map (
     .bad                 (mask),
-    .physical_of_logical (physical_of_logical),
-    .logical_of_physical (logical_of_physical),
-    .used                (used),
+    .physical_of_logical (physical_of_logical_next),
+    .logical_of_physical (logical_of_physical_next),
+    .used                (used_next),
     .error               (map_error)
   );
 
+  always_ff @(posedge clk_word or negedge rstb_word) begin
+    if (!rstb_word) begin
+      physical_of_logical <= '0;
+      logical_of_physical <= '0;
+      used                <= '0;
+    end else begin
+      physical_of_logical <= physical_of_logical_next;
+      logical_of_physical <= logical_of_physical_next;
+      used                <= used_next;
+    end
+  end
+
+  pitar_word_align #(
+    .LANES         (18),
+    .ARRIVAL_BITS  (ARRIVAL_BITS),
+    .TIMEOUT_WORDS (ALIGN_SEARCH_WORDS)
+  ) align (
+    .clk_word     (clk_word),
+    .rstb         (rstb_word),
+    .start        (align_start),
+    .used         (used),
+    .epoch        (align_epoch_value),
+    .delay        (word_delay_value),
+    .locked       (locked_in),
+    .locked_epoch (locked_epoch_in),
+    .arrival      (arrival_in),
+    .marker       (lane_marker_in),
+    .valid        (lane_valid_in),
+    .delay_echo   (delay_echo_in),
+    .done         (align_done),
+    .error        (align_error)
+  );
+
+  // the slices' words are aligned already, so steering chooses between aligned streams
   pitar_lane_steer_rx #(.WIDTH(16)) steer_words (
     .physical_of_logical (physical_of_logical),
     .physical            (lane_words_in),
@@ -303,30 +368,26 @@ module pitar_rx_common #(
     .logical             (logical_valid)
   );
 
-  pitar_word_align #(.LANES(16), .MARKER(MARKER), .TIMEOUT_WORDS(ALIGN_SEARCH_WORDS)) align (
-    .clk_word    (clk_word),
-    .rstb        (rstb_word),
-    .start       (align_start),
-    .words_in    (logical_words),
-    .valid_in    (logical_valid),
-    .words_out   (aligned_words),
-    .words_valid (aligned_valid),
-    .done        (align_done),
-    .error       (align_error)
+  pitar_lane_steer_rx #(.WIDTH(1)) steer_marker (
+    .physical_of_logical (physical_of_logical),
+    .physical            (lane_marker_in),
+    .logical             (logical_marker)
   );
 
   // The TX die sends whole framing sequences, so its data begins where a marker
   // would come next. Words count as valid from the first marker slot that holds
   // anything else on any lane.
+  logic       aligned_valid;
   logic       all_markers;
   logic       framed;
   logic [1:0] slot;
   logic       data_started;
   logic       data_valid;
 
-  assign all_markers = (aligned_words == {16{MARKER}});
-  assign data_valid  = aligned_valid && wake_link_up
-                    && (data_started || (framed && slot == 2'd0 && !all_markers));
+  assign aligned_valid = align_done && &logical_valid;
+  assign all_markers   = &logical_marker;
+  assign data_valid    = aligned_valid && wake_link_up
+                      && (data_started || (framed && slot == 2'd0 && !all_markers));
 
   always_ff @(posedge clk_word or negedge rstb_word) begin
     if (!rstb_word) begin
@@ -362,6 +423,8 @@ module pitar_rx_common #(
       track_width  <= '0;
       force_enable <= '0;
       force_code   <= '0;
+      align_epoch  <= 1'b0;
+      word_delay   <= '0;
       words_out    <= '0;
       words_valid  <= 1'b0;
       state        <= '0;
@@ -378,7 +441,9 @@ module pitar_rx_common #(
       track_width  <= track_value;
       force_enable <= force_code_enable;
       force_code   <= force_code_value;
-      words_out    <= aligned_words;
+      align_epoch  <= align_epoch_value;
+      word_delay   <= word_delay_value;
+      words_out    <= logical_words;
       words_valid  <= data_valid;
       state        <= wake_state;
       error_cause  <= wake_cause;

@@ -1,9 +1,13 @@
 // One physical RX lane as a hardened block: the lane's FIFO from its byte clock, the
-// PRBS7 checker and phase scan on the die's word clock, and the code register that
-// drives the delay line's binary coarse selects and thermometer fine bits. Every input
-// enters a flop and every output leaves one, and reset is synchronised into both clocks
-// here, so the module top only wires slices to the common block.
-module pitar_rx_slice (
+// PRBS7 checker and phase scan on the die's word clock, the code register that drives
+// the delay line's binary coarse selects and thermometer fine bits, and the lane's own
+// word rotation and delay, which the common block's aligner sets. Every input enters a
+// flop and every output leaves one, and reset is synchronised into both clocks here,
+// so the module top only wires slices to the common block.
+module pitar_rx_slice #(
+  parameter logic [15:0] MARKER       = 16'hF0C5,
+  parameter int          ARRIVAL_BITS = 9
+) (
   input  logic        clk_word,
   input  logic        rstb,
 
@@ -34,8 +38,21 @@ module pitar_rx_slice (
   output logic        pitch_moved,
   output logic        forced,
 
+  // Word alignment. A change of align_epoch starts the marker search; locked and
+  // locked_epoch say that the lane locked in that epoch, and arrival is its marker's
+  // word count since it saw the change. word_delay is the whole-word delay in use from
+  // the next word on, and delay_echo the delay that the word of the same cycle left under.
+  input  logic        align_epoch,
+  input  logic [1:0]  word_delay,
+  output logic        locked,
+  output logic        locked_epoch,
+  output logic [ARRIVAL_BITS-1:0] arrival,
+  output logic [1:0]  delay_echo,
+
+  // aligned words, earlier byte low; marker flags a word that is the marker
   output logic [15:0] word,
-  output logic        word_valid
+  output logic        word_valid,
+  output logic        marker
 );
 
   // resets, asserted at once and released on each clock
@@ -70,6 +87,8 @@ module pitar_rx_slice (
   logic [3:0] track_held;
   logic       force_enable_held;
   logic [6:0] force_code_held;
+  logic       epoch_held;
+  logic [1:0] delay_held;
 
   always_ff @(posedge clk_byte or negedge rstb_byte) begin
     if (!rstb_byte)
@@ -87,6 +106,8 @@ module pitar_rx_slice (
       track_held        <= '0;
       force_enable_held <= 1'b0;
       force_code_held   <= '0;
+      epoch_held        <= 1'b0;
+      delay_held        <= '0;
     end else begin
       start_held        <= scan_start;
       retrain_held      <= scan_retrain;
@@ -95,10 +116,14 @@ module pitar_rx_slice (
       track_held        <= track_width;
       force_enable_held <= force_enable;
       force_code_held   <= force_code;
+      epoch_held        <= align_epoch;
+      delay_held        <= word_delay;
     end
   end
 
   // FIFO, checker and scan
+  logic [15:0] fifo_word;
+  logic        fifo_valid;
   logic        clear;
   logic        window;
   logic        overflow;
@@ -124,8 +149,8 @@ module pitar_rx_slice (
     .clk_word   (clk_word),
     .rstb       (rstb_word),
     .clear      (clear),
-    .word_out   (word),
-    .word_valid (word_valid),
+    .word_out   (fifo_word),
+    .word_valid (fifo_valid),
     .overflow   (overflow),
     .underflow  (underflow)
   );
@@ -134,9 +159,9 @@ module pitar_rx_slice (
     .clk     (clk_word),
     .rstb    (rstb_word),
     .clear   (clear),
-    .valid   (word_valid),
+    .valid   (fifo_valid),
     .enable  (window),
-    .data    (word),
+    .data    (fifo_word),
     .errors  (errors),
     .checked (checked)
   );
@@ -189,5 +214,22 @@ module pitar_rx_slice (
         fine[bit_index] <= (scan_code[2:0] > 3'(bit_index));
     end
   end
+
+  // word alignment, straight from the FIFO
+  pitar_word_lane #(.MARKER(MARKER), .MAX_SKEW(3), .ARRIVAL_BITS(ARRIVAL_BITS)) align (
+    .clk_word     (clk_word),
+    .rstb         (rstb_word),
+    .epoch        (epoch_held),
+    .delay        (delay_held),
+    .word_in      (fifo_word),
+    .valid_in     (fifo_valid),
+    .word_out     (word),
+    .valid_out    (word_valid),
+    .marker_out   (marker),
+    .delay_used   (delay_echo),
+    .locked       (locked),
+    .locked_epoch (locked_epoch),
+    .arrival      (arrival)
+  );
 
 endmodule

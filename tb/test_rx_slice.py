@@ -1,4 +1,4 @@
-"""cocotb tests of pitar_rx_slice: one lane's bytes through its FIFO, checker, scan and code register."""
+"""cocotb tests of pitar_rx_slice: one lane's bytes through its FIFO, checker, scan, code register and word alignment."""
 
 from pathlib import Path
 
@@ -8,7 +8,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 from lanes import CODES, TableLane
 from pitar.lane import code_levels
-from pitar.prbs import check_errors
+from pitar.prbs import check_errors, prbs7_at
 
 WORD_PS = 8000
 BYTE_PS = 4000
@@ -34,11 +34,17 @@ SETTLE_LEAST = 7
 INPUTS = {
     "byte_in": 0, "scan_start": 0, "scan_retrain": 0, "settle_words": SETTLE_WORDS,
     "window_words": WINDOW_WORDS, "track_width": TRACK_WIDTH, "force_enable": 0, "force_code": 0,
+    "align_epoch": 0, "word_delay": 0,
 }
 OUTPUTS = [
     "sel", "fine", "done_toggle", "busy", "code", "left", "right", "pitch", "bad", "fallback",
-    "pitch_moved", "forced", "word", "word_valid",
+    "pitch_moved", "forced", "locked", "locked_epoch", "arrival", "delay_echo", "word", "word_valid", "marker",
 ]
+
+# framing sequence of the TX die, sent for 128 words
+MARKER = 0xF0C5
+FRAME = [MARKER, 0x0000, 0xFFFF, 0x0000]
+FRAMING_WORDS = 128
 STATUS = ["code", "left", "right", "pitch", "bad", "fallback", "pitch_moved", "forced"]
 
 
@@ -158,6 +164,23 @@ class Slice:
         await self.idle(4 * STEP_WORDS)
         assert self.toggles == toggles + 1, f"{name}: done_toggle flipped {self.toggles - toggles} times"
         return status
+
+
+class FramedLane:
+    """Clean PRBS7 at every code until bit frame_bit, then the framing sequence, then data
+    words that carry their index."""
+
+    def __init__(self, frame_bit):
+        self.frame_bit = frame_bit
+
+    def receive(self, code, n_bits, start_bit):
+        index = np.arange(start_bit, start_bit + n_bits)
+        offset = index - self.frame_bit
+        word_index = offset // 16
+        words = np.where(word_index < FRAMING_WORDS, np.array(FRAME)[word_index % 4],
+                         0x8000 | ((word_index - FRAMING_WORDS) & 0x7FFF))
+        framed = (words >> (offset % 16)) & 1
+        return np.where(offset >= 0, framed, prbs7_at(index)).astype(np.uint8)
 
 
 def expect(status, code, left, right, **flags):
@@ -354,6 +377,92 @@ async def forced_code_keeps_the_edges_for_a_retrain(dut):
     await lane.stop()
 
 
+# word alignment
+
+ALIGN_STATUS = ["locked", "locked_epoch", "arrival", "delay_echo", "word", "word_valid", "marker"]
+
+
+async def align(lane, epoch, frame_words, shift_bits, words=48):
+    """Send the framing frame_words words after the epoch changes, shift_bits late, and
+    record the alignment outputs for a number of words."""
+    dut = lane.dut
+    lane.lane = FramedLane(lane.bit + 16 * frame_words + shift_bits)
+    dut.align_epoch.value = epoch
+    record = []
+    for _ in range(words):
+        await lane.cycle()
+        record.append({name: int(getattr(dut, name).value) for name in ALIGN_STATUS})
+    return record
+
+
+def marker_phases(record):
+    """Cycles modulo 4 at which the aligned words show the marker."""
+    return {cycle % 4 for cycle, out in enumerate(record) if out["word_valid"] and out["word"] == MARKER}
+
+
+def follows_framing(record):
+    """The valid aligned words after the first marker run through the framing sequence."""
+    words = [out["word"] for out in record if out["word_valid"]]
+    first = words.index(MARKER)
+    return all(word == FRAME[index % 4] for index, word in enumerate(words[first:]))
+
+
+@cocotb.test()
+async def aligns_on_the_framing_and_delays_by_whole_words(dut):
+    arrivals = {}
+    for frame_words, shift_bits in ((24, 5), (27, 5), (24, 0), (24, 15)):
+        lane = Slice(dut, TableLane(runs=[(40, 70)]))
+        await lane.start(force_enable=1, force_code=55)
+        await lane.request("scan_start")
+        record = await align(lane, 1, frame_words, shift_bits)
+        assert record[-1]["locked"] == 1 and record[-1]["locked_epoch"] == 1, f"not locked: {record[-1]}"
+        assert not record[0]["locked"]
+        assert follows_framing(record), f"shift {shift_bits}: words {[hex(out['word']) for out in record]}"
+        flags = [cycle for cycle, out in enumerate(record) if out["marker"]]
+        assert flags and flags == [cycle for cycle, out in enumerate(record) if out["word"] == MARKER]
+        arrivals[frame_words, shift_bits] = record[-1]["arrival"]
+
+        # a delay of two words moves the markers by two words, and its echo comes with the words
+        phases = marker_phases(record)
+        dut.word_delay.value = 2
+        delayed = []
+        for _ in range(12):
+            await lane.cycle()
+            delayed.append({name: int(getattr(dut, name).value) for name in ALIGN_STATUS})
+        settled = [out for out in delayed if out["delay_echo"] == 2]
+        assert len(settled) >= 8 and delayed[-1]["delay_echo"] == 2
+        assert len(phases) == 1, f"markers at phases {phases}"
+        start = delayed.index(settled[0])
+        moved = {(len(record) + start + cycle) % 4 for cycle, out in enumerate(delayed[start:])
+                 if out["word_valid"] and out["word"] == MARKER}
+        assert moved == {(phase + 2) % 4 for phase in phases}, f"markers at {moved}, before at {phases}"
+
+        # the next epoch drops the lock and takes the framing again
+        dut.word_delay.value = 0
+        again = await align(lane, 0, frame_words, shift_bits)
+        assert again[-1]["locked"] == 1 and again[-1]["locked_epoch"] == 0
+        assert any(not out["locked"] for out in again[:4])
+        assert again[-1]["arrival"] == arrivals[frame_words, shift_bits]
+        await lane.stop()
+
+    dut._log.info("arrivals %s", arrivals)
+    # the arrival counts whole words from the epoch's change
+    assert arrivals[27, 5] == arrivals[24, 5] + 3
+    assert arrivals[24, 0] in (arrivals[24, 5], arrivals[24, 5] - 1)
+
+
+@cocotb.test()
+async def no_framing_no_lock(dut):
+    lane = Slice(dut, TableLane(runs=[(40, 70)]))
+    await lane.start(force_enable=1, force_code=55)
+    await lane.request("scan_start")
+    dut.align_epoch.value = 1
+    for _ in range(600):
+        await lane.cycle()
+        assert not dut.locked.value
+    await lane.stop()
+
+
 # reset
 
 @cocotb.test()
@@ -393,7 +502,7 @@ def test_rx_slice_bench():
 
     root = Path(__file__).resolve().parents[1]
     sources = [root / "rtl" / name for name in (
-        "pitar_rx_fifo.sv", "pitar_prbs7_check.sv", "pitar_phase_scan.sv", "pitar_rx_slice.sv")]
+        "pitar_rx_fifo.sv", "pitar_prbs7_check.sv", "pitar_phase_scan.sv", "pitar_word_lane.sv", "pitar_rx_slice.sv")]
     missing = [str(source) for source in sources if not source.is_file()]
     assert not missing, f"missing sources: {missing}"
     build_dir = root / "build" / "tb" / "pitar_rx_slice"

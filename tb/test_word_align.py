@@ -1,4 +1,5 @@
-"""cocotb tests of pitar_word_align on framed lanes with random bit rotations and word skews."""
+"""cocotb tests of word alignment: the slices' pitar_word_lane and the common block's pitar_word_align behind
+port registers, on framed lanes with random bit rotations and word skews, and the decision on its own."""
 
 import random
 from pathlib import Path
@@ -16,8 +17,9 @@ FRAME = [MARKER, 0x0000, 0xFFFF, 0x0000]
 TIMEOUT_WORDS = 64
 MAX_SKEW = 3
 
+# the TX die sends the framing sequence for 128 words
 PRBS_WORDS = 12
-FRAME_REPEATS = 6
+FRAME_REPEATS = 32
 DATA_WORDS = 60
 START_CYCLE = 2
 
@@ -63,12 +65,13 @@ def link(rng, skews, shifts, framed=None, valid_from=None):
     return sent, received, valid_from
 
 
-async def run(dut, received, valid_from, cycles=None, start_cycle=START_CYCLE, gaps=()):
+async def run(dut, received, valid_from, cycles=None, start_cycle=START_CYCLE, gaps=(), used=None):
     """Drive the lanes one word a cycle and record the outputs after each clock.
 
     gaps holds (lane, cycle) pairs at which a lane's word is not valid.
     """
     cycles = cycles or len(received[0])
+    dut.used.value = (1 << LANES) - 1 if used is None else sum(1 << lane for lane in used)
     dut.start.value = 0
     dut.words_in.value = 0
     dut.valid_in.value = 0
@@ -97,8 +100,8 @@ async def run(dut, received, valid_from, cycles=None, start_cycle=START_CYCLE, g
     return outputs
 
 
-def check_aligned(outputs, sent):
-    """Every valid output cycle carries the same sent word index on all lanes, one index a cycle."""
+def check_aligned(outputs, sent, used=range(LANES)):
+    """Every valid output cycle carries the same sent word index on all used lanes, one index a cycle."""
     valid = [cycle for cycle, out in enumerate(outputs) if out["valid"]]
     assert valid, "no valid output"
     assert valid == list(range(valid[0], valid[-1] + 1)), "valid output has gaps"
@@ -111,14 +114,17 @@ def check_aligned(outputs, sent):
     latency = first_data - index
     misses = []
     for cycle in valid:
-        for lane in range(LANES):
+        for lane in used:
             if outputs[cycle]["words"][lane] != sent[lane][cycle - latency]:
                 misses.append((cycle, lane))
     assert not misses, f"{len(misses)} lane words out of place, first {misses[0]}"
 
     # the first valid cycles still show the framing sequence, markers all together
-    markers = [cycle for cycle in valid if outputs[cycle]["words"] == [MARKER] * LANES]
-    assert markers and all(outputs[cycle + 1]["words"] == [FRAME[1]] * LANES for cycle in markers)
+    def all_show(cycle, word):
+        return all(outputs[cycle]["words"][lane] == word for lane in used)
+
+    markers = [cycle for cycle in valid if all_show(cycle, MARKER)]
+    assert markers and all(all_show(cycle + 1, FRAME[1]) for cycle in markers)
     return latency
 
 
@@ -143,7 +149,17 @@ def test_marker_occurs_once_a_framing_sequence():
         assert found == [64, 128, 192], f"head {head[:16]}: marker at {found}"
 
 
-# alignment
+# alignment through the slices and the common block
+
+# from a lane's word to the output: the word spans its cycle and the next, then the
+# rotation register, the slice's output register, the common block's input register and
+# the output register
+OUTPUT_LATENCY = 4
+# From the last lock to done: the lock's way back, the tree's two levels over 16 lanes,
+# the delays' way out to the slices and their words' way back with the marker register,
+# and up to one framing repeat until the markers come round again.
+LOCK_TO_DONE = 1 + 2 + 6 + 3
+
 
 @cocotb.test()
 async def aligns_random_rotations_and_skews(dut):
@@ -158,17 +174,17 @@ async def aligns_random_rotations_and_skews(dut):
         outputs = await run(dut, received, valid_from)
         done = next(cycle for cycle, out in enumerate(outputs) if out["done"])
         # two repeats from the start of framing, plus the largest skew
-        assert done <= PRBS_WORDS + 8 + max(skews) + 2, f"done only at cycle {done}"
+        assert done <= PRBS_WORDS + 8 + max(skews) + 2 + LOCK_TO_DONE, f"done only at cycle {done}"
         latencies.append(check_aligned(outputs, sent) - max(skews))
-    # the latest lane's word spans its cycle and the next, then the rotation and output registers
-    assert latencies == [2] * len(trials), f"latency beyond the largest skew: {latencies}"
+    assert latencies == [OUTPUT_LATENCY] * len(trials), f"latency beyond the largest skew: {latencies}"
 
 
 @cocotb.test()
 async def last_lane_late_by_one_to_three_words(dut):
-    # The review's case: lanes 0 to 14 lock together and lane 15 two words later, so
-    # the arrival tree still holds the earlier lanes' values when the last lane locks.
-    # The other trials put one lane early or late by 1 to 3 words, low and high in turn.
+    # The design review's M18 case: lanes 0 to 14 lock together and lane 15 two words
+    # later, so the arrival tree still holds the earlier lanes' values when the last lane
+    # locks. The other trials put one lane early or late by 1 to 3 words, low and high in
+    # turn.
     rng = random.Random(21)
     trials = [[0] * 15 + [2], [0] * 15 + [1], [0] * 15 + [3], [3] + [0] * 15, [1] * 15 + [0],
               [0] * 7 + [3] + [0] * 8, [2] * 15 + [0], [0, 1, 2, 3] * 4]
@@ -176,7 +192,7 @@ async def last_lane_late_by_one_to_three_words(dut):
         sent, received, valid_from = link(rng, skews, [rng.randrange(16) for _ in range(LANES)])
         outputs = await run(dut, received, valid_from)
         latency = check_aligned(outputs, sent)
-        assert latency - max(skews) == 2, f"skews {skews}: latency {latency}"
+        assert latency - max(skews) == OUTPUT_LATENCY, f"skews {skews}: latency {latency}"
 
 
 @cocotb.test()
@@ -205,8 +221,22 @@ async def lane_gap_drops_valid(dut):
     assert missing == list(range(missing[0], missing[0] + 3))
     latency = missing[0] - gap
     dut._log.info("gap at input cycle %d shows at output cycle %d", gap, missing[0])
-    # rotation and output registers, less the input cycle's own edge, plus the delay
-    assert latency == 1 + 2, f"gap shows {latency} cycles later"
+    # the output latency less the word's span into the next cycle, plus the lane's delay
+    assert latency == OUTPUT_LATENCY - 1 + 2, f"gap shows {latency} cycles later"
+
+
+@cocotb.test()
+async def unused_lane_is_left_out(dut):
+    # a lane that the map leaves unused carries no framing and does not hold up the rest
+    rng = random.Random(5)
+    framed = [True] * LANES
+    framed[11] = False
+    used = [lane for lane in range(LANES) if lane != 11]
+    skews = [lane % 3 for lane in range(LANES)]
+    sent, received, valid_from = link(rng, skews, [rng.randrange(16) for _ in range(LANES)], framed=framed)
+    outputs = await run(dut, received, valid_from, used=used)
+    latency = check_aligned(outputs, sent, used=used)
+    assert latency - 2 == OUTPUT_LATENCY, f"latency {latency}"
 
 
 # errors
@@ -250,6 +280,7 @@ async def start_inside_the_framing_fails(dut):
 @cocotb.test()
 async def reset_gives_known_outputs(dut):
     dut.start.value = 0
+    dut.used.value = (1 << LANES) - 1
     dut.words_in.value = 0
     dut.valid_in.value = 0
     dut.clk_word.value = 0
@@ -260,26 +291,283 @@ async def reset_gives_known_outputs(dut):
     assert not int(dut.done.value) and not int(dut.error.value) and not int(dut.words_valid.value)
 
 
-def test_word_align_bench():
+LANE_TESTS = ["aligns_random_rotations_and_skews", "last_lane_late_by_one_to_three_words", "restart_aligns_again",
+              "lane_gap_drops_valid", "unused_lane_is_left_out", "lane_without_framing_times_out",
+              "skew_over_three_words_fails", "start_inside_the_framing_fails", "reset_gives_known_outputs"]
+
+
+# the common block's decision on its own, 18 physical lanes
+
+PHYSICAL = 18
+ARRIVAL_BITS = 9
+DECISION_TIMEOUT = 384
+CHECK_WORDS = 64
+# one register level for each fourfold step from 18 lanes to one
+TREE_LATENCY = 3
+# the map uses the lowest 16 physical lanes when none is bad
+LOGICAL_USED = 16
+
+
+class Decision:
+    """The inputs of pitar_word_align as its block's input registers present them, one cycle at a time."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.used = (1 << LOGICAL_USED) - 1
+        self.locked = [0] * PHYSICAL
+        self.epochs = [0] * PHYSICAL
+        self.arrivals = [0] * PHYSICAL
+        self.markers = [0] * PHYSICAL
+        self.valid = [0] * PHYSICAL
+        self.echoes = [0] * PHYSICAL
+        self.start = 0
+        self.outputs = []
+
+    async def reset(self):
+        dut = self.dut
+        self.apply()
+        dut.rstb.value = 0
+        # one clock at a time, from the last decision of a test to the next
+        while RUNNING_CLOCKS:
+            RUNNING_CLOCKS.pop().stop()
+        await Timer(16, unit="ns")
+        clock = Clock(dut.clk_word, 8, unit="ns")
+        clock.start()
+        RUNNING_CLOCKS.append(clock)
+        await FallingEdge(dut.clk_word)
+        dut.rstb.value = 1
+
+    def apply(self):
+        dut = self.dut
+        dut.start.value = self.start
+        dut.used.value = self.used
+        dut.locked.value = pack(self.locked, 1)
+        dut.locked_epoch.value = pack(self.epochs, 1)
+        dut.arrival.value = pack(self.arrivals, ARRIVAL_BITS)
+        dut.marker.value = pack(self.markers, 1)
+        dut.valid.value = pack(self.valid, 1)
+        dut.delay_echo.value = pack(self.echoes, 2)
+
+    async def cycle(self):
+        self.apply()
+        await FallingEdge(self.dut.clk_word)
+        delay = int(self.dut.delay.value)
+        self.outputs.append({
+            "delays": [(delay >> (2 * lane)) & 3 for lane in range(PHYSICAL)],
+            "epoch": int(self.dut.epoch.value),
+            "done": int(self.dut.done.value),
+            "error": int(self.dut.error.value),
+        })
+        self.start = 0
+        return self.outputs[-1]
+
+
+RUNNING_CLOCKS = []
+
+
+def pack(values, width):
+    return sum(value << (width * lane) for lane, value in enumerate(values))
+
+
+async def lock_with_stale_lane(dut, arrivals, late_lane, late_by, used=range(LOGICAL_USED)):
+    """Start, then lock every used lane in the new epoch; late_lane shows a lock of the
+    earlier epoch with arrival 0 until it locks late_by cycles after the others.
+    arrivals holds one value for each physical lane from 0 on.
+
+    Returns the decision and the cycle of the late lane's lock.
+    """
+    decision = Decision(dut)
+    decision.used = sum(1 << lane for lane in used)
+    await decision.reset()
+    decision.start = 1
+    await decision.cycle()
+    epoch = decision.outputs[-1]["epoch"]
+    assert epoch == 1, "the start did not toggle the epoch"
+    for _ in range(4):
+        await decision.cycle()
+    for lane in used:
+        decision.locked[lane] = 1
+        decision.epochs[lane] = epoch
+        decision.arrivals[lane] = arrivals[lane]
+    decision.epochs[late_lane] = 1 - epoch
+    decision.arrivals[late_lane] = 0
+    for _ in range(late_by):
+        await decision.cycle()
+    decision.epochs[late_lane] = epoch
+    decision.arrivals[late_lane] = arrivals[late_lane]
+    return decision, len(decision.outputs)
+
+
+@cocotb.test()
+async def decision_waits_for_the_tree_after_the_last_lock(dut):
+    # M18: lanes 0 to 14 lock at word 24 and lane 15 two words later at 26, its earlier
+    # lock still showing meanwhile; then the same with lane 0 late, so the latest sits at
+    # either end of the tree
+    for late_lane in (15, 0):
+        arrivals = [24] * LOGICAL_USED
+        arrivals[late_lane] = 26
+        decision, locked_at = await lock_with_stale_lane(dut, arrivals, late_lane, 2)
+        for _ in range(TREE_LATENCY + 4):
+            await decision.cycle()
+        changed = next(cycle for cycle, out in enumerate(decision.outputs) if any(out["delays"]))
+        assert changed == locked_at + TREE_LATENCY, \
+            f"late lane {late_lane}: delays sent at cycle {changed}, its lock at {locked_at}"
+        wanted = [26 - arrival for arrival in arrivals] + [0, 0]
+        assert decision.outputs[-1]["delays"] == wanted, f"late lane {late_lane}: {decision.outputs[-1]['delays']}"
+        assert not any(out["error"] or out["done"] for out in decision.outputs)
+
+
+@cocotb.test()
+async def earliest_and_latest_at_either_end(dut):
+    # unequal arrivals in both orders, the earliest on a low lane and then on a high one
+    for arrivals in ([30, 33] + [31] * 14, [33] * 14 + [32, 30], [31, 31, 30] + [32] * 12 + [33]):
+        decision, _ = await lock_with_stale_lane(dut, arrivals, 7, 1)
+        for _ in range(TREE_LATENCY + 2):
+            await decision.cycle()
+        wanted = [max(arrivals) - arrival for arrival in arrivals] + [0, 0]
+        assert decision.outputs[-1]["delays"] == wanted, f"arrivals {arrivals}: {decision.outputs[-1]['delays']}"
+
+
+@cocotb.test()
+async def offsets_count_from_the_lowest_used_lane(dut):
+    # lanes 0 and 1 bad, so lane 2 is the reference, as the latest and then as the earliest
+    used = range(2, PHYSICAL)
+    for arrivals in ([0, 0] + [43] + [40] * 15, [9, 9] + [40] * 15 + [42]):
+        decision, _ = await lock_with_stale_lane(dut, arrivals, 11, 1, used=used)
+        for _ in range(TREE_LATENCY + 2):
+            await decision.cycle()
+        latest = max(arrivals[2:])
+        wanted = [0, 0] + [latest - arrival for arrival in arrivals[2:]]
+        assert decision.outputs[-1]["delays"] == wanted, f"arrivals {arrivals}: {decision.outputs[-1]['delays']}"
+        assert not any(out["error"] for out in decision.outputs)
+
+
+@cocotb.test()
+async def spread_over_three_words_fails(dut):
+    # four, five and six words from the lowest lane, the last two of which wrap in the
+    # tree's offsets, then three words either way of it
+    for arrivals in ([24] * 15 + [28], [28] + [24] * 15, [24] * 15 + [29], [30] + [24] * 15,
+                     [24] * 8 + [27] + [24] * 6 + [21], [24, 21] + [24] * 13 + [27]):
+        decision, locked_at = await lock_with_stale_lane(dut, arrivals, 3, 1)
+        for _ in range(TREE_LATENCY + 2):
+            await decision.cycle()
+        failed = next(cycle for cycle, out in enumerate(decision.outputs) if out["error"])
+        assert failed == locked_at + TREE_LATENCY
+        assert not any(any(out["delays"]) or out["done"] for out in decision.outputs)
+
+
+@cocotb.test()
+async def done_needs_the_markers_under_the_delays_sent(dut):
+    arrivals = [24] * 15 + [26]
+    decision, _ = await lock_with_stale_lane(dut, arrivals, 15, 2)
+    for _ in range(TREE_LATENCY + 1):
+        await decision.cycle()
+    delays = decision.outputs[-1]["delays"]
+    assert delays == [2] * 15 + [0, 0, 0]
+
+    # markers together but under the old delays, then under the new ones on all but one lane
+    decision.markers = [1] * PHYSICAL
+    decision.valid = [1] * PHYSICAL
+    for _ in range(6):
+        await decision.cycle()
+    decision.echoes = delays[:]
+    decision.echoes[4] = 0
+    for _ in range(6):
+        await decision.cycle()
+    # a used lane without the marker, then the unused lanes without it
+    decision.echoes = delays[:]
+    decision.markers[9] = 0
+    for _ in range(6):
+        await decision.cycle()
+    assert not any(out["done"] for out in decision.outputs)
+    decision.markers = [1] * LOGICAL_USED + [0, 0]
+    first = len(decision.outputs)
+    for _ in range(3):
+        await decision.cycle()
+    done = [cycle for cycle, out in enumerate(decision.outputs) if out["done"]]
+    # the marker register, then the state
+    assert done and done[0] == first + 1, f"done at {done[:1]}, markers from {first}"
+    assert not any(out["error"] for out in decision.outputs)
+
+
+@cocotb.test()
+async def no_common_marker_cycle_fails(dut):
+    arrivals = [24] * 16
+    decision, locked_at = await lock_with_stale_lane(dut, arrivals, 2, 1)
+    decision.markers = [1] * PHYSICAL
+    decision.markers[6] = 0
+    decision.valid = [1] * PHYSICAL
+    for _ in range(TREE_LATENCY + CHECK_WORDS + 4):
+        await decision.cycle()
+    decided = locked_at + TREE_LATENCY
+    failed = next(cycle for cycle, out in enumerate(decision.outputs) if out["error"])
+    # the check counts from the cycle after the decision and stops at its time-out
+    assert failed == decided + CHECK_WORDS + 1, f"error at {failed}, decision at {decided}"
+    assert not any(out["done"] for out in decision.outputs)
+
+
+@cocotb.test()
+async def locks_of_an_earlier_epoch_do_not_count(dut):
+    # every lane still shows its lock of the epoch before, so the search times out
+    decision = Decision(dut)
+    await decision.reset()
+    decision.locked = [1] * PHYSICAL
+    decision.arrivals = [20] * PHYSICAL
+    decision.start = 1
+    for _ in range(DECISION_TIMEOUT + 4):
+        await decision.cycle()
+    errors = [cycle for cycle, out in enumerate(decision.outputs) if out["error"]]
+    assert errors and errors[0] == DECISION_TIMEOUT + 1, f"error at {errors[:1]}"
+    assert not any(any(out["delays"]) for out in decision.outputs)
+
+    # a second start toggles the epoch back, and the same locks now count
+    decision.start = 1
+    for _ in range(TREE_LATENCY + 2):
+        await decision.cycle()
+    assert decision.outputs[-1]["epoch"] == 0
+    assert not decision.outputs[-1]["error"]
+    assert decision.outputs[-1]["delays"] == [0] * PHYSICAL
+
+
+DECISION_TESTS = ["decision_waits_for_the_tree_after_the_last_lock", "earliest_and_latest_at_either_end",
+                  "offsets_count_from_the_lowest_used_lane",
+                  "spread_over_three_words_fails", "done_needs_the_markers_under_the_delays_sent",
+                  "no_common_marker_cycle_fails", "locks_of_an_earlier_epoch_do_not_count"]
+
+
+def run_bench(toplevel, sources, testcases):
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
     root = Path(__file__).resolve().parents[1]
-    build_dir = root / "build" / "tb" / "pitar_word_align"
+    sources = [root / source for source in sources]
+    missing = [str(source) for source in sources if not source.is_file()]
+    assert not missing, f"missing sources: {missing}"
+    build_dir = root / "build" / "tb" / toplevel
     runner = get_runner("icarus")
     runner.build(
-        sources=[root / "rtl" / "pitar_word_align.sv"],
-        hdl_toplevel="pitar_word_align",
+        sources=sources,
+        hdl_toplevel=toplevel,
         build_dir=build_dir,
         always=True,
         timescale=("1ns", "1ps"),
     )
     results = runner.test(
         test_module="test_word_align",
-        hdl_toplevel="pitar_word_align",
+        hdl_toplevel=toplevel,
+        testcase=testcases,
         build_dir=build_dir,
         test_dir=build_dir,
         results_xml=str(build_dir / "results.xml"),
     )
     tests, failed = get_results(results)
-    assert tests > 0 and failed == 0
+    assert tests == len(testcases) and failed == 0
+
+
+def test_word_align_lanes_bench():
+    run_bench("word_align_top", ["rtl/pitar_word_lane.sv", "rtl/pitar_word_align.sv", "tb/word_align_top.sv"],
+              LANE_TESTS)
+
+
+def test_word_align_decision_bench():
+    run_bench("pitar_word_align", ["rtl/pitar_word_align.sv"], DECISION_TESTS)
