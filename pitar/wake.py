@@ -500,23 +500,35 @@ def pass_map(lane, first_bit=0):
     return LaneModel(lane).scan_errors(first_bit=first_bit) == 0
 
 
-def code_inside_run(lane, status):
-    """Whether a trained code and its edges sit in a passing run of the lane's own scan.
+# bits at which the model's own scans start, for the edges that jitter moves from scan to scan
+CHECK_SCAN_BITS = (0, 1000, 2000, 3000, 4000)
 
-    The RTL's windows fall on other bits of the stream than the model's, so an
-    edge may differ by a code where jitter lands differently.
+
+def code_inside_run(lane, status):
+    """Whether a trained code and its edges sit in a passing run of the lane's own scans.
+
+    The RTL's windows fall on other bits of the stream than the model's, and where
+    the delay steps are short an edge moves by more than a code between scans that
+    start at other bits. So the lane's model scans from each of CHECK_SCAN_BITS: the
+    code must pass in every one, and each edge must lie within one code of the
+    span of that edge over the scans. A lane without jitter gives one span of a
+    single code, which is the rule of one code either way.
     """
-    passing = pass_map(lane)
     code, left, right = status["code"], status["left"], status["right"]
-    if not passing[code]:
-        return False
-    low = code
-    while low > 0 and passing[low - 1]:
-        low -= 1
-    high = code
-    while high < CODES - 1 and passing[high + 1]:
-        high += 1
-    return abs(low - left) <= 1 and abs(high - right) <= 1
+    lows, highs = [], []
+    for first_bit in CHECK_SCAN_BITS:
+        passing = pass_map(lane, first_bit)
+        if not passing[code]:
+            return False
+        low = code
+        while low > 0 and passing[low - 1]:
+            low -= 1
+        high = code
+        while high < CODES - 1 and passing[high + 1]:
+            high += 1
+        lows.append(low)
+        highs.append(high)
+    return min(lows) - 1 <= left <= max(lows) + 1 and min(highs) - 1 <= right <= max(highs) + 1
 
 
 def inside_runs(passing):

@@ -255,11 +255,8 @@ def test_word_delays_must_cover_every_lane():
 
 def test_code_inside_run_needs_the_code_and_both_edges():
     parameters = synthetic()
-    passing = wake.pass_map(parameters)
-    left = int(np.argmax(passing[1:] & ~passing[:-1])) + 1
-    right = left
-    while passing[right + 1]:
-        right += 1
+    # the longest run of the scan from bit 0, since a one-code glitch passes in that scan alone
+    left, right = max(wake.inside_runs(wake.pass_map(parameters)), key=lambda run: run[1] - run[0])
     centre = (left + right) // 2
     assert wake.code_inside_run(parameters, {"code": centre, "left": left, "right": right})
     assert wake.code_inside_run(parameters, {"code": centre, "left": left + 1, "right": right - 1})
@@ -319,3 +316,23 @@ def test_wake_of_the_module(tmp_path):
     # window is clipped: no lane moves one pitch and none scans in full.
     assert figures["near_zero_left_edge"] == 42
     assert figures["retrain_pitch_moves"] == 0 and figures["retrain_fallbacks"] == 0
+
+
+def test_code_inside_run_takes_the_span_of_an_edge_over_scans(monkeypatch):
+    # left edge 78 or 79 by the scan's first bit, right edge 125; code 90 fails in the scan from bit 4000
+    lefts = dict(zip(wake.CHECK_SCAN_BITS, (78, 79, 79, 78, 79)))
+
+    def scans(lane, first_bit=0):
+        passing = np.zeros(wake.CODES, dtype=bool)
+        passing[lefts[first_bit]:126] = True
+        if lane == "flicker" and first_bit == 4000:
+            passing[90] = False
+        return passing
+
+    monkeypatch.setattr(wake, "pass_map", scans)
+    assert wake.code_inside_run("steady", {"code": 102, "left": 80, "right": 125})
+    assert wake.code_inside_run("steady", {"code": 102, "left": 77, "right": 126})
+    assert not wake.code_inside_run("steady", {"code": 102, "left": 81, "right": 125})
+    assert not wake.code_inside_run("steady", {"code": 102, "left": 76, "right": 125})
+    assert not wake.code_inside_run("steady", {"code": 102, "left": 79, "right": 123})
+    assert not wake.code_inside_run("flicker", {"code": 90, "left": 79, "right": 125})
