@@ -70,28 +70,21 @@ module pitar_rx_common #(
   output logic         read_valid
 );
 
-  // reset, asserted at once and released on each clock
-  logic [1:0] word_reset;
-  logic [1:0] div8_reset;
+  // resets
   logic       rstb_word;
   logic       rstb_div8;
 
-  always_ff @(posedge clk_word or negedge rstb) begin
-    if (!rstb)
-      word_reset <= '0;
-    else
-      word_reset <= {word_reset[0], 1'b1};
-  end
+  pitar_reset_sync word_reset (
+    .clk       (clk_word),
+    .rstb      (rstb),
+    .rstb_sync (rstb_word)
+  );
 
-  always_ff @(posedge div8 or negedge rstb) begin
-    if (!rstb)
-      div8_reset <= '0;
-    else
-      div8_reset <= {div8_reset[0], 1'b1};
-  end
-
-  assign rstb_word = word_reset[1];
-  assign rstb_div8 = div8_reset[1];
+  pitar_reset_sync div8_reset (
+    .clk       (div8),
+    .rstb      (rstb),
+    .rstb_sync (rstb_div8)
+  );
 
   // input registers
   logic             link_enable_in;

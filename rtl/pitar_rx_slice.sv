@@ -55,28 +55,21 @@ module pitar_rx_slice #(
   output logic        marker
 );
 
-  // resets, asserted at once and released on each clock
-  logic [1:0] word_reset;
-  logic [1:0] byte_reset;
+  // resets
   logic       rstb_word;
   logic       rstb_byte;
 
-  always_ff @(posedge clk_word or negedge rstb) begin
-    if (!rstb)
-      word_reset <= '0;
-    else
-      word_reset <= {word_reset[0], 1'b1};
-  end
+  pitar_reset_sync word_reset (
+    .clk       (clk_word),
+    .rstb      (rstb),
+    .rstb_sync (rstb_word)
+  );
 
-  always_ff @(posedge clk_byte or negedge rstb) begin
-    if (!rstb)
-      byte_reset <= '0;
-    else
-      byte_reset <= {byte_reset[0], 1'b1};
-  end
-
-  assign rstb_word = word_reset[1];
-  assign rstb_byte = byte_reset[1];
+  pitar_reset_sync byte_reset (
+    .clk       (clk_byte),
+    .rstb      (rstb),
+    .rstb_sync (rstb_byte)
+  );
 
   // input registers
   logic [7:0] byte_held;

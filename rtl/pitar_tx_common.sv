@@ -29,18 +29,14 @@ module pitar_tx_common (
   localparam logic [2:0] PATTERN_IDLE = 3'd0;
   localparam logic [2:0] PATTERN_PRBS = 3'd1;
 
-  // reset, asserted at once and released on clk_word
-  logic [1:0] word_reset;
+  // reset
   logic       rstb_word;
 
-  always_ff @(posedge clk_word or negedge rstb) begin
-    if (!rstb)
-      word_reset <= '0;
-    else
-      word_reset <= {word_reset[0], 1'b1};
-  end
-
-  assign rstb_word = word_reset[1];
+  pitar_reset_sync word_reset (
+    .clk       (clk_word),
+    .rstb      (rstb),
+    .rstb_sync (rstb_word)
+  );
 
   // input registers
   logic         link_enable_in;

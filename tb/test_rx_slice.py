@@ -502,7 +502,8 @@ def test_rx_slice_bench():
 
     root = Path(__file__).resolve().parents[1]
     sources = [root / "rtl" / name for name in (
-        "pitar_rx_fifo.sv", "pitar_prbs7_check.sv", "pitar_phase_scan.sv", "pitar_word_lane.sv", "pitar_rx_slice.sv")]
+        "pitar_reset_sync.sv", "pitar_rx_fifo.sv", "pitar_prbs7_check.sv", "pitar_phase_scan.sv", "pitar_word_lane.sv",
+        "pitar_rx_slice.sv")]
     missing = [str(source) for source in sources if not source.is_file()]
     assert not missing, f"missing sources: {missing}"
     build_dir = root / "build" / "tb" / "pitar_rx_slice"

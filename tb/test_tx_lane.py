@@ -216,7 +216,7 @@ def test_tx_lane_bench(slice_block):
     build_dir = root / "build" / "tb" / ("pitar_tx_slice" if slice_block else "pitar_tx_lane_top")
     runner = get_runner("icarus")
     runner.build(
-        sources=[root / "rtl" / "pitar_prbs7.sv", root / "rtl" / "pitar_tx_lane.sv",
+        sources=[root / "rtl" / "pitar_reset_sync.sv", root / "rtl" / "pitar_prbs7.sv", root / "rtl" / "pitar_tx_lane.sv",
                  root / "rtl" / "pitar_tx_slice.sv", root / "tb" / "pitar_tx_lane_top.sv"],
         hdl_toplevel="pitar_tx_lane_top",
         build_dir=build_dir,
