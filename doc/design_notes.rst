@@ -374,6 +374,21 @@ The edge eye kept on a linear delay line
 Module runs on Icarus too slow for the largest registers
    At settle 255, window 255 and track 15 a full scan is 65,280 words, and the largest-register case simulates 1.31 ms. On Icarus it took 451 CPU s, of which about 2.6 s in 3 were the simulator itself, not the Python lanes. The module cases now run on Verilator (``--timing``, built once for the bench in 34 CPU s), where the same case takes 54 s and the whole bench 188 CPU s with its build. The two simulators first ran one word clock apart because each treats the clock at time 0 differently; the lane feed now counts from the first rising edge of the RX word clock, after which every verdict, every log line and the module wake's codes, edges and pitches agreed between them. The reset test and the FIFO case stay on Icarus, because Verilator has no unknown values to count and the FIFO case builds in a second.
 
+Logic flow
+----------
+
+RX common block too large to route
+   The first cut of the RX common block kept the 16 logical lanes' marker search, rotation and word delay after the steering: 18,794 cells and 0.37 mm2 after synthesis. After global routing its setup slack at the slow corner was -0.31 ns, on about 28 cells from the wake's mask through the lane map's chain into the aligner's candidate offsets and arrivals, and its detailed routing ran about 20 minutes an iteration on one thread. Each RX slice now finds its own marker, rotates its words and delays them by the whole words that the common block sends, as the plan's hardened blocks have it, and the common block only compares the arrivals in a registered tree and picks each lane's delay. The lane map's outputs leave flops. The common block came to 9,927 cells and 0.20 mm2 after synthesis, with +1.1 ns of setup slack at the slow corner, and each slice grew from 3,188 to 3,921 cells.
+
+Alignment handshakes across the block ports
+   With the search in the slices, a start pulse and a lock flag across two port registers could have matched a lock from the previous alignment (design review, finding M18). The common block toggles an epoch at every start and counts a lane as locked only when the lane echoes the current epoch. It decides exactly the tree's own latency after the last lock, sends the delays, and reports done only on the first cycle in which every used lane shows the marker with the delay that it echoes back, so no trip through the port registers is counted in cycles.
+
+Flow traps
+   This OpenSTA's ``report_worst_slack`` takes no ``-corner``, so the slack script reads ``worst_slack -corner`` on the final database. It has no ``-datapath_only`` either, so the clock crossings are bounded by ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold``. The router's DRC report and its antenna log are empty when there is nothing to report, so the DRC figure is the router's last violation count, checked against the report's entries, and the antenna figure comes from ``check_antennas`` on the final database. signoff reads only figure names without dots, so each block's own figures are printed as, for example, ``rx_slice_setup_slack_slow_ns``. The derate is measured rather than echoed, from the worst register path's data arrival with the derate and after ``unset_timing_derate``.
+
+Routing threads cost CPU time
+   The RX common block's detailed routing is the longest step of the four blocks. The whole block took 44 CPU minutes in 14.2 minutes of wall time on four threads and 30.2 in 16.4 on two, while utilisation and placement density hardly moved either figure. It now routes on one thread, like the other blocks, so that CI's CPU total stays within reach of a 2-core machine.
+
 Model and measurements
 ----------------------
 
@@ -409,6 +424,9 @@ Sampling instant against the eye centre
 
 Trained codes moved by equal runs
    In run 70 the lanes trained to codes 42, 31 and 40 at tt, ss and ff, against 43, 59 and 94 in run 68. At ss the scan found three passing runs of 23 codes (20 to 42, 48 to 70 and 76 to 98), and at ff two of 47 (17 to 63 and 71 to 117). The scan keeps the first of equal runs, while in run 68 the middle run at ss and the second at ff had been one or two codes longer. The plan's tie rule (nearest code 63.5, then the lower; design review, finding M8) was not built then; it came with the hardened logic blocks (Logic, The edge eye kept on a linear delay line). At the lower code the clock path at ss moves by 3.48 ps/mV of vdd_clk, against 4.27 at code 59, which is still above the 2.7 ps/mV that the row ``clock_supply_sensitivity`` allows. With the same codes in run 73 the quick retrain fell back to a full scan on 2 of 18 lanes at ss and 1 at ff, where run 68 had none; those lanes were not traced.
+
+An edge check tighter than the edge's jitter
+   After a retrain at ff lane 15 held edges 80 and 125, and the model bench stopped, because the check allowed one code between the RTL's edge and the edge of the model's own scan from bit 0, which put that run at 78 to 125 (a lone passing code at 72 aside). Scans from bits 1000 and 3000 put its left edge at 79. At ff a code is about 9 ps, so the lane's 3 ps rms of random jitter on clock and data and its 45 ps of clock wander move an edge by more than a code between scans on other bits, and the RTL's windows fall on other bits again. The check now scans the lane's model from five start bits (0, 1000, 2000, 3000 and 4000): the trained code must pass in every scan, and each edge must lie within one code of that edge's span over the five. A lane without jitter gives the old rule (run record, run 74).
 
 Source tree
 -----------

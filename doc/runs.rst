@@ -150,6 +150,10 @@ Runs
 
 **73.** The full ``.ci/run`` on a clean clone of commit 584ad4f, with shared/ beside it and an empty HOME, on this machine with no other simulation running: 22.9 minutes (1376 s) of wall time and 153 CPU minutes (9065 s user, 87 s system). SIGNOFF OPEN for pitar, every failed item on the pending list (the seven flow rows, which have no bench yet, and ``clock_supply_sensitivity`` at ss, 3.48 ps/mV at code 31), and SIGNOFF PASS for the delay line's own configuration (the drawn row at 1176.3 ps on Magic's netlist at ff, and both faults caught); 526 tests passed and all three planted faults of ``signoff/pitar.toml`` were caught, the new one by ``model_code_step`` with 36.29 ps at ss. Every figure of the lane bench is the same as in run 70, and every IBIS figure the same as in run 72. The neighbour pulses differ from the channel model's by 1.8, 1.8 and 3.8% at tt, ss and ff. On the model the worst margin of 18 lanes is 0.687, 0.629 and 0.709 UI, the cold wake takes 30.4 us at every corner, and the quick retrain takes 9.1 us at tt and 33.1 and 32.9 us at ss and ff, where 2 and 1 lanes fell back to a full scan, so the stretch row is missed there. The split supplies leave 492 and 365, 446 and 324, and 511 and 424 mV. The slicer, deserialiser, clk_rx, TX and delay-line figures equal run 68's. The figures of the results table (PITAR, Results) come from this run, except where a row names another.
 
+**74.** ``signoff sim signoff/pitar.toml model --corner C`` at tt and ss on commit 1b42c05 (the logic as hardened blocks, with the scan's tie rule, the eye pitch and the one-pitch retrain, and the model bench's lane placed near code 0), and at ff on the tree that became commit e74cd5e. At tt the lane trained on code 82 (66 to 99), the cold wake took 30.50 us, the near-zero lane trained on a run from code 4 and moved one pitch over in the retrain, and the retrain took 13.86 us with no fallback. At ss the code was 59 (48 to 70), the near-zero lane's run started at code 4 and moved one pitch over, and the retrain took 13.86 us. At ff on commit 1b42c05 the bench stopped after the retrain, because lane 15 held edges 80 and 125 while the model's scan from bit 0 gave 78 to 125 (design notes, An edge check tighter than the edge's jitter). On the later tree the ff lane trained on code 40 (17 to 63); the near-zero lane trained on codes 58 to 104, since the RTL kept another eye there, and fell back to a full scan after its drift of 5 codes, while lane 16, trained on codes 2 to 49, moved one pitch over, so the retrain took 33.83 us.
+
+**75.** ``make flow-top`` (the whole of ``pitar_rx`` as one block through the stock flow) on commit 1b42c05, whose aligner still sat in the RX common block, with two threads and a limit of 100 minutes, on this machine beside other runs. Synthesis took 2.6 minutes, placement gave 61,940 instances (1.13 mm2 of cells at 40% utilisation), the clock tree took 5.7 minutes and global routing 20.9 minutes. The limit stopped detailed routing in its fourth iteration, after 23,926, 8,678 and 7,250 violations at the ends of the first three, so the run gave no slack and no clean route.
+
 CI time
 -------
 
@@ -353,3 +357,7 @@ Besides ``make test`` and ``make lane`` (PITAR, Commands), these commands run pa
      - The reset test
    * - ``python3 -m pitar.logic_bench``
      - The logic bench
+   * - ``make flow``
+     - The four hardened logic blocks through the stock OpenROAD flow, side by side, in ``build/flow/BLOCK``; ``python3 -m pitar.flow_report build/flow`` then prints their figures
+   * - ``make flow-top``
+     - The whole RX logic (``pitar_rx``) as one block through the same flow, in ``build/flow/rx_top``
