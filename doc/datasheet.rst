@@ -24,7 +24,7 @@ Operating conditions
    * - Channel
      - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
    * - vdd_clk ripple below the word rate, peak to peak
-     - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 7.8, 10.6 and 15.9 mV at the lane bench's trained codes (Clock path on its supply, below)
+     - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 8.0, 6.3 and 15.9 mV at the lane bench's trained codes at tt, ss and ff (Clock path on its supply, below)
 
 Lane ports
 ----------
@@ -137,14 +137,14 @@ Characteristics
      - 2.78, 4.45, 6.10
      - 1.22, 1.87, 2.60
      - same
-   * - The same at the trained code (42, 31 and 40), in the lane bench (ps/mV)
-     - 2.56
-     - 3.48
+   * - The same at the trained code (82, 59 and 40), in the lane bench (ps/mV)
+     - 3.36
+     - 4.27
      - 1.70
-     - ``signoff run signoff/pitar.toml`` (run record, run 73), delay line extracted; own row at most 2.7, the timing budget's design target (ss on the pending list)
+     - ``signoff run signoff/pitar.toml`` (run record, run 76), delay line extracted; own row at most 2.7, the timing budget's design target (tt and ss on the pending list)
    * - Sampling clock wander, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output
-     - 10.9, 24.6, 27.0; 6.3
-     - 14.4, 32.5, 38.9; 8.9
+     - 11.1, 24.5, 28.5; 6.7
+     - 14.7, 32.4, 35.5; 8.2
      - 9.3, 18.3, 19.6; 4.4
      - same; own row at most 45 at the output, the wander that the model carries
    * - Delay line energy a clock cycle (pJ)
@@ -161,25 +161,25 @@ Characteristics
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 73), delay line extracted
+     - ``signoff run signoff/pitar.toml`` (run record, run 76), delay line extracted
    * - Trained code, left and right edge, found by the RTL scan on the model
-     - 42, 26, 59
-     - 31, 20, 42
+     - 82, 66, 99
+     - 59, 48, 70
      - 40, 17, 63
      - same
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.898, 1120
-     - 0.828, 959
+     - 0.898, 1121
+     - 0.828, 956
      - 0.941, 1183
      - same
    * - Each slicer's sampling instant less the centre of its eye, even and odd (UI, positive late)
-     - -0.011, -0.025
-     - -0.019, +0.050
+     - -0.044, +0.011
+     - +0.009, -0.000
      - -0.015, +0.021
      - same; own row ``sampling_centre`` at most 0.07 in magnitude
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
      - 4.81
-     - 4.20
+     - 4.18
      - 5.52
      - same
    * - Spine 20-80% rise and fall at the far lane (ps)
@@ -220,19 +220,19 @@ The lane bench places each slicer's sampling instant in its own transistor eye. 
      - ss
      - ff
    * - Even slicer (clk)
-     - -0.011
-     - -0.019
+     - -0.044
+     - +0.009
      - -0.015
    * - Odd slicer (clkb)
-     - -0.025
-     - +0.050
+     - +0.011
+     - -0.000
      - +0.021
    * - Larger magnitude, against 0.07
-     - 0.025
-     - 0.050
+     - 0.044
+     - 0.009
      - 0.021
 
-Figures from the schematic with the delay line extracted, at the trained codes 42, 31 and 40 (run record, run 73, the same as run 70). At ss the odd slicer samples 0.069 UI (35 ps) later in its eye than the even one.
+Figures from the schematic with the delay line extracted, at the trained codes 82, 59 and 40 (run record, run 76). At the codes of run 73 (42, 31 and 40) the odd slicer sat 0.069 UI (35 ps) later in its eye than the even one at ss; at code 59 the two sit within 0.01 UI of each other, and at tt, at code 82, the even slicer samples 0.055 UI earlier than the odd one.
 
 .. figure:: img/eye_ss.png
    :width: 100%
@@ -265,9 +265,9 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - 0.759
      -
    * - Timing margin at 1e-12, worst of 18 lanes after the cold wake and the retrain (UI)
-     - 0.687
+     - 0.698
      - 0.629
-     - 0.709
+     - 0.719
      - at least 0.3 (stretch)
    * - Neighbour pulses against the channel model's crosstalk pulse (%)
      - 1.8
@@ -290,22 +290,27 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - 11.65 at 80
      - at most 25 at ss (own row ``model_code_step``)
    * - Cold wake of 18 lanes on the RTL (us)
-     - 30.4
-     - 30.4
-     - 30.4
+     - 30.5
+     - 30.5
+     - 30.5
      - at most 60
-   * - Quick retrain after a drift of 3 codes (us), and lanes that fell back to a full scan
-     - 9.1, 0
-     - 33.1, 2
-     - 32.9, 1
+   * - Quick retrain after a drift of 3 codes, one lane drifted 5 codes toward code 0 (us)
+     - 13.9
+     - 13.9
+     - 33.8
      - at most 10 (stretch)
+   * - Left edge of that lane after the cold wake; lanes that moved one eye pitch over, and that fell back to a full scan
+     - 4; 1, 0
+     - 4; 1, 0
+     - 58; 1, 1
+     -
    * - Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV)
-     - 492, 365
-     - 446, 324
+     - 493, 366
+     - 444, 323
      - 511, 424
      -
 
-Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 73). The quick retrain misses its stretch row at ss and ff, where 2 and 1 of the 18 lanes fell back to a full scan; each had been trained on a run of codes near an end of the range, so that its drifted eye touched code 0 or 127 (pending list, retrain_stretch). At ss the RTL scan found three passing runs of 23 codes and at ff two of 47, and it keeps the first of equal runs (design notes, Trained codes moved by equal runs).
+Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 76). Of equal passing runs the scan keeps the one whose centre lies nearest code 63.5, so the lanes sit away from the ends of the range, and it records the eye pitch, the distance between the starts of two successive runs. The retrain holds one lane whose skew puts its longest run near code 0, where the corner's eyes allow it, and drifts that lane onto code 0. Its clipped left window then finds no edge, and it scans the same eye's neighbour one pitch over, 26 codes more than the other lanes, which is why the retrain takes 13.9 us at tt and ss and misses its stretch row (pending list, retrain_stretch). At ff the RTL kept another eye for that lane, whose left edge showed no failing code inside its window after the 5-code drift, so it fell back to a full scan; another lane, trained on codes 2 to 49, moved one pitch over.
 
 .. figure:: img/bathtub.png
    :width: 100%
@@ -316,6 +321,65 @@ Figures from the model, with its parameters from the schematic and the extracted
    :width: 100%
 
    Phase scan at tt, errors at each code and the trained code; model driving the RTL scan, run record, run 73.
+
+Logic blocks
+------------
+
+The logic is built as the four blocks that the kit's stock OpenROAD flow hardens, because a PHY places each lane's logic beside its analog lane. Every block registers its inputs and drives its outputs from flops, and no handshake between blocks counts cycles: the wake waits for a done toggle from every lane it started, and the aligner matches each lane's lock to the epoch of its start. The module tops are only wires between the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - In a module
+     - Contents
+   * - ``pitar_rx_slice``
+     - 18
+     - the lane's FIFO from its byte clock, the PRBS7 checker, the phase scan with its quick retrain, the code register and decoder to sel0..sel3 and fine0..fine6, and the lane's own marker search, word rotation and whole-word delay
+   * - ``pitar_tx_slice``
+     - 18
+     - pattern select, PRBS7 and the 16:8 gearbox
+   * - ``pitar_rx_common``
+     - 1
+     - wake sequencer, sideband, lane map and steering, the aligner's decision over the lanes' arrivals, registers
+   * - ``pitar_tx_common``
+     - 1
+     - wake sequencer, sideband, lane map and steering
+
+``make flow`` runs each block through the flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's Liberty with a 5% derate early and late, and reads each corner's worst slack on the routed database:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cells
+     - Area (um2)
+     - Setup slack, slow and fast (ns)
+     - Hold slack, slow and fast (ns)
+   * - RX slice
+     - 3,921
+     - 69,486
+     - +0.239, +0.802
+     - +0.181, +0.053
+   * - TX slice
+     - 390
+     - 8,392
+     - +0.776, +1.025
+     - +0.266, +0.054
+   * - RX common
+     - 13,521
+     - 259,196
+     - +1.105, +1.880
+     - +0.098, +0.040
+   * - TX common
+     - 3,804
+     - 72,291
+     - +1.236, +1.920
+     - +0.100, +0.041
+
+Every block routes with no detailed-routing and no antenna violation, and the derate measured on each block's worst path is 5.00% (flow after routing, run record, run 76). Clocks are 8 ns for the word clocks and div8 and 4 ns for the byte clocks; the RX slice's byte and word clocks and the RX common block's word clock and div8 are asynchronous, with their crossings bounded by the destination's period, and each block port keeps 30% of the period on its own side. The whole RX logic of a module (18 RX slices and the RX common block) as one block is about 62,000 instances after placement and was not routed in 100 minutes (run record, run 75), so CI flows the blocks alone.
+
+The phase scan keeps the longest passing run with both edges inside the range, and of equal runs the one whose centre is nearest code 63.5, then the lower. A code passes only with no error, no FIFO flag and a full window of checked words. The scan time-out follows the SCAN register as the longest legal scan, and the register refuses settings that leave no checked word (PITAR registers, Scan timing). A forwarded clock lost after detection ends every state of the wake with the cause clock lost, and a code override takes effect only through the next retrain, which ends with the framing sequence.
 
 Clock path on its supply
 ------------------------
@@ -333,14 +397,14 @@ The clock path (clk_rx, the spine and the delay line) runs on vdd_clk, and its d
      - 14.3, 9.1, 6.7
      - 9.7, 6.1, 4.4
      - 22.1, 14.4, 10.4
-   * - At the lane bench's trained code (run record, run 73)
-     - 10.6 (code 42)
-     - 7.8 (code 31)
+   * - At the lane bench's trained code (run record, run 76)
+     - 8.0 (code 82)
+     - 6.3 (code 59)
      - 15.9 (code 40)
 
-A lane can train to any code, so the board and the package must hold vdd_clk within 4.4 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. At ss the clock path's 3.48 ps/mV at the trained code is above the 2.7 ps/mV of the timing budget's design target, which the row ``clock_supply_sensitivity`` holds; that row stands on the pending list.
+A lane can train to any code, so the board and the package must hold vdd_clk within 4.4 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. At tt and ss the clock path's 3.36 and 4.27 ps/mV at the trained codes are above the 2.7 ps/mV of the timing budget's design target, which the row ``clock_supply_sensitivity`` holds; that row stands on the pending list.
 
-The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 27.0, 38.9 and 19.6 ps peak to peak at tt, ss and ff (run record, run 73). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.629 UI at ss, worst of 18 lanes, run 73) counts it.
+The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 28.5, 35.5 and 19.6 ps peak to peak at tt, ss and ff (run record, run 76). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.629 UI at ss, worst of 18 lanes, run 76) counts it.
 
 The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one, and a 5 mV input after a full-swing decision of the other sign is decided within 472 ps at ss and -40 C and 383 ps at ss. The slicer decision bench holds every 5 to 50 mV case right at both ends of the temperature range at every corner. Inputs of 2 mV lie within the slicer's offset and are not held.
 

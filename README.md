@@ -2,7 +2,7 @@
 
 PITAR is a die-to-die PHY module for chiplets on an organic package, designed at transistor level on IHP SG13G2 at 1.2 V. A module carries 16 data lanes and 2 spares at 2 Gb/s, a forwarded half-rate clock at 1 GHz, and a 16-bit word a lane at 125 MHz. Every lane trains itself: its own 128-code delay line sweeps the sampling clock while a PRBS7 checker counts errors, and the lane keeps the centre of its largest passing run. Nothing under the package has to be probed to bring a lane up.
 
-This tree holds one data lane and the forwarded clock on transistors, carrying PRBS7 through pads and a 20 mm package channel in ngspice at tt, ss and ff, at a delay-line code found by the phase-scan logic running against the lane model. It also holds the module's logic for both dies (18 lanes, lane repair, word alignment, sideband, wake and quick retrain), which wakes all 18 lanes on the model at each corner. The IBIS view of the TX driver and the receive pad (`ibis/pitar.ibs`, written by `make ibis`) is checked against the transistors through the same channel.
+This tree holds one data lane and the forwarded clock on transistors, carrying PRBS7 through pads and a 20 mm package channel in ngspice at tt, ss and ff, at a delay-line code found by the phase-scan logic running against the lane model. It also holds the module's logic for both dies (18 lanes, lane repair, word alignment, sideband, wake and quick retrain), which wakes all 18 lanes on the model at each corner. The logic is built as the four blocks that a PHY places beside its lanes and that the kit's stock OpenROAD flow hardens: an RX slice and a TX slice for each of the 18 lanes, and each die's common block, with the module tops as wires between them. The IBIS view of the TX driver and the receive pad (`ibis/pitar.ibs`, written by `make ibis`) is checked against the transistors through the same channel.
 
 ## Block diagram
 
@@ -22,23 +22,25 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 73 |
-| Trained code, left and right edge | 42, 26, 59 | 31, 20, 42 | 40, 17, 63 | | model with the RTL scan, delay line extracted, run 73 |
-| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 73 |
-| Eye height at the slicer input (mV) | 1120 | 959 | 1183 | at least 300 | schematic, delay line extracted, run 73 |
-| Sampling instant less the centre of the slicer's own eye, even and odd slicer (UI, positive late) | -0.011, -0.025 | -0.019, +0.050 | -0.015, +0.021 | at most 0.07 in magnitude (own row) | schematic, delay line extracted, run 73 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.20 | 5.52 | at most 10 at tt | schematic, delay line extracted, run 73 |
-| Model eye width (UI) and its error against the transistors | 0.950, 7.2% | 0.913, 12.3% | 0.968, 4.0% | at most 20% | model and schematic, delay line extracted, run 73 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 76 |
+| Trained code, left and right edge | 82, 66, 99 | 59, 48, 70 | 40, 17, 63 | | model with the RTL scan, delay line extracted, run 76 |
+| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 76 |
+| Eye height at the slicer input (mV) | 1121 | 956 | 1183 | at least 300 | schematic, delay line extracted, run 76 |
+| Sampling instant less the centre of the slicer's own eye, even and odd slicer (UI, positive late) | -0.044, +0.011 | +0.009, -0.000 | -0.015, +0.021 | at most 0.07 in magnitude (own row) | schematic, delay line extracted, run 76 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.18 | 5.52 | at most 10 at tt | schematic, delay line extracted, run 76 |
+| Model eye width (UI) and its error against the transistors | 0.950, 7.2% | 0.913, 12.3% | 0.968, 4.0% | at most 20% | model and schematic, delay line extracted, run 76 |
 | Neighbour calibration pulses against the channel model's crosstalk pulse, rms over its peak to peak (%) | 1.8 | 1.8 | 3.8 | at most 10 (own row) | model, pulses from the schematic, run 73 |
 | Slicer offset carried by the model, nominal plus or minus 3 sigma of 20 mismatch runs at the corner (mV) | +20.6 | +20.3 | +22.4 | | model, from the slicer's schematic, run 73 |
 | Largest step of the model's delay table (ps), with its upper code | 13.42 at 15 | 21.49 at 96 | 11.65 at 80 | at most 25 at ss (own row) | model, delay line extracted, run 73 |
 | clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 73 |
-| Cold wake of 18 lanes on the RTL (us) | 30.4 | 30.4 | 30.4 | at most 60 | model with the RTL, run 73 |
-| Quick retrain after a drift of 3 codes (us), lanes that fell back to a full scan | 9.1, 0 | 33.1, 2 | 32.9, 1 | at most 10 (stretch) | model with the RTL, run 73 |
-| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.687 | 0.629 | 0.709 | at least 0.3 (stretch) | model, run 73 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 492, 365 | 446, 324 | 511, 424 | | model, run 73 |
-| Logic bench, failed of cases run | 0 of 8 | | | 0 failed, at least 6 run | RTL on Icarus around the model, run 73 |
-| Output bits unknown after reset, forwarded clock stopped | 0 | | | 0 | RTL on Icarus, run 73 |
+| Cold wake of 18 lanes on the RTL (us) | 30.5 | 30.5 | 30.5 | at most 60 | model with the RTL, run 76 |
+| Quick retrain after a drift of 3 codes, with one lane drifted 5 codes toward code 0 (us); left edge of that lane after the cold wake; lanes that moved one eye pitch over and that fell back to a full scan | 13.9; 4; 1, 0 | 13.9; 4; 1, 0 | 33.8; 58; 1, 1 | at most 10 (stretch) | model with the RTL, run 76 |
+| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.698 | 0.629 | 0.719 | at least 0.3 (stretch) | model, run 76 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 493, 366 | 444, 323 | 511, 424 | | model, run 76 |
+| Logic bench, failed of cases run, and listed misses | 0 of 16, 1 | | | 0 failed, at least 6 run | RTL on Verilator and Icarus around the model, run 76 |
+| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.239, +0.098; +0.802, +0.040 | | | at least 0 each | flow after routing, run 76 |
+| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 76 |
+| Output bits unknown after reset, forwarded clock stopped, of 3,098 sampled (every output of the tops and the four blocks) | 0 | | | 0 | RTL on Icarus, run 76 |
 | TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 73 |
 | Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 73 |
 | IBIS driver against the transistors at the far pad, swing and 20-80% rise errors (%) | below 0.0001, 0.11 | below 0.0001, 0.23 | below 0.0001, 0.03 | at most 15 each | IBIS model and schematic, run 73 |
@@ -57,8 +59,8 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Fine span against the mean tap, codes 0, 7 and 120 held | 0.888 | 0.877 | 0.869 | 0.83 to 1.0 (own row) | extracted, run 73 |
 | Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.42, 2.50, 3.57 | 2.15, 3.81, 5.46 | 0.94, 1.59, 2.30 | | extracted (Magic's netlist), `make dcdl-vdd`, run 60 |
 | The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.89, 2.97, 4.04 | 2.78, 4.45, 6.10 | 1.22, 1.87, 2.60 | | as above |
-| Clock path from the pad at the trained code (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 2.56, 10.6 | 3.48, 7.8 | 1.70, 15.9 | at most 2.7 ps/mV (own row; ss on the pending list) | schematic, delay line extracted, lane bench, run 73 |
-| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 10.9, 24.6, 27.0; 6.3 | 14.4, 32.5, 38.9; 8.9 | 9.3, 18.3, 19.6; 4.4 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 73 |
+| Clock path from the pad at the trained code (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 3.36, 8.0 | 4.27, 6.3 | 1.70, 15.9 | at most 2.7 ps/mV (own row; tt and ss on the pending list) | schematic, delay line extracted, lane bench, run 76 |
+| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 11.1, 24.5, 28.5; 6.7 | 14.7, 32.4, 35.5; 8.2 | 9.3, 18.3, 19.6; 4.4 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 76 |
 | Delay line energy a clock cycle (pJ) | 5.46 | 4.78 | 6.25 | | extracted, step bench, run 73 |
 | Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 73 |
 | Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 73 |
@@ -93,8 +95,10 @@ The eye and the bathtub below are drawn by `make plots RUN=73` from run 73's sig
 ```
 make test             # builds everything, then the tests and signoff run on every configuration
 make lane             # the whole lane at typical: block runs, model, training, transistor lane
+make flow             # the four logic blocks through the stock OpenROAD flow, as CI runs them
+make flow-top         # the whole RX logic as one block through the same flow, not part of CI
 ```
 
-The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 73) took 22.9 minutes of wall time and 153 CPU minutes on 8 cores, and it flows no module top, because the logic's OpenROAD flow is not built yet (its seven rows stand on the pending list).
+The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 76) took 52.7 minutes of wall time and 195 CPU minutes on 8 cores, over the 40 minutes of wall time aimed at (pending list, ci_wall_time): the RX common block's detailed routing on one thread, 27.7 of its 37.2 minutes in the flow, is the run's longest path. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
 
 `make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest, pytest-xdist and pyibis-ami (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
