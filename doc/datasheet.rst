@@ -357,27 +357,27 @@ The logic is built as the four blocks that the kit's stock OpenROAD flow hardens
      - Setup slack, slow and fast (ns)
      - Hold slack, slow and fast (ns)
    * - RX slice
-     - 3,921
-     - 69,486
-     - +0.239, +0.802
-     - +0.181, +0.053
+     - 3,838
+     - 68,690
+     - +0.251, +0.808
+     - +0.233, +0.050
    * - TX slice
-     - 390
+     - 389
      - 8,392
-     - +0.776, +1.025
-     - +0.266, +0.054
+     - +0.778, +1.025
+     - +0.267, +0.055
    * - RX common
-     - 13,521
-     - 259,196
-     - +1.105, +1.880
-     - +0.098, +0.040
+     - 13,630
+     - 260,314
+     - +0.713, +1.891
+     - +0.155, +0.056
    * - TX common
-     - 3,804
-     - 72,291
-     - +1.236, +1.920
-     - +0.100, +0.041
+     - 3,887
+     - 73,178
+     - +1.274, +1.934
+     - +0.105, +0.042
 
-Every block routes with no detailed-routing and no antenna violation, and the derate measured on each block's worst path is 5.00% (flow after routing, run record, run 76). Clocks are 8 ns for the word clocks and div8 and 4 ns for the byte clocks; the RX slice's byte and word clocks and the RX common block's word clock and div8 are asynchronous, with their crossings bounded by the destination's period, and each block port keeps 30% of the period on its own side. The whole RX logic of a module (18 RX slices and the RX common block) as one block is about 62,000 instances after placement and was not routed in 100 minutes (run record, run 75), so CI flows the blocks alone.
+Every block routes with no detailed-routing and no antenna violation, and the derate measured on each block's worst path is 5.00% (flow after routing, run record, run 77). Clocks are 8 ns for the word clocks and div8 and 4 ns for the byte clocks; the RX slice's byte and word clocks and the RX common block's word clock and div8 are asynchronous, with their crossings bounded by the destination's period, and each block port keeps 30% of the period on its own side. The whole RX logic of a module (18 RX slices and the RX common block) as one block is about 62,000 instances after placement and was not routed in 100 minutes (run record, run 75), so CI flows the blocks alone.
 
 The phase scan keeps the longest passing run with both edges inside the range, and of equal runs the one whose centre is nearest code 63.5, then the lower. A code passes only with no error, no FIFO flag and a full window of checked words. The scan time-out follows the SCAN register as the longest legal scan, and the register refuses settings that leave no checked word (PITAR registers, Scan timing). A forwarded clock lost after detection ends every state of the wake with the cause clock lost, and a code override takes effect only through the next retrain, which ends with the framing sequence.
 

@@ -156,6 +156,8 @@ Runs
 
 **76.** The full ``.ci/run`` on a clean clone of commit e74cd5e, with shared/ beside it and an empty HOME, on this machine with two pytest runs and a logic bench of the next commit's tree beside it for about 17 of its first 20 minutes: 52.7 minutes (3165 s) of wall time and 195 CPU minutes (11544 s user, 160 s system). SIGNOFF OPEN for pitar, the one failed item on the pending list (``clock_supply_sensitivity`` at tt and ss, 3.358 and 4.267 ps/mV at codes 82 and 59), and SIGNOFF PASS for the delay line's own configuration; 603 tests passed and all three planted faults of ``signoff/pitar.toml`` and both of ``signoff/dcdl.toml`` were caught. The flow's seven rows are met: over the four blocks the worst setup slack is +0.239 ns at the slow corner and +0.802 ns at the fast one (both the RX slice), the worst hold slack +0.098 and +0.040 ns (the RX common block), the derate 5.00% early and late, and no detailed-routing or antenna violation. The RX slice has 3,921 cells on 69,486 um2, the TX slice 390 on 8,392 um2, the RX common block 13,521 on 259,196 um2 and the TX common block 3,804 on 72,291 um2; their flows took 11.2, 1.8, 37.2 and 11.5 minutes of wall time (8.4, 1.0, 34.1 and 8.6 CPU minutes). The logic bench ran 16 cases with no failure and one listed miss, and the reset test found no unknown bit of 3,098. The trained codes are 82, 59 and 40 at tt, ss and ff, the lane decides 0 of 136 bits wrong at each, and the cold wake takes 30.5 us; the quick retrain takes 13.9, 13.9 and 33.8 us, with the near-zero lane trained from code 4 at tt and ss and moving one pitch over, and at ff one lane moving one pitch over and one falling back to a full scan. The lane's figures at the new codes are in the results table (PITAR, Results); every delay-line, slicer, deserialiser, clk_rx, TX and IBIS figure equals run 73's.
 
+**77.** The full ``.ci/run`` on a clean clone of commit d0876c4 (the reset synchronisers in one module, and the documents of run 76), with shared/ beside it and an empty HOME, on this machine with nothing else running: 51.6 minutes (3095 s) of wall time and 204 CPU minutes (12089 s user, 161 s system), over the 200 CPU minutes that keep a 2-core machine within CI's limit. The same verdicts as run 76: SIGNOFF OPEN for pitar with ``clock_supply_sensitivity`` at tt and ss on the pending list, SIGNOFF PASS for the delay line, 603 tests passed and every planted fault caught. The flow's rows are met: worst setup slack +0.251 and +0.808 ns at the slow and fast corners (the RX slice), worst hold slack +0.105 and +0.042 ns (the TX common block), derate 5.00%, no routing or antenna violation; the RX slice has 3,838 cells on 68,690 um2, the TX slice 389 on 8,392 um2, the RX common block 13,630 on 260,314 um2 and the TX common block 3,887 on 73,178 um2, and their flows took 12.1, 4.7, 38.0 and 11.3 minutes of wall time (9.3, 3.0, 34.9 and 8.4 CPU minutes). Every lane and model figure equals run 76's.
+
 CI time
 -------
 
@@ -236,6 +238,10 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - e74cd5e
      - 52.7
      - 195 (11544 s user, 160 s system)
+   * - 77
+     - d0876c4
+     - 51.6
+     - 204 (12089 s user, 161 s system)
 
 CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 

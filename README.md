@@ -38,8 +38,8 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.698 | 0.629 | 0.719 | at least 0.3 (stretch) | model, run 76 |
 | Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 493, 366 | 444, 323 | 511, 424 | | model, run 76 |
 | Logic bench, failed of cases run, and listed misses | 0 of 16, 1 | | | 0 failed, at least 6 run | RTL on Verilator and Icarus around the model, run 76 |
-| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.239, +0.098; +0.802, +0.040 | | | at least 0 each | flow after routing, run 76 |
-| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 76 |
+| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.251, +0.105; +0.808, +0.042 | | | at least 0 each | flow after routing, run 77 |
+| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 77 |
 | Output bits unknown after reset, forwarded clock stopped, of 3,098 sampled (every output of the tops and the four blocks) | 0 | | | 0 | RTL on Icarus, run 76 |
 | TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 73 |
 | Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 73 |
@@ -99,6 +99,6 @@ make flow             # the four logic blocks through the stock OpenROAD flow, a
 make flow-top         # the whole RX logic as one block through the same flow, not part of CI
 ```
 
-The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 76) took 52.7 minutes of wall time and 195 CPU minutes on 8 cores, over the 40 minutes of wall time aimed at (pending list, ci_wall_time): the RX common block's detailed routing on one thread, 27.7 of its 37.2 minutes in the flow, is the run's longest path. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
+The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 77) took 51.6 minutes of wall time and 204 CPU minutes on 8 cores, over the 40 minutes of wall time aimed at and over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time); run 76 of the commit before took 52.7 and 195. The RX common block's flow on one routing thread, 38.0 minutes of wall time, is the run's longest path. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
 
 `make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (which harden the logic blocks), and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest, pytest-xdist and pyibis-ami (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
