@@ -261,6 +261,17 @@ def energy_per_bit(t, currents_by_supply, volts, t_start, t_stop, bits):
     return total / bits * 1e12
 
 
+def inside_runs(passing):
+    """Passing runs (first, last) of codes with both edges inside the range, lowest first.
+
+    A run that touches the first or the last code is not one of them.
+    """
+    passing = _bit_vector("passing", passing, minimum=3).astype(bool)
+    change = np.flatnonzero(np.diff(np.concatenate([[0], passing.astype(np.int8), [0]])))
+    return [(int(first), int(stop) - 1) for first, stop in zip(change[::2], change[1::2])
+            if first > 0 and stop < passing.size]
+
+
 def edges(passing):
     """Longest passing run of codes whose two edges lie inside the range, as the phase scan keeps it.
 
@@ -269,29 +280,13 @@ def edges(passing):
     two equally near the lower. Returns (left, right, centre) with the centre
     rounded down, or None when no run qualifies.
     """
-    passing = _bit_vector("passing", passing, minimum=3).astype(bool)
-    middle_twice = passing.size - 1
-    best = None
-    best_key = None
-    code = 0
-    while code < passing.size:
-        if not passing[code]:
-            code += 1
-            continue
-        left = code
-        while code + 1 < passing.size and passing[code + 1]:
-            code += 1
-        right = code
-        code += 1
-        if left == 0 or right == passing.size - 1:
-            continue
-        # longer first, then nearer the middle; runs come in rising order, so a tie keeps the lower
-        key = (-(right - left), abs(left + right - middle_twice))
-        if best is None or key < best_key:
-            best, best_key = (left, right), key
-    if best is None:
+    runs = inside_runs(passing)
+    if not runs:
         return None
-    return best[0], best[1], (best[0] + best[1]) // 2
+    middle_twice = len(passing) - 1
+    # longer first, then nearer the middle; min keeps the first, the lower, of equal keys
+    left, right = min(runs, key=lambda run: (-(run[1] - run[0]), abs(run[0] + run[1] - middle_twice)))
+    return left, right, (left + right) // 2
 
 
 def crossings(t, v, level, rising=True):

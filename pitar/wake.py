@@ -531,14 +531,6 @@ def code_inside_run(lane, status):
     return min(lows) - 1 <= left <= max(lows) + 1 and min(highs) - 1 <= right <= max(highs) + 1
 
 
-def inside_runs(passing):
-    """Passing runs (first, last) with both edges inside the code range, lowest first."""
-    passing = np.asarray(passing, dtype=bool)
-    change = np.flatnonzero(np.diff(np.concatenate([[0], passing.astype(np.int8), [0]])))
-    return [(int(first), int(stop) - 1) for first, stop in zip(change[::2], change[1::2])
-            if first > 0 and stop < passing.size]
-
-
 def near_zero_skew(parameters, passing_at=None, drift_codes=CLIP_DRIFT_CODES):
     """A skew at which the scan's rule trains the lane on a run whose left edge lies in codes 1 to 6.
 
@@ -567,7 +559,7 @@ def near_zero_skew(parameters, passing_at=None, drift_codes=CLIP_DRIFT_CODES):
         found = measure.edges(passing(skew, first_bit))
         if found is None or found[0] not in NEAR_ZERO_LEFT:
             return None
-        others = [last - first for first, last in inside_runs(passing(skew, first_bit)) if first != found[0]]
+        others = [last - first for first, last in measure.inside_runs(passing(skew, first_bit)) if first != found[0]]
         lead = (found[1] - found[0]) - max(others, default=-1)
         return min(lead, 2), -abs(found[0] - NEAR_ZERO_AIM), -abs(skew)
 
@@ -576,7 +568,7 @@ def near_zero_skew(parameters, passing_at=None, drift_codes=CLIP_DRIFT_CODES):
     candidates = set()
     for skew in np.arange(-parameters.ui_ps, highest + 1e-9, step):
         skew = float(skew)
-        runs = inside_runs(passing(skew)) or [(CODES, CODES)]
+        runs = measure.inside_runs(passing(skew)) or [(CODES, CODES)]
         low = min(first for first, _ in runs)
         # where a run has just left code 0, the lowest inside run is the next eye up
         if low <= NEAR_ZERO_LEFT[-1] + 1 or low >= code_pitch_codes(parameters) - 1:

@@ -107,7 +107,7 @@ def test_explicit_runs_make_the_clipped_window_case_by_hand():
     runs = logic_bench.EXPLICIT_RUNS
     lane = wake.CleanRun(*runs[0], others=runs[1:])
     passing = wake.pass_map(lane)
-    inside = wake.inside_runs(passing)
+    inside = measure.inside_runs(passing)
     # the kept run starts within 6 codes of code 0 and is the longest of those inside the range
     lengths = [last - first for first, last in inside]
     assert inside[0][0] in range(1, 7) and lengths[0] > max(lengths[1:])

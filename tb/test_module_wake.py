@@ -205,7 +205,7 @@ def test_drift_toward_zero_moves_runs_down():
 
 def test_clean_lane_of_several_runs_passes_each_with_its_own_shift():
     lane = wake.CleanRun(3, 36, 5, others=((43, 75, 4), (83, 115, 3)))
-    assert wake.inside_runs(wake.pass_map(lane)) == [(3, 36), (43, 75), (83, 115)]
+    assert measure.inside_runs(wake.pass_map(lane)) == [(3, 36), (43, 75), (83, 115)]
     assert [lane.shift_at(code) for code in (2, 3, 36, 37, 42, 43, 75, 76, 83, 115, 116)] == \
         [None, 5, 5, None, None, 4, 4, None, 3, 3, None]
     assert wake.code_inside_run(lane, {"code": 59, "left": 43, "right": 75})
@@ -256,7 +256,7 @@ def test_word_delays_must_cover_every_lane():
 def test_code_inside_run_needs_the_code_and_both_edges():
     parameters = synthetic()
     # the longest run of the scan from bit 0, since a one-code glitch passes in that scan alone
-    left, right = max(wake.inside_runs(wake.pass_map(parameters)), key=lambda run: run[1] - run[0])
+    left, right = max(measure.inside_runs(wake.pass_map(parameters)), key=lambda run: run[1] - run[0])
     centre = (left + right) // 2
     assert wake.code_inside_run(parameters, {"code": centre, "left": left, "right": right})
     assert wake.code_inside_run(parameters, {"code": centre, "left": left + 1, "right": right - 1})

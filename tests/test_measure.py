@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pitar.measure import compare_bits, crossings, edges, energy_per_bit, eye, find_t_first, settling_time, wander
+from pitar.measure import compare_bits, crossings, edges, energy_per_bit, inside_runs, eye, find_t_first, settling_time, wander
 from pitar.prbs import prbs7
 
 UI = 500.0
@@ -485,3 +485,14 @@ def test_wander_of_an_edge_not_finite_raises(fault, place):
     edges_s[place] = fault
     with pytest.raises(ValueError):
         wander(edges_s)
+
+
+def test_inside_runs_lists_runs_off_both_ends_lowest_first():
+    passing = passing_codes((0, 9), (20, 30), (40, 40), (100, 127))
+    assert inside_runs(passing) == [(20, 30), (40, 40)]
+    assert inside_runs(passing_codes((1, 126))) == [(1, 126)]
+    assert inside_runs(passing_codes()) == []
+    with pytest.raises(ValueError):
+        inside_runs([0, 2, 1, 0])
+    with pytest.raises(ValueError):
+        inside_runs([1, 0])
