@@ -369,7 +369,7 @@ Time-out without the pitch windows
    The plan derives the scan time-out from (128 + 2 x (2 x track + 1)) x (settle + window) words, a retrain that falls back. With the one-pitch move the longest legal scan tracks four windows before the full scan, so the time-out is (128 + 4 x (2 x track + 1)) x (settle + window) words plus 20 words of overhead, on a 17-bit timer sized for settle 255, window 255 and track 15 (128,540 words). The slice's longest scan measured 8 words beyond its codes from the start at its port to its toggle. The TX die's fixed wait for the mask (7,500 words) would have ended a legal wake at large registers, so it is now 259,216 words (2.07 ms), an old scan left by an aborted wake and then the longest legal one.
 
 The edge eye kept on a linear delay line
-   The logic bench's case of a lane trained on a run near code 0 could not set itself up on the synthetic lane, whose delay line is linear: its eyes are equal in codes within a code of edge jitter, the model's own scan found runs 2 to 37 and 42 to 76, and the RTL's scan, on other bits, saw a tie and kept the run nearer code 63.5 (42 to 77), which is what the tie rule is for (finding M8). The case stays in the bench as a listed miss. A second case on lanes whose passing runs are given outright (runs 3 to 36, 43 to 75, 83 to 115 and 123 to 127, so the scan keeps 3 to 36 with a pitch of 40) drifts that lane 4 codes onto code 0, and the retrain finds no left edge in its clipped window, moves one pitch over to windows 37 to 49 and 70 to 82 and recentres at code 55 on edges 39 and 71 with no full scan. The model bench prints the left edge of its near-zero lane after the cold wake (near_zero_left_edge), so each corner's record says whether its retrain held a clipped lane.
+   The logic bench's case of a lane trained on a run near code 0 could not set itself up on the synthetic lane, whose delay line is linear: its eyes are equal in codes within a code of edge jitter, the model's own scan found runs 2 to 37 and 42 to 76, and the RTL's scan, on other bits, kept another eye: first the run nearer code 63.5 of two it saw as equal (42 to 77), which is what the tie rule is for (finding M8), and, once the module's feed counted from the first rising word-clock edge, the run 81 to 117, one code longer in its own windows (run record, runs 76 and 77). The case stays in the bench as a listed miss. A second case on lanes whose passing runs are given outright (runs 3 to 36, 43 to 75, 83 to 115 and 123 to 127, so the scan keeps 3 to 36 with a pitch of 40) drifts that lane 4 codes onto code 0, and the retrain finds no left edge in its clipped window, moves one pitch over to windows 37 to 49 and 70 to 82 and recentres at code 55 on edges 39 and 71 with no full scan. The model bench prints the left edge of its near-zero lane after the cold wake (near_zero_left_edge), so each corner's record says whether its retrain held a clipped lane.
 
 Module runs on Icarus too slow for the largest registers
    At settle 255, window 255 and track 15 a full scan is 65,280 words, and the largest-register case simulates 1.31 ms. On Icarus it took 451 CPU s, of which about 2.6 s in 3 were the simulator itself, not the Python lanes. The module cases now run on Verilator (``--timing``, built once for the bench in 34 CPU s), where the same case takes 54 s and the whole bench 188 CPU s with its build. The two simulators first ran one word clock apart because each treats the clock at time 0 differently; the lane feed now counts from the first rising edge of the RX word clock, after which every verdict, every log line and the module wake's codes, edges and pitches agreed between them. The reset test and the FIFO case stay on Icarus, because Verilator has no unknown values to count and the FIFO case builds in a second.

@@ -108,9 +108,9 @@ SIMULATORS = ("verilator", "icarus")
 LISTED_MISSES = {
     "retrain_clipped_window_tracks_one_pitch":
         "The synthetic lane's eyes are equal in codes to within one code of edge jitter. The model's own "
-        "scan finds the run near code 0 one code longer, but the RTL's windows fall on other bits and see "
-        "a tie, which the tie rule gives to the eye nearest code 63.5 (design review, M8 and M21), so "
-        "lane 4 trains on codes 42 to 77.",
+        "scan finds the run near code 0 one code longer, but the RTL's windows fall on other bits, where "
+        "another eye is as long or longer and the tie rule (design review, M8 and M21) keeps it, so lane 4 "
+        "trains away from code 0 (codes 81 to 117 in the last runs, 42 to 77 in earlier ones).",
 }
 
 _link = {}
