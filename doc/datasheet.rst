@@ -335,13 +335,13 @@ The logic is built as the four blocks that the kit's stock OpenROAD flow hardens
      - Contents
    * - ``pitar_rx_slice``
      - 18
-     - the lane's FIFO from its byte clock, the PRBS7 checker, the phase scan with its quick retrain, the code register and decoder to sel0..sel3 and fine0..fine6, and the lane's own marker search, word rotation and whole-word delay
+     - the lane's FIFO from its byte clock, the PRBS7 checker, the phase scan with its quick retrain, the code register and decoder to sel0..sel3 and fine0..fine6, and the lane's own marker search, word rotation and whole-word delay, and its stage of the register chain, which holds its forced code and answers reads of its status
    * - ``pitar_tx_slice``
      - 18
      - pattern select, PRBS7 and the 16:8 gearbox
    * - ``pitar_rx_common``
      - 1
-     - wake sequencer, sideband, lane map and steering, the aligner's decision over the lanes' arrivals, registers
+     - wake sequencer, sideband, lane map and steering, the aligner's decision over the lanes' arrivals, registers, which reach the lanes' own fields through the register chain
    * - ``pitar_tx_common``
      - 1
      - wake sequencer, sideband, lane map and steering

@@ -387,7 +387,10 @@ Flow traps
    This OpenSTA's ``report_worst_slack`` takes no ``-corner``, so the slack script reads ``worst_slack -corner`` on the final database. It has no ``-datapath_only`` either, so the clock crossings are bounded by ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold``. The router's DRC report and its antenna log are empty when there is nothing to report, so the DRC figure is the router's last violation count, checked against the report's entries, and the antenna figure comes from ``check_antennas`` on the final database. signoff reads only figure names without dots, so each block's own figures are printed as, for example, ``rx_slice_setup_slack_slow_ns``. The derate is measured rather than echoed, from the worst register path's data arrival with the derate and after ``unset_timing_derate``.
 
 Routing threads cost CPU time
-   The RX common block's detailed routing is the longest step of the four blocks. The whole block took 44 CPU minutes in 14.2 minutes of wall time on four threads and 30.2 in 16.4 on two, while utilisation and placement density hardly moved either figure. It now routes on one thread, like the other blocks, so that CI's CPU total stays within reach of a 2-core machine.
+   The RX common block's detailed routing is the longest step of the four blocks. Before the register chain below, the whole block took 44 CPU minutes in 14.2 minutes of wall time on four threads and 30.2 in 16.4 on two, so it was moved to one thread, and then took 38 minutes of CI's 51.6 (run record, run 77).
+
+Lane status on the common block's ports
+   The RX common block took every lane's code, edges, pitch and scan flags through port registers and sent each lane its forced code, 702 of its 1,757 port bits, only so that the register block could show them. Its flow on one thread was CI's longest path. Neither a lower utilisation and placement density nor global routes pushed up to Metal4 and Metal5 shortened its detailed routing, whose passes took the same time on any die size (run record, run 78). The lanes' fields now stay in their slices, and a register chain runs from the common block through the 18 slices and back: an access to a lane page travels as a token that the addressed slice answers or writes, so a lane read takes 40 cycles and one read is in flight at a time (PITAR registers, Bus). The block came to 1,117 port bits and 8,663 cells after synthesis, and on two routing threads its flow took 13.4 minutes and 24.8 CPU minutes beside the other three blocks, against 25.3 in 25.3 on one thread alone.
 
 Model and measurements
 ----------------------

@@ -3,10 +3,12 @@ PITAR registers
 
 The register block (``pitar_regs``) sits in the RX die's common block on the die's own 125 MHz word clock, so it can be read while the forwarded clock is missing. It shows what the lane slices' phase scans found, the lane map and the wake sequencer's state, and it holds the overrides and the scan's timing.
 
+The lanes' own fields (code, edges, pitch, the flags of the last scan and the forced code) stay in their slices. The register block reaches them through the register chain, which runs from the common block through slices 0 to 17 and back, on the word clock and the die's own reset. An access to a LANE, FORCE_CODE or PITCH page goes down the chain as a token that counts the lanes it still has to pass. The slice that takes it at count 0 answers a read with its fields or holds a FORCE_CODE write, and the token then goes on round to the common block.
+
 Bus
 ---
 
-The bus is a plain strobe interface on the word clock. A write takes ``address``, ``write_data`` and a one-cycle ``write``. A read takes ``address`` and a one-cycle ``read``, and ``read_data`` holds the register when ``read_valid`` is high. The common block registers the bus at its ports, so at the pins of ``pitar_rx`` and ``pitar_top`` ``read_valid`` rises two cycles after the read strobe (one cycle at ``pitar_regs`` itself). A master should wait for ``read_valid`` rather than count cycles. Writes to read-only or unused addresses are ignored, and unused addresses read 0.
+The bus is a plain strobe interface on the word clock. A write takes ``address``, ``write_data`` and a one-cycle ``write``. A read takes ``address`` and a one-cycle ``read``, and ``read_data`` holds the register for the one cycle in which ``read_valid`` is high. The common block registers the bus at its ports, so at the pins of ``pitar_rx`` and ``pitar_top`` ``read_valid`` rises two cycles after the strobe for the common registers (0x00 to 0x05) and 40 cycles after it for a lane page, whose token passes two registers in each slice. A master must wait for ``read_valid`` before its next read. A read that comes while a lane page's read is in flight, or in the same cycle as a FORCE_CODE write, is dropped: it never returns data, and STATUS bit 11 says so. Writes never wait, and the chain keeps FORCE_CODE writes and lane reads in the order they came. Writes to read-only or unused addresses are ignored, and unused addresses read 0.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,7 @@ Register map
    * - 0x00
      - STATUS
      - read
-     - [3:0] wake state, [7:4] error cause, [8] link up, [9] quick retrain in progress or last done, [10] refused: the last SCAN write was refused, [23:16] clock-present count of the last window
+     - [3:0] wake state, [7:4] error cause, [8] link up, [9] quick retrain in progress or last done, [10] refused: the last SCAN write was refused, [11] dropped: a read was dropped since STATUS was last read, [23:16] clock-present count of the last window
      - 0
    * - 0x01
      - BAD
@@ -100,7 +102,7 @@ At the reset values this is 4,340 words (34.7 us), at the smallest legal fields 
 Overrides
 ---------
 
-A forced code never reaches the delay line directly. The lane slice applies it at its next start or retrain in place of the scan: the code in use becomes the forced code, bad is cleared, the PITCH page's forced bit is set, and the edges and pitch of the last scan are kept. A lane that carries data therefore never changes its code when FORCE_CODE is written. An override written in data takes effect at the next wake (a retrain, after idle), which ends with the framing sequence, so the word alignment follows the new code. Clearing the enable returns the lane to scanning at its next start or retrain. FORCE_MASK likewise acts at the next wake, in place of the scans' verdict.
+A forced code never reaches the delay line directly. The write goes down the register chain to its lane's slice, and the wake sequencer starts no scan while such a write is still on the chain. The lane slice applies it at its next start or retrain in place of the scan: the code in use becomes the forced code, bad is cleared, the PITCH page's forced bit is set, and the edges and pitch of the last scan are kept. A lane that carries data therefore never changes its code when FORCE_CODE is written. An override written in data takes effect at the next wake (a retrain, after idle), which ends with the framing sequence, so the word alignment follows the new code. Clearing the enable returns the lane to scanning at its next start or retrain. FORCE_MASK likewise acts at the next wake, in place of the scans' verdict.
 
 Wake states and error causes
 ----------------------------

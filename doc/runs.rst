@@ -158,6 +158,8 @@ Runs
 
 **77.** The full ``.ci/run`` on a clean clone of commit d0876c4 (the reset synchronisers in one module, and the documents of run 76), with shared/ beside it and an empty HOME, on this machine with nothing else running: 51.6 minutes (3095 s) of wall time and 204 CPU minutes (12089 s user, 161 s system), over the 200 CPU minutes that keep a 2-core machine within CI's limit. The same verdicts as run 76: SIGNOFF OPEN for pitar with ``clock_supply_sensitivity`` at tt and ss on the pending list, SIGNOFF PASS for the delay line, 603 tests passed and every planted fault caught. The flow's rows are met: worst setup slack +0.251 and +0.808 ns at the slow and fast corners (the RX slice), worst hold slack +0.105 and +0.042 ns (the TX common block), derate 5.00%, no routing or antenna violation; the RX slice has 3,838 cells on 68,690 um2, the TX slice 389 on 8,392 um2, the RX common block 13,630 on 260,314 um2 and the TX common block 3,887 on 73,178 um2, and their flows took 12.1, 4.7, 38.0 and 11.3 minutes of wall time (9.3, 3.0, 34.9 and 8.4 CPU minutes). Every lane and model figure equals run 76's.
 
+**78.** The RX common block alone through the stock flow, three runs side by side on one routing thread each, then ``make flow`` on the tree that became the next commit, on this machine with no simulation beside them. On commit 6341390, where the block takes every lane's code, edges, pitch and flags at its ports and sends the forced codes out (1,757 port bits, 9,906 cells and 2,500 flops after synthesis): with global routing's capacity on Metal2 and Metal3 cut to half and on Metal4 and Metal5 to 0.8, the flow took 27.5 minutes (27.5 CPU minutes), 20.5 of them in detailed routing; at utilisation 30% and placement density 0.35 it took 27.1 (27.1). With the register chain in place of those ports (1,117 port bits, 8,663 cells and 1,712 flops) it took 25.3 minutes (25.3 CPU minutes), 20.0 in detailed routing, whose first three passes took 4.9, 4.2 and 3.8 minutes however large the die. ``make flow`` with the chain and the common block on two routing threads then took 14.1 minutes of wall time and 43.8 CPU minutes for all four blocks: the RX common block 13.4 minutes (24.8 CPU minutes) with 10,846 cells on 191,334 um2, the RX slice 7.7 with 4,196 cells on 74,806 um2, the TX common block 6.7 and the TX slice 2.3. Every row of the flow is met: worst setup slack +0.245 and +0.806 ns at the slow and fast corners (the RX slice), worst hold slack +0.105 and +0.038 ns (the TX and RX common blocks), derate 5.00%, no routing or antenna violation.
+
 CI time
 -------
 

@@ -67,8 +67,8 @@ PITCH = 0x60
 RX_DATA, RX_IDLE, RX_ERROR = 7, 8, 9
 TX_DATA, TX_IDLE, TX_ERROR = 5, 6, 7
 
-# the register bus crosses the common block's port registers both ways
-READ_WORDS = 8
+# the register bus crosses the common block's port registers both ways, and a lane page the register chain
+READ_WORDS = 64
 
 # the bench's delays and clocks need Verilator's timing support
 VERILATOR_ARGUMENTS = ["--timing"]

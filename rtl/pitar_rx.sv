@@ -49,18 +49,11 @@ module pitar_rx #(
   logic [7:0]   settle_words;
   logic [7:0]   window_words;
   logic [3:0]   track_width;
-  logic [17:0]  force_enable;
-  logic [125:0] force_code;
   logic [17:0]  done_toggle;
   logic [17:0]  busy;
   logic [17:0]  bad;
-  logic [17:0]  fallback;
-  logic [17:0]  pitch_moved;
-  logic [17:0]  forced;
-  logic [125:0] code;
-  logic [125:0] left;
-  logic [125:0] right;
-  logic [125:0] pitch;
+  // the register chain runs from the common block through lanes 0 to 17 and back
+  logic [18:0][30:0] chain;
   logic [287:0] lane_words;
   logic [17:0]  lane_valid;
   logic [17:0]  lane_marker;
@@ -84,18 +77,11 @@ module pitar_rx #(
       .settle_words (settle_words),
       .window_words (window_words),
       .track_width  (track_width),
-      .force_enable (force_enable[lane]),
-      .force_code   (force_code[lane*7 +: 7]),
       .done_toggle  (done_toggle[lane]),
       .busy         (busy[lane]),
-      .code         (code[lane*7 +: 7]),
-      .left         (left[lane*7 +: 7]),
-      .right        (right[lane*7 +: 7]),
-      .pitch        (pitch[lane*7 +: 7]),
       .bad          (bad[lane]),
-      .fallback     (fallback[lane]),
-      .pitch_moved  (pitch_moved[lane]),
-      .forced       (forced[lane]),
+      .chain_in     (chain[lane]),
+      .chain_out    (chain[lane + 1]),
       .align_epoch  (align_epoch),
       .word_delay   (word_delay[lane*2 +: 2]),
       .locked       (locked[lane]),
@@ -126,18 +112,11 @@ module pitar_rx #(
     .settle_words (settle_words),
     .window_words (window_words),
     .track_width  (track_width),
-    .force_enable (force_enable),
-    .force_code   (force_code),
     .done_toggle  (done_toggle),
     .busy         (busy),
     .bad          (bad),
-    .fallback     (fallback),
-    .pitch_moved  (pitch_moved),
-    .forced       (forced),
-    .code         (code),
-    .left         (left),
-    .right        (right),
-    .pitch        (pitch),
+    .chain_out    (chain[0]),
+    .chain_in     (chain[18]),
     .lane_words   (lane_words),
     .lane_valid   (lane_valid),
     .lane_marker  (lane_marker),

@@ -2,7 +2,8 @@
 // and steering, the word aligner's decision and the register block, around the 18 lane
 // slices. Every input port is registered before any logic and every output port leaves
 // a flop, so the block is timed on its own; the handshakes with the slices use their
-// done toggles, alignment epochs and delay echoes, and never a fixed latency. The
+// done toggles, alignment epochs, delay echoes and the register chain's returning tokens,
+// and never a fixed latency. The
 // forwarded clock enters only as div8, whose Gray count has its own reset release.
 module pitar_rx_common #(
   // the aligner's own search must outlast the mask's trip to the TX die and back as
@@ -29,21 +30,16 @@ module pitar_rx_common #(
   output logic [7:0]   settle_words,
   output logic [7:0]   window_words,
   output logic [3:0]   track_width,
-  output logic [17:0]  force_enable,
-  output logic [125:0] force_code,
   input  logic [17:0]  done_toggle,
   input  logic [17:0]  busy,
   input  logic [17:0]  bad,
-  input  logic [17:0]  fallback,
-  input  logic [17:0]  pitch_moved,
-  input  logic [17:0]  forced,
-  input  logic [125:0] code,
-  input  logic [125:0] left,
-  input  logic [125:0] right,
-  input  logic [125:0] pitch,
   input  logic [287:0] lane_words,
   input  logic [17:0]  lane_valid,
   input  logic [17:0]  lane_marker,
+
+  // register chain, out to lane 0 and back from lane 17
+  output logic [30:0]  chain_out,
+  input  logic [30:0]  chain_in,
 
   // word alignment; one epoch for all slices, lane i's delay at [i*2 +: 2]
   output logic         align_epoch,
@@ -92,13 +88,7 @@ module pitar_rx_common #(
   logic [17:0]      done_toggle_in;
   logic [17:0]      busy_in;
   logic [17:0]      bad_in;
-  logic [17:0]      fallback_in;
-  logic [17:0]      pitch_moved_in;
-  logic [17:0]      forced_in;
-  logic [17:0][6:0] code_in;
-  logic [17:0][6:0] left_in;
-  logic [17:0][6:0] right_in;
-  logic [17:0][6:0] pitch_in;
+  logic [30:0]      chain_in_reg;
   logic [287:0]     lane_words_in;
   logic [17:0]      lane_valid_in;
   logic [17:0]      lane_marker_in;
@@ -118,13 +108,7 @@ module pitar_rx_common #(
       done_toggle_in  <= '0;
       busy_in         <= '0;
       bad_in          <= '0;
-      fallback_in     <= '0;
-      pitch_moved_in  <= '0;
-      forced_in       <= '0;
-      code_in         <= '0;
-      left_in         <= '0;
-      right_in        <= '0;
-      pitch_in        <= '0;
+      chain_in_reg    <= '0;
       lane_words_in   <= '0;
       lane_valid_in   <= '0;
       lane_marker_in  <= '0;
@@ -142,13 +126,7 @@ module pitar_rx_common #(
       done_toggle_in  <= done_toggle;
       busy_in         <= busy;
       bad_in          <= bad;
-      fallback_in     <= fallback;
-      pitch_moved_in  <= pitch_moved;
-      forced_in       <= forced;
-      code_in         <= code;
-      left_in         <= left;
-      right_in        <= right;
-      pitch_in        <= pitch;
+      chain_in_reg    <= chain_in;
       lane_words_in   <= lane_words;
       lane_valid_in   <= lane_valid;
       lane_marker_in  <= lane_marker;
@@ -164,8 +142,7 @@ module pitar_rx_common #(
   end
 
   // registers
-  logic [17:0]      force_code_enable;
-  logic [17:0][6:0] force_code_value;
+  logic             writes_pending;
   logic             force_mask_enable;
   logic [17:0]      force_mask;
   logic [7:0]       settle_value;
@@ -196,15 +173,11 @@ module pitar_rx_common #(
     .read              (read_in),
     .read_data         (read_data),
     .read_valid        (read_valid),
-    .lane_code         (code_in),
-    .lane_left         (left_in),
-    .lane_right        (right_in),
+    .chain_out         (chain_out),
+    .chain_in          (chain_in_reg),
+    .writes_pending    (writes_pending),
     .lane_bad          (bad_in),
     .lane_trained      (lane_finished & ~bad_in),
-    .lane_fallback     (fallback_in),
-    .lane_pitch        (pitch_in),
-    .lane_pitch_moved  (pitch_moved_in),
-    .lane_forced       (forced_in),
     .lane_logical      (logical_of_physical),
     .lane_used         (used),
     .mask              (mask),
@@ -213,14 +186,18 @@ module pitar_rx_common #(
     .link_up           (wake_link_up),
     .retraining        (retraining),
     .clock_count       (clock_count),
-    .force_code_enable (force_code_enable),
-    .force_code        (force_code_value),
     .force_mask_enable (force_mask_enable),
     .force_mask        (force_mask),
     .settle_words      (settle_value),
     .window_words      (window_value),
     .track_width       (track_value)
   );
+
+  // A FORCE_CODE write still on the chain counts as a busy lane, so no scan starts
+  // before every slice holds its override.
+  logic [17:0] scan_busy;
+
+  assign scan_busy = busy_in | {18{writes_pending}};
 
   // sequencer and sideband
   logic        clock_request;
@@ -252,7 +229,7 @@ module pitar_rx_common #(
     .clock_count       (clock_count),
     .scan_start        (start_request),
     .scan_retrain      (retrain_request),
-    .scan_busy         (busy_in),
+    .scan_busy         (scan_busy),
     .done_toggle       (done_toggle_in),
     .lane_bad          (bad_in),
     .lane_finished     (lane_finished),
@@ -403,7 +380,7 @@ module pitar_rx_common #(
     end
   end
 
-  // output registers; read_data and read_valid leave pitar_regs' own read register
+  // output registers; read_data, read_valid and chain_out leave pitar_regs' own registers
   always_ff @(posedge clk_word or negedge rstb_word) begin
     if (!rstb_word) begin
       en           <= 1'b0;
@@ -414,8 +391,6 @@ module pitar_rx_common #(
       settle_words <= '0;
       window_words <= '0;
       track_width  <= '0;
-      force_enable <= '0;
-      force_code   <= '0;
       align_epoch  <= 1'b0;
       word_delay   <= '0;
       words_out    <= '0;
@@ -432,8 +407,6 @@ module pitar_rx_common #(
       settle_words <= settle_value;
       window_words <= window_value;
       track_width  <= track_value;
-      force_enable <= force_code_enable;
-      force_code   <= force_code_value;
       align_epoch  <= align_epoch_value;
       word_delay   <= word_delay_value;
       words_out    <= logical_words;

@@ -1,9 +1,10 @@
 // One physical RX lane as a hardened block: the lane's FIFO from its byte clock, the
 // PRBS7 checker and phase scan on the die's word clock, the code register that drives
 // the delay line's binary coarse selects and thermometer fine bits, and the lane's own
-// word rotation and delay, which the common block's aligner sets. Every input enters a
-// flop and every output leaves one, and reset is synchronised into both clocks here,
-// so the module top only wires slices to the common block.
+// word rotation and delay, which the common block's aligner sets. Its status and override
+// are reached through the register chain that runs from slice to slice. Every input enters
+// a flop and every output leaves one, and reset is synchronised into both clocks here, so
+// the module top only wires slices to each other and to the common block.
 module pitar_rx_slice #(
   parameter logic [15:0] MARKER       = 16'hF0C5,
   parameter int          ARRIVAL_BITS = 9
@@ -23,20 +24,15 @@ module pitar_rx_slice #(
   input  logic [7:0]  settle_words,
   input  logic [7:0]  window_words,
   input  logic [3:0]  track_width,
-  input  logic        force_enable,
-  input  logic [6:0]  force_code,
 
   // scan status
   output logic        done_toggle,
   output logic        busy,
-  output logic [6:0]  code,
-  output logic [6:0]  left,
-  output logic [6:0]  right,
-  output logic [6:0]  pitch,
   output logic        bad,
-  output logic        fallback,
-  output logic        pitch_moved,
-  output logic        forced,
+
+  // register chain, from the previous slice or the common block to the next
+  input  logic [30:0] chain_in,
+  output logic [30:0] chain_out,
 
   // Word alignment. A change of align_epoch starts the marker search; locked and
   // locked_epoch say that the lane locked in that epoch, and arrival is its marker's
@@ -78,8 +74,6 @@ module pitar_rx_slice #(
   logic [7:0] settle_held;
   logic [7:0] window_held;
   logic [3:0] track_held;
-  logic       force_enable_held;
-  logic [6:0] force_code_held;
   logic       epoch_held;
   logic [1:0] delay_held;
 
@@ -97,8 +91,6 @@ module pitar_rx_slice #(
       settle_held       <= '0;
       window_held       <= '0;
       track_held        <= '0;
-      force_enable_held <= 1'b0;
-      force_code_held   <= '0;
       epoch_held        <= 1'b0;
       delay_held        <= '0;
     end else begin
@@ -107,12 +99,37 @@ module pitar_rx_slice #(
       settle_held       <= settle_words;
       window_held       <= window_words;
       track_held        <= track_width;
-      force_enable_held <= force_enable;
-      force_code_held   <= force_code;
       epoch_held        <= align_epoch;
       delay_held        <= word_delay;
     end
   end
+
+  // register chain
+  logic [6:0] code;
+  logic [6:0] left;
+  logic [6:0] right;
+  logic [6:0] pitch;
+  logic       fallback;
+  logic       pitch_moved;
+  logic       forced;
+  logic       force_enable;
+  logic [6:0] force_code;
+
+  pitar_lane_regs regs (
+    .clk          (clk_word),
+    .rstb         (rstb_word),
+    .chain_in     (chain_in),
+    .chain_out    (chain_out),
+    .code         (code),
+    .left         (left),
+    .right        (right),
+    .fallback     (fallback),
+    .pitch        (pitch),
+    .pitch_moved  (pitch_moved),
+    .forced       (forced),
+    .force_enable (force_enable),
+    .force_code   (force_code)
+  );
 
   // FIFO, checker and scan
   logic [15:0] fifo_word;
@@ -164,8 +181,8 @@ module pitar_rx_slice #(
     .rstb          (rstb_word),
     .start         (start_held),
     .retrain       (retrain_held),
-    .force_enable  (force_enable_held),
-    .force_code    (force_code_held),
+    .force_enable  (force_enable),
+    .force_code    (force_code),
     .settle_words  (settle_held),
     .window_words  (window_held),
     .track_width   (track_held),

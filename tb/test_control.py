@@ -22,7 +22,7 @@ BENCHES = {
         "test_wake",
         [RTL / "pitar_sideband.sv", RTL / "pitar_wake_tx.sv", RTL / "pitar_wake_rx.sv", TB / "wake_top.sv"],
     ),
-    "pitar_regs": ("test_regs", [RTL / "pitar_regs.sv"]),
+    "regs_top": ("test_regs", [RTL / "pitar_regs.sv", RTL / "pitar_lane_regs.sv", TB / "regs_top.sv"]),
     "pitar_top": ("test_top", sorted(RTL.glob("*.sv"))),
 }
 

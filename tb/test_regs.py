@@ -1,4 +1,4 @@
-"""cocotb tests of pitar_regs: field positions, overrides, scan timing and refused writes."""
+"""cocotb tests of pitar_regs with 18 lanes' register stages: field positions, overrides, scan timing, refused writes and dropped reads."""
 
 import cocotb
 from cocotb.clock import Clock
@@ -8,6 +8,12 @@ LANES = 18
 STATUS, BAD, MASK, USED, FORCE_MASK, SCAN, LANE, FORCE_CODE, PITCH = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x20, 0x40, 0x60
 SETTLE_MIN = 8
 REFUSED_BIT = 10
+DROPPED_BIT = 11
+
+# a lane page's token leaves the register block, passes two registers in each stage and
+# comes back into the block's read register
+CHAIN_WORDS = 2 * LANES + 2
+READ_WORDS = CHAIN_WORDS + 8
 
 
 # every lane's pitch differs, and one is 0 (not found)
@@ -59,21 +65,38 @@ async def started(dut):
     return codes, lefts, rights, logical
 
 
-async def read(dut, address):
+async def read_timed(dut, address):
+    """One read; the data and the word clock edges from the strobe's to the one that shows it."""
     dut.address.value = address
     dut.read.value = 1
     await FallingEdge(dut.clk)
     dut.read.value = 0
-    assert dut.read_valid.value
-    return int(dut.read_data.value)
+    for edges in range(1, READ_WORDS):
+        if dut.read_valid.value:
+            data = int(dut.read_data.value)
+            await FallingEdge(dut.clk)
+            assert not dut.read_valid.value, f"read_valid held for register {address:#04x}"
+            return data, edges
+        await FallingEdge(dut.clk)
+    raise AssertionError(f"no read data for register {address:#04x} within {READ_WORDS} words")
+
+
+async def read(dut, address):
+    return (await read_timed(dut, address))[0]
 
 
 async def write(dut, address, data):
+    """One write; a FORCE_CODE write is awaited until it has come round the chain."""
     dut.address.value = address
     dut.write_data.value = data
     dut.write.value = 1
     await FallingEdge(dut.clk)
     dut.write.value = 0
+    for _ in range(READ_WORDS):
+        if not dut.writes_pending.value:
+            return
+        await FallingEdge(dut.clk)
+    raise AssertionError(f"the write to {address:#04x} did not come round the chain")
 
 
 @cocotb.test()
@@ -82,7 +105,7 @@ async def status_fields(dut):
     status = await read(dut, STATUS)
     assert (field(status, 0, 4), field(status, 4, 4), field(status, 8, 1), field(status, 9, 1)) == (7, 5, 1, 0)
     assert field(status, 16, 8) == 33 and field(status, 10, 6) == 0 and field(status, 24, 8) == 0
-    assert field(status, REFUSED_BIT, 1) == 0
+    assert field(status, REFUSED_BIT, 1) == 0 and field(status, DROPPED_BIT, 1) == 0
     assert await read(dut, BAD) == 1 << 4
     assert await read(dut, MASK) == 1 << 4
     assert await read(dut, USED) == ((1 << LANES) - 1) & ~((1 << 4) | (1 << 17))
@@ -98,6 +121,70 @@ async def lane_fields(dut):
         wanted = (codes[lane], lefts[lane], rights[lane], int(lane == 4), int(lane != 4), int(lane == 9), logical[lane])
         assert found == wanted, f"lane {lane}: {found}, not {wanted}"
         assert field(word, 7, 1) == field(word, 15, 1) == field(word, 23, 1) == 0
+
+
+@cocotb.test()
+async def read_latency(dut):
+    await started(dut)
+    assert (await read_timed(dut, STATUS))[1] == 1
+    for address in (LANE, LANE + 17, FORCE_CODE + 9, PITCH + 4):
+        data, edges = await read_timed(dut, address)
+        assert edges == CHAIN_WORDS, f"{address:#04x} took {edges} words"
+    # an address outside every page reads at once
+    assert await read_timed(dut, LANE + LANES) == (0, 1)
+
+
+@cocotb.test()
+async def read_in_flight_drops_the_next(dut):
+    codes, *_ = await started(dut)
+    dut.address.value = LANE + 7
+    dut.read.value = 1
+    await FallingEdge(dut.clk)
+    dut.address.value = STATUS
+    await FallingEdge(dut.clk)
+    dut.read.value = 0
+
+    # the lane read alone comes back, and the drop is flagged until STATUS is read
+    answers = []
+    for _ in range(READ_WORDS):
+        if dut.read_valid.value:
+            answers.append(int(dut.read_data.value))
+        await FallingEdge(dut.clk)
+    assert len(answers) == 1 and field(answers[0], 0, 7) == codes[7], f"answers {answers}"
+    assert field(await read(dut, BAD), 0, LANES) == 1 << 4
+    assert field(await read(dut, STATUS), DROPPED_BIT, 1) == 1
+    assert field(await read(dut, STATUS), DROPPED_BIT, 1) == 0
+
+    # a lane read in the same cycle as a FORCE_CODE write is dropped, and the write is taken
+    dut.address.value = FORCE_CODE + 2
+    dut.write_data.value = (1 << 31) | 17
+    dut.write.value = 1
+    dut.read.value = 1
+    await FallingEdge(dut.clk)
+    dut.write.value = 0
+    dut.read.value = 0
+    for _ in range(READ_WORDS):
+        assert not dut.read_valid.value
+        await FallingEdge(dut.clk)
+    assert int(dut.force_code_enable.value) == 1 << 2
+    assert field(await read(dut, STATUS), DROPPED_BIT, 1) == 1
+
+
+@cocotb.test()
+async def write_pending_until_it_comes_round(dut):
+    await started(dut)
+    dut.address.value = FORCE_CODE + 17
+    dut.write_data.value = (1 << 31) | 99
+    dut.write.value = 1
+    await FallingEdge(dut.clk)
+    dut.write.value = 0
+    pending = 0
+    while dut.writes_pending.value:
+        pending += 1
+        assert pending < READ_WORDS
+        await FallingEdge(dut.clk)
+    assert pending == CHAIN_WORDS - 1, f"pending for {pending} words"
+    assert int(dut.force_code_enable.value) == 1 << 17 and field(int(dut.force_code.value), 17 * 7, 7) == 99
 
 
 @cocotb.test()
@@ -201,6 +288,6 @@ async def reset_gives_known_outputs(dut):
     dut.read.value = 0
     dut.write.value = 0
     await Timer(1, unit="ns")
-    for name in ("read_data", "read_valid", "force_code_enable", "force_code", "force_mask_enable",
-                 "force_mask", "settle_words", "window_words", "track_width"):
+    for name in ("read_data", "read_valid", "writes_pending", "force_code_enable", "force_code",
+                 "force_mask_enable", "force_mask", "settle_words", "window_words", "track_width"):
         assert getattr(dut, name).value.is_resolvable, f"{name} unknown"

@@ -33,19 +33,32 @@ SETTLE_LEAST = 7
 
 INPUTS = {
     "byte_in": 0, "scan_start": 0, "scan_retrain": 0, "settle_words": SETTLE_WORDS,
-    "window_words": WINDOW_WORDS, "track_width": TRACK_WIDTH, "force_enable": 0, "force_code": 0,
-    "align_epoch": 0, "word_delay": 0,
+    "window_words": WINDOW_WORDS, "track_width": TRACK_WIDTH, "chain_in": 0, "align_epoch": 0, "word_delay": 0,
 }
 OUTPUTS = [
-    "sel", "fine", "done_toggle", "busy", "code", "left", "right", "pitch", "bad", "fallback",
-    "pitch_moved", "forced", "locked", "locked_epoch", "arrival", "delay_echo", "word", "word_valid", "marker",
+    "sel", "fine", "done_toggle", "busy", "bad", "chain_out", "locked", "locked_epoch", "arrival", "delay_echo",
+    "word", "word_valid", "marker",
 ]
 
 # framing sequence of the TX die, sent for 128 words
 MARKER = 0xF0C5
 FRAME = [MARKER, 0x0000, 0xFFFF, 0x0000]
 FRAMING_WORDS = 128
+# the slice's own status, read inside it; the register chain's tests read the same fields as tokens
 STATUS = ["code", "left", "right", "pitch", "bad", "fallback", "pitch_moved", "forced"]
+
+# register chain tokens
+LANE_PAGE, FORCE_PAGE, PITCH_PAGE = 0, 1, 2
+TAKEN = 31
+
+
+def token(page, count, write=0, data=0, valid=1):
+    return valid | (write << 1) | (page << 2) | (count << 4) | (data << 9)
+
+
+def token_fields(value):
+    return {"valid": value & 1, "write": (value >> 1) & 1, "page": (value >> 2) & 3,
+            "count": (value >> 4) & 31, "data": value >> 9}
 
 
 class PhasedClock:
@@ -95,7 +108,7 @@ class Slice:
             self.dut.byte_in.value = int(bits @ weights)
             self.bit += 8
 
-    async def start(self, **settings):
+    async def start(self, force_enable=0, force_code=0, **settings):
         dut = self.dut
         for name, value in (INPUTS | settings).items():
             getattr(dut, name).value = value
@@ -110,6 +123,26 @@ class Slice:
             await FallingEdge(dut.clk_word)
         dut.rstb.value = 1
         await self.idle(8)
+        if force_enable or force_code:
+            await self.force(force_enable, force_code)
+
+    async def chain(self, value):
+        """One token through the slice's register chain; returns the token that leaves it."""
+        dut = self.dut
+        dut.chain_in.value = value
+        await self.cycle()
+        dut.chain_in.value = 0
+        for _ in range(4):
+            await self.cycle()
+            out = int(dut.chain_out.value)
+            if out & 1:
+                return token_fields(out)
+        raise RuntimeError(f"token {value:#x} did not leave the slice")
+
+    async def force(self, enable, code):
+        """A FORCE_CODE write for this slice."""
+        out = await self.chain(token(FORCE_PAGE, 0, write=1, data=(enable << 7) | code))
+        assert out["write"] and out["count"] == TAKEN
 
     async def stop(self):
         self.feeder.cancel()
@@ -200,9 +233,9 @@ def assert_known(dut):
 @cocotb.test()
 async def every_code_decodes_as_the_lane_script(dut):
     lane = Slice(dut, TableLane(runs=[(40, 70)]))
-    await lane.start(force_enable=1)
+    await lane.start()
     for code in range(CODES):
-        dut.force_code.value = code
+        await lane.force(1, code)
         status = await lane.request("scan_start" if code % 2 else "scan_retrain")
         assert status["edges"] == OVERHEAD_FORCED and not status["busy_seen"]
         levels = {f"sel{bit}": (int(dut.sel.value) >> bit) & 1 for bit in range(4)}
@@ -288,8 +321,7 @@ async def request_while_busy_is_ignored(dut):
     async def interrupt(words):
         dut.scan_start.value = int(words in (100, 2000))
         dut.scan_retrain.value = int(words == 1000)
-        dut.force_enable.value = int(words in (1000, 1001))
-        dut.force_code.value = 99
+        dut.chain_in.value = token(FORCE_PAGE, 0, write=1, data=(1 << 7) | 99) if words == 999 else 0
 
     status = await lane.request("scan_start", during=interrupt)
     expect(status, 55, 40, 70, bad=0, forced=0)
@@ -338,24 +370,22 @@ async def forced_code_applies_without_scanning(dut):
     await lane.start()
     expect(await lane.request("scan_start"), 73, 60, 86, pitch=50)
 
-    dut.force_enable.value = 1
-    dut.force_code.value = 21
+    await lane.force(1, 21)
     status = await lane.request("scan_retrain")
     expect(status, 21, 60, 86, pitch=50, bad=0, forced=1, fallback=0, pitch_moved=0)
     assert status["edges"] == OVERHEAD_FORCED and not status["busy_seen"]
 
     # a forced code on a bad lane clears bad
     lane.lane = TableLane()
-    dut.force_enable.value = 0
+    await lane.force(0, 21)
     assert (await lane.request("scan_start"))["bad"] == 1
-    dut.force_enable.value = 1
-    dut.force_code.value = 100
+    await lane.force(1, 100)
     status = await lane.request("scan_start")
     expect(status, 100, 0, 0, bad=0, forced=1)
 
     # the next scan without force clears forced
     lane.lane = TableLane(runs=[(40, 70)])
-    dut.force_enable.value = 0
+    await lane.force(0, 100)
     status = await lane.request("scan_retrain")
     expect(status, 55, 40, 70, bad=0, forced=0, fallback=0)
     await lane.stop()
@@ -366,14 +396,49 @@ async def forced_code_keeps_the_edges_for_a_retrain(dut):
     lane = Slice(dut, TableLane(runs=[(40, 70)]))
     await lane.start()
     expect(await lane.request("scan_start"), 55, 40, 70)
-    dut.force_enable.value = 1
-    dut.force_code.value = 5
+    await lane.force(1, 5)
     expect(await lane.request("scan_start"), 5, 40, 70, forced=1)
-    dut.force_enable.value = 0
+    await lane.force(0, 5)
     lane.lane = TableLane(runs=[(42, 71)])
     status = await lane.request("scan_retrain")
     expect(status, 56, 42, 71, forced=0, fallback=0)
     assert status["edges"] == 2 * TRACK_CODES * STEP_WORDS + OVERHEAD_ONE_PHASE
+    await lane.stop()
+
+
+# register chain
+
+@cocotb.test()
+async def register_chain_answers_at_count_zero(dut):
+    lane = Slice(dut, TableLane(runs=[(3, 30), (53, 79), (103, 127)]))
+    await lane.start()
+    expect(await lane.request("scan_start"), 16, 3, 30, pitch=50)
+    lane.lane = TableLane(runs=[(0, 26), (49, 75), (99, 125)])
+    expect(await lane.request("scan_retrain"), 62, 49, 75, pitch_moved=1)
+
+    out = await lane.chain(token(LANE_PAGE, 0))
+    assert out["count"] == TAKEN and not out["write"] and out["page"] == LANE_PAGE
+    assert out["data"] == 62 | (49 << 7) | (75 << 14), f"lane page {out['data']:#x}"
+    out = await lane.chain(token(PITCH_PAGE, 0))
+    assert out["data"] == 50 | (1 << 7), f"pitch page {out['data']:#x}"
+    assert (await lane.chain(token(FORCE_PAGE, 0)))["data"] == 0
+
+    # a token for a later lane, or one already taken, passes with its data
+    out = await lane.chain(token(LANE_PAGE, 5, data=0x2AAAAA))
+    assert (out["count"], out["data"]) == (4, 0x2AAAAA)
+    out = await lane.chain(token(PITCH_PAGE, TAKEN, data=0x15555))
+    assert (out["count"], out["data"]) == (TAKEN, 0x15555)
+    out = await lane.chain(token(FORCE_PAGE, 3, write=1, data=(1 << 7) | 44))
+    assert out["count"] == 2
+    assert (await lane.chain(token(FORCE_PAGE, 0)))["data"] == 0
+
+    # a write at count 0 is held and read back, and the code in use changes only at a request
+    await lane.force(1, 44)
+    assert (await lane.chain(token(FORCE_PAGE, 0)))["data"] == (1 << 7) | 44
+    assert int(dut.code.value) == 62
+    expect(await lane.request("scan_retrain"), 44, 49, 75, forced=1)
+    out = await lane.chain(token(PITCH_PAGE, 0))
+    assert out["data"] == 50 | (1 << 8), f"pitch page {out['data']:#x}"
     await lane.stop()
 
 
@@ -502,7 +567,7 @@ def test_rx_slice_bench():
 
     root = Path(__file__).resolve().parents[1]
     sources = [root / "rtl" / name for name in (
-        "pitar_reset_sync.sv", "pitar_rx_fifo.sv", "pitar_prbs7_check.sv", "pitar_phase_scan.sv", "pitar_word_lane.sv",
+        "pitar_reset_sync.sv", "pitar_lane_regs.sv", "pitar_rx_fifo.sv", "pitar_prbs7_check.sv", "pitar_phase_scan.sv", "pitar_word_lane.sv",
         "pitar_rx_slice.sv")]
     missing = [str(source) for source in sources if not source.is_file()]
     assert not missing, f"missing sources: {missing}"

@@ -16,7 +16,7 @@ STATUS = 0x00
 LANE = 0x20
 FORCE_CODE = 0x40
 PITCH = 0x60
-READ_WORDS = 4
+READ_WORDS = 64
 
 
 def lane_codes(dut):

@@ -10,9 +10,8 @@ set_timing_derate -late 1.05
 
 # ports
 set asynchronous [get_ports {rstb sideband_in}]
-set word_inputs [get_ports {link_enable done_toggle[*] busy[*] bad[*] fallback[*] pitch_moved[*] forced[*]
-    code[*] left[*] right[*] pitch[*] lane_words[*] lane_valid[*] lane_marker[*] locked[*] locked_epoch[*] arrival[*]
-    delay_echo[*] address[*] write write_data[*] read}]
+set word_inputs [get_ports {link_enable done_toggle[*] busy[*] bad[*] chain_in[*] lane_words[*] lane_valid[*]
+    lane_marker[*] locked[*] locked_epoch[*] arrival[*] delay_echo[*] address[*] write write_data[*] read}]
 set word_outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]

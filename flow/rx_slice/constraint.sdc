@@ -11,7 +11,7 @@ set_timing_derate -late 1.05
 # ports
 set byte_inputs [get_ports {byte_in[*]}]
 set word_inputs [get_ports {scan_start scan_retrain settle_words[*] window_words[*] track_width[*]
-    force_enable force_code[*] align_epoch word_delay[*]}]
+    chain_in[*] align_epoch word_delay[*]}]
 set word_outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
