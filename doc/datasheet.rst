@@ -265,9 +265,9 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - 0.759
      -
    * - Timing margin at 1e-12, worst of 18 lanes after the cold wake and the retrain (UI)
-     - 0.698
+     - 0.697
      - 0.629
-     - 0.719
+     - 0.726
      - at least 0.3 (stretch)
    * - Neighbour pulses against the channel model's crosstalk pulse (%)
      - 1.8
@@ -295,9 +295,9 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - 30.5
      - at most 60
    * - Quick retrain after a drift of 3 codes, one lane drifted 5 codes toward code 0 (us)
-     - 13.9
-     - 13.9
-     - 33.8
+     - 13.7
+     - 13.7
+     - 33.6
      - at most 10 (stretch)
    * - Left edge of that lane after the cold wake; lanes that moved one eye pitch over, and that fell back to a full scan
      - 4; 1, 0
@@ -310,7 +310,7 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - 511, 424
      -
 
-Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 76). Of equal passing runs the scan keeps the one whose centre lies nearest code 63.5, so the lanes sit away from the ends of the range, and it records the eye pitch, the distance between the starts of two successive runs. The retrain holds one lane whose skew puts its longest run near code 0, where the corner's eyes allow it, and drifts that lane onto code 0. Its clipped left window then finds no edge, and it scans the same eye's neighbour one pitch over, 26 codes more than the other lanes, which is why the retrain takes 13.9 us at tt and ss and misses its stretch row (pending list, retrain_stretch). At ff the RTL kept another eye for that lane, whose left edge showed no failing code inside its window after the 5-code drift, so it fell back to a full scan; another lane, trained on codes 2 to 49, moved one pitch over.
+Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 76; the worst margin of 18 lanes, the cold wake, the retrain and the split-supply margins from run 79, whose register reads between the wakes move the lanes' bit phase at the retrain). Of equal passing runs the scan keeps the one whose centre lies nearest code 63.5, so the lanes sit away from the ends of the range, and it records the eye pitch, the distance between the starts of two successive runs. The retrain holds one lane whose skew puts its longest run near code 0, where the corner's eyes allow it, and drifts that lane onto code 0. Its clipped left window then finds no edge, and it scans the same eye's neighbour one pitch over, 26 codes more than the other lanes, which is why the retrain takes 13.7 us at tt and ss and misses its stretch row (pending list, retrain_stretch). At ff the RTL kept another eye for that lane, whose left edge showed no failing code inside its window after the 5-code drift, so it fell back to a full scan; another lane, trained on codes 2 to 49, moved one pitch over.
 
 .. figure:: img/bathtub.png
    :width: 100%
@@ -357,27 +357,27 @@ The logic is built as the four blocks that the kit's stock OpenROAD flow hardens
      - Setup slack, slow and fast (ns)
      - Hold slack, slow and fast (ns)
    * - RX slice
-     - 3,838
-     - 68,690
-     - +0.251, +0.808
-     - +0.233, +0.050
+     - 4,196
+     - 74,806
+     - +0.245, +0.806
+     - +0.259, +0.049
    * - TX slice
      - 389
      - 8,392
      - +0.778, +1.025
      - +0.267, +0.055
    * - RX common
-     - 13,630
-     - 260,314
-     - +0.713, +1.891
-     - +0.155, +0.056
+     - 10,846
+     - 191,334
+     - +0.851, +1.896
+     - +0.110, +0.038
    * - TX common
      - 3,887
      - 73,178
      - +1.274, +1.934
      - +0.105, +0.042
 
-Every block routes with no detailed-routing and no antenna violation, and the derate measured on each block's worst path is 5.00% (flow after routing, run record, run 77). Clocks are 8 ns for the word clocks and div8 and 4 ns for the byte clocks; the RX slice's byte and word clocks and the RX common block's word clock and div8 are asynchronous, with their crossings bounded by the destination's period, and each block port keeps 30% of the period on its own side. The whole RX logic of a module (18 RX slices and the RX common block) as one block is about 62,000 instances after placement and was not routed in 100 minutes (run record, run 75), so CI flows the blocks alone.
+Every block routes with no detailed-routing and no antenna violation, and the derate measured on each block's worst path is 5.00% (flow after routing, run record, run 79). Clocks are 8 ns for the word clocks and div8 and 4 ns for the byte clocks; the RX slice's byte and word clocks and the RX common block's word clock and div8 are asynchronous, with their crossings bounded by the destination's period, and each block port keeps 30% of the period on its own side. The whole RX logic of a module (18 RX slices and the RX common block) as one block is about 62,000 instances after placement and was not routed in 100 minutes (run record, run 75), so CI flows the blocks alone.
 
 The phase scan keeps the longest passing run with both edges inside the range, and of equal runs the one whose centre is nearest code 63.5, then the lower. A code passes only with no error, no FIFO flag and a full window of checked words. The scan time-out follows the SCAN register as the longest legal scan, and the register refuses settings that leave no checked word (PITAR registers, Scan timing). A forwarded clock lost after detection ends every state of the wake with the cause clock lost, and a code override takes effect only through the next retrain, which ends with the framing sequence.
 

@@ -160,6 +160,8 @@ Runs
 
 **78.** The RX common block alone through the stock flow, three runs side by side on one routing thread each, then ``make flow`` on the tree that became the next commit, on this machine with no simulation beside them. On commit 6341390, where the block takes every lane's code, edges, pitch and flags at its ports and sends the forced codes out (1,757 port bits, 9,906 cells and 2,500 flops after synthesis): with global routing's capacity on Metal2 and Metal3 cut to half and on Metal4 and Metal5 to 0.8, the flow took 27.5 minutes (27.5 CPU minutes), 20.5 of them in detailed routing; at utilisation 30% and placement density 0.35 it took 27.1 (27.1). With the register chain in place of those ports (1,117 port bits, 8,663 cells and 1,712 flops) it took 25.3 minutes (25.3 CPU minutes), 20.0 in detailed routing, whose first three passes took 4.9, 4.2 and 3.8 minutes however large the die. ``make flow`` with the chain and the common block on two routing threads then took 14.1 minutes of wall time and 43.8 CPU minutes for all four blocks: the RX common block 13.4 minutes (24.8 CPU minutes) with 10,846 cells on 191,334 um2, the RX slice 7.7 with 4,196 cells on 74,806 um2, the TX common block 6.7 and the TX slice 2.3. Every row of the flow is met: worst setup slack +0.245 and +0.806 ns at the slow and fast corners (the RX slice), worst hold slack +0.105 and +0.038 ns (the TX and RX common blocks), derate 5.00%, no routing or antenna violation.
 
+**79.** The full ``.ci/run`` on a clean clone of commit 4948465 (the register chain through the RX slices, and the RX common block's flow on two routing threads), with shared/ beside it and an empty HOME, on this machine with nothing else running: 37.4 minutes (2242 s) of wall time and 218 CPU minutes (12892 s user, 189 s system). SIGNOFF OPEN for pitar, the one failed item on the pending list (``clock_supply_sensitivity`` at tt and ss, 3.358 and 4.267 ps/mV at codes 82 and 59), SIGNOFF PASS for the delay line's own configuration, 604 tests passed in 23.5 minutes beside the sign-off, and every planted fault caught. The flow's rows are met: worst setup slack +0.245 and +0.806 ns (the RX slice), worst hold slack +0.105 ns (the TX common block) and +0.038 ns (the RX common block), derate 5.00%, no routing or antenna violation; the blocks' cells, areas and slacks equal run 78's, and their flows took 14.5, 5.7, 22.4 and 13.3 minutes of wall time (10.5, 3.6, 33.2 and 9.5 CPU minutes) for the RX slice, the TX slice, the RX common block and the TX common block. The logic bench ran 16 cases with no failure and one listed miss, and the reset test found no unknown bit of 2,985 (the lanes' status and forced-code ports are gone from the blocks, and each slice's chain output is sampled instead). Every lane figure, the trained codes (82, 59, 40) and the cold wake (30.5 us) equal run 77's. The module's register reads of every lane after the cold wake now take 40 cycles each, so the retrain starts at another bit phase: it takes 13.7, 13.7 and 33.6 us at tt, ss and ff (one lane one pitch over at every corner, and one falling back at ff, as before), and the worst margin of 18 lanes is 0.697, 0.629 and 0.726 UI (0.698, 0.629 and 0.719 in run 77).
+
 CI time
 -------
 
@@ -244,6 +246,10 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - d0876c4
      - 51.6
      - 204 (12089 s user, 161 s system)
+   * - 79
+     - 4948465
+     - 37.4
+     - 218 (12892 s user, 189 s system)
 
 CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 

@@ -33,14 +33,14 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 | Slicer offset carried by the model, nominal plus or minus 3 sigma of 20 mismatch runs at the corner (mV) | +20.6 | +20.3 | +22.4 | | model, from the slicer's schematic, run 73 |
 | Largest step of the model's delay table (ps), with its upper code | 13.42 at 15 | 21.49 at 96 | 11.65 at 80 | at most 25 at ss (own row) | model, delay line extracted, run 73 |
 | clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 73 |
-| Cold wake of 18 lanes on the RTL (us) | 30.5 | 30.5 | 30.5 | at most 60 | model with the RTL, run 76 |
-| Quick retrain after a drift of 3 codes, with one lane drifted 5 codes toward code 0 (us); left edge of that lane after the cold wake; lanes that moved one eye pitch over and that fell back to a full scan | 13.9; 4; 1, 0 | 13.9; 4; 1, 0 | 33.8; 58; 1, 1 | at most 10 (stretch) | model with the RTL, run 76 |
-| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.698 | 0.629 | 0.719 | at least 0.3 (stretch) | model, run 76 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 493, 366 | 444, 323 | 511, 424 | | model, run 76 |
-| Logic bench, failed of cases run, and listed misses | 0 of 16, 1 | | | 0 failed, at least 6 run | RTL on Verilator and Icarus around the model, run 76 |
-| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.251, +0.105; +0.808, +0.042 | | | at least 0 each | flow after routing, run 77 |
-| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 77 |
-| Output bits unknown after reset, forwarded clock stopped, of 3,098 sampled (every output of the tops and the four blocks) | 0 | | | 0 | RTL on Icarus, run 76 |
+| Cold wake of 18 lanes on the RTL (us) | 30.5 | 30.5 | 30.5 | at most 60 | model with the RTL, run 79 |
+| Quick retrain after a drift of 3 codes, with one lane drifted 5 codes toward code 0 (us); left edge of that lane after the cold wake; lanes that moved one eye pitch over and that fell back to a full scan | 13.7; 4; 1, 0 | 13.7; 4; 1, 0 | 33.6; 58; 1, 1 | at most 10 (stretch) | model with the RTL, run 79 |
+| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.697 | 0.629 | 0.726 | at least 0.3 (stretch) | model, run 79 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 493, 366 | 444, 323 | 511, 424 | | model, run 79 |
+| Logic bench, failed of cases run, and listed misses | 0 of 16, 1 | | | 0 failed, at least 6 run | RTL on Verilator and Icarus around the model, run 79 |
+| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.245, +0.105; +0.806, +0.038 | | | at least 0 each | flow after routing, run 79 |
+| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 79 |
+| Output bits unknown after reset, forwarded clock stopped, of 2,985 sampled (every output of the tops and the four blocks) | 0 | | | 0 | RTL on Icarus, run 79 |
 | TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 73 |
 | Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 73 |
 | IBIS driver against the transistors at the far pad, swing and 20-80% rise errors (%) | below 0.0001, 0.11 | below 0.0001, 0.23 | below 0.0001, 0.03 | at most 15 each | IBIS model and schematic, run 73 |
@@ -99,6 +99,6 @@ make flow             # the four logic blocks through the stock OpenROAD flow, a
 make flow-top         # the whole RX logic as one block through the same flow, not part of CI
 ```
 
-The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 77) took 51.6 minutes of wall time and 204 CPU minutes on 8 cores, over the 40 minutes of wall time aimed at and over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time); run 76 of the commit before took 52.7 and 195. The RX common block's flow on one routing thread, 38.0 minutes of wall time, is the run's longest path. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
+The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 79) took 37.4 minutes of wall time and 218 CPU minutes on 8 cores: within the 40 minutes of wall time aimed at, and over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time). The RX common block's flow on two routing threads, 22.4 minutes of wall time, is still the run's longest path. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
 
 `make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (which harden the logic blocks), and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest, pytest-xdist and pyibis-ami (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
