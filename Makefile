@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel ibis plots flow flow-top clean
+.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel ibis plots flow flow-top lane-drift clean
 
 all: netlists layout lint
 
@@ -75,6 +75,16 @@ test: all
 # one bench at one corner while designing
 lane model dcdl slicer: all
 	signoff sim signoff/pitar.toml $@ --corner $(CORNER)
+
+# The transistor lane trained at ss and tt as in the lane bench, then run at its trained code with the
+# RX die's clock path (vdd_clk and the delay line's supply) moved, and at tt 60 C warmer. The model
+# bench's run gives each corner's models and cells, and ngspice's start-up file. Eight lane runs of 6 to 9
+# CPU minutes each, about 35 minutes on 2 cores; not part of CI.
+DRIFT_RUNS ?= build/signoff/lane_drift
+lane-drift: all
+	signoff sim signoff/pitar.toml model --corner tt,ss -j $(JOBS) --out $(DRIFT_RUNS)/model
+	SPICE_USERINIT_DIR=$(abspath $(DRIFT_RUNS))/model/spice PDK=ihp-sg13g2 \
+	  python3 -m pitar.lane_drift $(DRIFT_RUNS)/model/spec/model --out $(DRIFT_RUNS) -j $(JOBS)
 
 # delay line: ten mismatch samples at the slow and fast corners
 dcdl-mismatch: all

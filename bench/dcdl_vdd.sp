@@ -1,4 +1,4 @@
-PITAR delay line: supply sensitivity at codes 0, 64 and 127, each code held
+PITAR delay line: supply sensitivity on out and outb at codes 0, 64 and 127, each code held
 
 .param tper=1n tclk=1n dvclk=0
 .csparam tper={tper} tclk={tclk}
@@ -15,18 +15,19 @@ set num_threads=1
 save v(pad) v(in) v(out) v(outb) v(vdd)
 
 * The clock starts at 1 ns from a pad resting at vdd/2, so clk_rx's coupling starts near its running
-* charge. Edges on out and outb are counted from the first launch on in. The line's own start-up
-* edges end before it (the last leaves outb at 1.1 ns at ss), and a run stops if out or outb moves
-* between 0.2 ns before that launch and 0.3 ns after it, which is less than the line's shortest delay.
+* charge. Edges on out are counted from the first launch on in. The line's own start-up edges end
+* before it (the last leaves outb at 1.1 ns at ss), and a run stops if out or outb moves between
+* 0.2 ns before that launch and 0.3 ns after it, which is less than the line's shortest delay.
 let counted = tclk - 0.1e-9
 let vh = supply/2
-let supply_stop = tclk + 7*tper + 5e-9
+let supply_stop = tclk + 8*tper + 5e-9
 
-* Supply sensitivity from two runs with vdd_line 10 mV up and down, for the line alone (in to out)
-* and for the clock path from the pad (pad to out). Each delay is the mean over rising launches 4 to 7:
-* at tt, ss and ff that mean is within 5% of the value 30 launches in, where a single early launch
-* can be 10% off at ff. Alternate cycles differ by about 1 ps at ff, because the divider on clk_rx's
-* det output toggles every other cycle, so the mean takes an even number of launches.
+* Supply sensitivity from two runs with vdd_line 10 mV up and down, for the line alone (from in) and
+* for the clock path from the pad, on both slicer clocks: out rises after in and the pad rise, outb
+* after in and the pad fall. Each delay is the mean over launches 4 to 7: at tt, ss and ff that mean
+* is within 5% of the value 30 launches in, where a single early launch can be 10% off at ff.
+* Alternate cycles differ by about 1 ps at ff, because the divider on clk_rx's det output toggles
+* every other cycle, so the mean takes an even number of launches.
 foreach code 0 64 127
   foreach millivolts 10 -10
     alterparam dvclk=$millivolts
@@ -56,15 +57,19 @@ foreach code 0 64 127
       quit 1
     end
     let quiet = t_first - 0.2e-9
-    let t_moved = 1
-    meas tran t_moved when v(out)=$&vh cross=1 td=$&quiet > /dev/null
-    if t_moved < t_first + 0.3e-9
-      echo "Error: the line's start-up reaches the first launch with code $code and vdd_line moved by $millivolts mV"
-      quit 1
+    foreach node out outb
+      let t_moved = 1
+      meas tran t_moved when v($node)=$&vh cross=1 td=$&quiet > /dev/null
+      if t_moved < t_first + 0.3e-9
+        echo "Error: the line's start-up reaches $node at the first launch with code $code and vdd_line moved by $millivolts mV"
+        quit 1
+      end
     end
 
     let line_sum = 0
     let path_sum = 0
+    let line_sum_b = 0
+    let path_sum_b = 0
     let launch = 4
     while launch <= 7
       let t_pad = -1
@@ -81,23 +86,49 @@ foreach code 0 64 127
         echo "Error: no launch $&launch with code $code and vdd_line moved by $millivolts mV"
         quit 1
       end
+
+      * the same launch's falling half: in falls after its rise, and outb rises as out falls, so
+      * after out's rise for this launch and before the next
+      let t_pad_b = -1
+      let t_in_b = -1
+      let t_outb = -1
+      meas tran t_in_b when v(in)=$&vh fall=1 td=$&t_in > /dev/null
+      meas tran t_outb when v(outb)=$&vh rise=1 td=$&t_out > /dev/null
+      let pad_from = t_in_b - tper
+      meas tran t_pad_b when v(pad)=$&vh fall=1 td=$&pad_from > /dev/null
+      if t_pad_b < 0 or t_in_b < 0 or t_outb < 0 or t_pad_b > t_in_b or t_outb > t_out + tper
+        echo "Error: no falling launch $&launch with code $code and vdd_line moved by $millivolts mV"
+        quit 1
+      end
       let line_sum = line_sum + t_out - t_in
       let path_sum = path_sum + t_out - t_pad
+      let line_sum_b = line_sum_b + t_outb - t_in_b
+      let path_sum_b = path_sum_b + t_outb - t_pad_b
       let launch = launch + 1
     end
     let line_delay = line_sum/4*1e12
     let path_delay = path_sum/4*1e12
+    let line_delay_b = line_sum_b/4*1e12
+    let path_delay_b = path_sum_b/4*1e12
     if $millivolts > 0
       set line_up = "$&line_delay"
       set path_up = "$&path_delay"
+      set line_up_b = "$&line_delay_b"
+      set path_up_b = "$&path_delay_b"
     else
       set line_down = "$&line_delay"
       set path_down = "$&path_delay"
+      set line_down_b = "$&line_delay_b"
+      set path_down_b = "$&path_delay_b"
     end
   end
+
+  * out under the names it always had, outb beside it
   let supply_ps_per_mv_$code = ($line_down - $line_up)/20
   let path_ps_per_mv_$code = ($path_down - $path_up)/20
-  print supply_ps_per_mv_$code path_ps_per_mv_$code
+  let supply_outb_ps_per_mv_$code = ($line_down_b - $line_up_b)/20
+  let path_outb_ps_per_mv_$code = ($path_down_b - $path_up_b)/20
+  print supply_ps_per_mv_$code path_ps_per_mv_$code supply_outb_ps_per_mv_$code path_outb_ps_per_mv_$code
 end
 .endc
 .end

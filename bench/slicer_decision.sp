@@ -1,235 +1,322 @@
-PITAR slicer decision time for small inputs after a full-swing decision of the other sign
-.param vdd=1.2 period=1n
-.param edge=0.55n
-.csparam supply={vdd}
+PITAR slicer decision deadline on the delay line's clocks, both slicers on one pad
+.include ../spice/rx_deser.spice
+.include ../spice/spine.spice
+.include spine_drive.inc
+.param tper=1n tclk=1n
+.csparam supply={vdd} tper={tper}
 
-* supply and clock, with the edge of a kit inverter
+* supplies, with the clock pad, clk_rx and the spine on vdd as well
 vdd vdd 0 {vdd}
-vck ck0 0 pulse(0 {vdd} 0.5n 40p 40p {period/2-40p} {period})
-xck1 ck1 ck0 vdd 0 sg13g2_inv_1
-xck2 clk ck1 vdd 0 sg13g2_inv_2
+vspine vdd_spine vdd 0
 
-* Forty cases of two clock cycles, a full-swing bit and then a bit 2, 5, 10, 20 or 50 mV above or
-* below vdd/2. Bits change 230 ps before a rising edge of clk and 270 ps after it, with 40 ps edges,
-* as in the deserialiser bench, and the control section moves edge onto the first rising edge of
-* clk. The variants of the small bit, in this order:
-*   step     after 1 ns of the other rail, arriving 230 ps before the edge and held 1 ns
-*   settled  as step, but arriving 730 ps before the edge
-*   next     as step, with the other rail back 270 ps after the edge
-*   repeat   as step, but the slicer decided the same sign before (rail of the same sign first)
-vin source 0 pwl(
-+ 0 {vdd} {edge+0.77n} {vdd} {edge+0.81n} 0 {edge+1.77n} 0 {edge+1.81n} {vdd/2+0.002}
-+ {edge+2.77n} {vdd/2+0.002} {edge+2.81n} 0 {edge+3.77n} 0 {edge+3.81n} {vdd/2+0.005}
-+ {edge+4.77n} {vdd/2+0.005} {edge+4.81n} 0 {edge+5.77n} 0 {edge+5.81n} {vdd/2+0.010}
-+ {edge+6.77n} {vdd/2+0.010} {edge+6.81n} 0 {edge+7.77n} 0 {edge+7.81n} {vdd/2+0.020}
-+ {edge+8.77n} {vdd/2+0.020} {edge+8.81n} 0 {edge+9.77n} 0 {edge+9.81n} {vdd/2+0.050}
-+ {edge+10.77n} {vdd/2+0.050} {edge+10.81n} {vdd} {edge+11.77n} {vdd} {edge+11.81n} {vdd/2-0.002}
-+ {edge+12.77n} {vdd/2-0.002} {edge+12.81n} {vdd} {edge+13.77n} {vdd} {edge+13.81n} {vdd/2-0.005}
-+ {edge+14.77n} {vdd/2-0.005} {edge+14.81n} {vdd} {edge+15.77n} {vdd} {edge+15.81n} {vdd/2-0.010}
-+ {edge+16.77n} {vdd/2-0.010} {edge+16.81n} {vdd} {edge+17.77n} {vdd} {edge+17.81n} {vdd/2-0.020}
-+ {edge+18.77n} {vdd/2-0.020} {edge+18.81n} {vdd} {edge+19.77n} {vdd} {edge+19.81n} {vdd/2-0.050}
-+ {edge+20.77n} {vdd/2-0.050} {edge+20.81n} 0 {edge+21.27n} 0 {edge+21.31n} {vdd/2+0.002}
-+ {edge+22.77n} {vdd/2+0.002} {edge+22.81n} 0 {edge+23.27n} 0 {edge+23.31n} {vdd/2+0.005}
-+ {edge+24.77n} {vdd/2+0.005} {edge+24.81n} 0 {edge+25.27n} 0 {edge+25.31n} {vdd/2+0.010}
-+ {edge+26.77n} {vdd/2+0.010} {edge+26.81n} 0 {edge+27.27n} 0 {edge+27.31n} {vdd/2+0.020}
-+ {edge+28.77n} {vdd/2+0.020} {edge+28.81n} 0 {edge+29.27n} 0 {edge+29.31n} {vdd/2+0.050}
-+ {edge+30.77n} {vdd/2+0.050} {edge+30.81n} {vdd} {edge+31.27n} {vdd} {edge+31.31n} {vdd/2-0.002}
-+ {edge+32.77n} {vdd/2-0.002} {edge+32.81n} {vdd} {edge+33.27n} {vdd} {edge+33.31n} {vdd/2-0.005}
-+ {edge+34.77n} {vdd/2-0.005} {edge+34.81n} {vdd} {edge+35.27n} {vdd} {edge+35.31n} {vdd/2-0.010}
-+ {edge+36.77n} {vdd/2-0.010} {edge+36.81n} {vdd} {edge+37.27n} {vdd} {edge+37.31n} {vdd/2-0.020}
-+ {edge+38.77n} {vdd/2-0.020} {edge+38.81n} {vdd} {edge+39.27n} {vdd} {edge+39.31n} {vdd/2-0.050}
-+ {edge+40.77n} {vdd/2-0.050} {edge+40.81n} 0 {edge+41.77n} 0 {edge+41.81n} {vdd/2+0.002}
-+ {edge+42.27n} {vdd/2+0.002} {edge+42.31n} 0 {edge+42.77n} 0 {edge+42.81n} 0 {edge+43.77n} 0
-+ {edge+43.81n} {vdd/2+0.005} {edge+44.27n} {vdd/2+0.005} {edge+44.31n} 0 {edge+44.77n} 0
-+ {edge+44.81n} 0 {edge+45.77n} 0 {edge+45.81n} {vdd/2+0.010} {edge+46.27n} {vdd/2+0.010}
-+ {edge+46.31n} 0 {edge+46.77n} 0 {edge+46.81n} 0 {edge+47.77n} 0 {edge+47.81n} {vdd/2+0.020}
-+ {edge+48.27n} {vdd/2+0.020} {edge+48.31n} 0 {edge+48.77n} 0 {edge+48.81n} 0 {edge+49.77n} 0
-+ {edge+49.81n} {vdd/2+0.050} {edge+50.27n} {vdd/2+0.050} {edge+50.31n} 0 {edge+50.77n} 0
-+ {edge+50.81n} {vdd} {edge+51.77n} {vdd} {edge+51.81n} {vdd/2-0.002} {edge+52.27n} {vdd/2-0.002}
-+ {edge+52.31n} {vdd} {edge+52.77n} {vdd} {edge+52.81n} {vdd} {edge+53.77n} {vdd}
-+ {edge+53.81n} {vdd/2-0.005} {edge+54.27n} {vdd/2-0.005} {edge+54.31n} {vdd} {edge+54.77n} {vdd}
-+ {edge+54.81n} {vdd} {edge+55.77n} {vdd} {edge+55.81n} {vdd/2-0.010} {edge+56.27n} {vdd/2-0.010}
-+ {edge+56.31n} {vdd} {edge+56.77n} {vdd} {edge+56.81n} {vdd} {edge+57.77n} {vdd}
-+ {edge+57.81n} {vdd/2-0.020} {edge+58.27n} {vdd/2-0.020} {edge+58.31n} {vdd} {edge+58.77n} {vdd}
-+ {edge+58.81n} {vdd} {edge+59.77n} {vdd} {edge+59.81n} {vdd/2-0.050} {edge+60.27n} {vdd/2-0.050}
-+ {edge+60.31n} {vdd} {edge+60.77n} {vdd} {edge+60.81n} {vdd} {edge+61.27n} {vdd} {edge+61.31n} 0
-+ {edge+61.77n} 0 {edge+61.81n} {vdd/2+0.002} {edge+62.77n} {vdd/2+0.002} {edge+62.81n} {vdd}
-+ {edge+63.27n} {vdd} {edge+63.31n} 0 {edge+63.77n} 0 {edge+63.81n} {vdd/2+0.005}
-+ {edge+64.77n} {vdd/2+0.005} {edge+64.81n} {vdd} {edge+65.27n} {vdd} {edge+65.31n} 0
-+ {edge+65.77n} 0 {edge+65.81n} {vdd/2+0.010} {edge+66.77n} {vdd/2+0.010} {edge+66.81n} {vdd}
-+ {edge+67.27n} {vdd} {edge+67.31n} 0 {edge+67.77n} 0 {edge+67.81n} {vdd/2+0.020}
-+ {edge+68.77n} {vdd/2+0.020} {edge+68.81n} {vdd} {edge+69.27n} {vdd} {edge+69.31n} 0
-+ {edge+69.77n} 0 {edge+69.81n} {vdd/2+0.050} {edge+70.77n} {vdd/2+0.050} {edge+70.81n} 0
-+ {edge+71.27n} 0 {edge+71.31n} {vdd} {edge+71.77n} {vdd} {edge+71.81n} {vdd/2-0.002}
-+ {edge+72.77n} {vdd/2-0.002} {edge+72.81n} 0 {edge+73.27n} 0 {edge+73.31n} {vdd}
-+ {edge+73.77n} {vdd} {edge+73.81n} {vdd/2-0.005} {edge+74.77n} {vdd/2-0.005} {edge+74.81n} 0
-+ {edge+75.27n} 0 {edge+75.31n} {vdd} {edge+75.77n} {vdd} {edge+75.81n} {vdd/2-0.010}
-+ {edge+76.77n} {vdd/2-0.010} {edge+76.81n} 0 {edge+77.27n} 0 {edge+77.31n} {vdd}
-+ {edge+77.77n} {vdd} {edge+77.81n} {vdd/2-0.020} {edge+78.77n} {vdd/2-0.020} {edge+78.81n} 0
-+ {edge+79.27n} 0 {edge+79.31n} {vdd} {edge+79.77n} {vdd} {edge+79.81n} {vdd/2-0.050}
-+ )
-rsource source pad 50
-xesd pad vdd 0 pad_esd
+* Delay line on the spine's far pin at code 127, which gives the largest skew between clk and clkb
+* in the deserialiser bench. Its code pins are fed through 1 kohm, all from one source.
+vcode code_source 0 {vdd}
+rsel0 code_source sel0 1k
+rsel1 code_source sel1 1k
+rsel2 code_source sel2 1k
+rsel3 code_source sel3 1k
+rfine0 code_source fine0 1k
+rfine1 code_source fine1 1k
+rfine2 code_source fine2 1k
+rfine3 code_source fine3 1k
+rfine4 code_source fine4 1k
+rfine5 code_source fine5 1k
+rfine6 code_source fine6 1k
+xdcdl in sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 clk clkb vdd 0 dcdl
+* wire-load estimates, about 40 um to each slicer and the deserialiser
+c_clk_route clk 0 6f
+c_clkb_route clkb 0 6f
 
-* slicer, its own reference and its sr_latch
+* The data source is written in the control section, one level a 500 ps bit.
+vin source 0 pwl(0 {vdd/2} 1n {vdd/2})
+rsource source pad_rx 50
+
+* receiver as in the lane, with its wire-load estimates on pad and ref
+xesd_rx pad_rx vdd 0 pad_esd
+c_pad_route pad_rx 0 8f
 xref ref vdd 0 vref_div
-xslicer pad ref clk outp outn vdd 0 slicer
-xlatch outn outp q qb vdd 0 sr_latch
+c_ref_route ref 0 9f
+xslicer_even pad_rx ref clk even_p even_n vdd 0 slicer
+xslicer_odd pad_rx ref clkb odd_p odd_n vdd 0 slicer
+xlatch_even even_n even_p even even_b vdd 0 sr_latch
+xlatch_odd odd_n odd_p odd odd_b vdd 0 sr_latch
+
+* deserialiser, which loads clk, clkb and both sr_latch outputs as in the lane
+vrst rst0 0 pwl(0 0 3.3n 0 3.34n {vdd})
+xrst rstb rst0 vdd 0 sg13g2_buf_1
+xdeser even odd clk clkb rstb q0 q1 q2 q3 q4 q5 q6 q7 clkw vdd 0 rx_deser
 
 .control
 set num_threads=1
 let vh = supply/2
+let tslot = tper/2
 
-* first rising edge of clk
-tran 1p 2n
-let first = -1
-meas tran first when v(clk)=$&vh rise=1 > /dev/null
-if first < 0.3n
-  echo "Error: clk does not rise within 2 ns"
+* Bit levels. Alternating full-swing bits lead in for 12 ns, over which ref settles from the
+* slicers' first kickback (about 2 mV at 8 ns). Every case is then four bits (2 ns), with its small
+* bit, 2 to 50 mV above or below vdd/2, on the third. The even slicer's cases start on bits that clk
+* samples, and one spare bit moves the odd slicer's cases onto bits that clkb samples. The
+* variants, in this order:
+*   step     two bits of the other rail, then the small bit for two bits
+*   settled  one bit of the other rail, then the small bit for three bits
+*   next     as step, with the other rail back on the fourth bit, 270 ps after the edge
+*   repeat   as step, but after two bits of the same sign's rail
+let lead = 24
+let nslots = lead + 160 + 1 + 160 + 3
+let levels = vector(nslots)*0 + vh
+let s = 0
+while s < lead
+  let levels[s] = supply*(s - 2*floor(s/2))
+  let s = s + 1
+end
+foreach parity even odd
+  strcmp not_odd $parity odd
+  if $not_odd = 0
+    let levels[s] = supply
+    let s = s + 1
+  end
+  foreach variant step settled next repeat
+    foreach sign above below
+      strcmp not_above $sign above
+      let polarity = 1
+      if $not_above <> 0
+        let polarity = -1
+      end
+      let other = supply*(1 - polarity)/2
+      let same = supply - other
+      foreach amplitude 2 5 10 20 50
+        let small = vh + polarity*$amplitude*1m
+        let levels[s] = other
+        let levels[s + 1] = other
+        let levels[s + 2] = small
+        let levels[s + 3] = small
+        strcmp not_variant $variant settled
+        if $not_variant = 0
+          let levels[s + 1] = small
+        end
+        strcmp not_variant $variant next
+        if $not_variant = 0
+          let levels[s + 3] = other
+        end
+        strcmp not_variant $variant repeat
+        if $not_variant = 0
+          let levels[s] = same
+          let levels[s + 1] = same
+        end
+        let s = s + 4
+      end
+    end
+  end
+end
+let levels[s] = 0
+let levels[s + 1] = supply
+let levels[s + 2] = 0
+
+* Bit i changes in 40 ps from 230 ps before origin + i*tslot, where clk (even i) or clkb (odd i)
+* rises. Data waits 100 ns out while the clock settles.
+let coefficients = vector(4*nslots - 2)
+let coefficients[1] = levels[0]
+let origin = 100n
+let i = 1
+while i < nslots
+  let coefficients[4*i - 2] = origin + i*tslot - 230p
+  let coefficients[4*i - 1] = levels[i - 1]
+  let coefficients[4*i] = origin + i*tslot - 190p
+  let coefficients[4*i + 1] = levels[i]
+  let i = i + 1
+end
+alter @vin[pwl] = coefficients
+
+* Training in place, as in the deserialiser bench: the run pauses at 8 ns, and the last rising
+* edge of clk sets the origin a whole number of periods later, with the first change after 8 ns.
+let align = 8n
+stop when time > $&align
+tran 2p 185n 0 20p uic
+let t_aligned = -1
+meas tran t_aligned when v(clk)=$&vh rise=last > /dev/null
+if t_aligned < align - 1.2n
+  echo "Error: clk does not run by 8 ns"
   quit 1
 end
-alterparam edge = $&first
-set first_edge = "$&first"
-reset
-let stop = first + 81n
-tran 1p $&stop 0 10p
-linearize v(vdd) v(clk) v(pad) v(ref) v(outp) v(outn) v(q) v(xslicer.dn) v(xslicer.dp) v(xslicer.latn) v(xslicer.latp) v(xslicer.tail)
-let h = time[1] - time[0]
-let vh = v(vdd)[0]/2
-let separation = abs(v(outp) - v(outn))
-let span = floor(900p/h)
-let index = vector(span + 1)
-let edge_first = $first_edge
+let origin = t_aligned
+while origin < align + 0.2n
+  let origin = origin + tper
+end
+let i = 1
+while i < nslots
+  let coefficients[4*i - 2] = origin + i*tslot - 230p
+  let coefficients[4*i] = origin + i*tslot - 190p
+  let i = i + 1
+end
+alter @vin[pwl] = coefficients
+if origin + nslots*tslot > 185n
+  echo "Error: the last bit ends after the run"
+  quit 1
+end
+set origin = "$&origin"
+delete all
+resume
 
-* step results for the fit, by amplitude slot
-let times_above = vector(5)
-let times_below = vector(5)
-let inputs_above = vector(5)
-let inputs_below = vector(5)
+linearize v(vdd) v(clk) v(clkb) v(pad_rx) v(ref) v(even_p) v(even_n) v(odd_p) v(odd_n) v(even) v(odd) v(xslicer_even.latn) v(xslicer_even.latp) v(xslicer_odd.latn) v(xslicer_odd.latp)
+let h = time[1] - time[0]
+let n = length(time)
+let vth = v(vdd)[0]/2
+let origin = $origin
+let window = floor(200p/h)
+let late = floor(1.2n/h)
+let guard = floor(50p/h)
+let index = vector(late + 1)
+let up_even = v(clk) gt vth
+let up_odd = v(clkb) gt vth
+let apart_even = abs(v(even_p) - v(even_n)) gt vth
+let apart_odd = abs(v(odd_p) - v(odd_n)) gt vth
+let q_even = v(even) gt vth
+let q_odd = v(odd) gt vth
+let latch_even = v(xslicer_even.latn) - v(xslicer_even.latp)
+let latch_odd = v(xslicer_odd.latn) - v(xslicer_odd.latp)
+
+* step decision times of 5 to 20 mV for the regeneration fit, both slicers
+let fit_x = vector(12)
+let fit_y = vector(12)
+let fitted = 0
 let decided = 1
+
+let lead_worst = 1e9
+let high_even = 1e9
+let high_odd = 1e9
+let skew_sum = 0
 let wrong_2mv = 0
 let wrong_small = 0
-let wrong_next = 0
-
-let c = 0
-foreach variant step settled next repeat
-  foreach sign above below
-    strcmp other_sign $sign above
-    let slot = 0
-    foreach amplitude 2 5 10 20 50
-      * rising edge of clk at vdd/2 that takes the small bit
-      let k = 2*c + 2
-      let low = floor((edge_first + k*1n - time[0])/h + 0.5) - 30
-      let i = low + floor(mean(v(clk)[low, low + 60] lt vh)*61 + 0.5)
-      let fraction = (vh - v(clk)[i - 1])/(v(clk)[i] - v(clk)[i - 1])
-      let t_edge = time[i - 1] + fraction*h
-
-      * inputs and inner nodes at the edge
-      let input_mv = (v(pad)[i] - v(ref)[i])/1m
-      let ref_mv = (v(ref)[i] - vh)/1m
-      let drains_mv = (v(xslicer.dn)[i] - v(xslicer.dp)[i])/1m
-      let latch_mv = (v(xslicer.latn)[i] - v(xslicer.latp)[i])/1m
-      let tail = v(xslicer.tail)[i]
-
-      * The decision time runs from clk at vdd/2 to outp and outn standing vdd/2 apart. The case
-      * is right when q holds the sign of the small bit 900 ps after the edge.
-      let flags = separation[i, i + span] gt vh
-      let found = floor(mean(flags)*(span + 1) + 0.5)
-      let right = 0
-      if $other_sign = 0
-        let right = v(q)[i + span] gt vh
-      else
-        let right = v(q)[i + span] lt vh
-      end
-      let decision_ps = -1
-      if found > 0
-        let j = i + vecmin(flags*index + (1 - flags)*1e9)
-        let fraction = (vh - separation[j - 1])/(separation[j] - separation[j - 1])
-        let decision_ps = (time[j - 1] + fraction*h - t_edge)/1p
-        let kick_ref_mv = vecmax(abs(v(ref)[i, j] - v(ref)[i]))/1m
-        let kick_pad_mv = vecmax(abs(v(pad)[i, j] - v(pad)[i]))/1m
-        echo $variant $sign $amplitude mV: decided after $&decision_ps ps, right $&right, input $&input_mv mV, ref $&ref_mv mV, dn - dp $&drains_mv mV, latn - latp $&latch_mv mV, tail $&tail V, kickback on ref $&kick_ref_mv mV and on the pad $&kick_pad_mv mV before the decision
-      else
-        echo $variant $sign $amplitude mV: no decision within 900 ps, right $&right, input $&input_mv mV, dn - dp $&drains_mv mV, latn - latp $&latch_mv mV
-      end
-
-      strcmp other_variant $variant step
-      if $other_variant = 0
-        if found > 0
-          echo decision_{$sign}_{$amplitude}mv_ps = $&decision_ps
+let s = lead
+foreach parity even odd
+  strcmp not_odd $parity odd
+  if $not_odd = 0
+    let s = s + 1
+    let up = up_odd
+    let apart = apart_odd
+    let q = q_odd
+    let latch_nodes = latch_odd
+  else
+    let up = up_even
+    let apart = apart_even
+    let q = q_even
+    let latch_nodes = latch_even
+  end
+  foreach variant step settled next repeat
+    foreach sign above below
+      strcmp not_above $sign above
+      foreach amplitude 2 5 10 20 50
+        * the rising edge that takes the small bit, the falling edge after it and the next rising edge
+        let bit = s + 2
+        let nominal = floor((origin + bit*tslot)/h + 0.5)
+        let low = nominal - window
+        let rises = up[low + 1, nominal + window] gt up[low, nominal + window - 1]
+        let first = vecmin(rises*index[0, 2*window - 1] + (1 - rises)*1e9)
+        if first > 1e8
+          echo "Error: no rising edge of the $parity slicer's clock near bit $&bit"
+          quit 1
+        end
+        let rise = low + first + 1
+        let ahead = up[rise, rise + late]
+        let falls = 1 - ahead
+        let fall = vecmin(falls*index + ahead*1e9)
+        let rises = ahead[1, late] gt ahead[0, late - 1]
+        let again = vecmin(rises*index[0, late - 1] + (1 - rises)*1e9) + 1
+        if again > 1e8
+          echo "Error: the $parity slicer's clock does not rise again after bit $&bit"
+          quit 1
+        end
+        let skew_ps = (time[rise] - origin - bit*tslot)/1p
+        let high_ps = fall*h/1p
+        if $not_odd = 0
+          let skew_sum = skew_sum + skew_ps
+          if high_ps < high_odd
+            let high_odd = high_ps
+          end
         else
-          if slot gt 0
-            if slot lt 4
-              let decided = 0
+          if high_ps < high_even
+            let high_even = high_ps
+          end
+        end
+
+        * q must stand at the small bit's sign from 50 ps before the fall up to the next rising edge
+        let want = q[rise, rise + again]
+        if $not_above <> 0
+          let want = 1 - want
+        end
+        let against = 1 - want
+        let last_against = vecmax(against*(index[0, again] + 1)) - 1
+        let flip = last_against + 1
+        let lead_ps = (fall - flip)*h/1p
+        let right = lead_ps ge 50
+        let flip_ps = flip*h/1p
+
+        * the slicer's own decision, outputs vdd/2 apart, for the regeneration fit
+        let separated = apart[rise, rise + fall + guard]
+        let count = length(separated)
+        let decision = vecmin(separated*index[0, count - 1] + (1 - separated)*1e9)
+        let decision_ps = -1
+        if decision < 1e8
+          let decision_ps = decision*h/1p
+        end
+        let input_mv = (v(pad_rx)[rise] - v(ref)[rise])/1m
+        let ref_mv = (v(ref)[rise] - vth)/1m
+        let latch_mv = latch_nodes[rise]/1m
+        echo $parity $variant $sign $amplitude mV: clock high $&high_ps ps, q right from $&flip_ps ps, $&lead_ps ps before the fall, right $&right, outputs apart after $&decision_ps ps, input $&input_mv mV, ref $&ref_mv mV, latn - latp $&latch_mv mV
+
+        if $amplitude = 2
+          if right = 0
+            let wrong_2mv = wrong_2mv + 1
+          end
+        else
+          if right = 0
+            let wrong_small = wrong_small + 1
+          end
+          if lead_ps < lead_worst
+            let lead_worst = lead_ps
+          end
+        end
+        strcmp not_variant $variant step
+        if $not_variant = 0
+          if $amplitude > 2
+            if $amplitude < 50
+              if decision_ps > 0
+                let fit_x[fitted] = ln(1/abs(input_mv))
+                let fit_y[fitted] = decision_ps
+              else
+                let decided = 0
+              end
+              let fitted = fitted + 1
             end
           end
         end
-        echo input_{$sign}_{$amplitude}mv_mv = $&input_mv
-        echo ref_{$sign}_{$amplitude}mv_mv = $&ref_mv
-        echo drains_{$sign}_{$amplitude}mv_mv = $&drains_mv
-        echo latch_{$sign}_{$amplitude}mv_mv = $&latch_mv
-        if $other_sign = 0
-          let times_above[slot] = decision_ps
-          let inputs_above[slot] = abs(input_mv)
-        else
-          let times_below[slot] = decision_ps
-          let inputs_below[slot] = abs(input_mv)
-        end
+        let s = s + 4
       end
-      strcmp other_variant $variant settled
-      if $other_variant = 0
-        if found > 0
-          echo settled_{$sign}_{$amplitude}mv_ps = $&decision_ps
-        end
-      end
-      strcmp other_variant $variant repeat
-      if $other_variant = 0
-        if found > 0
-          echo repeat_{$sign}_{$amplitude}mv_ps = $&decision_ps
-        end
-      end
-
-      if right = 0
-        if slot = 0
-          let wrong_2mv = wrong_2mv + 1
-        else
-          let wrong_small = wrong_small + 1
-        end
-        strcmp other_variant $variant next
-        if $other_variant = 0
-          let wrong_next = wrong_next + 1
-        end
-      end
-      let slot = slot + 1
-      let c = c + 1
     end
   end
 end
 
+let odd_skew_ps = skew_sum/40
+let even_high_ps = high_even
+let odd_high_ps = high_odd
+let flip_before_fall_ps = lead_worst
+echo even_high_ps = $&even_high_ps
+echo odd_high_ps = $&odd_high_ps
+echo odd_skew_ps = $&odd_skew_ps
+echo flip_before_fall_ps = $&flip_before_fall_ps
 echo wrong_2mv = $&wrong_2mv
 echo wrong_small = $&wrong_small
-echo wrong_next = $&wrong_next
 
 * Regeneration time constant: least-squares slope of the step decision time against ln(1/vin),
-* with vin measured at the edge. Only 5, 10 and 20 mV enter, because the offset and the memory
-* bend the curve at 2 mV, and at 50 mV the integration phase takes a large share.
+* with vin measured at the edge. Only 5 to 20 mV enter, because the offset bends the curve at
+* 2 mV, and at 50 mV the integration phase takes a large share.
 if decided = 1
-  let x = vector(6)
-  let y = vector(6)
-  let m = 0
-  while m < 3
-    let x[m] = ln(1/inputs_above[m + 1])
-    let x[m + 3] = ln(1/inputs_below[m + 1])
-    let y[m] = times_above[m + 1]
-    let y[m + 3] = times_below[m + 1]
-    let m = m + 1
-  end
-  let x_mean = mean(x)
-  let y_mean = mean(y)
-  let regen_tau_ps = mean((x - x_mean)*(y - y_mean))/mean((x - x_mean)^2)
+  let x_mean = mean(fit_x)
+  let y_mean = mean(fit_y)
+  let regen_tau_ps = mean((fit_x - x_mean)*(fit_y - y_mean))/mean((fit_x - x_mean)^2)
   echo regen_tau_ps = $&regen_tau_ps
 else
-  echo no regeneration time constant, a step case of 5 to 20 mV did not decide
+  echo no regeneration time constant, a step case of 5 to 20 mV did not decide before the fall
 end
 .endc
 .end

@@ -23,8 +23,10 @@ Operating conditions
      - 16 bits at 125 MHz a lane; 8 bits at 250 MHz at the serialiser and deserialiser
    * - Channel
      - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
-   * - vdd_clk ripple below the word rate, peak to peak
+   * - vdd_clk ripple below the word rate, peak to peak about its mean since the last retrain
      - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 8.0, 6.3 and 15.9 mV at the lane bench's trained codes at tt, ss and ff (Clock path on its supply, below)
+   * - vdd_clk drift since the last retrain, a move of its mean either way
+     - at most 25.8 mV at ss, 43.1 mV at tt and 69.8 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 23 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
 
 Lane ports
 ----------
@@ -406,7 +408,125 @@ A lane can train to any code, so the board and the package must hold vdd_clk wit
 
 The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 28.5, 35.5 and 19.6 ps peak to peak at tt, ss and ff (run record, run 76). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.629 UI at ss, worst of 18 lanes, run 76) counts it.
 
-The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one, and a 5 mV input after a full-swing decision of the other sign is decided within 472 ps at ss and -40 C and 383 ps at ss. The slicer decision bench holds every 5 to 50 mV case right at both ends of the temperature range at every corner. Inputs of 2 mV lie within the slicer's offset and are not held.
+The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one. The slicer decision bench clocks both slicers, even on clk and odd on clkb, from the extracted delay line at code 127 through the clock pad, clk_rx and the loaded spine, with the deserialiser as their load and both on one pad and ref. A decision counts only if the SR latch's output stands at the right sign from 50 ps before the slicer's clock falls. At tt and ff every decision of 5 to 50 mV meets that deadline at both ends of the temperature range, the slowest 122 ps before the fall at tt and 232 ps at ff. At ss it does not: 29 of 64 cases miss at -40 C (the cold slow crossing, ss at 1.14 V) and 17 at 125 C, the worst ending 146 and 48 ps after the fall (run record, run 82; pending list, slicer_small_decisions). The odd slicer has the least time, because clkb is high for 486 to 504 ps while clk is high for 534 to 584 ps at code 127, and a 5 mV decision below ref is the slowest: at the cold crossing the slicer's outputs part 492 ps after the edge and the latch needs another 148 ps, since q falls through qb first. Inputs of 2 mV lie within the slicer's offset and are not held.
+
+Timing budget
+-------------
+
+The timing budget sets the terms that a lane's eye must hold at ss, against the specification's 0.65 UI and against the design target of 0.75 UI. The sampling clock's wander, which the lane bench measures and the model carries, is its own term:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at ss (1 UI = 500 ps)
+     - At the 0.65 UI limit (ps)
+     - At the 0.75 UI design target (ps)
+   * - Eye
+     - 325
+     - 375
+   * - Slicer aperture
+     - 20
+     - 20
+   * - Centring, one 25 ps step each side
+     - 50
+     - 50
+   * - Even/odd duty error
+     - 20
+     - 20
+   * - Random jitter at 1e-12, 14.1 x 4.24 ps (3 ps rms on clock and on data)
+     - 60
+     - 60
+   * - Sampling clock wander, peak to peak (35.5 ps measured at the line's output, run record, run 76; 45 ps carried by the model, own row ``clock_wander``)
+     -
+     - 45
+   * - vdd_clk ripple of 10 mV peak to peak, at the trained code and at code 127 (3.5 and 6.1 ps/mV)
+     -
+     - 35 and 61
+   * - Left
+     - 175 (0.35 UI)
+     - 145 at the trained code, 119 at code 127
+
+A centred code may drift by half of what is left before its next retrain: 72 ps (about 20 mV at the trained code) and 60 ps (about 10 mV at code 127) at ss.
+
+Drift since the last retrain
+----------------------------
+
+A lane keeps its code while it carries data, and it retrains only from idle, so a slow move of vdd_clk after its wake shifts both sampling instants by the clock path's delay change. The ripple limit above is for ripple fast against a retrain. Drift since the last retrain is bounded apart from it: a lane at code 127 takes a drift of half the model's timing margin at 1e-12 over the clock path's sensitivity at that code, less half the ripple, before its margin is gone. The timing budget's allocation is smaller (about 10 mV at code 127 at ss, Timing budget, above), because it starts from the design target's eye and keeps the other terms whole, while this figure starts from the margin that the model finds on the lane's own eye::
+
+   drift = (margin / 2) x 500 ps / sensitivity at code 127
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drift since the last retrain
+     - tt
+     - ss
+     - ff
+   * - Timing margin at 1e-12, worst of 18 lanes (UI, model, run record, run 79)
+     - 0.697
+     - 0.629
+     - 0.726
+   * - Clock path at code 127 (ps/mV, extracted, run record, run 60)
+     - 4.04
+     - 6.10
+     - 2.60
+   * - Drift a lane at code 127 takes (mV)
+     - 43.1
+     - 25.8
+     - 69.8
+
+``make lane-drift`` trains the transistor lane at its corner as the lane bench does, then runs the same PRBS at the trained code with the RX die's clock path (clk_rx, the spine and the delay line) on a supply moved after training, and once with the whole lane 60 C warmer than its training at tt. Each slicer's mean sampling instant less the centre of its eye, and the bits wrong of 136:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - Even slicer (UI)
+     - Odd slicer (UI)
+     - Bits wrong
+   * - ss, as trained
+     - 59
+     - +0.009
+     - -0.000
+     - 0
+   * - ss, clock path 30 mV up
+     - 59
+     - -0.246
+     - -0.257
+     - 0
+   * - ss, clock path 30 mV down
+     - 59
+     - +0.291
+     - +0.287
+     - 2
+   * - ss, clock path 60 mV up
+     - 59
+     - not placed
+     - not placed
+     - 0
+   * - tt, as trained
+     - 82
+     - -0.044
+     - +0.011
+     - 0
+   * - tt, clock path 60 mV up
+     - 82
+     - -0.414
+     - -0.360
+     - 0
+   * - tt, clock path 60 mV down
+     - 82
+     - +0.404
+     - +0.456
+     - 10
+   * - tt, whole lane 60 C warmer
+     - 82
+     - +0.200
+     - +0.256
+     - 0
+
+Figures from the schematic with the delay line extracted (run record, run 81). At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and 2.0 ps a kelvin of warming at tt. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 23 mV of sag at ss, below the 25.8 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
 
 Delay line layout
 -----------------
@@ -620,6 +740,39 @@ The fresh sweep is compared with the file's column for the corner, each table an
 
 Figures from the schematics (run record, runs 72 and 73, which agree in every digit). The swings agree to better than 0.0001%.
 
+Into the channel the line loads the driver during each edge as the 50 ohm fixtures do, and the open end settles at the rail, so those rows pass even a badly wrong file. The bench therefore also drives two loads unlike the fixtures from both drivers: a 35 ohm line with the channel's 130 ps flight time and 50 ohm to VDD/2 at its far end, and 1 pF behind 50 ohm. Each pad is judged over 1 ns from each source edge, as the rms difference against the step and as the difference of its 20-80% times. On the line the times are taken on the incident step, read before the far end's echo returns, because the full step's 80% point lies about 20 mV from the first plateau, where a millivolt moves the crossing by a round trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIS bench, loads unlike the fixtures
+     - tt
+     - ss
+     - ff
+     - Own rows
+   * - 1 pF behind 50 ohm: rms difference over the swing, and worst 20-80% time error (%)
+     - 0.10, 0.84
+     - 0.21, 1.93
+     - 0.07, 0.34
+     - at most 0.5 and 5 (``ibis_unlike_capacitor_wave``, ``ibis_unlike_capacitor_edge``)
+   * - The same, rise and fall times, transistors then IBIS driver (ps)
+     - 106.7, 107.1; 103.6, 104.5
+     - 129.5, 131.1; 127.7, 130.2
+     - 88.4, 88.5; 88.6, 88.9
+     -
+   * - 35 ohm line into 50 ohm to VDD/2: rms difference, and worst incident-step time error (%)
+     - 0.90, 19.1
+     - 1.14, 18.9
+     - 0.62, 15.2
+     - at most 2 and 25 (``ibis_unlike_line_wave``, ``ibis_unlike_line_edge``)
+   * - The same, incident rise and fall times, transistors then IBIS driver (ps)
+     - 34.5, 38.5; 35.7, 42.6
+     - 54.0, 60.4; 55.1, 65.5
+     - 23.7, 26.2; 23.8, 27.4
+     -
+
+Figures from the schematics and the file's behavioural driver (run record, run 80). A file with C_comp three times too large and the pull-up and pull-down tables at 0.6 of their values, which the channel rows pass, gives 1.6 to 2.9% and 21 to 26% into the capacitor at every corner; it is a planted fault of the sign-off (``tests/faults/ibis_wrong_file.patch``), caught by the two capacitor rows. Into the terminated line the behavioural driver's incident edge is 10 to 19% slower than the transistors', because a driver part-way through its edge acts as a current source while the weighted tables act as a resistor, so the line's rows catch only gross errors, and the wrong file agrees better there (6.8% at tt). The weights are solved from the fixtures with the file's own tables, so a table scaled as a whole is undone by its weight in every load; only ``ibis_table`` sees that.
+
 .. figure:: img/ibis_far_pad.png
    :width: 100%
 
@@ -628,7 +781,7 @@ Figures from the schematics (run record, runs 72 and 73, which agree in every di
 The view has these limits:
 
 * The driver has no high-impedance state, so the clamp tables are those of pad_esd swept alone, and the pull-up and pull-down tables keep the driver's own junctions.
-* The far end of the bench is an open receiver, so both drivers settle to the rails and the swings agree by construction. The rise and fall times are the figures that test the view.
+* The channel's far end is an open receiver, so both drivers settle to the rails and the swings agree by construction. The loads unlike the fixtures are the figures that test the view's C_comp and edges.
 * The receive pad's C_comp is taken with the slicer clocks held low.
 
 pyibis-ami 10.1.0 (``requirements.txt``) loads the file in ``tests/test_ibis.py`` and reads the driver at 50.2 ohm. It refuses or misreads some forms that the IBIS specification allows:

@@ -63,6 +63,9 @@ Odd setup margin
 Small bits at the cold slow crossing
    The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 216 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. The crossings' figures are in the run record (Crossed corners). The slicer decision bench later confirmed the memory and found slow regeneration beside it (Slicer memory of the last decision, below).
 
+Slicer deadline on the lane's clocks
+   The slicer decision bench counted a case right when q held the right sign 900 ps after the edge, on an ideal 500 ps pulse through two inverters, with one slicer alone on pad and ref, and gave a 5 mV decision at the cold slow crossing in 472 ps, while the deserialiser bench on the delay line's clocks ended the slowest decision 52 ps after clk fell (design review, finding P5). The bench now clocks both slicers from the extracted delay line at code 127 on one pad and ref, and counts a case only if the SR latch's output is right 50 ps before the slicer's clock falls. At ss it misses at both temperature ends (29 and 17 of 64 cases at -40 and 125 C, the worst 146 and 48 ps after the fall), while tt and ff hold every case with 122 ps to spare (run record, run 82). The odd slicer has the least time, since clkb is high for only 486 to 504 ps at code 127. At cold ss the 4 um pair has little overdrive at 0.57 V and regenerates with a time constant of 84 ps against 40 at tt, and the SR latch adds two gate delays, 148 ps, when q falls through qb. One sizing was recorded: the pair and the tail at 12 um with the second buffers swapped decided 132 ps sooner at the crossing, but its kickback held ref 0.6 to 1.6 mV above vdd/2 at tt, which turned 5 mV decisions wrong (4 and 8 cases), and at ss and 125 C its 414 ps low phase no longer reset the larger drains, so it was not kept. Shorter exploration runs ranked longer pairs and larger tails as helping and a smaller latch or smaller first buffers as hurting. A repair needs a faster reset path in the SR latch or a faster pair without more kickback on ref; until then the row stands on the pending list. The bench takes about 6 CPU minutes a run against 10 to 25 s before, 37 CPU minutes for its six runs.
+
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
 
@@ -119,6 +122,9 @@ Skew from the input stage
 
 Sampling clock that wanders with its neighbours' data
    In the whole lane at ss the delay line's rising output edges wandered by 34.6 ps peak to peak (8.2 ps rms) about a straight line over 68 settled cycles, the spine's by 30.3 ps and the RX clock pad's mid-swing crossing by 12.7 ps, while the model assumed only 3 ps rms on the clock. Copies of the lane deck traced it (run record, run 63). With the clock lane's two neighbours quiet, the line's output wanders by 3.2 ps, and at a 4 ps time step in place of 20 ps it still wanders by 35.7 ps, so the cause is their crosstalk, not the simulation. The crosstalk moves the clock's edges by 12.9 ps at the TX pad already and by 12.7 ps at the RX pad, and clk_rx passes on more than it receives: its self-biased input stage and the stage after it switch slowly on the slow top of the pad's rising edge, where the crosstalk moves the crossing most (the pad's crossing at 0.85 V wanders by 71 ps). The wander grows from 12.5 ps at the bias node to 24.5 ps at swing and 29.0 ps at sharp. Input and second stages at twice their width cut the spine's wander only from 30.3 to 27.4 ps, so clk_rx was left as it is. The model now carries the wander as deterministic jitter, 45 ps peak to peak on the clock beside its 3 ps rms, and the lane bench measures it at the trained code of every corner against the same 45 ps (own row ``clock_wander``). With 40 ps carried, the model's worst margin of 18 lanes at ss fell from 0.755 to 0.671 UI, and because two of its passing runs at ss are nearly equal in length (25 and 24 codes), the trained code moved from 31 to 87 (run record, runs 61 and 65). With 45 ps and the slicer's repair (Receiver data path, Slicer memory of the last decision) the worst margins are 0.718, 0.667 and 0.727 UI at tt, ss and ff, and the line's output wanders by 27.1, 35.5 and 21.7 ps at the trained codes 43, 59 and 94 (run 68). Grounded traces on both sides of the clock lane in the bump map would take most of the wander away, at the cost of two bumps a module.
+
+Drift of vdd_clk after training
+   The ripple limit starts at DC, so it also bounds a slow move of vdd_clk after the lane was trained, and a lane retrains only from idle (design review, finding P1). ``make lane-drift`` runs the transistor lane again at its trained code with the RX clock path's supply moved. The lane deck's vdd_clk also feeds the TX die's divider and clock lane, and the delay line sits on vdd_dcdl, so moving vdd_clk alone would have moved the forwarded clock's launch as well and missed the line. The drift runs therefore use a copy of the lane's netlist with the TX clock cells on vdd_aux, and move vdd_clk and vdd_dcdl together. At ss, 30 mV up moved both slicers 0.25 UI early with no error and 30 mV down 0.29 UI late with 2 of 136 bits wrong; at ss with 60 mV up both clock edges fell across the edge of their bit slots, where the bench cannot place a slicer, so that case stands in the run as unplaced and the target exits with an error (run record, run 81). The first start of the drift driver outside signoff failed on the kit's OSDI resistors, because ngspice found no start-up file; the target now passes the model run's, and the driver refuses a start-up file that loads no OSDI model.
 
 Clock path on its supply at the trained code
    The lane bench now runs the supply deck (``bench/dcdl_vdd.sp``) at its own trained code beside the lane run, with the pad's receiver, the spine and the line on the moved supply, and its own row holds the figure to the timing budget's design target of 2.7 ps/mV. At ss it reads 5.02 ps/mV at code 87 (run record, run 65) and 4.27 ps/mV at code 59 after the slicer's repair, against 2.56 at tt and 2.26 at ff (run 68), so the row stays on the pending list at ss; the budget's 27 ps for ripple then allows 6.3 mV peak to peak at ss, and 4.4 mV at code 127. The figure is the delay of the path's chain of inverters moving with their supply, which no sizing inside the path takes away. Decoupling in the line's footprint helps only against ripple above the word rate, and a regulated vdd_clk is the fix, which lies outside the lane. With the lanes trained to code 31 at ss the row reads 3.48 ps/mV there, against 2.56 at tt and 1.70 at ff, and stays on the pending list (run record, run 73; Model and measurements, Trained codes moved by equal runs).
@@ -346,6 +352,9 @@ Duplicate instance name in the sweep deck
 
 Sweep wiped by the next run
    A ``signoff sim --out`` call into a folder that already held a tt run of the IBIS bench wiped that run's sweep, which the file's writer needs beside the ss and ff sweeps. ``make ibis`` now empties its folder itself and runs tt, ss and ff in one call, and the write step, which reads all three sweeps, decides whether the target fails.
+
+A channel comparison that could not fail
+   The bench compared the behavioural driver with the transistors only through the 50 ohm channel into an open receiver. The line loads the driver during each edge as the 50 ohm fixtures do, and the open end settles at the rail, so a file with C_comp three times too large and the pull-up and pull-down tables at 0.6 of their values still gave a swing error of 3e-7% and rise and fall errors of 5.2%, within the specification's 15% (design review, finding P2; run record, run 80). The bench now also drives a 35 ohm line terminated in 50 ohm to VDD/2 and 1 pF behind 50 ohm from both drivers, and four own rows judge the pad's rms difference and 20-80% times in each. Into the capacitor the committed file stays within 0.21% and 1.9%, and the wrong file, now a planted fault, gives 1.6 to 2.9% and 21 to 26%. The weights are solved from the fixtures with the file's own tables, so a table scaled as a whole is undone by its weight in every load, and only ``ibis_table`` sees that part of the wrong file. Into the line the behavioural incident edge is 10 to 19% slower than the transistors', the known limit of weighted tables against a driver that is part-way on, so the line's rows are set at 2% and 25% and catch only gross errors.
 
 Logic
 -----

@@ -162,6 +162,14 @@ Runs
 
 **79.** The full ``.ci/run`` on a clean clone of commit 4948465 (the register chain through the RX slices, and the RX common block's flow on two routing threads), with shared/ beside it and an empty HOME, on this machine with nothing else running: 37.4 minutes (2242 s) of wall time and 218 CPU minutes (12892 s user, 189 s system). SIGNOFF OPEN for pitar, the one failed item on the pending list (``clock_supply_sensitivity`` at tt and ss, 3.358 and 4.267 ps/mV at codes 82 and 59), SIGNOFF PASS for the delay line's own configuration, 604 tests passed in 23.5 minutes beside the sign-off, and every planted fault caught. The flow's rows are met: worst setup slack +0.245 and +0.806 ns (the RX slice), worst hold slack +0.105 ns (the TX common block) and +0.038 ns (the RX common block), derate 5.00%, no routing or antenna violation; the blocks' cells, areas and slacks equal run 78's, and their flows took 14.5, 5.7, 22.4 and 13.3 minutes of wall time (10.5, 3.6, 33.2 and 9.5 CPU minutes) for the RX slice, the TX slice, the RX common block and the TX common block. The logic bench ran 16 cases with no failure and one listed miss, and the reset test found no unknown bit of 2,985 (the lanes' status and forced-code ports are gone from the blocks, and each slice's chain output is sampled instead). Every lane figure, the trained codes (82, 59, 40) and the cold wake (30.5 us) equal run 77's. The module's register reads of every lane after the cold wake now take 40 cycles each, so the retrain starts at another bit phase: it takes 13.7, 13.7 and 33.6 us at tt, ss and ff (one lane one pitch over at every corner, and one falling back at ff, as before), and the worst margin of 18 lanes is 0.697, 0.629 and 0.726 UI (0.698, 0.629 and 0.719 in run 77).
 
+**80.** ``signoff sim signoff/pitar.toml ibis --corner tt,ss,ff -j 1`` on the tree that became the next commit, with the bench's loads unlike the fixtures, and the same on a copy of the tree with ``tests/faults/ibis_wrong_file.patch`` applied (C_comp three times too large, the pull-up and pull-down tables at 0.6 of their values), on this machine beside other runs: 119.6 and 101.3 CPU seconds. With the committed file, into 1 pF behind 50 ohm the rms difference over the swing is 0.101, 0.208 and 0.068% and the worst 20-80% time error 0.84, 1.93 and 0.34% at tt, ss and ff; into the 35 ohm line terminated in 50 ohm to VDD/2 they are 0.90, 1.14 and 0.62% and 19.1, 18.9 and 15.2% on the incident step. With the wrong file the capacitor's figures are 2.06, 2.91 and 1.60% and 22.9, 25.8 and 21.3%, the line's 0.96, 1.26 and 1.05% and 6.8, 7.3 and 5.2%, the channel's swing error 3.3e-7% and its rise and fall errors 5.22 and 5.20% at tt, and ``ibis_table`` reads 200%. Design runs of single decks (C_comp alone at 1.2, 1.5, 0.8 and 3 times, the tables alone at 0.6 and 0.9) showed that a table scaled as a whole leaves every load's figures unchanged, and C_comp at 1.2 times gives 0.31% and 3.0% at tt.
+
+**81.** ``make lane-drift`` in its two steps: ``signoff sim signoff/pitar.toml model --corner tt,ss -j 2`` (4.3 minutes, 14.5 CPU minutes), then ``python3 -m pitar.lane_drift`` on that run with two workers (33.1 minutes, 70.7 CPU minutes), on this machine beside other runs. The trained codes are 59 at ss and 82 at tt, as in the sign-off's model runs, and the lanes as trained give eyes of 0.828 and 0.898 UI. At ss the RX clock path's supply 30 mV up moves the even and odd slicers by -0.246 and -0.257 UI with no bit wrong, 30 mV down by +0.291 and +0.287 UI with 2 of 136 wrong, and 60 mV up puts their clock edges across the edge of their slots, where the bench cannot place them (an estimate against the trained run's slots gives -0.475 and -0.489 UI), with no bit wrong. At tt 60 mV up moves them by -0.414 and -0.360 UI with no bit wrong, 60 mV down by +0.404 and +0.456 UI with 10 wrong, and the whole lane 60 C warmer by +0.200 and +0.256 UI with none. No word flop's capture window was violated in any run, and the latency stayed at 21 bits at ss and 22 at tt except at tt with 60 mV down (21). The target exits with an error because of the unplaced case.
+
+**82.** ``signoff sim signoff/pitar.toml slicer_decision --corner tt,ss,ff -j 2`` with the bench on the delay line's clocks at code 127 and both slicers on one pad, on the committed slicer, on this machine beside other runs: 19.2 minutes and 37.1 CPU minutes for its six runs. The worst decision of 5 mV and above stands in the SR latch 122 and 138 ps before the clock falls at tt at -40 and 125 C, and 244 and 232 ps before at ff, with no case wrong; at ss it ends 146 ps after the fall at -40 C with 29 of 64 cases wrong and 48 ps after at 125 C with 17 wrong. clk is high for at least 534 to 576 ps and clkb for 486 to 496 ps, and the regeneration time constant is 40.0 and 30.4 ps at tt, 83.7 and 53.6 ps at ss and 24.1 and 19.8 ps at ff. One sizing attempt, the pair at 12 um (6 fingers, L 0.25 um) and the tail at 12 um with the second buffers' NMOS and PMOS swapped to 2 and 1 um, gave -500 and -500 ps with 4 and 8 cases wrong at tt, -14 ps with 6 wrong at ss and -40 C and -414 ps with 5 wrong at ss and 125 C (ff not run), and an offset of 19.94 mV at 3 sigma (it was not kept). For 12 minutes of that attempt its sizing stood in the tree's netlist of the slicer, and two lane runs of other work started in that time simulated it; their figures are not used.
+
+**83.** ``signoff sim signoff/pitar.toml lane --corner C -j 1`` at tt, ss and ff one at a time, with the supply deck timing out's and outb's rising edges at code 127 and at the trained code, on a tree with other work's edits of the model in progress, on this machine beside other runs (999, 755 and 967 CPU s); and ``signoff sim signoff/dcdl.toml dcdl_vdd`` at tt and at ss and ff (281 and 412 CPU s) on Magic's netlist of the line. From the clock pad at code 127 the path moves by 4.05 and 4.13 ps/mV on out and outb at tt, 6.14 and 6.34 at ss and 2.60 and 2.70 at ff, and the line alone by 3.72, 5.77 and 2.40 on the worse edge; at codes 0, 64 and 127 the dcdl configuration gives 1.94, 3.19 and 4.13 ps/mV at tt, 2.86, 4.85 and 6.33 at ss and 1.24, 2.05 and 2.59 at ff on the worse edge. The ss lane run started while the slicer sizing of run 82 stood in the slicer's netlist, and the supply deck loads out and outb with copies of the slicer, so none of its figures is used; the CI run holds the figures that the documents give.
+
 CI time
 -------
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pitar.channel import FLIGHT_S
 from pitar.lane import Design, window_mean
 from pitar.measure import crossings
 from pitar.spicerun import Setting, SpiceError, continued, read_wrdata, run
@@ -57,6 +58,27 @@ FIRST_EDGE_NS = 1.0
 EDGES = 4
 SETTLED_NS = 2.0
 CHANNEL_MAX_STEP_PS = 5.0
+
+# Loads unlike the file's 50 ohm fixtures, driven at the pad: a 35 ohm line with the channel's flight
+# time and 50 ohm to VDD/2 at its far end, and 1 pF behind 50 ohm. One rising and one falling edge,
+# each judged over the edge window from its source edge against the levels settled before it and
+# before the next edge.
+UNLIKE_LOADS = ("terminated_line", "series_capacitor")
+UNLIKE_LINE_OHM = 35.0
+UNLIKE_TERMINATION_OHM = 50.0
+UNLIKE_SERIES_OHM = 50.0
+UNLIKE_LOAD_F = 1e-12
+UNLIKE_BIT_NS = 2.0
+UNLIKE_FIRST_EDGE_NS = 1.0
+UNLIKE_EDGE_WINDOW_NS = 1.0
+UNLIKE_SETTLED_NS = 0.5
+UNLIKE_MIN_STEP_V = 0.1
+# At the line's near end the pad steps to the incident level and again when the far end's echo
+# returns one round trip later. The full step's 80% point lies a few percent from the first plateau,
+# where a millivolt moves the crossing by a whole round trip, so the line's 20-80% times are taken
+# on the incident step alone. Its level is read over the half round trip before the echo, less a
+# guard for the echo's own edge.
+ECHO_GUARD_PS = 60.0
 
 
 class IbisError(RuntimeError):
@@ -706,11 +728,8 @@ def channel_edges():
     return FIRST_EDGE_NS * 1e-9 + np.arange(EDGES) * RUN_NS * 1e-9
 
 
-def channel_deck(setting, model, column):
-    """Transistor driver and the file's behavioural driver, each into its own copy of the channel and receive pad."""
-    n = COLUMNS.index(column)
-    edges = channel_edges()
-    stop = edges[-1] + RUN_NS * 1e-9
+def weight_sources(model, column, edges):
+    """PWL sources up and down that hold the pull-up and pull-down weights, rising and falling edges in turn."""
     weights = {edge: edge_weights(model, edge, column) for edge in ("rising", "falling")}
     up_points = [(0.0, weights["rising"][1][0])]
     down_points = [(0.0, weights["rising"][2][0])]
@@ -718,6 +737,24 @@ def channel_deck(setting, model, column):
         t, up, down = weights["rising" if index % 2 == 0 else "falling"]
         up_points += list(zip(start + t, up))
         down_points += list(zip(start + t, down))
+    return [_pwl_source("v_up", "up", up_points), _pwl_source("v_down", "down", down_points)]
+
+
+def behavioural_driver(pad, model, column, suffix=""):
+    """The file's I-V tables under the weights up and down, and C_comp, on one pad."""
+    lines = []
+    for name, weight, argument in (("pullup", "v(up)*", f"v(vdd)-v({pad})"), ("pulldown", "v(down)*", f"v({pad})"),
+                                   ("gnd_clamp", "", f"v({pad})"), ("power_clamp", "", f"v(vdd)-v({pad})")):
+        words = _pwl_words(argument, *model.table(name, column))
+        words[0] = f"b_{name}{suffix} {pad} 0 i={weight}{words[0]}"
+        lines.append(continued(words, 100))
+    return lines + [f"c_comp{suffix} {pad} 0 {model.c_comp[COLUMNS.index(column)]:.6g}"]
+
+
+def channel_deck(setting, model, column):
+    """Transistor driver and the file's behavioural driver, each into its own copy of the channel and receive pad."""
+    edges = channel_edges()
+    stop = edges[-1] + RUN_NS * 1e-9
 
     lines = _head("PITAR IBIS behavioural driver against tx_driver", setting)
     lines += [
@@ -731,18 +768,11 @@ def channel_deck(setting, model, column):
         "xrx_tr far_tr vdd vdd 0 ibis_rx_pad",
         "",
         f"* behavioural driver from the {column} column of the IBIS file: weights in time, I-V tables and C_comp",
-        _pwl_source("v_up", "up", up_points),
-        _pwl_source("v_down", "down", down_points),
+        *weight_sources(model, column, edges),
+        *behavioural_driver("near_ib", model, column),
     ]
-    pad = "near_ib"
-    for name, weight, argument in (("pullup", "v(up)*", f"v(vdd)-v({pad})"), ("pulldown", "v(down)*", f"v({pad})"),
-                                   ("gnd_clamp", "", f"v({pad})"), ("power_clamp", "", f"v(vdd)-v({pad})")):
-        words = _pwl_words(argument, *model.table(name, column))
-        words[0] = f"b_{name} {pad} 0 i={weight}{words[0]}"
-        lines.append(continued(words, 100))
     lines += [
-        f"c_comp {pad} 0 {model.c_comp[n]:.6g}",
-        f"xch_ib {pad} far_ib vdd 0 ibis_channel",
+        "xch_ib near_ib far_ib vdd 0 ibis_channel",
         "xrx_ib far_ib vdd vdd 0 ibis_rx_pad",
         "",
         ".control",
@@ -785,6 +815,176 @@ def far_figures(t, v, edges):
             spans.append(t_late[0] - t_early[0])
         times[name] = float(np.mean(spans))
     return swing, times["rise"], times["fall"]
+
+
+# loads unlike the fixtures
+
+def unlike_edges():
+    return (UNLIKE_FIRST_EDGE_NS + np.arange(2) * UNLIKE_BIT_NS) * 1e-9
+
+
+def unlike_load(load, near, suffix):
+    if load == "terminated_line":
+        return [f"t_line{suffix} {near} 0 far{suffix} 0 z0={UNLIKE_LINE_OHM:g} td={FLIGHT_S * 1e12:g}p",
+                f"r_termination{suffix} far{suffix} half {UNLIKE_TERMINATION_OHM:g}"]
+    if load == "series_capacitor":
+        return [f"r_series{suffix} {near} load{suffix} {UNLIKE_SERIES_OHM:g}",
+                f"c_load{suffix} load{suffix} 0 {UNLIKE_LOAD_F:g}"]
+    raise IbisError(f"no load named {load}")
+
+
+def unlike_deck(setting, model, column):
+    """Transistor driver and the file's behavioural driver side by side into each load unlike the fixtures."""
+    edges = unlike_edges()
+    stop = edges[-1] + UNLIKE_BIT_NS * 1e-9
+    lines = _head("PITAR IBIS behavioural driver against tx_driver into loads unlike the fixtures", setting)
+    lines += [
+        "v_half half 0 {vdd/2}",
+        _pwl_source("v_bits", "bits", _source_edges(edges, setting.vdd)),
+        f"* behavioural drivers from the {column} column of the IBIS file",
+        *weight_sources(model, column, edges),
+    ]
+    vectors = []
+    for load in UNLIKE_LOADS:
+        transistor, behavioural = f"near_tr_{load}", f"near_ib_{load}"
+        lines += [
+            "",
+            f"* {load.replace('_', ' ')}",
+            f"r_bits_{load} bits in_{load} 1k",
+            f"xbuf_{load} drive_{load} in_{load} vdd 0 sg13g2_buf_2",
+            f"xdrv_{load} drive_{load} {transistor} vdd 0 tx_driver",
+            f"xesd_{load} {transistor} vdd 0 pad_esd",
+            *unlike_load(load, transistor, f"_tr_{load}"),
+            *behavioural_driver(behavioural, model, column, f"_{load}"),
+            *unlike_load(load, behavioural, f"_ib_{load}"),
+        ]
+        vectors += [f"v({transistor})", f"v({behavioural})"]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=10",
+        "save " + " ".join(vectors),
+        f"tran 1p {stop * 1e9:g}n 0 {CHANNEL_MAX_STEP_PS:g}p",
+        continued(["wrdata", "ibis_unlike.txt", *vectors], 100),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transition_time(t, v, start, before, after):
+    """20-80% time of the first edge after start from level before to level after."""
+    rising = after > before
+    early = crossings(t, v, before + 0.2 * (after - before), rising=rising)
+    early = early[early > start]
+    if early.size == 0:
+        raise IbisError(f"the pad never passes 20% of its step after {start * 1e9:.2f} ns")
+    late = crossings(t, v, before + 0.8 * (after - before), rising=rising)
+    late = late[late > early[0]]
+    if late.size == 0:
+        raise IbisError(f"the pad never passes 80% of its step after {start * 1e9:.2f} ns")
+    return float(late[0] - early[0])
+
+
+def mean_level(t, v, first, last):
+    inside = (t >= first) & (t <= last)
+    if np.count_nonzero(inside) < 2:
+        raise IbisError(f"no waveform between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def settled_level(t, v, end):
+    return mean_level(t, v, end - UNLIKE_SETTLED_NS * 1e-9, end)
+
+
+def incident_level(t, v, start, before, after, echo):
+    """Level of the step that the pad makes after start, before an echo that returns echo seconds after it."""
+    middle = crossings(t, v, (before + after) / 2, rising=after > before)
+    middle = middle[middle > start]
+    if middle.size == 0:
+        raise IbisError(f"the pad never passes half its step after {start * 1e9:.2f} ns")
+    first, last = middle[0] + echo / 2, middle[0] + echo - ECHO_GUARD_PS * 1e-12
+    if last <= first:
+        raise IbisError(f"an echo after {echo * 1e12:.0f} ps leaves no incident level to read")
+    return mean_level(t, v, first, last)
+
+
+def near_end_figures(t, transistor, behavioural, edges, stop, echo=None):
+    """Each edge of the behavioural pad against the transistors' pad, keyed rising and falling.
+
+    The wave error is the rms difference over the edge window, in % of the transistors' step; the
+    edge error is the difference of the 20-80% times in % of the transistors' time. With an echo
+    (its round trip in seconds) the times are those of the incident step.
+    """
+    t, transistor, behavioural = (np.asarray(values, dtype=float) for values in (t, transistor, behavioural))
+    if t.ndim != 1 or t.size < 2 or transistor.shape != t.shape or behavioural.shape != t.shape:
+        raise IbisError("the near-end waveforms and their time scale differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(transistor)) and np.all(np.isfinite(behavioural))):
+        raise IbisError("a near-end waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise IbisError("the time scale runs backwards")
+    marks = [*edges, stop]
+    if any(later <= earlier for earlier, later in zip(marks, marks[1:])) or stop > t[-1] + 1e-15:
+        raise IbisError("the edges are not in order within the run")
+
+    figures = {}
+    for index, start in enumerate(edges):
+        levels = {name: (settled_level(t, v, marks[index]), settled_level(t, v, marks[index + 1]))
+                  for name, v in (("transistor", transistor), ("behavioural", behavioural))}
+        before, after = levels["transistor"]
+        step = after - before
+        if abs(step) < UNLIKE_MIN_STEP_V:
+            raise IbisError(f"the transistors' pad moves by {abs(step) * 1e3:.0f} mV only at {start * 1e9:.2f} ns")
+        ibis_step = levels["behavioural"][1] - levels["behavioural"][0]
+        if ibis_step * step <= 0 or abs(ibis_step) < UNLIKE_MIN_STEP_V:
+            raise IbisError(f"the behavioural pad does not follow the edge at {start * 1e9:.2f} ns")
+        edge = "rising" if step > 0 else "falling"
+        if edge in figures:
+            raise IbisError(f"two {edge} edges, where each edge is judged once")
+
+        window = np.linspace(start, start + UNLIKE_EDGE_WINDOW_NS * 1e-9, 2001)
+        if window[-1] > marks[index + 1]:
+            raise IbisError("the edge window runs into the next edge")
+        difference = np.interp(window, t, behavioural - transistor)
+        if echo is not None:
+            after = incident_level(t, transistor, start, before, after, echo)
+            levels["behavioural"] = (levels["behavioural"][0],
+                                     incident_level(t, behavioural, start, *levels["behavioural"], echo))
+        time = transition_time(t, transistor, start, before, after)
+        ibis_time = transition_time(t, behavioural, start, *levels["behavioural"])
+        figures[edge] = {
+            "step_mv": abs(step) * 1e3,
+            "wave_error_pct": 100 * float(np.sqrt(np.mean(difference ** 2))) / abs(step),
+            "ps": time * 1e12,
+            "ibis_ps": ibis_time * 1e12,
+            "edge_error_pct": 100 * abs(ibis_time - time) / time,
+        }
+    if sorted(figures) != ["falling", "rising"]:
+        raise IbisError("the near-end run needs one rising and one falling edge")
+    return figures
+
+
+def unlike_figures(by_load):
+    """Figures to print from near_end_figures of each load, each load's worst edge and the worst of all."""
+    if not by_load:
+        raise IbisError("no load to judge")
+    figures = {}
+    for load, edges in by_load.items():
+        if sorted(edges) != ["falling", "rising"]:
+            raise IbisError(f"the {load} load needs one rising and one falling edge")
+        for edge, short in (("rising", "rise"), ("falling", "fall")):
+            figures[f"{load}_{short}_ps"] = edges[edge]["ps"]
+            figures[f"ibis_{load}_{short}_ps"] = edges[edge]["ibis_ps"]
+        figures[f"{load}_step_mv"] = min(edge["step_mv"] for edge in edges.values())
+        for kind in ("wave", "edge"):
+            figures[f"{load}_{kind}_error_pct"] = max(edge[f"{kind}_error_pct"] for edge in edges.values())
+    for kind in ("wave", "edge"):
+        figures[f"unlike_{kind}_error_pct"] = max(figures[f"{load}_{kind}_error_pct"] for load in by_load)
+    return figures
 
 
 # bench
@@ -830,14 +1030,16 @@ def bench(setting):
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         sweep_job = pool.submit(sweep, setting, run_dir / "sweep")
-        channel_job = None
+        jobs = []
         if ibis is not None:
-            channel_job = pool.submit(run, channel_deck(setting, model, column), "ibis_channel", run_dir / "channel",
-                                      outputs=["ibis_channel.txt"])
+            jobs.append(pool.submit(run, channel_deck(setting, model, column), "ibis_channel", run_dir / "channel",
+                                    outputs=["ibis_channel.txt"]))
+            jobs.append(pool.submit(run, unlike_deck(setting, model, column), "ibis_unlike", run_dir / "unlike",
+                                    outputs=["ibis_unlike.txt"]))
         sweep_data = sweep_job.result()
         (run_dir / SWEEP_FILE).write_text(json.dumps(sweep_data))
-        if channel_job is not None:
-            channel_job.result()
+        for job in jobs:
+            job.result()
     if file_error is not None:
         raise IbisError(f"{IBIS_FILE}: {file_error}")
 
@@ -866,6 +1068,19 @@ def bench(setting):
         "tx_c_comp_ff": sweep_data["driver"]["c_comp"] * 1e15,
         "rx_c_comp_ff": sweep_data["receiver"]["c_comp"] * 1e15,
     }
+
+    pads = {load: (f"v(near_tr_{load})", f"v(near_ib_{load})") for load in UNLIKE_LOADS}
+    waves = read_wrdata(run_dir / "unlike" / "ibis_unlike.txt", [name for pair in pads.values() for name in pair])
+    near_edges = unlike_edges()
+    stop = near_edges[-1] + UNLIKE_BIT_NS * 1e-9
+    echoes = {"terminated_line": 2 * FLIGHT_S}
+    by_load = {load: near_end_figures(waves["time"], waves[transistor], waves[behavioural], near_edges, stop,
+                                      echoes.get(load))
+               for load, (transistor, behavioural) in pads.items()}
+    np.savez(run_dir / "unlike_pads.npz", t=waves["time"], corner=setting.corner,
+             **{f"{side}_{load}": waves[name] for load, pair in pads.items()
+                for side, name in zip(("transistor", "ibis"), pair)})
+    figures |= unlike_figures(by_load)
     return figures
 
 

@@ -37,14 +37,17 @@ WORD_CLOCK_TO_Q_NS = 0.15
 CAPTURE_SETUP_PS = 200.0
 CAPTURE_HOLD_PS = 100.0
 
-# calibration: one victim bit, then one bit on each neighbour
+# calibration: an even and an odd victim bit, then one bit on each neighbour. The odd bit comes
+# 11 bits (5.5 ns) after the even one, so that neither pulse runs into the other's zero level.
 PULSE_WORD = 0
 PULSE_BIT = 2
+PULSE_ODD_WORD = 1
+PULSE_ODD_BIT = 5
 PULSE_LENGTH_PS = 3500.0
 PULSE_DT_PS = 5.0
 ZERO_WINDOW_PS = 1000.0
-NEIGHBOUR_PULSE_NS = (16.0, 21.0)
-CALIBRATION_STOP_NS = 25.5
+NEIGHBOUR_PULSE_NS = (21.5, 26.5)
+CALIBRATION_STOP_NS = 31.0
 # clk_rx's running state is read over the calibration's last cycles
 RUNNING_WINDOW_NS = 4.0
 
@@ -176,15 +179,24 @@ def code_levels(code):
     return levels
 
 
-def lane_deck(title, setting, design, stimulus, vectors, waves_file):
+def lane_deck(title, setting, design, stimulus, vectors, waves_file, supply_offsets=None):
+    """supply_offsets maps a supply (tx, rx, dcdl, clk or aux) to a move from vdd in volts."""
     vdd = setting.vdd
     edge = EDGE_PS * 1e-12
     lines = [f"* {title}", *setting.include_lines(), *design.includes(setting), ""]
 
-    ramp = f"pwl(0 0 {RAMP_NS:g}n {{vdd}})"
+    offsets = dict(supply_offsets or {})
+    unknown = set(offsets) - {"tx", "rx", "dcdl", "clk", "aux"}
+    if unknown:
+        raise LaneError(f"no supply {sorted(unknown)[0]} in the lane deck")
+
+    def ramp(supply):
+        level = f"{{vdd{offsets[supply]:+.6g}}}" if offsets.get(supply) else "{vdd}"
+        return f"pwl(0 0 {RAMP_NS:g}n {level})"
+
     lines += ["* supplies, split for energy, ramped from 0",
-              f"v_tx vdd_tx 0 {ramp}", f"v_rx vdd_rx 0 {ramp}", f"v_dcdl vdd_dcdl 0 {ramp}",
-              f"v_clk vdd_clk 0 {ramp}", f"v_aux vdd_aux 0 {ramp}", ""]
+              f"v_tx vdd_tx 0 {ramp('tx')}", f"v_rx vdd_rx 0 {ramp('rx')}", f"v_dcdl vdd_dcdl 0 {ramp('dcdl')}",
+              f"v_clk vdd_clk 0 {ramp('clk')}", f"v_aux vdd_aux 0 {ramp('aux')}", ""]
 
     lines += ["* PLL clock through kit inverters",
               f"v_pll pll_source 0 pulse(0 {vdd:g} {CLOCK_START_NS}n {EDGE_PS:g}p {EDGE_PS:g}p 460p 1n)",
@@ -281,13 +293,16 @@ def captured_bits(t, words, clkw, vdd, after_s, setup_s=CAPTURE_SETUP_PS * 1e-12
 class Calibration:
     """What one short run at code 0 tells about the lane."""
 
-    launch_ps: float               # launch of victim bit 0 on the TX pad (extrapolated from the pulse)
+    launch_ps: float               # launch of victim bit 0 on the TX pad (extrapolated from the even pulse)
     neighbour_lag_ps: dict         # port -> delay from its source's edge to its TX pad
-    pulse_victim: np.ndarray
+    pulse_victim: np.ndarray       # even bit, from its launch
+    pulse_victim_odd: np.ndarray   # odd bit, from its place on the even bits' grid
+    odd_launch_shift_ps: float     # odd bit's launch less its place on that grid
     pulse_left: np.ndarray
     pulse_right: np.ndarray
     v_zero: float
     clock_offset_ps: float
+    clock_offset_odd_ps: float     # odd bit's launch to the line input's falling edge
     threshold_v: float
     clock_pad_mean: float          # clk_rx's pad and bias, averaged over the run's last cycles
     clock_bias_mean: float
@@ -327,12 +342,12 @@ def circular_offset(times_ps, period_ps, spread_ps=20.0):
 
 
 def calibrate(setting, design, run_dir, delay0_ps=None):
-    """Pulses, zero level, threshold, clock offset and clk_rx's running state from one run at code 0.
+    """Pulses, zero level, threshold, clock offsets and clk_rx's running state from one run at code 0.
 
     The run starts from ramped supplies, so clk_rx settles inside it. With the delay
     line's own delay at code 0 (delay0_ps, from its table) the clock offset is taken
     at the delay line's output in the lane, so that the line's load there counts;
-    without it, at the spine.
+    without it, at the spine. The odd bits' offset adds the spine's duty error.
     """
     waves, stimulus = calibration_run(setting, design, run_dir)
     return analyse_calibration(waves, setting.vdd, design, stimulus, delay0_ps)
@@ -342,7 +357,8 @@ def calibration_run(setting, design, run_dir):
     """The calibration's lane run at code 0; returns its waves and stimulus."""
     word_change_ns = _first_word_change_ns()
     words = np.zeros(PULSE_WORD + 4, dtype=np.int64)
-    words[PULSE_WORD] = 1 << PULSE_BIT
+    words[PULSE_WORD] |= 1 << PULSE_BIT
+    words[PULSE_ODD_WORD] |= 1 << PULSE_ODD_BIT
     # one bit and back to zero, since a source holds its last level and a step's response is no pulse
     single = np.array([1, 0], dtype=np.uint8)
     neighbours = {"left": (single, NEIGHBOUR_PULSE_NS[0]), "right": (single, NEIGHBOUR_PULSE_NS[1])}
@@ -363,51 +379,74 @@ def analyse_calibration(waves, vdd, design, stimulus, delay0_ps=None):
     word_change_ns, neighbours = stimulus.word_change_ns, stimulus.neighbours
     t = waves["time"]
     t_ps = t * 1e12
+    ui = UI_PS * 1e-12
 
     # A bit's launch is its TX pad crossing a quarter of vdd on the way up. The serialiser's
     # latches start in no set state, so its stray bits are skipped, and they must be over
     # before the victim's zero level is taken.
     launch = {}
     quiet_from = (word_change_ns + WORD_NS) * 1e-9
-    for name, node in (("victim", "v(xlane.pad_tx)"), ("left", "v(xlane.pad_left)"), ("right", "v(xlane.pad_right)")):
+    for name, node, count in (("victim", "v(xlane.pad_tx)", 2), ("left", "v(xlane.pad_left)", 1),
+                              ("right", "v(xlane.pad_right)", 1)):
         found = pulse_starts(t, waves[node], vdd / 4)
         found = found[found > quiet_from]
-        if found.size != 1:
-            raise LaneError(f"calibration: the {name} pad sent {found.size} pulses, not one")
+        if found.size != count:
+            raise LaneError(f"calibration: the {name} pad sent {found.size} pulses, not {count}")
         launch[name] = found[0]
+        if name == "victim":
+            launch["victim_odd"] = found[1]
     lags = {}
     for port, (_, start_ns) in neighbours.items():
         lags[port] = (launch[port] - start_ns * 1e-9) * 1e12
+
+    # Both victim pulses start at their places on the even bits' grid, so that the odd bit's late
+    # or early launch by the TX's last 2:1 mux stays in its pulse.
+    launch0 = launch["victim"] - (PULSE_WORD * WORD_BITS + PULSE_BIT) * ui
+    odd_place = launch0 + (PULSE_ODD_WORD * WORD_BITS + PULSE_ODD_BIT) * ui
+    odd_shift = launch["victim_odd"] - odd_place
+    if abs(odd_shift) > ui / 4:
+        raise LaneError(f"calibration: the odd victim bit left {odd_shift * 1e12:.0f} ps off its place")
+    start_at = dict(launch, victim_odd=odd_place)
+
     order = sorted(launch, key=launch.get)
     for early, late in zip(order, order[1:]):
-        if launch[early] + PULSE_LENGTH_PS * 1e-12 > launch[late] - ZERO_WINDOW_PS * 1e-12:
+        if start_at[early] + PULSE_LENGTH_PS * 1e-12 > launch[late] - ZERO_WINDOW_PS * 1e-12:
             raise LaneError(f"calibration: the {early} pulse runs into the {late} pulse's zero level")
-    if launch[order[-1]] + PULSE_LENGTH_PS * 1e-12 > t[-1]:
+    if start_at[order[-1]] + PULSE_LENGTH_PS * 1e-12 > t[-1]:
         raise LaneError(f"calibration: the {order[-1]} pulse runs past the end of the run")
 
     # zero level and pulses at the slicer input
     pulses, zero = {}, {}
-    for name in ("victim", "left", "right"):
+    for name in ("victim", "victim_odd", "left", "right"):
         start, stop = launch[name] - ZERO_WINDOW_PS * 1e-12, launch[name] - 0.2e-9
         if np.ptp(waves["v(xlane.pad_tx)"][(t >= start - 0.5e-9) & (t <= stop)]) > 0.05 * vdd:
             raise LaneError(f"calibration: the victim pad is not quiet before the {name} pulse")
         zero[name] = window_mean(t, waves["v(xlane.pad_rx)"], start, stop)
-        grid = launch[name] * 1e12 + np.arange(int(PULSE_LENGTH_PS / PULSE_DT_PS)) * PULSE_DT_PS
+        grid = start_at[name] * 1e12 + np.arange(int(PULSE_LENGTH_PS / PULSE_DT_PS)) * PULSE_DT_PS
         if grid[-1] > t_ps[-1]:
             raise LaneError(f"calibration: the {name} pulse runs past the end of the run")
         pulses[name] = np.interp(grid, t_ps, waves["v(xlane.pad_rx)"]) - zero[name]
-    if pulses["victim"].max() < 0.1 * vdd:
-        raise LaneError(f"calibration: the victim pulse peaks at only {pulses['victim'].max() * 1e3:.0f} mV")
+    for name in ("victim", "victim_odd"):
+        if pulses[name].max() < 0.1 * vdd:
+            raise LaneError(f"calibration: the {name} pulse peaks at only {pulses[name].max() * 1e3:.0f} mV")
 
     # clock offset: rising clock edges against the launch grid of even bits, from the end of
     # the run, where clk_rx's bias has settled whatever it started from
-    launch0 = launch["victim"] - (PULSE_WORD * WORD_BITS + PULSE_BIT) * UI_PS * 1e-12
+    def settled_edges(node, rising):
+        found = crossings(t, waves[node], vdd / 2, rising=rising)
+        found = found[found > t[-1] - 5e-9]
+        if found.size < 3:
+            raise LaneError(f"calibration: {node} does not toggle at the end of the run")
+        return found
+
     node, delay0 = ("v(xlane.spine)", 0.0) if delay0_ps is None else (f"v({design.dcdl_out})", delay0_ps)
-    rising = crossings(t, waves[node], vdd / 2, rising=True)
-    rising = rising[rising > t[-1] - 5e-9]
-    if rising.size < 3:
-        raise LaneError(f"calibration: {node} does not toggle at the end of the run")
-    clock_offset = circular_offset((rising - launch0) * 1e12 - delay0, 2 * UI_PS)
+    clock_offset = circular_offset((settled_edges(node, True) - launch0) * 1e12 - delay0, 2 * UI_PS)
+
+    # The table times outb from the line input's falling edge, so odd bits are sampled off the
+    # spine's falling edges, whose place against a UI after the rising ones is the spine's duty error.
+    rising = circular_offset((settled_edges("v(xlane.spine)", True) - launch0) * 1e12, 2 * UI_PS)
+    falling = circular_offset((settled_edges("v(xlane.spine)", False) - launch0 - ui) * 1e12, 2 * UI_PS)
+    clock_offset_odd = clock_offset + np.mod(falling - rising + UI_PS, 2 * UI_PS) - UI_PS
 
     # clk_rx's running state. The coupling gain is taken over the pad's first rising edge after
     # the clock starts, which is too fast for the feedback resistor to move the bias.
@@ -432,8 +471,10 @@ def analyse_calibration(waves, vdd, design, stimulus, delay0_ps=None):
 
     threshold = window_mean(t, waves[f"v({design.ref_node})"], launch["victim"] - 2e-9, launch["victim"] + 2e-9)
     return Calibration(launch_ps=launch0 * 1e12, neighbour_lag_ps=lags, pulse_victim=pulses["victim"],
+                       pulse_victim_odd=pulses["victim_odd"], odd_launch_shift_ps=odd_shift * 1e12,
                        pulse_left=pulses["left"], pulse_right=pulses["right"], v_zero=zero["victim"],
-                       clock_offset_ps=clock_offset, threshold_v=threshold, clock_pad_mean=pad_mean,
+                       clock_offset_ps=clock_offset, clock_offset_odd_ps=float(clock_offset_odd),
+                       threshold_v=threshold, clock_pad_mean=pad_mean,
                        clock_bias_mean=bias_mean, clock_bias_drift=drift, word_change_ns=word_change_ns,
                        coupling_gain=gain, charge_before_clock=charge)
 
@@ -476,27 +517,42 @@ def delay_table(setting, design, run_dir):
 SUPPLY_CODES = re.compile(r"(?i)^\s*foreach\s+code(\s+\d+)+\s*$")
 
 
-def supply_sensitivity(setting, design, run_dir, code):
-    """The clock path's delay change for a move of vdd_clk at one held code (ps/mV), from the pad and for the line alone.
+def supply_sensitivity(setting, design, run_dir, codes):
+    """The clock path's delay change for a move of vdd_clk at held codes (ps/mV), on out and outb.
 
-    The supply deck's list of codes gives way to this one code; its runs move the supply
-    of the pad's receiver, the spine and the line 10 mV up and down.
+    The supply deck's list of codes gives way to these codes; its runs move the supply of the
+    pad's receiver, the spine and the line 10 mV up and down. Each code maps to its figures from
+    the pad (path_out, path_outb) and for the line alone (line_out, line_outb), and to the worse
+    edge of each (path, line).
     """
-    code_levels(code)
+    for code in codes:
+        code_levels(code)
+    codes = list(dict.fromkeys(int(code) for code in codes))
+    if not codes:
+        raise LaneError("no code to hold for the supply runs")
     replaced = []
 
-    def one_code(line):
+    def held_codes(line):
         if SUPPLY_CODES.match(line):
             replaced.append(line)
-            return f"foreach code {int(code)}"
+            return "foreach code " + " ".join(str(code) for code in codes)
         return line
 
-    text = bench_text(setting, design, design.supply_deck, "clock path supply sensitivity", one_code)
+    text = bench_text(setting, design, design.supply_deck, "clock path supply sensitivity", held_codes)
     if len(replaced) != 1:
         raise LaneError(f"{design.supply_deck} holds {len(replaced)} lists of codes, not one")
-    names = [f"path_ps_per_mv_{int(code)}", f"supply_ps_per_mv_{int(code)}"]
-    measures = run(text, "supply", run_dir, required=names).measures
-    return measures[names[0]], measures[names[1]]
+
+    # the deck's names: out's as they always were, outb's beside them
+    names = {"path_out": "path_ps_per_mv_{}", "path_outb": "path_outb_ps_per_mv_{}",
+             "line_out": "supply_ps_per_mv_{}", "line_outb": "supply_outb_ps_per_mv_{}"}
+    required = [name.format(code) for code in codes for name in names.values()]
+    measures = run(text, "supply", run_dir, required=required).measures
+    figures = {}
+    for code in codes:
+        figures[code] = {key: measures[name.format(code)] for key, name in names.items()}
+        figures[code]["path"] = max(figures[code]["path_out"], figures[code]["path_outb"])
+        figures[code]["line"] = max(figures[code]["line_out"], figures[code]["line_outb"])
+    return figures
 
 
 # model and training
@@ -593,11 +649,19 @@ def build_model(calibration, table_file, offset_v=0.0):
     from pitar.model import LaneModel, LaneParameters
 
     parameters = LaneParameters.from_measurements(
-        dt_ps=PULSE_DT_PS, pulse_victim=calibration.pulse_victim, pulse_left=calibration.pulse_left,
-        pulse_right=calibration.pulse_right, v_zero=calibration.v_zero, delay_table=table_file,
-        clock_offset_ps=calibration.clock_offset_ps, threshold_v=calibration.threshold_v,
+        dt_ps=PULSE_DT_PS, pulse_victim=calibration.pulse_victim, pulse_victim_odd=calibration.pulse_victim_odd,
+        pulse_left=calibration.pulse_left, pulse_right=calibration.pulse_right, v_zero=calibration.v_zero,
+        delay_table=table_file, clock_offset_ps=calibration.clock_offset_ps,
+        clock_offset_odd_ps=calibration.clock_offset_odd_ps, threshold_v=calibration.threshold_v,
         wander_clock_ps=CLOCK_WANDER_PS, offset_v=offset_v)
     return parameters, LaneModel(parameters)
+
+
+def model_at_ref(model):
+    """The same lane model deciding at ref itself, without the slicer's offset, as the transistor eye is measured."""
+    from pitar.model import LaneModel
+
+    return LaneModel(dataclasses.replace(model.parameters, offset_v=0.0))
 
 
 @contextlib.contextmanager
@@ -657,12 +721,22 @@ def model_stage(setting, design, run_dir, module=True):
     result = train_lane(model, setting, run_dir)
     if result["bad"]:
         raise LaneError("training found no passing run of codes on the model")
+    # The width and the slicers' centres are taken at ref, as the lane bench takes the transistors',
+    # and the margins with the slicer's offset, as the module's lanes carry it.
+    at_ref = model_at_ref(model)
+    centres = at_ref.slicer_centres_ui(result["code"])
     figures = {
         "trained_code": result["code"],
         "left_edge": result["left"],
         "right_edge": result["right"],
-        "model_eye_width_ui": model.eye_width_ui(),
+        "model_eye_width_ui": at_ref.eye_width_ui(),
+        "model_eye_width_offset_ui": model.eye_width_ui(),
+        "model_even_centre_ui": centres["even"],
+        "model_odd_centre_ui": centres["odd"],
+        "odd_launch_shift_ps": calibration.odd_launch_shift_ps,
+        "clock_odd_offset_ps": calibration.clock_offset_odd_ps - calibration.clock_offset_ps,
         "lane_margin_ui": model.bathtub(1e-12),
+        "lane_code_margin_ui": model.code_margin_ui(result["code"]),
         "clk_rx_bias_drift_mv": calibration.clock_bias_drift * 1e3,
         "neighbour_pulse_error_pct": neighbour_pulse_error(calibration, setting.vdd),
         "slicer_nominal_mv": nominal_mv,
@@ -727,7 +801,9 @@ def lane_stimulus(code, calibration, clk_rx_ic, words=LANE_WORDS):
     return Stimulus(code, stream, calibration.word_change_ns, neighbours, stop, clk_rx_ic), bits
 
 
-def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_WORDS, latency_ps=None, least_bits=127):
+def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_WORDS, latency_ps=None, least_bits=127,
+             supply_offsets=None, place_samples=True):
+    """The transistor lane at one code; with place_samples False the slicers' sampling instants are left to the caller."""
     vdd = setting.vdd
     stimulus, sent_stream = lane_stimulus(code, calibration, clk_rx_ic, words)
     outputs = [f"v(q{bit})" for bit in range(WORD_BITS)]
@@ -736,7 +812,7 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     slicer_clocks = {"even": f"v({design.dcdl_out})", "odd": f"v({design.dcdl_outb})"}
     vectors = ["v(xlane.pad_rx)", "v(clkw)", f"v({design.ref_node})", *clocks.values(), slicer_clocks["odd"],
                f"v({design.clk_rx_input})", *outputs, *supplies.values()]
-    deck = lane_deck(f"PITAR lane at code {code}", setting, design, stimulus, vectors, "lane.txt")
+    deck = lane_deck(f"PITAR lane at code {code}", setting, design, stimulus, vectors, "lane.txt", supply_offsets)
     run(deck, "lane", run_dir, outputs=["lane.txt"])
     waves = read_wrdata(Path(run_dir) / "lane.txt", vectors)
     t = waves["time"]
@@ -786,7 +862,7 @@ def run_lane(setting, design, run_dir, code, calibration, clk_rx_ic, words=LANE_
     t_first = measure.find_t_first(t, waves["v(xlane.pad_rx)"], sent[:-4], ui, start - ui, start + ui)
     eye = measure.eye(t, waves["v(xlane.pad_rx)"], sent[:-4], t_first, ui, threshold)
     centres = None
-    if eye.width_ui > 0:
+    if place_samples and eye.width_ui > 0:
         centres = sampling_centres(t, {name: waves[vector] for name, vector in slicer_clocks.items()}, vdd,
                                    waves["v(xlane.pad_rx)"], sent[:-4], t_first, ui, threshold)
 
@@ -858,13 +934,15 @@ def plot_eye(result, path):
 
 
 def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
-    # the supply runs hold the trained code on the clock path alone, beside the lane run
+    # The supply runs hold the last code, where the clock path is longest and moves most with
+    # vdd_clk, so the row does not follow whichever code the scan picks. The trained code runs too.
+    held = CODES - 1
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        supply_job = pool.submit(supply_sensitivity, setting, design, Path(run_dir) / "supply", code)
+        supply_job = pool.submit(supply_sensitivity, setting, design, Path(run_dir) / "supply", [held, code])
         lane_job = pool.submit(run_lane, setting, design, run_dir, code, calibration, calibration.clk_rx_start(),
                                latency_ps=model.latency_ps())
         result = lane_job.result()
-        path_ps_per_mv, line_ps_per_mv = supply_job.result()
+        supply = supply_job.result()
     np.savez(Path(setting.run_dir) / "lane_eye.npz", t=result.t, v=result.v, bits=result.eye_bits, t_first=result.t_first,
              ui=UI_PS * 1e-12, threshold=result.threshold)
     if plot:
@@ -877,9 +955,13 @@ def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
         "energy_pj_per_bit": result.energy_pj_per_bit,
         "capture_violations": result.capture_violations,
         "clk_rx_settle_ns": result.clk_rx_settle_ns,
-        "clock_supply_ps_per_mv": path_ps_per_mv,
-        "line_supply_ps_per_mv": line_ps_per_mv,
-        "vdd_clk_ripple_mv": RIPPLE_BUDGET_PS / path_ps_per_mv,
+        "clock_supply_ps_per_mv": supply[held]["path"],
+        "clock_supply_out_ps_per_mv": supply[held]["path_out"],
+        "clock_supply_outb_ps_per_mv": supply[held]["path_outb"],
+        "line_supply_ps_per_mv": supply[held]["line"],
+        "vdd_clk_ripple_mv": RIPPLE_BUDGET_PS / supply[held]["path"],
+        "clock_supply_trained_ps_per_mv": supply[int(code)]["path"],
+        "vdd_clk_ripple_trained_mv": RIPPLE_BUDGET_PS / supply[int(code)]["path"],
         "pad_clock_wander_pp_ps": result.wander_ps["pad_pp"],
         "spine_wander_pp_ps": result.wander_ps["spine_pp"],
         "clock_wander_pp_ps": result.wander_ps["line_pp"],
@@ -890,11 +972,13 @@ def lane_stage(setting, design, run_dir, code, calibration, model, plot=None):
     figures["even_centre_ui"] = result.centre_ui["even"]
     figures["odd_centre_ui"] = result.centre_ui["odd"]
     figures["sample_centre_ui"] = max(abs(value) for value in result.centre_ui.values())
-    from pitar.model import LaneModel
-
-    # the transistor eye is taken at ref, so the model's is taken without the slicer's offset
-    model_width = LaneModel(dataclasses.replace(model.parameters, offset_v=0.0)).eye_width_ui()
+    # The transistor eye is taken at ref, so the model's width, the one the model bench prints as
+    # model_eye_width_ui, is taken at ref too, without the slicer's offset. So are its slicers' centres.
+    at_ref = model_at_ref(model)
+    model_width = at_ref.eye_width_ui()
     figures["model_eye_error_pct"] = 100 * abs(model_width - result.eye.width_ui) / result.eye.width_ui
+    centres = at_ref.slicer_centres_ui(code)
+    figures["model_centre_error_ui"] = max(abs(centres[name] - result.centre_ui[name]) for name in centres)
     return figures
 
 

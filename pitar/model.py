@@ -16,7 +16,8 @@ NEIGHBOUR_SHIFTS = (42, 85)
 JITTER_TABLE_BITS = 1 << 17
 CHUNK = 1 << 16
 
-_ARRAYS = ("pulse_victim", "pulse_left", "pulse_right", "delay_ps", "delay_outb_ps")
+_ARRAYS = ("pulse_victim", "pulse_victim_odd", "pulse_left", "pulse_right", "delay_ps", "delay_outb_ps")
+_PULSES = ("pulse_victim", "pulse_victim_odd", "pulse_left", "pulse_right")
 
 
 _number = measure._finite_scalar
@@ -52,13 +53,19 @@ class LaneParameters:
     """Figures of one lane at one corner, as the block simulations give them.
 
     Pulses are the slicer-input response (V, zero level removed) to one
-    UI-wide 1 on a 0 background, sampled every dt_ps from the bit's launch
-    at the TX serialiser: pulse_victim for the victim's own bit, pulse_left
-    and pulse_right for a bit on each neighbour. delay_ps holds the delay of
-    the delay line's out rising edge at each code, and delay_outb_ps that of
-    outb's rising edge from the input's falling edge. clock_offset_ps is the
-    time from a bit's launch to the delay-line input edge that samples it.
-    A positive skew_ps makes the lane sample later against its data.
+    1 on a 0 background, sampled every dt_ps from the bit's launch at the TX
+    serialiser: pulse_victim for an even victim bit, pulse_victim_odd for an
+    odd one, pulse_left and pulse_right for a bit on each neighbour. Launches
+    lie on the even bits' grid (k UI from bit 0), so an odd bit that the TX's
+    last 2:1 mux starts late and cuts short carries both in its own pulse.
+    delay_ps holds the delay of the delay line's out rising edge at each
+    code, and delay_outb_ps that of outb's rising edge from the input's
+    falling edge. clock_offset_ps is the time from an even bit's launch to
+    the delay-line input's rising edge that samples it, and
+    clock_offset_odd_ps that from an odd bit's launch to the falling edge
+    that samples it; left out, it is clock_offset_ps, as for an input clock
+    of exactly 50% duty. A positive skew_ps makes the lane sample later
+    against its data.
     wander_clock_ps is the sampling clock's bounded wander, peak to peak,
     which the clock neighbours' crosstalk puts on the forwarded clock; it
     adds to the random clock jitter.
@@ -67,12 +74,14 @@ class LaneParameters:
     ui_ps: float = 500.0
     dt_ps: float
     pulse_victim: np.ndarray
+    pulse_victim_odd: np.ndarray
     pulse_left: np.ndarray
     pulse_right: np.ndarray
     v_zero: float
     delay_ps: np.ndarray
     delay_outb_ps: np.ndarray
     clock_offset_ps: float
+    clock_offset_odd_ps: float | None = None
     threshold_v: float
     offset_v: float = 0.0
     skew_ps: float = 0.0
@@ -82,6 +91,8 @@ class LaneParameters:
     seed: int = 1
 
     def __post_init__(self):
+        if self.clock_offset_odd_ps is None:
+            self.clock_offset_odd_ps = self.clock_offset_ps
         for name in _ARRAYS:
             setattr(self, name, _array(name, getattr(self, name)))
         for item in fields(self):
@@ -93,9 +104,8 @@ class LaneParameters:
             raise ValueError("ui_ps and dt_ps must be positive")
         if self.dt_ps > self.ui_ps / 8:
             raise ValueError("dt_ps must resolve the UI by at least 8 points")
-        lengths = {self.pulse_victim.size, self.pulse_left.size, self.pulse_right.size}
-        if len(lengths) != 1:
-            raise ValueError("the three pulses must have the same length")
+        if len({getattr(self, name).size for name in _PULSES}) != 1:
+            raise ValueError("the four pulses must have the same length")
         if self.pulse_victim.size * self.dt_ps < self.ui_ps:
             raise ValueError("the pulses are shorter than one UI")
         for name in ("delay_ps", "delay_outb_ps"):
@@ -104,20 +114,23 @@ class LaneParameters:
         # outb measured from the input's rising edge would put every odd bit a UI late
         if abs(np.median(self.delay_outb_ps - self.delay_ps)) > self.ui_ps / 2:
             raise ValueError("delay_outb_ps must be measured from the input's falling edge")
+        # an odd offset a UI away from the even one would move every odd bit to its neighbour's slot
+        if abs(self.clock_offset_odd_ps - self.clock_offset_ps) > self.ui_ps / 2:
+            raise ValueError("clock_offset_odd_ps must lie within half a UI of clock_offset_ps")
         if abs(self.skew_ps) > self.ui_ps:
             raise ValueError("skew_ps is limited to one UI either way")
         if self.jitter_clock_ps < 0 or self.jitter_data_ps < 0 or self.wander_clock_ps < 0:
             raise ValueError("jitter must not be negative")
 
     @classmethod
-    def from_measurements(cls, *, dt_ps, pulse_victim, pulse_left, pulse_right, v_zero,
+    def from_measurements(cls, *, dt_ps, pulse_victim, pulse_victim_odd, pulse_left, pulse_right, v_zero,
                           delay_table, clock_offset_ps, threshold_v, **options):
         """Parameters from measured arrays; delay_table is a file path or (out, outb)."""
         if isinstance(delay_table, (str, os.PathLike)):
             delay_out, delay_outb = read_delay_table(delay_table)
         else:
             delay_out, delay_outb = delay_table
-        return cls(dt_ps=dt_ps, pulse_victim=pulse_victim, pulse_left=pulse_left,
+        return cls(dt_ps=dt_ps, pulse_victim=pulse_victim, pulse_victim_odd=pulse_victim_odd, pulse_left=pulse_left,
                    pulse_right=pulse_right, v_zero=v_zero, delay_ps=delay_out,
                    delay_outb_ps=delay_outb, clock_offset_ps=clock_offset_ps,
                    threshold_v=threshold_v, **options)
@@ -134,6 +147,9 @@ class LaneParameters:
             raise ValueError(f"{path} is not an .npz archive")
         with data:
             names = {item.name for item in fields(cls)}
+            if set(data.files) == names - {"pulse_victim_odd", "clock_offset_odd_ps"}:
+                raise ValueError(f"{path} holds a lane model with one victim pulse for even and odd bits; "
+                                 "run the model bench again for a model of both")
             if set(data.files) != names:
                 raise ValueError(f"{path} does not hold exactly the lane parameters")
             values = {name: data[name] for name in names}
@@ -201,6 +217,7 @@ def at_supplies(parameters, vdd_tx, vdd_rx, vdd):
     rx = vdd_rx / vdd
     return replace(parameters,
                    pulse_victim=parameters.pulse_victim * tx,
+                   pulse_victim_odd=parameters.pulse_victim_odd * tx,
                    pulse_left=parameters.pulse_left * tx,
                    pulse_right=parameters.pulse_right * tx,
                    v_zero=parameters.v_zero * tx,
@@ -238,19 +255,35 @@ def split_supply_margins(parameters, code, vdd, cases=None, n_bits=1270):
     return margins
 
 
+def _lobe_centre(pulse, name):
+    # middle of the run above half the peak around the peak, in grid points
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0:
+        raise ValueError(f"the {name} victim pulse has no positive lobe")
+    above = pulse >= 0.5 * pulse[peak]
+    first = peak
+    while first > 0 and above[first - 1]:
+        first -= 1
+    last = peak
+    while last < pulse.size - 1 and above[last + 1]:
+        last += 1
+    return 0.5 * (first + last)
+
+
 class LaneModel:
     """One lane sending PRBS7 (seed all ones) from bit 0, launched at k * UI.
 
     The slicer input is
 
-        v(t) = v_zero + sum_j b[j] p(t - j UI - jd[j]) + sum_j l[j] pl(t - j UI) + sum_j r[j] pr(t - j UI)
+        v(t) = v_zero + sum_j b[j] p[j](t - j UI - jd[j]) + sum_j l[j] pl(t - j UI) + sum_j r[j] pr(t - j UI)
 
     and bit k is decided as v(s[k]) > threshold + offset at
 
-        s[k] = k UI + clock_offset + delay(code) + skew + jc[k],
+        s[k] = k UI + clock_offset[k] + delay[k](code) + skew + jc[k],
 
-    where delay is the out table for even k and the outb table for odd k,
-    and jd, jc are the data and clock jitter. neighbours="prbs" sends the
+    where p, clock_offset and delay are the even pulse, the even offset and
+    the out table for even k, and the odd pulse, the odd offset and the outb
+    table for odd k; jd, jc are the data and clock jitter. neighbours="prbs" sends the
     same PRBS7 on both neighbours, shifted by fixed numbers of bits, and
     "quiet" holds them at 0. The stream is periodic, so the bits before bit
     0 are the previous period's.
@@ -268,6 +301,8 @@ class LaneModel:
     def _prepare(self):
         lane = self.parameters
         self._grid = np.arange(lane.pulse_victim.size) * lane.dt_ps
+        # one row a parity, flattened, so that a victim bit's pulse is a single gather
+        self._victim_pulses = np.concatenate([lane.pulse_victim, lane.pulse_victim_odd])
 
         # bits that can reach one sample, with room for jitter either way
         self._span = int(np.ceil(self._grid[-1] / lane.ui_ps)) + 3
@@ -305,6 +340,13 @@ class LaneModel:
     def _pulse(self, pulse, tau):
         return self._interpolate(pulse, self._grid_points(tau))
 
+    def _victim_pulse(self, bit, tau):
+        # even bits take the even pulse and odd bits the odd one; bit & 1 is 1 for negative odd bits too
+        index, fraction, inside = self._grid_points(tau)
+        index = index + (bit & 1) * self.parameters.pulse_victim.size
+        pulses = self._victim_pulses
+        return np.where(inside, pulses[index] + fraction * (pulses[index + 1] - pulses[index]), 0.0)
+
     def _own_streams(self):
         if self.neighbours == "quiet":
             return prbs.prbs7_at, None, None
@@ -327,7 +369,7 @@ class LaneModel:
         bit = newest[:, None] - np.arange(self._span)[None, :]
         tau = times[:, None] - bit * lane.ui_ps
         tau_victim = tau - self._data_jitter[np.mod(bit, JITTER_TABLE_BITS)] if jitter else tau
-        v = (self._stream_bits("victim", victim, bit) * self._pulse(lane.pulse_victim, tau_victim)).sum(axis=1)
+        v = (self._stream_bits("victim", victim, bit) * self._victim_pulse(bit, tau_victim)).sum(axis=1)
         # the neighbours carry no data jitter, so they share one set of grid points
         points = self._grid_points(tau) if left is not None or right is not None else None
         for name, stream, pulse in (("left", left, lane.pulse_left), ("right", right, lane.pulse_right)):
@@ -342,7 +384,9 @@ class LaneModel:
         per_ui = int(round(lane.ui_ps / lane.dt_ps))
         history = self._span
         bit = np.arange(-history, n_points // per_ui + 2)
-        pairs = [(prbs.prbs7_at(bit), lane.pulse_victim)]
+        victim = prbs.prbs7_at(bit)
+        pairs = [(np.where(bit % 2 == 0, victim, 0), lane.pulse_victim),
+                 (np.where(bit % 2 == 1, victim, 0), lane.pulse_victim_odd)]
         if self.neighbours == "prbs":
             pairs.append((prbs.prbs7_at(bit + NEIGHBOUR_SHIFTS[0]), lane.pulse_left))
             pairs.append((prbs.prbs7_at(bit + NEIGHBOUR_SHIFTS[1]), lane.pulse_right))
@@ -380,8 +424,9 @@ class LaneModel:
         n_bits = _integer("n_bits", n_bits, minimum=1)
         start_bit = _integer("start_bit", start_bit)
         bit = start_bit + np.arange(n_bits, dtype=np.int64)
-        delay = np.where(bit % 2 == 0, lane.delay_ps[code], lane.delay_outb_ps[code])
-        times = bit * lane.ui_ps + lane.clock_offset_ps + delay + lane.skew_ps
+        delay = np.where(bit % 2 == 0, lane.clock_offset_ps + lane.delay_ps[code],
+                         lane.clock_offset_odd_ps + lane.delay_outb_ps[code])
+        times = bit * lane.ui_ps + delay + lane.skew_ps
         if jitter:
             times = times + self._clock_jitter[np.mod(bit, JITTER_TABLE_BITS)]
         return times
@@ -408,7 +453,8 @@ class LaneModel:
     def reach_bits(self):
         """How many bits past a decided bit its sample can need, at any code and skew."""
         lane = self.parameters
-        latest = lane.clock_offset_ps + max(lane.delay_ps.max(), lane.delay_outb_ps.max()) + lane.ui_ps
+        latest = max(lane.clock_offset_ps + lane.delay_ps.max(), lane.clock_offset_odd_ps + lane.delay_outb_ps.max())
+        latest += lane.ui_ps
         latest += 8 * max(lane.jitter_clock_ps, lane.jitter_data_ps) + lane.wander_clock_ps / 2
         return max(int(np.ceil(latest / lane.ui_ps)) + 1, 1)
 
@@ -444,24 +490,15 @@ class LaneModel:
         return t, self.slicer_input(t, jitter=jitter)
 
     def latency_ps(self):
-        """Start of bit 0's slot at the slicer input, centred on the pulse's main lobe.
+        """Start of bit 0's slot at the slicer input, centred between the even and odd pulses' main lobes.
 
-        The lobe is the run above half the peak around the peak, so that a
+        A lobe is the run above half the peak around the peak, so that a
         flat-topped pulse is centred too.
         """
         lane = self.parameters
-        pulse = lane.pulse_victim
-        peak = int(np.argmax(pulse))
-        if pulse[peak] <= 0:
-            raise ValueError("the victim pulse has no positive lobe")
-        above = pulse >= 0.5 * pulse[peak]
-        first = peak
-        while first > 0 and above[first - 1]:
-            first -= 1
-        last = peak
-        while last < pulse.size - 1 and above[last + 1]:
-            last += 1
-        return float(0.5 * (first + last) * lane.dt_ps - lane.ui_ps / 2)
+        centres = [_lobe_centre(pulse, name) for name, pulse in
+                   (("even", lane.pulse_victim), ("odd", lane.pulse_victim_odd))]
+        return float(np.mean(centres) * lane.dt_ps - lane.ui_ps / 2)
 
     def eye(self, n_bits=1270, jitter=False, samples_per_ui=64):
         """Eye at the slicer input against ref plus offset, as measure.eye defines it.
@@ -496,10 +533,69 @@ class LaneModel:
         """
         return self.eye(n_bits, jitter=jitter).width_ui
 
-    def _sampled_slot(self, delay_ps):
+    def parity_eyes(self, n_bits=1270, samples_per_ui=64):
+        """Eyes of the even bits alone and of the odd bits alone, without jitter, as eye() measures them.
+
+        Phases count from the same slot start as eye()'s. Where the TX sends odd bits late
+        or short, the two eyes sit apart and differ in width, and eye(), which overlays
+        both, is no wider than the narrower one.
+        """
+        lane = self.parameters
+        n_bits = _integer("n_bits", n_bits, minimum=4)
+        threshold = lane.threshold_v + lane.offset_v
+        t_first = self.latency_ps()
+        tail = int(np.ceil((t_first + 1.5 * lane.ui_ps) / lane.ui_ps)) + 1
+        t, v = self.waveform(n_bits + max(tail, 0))
+        phases = measure.eye_phases(samples_per_ui)
+        bit = np.arange(n_bits)
+        inside = (t_first + (bit + phases[0]) * lane.ui_ps >= t[0]) & (t_first + (bit + phases[-1]) * lane.ui_ps <= t[-1])
+        bit = bit[inside]
+        samples = np.interp(t_first + (bit[None, :] + phases[:, None]) * lane.ui_ps, t, v)
+        bits = prbs.prbs7_at(bit)
+        return tuple(measure.eye_from_samples(phases, samples[:, bit % 2 == parity], bits[bit % 2 == parity], threshold)
+                     for parity in (0, 1))
+
+    def _slicer_phases(self, code):
+        # mean sampling phase (UI) of the out and the outb slicer against their decided bit's slot
+        lane = self.parameters
+        latency = self.latency_ps()
+        return ((lane.clock_offset_ps + lane.delay_ps[code] + lane.skew_ps - latency) / lane.ui_ps,
+                (lane.clock_offset_odd_ps + lane.delay_outb_ps[code] + lane.skew_ps - latency) / lane.ui_ps)
+
+    @staticmethod
+    def _placed(phase, parity, centres):
+        """Slot offset of a slicer's sample and the parity of the bits in that slot.
+
+        The slot is the one whose own bits' eye centre lies nearest the sample, so a
+        clock path of several UI may put the out slicer on odd bits.
+        """
+        base = int(np.floor(phase))
+        shifts = range(base - 2, base + 3)
+        shift = min(shifts, key=lambda s: abs(phase - s - centres[(parity + s) % 2]))
+        return shift, (parity + shift) % 2
+
+    def slicer_centres_ui(self, code, n_bits=1270):
+        """Each slicer's mean sampling instant less the centre of the eye of the bits it takes (UI, positive late).
+
+        The model's counterpart of the transistor lane's figure, keyed by slicer: even is
+        the out slicer and odd the outb slicer, each against the eye of the bits its
+        samples land on, without jitter.
+        """
+        code = _integer("code", code, 0, CODES - 1)
+        eyes = self.parity_eyes(n_bits)
+        if min(found.width_ui for found in eyes) <= 0:
+            raise ValueError("an eye of the even or the odd bits is closed, so no sample can be placed in it")
+        centres = [0.5 * (found.left_ui + found.right_ui) for found in eyes]
+        placed = {}
+        for name, parity, phase in zip(("even", "odd"), (0, 1), self._slicer_phases(code)):
+            shift, taken = self._placed(phase, parity, centres)
+            placed[name] = float(phase - shift - centres[taken])
+        return placed
+
+    def _sampled_slot(self, offset_ps):
         # slot at the slicer input, counted from the decided bit, that a sample falls in
         lane = self.parameters
-        return int(np.floor((lane.clock_offset_ps + delay_ps + lane.skew_ps - self.latency_ps()) / lane.ui_ps))
+        return int(np.floor((offset_ps + lane.skew_ps - self.latency_ps()) / lane.ui_ps))
 
     def voltage_margin(self, code, n_bits=1270):
         """Vertical eye at a code's mean sampling instants, as VoltageMargin.
@@ -515,9 +611,10 @@ class LaneModel:
         bit = np.arange(n_bits, dtype=np.int64)
         v = self.slicer_input(self.sample_times(code, n_bits, 0, jitter=False), jitter=False)
         worst = None
-        for parity, delay in ((0, lane.delay_ps[code]), (1, lane.delay_outb_ps[code])):
+        for parity, offset in ((0, lane.clock_offset_ps + lane.delay_ps[code]),
+                               (1, lane.clock_offset_odd_ps + lane.delay_outb_ps[code])):
             mine = bit % 2 == parity
-            sent = prbs.prbs7_at(bit[mine] + self._sampled_slot(delay))
+            sent = prbs.prbs7_at(bit[mine] + self._sampled_slot(offset))
             lowest_one = v[mine][sent == 1].min()
             highest_zero = v[mine][sent == 0].max()
             height = lowest_one - highest_zero
@@ -541,15 +638,22 @@ class LaneModel:
         closure = 1.0 - width + lane.wander_clock_ps / lane.ui_ps
         return float(closure), float(np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps)
 
-    def _dirac_edges(self, n_bits):
-        """The dual-Dirac edges (UI) and the random jitter's sigma (UI), or None for a closed eye."""
+    def _dirac_edges(self, n_bits, found=None):
+        """The dual-Dirac edges (UI) and the random jitter's sigma (UI), or None for a closed eye.
+
+        found, where given, is an eye of one parity to take instead of the whole eye without
+        jitter. Bits of one parity may last longer than a UI, so its own right edge counts
+        where the whole eye's width stops at one UI.
+        """
         lane = self.parameters
-        found = self.eye(n_bits, jitter=False)
+        whole = found is None
+        found = self.eye(n_bits, jitter=False) if whole else found
         if found.width_ui <= 0:
             return None
+        right = found.left_ui + found.width_ui if whole else found.right_ui
         # the clock's wander moves both edges inward by half its peak to peak
         half_wander = 0.5 * lane.wander_clock_ps / lane.ui_ps
-        left, right = found.left_ui + half_wander, found.left_ui + found.width_ui - half_wander
+        left, right = found.left_ui + half_wander, right - half_wander
         if right <= left:
             return None
         return left, right, np.hypot(lane.jitter_clock_ps, lane.jitter_data_ps) / lane.ui_ps
@@ -572,11 +676,11 @@ class LaneModel:
         tails = np.logaddexp(log_ndtr(-(phases - left) / sigma), log_ndtr(-(right - phases) / sigma))
         return np.minimum(tails / np.log(10), 0.0)
 
-    def _bathtub_edges(self, ber, n_bits):
+    def _bathtub_edges(self, ber, n_bits, eye=None):
         ber = _number("ber", ber)
         if not 0 < ber < 0.5:
             raise ValueError("ber must lie between 0 and 0.5")
-        found = self._dirac_edges(n_bits)
+        found = self._dirac_edges(n_bits, eye)
         if found is None:
             return None
         left, right, sigma = found
@@ -595,25 +699,24 @@ class LaneModel:
     def code_margin_ui(self, code, ber=1e-12, n_bits=1270):
         """Timing margin (UI) at a bit error rate around one code's sampling instants.
 
-        It is twice the distance from the worse of the even and odd mean sampling
-        instants to the nearer edge of the bathtub at that rate, so a centred code
-        gets the bathtub's whole opening and a code off centre or a duty error
-        costs twice its offset. Negative when an instant lies outside the opening.
-        The jitter assumed is that of bathtub().
+        Each slicer is judged in the bathtub of the bits it takes alone (parity_eyes),
+        so an even/odd width difference from the TX and a duty error of the RX clock
+        both count. The margin is twice the distance from the worse slicer's mean
+        sampling instant to the nearer edge of its bathtub at that rate, so a centred
+        code gets the bathtub's whole opening and a code off centre costs twice its
+        offset. Negative when an instant lies outside the opening, 0 when either
+        bathtub has none. The jitter assumed is that of bathtub().
         """
-        lane = self.parameters
         code = _integer("code", code, 0, CODES - 1)
-        found = self._bathtub_edges(ber, n_bits)
-        if found is None:
+        openings = [self._bathtub_edges(ber, n_bits, found) for found in self.parity_eyes(n_bits)]
+        if any(opening is None for opening in openings):
             return 0.0
-        start, stop = found
+        centres = [0.5 * (start + stop) for start, stop in openings]
         worst = np.inf
-        for delay in (lane.delay_ps[code], lane.delay_outb_ps[code]):
-            # phase of the sample against the nearest eye, as the eye counts phases
-            centre = 0.5 * (start + stop)
-            phase = (lane.clock_offset_ps + delay + lane.skew_ps - self.latency_ps()) / lane.ui_ps
-            phase = centre + np.mod(phase - centre + 0.5, 1.0) - 0.5
-            worst = min(worst, phase - start, stop - phase)
+        for parity, phase in enumerate(self._slicer_phases(code)):
+            shift, taken = self._placed(phase, parity, centres)
+            start, stop = openings[taken]
+            worst = min(worst, phase - shift - start, stop - phase + shift)
         return float(2 * worst)
 
     def bathtub(self, ber=1e-12, n_bits=1270):
@@ -651,7 +754,7 @@ def receive_lanes(models, codes, n_bits, start_bit, streams):
         lane = model.parameters
         if (lane.ui_ps, lane.dt_ps, lane.v_zero) != (first.ui_ps, first.dt_ps, first.v_zero) or not all(
                 np.array_equal(getattr(lane, name), getattr(first, name))
-                for name in ("pulse_victim", "pulse_left", "pulse_right")):
+                for name in _PULSES):
             raise ValueError("the lanes do not share their pulses")
     for victim, left, right in streams:
         if not callable(victim) or not all(s is None or callable(s) for s in (left, right)):
@@ -673,7 +776,7 @@ def receive_lanes(models, codes, n_bits, start_bit, streams):
         return values
 
     model = models[0]
-    v = (sent(0, "victim") * model._pulse(first.pulse_victim, tau_victim)).sum(axis=2)
+    v = (sent(0, "victim") * model._victim_pulse(bit, tau_victim)).sum(axis=2)
     points = model._grid_points(tau)
     v += (sent(1, "left") * model._interpolate(first.pulse_left, points)).sum(axis=2)
     v += (sent(2, "right") * model._interpolate(first.pulse_right, points)).sum(axis=2)

@@ -1,3 +1,4 @@
+import difflib
 import logging
 from pathlib import Path
 
@@ -7,6 +8,7 @@ from pyibisami.ibis.file import IBISModel
 from pyibisami.ibis.parser import number, parse_ibis_file
 
 from pitar import ibis
+from pitar.spicerun import Setting
 
 ROOT = Path(__file__).resolve().parents[1]
 FILE = ROOT / "ibis/pitar.ibs"
@@ -212,3 +214,195 @@ def test_reader_refuses_a_malformed_file(case, message):
 def test_reader_refuses_a_missing_file(tmp_path):
     with pytest.raises(ibis.IbisFormatError, match="missing IBIS file"):
         ibis.read_ibis(tmp_path / "absent.ibs")
+
+
+# near-end figures into the loads unlike the fixtures
+
+EDGES_S = np.array([1e-9, 3e-9])
+STOP_S = 5e-9
+FINE_T = np.arange(0, 5001) * 1e-12
+DELAY_S = 200e-12
+
+
+def pad_wave(levels, ramps_ps, edges=EDGES_S):
+    """A pad that ramps linearly from each level to the next, DELAY_S after each edge."""
+    times, values = [0.0], [levels[0]]
+    for index, (start, ramp) in enumerate(zip(edges, ramps_ps)):
+        times += [start + DELAY_S, start + DELAY_S + ramp * 1e-12]
+        values += [levels[index], levels[index + 1]]
+    return np.interp(FINE_T, times, values)
+
+
+def test_edge_times_are_known_and_keyed_by_direction():
+    transistor = pad_wave([0.0, 1.2, 0.0], [100, 100])
+    behavioural = pad_wave([0.0, 1.2, 0.0], [125, 110])
+    figures = ibis.near_end_figures(FINE_T, transistor, behavioural, EDGES_S, STOP_S)
+    assert figures["rising"]["ps"] == pytest.approx(60, rel=1e-3)
+    assert figures["rising"]["ibis_ps"] == pytest.approx(75, rel=1e-3)
+    assert figures["rising"]["edge_error_pct"] == pytest.approx(25, rel=1e-3)
+    assert figures["falling"]["edge_error_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["rising"]["step_mv"] == pytest.approx(1200, rel=1e-6)
+
+
+def test_edges_in_the_other_order_keep_their_figures():
+    transistor = pad_wave([1.2, 0.0, 1.2], [100, 100])
+    behavioural = pad_wave([1.2, 0.0, 1.2], [110, 125])
+    figures = ibis.near_end_figures(FINE_T, transistor, behavioural, EDGES_S, STOP_S)
+    assert figures["falling"]["edge_error_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["rising"]["edge_error_pct"] == pytest.approx(25, rel=1e-3)
+
+
+def test_wave_error_is_the_rms_difference_over_the_step():
+    transistor = pad_wave([0.2, 1.0, 0.2], [100, 100])
+    behavioural = transistor.copy()
+    # 8 mV for a quarter of the rising edge's 1 ns window, after the edge: 0.5% rms of 0.8 V
+    bump = (FINE_T >= 1.5e-9) & (FINE_T < 1.75e-9)
+    behavioural[bump] += 8e-3
+    figures = ibis.near_end_figures(FINE_T, transistor, behavioural, EDGES_S, STOP_S)
+    assert figures["rising"]["wave_error_pct"] == pytest.approx(0.5, rel=0.01)
+    assert figures["falling"]["wave_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["rising"]["edge_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_an_echo_leaves_the_incident_step_to_be_timed():
+    # incident step to 85% in 50 ps, the echo's step to 100% 260 ps later
+    echo = 260e-12
+    times, values = [0.0], [0.0]
+    for start, (low, high) in zip(EDGES_S, ((0.0, 1.0), (1.0, 0.0))):
+        incident = low + 0.85 * (high - low)
+        at = start + DELAY_S
+        times += [at, at + 50e-12, at + 25e-12 + echo, at + 75e-12 + echo]
+        values += [low, incident, incident, high]
+    pad = np.interp(FINE_T, times, values)
+    full = ibis.near_end_figures(FINE_T, pad, pad, EDGES_S, STOP_S)
+    incident = ibis.near_end_figures(FINE_T, pad, pad, EDGES_S, STOP_S, echo=echo)
+    assert full["rising"]["ps"] == pytest.approx(50 * (0.8 - 0.2) / 0.85, rel=1e-3)
+    assert incident["rising"]["ps"] == pytest.approx(30, rel=1e-3)
+    assert incident["falling"]["ps"] == pytest.approx(30, rel=1e-3)
+
+
+def load_figures(wave, edge):
+    return {"rising": {"step_mv": 600, "wave_error_pct": wave[0], "ps": 40, "ibis_ps": 44, "edge_error_pct": edge[0]},
+            "falling": {"step_mv": 620, "wave_error_pct": wave[1], "ps": 50, "ibis_ps": 45, "edge_error_pct": edge[1]}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_figures_over_loads_and_edges_in_both_orders(order):
+    loads = [("terminated_line", load_figures((0.9, 0.4)[::order], (19, 12)[::order])),
+             ("series_capacitor", load_figures((0.1, 2.1)[::order], (0.8, 23)[::order]))][::order]
+    figures = ibis.unlike_figures(dict(loads))
+    assert figures["terminated_line_wave_error_pct"] == 0.9
+    assert figures["terminated_line_edge_error_pct"] == 19
+    assert figures["series_capacitor_wave_error_pct"] == 2.1
+    assert figures["series_capacitor_edge_error_pct"] == 23
+    assert figures["unlike_wave_error_pct"] == 2.1
+    assert figures["unlike_edge_error_pct"] == 23
+    assert figures["terminated_line_step_mv"] == 600
+
+
+def test_near_end_figures_refuse_garbled_waveforms():
+    good = pad_wave([0.0, 1.2, 0.0], [100, 100])
+    with pytest.raises(ibis.IbisError, match="not finite"):
+        ibis.near_end_figures(FINE_T, good, np.where(FINE_T > 2e-9, np.nan, good), EDGES_S, STOP_S)
+    with pytest.raises(ibis.IbisError, match="differ in shape"):
+        ibis.near_end_figures(FINE_T, good, good[:-1], EDGES_S, STOP_S)
+    with pytest.raises(ibis.IbisError, match="runs backwards"):
+        ibis.near_end_figures(FINE_T[::-1], good, good, EDGES_S, STOP_S)
+    with pytest.raises(ibis.IbisError, match="not in order"):
+        ibis.near_end_figures(FINE_T, good, good, EDGES_S[::-1], STOP_S)
+    with pytest.raises(ibis.IbisError, match="not in order"):
+        ibis.near_end_figures(FINE_T, good, good, EDGES_S, 6e-9)
+    with pytest.raises(ibis.IbisError, match="moves by 0 mV"):
+        ibis.near_end_figures(FINE_T, np.full_like(FINE_T, 0.6), good, EDGES_S, STOP_S)
+    with pytest.raises(ibis.IbisError, match="does not follow"):
+        ibis.near_end_figures(FINE_T, good, 1.2 - good, EDGES_S, STOP_S)
+    with pytest.raises(ibis.IbisError, match="two rising edges"):
+        ibis.near_end_figures(FINE_T, pad_wave([0.0, 0.6, 1.2], [100, 100]), pad_wave([0.0, 0.6, 1.2], [100, 100]),
+                              EDGES_S, STOP_S)
+    with pytest.raises(ibis.IbisError, match="no incident level"):
+        ibis.near_end_figures(FINE_T, good, good, EDGES_S, STOP_S, echo=100e-12)
+
+
+def test_unlike_figures_refuse_a_missing_edge_or_load():
+    with pytest.raises(ibis.IbisError, match="no load"):
+        ibis.unlike_figures({})
+    with pytest.raises(ibis.IbisError, match="one rising and one falling"):
+        ibis.unlike_figures({"series_capacitor": {"rising": load_figures((1, 1), (1, 1))["rising"]}})
+
+
+def test_unlike_deck_holds_both_loads_and_drivers(own):
+    setting = Setting(run_dir=Path("unused"))
+    deck = ibis.unlike_deck(setting, own.models[ibis.TX_MODEL], "typ")
+    assert "z0=35 td=130p" in deck
+    assert "r_termination_tr_terminated_line far_tr_terminated_line half 50" in deck
+    assert "c_load_ib_series_capacitor load_ib_series_capacitor 0 1e-12" in deck
+    assert deck.count("vdd 0 tx_driver") == 2
+    assert deck.count("c_comp_") == 2
+
+
+# the planted wrong file of the fault check
+
+WRONG_FILE_PATCH = ROOT / "tests/faults/ibis_wrong_file.patch"
+WRONG_FILE_HEADER = """\
+Deliberate test bug, planted only in a copy of the project for the fault check.
+The driver's C_comp is three times its value and its pull-up and pull-down tables
+are 0.6 times theirs, in every column. The weights that the behavioural driver
+solves from the 50 ohm fixtures undo the tables' scale in any load, but not
+C_comp's, so into 1 pF behind 50 ohm the rows ibis_unlike_capacitor_wave and
+ibis_unlike_capacitor_edge fail. ibis_table fails as well.
+Written by wrong_file_patch() in tests/test_ibis.py from ibis/pitar.ibs.
+
+"""
+
+
+def wrong_file(text, c_comp_scale=3.0, drive_scale=0.6):
+    """The file with the driver's C_comp and its pull-up and pull-down currents scaled, written as make ibis writes."""
+    lines, model, table = [], None, None
+    for line in text.splitlines():
+        content = line.split("|", 1)[0].strip()
+        if content.startswith("["):
+            keyword = content[1:content.index("]")]
+            table = keyword in ("Pulldown", "Pullup")
+            if keyword == "Model":
+                model = content.split()[-1]
+        elif model == ibis.TX_MODEL and content.startswith("C_comp"):
+            values = [ibis.parse_number(field) * c_comp_scale for field in content.split()[1:]]
+            line = "C_comp      " + "".join(f" {ibis.ibis_number(value):>11}" for value in values)
+        elif model == ibis.TX_MODEL and table and content:
+            voltage, *currents = content.split()
+            line = f"{voltage:>9}" + "".join(f" {ibis.ibis_number(ibis.parse_number(value) * drive_scale):>11}"
+                                             for value in currents)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def wrong_file_patch():
+    text = FILE.read_text()
+    diff = difflib.unified_diff(text.splitlines(keepends=True), wrong_file(text).splitlines(keepends=True),
+                                "a/ibis/pitar.ibs", "b/ibis/pitar.ibs")
+    return WRONG_FILE_HEADER + "".join(diff)
+
+
+def test_wrong_file_patch_is_written_from_the_committed_file():
+    # After make ibis writes the file anew: python3 tests/test_ibis.py writes the patch anew.
+    assert WRONG_FILE_PATCH.read_text() == wrong_file_patch()
+
+
+def test_wrong_file_scales_only_what_it_says(own, tmp_path):
+    path = tmp_path / "wrong.ibs"
+    path.write_text(wrong_file(FILE.read_text()))
+    wrong = ibis.read_ibis(path)
+    driver, right = wrong.models[ibis.TX_MODEL], own.models[ibis.TX_MODEL]
+    assert driver.c_comp == pytest.approx(3 * right.c_comp, rel=1e-3)
+    for name in ("pullup", "pulldown"):
+        assert driver.tables[name][0] == pytest.approx(right.tables[name][0], abs=1e-12)
+        scale = np.max(np.abs(right.tables[name][1]))
+        assert np.max(np.abs(driver.tables[name][1] - 0.6 * right.tables[name][1])) < 1e-3 * scale
+    for name in ("gnd_clamp", "power_clamp"):
+        assert np.array_equal(driver.tables[name][1], right.tables[name][1])
+    assert np.array_equal(wrong.models[ibis.RX_MODEL].c_comp, own.models[ibis.RX_MODEL].c_comp)
+    assert [wave.v.tolist() for wave in driver.waveforms] == [wave.v.tolist() for wave in right.waveforms]
+
+
+if __name__ == "__main__":
+    WRONG_FILE_PATCH.write_text(wrong_file_patch())

@@ -32,7 +32,7 @@ end
 """
 
 
-FAKE_SUPPLY = """fake supply deck, the pad's path 0.02 ps/mV a code above the line's 0.5
+FAKE_SUPPLY = """fake supply deck, the pad's path 0.02 ps/mV a code above the line's 0.5, outb apart by SKEW
 .include ../cells/load.spice
 v1 a 0 {vdd}
 x1 a 0 load
@@ -41,11 +41,13 @@ op
 foreach code 0 64 127
   let path_ps_per_mv_$code = 0.5 + 0.02*$code
   let supply_ps_per_mv_$code = 0.01*$code
-  print path_ps_per_mv_$code supply_ps_per_mv_$code
+  let path_outb_ps_per_mv_$code = 0.5 + 0.02*$code + SKEW
+  let supply_outb_ps_per_mv_$code = 0.01*$code - SKEW
+  print path_ps_per_mv_$code supply_ps_per_mv_$code path_outb_ps_per_mv_$code supply_outb_ps_per_mv_$code
 end
 .endc
 .end
-"""
+""".replace("SKEW", "0.3")
 
 
 def fake_supply_deck(folder, text=FAKE_SUPPLY):
@@ -107,6 +109,13 @@ def test_calibration_finds_pulse_and_clock(calibrated):
     assert above[-1] - above[0] == pytest.approx(lane.UI_PS, abs=30)
     assert 0 <= calibration.clock_offset_ps < 2 * lane.UI_PS
 
+    # the odd victim bit is about a UI wide too, from its place on the even bits' grid
+    above = np.flatnonzero(calibration.pulse_victim_odd > 0.6) * lane.PULSE_DT_PS
+    assert above[-1] - above[0] == pytest.approx(lane.UI_PS, abs=40)
+    assert abs(calibration.odd_launch_shift_ps) < 30
+    # the stand-in spine runs at 50% duty
+    assert calibration.clock_offset_odd_ps == pytest.approx(calibration.clock_offset_ps, abs=5)
+
 
 def test_correct_lane_has_no_errors(calibrated, tmp_path):
     setting, calibration = calibrated
@@ -143,14 +152,43 @@ def test_delay_table_takes_corner_vdd_and_relative_includes(tmp_path):
     assert np.array_equal(delay_out, delay_outb)
 
 
-def test_supply_sensitivity_runs_the_trained_code_alone(tmp_path):
+def test_supply_sensitivity_runs_the_given_codes_alone(tmp_path):
     setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
     design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path))
-    path, line = lane.supply_sensitivity(setting, design, tmp_path / "run", 43)
-    assert path == pytest.approx(0.5 + 0.02 * 43)
-    assert line == pytest.approx(0.43)
+    figures = lane.supply_sensitivity(setting, design, tmp_path / "run", [127, 43, 127])
+    assert list(figures) == [127, 43]
+    assert figures[43]["path_out"] == pytest.approx(0.5 + 0.02 * 43)
+    assert figures[43]["path_outb"] == pytest.approx(0.8 + 0.02 * 43)
+    assert figures[43]["line_out"] == pytest.approx(0.43)
+    assert figures[43]["line_outb"] == pytest.approx(0.13)
+    assert figures[127]["path_out"] == pytest.approx(0.5 + 0.02 * 127)
     deck = (tmp_path / "run/supply.sp").read_text()
-    assert "foreach code 43\n" in deck and "0 64 127" not in deck
+    assert "foreach code 127 43\n" in deck and "0 64 127" not in deck
+
+
+@pytest.mark.parametrize("skew", [0.3, -0.3])
+def test_supply_sensitivity_takes_the_worse_edge(tmp_path, skew):
+    text = FAKE_SUPPLY.replace("+ 0.3", f"+ {skew}").replace("- 0.3", f"- {skew}")
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path, text))
+    figures = lane.supply_sensitivity(setting, design, tmp_path / "run", [127])[127]
+    assert figures["path"] == pytest.approx(3.04 + max(skew, 0.0))
+    assert figures["line"] == pytest.approx(1.27 + max(-skew, 0.0))
+
+
+def test_supply_sensitivity_without_outb_raises(tmp_path):
+    text = FAKE_SUPPLY.replace(" path_outb_ps_per_mv_$code supply_outb_ps_per_mv_$code\n", "\n")
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path, text))
+    with pytest.raises(spicerun.SpiceError, match="path_outb_ps_per_mv_127"):
+        lane.supply_sensitivity(setting, design, tmp_path / "run", [127])
+
+
+def test_supply_sensitivity_needs_a_code(tmp_path):
+    setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
+    design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path))
+    with pytest.raises(lane.LaneError, match="no code"):
+        lane.supply_sensitivity(setting, design, tmp_path / "run", [])
 
 
 @pytest.mark.parametrize("lists", [0, 2])
@@ -159,14 +197,14 @@ def test_supply_sensitivity_needs_one_list_of_codes(tmp_path, lists):
     setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
     design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path, text))
     with pytest.raises(lane.LaneError, match="lists of codes"):
-        lane.supply_sensitivity(setting, design, tmp_path / "run", 43)
+        lane.supply_sensitivity(setting, design, tmp_path / "run", [43])
 
 
 def test_supply_sensitivity_code_outside_range_raises(tmp_path):
     setting = dataclasses.replace(behavioural_setting(tmp_path), netlist=None, vdd=1.2)
     design = dataclasses.replace(behavioural_design(), supply_deck=fake_supply_deck(tmp_path))
     with pytest.raises(lane.LaneError, match="outside"):
-        lane.supply_sensitivity(setting, design, tmp_path / "run", 128)
+        lane.supply_sensitivity(setting, design, tmp_path / "run", [127, 128])
 
 
 FAKE_SLICER = """fake slicer bench, a fixed offset

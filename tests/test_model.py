@@ -23,6 +23,9 @@ def trapezoid(amplitude=0.6, rise=DT, arrival=ARRIVAL, length=3000):
 
 
 def parameters(**changes):
+    # one pulse for even and odd bits unless a test gives the odd one
+    if "pulse_victim_odd" not in changes:
+        changes["pulse_victim_odd"] = changes.get("pulse_victim", trapezoid())
     values = dict(
         dt_ps=DT,
         pulse_victim=trapezoid(),
@@ -214,7 +217,8 @@ def test_from_measurements_reads_the_delay_table(tmp_path):
     table.write_text("# code out outb\n" + "".join(f"{code} {100 + 8 * code} {110 + 8 * code}\n"
                                                    for code in reversed(range(CODES))))
     lane = LaneParameters.from_measurements(
-        dt_ps=DT, pulse_victim=trapezoid(), pulse_left=np.zeros(3000), pulse_right=np.zeros(3000),
+        dt_ps=DT, pulse_victim=trapezoid(), pulse_victim_odd=trapezoid(), pulse_left=np.zeros(3000),
+        pulse_right=np.zeros(3000),
         v_zero=0.3, delay_table=table, clock_offset_ps=0.0, threshold_v=0.6, skew_ps=10.0)
     assert lane.delay_ps[5] == 140.0 and lane.delay_outb_ps[5] == 150.0 and lane.skew_ps == 10.0
 
@@ -444,3 +448,174 @@ def test_receive_lanes_is_receive_stream_of_each_lane():
         receive_lanes(models + [LaneModel(parameters())], [1, 2, 3, 4], 16, 0, lane_streams + lane_streams[:1])
     with pytest.raises(ValueError):
         receive_lanes(models, [1, 2], 16, 0, lane_streams)
+
+
+# even and odd bits
+
+def late_odd(late, rise=100.0, amplitude=0.6):
+    """Even and odd pulses of a TX whose odd bits start `late` ps after their place and end on time."""
+    tau = np.arange(3000) * DT
+
+    def step(start):
+        return np.clip((tau - start) / rise, 0, 1)
+
+    even = amplitude * (step(ARRIVAL) - step(ARRIVAL + UI + late))
+    odd = amplitude * (step(ARRIVAL + late) - step(ARRIVAL + UI))
+    return {"pulse_victim": even, "pulse_victim_odd": odd}
+
+
+def synthetic(**changes):
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent / "cases" / "synthetic_lane.py"
+    spec = importlib.util.spec_from_file_location("synthetic_lane", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.synthetic_parameters(**changes)
+
+
+def test_each_bit_takes_the_pulse_of_its_parity():
+    lane = parameters(**late_odd(40.0), pulse_left=trapezoid(amplitude=0.05, rise=60.0))
+    model = LaneModel(lane)
+    times = np.array([-700.0, 120.0, 1333.0, 2890.5, 40111.0])
+    expected = np.full(times.shape, lane.v_zero)
+    for bit in range(-20, 90):
+        pulse = lane.pulse_victim if bit % 2 == 0 else lane.pulse_victim_odd
+        expected += prbs7_at(bit) * np.interp(times - bit * UI, np.arange(3000) * DT, pulse, left=0, right=0)
+        expected += prbs7_at(bit + 42) * np.interp(times - bit * UI, np.arange(3000) * DT, lane.pulse_left,
+                                                   left=0, right=0)
+    assert np.allclose(model.slicer_input(times, jitter=False), expected, atol=1e-12)
+    t, v = model.waveform(20)
+    assert np.allclose(v[::37], model.slicer_input(t[::37], jitter=False), atol=1e-9)
+
+
+@pytest.mark.parametrize("late, even_width, odd_width", [(40.0, 1.0, 0.92), (-40.0, 0.92, 1.0)])
+def test_a_late_odd_bit_narrows_the_odd_eye(late, even_width, odd_width):
+    # both lobes centre 50 + late / 2 ps after arrival, so the even eye spans -late / 2 to
+    # UI + late / 2 from the slot start and the odd eye late / 2 to UI - late / 2
+    model = LaneModel(parameters(**late_odd(late)))
+    even, odd = model.parity_eyes()
+    assert model.latency_ps() == pytest.approx(ARRIVAL + 50.0 + late / 2, abs=0.5)
+    assert (even.width_ui, odd.width_ui) == pytest.approx((even_width, odd_width), abs=0.002)
+    assert (even.left_ui, odd.left_ui) == pytest.approx((-late / 2 / UI, late / 2 / UI), abs=0.002)
+    assert model.eye_width_ui() == pytest.approx(0.92, abs=0.002)
+
+
+def test_the_synthetic_lane_with_a_late_odd_bit():
+    even, odd = LaneModel(synthetic(odd_late_ps=30.0)).parity_eyes()
+    assert odd.width_ui < even.width_ui - 0.05
+    plain = synthetic()
+    assert np.array_equal(plain.pulse_victim, plain.pulse_victim_odd)
+    even, odd = LaneModel(plain).parity_eyes()
+    assert odd.width_ui == pytest.approx(even.width_ui, abs=1e-9)
+
+
+def test_equal_pulses_keep_the_single_pulse_model():
+    # one pulse for both parities: both parity eyes are the whole eye, and the margin is the
+    # whole eye's bathtub less twice the worse slicer's distance from its centre
+    model = LaneModel(synthetic())
+    whole = model.eye()
+    for found in model.parity_eyes():
+        assert (found.left_ui, found.right_ui) == pytest.approx((whole.left_ui, whole.right_ui), abs=1e-9)
+    start, stop = model._bathtub_edges(1e-12, 1270)
+    centre = 0.5 * (start + stop)
+    for code in (20, 37, 90):
+        worst = np.inf
+        for delay in (model.parameters.delay_ps[code], model.parameters.delay_outb_ps[code]):
+            phase = (model.parameters.clock_offset_ps + delay - model.latency_ps()) / UI
+            phase = centre + np.mod(phase - centre + 0.5, 1.0) - 0.5
+            worst = min(worst, phase - start, stop - phase)
+        assert model.code_margin_ui(code) == pytest.approx(2 * worst, abs=1e-9)
+
+
+def test_slicer_centres_and_margin_count_each_slicer_in_its_own_eye():
+    # code 65 samples 620 ps after launch, the middle of both eyes (slot start 370 ps); the odd
+    # slicer 20 ps later sits 0.04 UI late in the odd eye, 0.42 UI from its right edge
+    model = LaneModel(parameters(**late_odd(40.0), clock_offset_odd_ps=20.0))
+    centres = model.slicer_centres_ui(65)
+    assert (centres["even"], centres["odd"]) == pytest.approx((0.0, 0.04), abs=0.002)
+    assert model.code_margin_ui(65) == pytest.approx(0.84, abs=0.003)
+
+    # a UI more of clock path puts out on the odd bits and outb on the even ones
+    model = LaneModel(parameters(**late_odd(40.0), clock_offset_ps=UI, clock_offset_odd_ps=UI + 20.0))
+    centres = model.slicer_centres_ui(65)
+    assert (centres["even"], centres["odd"]) == pytest.approx((0.0, 0.04), abs=0.002)
+    assert model.code_margin_ui(65) == pytest.approx(0.92, abs=0.003)
+
+
+def test_odd_clock_offset_moves_the_odd_samples_alone():
+    base = LaneModel(parameters())
+    moved = LaneModel(parameters(clock_offset_odd_ps=-30.0))
+    step = moved.sample_times(40, 8, 3, jitter=False) - base.sample_times(40, 8, 3, jitter=False)
+    assert np.allclose(step, np.where(np.arange(3, 11) % 2 == 1, -30.0, 0.0))
+    assert moved.parameters.clock_offset_odd_ps == -30.0 and base.parameters.clock_offset_odd_ps == 0.0
+
+
+def test_closed_parity_eye_has_no_centre():
+    model = LaneModel(parameters(**late_odd(40.0), threshold_v=0.95))
+    with pytest.raises(ValueError):
+        model.slicer_centres_ui(65)
+    assert model.code_margin_ui(65) == 0.0
+
+
+def test_split_supplies_scale_the_odd_pulse():
+    lane = parameters(**late_odd(40.0))
+    scaled = at_supplies(lane, 1.26, 1.2, 1.2)
+    assert np.allclose(scaled.pulse_victim_odd, lane.pulse_victim_odd * 1.05)
+
+
+def test_save_and_load_keep_the_odd_pulse(tmp_path):
+    lane = parameters(**late_odd(40.0), clock_offset_odd_ps=12.5)
+    lane.save(tmp_path / "lane.npz")
+    loaded = LaneParameters.load(tmp_path / "lane.npz")
+    assert np.array_equal(loaded.pulse_victim_odd, lane.pulse_victim_odd)
+    assert loaded.clock_offset_odd_ps == 12.5
+
+    # a file from the single-pulse model is refused by name
+    with np.load(tmp_path / "lane.npz") as data:
+        old = {name: data[name] for name in data.files if name not in ("pulse_victim_odd", "clock_offset_odd_ps")}
+    with open(tmp_path / "old.npz", "wb") as stream:
+        np.savez(stream, **old)
+    with pytest.raises(ValueError, match="one victim pulse"):
+        LaneParameters.load(tmp_path / "old.npz")
+
+
+def test_missing_odd_pulse_raises():
+    values = dict(dt_ps=DT, pulse_victim=trapezoid(), pulse_left=np.zeros(3000), pulse_right=np.zeros(3000),
+                  v_zero=0.3, delay_ps=np.zeros(CODES), delay_outb_ps=np.zeros(CODES), clock_offset_ps=0.0,
+                  threshold_v=0.6)
+    with pytest.raises(TypeError, match="pulse_victim_odd"):
+        LaneParameters(**values)
+
+
+@pytest.mark.parametrize("changes", [
+    {"pulse_victim_odd": trapezoid(length=2999)},
+    {"pulse_victim_odd": trapezoid(length=3001)},
+    {"pulse_victim_odd": np.full(3000, np.nan)},
+    {"pulse_victim_odd": None},
+    {"clock_offset_odd_ps": 251.0},
+    {"clock_offset_odd_ps": -251.0},
+])
+def test_bad_odd_parameters_raise(changes):
+    with pytest.raises(ValueError):
+        parameters(**changes)
+
+
+def test_odd_pulse_without_a_lobe_raises():
+    with pytest.raises(ValueError, match="odd"):
+        LaneModel(parameters(pulse_victim_odd=-trapezoid())).latency_ps()
+
+
+def test_receive_lanes_with_late_odd_bits():
+    sent = np.random.default_rng(6).integers(0, 2, (2, 700)).astype(np.uint8)
+    streams = [(lambda bit, row=row: np.where(bit >= 0, sent[row][np.clip(bit, 0, 699)], 0), None, None)
+               for row in range(2)]
+    base = parameters(**late_odd(60.0), jitter_clock_ps=15.0, jitter_data_ps=15.0, clock_offset_odd_ps=-25.0)
+    models = [LaneModel(replace(base, skew_ps=-120.0, seed=3)), LaneModel(replace(base, seed=4))]
+    together = receive_lanes(models, [40, 90], 200, 250, streams)
+    for row, (model, code) in enumerate(zip(models, [40, 90])):
+        assert np.array_equal(together[row], model.receive_stream(code, 200, 250, *streams[row]))
+    other = LaneModel(replace(base, pulse_victim_odd=base.pulse_victim))
+    with pytest.raises(ValueError):
+        receive_lanes([models[0], other], [40, 40], 16, 0, streams)

@@ -28,24 +28,28 @@ def step_response(tau):
     return SWING_V * ((1.0 - TAIL_SHARE) * fast + TAIL_SHARE * slow)
 
 
-def synthetic_parameters(**changes):
+def synthetic_parameters(odd_late_ps=0.0, **changes):
     """LaneParameters of a made-up lane; running this file writes them as an .npz.
 
     The victim's pulse is a UI-wide bit through a Gaussian edge of 90 ps sigma
     with a 12% slow tail that stands in for the channel's loss. The neighbours'
     pulses are far-end crosstalk shaped as the edge's derivative (25 and 18 mV at
-    most), and the delay line is linear at 12.6 ps a code.
+    most), and the delay line is linear at 12.6 ps a code. odd_late_ps starts
+    every odd bit that much late, as a duty error of the TX's last 2:1 mux would,
+    so odd bits are that much narrower and even bits that much wider.
     """
     tau = np.arange(int(LENGTH_PS / DT_PS)) * DT_PS
-    victim = step_response(tau) - step_response(tau - UI_PS)
+    victim = step_response(tau) - step_response(tau - UI_PS - odd_late_ps)
+    victim_odd = step_response(tau - odd_late_ps) - step_response(tau - UI_PS)
 
     # far-end crosstalk follows the aggressor's edges
-    slope = np.gradient(victim, DT_PS)
+    slope = np.gradient(step_response(tau) - step_response(tau - UI_PS), DT_PS)
     crosstalk = slope / np.abs(slope).max()
 
     values = dict(
         dt_ps=DT_PS,
         pulse_victim=victim,
+        pulse_victim_odd=victim_odd,
         pulse_left=0.025 * crosstalk,
         pulse_right=0.018 * crosstalk,
         v_zero=0.03,
