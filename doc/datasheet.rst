@@ -24,9 +24,9 @@ Operating conditions
    * - Channel
      - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
    * - vdd_clk ripple below the word rate, peak to peak about its mean since the last retrain
-     - at most 4.4 mV at ss, 6.7 mV at tt and 10.4 mV at ff for a lane at any code; 8.0, 6.3 and 15.9 mV at the lane bench's trained codes at tt, ss and ff (Clock path on its supply, below)
+     - at most 4.3 mV at ss, 6.5 mV at tt and 10.0 mV at ff for a lane at any code; 10.2, 6.1 and 15.9 mV at the lane bench's trained codes 43, 58 and 40 at tt, ss and ff (Clock path on its supply, below)
    * - vdd_clk drift since the last retrain, a move of its mean either way
-     - at most 25.8 mV at ss, 43.1 mV at tt and 69.8 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 23 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
+     - at most 24.9 mV at ss, 39.1 mV at tt and 63.1 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 22 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
 
 Lane ports
 ----------
@@ -404,7 +404,7 @@ The clock path (clk_rx, the spine and the delay line) runs on vdd_clk, and its d
      - 6.3 (code 59)
      - 15.9 (code 40)
 
-A lane can train to any code, so the board and the package must hold vdd_clk within 4.4 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. At tt and ss the clock path's 3.36 and 4.27 ps/mV at the trained codes are above the 2.7 ps/mV of the timing budget's design target, which the row ``clock_supply_sensitivity`` holds; that row stands on the pending list.
+The lane bench now times both out's and outb's rising edges, which launch the even and the odd slicer, at code 127 and at its trained code (run record, run 85, delay line extracted). From the clock pad at code 127 the path moves by 4.05 and 4.13 ps/mV on out and outb at tt, 6.12 and 6.33 at ss and 2.60 and 2.70 at ff, and at the trained codes 43, 58 and 40 by 2.65, 4.41 and 1.70 ps/mV on the worse edge, which allow 6.5, 4.3 and 10.0 mV and 10.2, 6.1 and 15.9 mV of ripple. A lane can train to any code, so the board and the package must hold vdd_clk within 4.3 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. The row ``clock_supply_sensitivity`` holds the worse edge at code 127 to the 2.7 ps/mV of the timing budget's design target and misses at every corner, at ff by less than 0.1%, so it stands on the pending list.
 
 The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 28.5, 35.5 and 19.6 ps peak to peak at tt, ss and ff (run record, run 76). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.629 UI at ss, worst of 18 lanes, run 76) counts it.
 
@@ -462,18 +462,18 @@ A lane keeps its code while it carries data, and it retrains only from idle, so 
      - tt
      - ss
      - ff
-   * - Timing margin at 1e-12, worst of 18 lanes (UI, model, run record, run 79)
-     - 0.697
-     - 0.629
-     - 0.726
-   * - Clock path at code 127 (ps/mV, extracted, run record, run 60)
-     - 4.04
-     - 6.10
-     - 2.60
+   * - Timing margin at 1e-12, worst of 18 lanes (UI, model, run record, run 85)
+     - 0.646
+     - 0.630
+     - 0.682
+   * - Clock path from the pad at code 127, worse of out and outb (ps/mV, delay line extracted, run record, run 85)
+     - 4.13
+     - 6.33
+     - 2.70
    * - Drift a lane at code 127 takes (mV)
-     - 43.1
-     - 25.8
-     - 69.8
+     - 39.1
+     - 24.9
+     - 63.1
 
 ``make lane-drift`` trains the transistor lane at its corner as the lane bench does, then runs the same PRBS at the trained code with the RX die's clock path (clk_rx, the spine and the delay line) on a supply moved after training, and once with the whole lane 60 C warmer than its training at tt. Each slicer's mean sampling instant less the centre of its eye, and the bits wrong of 136:
 
@@ -526,7 +526,7 @@ A lane keeps its code while it carries data, and it retrains only from idle, so 
      - +0.256
      - 0
 
-Figures from the schematic with the delay line extracted (run record, run 81). At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and 2.0 ps a kelvin of warming at tt. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 23 mV of sag at ss, below the 25.8 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
+Figures from the schematic with the delay line extracted (run record, run 81). At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and 2.0 ps a kelvin of warming at tt. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 22 mV of sag at ss, below the 24.9 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
 
 Delay line layout
 -----------------

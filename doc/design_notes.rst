@@ -434,6 +434,9 @@ Slicer offset in the model
 Sampling instant against the eye centre
    The model and the transistors were compared on eye width alone, which says nothing of where the trained code samples inside the eye (finding M11). The lane bench now saves clkb beside clk and prints each slicer's mean sampling instant less the centre of the eye of the bits that it takes, in UI, positive when late (even_centre_ui and odd_centre_ui). The sampling instant is the rising mid-swing crossing of the slicer's own clock at the slicer (clk for the even slicer, clkb for the odd one), which is how the model defines it. The eye is that of the slicer's bits alone at ref, and its centre is the middle of the open region. The larger magnitude, sample_centre_ui, is held to 0.07 UI at every corner by the own row ``sampling_centre``: the 25 ps step that the timing budget's centring term allows on each side and half of its 20 ps even/odd duty error, 35 ps in all (PITAR architecture, Budgets). Run 70 gives -0.011, -0.019 and -0.015 UI for the even slicer and -0.025, +0.050 and +0.021 UI for the odd one at tt, ss and ff, so at ss the odd slicer samples 0.069 UI (35 ps) later in its eye than the even one.
 
+Even and odd bits in the model
+   The model took one victim pulse, launched on an even bit, and sampled odd bits as if the line's input fell exactly a UI after it rose (design review, finding P4). Two effects were missing: the TX's last 2:1 mux gives even and odd bits different widths, and the spine's high time is longer than a UI (by 12.5, 21.9 and 7.7 ps at tt, ss and ff), while the delay table times outb from the line input's falling edge. The calibration now sends a second isolated victim bit on an odd bit, 5.5 ns after the even one, in a run of 31 ns. Both pulses are taken from their places on the even bits' grid, so the odd bit's launch shift (1.9 to 3.1 ps) stays in its pulse. The model superposes each bit's own parity pulse, its odd clock offset adds the spine's duty error, each slicer's margin is judged in the bathtub of the bits that its samples land on, and the width compared with the transistors is the model's own at ref, with no slicer offset on either side. An old one-pulse parameter file is refused. The eye-width error fell from 7.1, 12.2 and 4.0% to 2.6, 9.0 and 0.4% at tt, ss and ff, and outb's offset from out agrees with the transistors (0.040 against 0.033 UI at ss) (run record, run 84). The slicers' centres do not agree yet, up to 0.033 UI apart at ss, where the old model happened to sit within 0.007: in PRBS data the TX's falls after odd bits come about 0.09 UI late, while isolated pulses put the falls after even bits early, because the TX's rising and falling edges differ in shape, which one-bit pulses cannot carry. A least-squares fit of the ss waveform, run outside the project, left 37.5 mV rms with one pulse, 29.9 with the parity pulses and 20.3 with rising and falling edge responses for each parity, so edge responses per parity are the next step (pending list, model_centres).
+
 Trained codes moved by equal runs
    In run 70 the lanes trained to codes 42, 31 and 40 at tt, ss and ff, against 43, 59 and 94 in run 68. At ss the scan found three passing runs of 23 codes (20 to 42, 48 to 70 and 76 to 98), and at ff two of 47 (17 to 63 and 71 to 117). The scan keeps the first of equal runs, while in run 68 the middle run at ss and the second at ff had been one or two codes longer. The plan's tie rule (nearest code 63.5, then the lower; design review, finding M8) was not built then; it came with the hardened logic blocks (Logic, The edge eye kept on a linear delay line). At the lower code the clock path at ss moves by 3.48 ps/mV of vdd_clk, against 4.27 at code 59, which is still above the 2.7 ps/mV that the row ``clock_supply_sensitivity`` allows. With the same codes in run 73 the quick retrain fell back to a full scan on 2 of 18 lanes at ss and 1 at ff, where run 68 had none; those lanes were not traced.
 

@@ -366,3 +366,49 @@ The drawn delay line was reviewed by reading its layout script, the finger merge
      - Traced to the clock neighbours' crosstalk, passed on with a gain of about 2.5 by clk_rx's first two stages; the model carries 45 ps peak to peak of clock wander as deterministic jitter.
      - The lane bench's wander figures at every corner and its own row ``clock_wander``; the traced runs, run record, run 63.
      - yes
+
+Review of the lane after the IBIS view
+--------------------------------------
+
+The landed lane was reviewed by reading the IBIS bench, the model's margins, the slicer decision bench and the clock path's supply figures, with one run of the IBIS bench on a deliberately wrong file and whole-lane runs with the RX clock path's supply moved after training. It reported P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 24 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Closed
+   * - P1
+     - Drift of vdd_clk after training is bounded only by the ripple limit, which starts at DC, and a lane retrains only from idle; the timing budget leaves out the sampling clock's 45 ps of wander.
+     - high
+     - ``make lane-drift`` measures the transistor lane with its clock path's supply moved after training and 60 C warmer; the datasheet gives drift since the last retrain apart from ripple, with the drift a lane at code 127 takes at each corner, and the timing budget's table carries the wander. Retraining lanes in data (the walking spare) is later work.
+     - ``make lane-drift`` (run record, run 81); datasheet, Drift since the last retrain and Timing budget.
+     - measured and published; the remedy is not built
+   * - P2
+     - The IBIS rows cannot fail in their channel: a file with C_comp three times too large and the tables at 0.6 passes with 5.2% rise and fall errors.
+     - medium
+     - Own rows into a 35 ohm line terminated in 50 ohm to VDD/2 and into 1 pF behind 50 ohm, on the pad's rms difference and 20-80% times, and the wrong file as a planted fault.
+     - Own rows ``ibis_unlike_capacitor_wave``, ``ibis_unlike_capacitor_edge``, ``ibis_unlike_line_wave`` and ``ibis_unlike_line_edge``; faults ``ibis_wrong_file_wave`` and ``ibis_wrong_file_edge`` (run record, run 80).
+     - yes; the line's rows catch only gross errors, and a table scaled as a whole is caught by ``ibis_table`` alone
+   * - P3
+     - The clock path's supply row is judged at whatever code the scan picks, on out's rising edges alone, while the odd slicer fires on outb.
+     - medium
+     - The row holds code 127 on the worse of out's and outb's rising edges at every corner, and the trained code's figure is printed beside it.
+     - Own row ``clock_supply_sensitivity`` at tt, ss and ff (run record, run 83 and the last CI run).
+     - the row is held; it misses at every corner and stands on the pending list
+   * - P4
+     - The model takes one victim pulse, launched on an even bit, so it misses the even/odd width difference, and the README set a width with the slicer offset beside an error without it.
+     - medium
+     - Even and odd victim pulses, the spine's duty error in the odd clock offset, each slicer judged in the bits that it takes, and the width and error from the same model at ref.
+     - The model and lane benches at every corner (run record, run 84 and the last CI run); ``tests/test_model.py``.
+     - partly: the width error fell at every corner, and the slicers' centres, up to 0.033 UI from the transistors' at ss, stand on the pending list (model_centres)
+   * - P5
+     - The slicer decision bench has no deadline at the falling clock edge, runs on an ideal clock and holds one slicer alone.
+     - medium
+     - The bench clocks both slicers from the extracted delay line at code 127 on one pad and ref, and counts a case only if the SR latch is right 50 ps before the clock falls; then the slicer's repair.
+     - Own row ``slicer_small_decisions`` at every corner and both temperature ends (run record, run 82 and the last CI run).
+     - the bench is built; the slicer misses at ss and stands on the pending list after one recorded attempt

@@ -170,6 +170,10 @@ Runs
 
 **83.** ``signoff sim signoff/pitar.toml lane --corner C -j 1`` at tt, ss and ff one at a time, with the supply deck timing out's and outb's rising edges at code 127 and at the trained code, on a tree with other work's edits of the model in progress, on this machine beside other runs (999, 755 and 967 CPU s); and ``signoff sim signoff/dcdl.toml dcdl_vdd`` at tt and at ss and ff (281 and 412 CPU s) on Magic's netlist of the line. From the clock pad at code 127 the path moves by 4.05 and 4.13 ps/mV on out and outb at tt, 6.14 and 6.34 at ss and 2.60 and 2.70 at ff, and the line alone by 3.72, 5.77 and 2.40 on the worse edge; at codes 0, 64 and 127 the dcdl configuration gives 1.94, 3.19 and 4.13 ps/mV at tt, 2.86, 4.85 and 6.33 at ss and 1.24, 2.05 and 2.59 at ff on the worse edge. The ss lane run started while the slicer sizing of run 82 stood in the slicer's netlist, and the supply deck loads out and outb with copies of the slicer, so none of its figures is used; the CI run holds the figures that the documents give.
 
+**84.** ``signoff sim signoff/pitar.toml model --corner C -j 2`` and ``signoff sim signoff/pitar.toml lane --corner C -j 2`` at tt, ss and ff, one bench and corner at a time, with the model's even and odd victim pulses, its odd clock offset and each slicer judged in the bits that it takes, on this machine beside other runs (model 365, 423 and 426 CPU s; lane 731 and 1025 CPU s at tt and ff, ss not timed). The model trains codes 43 (27 to 59), 58 (47 to 70) and 40 (17 to 63) at tt, ss and ff. Its eye at ref is 0.922, 0.903 and 0.945 UI against the transistors' 0.898, 0.829 and 0.941, errors of 2.6, 9.0 and 0.4%, where the one-pulse model of the same calibration gives 0.962, 0.930 and 0.979 UI (7.1, 12.2 and 4.0%). The model's even and odd sampling instants less the centres of their own eyes are -0.001 and +0.015 UI at tt, -0.060 and -0.007 at ss and -0.008 and +0.015 at ff, against the transistors' +0.014 and -0.000, -0.027 and -0.037, and -0.015 and +0.021. One lane's margin at 1e-12 is 0.711, 0.692 and 0.731 UI, the worst of 18 lanes 0.646, 0.630 and 0.682, and the slicer offset carried -18.0, -18.1 and -16.8 mV; the quick retrain takes 38.3 us at every corner with one lane falling back to a full scan. The first lane run at tt and the ss lane run of run 83 started while the slicer sizing of run 82 stood in the slicer's netlist, so neither is used.
+
+**85.** The full ``.ci/run`` on a clean clone of commit 59deba7 (the review's repairs P1 to P5), with shared/ beside it and an empty HOME, on this machine with nothing else running: 34.0 minutes (2039 s) of wall time and 237 CPU minutes (14017 s user, 186 s system). SIGNOFF OPEN for pitar, its two failed rows on the pending list (``clock_supply_sensitivity``: 4.127, 6.326 and 2.702 ps/mV at code 127 on outb at tt, ss and ff; ``slicer_small_decisions``: 29 and 17 of 64 at ss at -40 and 125 C, none at tt and ff), SIGNOFF PASS for the delay line, 653 tests passed and all five planted faults of ``signoff/pitar.toml`` caught, the IBIS wrong file by both capacitor rows. The trained codes are 43, 58 and 40; the model's eye at ref is 0.921, 0.903 and 0.945 UI, 2.6, 9.0 and 0.4% from the transistors'; the worst margin of 18 lanes is 0.646, 0.630 and 0.682 UI; the quick retrain takes 38.3 us at every corner with one lane falling back; the IBIS rows into the unlike loads read as in run 80; and the flow's rows equal run 79's.
+
 CI time
 -------
 
@@ -258,6 +262,10 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - 4948465
      - 37.4
      - 218 (12892 s user, 189 s system)
+   * - 85
+     - 59deba7
+     - 34.0
+     - 237 (14017 s user, 186 s system)
 
 CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 
