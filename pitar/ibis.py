@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from pitar.channel import FLIGHT_S
-from pitar.lane import Design, window_mean
+from pitar.lane import Design, LaneError, window_mean
 from pitar.measure import crossings
 from pitar.spicerun import Setting, SpiceError, continued, read_wrdata, run
 
@@ -799,22 +799,9 @@ def far_figures(t, v, edges):
     swing = top - bottom
     if swing < 0.1:
         raise IbisError(f"the pad swings by {swing * 1e3:.0f} mV only")
-    times = {}
-    for name, first, rising in (("rise", 0, True), ("fall", 1, False)):
-        spans = []
-        for start in edges[first::2]:
-            early, late = (0.2, 0.8) if rising else (0.8, 0.2)
-            t_early = crossings(t, v, bottom + early * swing, rising=rising)
-            t_early = t_early[t_early > start]
-            if t_early.size == 0:
-                raise IbisError(f"the pad never passes {early:.0%} of its swing after {start * 1e9:.1f} ns")
-            t_late = crossings(t, v, bottom + late * swing, rising=rising)
-            t_late = t_late[t_late > t_early[0]]
-            if t_late.size == 0:
-                raise IbisError(f"the pad never passes {late:.0%} of its swing after {start * 1e9:.1f} ns")
-            spans.append(t_late[0] - t_early[0])
-        times[name] = float(np.mean(spans))
-    return swing, times["rise"], times["fall"]
+    rise = np.mean([transition_time(t, v, start, bottom, top) for start in edges[0::2]])
+    fall = np.mean([transition_time(t, v, start, top, bottom) for start in edges[1::2]])
+    return swing, float(rise), float(fall)
 
 
 # loads unlike the fixtures
@@ -891,10 +878,10 @@ def transition_time(t, v, start, before, after):
 
 
 def mean_level(t, v, first, last):
-    inside = (t >= first) & (t <= last)
-    if np.count_nonzero(inside) < 2:
-        raise IbisError(f"no waveform between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
-    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    try:
+        return window_mean(t, v, first, last)
+    except LaneError as error:
+        raise IbisError(str(error)) from None
 
 
 def settled_level(t, v, end):
