@@ -34,8 +34,8 @@ xdut in sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out outb v
 
 * lane loads: even slicer and the /2 divider on out, odd slicer and the even retiming latch on outb,
 * and about 40 um of route to each
-xslicer_even data ref out even_p even_n vdd 0 slicer
-xslicer_odd data ref outb odd_p odd_n vdd 0 slicer
+xslicer_even data ref out even_q even_qb vdd 0 slicer
+xslicer_odd data ref outb odd_q odd_qb vdd 0 slicer
 xdiv out vdd half halfb vdd 0 clk_div2
 xretime half outb even evenb vdd 0 latch
 c_out_route out 0 6f

@@ -10,8 +10,8 @@ xesd pad esd_vdd vss pad_esd
 xref ref vdd vss vref_div
 c_pad_route pad vss 8f
 c_ref_route ref vss 9f
-xslicer_even pad ref vss even_p even_n vdd vss slicer
-xslicer_odd pad ref vss odd_p odd_n vdd vss slicer
+xslicer_even pad ref vss even_q even_qb vdd vss slicer
+xslicer_odd pad ref vss odd_q odd_qb vdd vss slicer
 .ends ibis_rx_pad
 
 * pkg20mm with the victim in the middle. The neighbours are quiet as in the lane: their own

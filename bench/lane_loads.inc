@@ -10,9 +10,9 @@ xm7 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xm8 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xm9 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xm10 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xm19 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xm20 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xm0 vss clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+xm19 vdd clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+xm20 vdd clk vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+xm0 vss clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 .ends slicer_clock
 
 * rx_div's first stage: its clock inverter, the gates on clk, and the gates on its inverted clock

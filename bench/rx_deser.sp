@@ -64,10 +64,10 @@ rsource source pad_rx 50
 * receiver
 xesd_rx pad_rx vdd 0 pad_esd
 xref ref vdd 0 vref_div
-xslicer_even pad_rx ref clk even_p even_n vdd 0 slicer
-xslicer_odd pad_rx ref clkb odd_p odd_n vdd 0 slicer
-xlatch_even even_n even_p even even_b vdd 0 sr_latch
-xlatch_odd odd_n odd_p odd odd_b vdd 0 sr_latch
+xslicer_even pad_rx ref clk even even_b vdd 0 slicer
+xslicer_odd pad_rx ref clkb odd odd_b vdd 0 slicer
+xlatch_even even even_b vdd 0 sr_latch
+xlatch_odd odd odd_b vdd 0 sr_latch
 xdeser even odd clk clkb rstb q0 q1 q2 q3 q4 q5 q6 q7 clkw vdd 0 rx_deser
 
 * word flops, RTL registers in silicon; clkw also reaches the FIFO write side, about
@@ -156,7 +156,7 @@ foreach code 127 0
   echo code $code: clkb rises $&skew_ps ps away from half a period after clk
   set origin = "$&origin"
 
-  linearize v(vdd) v(source) v(clk) v(pad_rx) v(ref) v(even_p) v(even_n) v(odd_p) v(odd_n) v(xslicer_even.latn) v(xslicer_even.latp) v(xslicer_even.dn) v(xslicer_even.dp) v(xslicer_odd.latn) v(xslicer_odd.latp) v(xslicer_odd.dn) v(xslicer_odd.dp) v(clkb) v(even) v(odd) v(clkw) v(xdeser.c2) v(xdeser.c2b) v(xdeser.c4) v(xdeser.c4b) v(xdeser.er) v(xdeser.ea) v(xdeser.eb) v(xdeser.oa) v(xdeser.ob) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
+  linearize v(vdd) v(source) v(clk) v(pad_rx) v(ref) v(xslicer_even.outp) v(xslicer_even.outn) v(xslicer_odd.outp) v(xslicer_odd.outn) v(xslicer_even.latn) v(xslicer_even.latp) v(xslicer_even.dn) v(xslicer_even.dp) v(xslicer_odd.latn) v(xslicer_odd.latp) v(xslicer_odd.dn) v(xslicer_odd.dp) v(clkb) v(even) v(xdeser.even_late) v(odd) v(clkw) v(xdeser.c2) v(xdeser.c2b) v(xdeser.c4) v(xdeser.c4b) v(xdeser.er) v(xdeser.ea) v(xdeser.eb) v(xdeser.oa) v(xdeser.ob) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 
   * logic levels on the 2 ps grid
   let h = time[1] - time[0]
@@ -171,7 +171,7 @@ foreach code 127 0
 
   * every capturing stage: its data, its clock pin, and (edge, period, stream), where
   * edge 0 is a latch closing on a falling clock, 1 a flop taking a rising one, and stream 0 is even
-  let d_retime = v(even) gt vth
+  let d_retime = v(xdeser.even_late) gt vth
   let c_retime = k_clkb
   compose a_retime values 0 1n 0
   let d_ea1 = v(xdeser.er) gt vth
@@ -284,6 +284,10 @@ foreach code 127 0
       else
         let edge = low + ones
       end
+      * the refined edge may move up to 100 ps on, past the last full period of the run
+      if edge + span > n - 1
+        break
+      end
       let final = dd[edge]
       let changed = abs(dd[edge - span, edge] - final)
       let last = vecmax(changed * (index + 1))
@@ -384,12 +388,12 @@ foreach code 127 0
     end
   end
 
-  * Each 5 mV bit: its slicer's decision time (outputs apart by vdd/2, -1 when they never part
-  * within 700 ps), that slicer's clock high time, and the input, ref and inner nodes at the rising
-  * edge that takes it.
+  * Each 5 mV bit: its slicer's decision time (second buffers apart by vdd/2, -1 when they never
+  * part within 700 ps), that slicer's clock high time, and the input, ref and inner nodes at the
+  * rising edge that takes it.
   if latency >= 0
-    let apart_even = abs(v(even_p) - v(even_n))
-    let apart_odd = abs(v(odd_p) - v(odd_n))
+    let apart_even = abs(v(xslicer_even.outp) - v(xslicer_even.outn))
+    let apart_odd = abs(v(xslicer_odd.outp) - v(xslicer_odd.outn))
     let around = floor(150p/h)
     let late = floor(700p/h)
     let probe_index = vector(late + 1)

@@ -15,8 +15,8 @@ xesd pad vdd 0 pad_esd
 
 * slicer, its own reference and its sr_latch
 xref ref vdd 0 vref_div
-xslicer pad ref clk outp outn vdd 0 slicer
-xlatch outn outp q qb vdd 0 sr_latch
+xslicer pad ref clk q qb vdd 0 slicer
+xlatch q qb vdd 0 sr_latch
 
 .control
 set num_threads=1

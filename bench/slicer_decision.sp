@@ -37,10 +37,10 @@ xesd_rx pad_rx vdd 0 pad_esd
 c_pad_route pad_rx 0 8f
 xref ref vdd 0 vref_div
 c_ref_route ref 0 9f
-xslicer_even pad_rx ref clk even_p even_n vdd 0 slicer
-xslicer_odd pad_rx ref clkb odd_p odd_n vdd 0 slicer
-xlatch_even even_n even_p even even_b vdd 0 sr_latch
-xlatch_odd odd_n odd_p odd odd_b vdd 0 sr_latch
+xslicer_even pad_rx ref clk even even_b vdd 0 slicer
+xslicer_odd pad_rx ref clkb odd odd_b vdd 0 slicer
+xlatch_even even even_b vdd 0 sr_latch
+xlatch_odd odd odd_b vdd 0 sr_latch
 
 * deserialiser, which loads clk, clkb and both sr_latch outputs as in the lane
 vrst rst0 0 pwl(0 0 3.3n 0 3.34n {vdd})
@@ -157,7 +157,7 @@ set origin = "$&origin"
 delete all
 resume
 
-linearize v(vdd) v(clk) v(clkb) v(pad_rx) v(ref) v(even_p) v(even_n) v(odd_p) v(odd_n) v(even) v(odd) v(xslicer_even.latn) v(xslicer_even.latp) v(xslicer_odd.latn) v(xslicer_odd.latp)
+linearize v(vdd) v(clk) v(clkb) v(pad_rx) v(ref) v(xslicer_even.outp) v(xslicer_even.outn) v(xslicer_odd.outp) v(xslicer_odd.outn) v(even) v(odd) v(xslicer_even.latn) v(xslicer_even.latp) v(xslicer_odd.latn) v(xslicer_odd.latp)
 let h = time[1] - time[0]
 let n = length(time)
 let vth = v(vdd)[0]/2
@@ -168,8 +168,8 @@ let guard = floor(50p/h)
 let index = vector(late + 1)
 let up_even = v(clk) gt vth
 let up_odd = v(clkb) gt vth
-let apart_even = abs(v(even_p) - v(even_n)) gt vth
-let apart_odd = abs(v(odd_p) - v(odd_n)) gt vth
+let apart_even = abs(v(xslicer_even.outp) - v(xslicer_even.outn)) gt vth
+let apart_odd = abs(v(xslicer_odd.outp) - v(xslicer_odd.outn)) gt vth
 let q_even = v(even) gt vth
 let q_odd = v(odd) gt vth
 let latch_even = v(xslicer_even.latn) - v(xslicer_even.latp)
@@ -251,7 +251,7 @@ foreach parity even odd
         let right = lead_ps ge 50
         let flip_ps = flip*h/1p
 
-        * the slicer's own decision, outputs vdd/2 apart, for the regeneration fit
+        * the slicer's own decision, second buffers vdd/2 apart, for the regeneration fit
         let separated = apart[rise, rise + fall + guard]
         let count = length(separated)
         let decision = vecmin(separated*index[0, count - 1] + (1 - separated)*1e9)

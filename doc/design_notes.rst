@@ -64,7 +64,14 @@ Small bits at the cold slow crossing
    The rx_deser bench was run once at four crossings that the locked corners do not cover (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and each process with the other extreme of the passives). It decided 2 of its 48 bits wrong at ss and -40 C, and none elsewhere. Both are 5 mV bits that follow two full-swing bits of the other sign, while a 5 mV bit after a single opposite bit was right. The input had settled at mid-bit, ref sat within 0.9 mV of vdd/2, and every capture margin was at least 216 ps, so the suspected cause is the slicer's memory of the previous bit (incomplete reset of its inner nodes at cold ss) on top of its 3.7 mV nominal offset there. The crossings' figures are in the run record (Crossed corners). The slicer decision bench later confirmed the memory and found slow regeneration beside it (Slicer memory of the last decision, below).
 
 Slicer deadline on the lane's clocks
-   The slicer decision bench counted a case right when q held the right sign 900 ps after the edge, on an ideal 500 ps pulse through two inverters, with one slicer alone on pad and ref, and gave a 5 mV decision at the cold slow crossing in 472 ps, while the deserialiser bench on the delay line's clocks ended the slowest decision 52 ps after clk fell (design review, finding P5). The bench now clocks both slicers from the extracted delay line at code 127 on one pad and ref, and counts a case only if the SR latch's output is right 50 ps before the slicer's clock falls. At ss it misses at both temperature ends (29 and 17 of 64 cases at -40 and 125 C, the worst 146 and 48 ps after the fall), while tt and ff hold every case with 122 ps to spare (run record, run 82). The odd slicer has the least time, since clkb is high for only 486 to 504 ps at code 127. At cold ss the 4 um pair has little overdrive at 0.57 V and regenerates with a time constant of 84 ps against 40 at tt, and the SR latch adds two gate delays, 148 ps, when q falls through qb. One sizing was recorded: the pair and the tail at 12 um with the second buffers swapped decided 132 ps sooner at the crossing, but its kickback held ref 0.6 to 1.6 mV above vdd/2 at tt, which turned 5 mV decisions wrong (4 and 8 cases), and at ss and 125 C its 414 ps low phase no longer reset the larger drains, so it was not kept. Shorter exploration runs ranked longer pairs and larger tails as helping and a smaller latch or smaller first buffers as hurting. A repair needs a faster reset path in the SR latch or a faster pair without more kickback on ref; until then the row stands on the pending list. The bench takes about 6 CPU minutes a run against 10 to 25 s before, 37 CPU minutes for its six runs.
+   The slicer decision bench counted a case right when q held the right sign 900 ps after the edge, on an ideal 500 ps pulse through two inverters, with one slicer alone on pad and ref, and gave a 5 mV decision at the cold slow crossing in 472 ps, while the deserialiser bench on the delay line's clocks ended the slowest decision 52 ps after clk fell (design review, finding P5). The bench now clocks both slicers from the extracted delay line at code 127 on one pad and ref, and counts a case only if q is right 50 ps before the slicer's clock falls. On the old slicer it missed at ss at both temperature ends (29 and 17 of 64 cases at -40 and 125 C, the worst 146 and 48 ps after the fall), while tt and ff held every case (run record, run 82). The odd slicer has the least time, since clkb is high for only 486 to 504 ps at code 127. At the cold crossing a 5 mV decision spent about 250 ps before latn or latp crossed vdd/2, 180 ps more through the two buffers, and 148 ps in the NAND latch, whose q falls only after qb has risen.
+
+   Attempt 1 (pair and tail at 12 um) decided 132 ps sooner at the crossing, but its kickback held ref 0.6 to 1.6 mV above vdd/2 at tt and turned 5 mV decisions wrong there, so it was not kept (run 82). Attempt 2 moved the latch's drivers into the slicer: a pmos on the second buffer's output sets q and an nmos on the first buffer's output resets it, each one gate on, and the sr_latch cell is left as a weak keeper. It brought the crossing from 146 ps late to 18 ps early and cleared ss at 125 C, with 6 odd 5 mV cases still short of the deadline (run 86). A pmos on latn itself, as in the usual sense-amplifier flip-flop latch, could not lift q's 20 fF, since latn falls only slowly to about 0.33 V at the crossing. Attempt 3 sped up the core alone: a 5 um pair at L 0.3 um, an 8 um tail, 0.5 um latch pmos and 0.75 um reset switches saved 82 ps at the crossing, and about 120 ps more is the latch regenerating from 50 to 300 mV with both nodes near 0.6 V, which no sizing tried moved (run 87). Attempts 2 and 3 together met the deadline with 66 ps to spare, but the 5 um pair's kickback raised the offset at ff from 2.8 to 4.6 mV, and the deserialiser bench then took one 5 mV bit wrong at ff. With the pair back at 4 um, once at L 0.25 um and once at L 0.3 um, 5 and 2 cases missed at the crossing (run 88).
+
+   The kept slicer has attempt 2's output path and attempt 3's core with a 4.5 um pair at L 0.3 um. Every decision of 5 to 50 mV is right at least 58 ps before the clock falls at the cold crossing, 108 ps at ss and 125 C and 214 ps at tt, and the deserialiser decides every bit right at ss, ff and the crossing (run 88). Its nominal offset is 2.39, 0.90 and 3.82 mV at tt, ss and ff against 1.30, 1.12 and 2.83 before, and its 3 sigma offset at tt fell from 23.4 to 20.8 mV. Because q now moves sooner, the even stream reached the deserialiser's retiming latch only 98 ps after clk rose at ff, short of the 100 ps hold margin, so a kit buffer now sits ahead of that latch (hold 140 ps). The crossing keeps a thin margin of 8 ps over the deadline, and 2 mV inputs, which lie within the offset, are not held.
+
+Capture window past the run's end
+   With the kept slicer the deserialiser bench stopped at ss with an index two samples past the last one: a closing edge refined up to 100 ps forward could push its hold window beyond the run. The bench now ends the edge search there, as its loop bound meant to.
 
 Control-language traps
    In ngspice's control language ``$name[0]`` indexes a list variable, a failed edge search looped for ever, and ``>`` inside ``let`` is a redirect. The bench reads through a temporary vector, bounds its loops and compares with ``gt``.
@@ -378,7 +385,13 @@ Time-out without the pitch windows
    The plan derives the scan time-out from (128 + 2 x (2 x track + 1)) x (settle + window) words, a retrain that falls back. With the one-pitch move the longest legal scan tracks four windows before the full scan, so the time-out is (128 + 4 x (2 x track + 1)) x (settle + window) words plus 20 words of overhead, on a 17-bit timer sized for settle 255, window 255 and track 15 (128,540 words). The slice's longest scan measured 8 words beyond its codes from the start at its port to its toggle. The TX die's fixed wait for the mask (7,500 words) would have ended a legal wake at large registers, so it is now 259,216 words (2.07 ms), an old scan left by an aborted wake and then the longest legal one.
 
 The edge eye kept on a linear delay line
-   The logic bench's case of a lane trained on a run near code 0 could not set itself up on the synthetic lane, whose delay line is linear: its eyes are equal in codes within a code of edge jitter, the model's own scan found runs 2 to 37 and 42 to 76, and the RTL's scan, on other bits, kept another eye: first the run nearer code 63.5 of two it saw as equal (42 to 77), which is what the tie rule is for (finding M8), and, once the module's feed counted from the first rising word-clock edge, the run 81 to 117, one code longer in its own windows (run record, runs 76 and 77). The case stays in the bench as a listed miss. A second case on lanes whose passing runs are given outright (runs 3 to 36, 43 to 75, 83 to 115 and 123 to 127, so the scan keeps 3 to 36 with a pitch of 40) drifts that lane 4 codes onto code 0, and the retrain finds no left edge in its clipped window, moves one pitch over to windows 37 to 49 and 70 to 82 and recentres at code 55 on edges 39 and 71 with no full scan. The model bench prints the left edge of its near-zero lane after the cold wake (near_zero_left_edge), so each corner's record says whether its retrain held a clipped lane.
+   The logic bench's case of a lane trained on a run near code 0 could not set itself up on the synthetic lane, whose delay line is linear: its eyes are equal in codes within a code of edge jitter, the model's own scan found runs 2 to 37 and 42 to 76, and the RTL's scan, on other bits, kept another eye: first the run nearer code 63.5 of two it saw as equal (42 to 77), which is what the tie rule is for (finding M8), and, once the module's feed counted from the first rising word-clock edge, the run 81 to 117, one code longer in its own windows (run record, runs 76 and 77). The case stays in the bench as a listed miss. A second case on lanes whose passing runs are given outright (runs 3 to 36, 43 to 75, 83 to 115 and 123 to 127, so the scan keeps 3 to 36 with a pitch of 40) drifts that lane 4 codes onto code 0, and the retrain finds no left edge in its clipped window, moves one pitch over to windows 33 to 45 and 66 to 78, which carry the right edge's drift of 4 codes, and recentres at code 55 on edges 39 and 71 with no full scan. The model bench prints the left edge of its near-zero lane after the cold wake (near_zero_left_edge), so each corner's record says whether its retrain held a clipped lane.
+
+Moved windows without the drift
+   After the model took even and odd victim pulses, the quick retrain fell back to a full scan at every corner (38.3 us, run 85). The lane trained near code 0 had drifted 5 to 6 codes, its left window was clipped at code 0, and the retrain moved both windows one pitch over, centred on the kept edges plus the pitch. The eye one pitch over had drifted with it, so its left edge fell on the moved window's first code, which has no scanned neighbour and never counts as an edge. With the one-pulse model the pitch or the edge had been one code off, which hid this. Since a clip needs a drift of at least the kept left edge, a lane kept with its left edge at 6 could never have been rescued. The moved windows now add the drift that the window still holding its edge has just measured. The retrain takes 13.7 us at every corner with no fallback (run 89), and the RTL bench gained a case that drifts a lane the whole track width.
+
+Derate on a register wired straight to a reset pin
+   After that change the RX slice's flow finished, but its slack script stopped with a division by zero: the worst hold path at the fast corner ran from a reset stage's Q straight to a FIFO flop's RESET_B, with no cell whose delay the derate could scale. The script now takes the worst register path with at least 1 ps of data delay (run 90).
 
 Module runs on Icarus too slow for the largest registers
    At settle 255, window 255 and track 15 a full scan is 65,280 words, and the largest-register case simulates 1.31 ms. On Icarus it took 451 CPU s, of which about 2.6 s in 3 were the simulator itself, not the Python lanes. The module cases now run on Verilator (``--timing``, built once for the bench in 34 CPU s), where the same case takes 54 s and the whole bench 188 CPU s with its build. The two simulators first ran one word clock apart because each treats the clock at time 0 differently; the lane feed now counts from the first rising edge of the RX word clock, after which every verdict, every log line and the module wake's codes, edges and pitches agreed between them. The reset test and the FIFO case stay on Icarus, because Verilator has no unknown values to count and the FIFO case builds in a second.

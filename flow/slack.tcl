@@ -39,15 +39,19 @@ report_checks -path_delay min -corner fast -format full_clock_expanded -fields {
 
 # The derate is measured, not read back from the SDC. The data part of the worst register
 # path (from the launching register's output on, so that no port driver is in it) is timed
-# with the constraints as written and again with the derate removed.
+# with the constraints as written and again with the derate removed. A register output wired
+# straight to a reset pin has no data part to derate, so the worst path with at least 1 ps of
+# one is taken.
 proc data_delay {corner side {from ""} {to ""}} {
-    set ends [list -from [all_registers -clock_pins]]
+    set ends [list -from [all_registers -clock_pins] -group_path_count 100]
     if {$from ne ""} { set ends [list -from $from -to $to] }
-    set path_end [lindex [find_timing_paths -path_delay $side -corner $corner {*}$ends] 0]
-    if {$path_end eq ""} { error "no register path at the $corner corner" }
-    set path [$path_end path]
-    set start [$path start_path]
-    return [list [expr {[$path arrival] - [$start arrival]}] [$start pin] [$path_end pin]]
+    foreach path_end [find_timing_paths -path_delay $side -corner $corner {*}$ends] {
+        set path [$path_end path]
+        set start [$path start_path]
+        set delay [expr {[$path arrival] - [$start arrival]}]
+        if {$delay >= 1e-12} { return [list $delay [$start pin] [$path_end pin]] }
+    }
+    error "no register path with a data delay at the $corner corner"
 }
 lassign [data_delay slow max] late_derated late_from late_to
 lassign [data_delay fast min] early_derated early_from early_to

@@ -72,8 +72,8 @@ FIFO_STOP_WORDS = 12
 # Lane 4 of the clipped-window case on explicit runs has eyes every 40 codes (first, last and bit
 # shift, one bit less an eye further up). The one from code 3 is the longest (34 codes against 33),
 # so the scan keeps it with a pitch of 40. A drift of 4 codes puts code 0 in it, and the eye one
-# pitch over then has its edges at 39 and 71, inside the moved windows 37 to 49 and 70 to 82 of
-# the default track width of 6.
+# pitch over then has its edges at 39 and 71, inside the moved windows 33 to 45 and 66 to 78 of
+# the default track width of 6, which carry the right edge's drift.
 EXPLICIT_LANE = 4
 EXPLICIT_RUNS = ((3, 36, 5), (43, 75, 4), (83, 115, 3), (123, 127, 2))
 EXPLICIT_DRIFT_CODES = 4

@@ -5,7 +5,9 @@
 // code 63.5, then to the lower), and the widest step between successive run starts is
 // the eye pitch. A retrain rescans track_width codes either side of each kept edge, moves
 // one pitch over when a window clipped at the range's end has lost its edge, and only
-// then falls back to a full scan; a forced code is applied without any scan.
+// then falls back to a full scan; a forced code is applied without any scan. The moved
+// windows also carry the drift that the other edge has just shown, since the eye one
+// pitch over has drifted with it.
 module pitar_phase_scan #(
   parameter int ERROR_WIDTH = 16
 ) (
@@ -113,6 +115,7 @@ module pitar_phase_scan #(
   logic signed [9:0] anchor_left;
   logic signed [9:0] anchor_right;
   logic signed [9:0] reach;
+  logic signed [9:0] drift;
   logic [6:0]        place_left_low;
   logic [6:0]        place_left_high;
   logic [6:0]        place_right_low;
@@ -160,15 +163,26 @@ module pitar_phase_scan #(
                        && (move_up || move_down);
   assign fall_back   = (state == REPORT) && tracking && !track_ok && !begin_move;
 
+  // An eye that drifted the whole track width would put its edge on a moved window's first
+  // code, which has no neighbour and never counts as an edge, so the moved windows add the
+  // drift of the edge that was found.
+  always_comb begin
+    drift = '0;
+    if (move_up && found_right)
+      drift = $signed({3'b000, new_right}) - $signed({3'b000, right});
+    else if (!move_up && found_left)
+      drift = $signed({3'b000, new_left}) - $signed({3'b000, left});
+  end
+
   always_comb begin
     anchor_left  = $signed({3'b000, left});
     anchor_right = $signed({3'b000, right});
     if (state == REPORT && move_up) begin
-      anchor_left  = anchor_left + $signed({3'b000, pitch});
-      anchor_right = anchor_right + $signed({3'b000, pitch});
+      anchor_left  = anchor_left + $signed({3'b000, pitch}) + drift;
+      anchor_right = anchor_right + $signed({3'b000, pitch}) + drift;
     end else if (state == REPORT) begin
-      anchor_left  = anchor_left - $signed({3'b000, pitch});
-      anchor_right = anchor_right - $signed({3'b000, pitch});
+      anchor_left  = anchor_left - $signed({3'b000, pitch}) + drift;
+      anchor_right = anchor_right - $signed({3'b000, pitch}) + drift;
     end
   end
 

@@ -4,7 +4,10 @@
 * even stream retimed while clk is low, so that both streams change after the falling edge.
 * The retimed bit leaves as soon as clk falls, ahead of the odd bit, so a kit buffer delays it
 * by about one gate to centre both streams on the c2 edges.
-xretime even clkb er_latch er_b vdd vss latch
+* A kit buffer ahead of the latch keeps the old bit past the closing edge: at ff the slicer's
+* fastest decision moves the even stream about 100 ps after clk rises, short of the hold margin.
+xhold_even even_late even vdd vss sg13g2_buf_1
+xretime even_late clkb er_latch er_b vdd vss latch
 xdelay_er er er_latch vdd vss sg13g2_buf_1
 
 * lane /2 and /4 clocks, both toggling on a rising edge

@@ -15,12 +15,12 @@ xdcdl clkin sel0 sel1 sel2 sel3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 clk cl
 c_clk_route clk vss 6f
 c_clkb_route clkb vss 6f
 
-* even slicer fires on the rising edge of clk, odd on the rising edge of clkb;
-* outn falls for inp above ref, so it sets the sr_latch
-xslicer_even pad ref clk even_p even_n vdd vss slicer
-xslicer_odd pad ref clkb odd_p odd_n vdd vss slicer
-xlatch_even even_n even_p even even_b vdd vss sr_latch
-xlatch_odd odd_n odd_p odd odd_b vdd vss sr_latch
+* even slicer fires on the rising edge of clk, odd on the rising edge of clkb.
+* q rises for inp above ref, and the sr_latch holds it while the slicer resets.
+xslicer_even pad ref clk even even_b vdd vss slicer
+xslicer_odd pad ref clkb odd odd_b vdd vss slicer
+xlatch_even even even_b vdd vss sr_latch
+xlatch_odd odd odd_b vdd vss sr_latch
 
 xdeser even odd clk clkb rstb q0 q1 q2 q3 q4 q5 q6 q7 clkw vdd vss rx_deser
 .ends rx_lane

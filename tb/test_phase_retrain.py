@@ -186,8 +186,20 @@ async def clipped_left_window_moves_one_pitch_up(dut):
     result = await feeder.run("retrain")
     expect(result, 62, 49, 75, False, pitch_moved=True)
     assert result["pitch"] == 50
-    assert result["scanned"] == windows(3, 30) + windows(53, 80)
+    # the right edge moved 4 codes down, and so do the moved windows
+    assert result["scanned"] == windows(3, 30) + windows(49, 76)
     assert len(result["scanned"]) == 10 + 13 + 2 * 13
+
+
+@cocotb.test()
+async def clipped_window_moves_with_the_drift_of_its_other_edge(dut):
+    # A drift of the whole track width puts the eye one pitch over at the first code of a
+    # window centred on the kept edges plus the pitch, where no edge can be seen.
+    feeder = await trained(dut, [(3, 30), (53, 79), (103, 127)])
+    feeder.lane = TableLane(runs=[(0, 24), (47, 73), (97, 123)])
+    result = await feeder.run("retrain")
+    expect(result, 60, 47, 73, False, pitch_moved=True)
+    assert result["scanned"] == windows(3, 30) + windows(47, 74)
 
 
 @cocotb.test()
@@ -198,7 +210,7 @@ async def clipped_right_window_moves_one_pitch_down(dut):
     feeder.lane = TableLane(runs=[(52, 76), (102, 127)])
     result = await feeder.run("retrain")
     expect(result, 64, 52, 76, False, pitch_moved=True)
-    assert result["scanned"] == windows(96, 121) + windows(46, 71)
+    assert result["scanned"] == windows(96, 121) + windows(52, 77)
 
 
 @cocotb.test()
@@ -207,7 +219,7 @@ async def no_eye_one_pitch_over_falls_back(dut):
     feeder.lane = TableLane(runs=[(0, 26), (90, 110)])
     result = await feeder.run("retrain")
     expect(result, 100, 90, 110, True)
-    assert result["scanned"] == windows(3, 30) + windows(53, 80) + list(range(CODES))
+    assert result["scanned"] == windows(3, 30) + windows(49, 76) + list(range(CODES))
     # the full scan's own pitch: one start only
     assert result["pitch"] == 0
 

@@ -136,7 +136,7 @@ def test_held_circuit_swaps_the_line_alone():
     assert words[15:19] == ["line_vdd", "line_vss", "vdd_chain_input", "vss_chain_input"]
     assert len(words) == 1 + 14 + 2 + 2 * len(GROUPS) + 1
     assert f'.include "{(ROOT / "spice/spine.spice").resolve()}"' in text
-    assert "xslicer_even data ref out even_p even_n vdd 0 slicer" in text
+    assert "xslicer_even data ref out even_q even_qb vdd 0 slicer" in text
     with pytest.raises(SupplyBenchError, match="2 xdut lines"):
         held_circuit(held.read_text() + "\nxdut in sel0 vdd_line 0 dcdl\n", held.parent)
     with pytest.raises(SupplyBenchError, match="not on vdd_line and 0"):

@@ -151,8 +151,8 @@ def test_lane_load_holds_the_cells_clock_gates(copy, cell, gates):
 def test_a_changed_lane_load_size_is_seen(tmp_path):
     changed = tmp_path / "lane_loads.inc"
     text = (ROOT / "bench/lane_loads.inc").read_text()
-    assert "w=6u l=0.13u ng=2" in text
-    changed.write_text(text.replace("w=6u l=0.13u ng=2", "w=5u l=0.13u ng=2"))
+    assert "w=8u l=0.13u ng=2" in text
+    changed.write_text(text.replace("w=8u l=0.13u ng=2", "w=7u l=0.13u ng=2"))
     original = clock_loads(subckt_lines(netlist("slicer"), "slicer"), {"clk"})
     assert clock_loads(subckt_lines(changed, "slicer_clock"), {"clk"}) != original
 
