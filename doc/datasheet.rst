@@ -24,9 +24,9 @@ Operating conditions
    * - Channel
      - 20 mm package trace, 4 dB at 1 GHz, 200 fF of pad and ESD at each end
    * - vdd_clk ripple below the word rate, peak to peak about its mean since the last retrain
-     - at most 4.3 mV at ss, 6.5 mV at tt and 10.0 mV at ff for a lane at any code; 10.2, 6.1 and 15.9 mV at the lane bench's trained codes 43, 58 and 40 at tt, ss and ff (Clock path on its supply, below)
+     - at most 4.3 mV at ss, 6.5 mV at tt and 10.0 mV at ff for a lane at any code; 10.3, 6.1 and 15.9 mV at the lane bench's trained codes 42, 58 and 40 at tt, ss and ff (Clock path on its supply, below)
    * - vdd_clk drift since the last retrain, a move of its mean either way
-     - at most 24.9 mV at ss, 39.1 mV at tt and 63.1 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 22 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
+     - at most 24.0 mV at ss, 39.4 mV at tt and 63.2 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 22 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
 
 Lane ports
 ----------
@@ -80,25 +80,25 @@ Characteristics
      - 1.77
      - same
    * - Slicer offset, mean and 3 sigma, 20 samples (mV)
-     - -15.3 to 23.4
+     - -12.4 to 20.8
      -
      -
-     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20`` (run record, run 73)
-   * - Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref, at -40 C and 125 C (ps)
-     - 285, 259; 264, 238
-     - 472, 470; 383, 366
-     - 202, 164; 202, 169
-     - ``signoff sim signoff/pitar.toml slicer_decision --corner C`` (run record, run 73)
+     - ``signoff sim signoff/pitar.toml slicer --corner tt --samples 20`` (run record, run 91)
+   * - Slicer: q right before its clock falls, slowest decision of 5 to 50 mV on the delay line's clocks at code 127, at -40 C and 125 C (ps)
+     - 214, 240
+     - 58, 108
+     - 296, 304
+     - ``signoff sim signoff/pitar.toml slicer_decision --corner C`` (run record, run 91), delay line extracted; own row: no decision later than 50 ps before the fall
    * - Slicer regeneration time constant at -40 C and 125 C (ps)
-     - 43.3, 33.7
-     - 83.5, 53.8
-     - 31.5, 27.2
-     - same; no wrong decision from 5 to 50 mV at either temperature (own row)
+     - 39.3, 22.9
+     - 75.2, 46.1
+     - 24.8, 62.8
+     - same
    * - Deserialiser on the delay line's own clocks (codes 0 and 127), worst capture margin (ps) and bits wrong of 48
      -
-     - 268, 0
-     - 138, 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 73), delay line extracted
+     - 224, 0
+     - 140, 0
+     - ``signoff run signoff/pitar.toml`` (run record, run 91), delay line extracted
    * - Delay range (ps)
      - 1595
      - 2241
@@ -139,15 +139,15 @@ Characteristics
      - 2.78, 4.45, 6.10
      - 1.22, 1.87, 2.60
      - same
-   * - The same at the trained code (82, 59 and 40), in the lane bench (ps/mV)
-     - 3.36
-     - 4.27
+   * - The same at the trained code (42, 58 and 40), in the lane bench, worse of out and outb (ps/mV)
+     - 2.63
+     - 4.41
      - 1.70
-     - ``signoff run signoff/pitar.toml`` (run record, run 76), delay line extracted; own row at most 2.7, the timing budget's design target (tt and ss on the pending list)
+     - ``signoff run signoff/pitar.toml`` (run record, run 91), delay line extracted; own row at most 2.7, the timing budget's design target (tt and ss on the pending list)
    * - Sampling clock wander, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output
-     - 11.1, 24.5, 28.5; 6.7
-     - 14.7, 32.4, 35.5; 8.2
-     - 9.3, 18.3, 19.6; 4.4
+     - 10.2, 23.9, 27.3; 6.2
+     - 14.9, 32.4, 35.0; 8.1
+     - 9.1, 18.1, 20.0; 4.5
      - same; own row at most 45 at the output, the wander that the model carries
    * - Delay line energy a clock cycle (pJ)
      - 5.46
@@ -163,25 +163,25 @@ Characteristics
      - 0
      - 0
      - 0
-     - ``signoff run signoff/pitar.toml`` (run record, run 76), delay line extracted
+     - ``signoff run signoff/pitar.toml`` (run record, run 91), delay line extracted
    * - Trained code, left and right edge, found by the RTL scan on the model
-     - 82, 66, 99
-     - 59, 48, 70
+     - 42, 26, 59
+     - 58, 47, 69
      - 40, 17, 63
      - same
    * - Eye width (UI) and height (mV) at the slicer input
-     - 0.898, 1121
-     - 0.828, 956
-     - 0.941, 1183
+     - 0.897, 1120
+     - 0.828, 955
+     - 0.940, 1185
      - same
    * - Each slicer's sampling instant less the centre of its eye, even and odd (UI, positive late)
-     - -0.044, +0.011
-     - +0.009, -0.000
-     - -0.015, +0.021
+     - -0.005, -0.018
+     - -0.019, -0.028
+     - -0.010, +0.027
      - same; own row ``sampling_centre`` at most 0.07 in magnitude
    * - Energy a bit, TX and RX, delay line and clock share (pJ)
      - 4.81
-     - 4.18
+     - 4.17
      - 5.52
      - same
    * - Spine 20-80% rise and fall at the far lane (ps)
@@ -222,19 +222,19 @@ The lane bench places each slicer's sampling instant in its own transistor eye. 
      - ss
      - ff
    * - Even slicer (clk)
-     - -0.044
-     - +0.009
-     - -0.015
+     - -0.005
+     - -0.019
+     - -0.010
    * - Odd slicer (clkb)
-     - +0.011
-     - -0.000
-     - +0.021
+     - -0.018
+     - -0.028
+     - +0.027
    * - Larger magnitude, against 0.07
-     - 0.044
-     - 0.009
-     - 0.021
+     - 0.018
+     - 0.028
+     - 0.027
 
-Figures from the schematic with the delay line extracted, at the trained codes 82, 59 and 40 (run record, run 76). At the codes of run 73 (42, 31 and 40) the odd slicer sat 0.069 UI (35 ps) later in its eye than the even one at ss; at code 59 the two sit within 0.01 UI of each other, and at tt, at code 82, the even slicer samples 0.055 UI earlier than the odd one.
+Figures from the schematic with the delay line extracted, at the trained codes 42, 58 and 40 (run record, run 91). At the codes of run 73 (42, 31 and 40) the odd slicer sat 0.069 UI (35 ps) later in its eye than the even one at ss; at code 58 it sits 0.009 UI later than the even one, and at ff 0.037 UI later.
 
 .. figure:: img/eye_ss.png
    :width: 100%
@@ -257,39 +257,39 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
      - ff
      - Limit
    * - Model eye width (UI) and its error against the transistors
-     - 0.950, 7.2%
-     - 0.913, 12.3%
-     - 0.968, 4.0%
+     - 0.921, 2.7%
+     - 0.903, 9.1%
+     - 0.944, 0.4%
      - at most 20%
    * - Timing margin of one lane at 1e-12 (UI)
-     - 0.740
-     - 0.704
-     - 0.759
+     - 0.711
+     - 0.692
+     - 0.730
      -
    * - Timing margin at 1e-12, worst of 18 lanes after the cold wake and the retrain (UI)
-     - 0.697
-     - 0.629
-     - 0.726
+     - 0.651
+     - 0.606
+     - 0.680
      - at least 0.3 (stretch)
    * - Neighbour pulses against the channel model's crosstalk pulse (%)
-     - 1.8
-     - 1.8
-     - 3.8
+     - 1.9
+     - 1.9
+     - 3.9
      - at most 10 (own row ``neighbour_pulses``)
    * - Slicer offset, nominal and sigma over 20 mismatch runs (mV)
-     - 1.30, 6.45
-     - 1.12, 6.40
-     - 2.83, 6.54
+     - 2.39, 5.54
+     - 0.90, 5.62
+     - 3.82, 5.66
      -
-   * - Slicer offset carried by the model (mV)
-     - +20.6
-     - +20.3
-     - +22.4
+   * - Slicer offset carried by the model, nominal plus or minus 3 sigma, whichever leaves the smaller margin (mV)
+     - -14.2
+     - -16.0
+     - -13.2
      -
    * - Largest step of the model's delay table, out and outb (ps), and its upper code
-     - 13.42 at 15
-     - 21.49 at 96
-     - 11.65 at 80
+     - 13.63 at 23
+     - 21.32 at 96
+     - 12.12 at 80
      - at most 25 at ss (own row ``model_code_step``)
    * - Cold wake of 18 lanes on the RTL (us)
      - 30.5
@@ -299,20 +299,20 @@ Each neighbour's calibration pulse is one bit and then zero, and it is compared 
    * - Quick retrain after a drift of 3 codes, one lane drifted 5 codes toward code 0 (us)
      - 13.7
      - 13.7
-     - 33.6
+     - 13.5
      - at most 10 (stretch)
    * - Left edge of that lane after the cold wake; lanes that moved one eye pitch over, and that fell back to a full scan
      - 4; 1, 0
      - 4; 1, 0
-     - 58; 1, 1
+     - 3; 2, 0
      -
    * - Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV)
-     - 493, 366
-     - 444, 323
-     - 511, 424
+     - 449, 404
+     - 389, 342
+     - 475, 459
      -
 
-Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 76; the worst margin of 18 lanes, the cold wake, the retrain and the split-supply margins from run 79, whose register reads between the wakes move the lanes' bit phase at the retrain). Of equal passing runs the scan keeps the one whose centre lies nearest code 63.5, so the lanes sit away from the ends of the range, and it records the eye pitch, the distance between the starts of two successive runs. The retrain holds one lane whose skew puts its longest run near code 0, where the corner's eyes allow it, and drifts that lane onto code 0. Its clipped left window then finds no edge, and it scans the same eye's neighbour one pitch over, 26 codes more than the other lanes, which is why the retrain takes 13.7 us at tt and ss and misses its stretch row (pending list, retrain_stretch). At ff the RTL kept another eye for that lane, whose left edge showed no failing code inside its window after the 5-code drift, so it fell back to a full scan; another lane, trained on codes 2 to 49, moved one pitch over.
+Figures from the model, with its parameters from the schematic and the extracted delay line (run record, run 91). Of equal passing runs the scan keeps the one whose centre lies nearest code 63.5, so the lanes sit away from the ends of the range, and it records the eye pitch, the distance between the starts of two successive runs. The retrain holds one lane whose skew puts its longest run near code 0, where the corner's eyes allow it, and drifts that lane onto code 0. Its clipped left window then finds no edge, so it scans the same eye's neighbour one pitch over, with both windows moved by the drift that its right edge has just shown, 26 codes more than the other lanes. That is why the retrain takes 13.7 us at tt and ss and 13.5 us at ff, where a second lane also moves one pitch over, and misses its stretch row (pending list, retrain_stretch). No lane falls back to a full scan at any corner.
 
 .. figure:: img/bathtub.png
    :width: 100%
@@ -399,16 +399,16 @@ The clock path (clk_rx, the spine and the delay line) runs on vdd_clk, and its d
      - 14.3, 9.1, 6.7
      - 9.7, 6.1, 4.4
      - 22.1, 14.4, 10.4
-   * - At the lane bench's trained code (run record, run 76)
-     - 8.0 (code 82)
-     - 6.3 (code 59)
+   * - At the lane bench's trained code, worse of out and outb (run record, run 91)
+     - 10.3 (code 42)
+     - 6.1 (code 58)
      - 15.9 (code 40)
 
-The lane bench now times both out's and outb's rising edges, which launch the even and the odd slicer, at code 127 and at its trained code (run record, run 85, delay line extracted). From the clock pad at code 127 the path moves by 4.05 and 4.13 ps/mV on out and outb at tt, 6.12 and 6.33 at ss and 2.60 and 2.70 at ff, and at the trained codes 43, 58 and 40 by 2.65, 4.41 and 1.70 ps/mV on the worse edge, which allow 6.5, 4.3 and 10.0 mV and 10.2, 6.1 and 15.9 mV of ripple. A lane can train to any code, so the board and the package must hold vdd_clk within 4.3 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. The row ``clock_supply_sensitivity`` holds the worse edge at code 127 to the 2.7 ps/mV of the timing budget's design target and misses at every corner, at ff by less than 0.1%, so it stands on the pending list.
+The lane bench now times both out's and outb's rising edges, which launch the even and the odd slicer, at code 127 and at its trained code (run record, run 91, delay line extracted). From the clock pad at code 127 the path moves by 4.06 and 4.13 ps/mV on out and outb at tt, 6.14 and 6.32 at ss and 2.57 and 2.69 at ff, and at the trained codes 42, 58 and 40 by 2.63, 4.41 and 1.70 ps/mV on the worse edge, which allow 6.5, 4.3 and 10.0 mV and 10.3, 6.1 and 15.9 mV of ripple. A lane can train to any code, so the board and the package must hold vdd_clk within 4.3 mV peak to peak below 125 MHz. The figures hold for ripple slow against the clock path's delay; the lane was not simulated with ripple above the word rate. The row ``clock_supply_sensitivity`` holds the worse edge at code 127 to the 2.7 ps/mV of the timing budget's design target. It misses at tt and ss, so it stands on the pending list, and ff meets it at 2.69 ps/mV since the slicer's repair made the line's load slightly larger (run record, run 91).
 
-The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 28.5, 35.5 and 19.6 ps peak to peak at tt, ss and ff (run record, run 76). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.629 UI at ss, worst of 18 lanes, run 76) counts it.
+The forwarded clock's edges wander with the data on its two neighbours, whose crosstalk moves the clock pad's edges and which clk_rx passes on to the spine with a gain of about 2.5. Over the lane bench's settled cycles the line's output wanders by 27.3, 35.0 and 20.0 ps peak to peak at tt, ss and ff (run record, run 91). The model carries 45 ps peak to peak of clock wander as deterministic jitter beside its 3 ps rms of random jitter on clock and data, and the own row ``clock_wander`` holds the transistors to that figure, so the model's timing margin (0.606 UI at ss, worst of 18 lanes, run 91) counts it.
 
-The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one. The slicer decision bench clocks both slicers, even on clk and odd on clkb, from the extracted delay line at code 127 through the clock pad, clk_rx and the loaded spine, with the deserialiser as their load and both on one pad and ref. A decision counts only if the SR latch's output stands at the right sign from 50 ps before the slicer's clock falls. At tt and ff every decision of 5 to 50 mV meets that deadline at both ends of the temperature range, the slowest 122 ps before the fall at tt and 232 ps at ff. At ss it does not: 29 of 64 cases miss at -40 C (the cold slow crossing, ss at 1.14 V) and 17 at 125 C, the worst ending 146 and 48 ps after the fall (run record, run 82; pending list, slicer_small_decisions). The odd slicer has the least time, because clkb is high for 486 to 504 ps while clk is high for 534 to 584 ps at code 127, and a 5 mV decision below ref is the slowest: at the cold crossing the slicer's outputs part 492 ps after the edge and the latch needs another 148 ps, since q falls through qb first. Inputs of 2 mV lie within the slicer's offset and are not held.
+The slicer's reset shorts its latch nodes and its pair drains while clk is low, so no decision starts from the last one. The slicer drives q itself, one gate after each of its buffers, and the sr_latch cell only holds q while the slicer resets. The slicer decision bench clocks both slicers, even on clk and odd on clkb, from the extracted delay line at code 127 through the clock pad, clk_rx and the loaded spine, with the deserialiser as their load and both on one pad and ref. A decision counts only if q stands at the right sign from 50 ps before the slicer's clock falls. Every decision of 5 to 50 mV meets that deadline at every corner and both ends of the temperature range: the slowest is right 214 ps before the fall at tt, 296 ps at ff, 108 ps at ss and 125 C and 58 ps at the cold slow crossing (ss at 1.14 V and -40 C), where the odd slicer's 5 mV decisions are the slowest (run record, run 88; the last CI run). The odd slicer has the least time, because clkb is high for 488 to 500 ps while clk is high for 534 to 580 ps at code 127. Inputs of 2 mV lie within the slicer's offset and are not held.
 
 Timing budget
 -------------
@@ -436,7 +436,7 @@ The timing budget sets the terms that a lane's eye must hold at ss, against the 
    * - Random jitter at 1e-12, 14.1 x 4.24 ps (3 ps rms on clock and on data)
      - 60
      - 60
-   * - Sampling clock wander, peak to peak (35.5 ps measured at the line's output, run record, run 76; 45 ps carried by the model, own row ``clock_wander``)
+   * - Sampling clock wander, peak to peak (35.0 ps measured at the line's output, run record, run 91; 45 ps carried by the model, own row ``clock_wander``)
      -
      - 45
    * - vdd_clk ripple of 10 mV peak to peak, at the trained code and at code 127 (3.5 and 6.1 ps/mV)
@@ -462,18 +462,18 @@ A lane keeps its code while it carries data, and it retrains only from idle, so 
      - tt
      - ss
      - ff
-   * - Timing margin at 1e-12, worst of 18 lanes (UI, model, run record, run 85)
-     - 0.646
-     - 0.630
-     - 0.682
-   * - Clock path from the pad at code 127, worse of out and outb (ps/mV, delay line extracted, run record, run 85)
+   * - Timing margin at 1e-12, worst of 18 lanes (UI, model, run record, run 91)
+     - 0.651
+     - 0.606
+     - 0.680
+   * - Clock path from the pad at code 127, worse of out and outb (ps/mV, delay line extracted, run record, run 91)
      - 4.13
-     - 6.33
-     - 2.70
+     - 6.32
+     - 2.69
    * - Drift a lane at code 127 takes (mV)
-     - 39.1
-     - 24.9
-     - 63.1
+     - 39.4
+     - 24.0
+     - 63.2
 
 ``make lane-drift`` trains the transistor lane at its corner as the lane bench does, then runs the same PRBS at the trained code with the RX die's clock path (clk_rx, the spine and the delay line) on a supply moved after training, and once with the whole lane 60 C warmer than its training at tt. Each slicer's mean sampling instant less the centre of its eye, and the bits wrong of 136:
 
@@ -526,7 +526,7 @@ A lane keeps its code while it carries data, and it retrains only from idle, so 
      - +0.256
      - 0
 
-Figures from the schematic with the delay line extracted (run record, run 81). At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and 2.0 ps a kelvin of warming at tt. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 22 mV of sag at ss, below the 24.9 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
+Figures from the schematic with the delay line extracted (run record, run 81). They were made on the slicer before its repair (Slicer deadline on the lane's clocks, design notes), and ``make lane-drift`` was not run again after it. At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and 2.0 ps a kelvin of warming at tt. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 22 mV of sag at ss, below the 24.9 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
 
 Delay line layout
 -----------------

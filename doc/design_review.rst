@@ -399,7 +399,7 @@ The landed lane was reviewed by reading the IBIS bench, the model's margins, the
      - medium
      - The row holds code 127 on the worse of out's and outb's rising edges at every corner, and the trained code's figure is printed beside it.
      - Own row ``clock_supply_sensitivity`` at tt, ss and ff (run record, run 83 and the last CI run).
-     - the row is held; it misses at every corner and stands on the pending list
+     - the row is held; it misses at tt and ss and stands on the pending list, and ff meets it at 2.69 ps/mV since the slicer's repair
    * - P4
      - The model takes one victim pulse, launched on an even bit, so it misses the even/odd width difference, and the README set a width with the slicer offset beside an error without it.
      - medium
@@ -410,5 +410,5 @@ The landed lane was reviewed by reading the IBIS bench, the model's margins, the
      - The slicer decision bench has no deadline at the falling clock edge, runs on an ideal clock and holds one slicer alone.
      - medium
      - The bench clocks both slicers from the extracted delay line at code 127 on one pad and ref, and counts a case only if the SR latch is right 50 ps before the clock falls; then the slicer's repair.
-     - Own row ``slicer_small_decisions`` at every corner and both temperature ends (run record, run 82 and the last CI run).
-     - the bench is built; the slicer misses at ss and stands on the pending list after one recorded attempt
+     - Own row ``slicer_small_decisions`` at every corner and both temperature ends, and the deserialiser bench at ss, ff and the cold crossing (run record, runs 82 and 88 and the last CI run).
+     - met: the slicer drives q from its own buffers with a 4.5 um pair at L 0.3 um, and every decision of 5 to 50 mV stands 58 ps or more before the fall (runs 86 to 88, the last of five attempts kept)

@@ -174,6 +174,20 @@ Runs
 
 **85.** The full ``.ci/run`` on a clean clone of commit 59deba7 (the review's repairs P1 to P5), with shared/ beside it and an empty HOME, on this machine with nothing else running: 34.0 minutes (2039 s) of wall time and 237 CPU minutes (14017 s user, 186 s system). SIGNOFF OPEN for pitar, its two failed rows on the pending list (``clock_supply_sensitivity``: 4.127, 6.326 and 2.702 ps/mV at code 127 on outb at tt, ss and ff; ``slicer_small_decisions``: 29 and 17 of 64 at ss at -40 and 125 C, none at tt and ff), SIGNOFF PASS for the delay line, 653 tests passed and all five planted faults of ``signoff/pitar.toml`` caught, the IBIS wrong file by both capacitor rows. The trained codes are 43, 58 and 40; the model's eye at ref is 0.921, 0.903 and 0.945 UI, 2.6, 9.0 and 0.4% from the transistors'; the worst margin of 18 lanes is 0.646, 0.630 and 0.682 UI; the quick retrain takes 38.3 us at every corner with one lane falling back; the IBIS rows into the unlike loads read as in run 80; and the flow's rows equal run 79's.
 
+**86.** Attempt 2 of the slicer's deadline, the latch's drivers moved into the slicer (a pmos on the second buffer's output sets q, an nmos on the first buffer's output resets it, the first buffers' nmos at 0.15 um, the sr_latch cell a keeper of 0.15/0.5 um devices), in a copy of commit 8f89622: ``signoff sim signoff/pitar.toml slicer_decision --corner tt,ss,ff -j 3`` (709 s wall, 1959 s CPU) gives q right 212 and 238 ps before the clock falls at tt at -40 and 125 C, 18 and 100 ps at ss and 302 and 308 ps at ff, with 6 of 64 cases wrong at ss and -40 C (the odd slicer's 5 mV cases) and none elsewhere, and a regeneration time constant of 79.6 ps at the cold crossing. Its 3 sigma offset at tt is 23.47 mV over 20 samples and its nominal offset 1.78, 0.65 and 2.83 mV at tt, ss and ff. ``rx_deser`` at ss, ff and ss at -40 C decides 0 of 48 bits wrong, but the even stream's hold at ff fell to 98 ps against a limit of 100 (138 ps before); with a kit buffer ahead of the retiming latch the margins are 548/272 and 556/234 ps at ss, 574/142 and 540/358 ps at ff and 438/274 and 406/244 ps at the cold crossing (even setup/hold, odd setup/hold). Thirteen sizings on a copy of the bench cut to 5 and 10 mV ranked the path on the way, among them q driven from latn itself, which was 504 ps late. Not run: the lane, model and IBIS benches.
+
+**87.** Attempt 3, the slicer core alone, in another copy of commit 8f89622: with the pair at 5 um and L 0.3 um, the tail at 8 um, the latch pmos at 0.5 um and the reset switches at 0.75 um, ``slicer_decision --corner tt,ss,ff -j 3`` (34.4 CPU minutes) gives 0 wrong at tt and ff (leads 138 and 150 ps, 224 and 234 ps), 20 wrong at ss and -40 C (64 ps after the fall) and 12 at ss and 125 C (20 ps after), and a regeneration time constant of 78.6 ps at the cold crossing. The 3 sigma offset at tt is 20.54 mV and the nominal offset 2.22, 1.24 and 4.08 mV at tt, ss and ff; ``rx_deser`` decides every bit right at ss, ff and the cold crossing. About 40 sizings on cut-down copies of the bench went before it: a 6 um pair missed 3 cases at ff from its kickback, and no latch sizing, added cross-coupled pair or drain precharge moved the regeneration from 50 to 300 mV at the crossing.
+
+**88.** Attempts 2 and 3 together and with smaller pairs, each in a copy of commit 8f89622 with the deserialiser bench's edge search bounded, ``signoff sim signoff/pitar.toml slicer_decision``, ``rx_deser`` and ``slicer --samples 0`` at the corners named, up to nine runs side by side on this machine. With attempt 3's 5 um pair every decision is right 66 ps before the fall at ss and -40 C, 110 at ss and 125 C, 212 and 240 at tt and 284 and 298 at ff, but the nominal offset at ff is 4.57 mV and ``rx_deser`` at ff takes one 5 mV bit wrong (2.78 mV at the pad, ref 0.47 mV up). With a 4 um pair at L 0.25 um 5 cases miss at the cold crossing (36 ps before the fall), and at L 0.3 um 2 miss (44 ps), both with 0 bits wrong at ff. The kept slicer has a 4.5 um pair at L 0.3 um: q is right at least 58 ps before the fall at ss and -40 C, 108 at ss and 125 C, 214 and 240 at tt and 296 and 304 at ff, with no case of 5 to 50 mV wrong, and regeneration time constants of 75.2 and 46.1 ps at ss. ``rx_deser`` decides 0 of 48 bits wrong with margins of 556/270 and 562/224 ps at ss, 572/140 and 538/354 ps at ff and 484/266 and 512/232 ps at ss and -40 C. The nominal offset is 2.39, 0.90 and 3.82 mV at tt, ss and ff, the 3 sigma offset at tt 20.81 mV over 20 samples, and the planted short reference-side transistor moves it to -95.07 mV. ``signoff sim signoff/pitar.toml lane --corner tt,ss,ff -j 3`` on the committed tree trains codes 42, 58 and 40 and decides 0 of 136 bits wrong at each, with eyes of 0.897, 0.828 and 0.940 UI and the clock path at code 127 moving by 4.13, 6.32 and 2.69 ps/mV on outb.
+
+**89.** The quick retrain's fallback traced on the model bench, ``signoff sim signoff/pitar.toml model --corner C -j 2`` at tt, ss and ff, and a copy of the wake test that prints the near-zero lane's scanned codes: after its 5 to 6 code drift, the eye one pitch over starts on the first code of the moved left window (code 39 at tt, 27 at ss, 53 at ff), where no edge can be counted, and the lane falls back (38.3 us). On commit 60fec9d, with the one-pulse model, the same window saw a failing code first at tt and ss. With the moved windows carrying the measured drift, the retrain takes 13.672 us at every corner with no fallback, one lane moving one pitch over at tt and ss and two at ff, and the worst margin of 18 lanes stays at 0.646, 0.630 and 0.682 UI. ``signoff sim signoff/pitar.toml logic`` runs 16 cases with no failure and one listed miss, and ``pytest tb tests -k "retrain or wake or phase"`` passed 58 tests.
+
+**90.** ``flow/flow.sh rx_slice`` with the retrain's change, alone on one block (10.5 minutes, 10.5 CPU minutes): the flow finished, but the slack script divided by zero, as the worst hold path at the fast corner ran from a reset stage's Q straight to a FIFO flop's reset pin. With the script taking the worst register path that has a data delay, the block's worst setup slack is +0.240 ns at the slow corner and its worst hold slack +0.048 ns at the fast one, with a derate of 5.00% and no antenna violation.
+
+**91.** The full ``.ci/run`` on a clean clone of commit 5ddf620 (the slicer's repair, the retrain's moved windows with the drift, the slack script's repair), with shared/ beside it and an empty HOME, on this machine with nothing else running: 30.5 minutes (1832 s) of wall time and 208 CPU minutes (12291 s user, 168 s system). SIGNOFF OPEN for pitar, its one failed row on the pending list (``clock_supply_sensitivity``: 4.135 and 6.317 ps/mV at code 127 on outb at tt and ss; ff meets it at 2.692), SIGNOFF PASS for the delay line, 653 tests passed and all five planted faults of ``signoff/pitar.toml`` caught. ``slicer_small_decisions`` is met at every corner and both temperature ends, q right at least 214 and 240 ps before the clock falls at tt, 58 and 108 ps at ss and 296 and 304 ps at ff (at -40 and 125 C). The trained codes are 42, 58 and 40; the lane decides 0 of 136 bits wrong at each, with eyes of 0.897, 0.828 and 0.940 UI; the model's eye at ref is 0.921, 0.903 and 0.944 UI, 2.7, 9.1 and 0.4% from the transistors'; the worst margin of 18 lanes is 0.651, 0.606 and 0.680 UI; the quick retrain takes 13.67, 13.67 and 13.48 us with no lane falling back. The flow's rows are met: worst setup slack +0.240 and +0.800 ns, worst hold slack +0.105 and +0.038 ns, derate 5.00%, no routing or antenna violation. The IBIS file, written before the slicer's repair, differed from the fresh sweep by 0.79% of a table's full scale in the receiver's C_comp, within the row's 1%. A process sampler beside the run (``ps`` every 5 s, which misses processes shorter than that and counted 193 of the 208 CPU minutes) gave about 41 CPU minutes to the flows, 34 to the slicer decision bench, 20 to the lane runs and 14 to the lane and model benches' calibration runs, 17 to the delay line's step bench with its mismatch samples, 12 to its range bench, 9 to pytest's Icarus benches, 8 to the deserialiser bench and 5 each to the clk_rx and TX benches.
+
+**92.** ``make ibis``'s write step on run 91's three sweeps (``python3 -m pitar.ibis write``), which moves the receiver's C_comp from 216.7, 219.3 and 214.2 fF to 218.4, 221.0 and 215.9 fF and four table entries by a few parts in a thousand, the wrong-file patch written anew from the new file (``python3 tests/test_ibis.py``), then ``signoff sim signoff/pitar.toml ibis --corner tt,ss,ff -j 3``: the file lies within 0.017, 0.022 and 0.019% of the sweep, and every other IBIS figure equals run 91's. The same bench with the wrong-file patch misses both capacitor rows (2.91 and 25.78% at ss). The whole ``.ci/run`` was not run again after it.
+
 CI time
 -------
 
@@ -266,6 +280,10 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - 59deba7
      - 34.0
      - 237 (14017 s user, 186 s system)
+   * - 91
+     - 5ddf620
+     - 30.5
+     - 208 (12291 s user, 168 s system)
 
 CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 

@@ -22,49 +22,49 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells, 
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 76 |
-| Trained code, left and right edge | 82, 66, 99 | 59, 48, 70 | 40, 17, 63 | | model with the RTL scan, delay line extracted, run 76 |
-| Eye width at the slicer input (UI) | 0.898 | 0.828 | 0.941 | at least 0.65 at ss | schematic, delay line extracted, run 76 |
-| Eye height at the slicer input (mV) | 1121 | 956 | 1183 | at least 300 | schematic, delay line extracted, run 76 |
-| Sampling instant less the centre of the slicer's own eye, even and odd slicer (UI, positive late) | -0.044, +0.011 | +0.009, -0.000 | -0.015, +0.021 | at most 0.07 in magnitude (own row) | schematic, delay line extracted, run 76 |
-| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.18 | 5.52 | at most 10 at tt | schematic, delay line extracted, run 76 |
-| Model eye width at ref (UI) and its error against the transistors, even and odd victim pulses | 0.921, 2.6% | 0.903, 9.0% | 0.945, 0.4% | at most 20% | model and schematic, delay line extracted, run 85 |
-| Neighbour calibration pulses against the channel model's crosstalk pulse, rms over its peak to peak (%) | 1.8 | 1.8 | 3.8 | at most 10 (own row) | model, pulses from the schematic, run 73 |
-| Slicer offset carried by the model, nominal plus or minus 3 sigma of 20 mismatch runs at the corner (mV) | +20.6 | +20.3 | +22.4 | | model, from the slicer's schematic, run 73 |
-| Largest step of the model's delay table (ps), with its upper code | 13.42 at 15 | 21.49 at 96 | 11.65 at 80 | at most 25 at ss (own row) | model, delay line extracted, run 73 |
-| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 73 |
-| Cold wake of 18 lanes on the RTL (us) | 30.5 | 30.5 | 30.5 | at most 60 | model with the RTL, run 79 |
-| Quick retrain after a drift of 3 codes, with one lane drifted 5 codes toward code 0 (us); left edge of that lane after the cold wake; lanes that moved one eye pitch over and that fell back to a full scan | 38.3; 4; 0, 1 | 38.3; 4; 0, 1 | 38.3; 4; 1, 1 | at most 10 (stretch) | model with the RTL, run 85 |
-| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.646 | 0.630 | 0.682 | at least 0.3 (stretch) | model, run 85 |
-| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 451, 412 | 383, 342 | 472, 461 | | model, run 85 |
-| Logic bench, failed of cases run, and listed misses | 0 of 16, 1 | | | 0 failed, at least 6 run | RTL on Verilator and Icarus around the model, run 79 |
-| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.245, +0.105; +0.806, +0.038 | | | at least 0 each | flow after routing, run 79 |
-| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 79 |
-| Output bits unknown after reset, forwarded clock stopped, of 2,985 sampled (every output of the tops and the four blocks) | 0 | | | 0 | RTL on Icarus, run 79 |
+| PRBS7 errors in the transistor lane, of bits compared | 0 of 136 | 0 of 136 | 0 of 136 | 0, at least 127 compared | schematic, delay line extracted, run 91 |
+| Trained code, left and right edge | 42, 26, 59 | 58, 47, 69 | 40, 17, 63 | | model with the RTL scan, delay line extracted, run 91 |
+| Eye width at the slicer input (UI) | 0.897 | 0.828 | 0.940 | at least 0.65 at ss | schematic, delay line extracted, run 91 |
+| Eye height at the slicer input (mV) | 1120 | 955 | 1185 | at least 300 | schematic, delay line extracted, run 91 |
+| Sampling instant less the centre of the slicer's own eye, even and odd slicer (UI, positive late) | -0.005, -0.018 | -0.019, -0.028 | -0.010, +0.027 | at most 0.07 in magnitude (own row) | schematic, delay line extracted, run 91 |
+| Energy a bit, TX and RX of one bit, the delay line and the clock share over 16 lanes (pJ) | 4.81 | 4.17 | 5.52 | at most 10 at tt | schematic, delay line extracted, run 91 |
+| Model eye width at ref (UI) and its error against the transistors, even and odd victim pulses | 0.921, 2.7% | 0.903, 9.1% | 0.944, 0.4% | at most 20% | model and schematic, delay line extracted, run 91 |
+| Neighbour calibration pulses against the channel model's crosstalk pulse, rms over its peak to peak (%) | 1.9 | 1.9 | 3.9 | at most 10 (own row) | model, pulses from the schematic, run 91 |
+| Slicer offset carried by the model, nominal plus or minus 3 sigma of 20 mismatch runs at the corner, whichever leaves the smaller margin (mV) | -14.2 | -16.0 | -13.2 | | model, from the slicer's schematic, run 91 |
+| Largest step of the model's delay table (ps), with its upper code | 13.63 at 23 | 21.32 at 96 | 12.12 at 80 | at most 25 at ss (own row) | model, delay line extracted, run 91 |
+| clk_rx settling in the lane from the clock pad's first edge (ns) | 2.3 | 8.4 | 1.2 | | schematic, run 91 |
+| Cold wake of 18 lanes on the RTL (us) | 30.5 | 30.5 | 30.5 | at most 60 | model with the RTL, run 91 |
+| Quick retrain after a drift of 3 codes, with one lane drifted 5 codes toward code 0 (us); left edge of that lane after the cold wake; lanes that moved one eye pitch over and that fell back to a full scan | 13.7; 4; 1, 0 | 13.7; 4; 1, 0 | 13.5; 3; 2, 0 | at most 10 (stretch) | model with the RTL, run 91 |
+| Timing margin at 1e-12, worst of 18 lanes, with 45 ps of clock wander (UI) | 0.651 | 0.606 | 0.680 | at least 0.3 (stretch) | model, run 91 |
+| Voltage margin with split supplies, TX 1.26 V and RX 1.14 V, then the reverse (mV) | 449, 404 | 389, 342 | 475, 459 | | model, run 91 |
+| Logic bench, failed of cases run, and listed misses | 0 of 16, 1 | | | 0 failed, at least 6 run | RTL on Verilator and Icarus around the model, run 91 |
+| Logic blocks through the stock OpenROAD flow, worst of the four: setup and hold slack at the slow and the fast corner with a 5% derate (ns) | +0.240, +0.105; +0.800, +0.038 | | | at least 0 each | flow after routing, run 91 |
+| The same, detailed-routing and antenna violations, and the derate measured (%) | 0, 0, 5.00 | | | 0, 0, at least 5 | flow after routing, run 91 |
+| Output bits unknown after reset, forwarded clock stopped, of 2,985 sampled (every output of the tops and the four blocks) | 0 | | | 0 | RTL on Icarus, run 91 |
 | TX pad bits wrong of 128 PRBS7 bits | 0 | 0 | 0 | 0 (own row) | schematic, run 73 |
 | Far-pad swing (mV) and 20-80% rise (ps) of the TX | 1187, 137 | 1065, 158 | 1300, 122 | | schematic, run 73 |
 | IBIS driver against the transistors at the far pad, swing and 20-80% rise errors (%) | below 0.0001, 0.11 | below 0.0001, 0.23 | below 0.0001, 0.03 | at most 15 each | IBIS model and schematic, run 73 |
 | IBIS driver against the transistors at the pad into 1 pF behind 50 ohm, rms and 20-80% errors (%) | 0.10, 0.84 | 0.21, 1.93 | 0.07, 0.34 | at most 0.5 and 5 (own rows) | IBIS model and schematic, run 85 |
 | The same into a 35 ohm line terminated in 50 ohm to VDD/2, incident step (%) | 0.90, 19.1 | 1.14, 18.9 | 0.62, 15.2 | at most 2 and 25 (own rows) | IBIS model and schematic, run 85 |
-| IBIS file against a fresh sweep, worst of each table's full scale (%) | 0.017 | 0.020 | 0.019 | at most 1 (own row) | schematic, run 73 |
+| IBIS file against a fresh sweep, worst of each table's full scale (%) | 0.017 | 0.022 | 0.019 | at most 1 (own row) | schematic, run 92 |
 | Driver output impedance (ohm) | 50.4 | 65.5 | 42.1 | 45 to 55 at tt (own row) | schematic, run 73 |
-| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 23.4 | | | within +-50 | schematic with mismatch, run 73 |
-| Slicer decision of 5 mV after a full-swing decision of the other sign, above and below ref (ps), at -40 C and 125 C | 285, 259; 264, 238 | 472, 470; 383, 366 | 202, 164; 202, 169 | | schematic, slicer decision bench, run 73 |
-| Slicer regeneration time constant at -40 C and 125 C (ps), and wrong decisions of 5 to 50 mV after a full-swing bit | 43.3, 33.7; 0 | 83.5, 53.8; 0 | 31.5, 27.2; 0 | | schematic, slicer decision bench, run 73 |
-| Slicer decisions of 5 to 50 mV not right in the SR latch 50 ps before the clock falls, on the delay line's clocks at code 127, at -40 C and 125 C (of 64) | 0, 0 | 29, 17 | 0, 0 | 0 (own row; ss on the pending list) | schematic, delay line extracted, run 85 |
-| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 268, 0 | 138, 0 | margins at least 100 and 0 bits at ss and ff (own rows) | schematic, delay line extracted, run 73 |
-| Delay range, code 0 to 127 (ps) | 1595 | 2241 | 1174 | at least 950 at ff | extracted, step bench, run 73 |
+| Slicer offset, worse end of mean and 3 sigma over 20 samples (mV) | 20.8 | | | within +-50 | schematic with mismatch, run 91 |
+| Slicer: q right before its clock falls, slowest decision of 5 to 50 mV on the delay line's clocks at code 127, at -40 C and 125 C (ps) | 214, 240 | 58, 108 | 296, 304 | | schematic, delay line extracted, slicer decision bench, run 91 |
+| Slicer regeneration time constant at -40 C and 125 C (ps), fitted to the step decisions of 5 to 20 mV | 39.3, 22.9 | 75.2, 46.1 | 24.8, 62.8 | | schematic, delay line extracted, slicer decision bench, run 91 |
+| Slicer decisions of 5 to 50 mV whose q is not right 50 ps before the clock falls, on the delay line's clocks at code 127, at -40 C and 125 C (of 64) | 0, 0 | 0, 0 | 0, 0 | 0 (own row) | schematic, delay line extracted, run 91 |
+| Deserialiser on the delay line's own clocks at codes 0 and 127: worst capture margin (ps), bits wrong of 48 | | 224, 0 | 140, 0 | margins at least 100 and 0 bits at ss and ff (own rows) | schematic, delay line extracted, run 91 |
+| Delay range, code 0 to 127 (ps) | 1595 | 2241 | 1175 | at least 950 at ff | extracted, step bench, run 91 |
 | The same on Magic's own netlist, fingers unmerged (ps) | | | 1176 | at least 950 at ff (drawn row) | extracted, `signoff/dcdl.toml`, run 73 |
-| Smallest and largest delay step (ps), with the upper code of each | 10.6 at 120, 14.25 at 16 | 13.5 at 96, 22.5 at 96 | 7.40 at 126, 12.62 at 80 | above 0, at most 25 | extracted, step bench, run 73 |
-| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.17 (sample 2), 21.53 (sample 10) | | | above 0, at most 25 | extracted with mismatch, step bench, run 73 |
+| Smallest and largest delay step (ps), with the upper code of each | 10.6 at 120, 14.08 at 16 | 13.4 at 96, 22.5 at 96 | 7.88 at 64, 12.72 at 80 | above 0, at most 25 | extracted, step bench, run 91 |
+| Delay steps over 10 mismatch samples at tt, smallest and largest (ps) | 1.10, 21.51 | | | above 0, at most 25 | extracted with mismatch, step bench, run 91 |
 | Delay steps over 10 mismatch samples at ss and ff, smallest and largest (ps) | | 1.55 (sample 5), 32.94 (sample 2), all 10 samples above 25; on Magic's netlist 5.15 (sample 2), 32.40 (sample 1), all 10 above 25 | 2.03 (sample 2), 16.53 (sample 6); none below 0 | design targets of the review's finding L3 | extracted with mismatch, step bench, runs 55 and 56 |
-| outb - out at codes 0, 64 and 127 (ps) | -4.3, -2.6, -3.3 | -8.9, -3.8, 2.9 | -2.6, -0.3, 1.8 | at most 20 in magnitude (own row) | extracted, step bench, run 73 |
+| outb - out at codes 0, 64 and 127 (ps) | -4.5, -2.9, -3.3 | -9.0, -4.2, 2.6 | -2.8, -0.4, -0.5 | at most 20 in magnitude (own row) | extracted, step bench, run 91 |
 | Fine span against the mean tap, codes 0, 7 and 120 held | 0.888 | 0.877 | 0.869 | 0.83 to 1.0 (own row) | extracted, run 73 |
 | Delay sensitivity to vdd_clk at codes 0, 64 and 127, line alone (ps/mV) | 1.42, 2.50, 3.57 | 2.15, 3.81, 5.46 | 0.94, 1.59, 2.30 | | extracted (Magic's netlist), `make dcdl-vdd`, run 60 |
 | The same from the clock pad, clk_rx and the spine on the moved supply (ps/mV) | 1.89, 2.97, 4.04 | 2.78, 4.45, 6.10 | 1.22, 1.87, 2.60 | | as above |
-| Clock path from the pad at code 127, worse of out and outb (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 4.13, 6.5 | 6.33, 4.3 | 2.70, 10.0 | at most 2.7 ps/mV (own row; every corner on the pending list) | schematic, delay line extracted, lane bench, run 85 |
-| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 11.1, 24.5, 28.5; 6.7 | 14.7, 32.4, 35.5; 8.2 | 9.3, 18.3, 19.6; 4.4 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 76 |
-| Delay line energy a clock cycle (pJ) | 5.46 | 4.78 | 6.25 | | extracted, step bench, run 73 |
+| Clock path from the pad at code 127, worse of out and outb (ps/mV), and the vdd_clk ripple that the timing budget's 27 ps allows there (mV peak to peak) | 4.13, 6.5 | 6.32, 4.3 | 2.69, 10.0 | at most 2.7 ps/mV (own row; tt and ss on the pending list) | schematic, delay line extracted, lane bench, run 91 |
+| Sampling clock wander over settled cycles, peak to peak at the clock pad, the spine and the line's output (ps), and rms at the output | 10.2, 23.9, 27.3; 6.2 | 14.9, 32.4, 35.0; 8.1 | 9.1, 18.1, 20.0; 4.5 | at most 45 at the output, the figure the model carries (own row) | schematic, delay line extracted, run 91 |
+| Delay line energy a clock cycle (pJ) | 5.48 | 4.78 | 6.25 | | extracted, step bench, run 91 |
 | Delay line area (um2) and its wiring capacitance (fF) | 7692, 1264 | | | | drawn, `signoff run signoff/dcdl.toml`, run 73 |
 | Delay line supply grid: worst wire and via cut current over their limits, worst static drop from the straps (mV) | | 0.26, 0.07, 2.30 | 0.27, 0.08, 0.71 | at most 1, 1 and 5 at ss and ff (own rows) | extracted, supply bench, run 73 |
 | Steps (ps) and fine span on Magic's high-capacitance wiring at ss and its low-capacitance wiring at ff | | 13.8 to 21.9, 0.885 | 7.64 to 13.71, 0.852 | | extracted, `make dcdl-wiring`, run 57 |
@@ -102,6 +102,6 @@ make flow             # the four logic blocks through the stock OpenROAD flow, a
 make flow-top         # the whole RX logic as one block through the same flow, not part of CI
 ```
 
-The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 85) took 34.0 minutes of wall time and 237 CPU minutes on 8 cores: within the 40 minutes of wall time aimed at, and over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time). CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
+The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 91) took 30.5 minutes of wall time and 208 CPU minutes on 8 cores: within the 40 minutes of wall time aimed at, and over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time). CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
 
 `make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (which harden the logic blocks), and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest, pytest-xdist and pyibis-ami (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
