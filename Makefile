@@ -76,13 +76,13 @@ test: all
 lane model dcdl slicer: all
 	signoff sim signoff/pitar.toml $@ --corner $(CORNER)
 
-# The transistor lane trained at ss and tt as in the lane bench, then run at its trained code with the
-# RX die's clock path (vdd_clk and the delay line's supply) moved, and at tt 60 C warmer. The model
-# bench's run gives each corner's models and cells, and ngspice's start-up file. Eight lane runs of 6 to 9
-# CPU minutes each, about 35 minutes on 2 cores; not part of CI.
+# The transistor lane trained at tt, ss and ff as in the lane bench, then run at its trained code with the
+# RX die's clock path (vdd_clk and the delay line's supply) moved at tt and ss, and with the whole lane
+# 60 C warmer at tt and ff and 60 C cooler at ss. The model bench's run gives each corner's models and
+# cells, and ngspice's start-up file. Eleven lane runs of 6 to 9 CPU minutes each; not part of CI.
 DRIFT_RUNS ?= build/signoff/lane_drift
 lane-drift: all
-	signoff sim signoff/pitar.toml model --corner tt,ss -j $(JOBS) --out $(DRIFT_RUNS)/model
+	signoff sim signoff/pitar.toml model --corner tt,ss,ff -j $(JOBS) --out $(DRIFT_RUNS)/model
 	SPICE_USERINIT_DIR=$(abspath $(DRIFT_RUNS))/model/spice PDK=ihp-sg13g2 \
 	  python3 -m pitar.lane_drift $(DRIFT_RUNS)/model/spec/model --out $(DRIFT_RUNS) -j $(JOBS)
 

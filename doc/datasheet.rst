@@ -27,6 +27,8 @@ Operating conditions
      - at most 4.3 mV at ss, 6.5 mV at tt and 10.0 mV at ff for a lane at any code; 10.3, 6.1 and 15.9 mV at the lane bench's trained codes 42, 58 and 40 at tt, ss and ff (Clock path on its supply, below)
    * - vdd_clk drift since the last retrain, a move of its mean either way
      - at most 24.0 mV at ss, 39.4 mV at tt and 63.2 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 22 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
+   * - Junction temperature change since the last retrain, a move either way
+     - at most 66 K at ss, 64 K at tt and 85 K at ff for a lane at code 127 with vdd_clk unmoved, since a vdd_clk drift or ripple takes its share of the same margin; a larger move needs a retrain (idle, then wake). A lane trained at 125 C at ss makes errors at -40 C (Drift since the last retrain, below)
 
 Lane ports
 ----------
@@ -451,9 +453,13 @@ A centred code may drift by half of what is left before its next retrain: 72 ps 
 Drift since the last retrain
 ----------------------------
 
-A lane keeps its code while it carries data, and it retrains only from idle, so a slow move of vdd_clk after its wake shifts both sampling instants by the clock path's delay change. The ripple limit above is for ripple fast against a retrain. Drift since the last retrain is bounded apart from it: a lane at code 127 takes a drift of half the model's timing margin at 1e-12 over the clock path's sensitivity at that code, less half the ripple, before its margin is gone. The timing budget's allocation is smaller (about 10 mV at code 127 at ss, Timing budget, above), because it starts from the design target's eye and keeps the other terms whole, while this figure starts from the margin that the model finds on the lane's own eye::
+A lane keeps its code while it carries data and retrains only from idle, so a slow move of vdd_clk or of the junction temperature after its wake shifts both sampling instants by the clock path's delay change. The ripple limit above is for ripple fast against a retrain. Drift since the last retrain is bounded apart from it: a lane at code 127 takes a drift of half the model's timing margin at 1e-12 over the clock path's sensitivity at that code, less half the ripple, before its margin is gone. The timing budget's allocation is smaller (about 10 mV at code 127 at ss, Timing budget, above), because it starts from the design target's eye and keeps the other terms whole, while this figure starts from the margin that the model finds on the lane's own eye::
 
    drift = (margin / 2) x 500 ps / sensitivity at code 127
+
+The temperature bound is found the same way, with the slicers' shift per kelvin that ``make lane-drift`` measures at its trained code, scaled to code 127 by the ratio of the clock path's supply sensitivities at code 127 and at that code, on the view that heat and supply move the same gates' delays in proportion::
+
+   change = (margin / 2) x 500 ps / (shift per kelvin x sensitivity at code 127 / sensitivity at the trained code)
 
 .. list-table::
    :header-rows: 1
@@ -474,8 +480,24 @@ A lane keeps its code while it carries data, and it retrains only from idle, so 
      - 39.4
      - 24.0
      - 63.2
+   * - Shift per kelvin of the worse slicer at the drift run's trained code (ps/K, delay line extracted; run record, run 81 at tt and run 93 at ss and ff)
+     - 2.04 warming (code 82)
+     - 1.61 cooling (code 58)
+     - 1.26 warming (code 40)
+   * - Clock path from the pad at that code, worse of out and outb (ps/mV; run record, run 91)
+     - 3.34 (code 82, on the straight line between codes 42 and 127)
+     - 4.41
+     - 1.70
+   * - Shift per kelvin scaled to code 127 (ps/K)
+     - 2.53
+     - 2.31
+     - 1.99
+   * - Temperature change a lane at code 127 takes (K)
+     - 64
+     - 66
+     - 85
 
-``make lane-drift`` trains the transistor lane at its corner as the lane bench does, then runs the same PRBS at the trained code with the RX die's clock path (clk_rx, the spine and the delay line) on a supply moved after training, and once with the whole lane 60 C warmer than its training at tt. Each slicer's mean sampling instant less the centre of its eye, and the bits wrong of 136:
+``make lane-drift`` trains the transistor lane at its corner as the lane bench does, then runs the same PRBS at the trained code with the RX die's clock path (clk_rx, the spine and the delay line) on a supply moved after training, and with the whole lane 60 C warmer than its training at tt and ff and 60 C cooler at ss, since ss trains at 125 C and ff at -40 C. Each slicer's mean sampling instant less the centre of its eye, and the bits wrong of 136:
 
 .. list-table::
    :header-rows: 1
@@ -525,8 +547,28 @@ A lane keeps its code while it carries data, and it retrains only from idle, so 
      - +0.200
      - +0.256
      - 0
+   * - ss, as trained (run 93)
+     - 58
+     - -0.019
+     - -0.028
+     - 0
+   * - ss, whole lane 60 C cooler (run 93)
+     - 58
+     - -0.211
+     - -0.221
+     - 0
+   * - ff, as trained (run 93)
+     - 40
+     - -0.010
+     - +0.027
+     - 0
+   * - ff, whole lane 60 C warmer (run 93)
+     - 40
+     - +0.136
+     - +0.178
+     - 0
 
-Figures from the schematic with the delay line extracted (run record, run 81). They were made on the slicer before its repair (Slicer deadline on the lane's clocks, design notes), and ``make lane-drift`` was not run again after it. At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and 2.0 ps a kelvin of warming at tt. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 22 mV of sag at ss, below the 24.9 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
+Figures from the schematic with the delay line extracted (run record, run 81, and run 93 for the rows that name it). Run 81 was made on the slicer before its repair (Slicer deadline on the lane's clocks, design notes), and its cases were not run again after it; run 93 ran the four cases of ss and ff that name it on the repaired slicer. At ss with 60 mV up both slicers' clock edges fall across the edge of their bit slot, so the bench cannot place them in their eyes; an estimate against the trained run's slots puts both about 0.48 UI early, at the edge of the eye, with no bit wrong. The instants move by 4.3 and 4.8 ps/mV at ss for a rise and a sag at code 59, 3.1 and 3.7 ps/mV at tt at code 82, and per kelvin as the table of drift since the last retrain gives. Cooling a lane trained at 125 C at ss to -40 C would move its slicers about 0.53 UI early at code 58 at run 93's rate, past the edge of its 0.83 UI eye, so it makes errors at -40 C. The rates were measured over the 60 C next to each corner's training temperature and not over the whole range. The lane takes early drift better than late drift: at ss it made 2 errors 0.29 UI late and none 0.48 UI early. At code 127 a shift of 0.285 UI comes from about 22 mV of sag at ss, below the 24.9 mV that the model's margin gives, so at ss the model's figure is not conservative for a sag. The plan's remedy, retraining every lane in turn while the module carries data, is not built in this tree.
 
 Delay line layout
 -----------------

@@ -370,7 +370,7 @@ The drawn delay line was reviewed by reading its layout script, the finger merge
 Review of the lane after the IBIS view
 --------------------------------------
 
-The landed lane was reviewed by reading the IBIS bench, the model's margins, the slicer decision bench and the clock path's supply figures, with one run of the IBIS bench on a deliberately wrong file and whole-lane runs with the RX clock path's supply moved after training. It reported P1 to P5.
+The landed lane was reviewed by reading the IBIS bench, the model's margins, the slicer decision bench and the clock path's supply figures, with one run of the IBIS bench on a deliberately wrong file and whole-lane runs with the RX clock path's supply moved after training. It reported P1 to P5, and a later whole-lane run at ss across the temperature range P6.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,9 @@ The landed lane was reviewed by reading the IBIS bench, the model's margins, the
      - The bench clocks both slicers from the extracted delay line at code 127 on one pad and ref, and counts a case only if the SR latch is right 50 ps before the clock falls; then the slicer's repair.
      - Own row ``slicer_small_decisions`` at every corner and both temperature ends, and the deserialiser bench at ss, ff and the cold crossing (run record, runs 82 and 88 and the last CI run).
      - met: the slicer drives q from its own buffers with a 4.5 um pair at L 0.3 um, and every decision of 5 to 50 mV stands 58 ps or more before the fall (runs 86 to 88, the last of five attempts kept)
+   * - P6
+     - Nothing bounds junction temperature moves since the last retrain; a lane trained at 125 C at ss makes errors at -40 C.
+     - high
+     - Datasheet bound at code 127, each corner.
+     - ``make lane-drift`` (run record, runs 81 and 93).
+     - published

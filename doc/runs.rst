@@ -188,6 +188,8 @@ Runs
 
 **92.** ``make ibis``'s write step on run 91's three sweeps (``python3 -m pitar.ibis write``), which moves the receiver's C_comp from 216.7, 219.3 and 214.2 fF to 218.4, 221.0 and 215.9 fF and four table entries by a few parts in a thousand, the wrong-file patch written anew from the new file (``python3 tests/test_ibis.py``), then ``signoff sim signoff/pitar.toml ibis --corner tt,ss,ff -j 3``: the file lies within 0.017, 0.022 and 0.019% of the sweep, and every other IBIS figure equals run 91's. The same bench with the wrong-file patch misses both capacitor rows (2.91 and 25.78% at ss). The whole ``.ci/run`` was not run again after it.
 
+**93.** ``make lane-drift``'s two steps at ss and ff alone, on commit 5067ae9 with the drift target's cases of ss cooled and ff warmed added (the slicer after its repair), on this machine with nothing else running: ``signoff sim signoff/pitar.toml model --corner ss,ff -j 2`` (6.9 minutes, 25.5 CPU minutes), then ``python3 -m pitar.lane_drift`` on that run with four workers and the cases ``ss_reference``, ``ss_cooler60``, ``ff_reference`` and ``ff_warmer60`` (20.2 minutes, 70.1 CPU minutes). The lanes train to codes 58 at ss and 40 at ff, as in run 91, with eyes of 0.828 and 0.940 UI as trained. At ss the whole lane 60 C cooler (125 to 65 C) moves the even and odd slicers from -0.019 and -0.028 UI to -0.211 and -0.221 UI, 1.61 ps a kelvin on the worse, and at ff 60 C warmer (-40 to 20 C) from -0.010 and +0.027 UI to +0.136 and +0.178 UI, 1.26 ps a kelvin; no bit of 136 is wrong in any of the four runs. The target exited with 0.
+
 CI time
 -------
 

@@ -29,6 +29,8 @@ class DriftError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Case:
+    """One run at a corner's trained code: the RX clock path's supply moved by clock_mv, or the
+    whole lane's temperature by warmer_c (below zero for a lane that cools after its training)."""
     name: str
     corner: str
     clock_mv: float = 0.0
@@ -44,6 +46,10 @@ CASES = (
     Case("tt_clock_up60", "tt", clock_mv=60),
     Case("tt_clock_down60", "tt", clock_mv=-60),
     Case("tt_warmer60", "tt", warmer_c=60),
+    # ss trains at 125 C and ff at -40 C, so each moves 60 C toward the other end of the junction range
+    Case("ss_cooler60", "ss", warmer_c=-60),
+    Case("ff_reference", "ff"),
+    Case("ff_warmer60", "ff", warmer_c=60),
 )
 
 COLUMNS = ("case", "corner", "clock_mv", "temp_c", "code", "even_centre_ui", "odd_centre_ui", "errors", "bits",
