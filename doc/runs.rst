@@ -190,6 +190,10 @@ Runs
 
 **93.** ``make lane-drift``'s two steps at ss and ff alone, on commit 5067ae9 with the drift target's cases of ss cooled and ff warmed added (the slicer after its repair), on this machine with nothing else running: ``signoff sim signoff/pitar.toml model --corner ss,ff -j 2`` (6.9 minutes, 25.5 CPU minutes), then ``python3 -m pitar.lane_drift`` on that run with four workers and the cases ``ss_reference``, ``ss_cooler60``, ``ff_reference`` and ``ff_warmer60`` (20.2 minutes, 70.1 CPU minutes). The lanes train to codes 58 at ss and 40 at ff, as in run 91, with eyes of 0.828 and 0.940 UI as trained. At ss the whole lane 60 C cooler (125 to 65 C) moves the even and odd slicers from -0.019 and -0.028 UI to -0.211 and -0.221 UI, 1.61 ps a kelvin on the worse, and at ff 60 C warmer (-40 to 20 C) from -0.010 and +0.027 UI to +0.136 and +0.178 UI, 1.26 ps a kelvin; no bit of 136 is wrong in any of the four runs. The target exited with 0.
 
+**94.** The full ``.ci/run`` on a clean clone of commit c3bcfbf (the drift target's temperature cases and the datasheet's temperature bound; no circuit, logic or model has changed since run 91, and the IBIS file is run 92's), with shared/ beside it and an empty HOME, on this machine with nothing else running: 67.4 minutes (4043 s) of wall time and 434 CPU minutes (25760 s user, 256 s system). SIGNOFF OPEN for pitar, its one failed row on the pending list (``clock_supply_sensitivity``: 4.135 and 6.317 ps/mV at tt and ss; ff meets it at 2.692), SIGNOFF PASS for the delay line, 654 tests passed and all five planted faults of ``signoff/pitar.toml`` caught. Every row of the sign-off table has run 91's figure, and the IBIS file lies within 0.017 to 0.022% of the sweep as in run 92. The detailed routes alone took 49, 19, 13 and 4 CPU minutes for rx_common, rx_slice, tx_common and tx_slice, against about 41 for the four whole flows in run 91.
+
+**95.** ``flow/flow.sh rx_slice`` alone on commit c3bcfbf after run 94, with nothing else running: 22.8 minutes of wall time and 22.8 CPU minutes (1348 s user, 23 s system), of which the detailed route took 17.0, against 10.5 and 10.5 minutes for the same block's whole flow in run 90. The router went through the same four iterations with the same counts of violations as in run 94 and ended with none, so the work was the same and this machine ran it at about 2.2 times the CPU time of run 90. Run 94's CPU time is therefore not a like-for-like figure against run 91's, and the cause of the slower machine was not traced further.
+
 CI time
 -------
 
@@ -286,6 +290,10 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - 5ddf620
      - 30.5
      - 208 (12291 s user, 168 s system)
+   * - 94
+     - c3bcfbf
+     - 67.4
+     - 434 (25760 s user, 256 s system), on a machine that ran the same flow at about 2.2 times the CPU time (run 95)
 
 CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 
