@@ -190,9 +190,9 @@ Runs
 
 **93.** ``make lane-drift``'s two steps at ss and ff alone, on commit 5067ae9 with the drift target's cases of ss cooled and ff warmed added (the slicer after its repair), on this machine with nothing else running: ``signoff sim signoff/pitar.toml model --corner ss,ff -j 2`` (6.9 minutes, 25.5 CPU minutes), then ``python3 -m pitar.lane_drift`` on that run with four workers and the cases ``ss_reference``, ``ss_cooler60``, ``ff_reference`` and ``ff_warmer60`` (20.2 minutes, 70.1 CPU minutes). The lanes train to codes 58 at ss and 40 at ff, as in run 91, with eyes of 0.828 and 0.940 UI as trained. At ss the whole lane 60 C cooler (125 to 65 C) moves the even and odd slicers from -0.019 and -0.028 UI to -0.211 and -0.221 UI, 1.61 ps a kelvin on the worse, and at ff 60 C warmer (-40 to 20 C) from -0.010 and +0.027 UI to +0.136 and +0.178 UI, 1.26 ps a kelvin; no bit of 136 is wrong in any of the four runs. The target exited with 0.
 
-**94.** The full ``.ci/run`` on a clean clone of commit c3bcfbf (the drift target's temperature cases and the datasheet's temperature bound; no circuit, logic or model has changed since run 91, and the IBIS file is run 92's), with shared/ beside it and an empty HOME, on this machine with nothing else running: 67.4 minutes (4043 s) of wall time and 434 CPU minutes (25760 s user, 256 s system). SIGNOFF OPEN for pitar, its one failed row on the pending list (``clock_supply_sensitivity``: 4.135 and 6.317 ps/mV at tt and ss; ff meets it at 2.692), SIGNOFF PASS for the delay line, 654 tests passed and all five planted faults of ``signoff/pitar.toml`` caught. Every row of the sign-off table has run 91's figure, and the IBIS file lies within 0.017 to 0.022% of the sweep as in run 92. The detailed routes alone took 49, 19, 13 and 4 CPU minutes for rx_common, rx_slice, tx_common and tx_slice, against about 41 for the four whole flows in run 91.
+**94.** The full ``.ci/run`` on a clean clone of commit 200d8d5 (the drift target's temperature cases and the datasheet's temperature bound; no circuit, logic or model has changed since run 91, and the IBIS file is run 92's), with shared/ beside it and an empty HOME, on this machine with nothing else running: 67.4 minutes (4043 s) of wall time and 434 CPU minutes (25760 s user, 256 s system). SIGNOFF OPEN for pitar, its one failed row on the pending list (``clock_supply_sensitivity``: 4.135 and 6.317 ps/mV at tt and ss; ff meets it at 2.692), SIGNOFF PASS for the delay line, 654 tests passed and all five planted faults of ``signoff/pitar.toml`` caught. Every row of the sign-off table has run 91's figure, and the IBIS file lies within 0.017 to 0.022% of the sweep as in run 92. The detailed routes alone took 49, 19, 13 and 4 CPU minutes for rx_common, rx_slice, tx_common and tx_slice, against about 41 for the four whole flows in run 91.
 
-**95.** ``flow/flow.sh rx_slice`` alone on commit c3bcfbf after run 94, with nothing else running: 22.8 minutes of wall time and 22.8 CPU minutes (1348 s user, 23 s system), of which the detailed route took 17.0, against 10.5 and 10.5 minutes for the same block's whole flow in run 90. The router went through the same four iterations with the same counts of violations as in run 94 and ended with none, so the work was the same and this machine ran it at about 2.2 times the CPU time of run 90. Run 94's CPU time is therefore not a like-for-like figure against run 91's, and the cause of the slower machine was not traced further.
+**95.** ``flow/flow.sh rx_slice`` alone on commit 200d8d5 after run 94, with nothing else running: 22.8 minutes of wall time and 22.8 CPU minutes (1348 s user, 23 s system), of which the detailed route took 17.0, against 10.5 and 10.5 minutes for the same block's whole flow in run 90. The router went through the same four iterations with the same counts of violations as in run 94 and ended with none, so the work was the same and this machine ran it at about 2.2 times the CPU time of run 90. Run 94's CPU time is therefore not a like-for-like figure against run 91's, and the cause of the slower machine was not traced further.
 
 CI time
 -------
@@ -291,7 +291,7 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - 30.5
      - 208 (12291 s user, 168 s system)
    * - 94
-     - c3bcfbf
+     - 200d8d5
      - 67.4
      - 434 (25760 s user, 256 s system), on a machine that ran the same flow at about 2.2 times the CPU time (run 95)
 
