@@ -79,7 +79,8 @@ lane model dcdl slicer: all
 # The transistor lane trained at tt, ss and ff as in the lane bench, then run at its trained code with the
 # RX die's clock path (vdd_clk and the delay line's supply) moved at tt and ss, and with the whole lane
 # 60 C warmer at tt and ff and 60 C cooler at ss. The model bench's run gives each corner's models and
-# cells, and ngspice's start-up file. Eleven lane runs of 6 to 9 CPU minutes each; not part of CI.
+# cells, and ngspice's start-up file. Eleven lane runs of 6 to 16 CPU minutes each (ff the longest,
+# run record, run 93); not part of CI.
 DRIFT_RUNS ?= build/signoff/lane_drift
 lane-drift: all
 	signoff sim signoff/pitar.toml model --corner tt,ss,ff -j $(JOBS) --out $(DRIFT_RUNS)/model

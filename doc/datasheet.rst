@@ -484,7 +484,7 @@ The temperature bound is found the same way, with the slicers' shift per kelvin 
      - 2.04 warming (code 82)
      - 1.61 cooling (code 58)
      - 1.26 warming (code 40)
-   * - Clock path from the pad at that code, worse of out and outb (ps/mV; run record, run 91)
+   * - Clock path from the pad at that code, worse of out and outb (ps/mV, delay line extracted, run record, run 91)
      - 3.34 (code 82, on the straight line between codes 42 and 127)
      - 4.41
      - 1.70

@@ -144,14 +144,15 @@ def test_spiceinit_must_load_osdi(tmp_path):
 
 
 def test_temperature_cases_stay_in_the_junction_range():
-    # each corner's temperature is the sign-off's; a moved case must stay inside -40 to 125 C
+    # each corner's temperature is the sign-off's, whose coldest and hottest corners are the junction range's ends
     import tomllib
 
     limits = tomllib.loads((lane_drift.lane.ROOT / "signoff/pitar.limits.toml").read_text())
     temperatures = {corner["name"]: corner["temp"] for corner in limits["corner"]}
+    coldest, hottest = min(temperatures.values()), max(temperatures.values())
     moved = [case for case in lane_drift.CASES if case.warmer_c]
     assert {case.corner for case in moved} == {"tt", "ss", "ff"}
     for case in moved:
-        assert -40 <= temperatures[case.corner] + case.warmer_c <= 125, case.name
+        assert coldest <= temperatures[case.corner] + case.warmer_c <= hottest, case.name
         assert any(other.corner == case.corner and not other.warmer_c and not other.clock_mv
                    for other in lane_drift.CASES), f"{case.name} has no reference run at its corner"
