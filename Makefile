@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd model-speed channel ibis plots flow flow-top lane-drift clean
+.PHONY: all netlists layout lint test pytest signoff lane model dcdl slicer dcdl-mismatch dcdl-table-check dcdl-sweep dcdl-wiring dcdl-mismatch-magic dcdl-vdd dcdl-temp model-speed channel ibis plots flow flow-top lane-drift clean
 
 all: netlists layout lint
 
@@ -145,6 +145,16 @@ dcdl-mismatch-magic: all
 # delay line, drawn: supply sensitivity at codes 0, 64 and 127 at every corner, on Magic's netlist
 dcdl-vdd: all
 	signoff sim signoff/dcdl.toml dcdl_vdd --corner tt,ss,ff -j $(JOBS) --out build/signoff/dcdl_vdd
+
+# The clock path from the pad at codes 0, 64 and 127 with its supply unmoved (the datasheet takes code 127),
+# at each corner's training temperature and at the far end of the datasheet's bound on the junction
+# temperature change since the last retrain (at tt both ways; ss trains at 125 C and ff at -40 C), on
+# Magic's netlist of the line
+TEMP_RUNS = build/signoff/dcdl_temp
+dcdl-temp: all
+	signoff sim signoff/dcdl.toml dcdl_vdd --corner tt --at supply_move=0 --at temp=25,82,-32 -j $(JOBS) --out $(TEMP_RUNS)/tt
+	signoff sim signoff/dcdl.toml dcdl_vdd --corner ss --at supply_move=0 --at temp=125,71 -j $(JOBS) --out $(TEMP_RUNS)/ss
+	signoff sim signoff/dcdl.toml dcdl_vdd --corner ff --at supply_move=0 --at temp=-40,29 -j $(JOBS) --out $(TEMP_RUNS)/ff
 
 # the lane model's bits a second on a made-up lane, a benchmark to record, never a test
 model-speed:

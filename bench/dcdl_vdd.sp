@@ -1,7 +1,9 @@
 PITAR delay line: supply sensitivity on out and outb at codes 0, 64 and 127, each code held
 
-.param tper=1n tclk=1n dvclk=0
-.csparam tper={tper} tclk={tclk}
+* supply_move is the move of vdd_line each way in mV; at 0 one run at the unmoved supply gives the
+* delays from the pad instead (signoff sim ... --at supply_move=0,temp=...)
+.param tper=1n tclk=1n dvclk=0 supply_move=10
+.csparam tper={tper} tclk={tclk} supply_move={supply_move}
 .csparam supply={vdd}
 
 * supplies, the line's own moved by dvclk in mV, which dcdl_held.inc also gives the pad, clk_rx and the spine
@@ -22,15 +24,21 @@ let counted = tclk - 0.1e-9
 let vh = supply/2
 let supply_stop = tclk + 8*tper + 5e-9
 
-* Supply sensitivity from two runs with vdd_line 10 mV up and down, for the line alone (from in) and
-* for the clock path from the pad, on both slicer clocks: out rises after in and the pad rise, outb
+* Supply sensitivity from two runs with vdd_line supply_move up and down, for the line alone (from in)
+* and for the clock path from the pad, on both slicer clocks: out rises after in and the pad rise, outb
 * after in and the pad fall. Each delay is the mean over launches 4 to 7: at tt, ss and ff that mean
 * is within 5% of the value 30 launches in, where a single early launch can be 10% off at ff.
 * Alternate cycles differ by about 1 ps at ff, because the divider on clk_rx's det output toggles
 * every other cycle, so the mean takes an even number of launches.
+if supply_move = 0
+  set moves = ( 0 )
+else
+  set moves = ( 1 -1 )
+end
 foreach code 0 64 127
-  foreach millivolts 10 -10
-    alterparam dvclk=$millivolts
+  foreach sign $moves
+    let millivolts = $sign*supply_move
+    alterparam dvclk=$&millivolts
     reset
 
     * code pins: four binary selects of the tap, then the fine units as a thermometer
@@ -53,7 +61,7 @@ foreach code 0 64 127
     let t_first = -1
     meas tran t_first when v(in)=$&vh rise=1 td=$&counted > /dev/null
     if t_first < 0
-      echo "Error: no launch on in with code $code and vdd_line moved by $millivolts mV"
+      echo "Error: no launch on in with code $code and vdd_line moved by $&millivolts mV"
       quit 1
     end
     let quiet = t_first - 0.2e-9
@@ -61,7 +69,7 @@ foreach code 0 64 127
       let t_moved = 1
       meas tran t_moved when v($node)=$&vh cross=1 td=$&quiet > /dev/null
       if t_moved < t_first + 0.3e-9
-        echo "Error: the line's start-up reaches $node at the first launch with code $code and vdd_line moved by $millivolts mV"
+        echo "Error: the line's start-up reaches $node at the first launch with code $code and vdd_line moved by $&millivolts mV"
         quit 1
       end
     end
@@ -83,7 +91,7 @@ foreach code 0 64 127
       let pad_from = t_in - tper
       meas tran t_pad when v(pad)=$&vh rise=1 td=$&pad_from > /dev/null
       if t_pad < 0 or t_in < 0 or t_out < 0 or t_pad > t_in
-        echo "Error: no launch $&launch with code $code and vdd_line moved by $millivolts mV"
+        echo "Error: no launch $&launch with code $code and vdd_line moved by $&millivolts mV"
         quit 1
       end
 
@@ -97,7 +105,7 @@ foreach code 0 64 127
       let pad_from = t_in_b - tper
       meas tran t_pad_b when v(pad)=$&vh fall=1 td=$&pad_from > /dev/null
       if t_pad_b < 0 or t_in_b < 0 or t_outb < 0 or t_pad_b > t_in_b or t_outb > t_out + tper
-        echo "Error: no falling launch $&launch with code $code and vdd_line moved by $millivolts mV"
+        echo "Error: no falling launch $&launch with code $code and vdd_line moved by $&millivolts mV"
         quit 1
       end
       let line_sum = line_sum + t_out - t_in
@@ -110,12 +118,17 @@ foreach code 0 64 127
     let path_delay = path_sum/4*1e12
     let line_delay_b = line_sum_b/4*1e12
     let path_delay_b = path_sum_b/4*1e12
-    if $millivolts > 0
+    if $sign = 0
+      set path_held = "$&path_delay"
+      set path_held_b = "$&path_delay_b"
+    end
+    if $sign > 0
       set line_up = "$&line_delay"
       set path_up = "$&path_delay"
       set line_up_b = "$&line_delay_b"
       set path_up_b = "$&path_delay_b"
-    else
+    end
+    if $sign < 0
       set line_down = "$&line_delay"
       set path_down = "$&path_delay"
       set line_down_b = "$&line_delay_b"
@@ -123,12 +136,19 @@ foreach code 0 64 127
     end
   end
 
-  * out under the names it always had, outb beside it
-  let supply_ps_per_mv_$code = ($line_down - $line_up)/20
-  let path_ps_per_mv_$code = ($path_down - $path_up)/20
-  let supply_outb_ps_per_mv_$code = ($line_down_b - $line_up_b)/20
-  let path_outb_ps_per_mv_$code = ($path_down_b - $path_up_b)/20
-  print supply_ps_per_mv_$code path_ps_per_mv_$code supply_outb_ps_per_mv_$code path_outb_ps_per_mv_$code
+  if supply_move > 0
+    * out under the names it always had, outb beside it
+    let supply_ps_per_mv_$code = ($line_down - $line_up)/(2*supply_move)
+    let path_ps_per_mv_$code = ($path_down - $path_up)/(2*supply_move)
+    let supply_outb_ps_per_mv_$code = ($line_down_b - $line_up_b)/(2*supply_move)
+    let path_outb_ps_per_mv_$code = ($path_down_b - $path_up_b)/(2*supply_move)
+    print supply_ps_per_mv_$code path_ps_per_mv_$code supply_outb_ps_per_mv_$code path_outb_ps_per_mv_$code
+  else
+    * the delay from the pad's mid-swing crossing to out's and outb's rising edges (ps)
+    let path_ps_$code = $path_held
+    let path_outb_ps_$code = $path_held_b
+    print path_ps_$code path_outb_ps_$code
+  end
 end
 .endc
 .end

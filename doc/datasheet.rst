@@ -28,7 +28,7 @@ Operating conditions
    * - vdd_clk drift since the last retrain, a move of its mean either way
      - at most 24.0 mV at ss, 39.4 mV at tt and 63.2 mV at ff for a lane at code 127, less half the ripple; at ss a sag of more than about 22 mV at code 127 is not allowed either, since the transistor lane made errors at the shift that it gives (Drift since the last retrain, below)
    * - Junction temperature change since the last retrain, a move either way
-     - at most 66 K at ss, 64 K at tt and 85 K at ff for a lane at code 127 with vdd_clk unmoved, since a vdd_clk drift or ripple takes its share of the same margin; a larger move needs a retrain (idle, then wake). A lane trained at 125 C at ss makes errors at -40 C (Drift since the last retrain, below)
+     - at most 54 K at ss, 57 K at tt and 69 K at ff for a lane at code 127 with vdd_clk unmoved, since a vdd_clk drift or ripple takes its share of the same margin; a larger move needs a retrain (idle, then wake). A lane trained at 125 C at ss makes errors at -40 C (Drift since the last retrain, below)
 
 Lane ports
 ----------
@@ -457,9 +457,9 @@ A lane keeps its code while it carries data and retrains only from idle, so a sl
 
    drift = (margin / 2) x 500 ps / sensitivity at code 127
 
-The temperature bound is found the same way, with the slicers' shift per kelvin that ``make lane-drift`` measures at its trained code, scaled to code 127 by the ratio of the clock path's supply sensitivities at code 127 and at that code, on the view that heat and supply move the same gates' delays in proportion::
+The temperature bound is found the same way, with the clock path's shift per kelvin at code 127, measured from the pad with vdd_clk unmoved over the bound's own span (``make dcdl-temp``), the worse of out and outb, and rounded down to a whole kelvin::
 
-   change = (margin / 2) x 500 ps / (shift per kelvin x sensitivity at code 127 / sensitivity at the trained code)
+   change = (margin / 2) x 500 ps / shift per kelvin at code 127
 
 .. list-table::
    :header-rows: 1
@@ -484,18 +484,14 @@ The temperature bound is found the same way, with the slicers' shift per kelvin 
      - 2.04 warming (code 82)
      - 1.61 cooling (code 58)
      - 1.26 warming (code 40)
-   * - Clock path from the pad at that code, worse of out and outb (ps/mV, delay line extracted, run record, run 91)
-     - 3.34 (code 82, on the straight line between codes 42 and 127)
-     - 4.41
-     - 1.70
-   * - Shift per kelvin scaled to code 127 (ps/K)
-     - 2.53
-     - 2.31
-     - 1.99
+   * - Clock path from the pad at code 127, worse of out and outb, shift per kelvin over the span beside it (ps/K, delay line extracted, run record, run 97)
+     - 2.81 warming, 25 to 82 C (2.73 cooling, 25 to -32 C)
+     - 2.79 cooling, 125 to 71 C
+     - 2.45 warming, -40 to 29 C
    * - Temperature change a lane at code 127 takes (K)
-     - 64
-     - 66
-     - 85
+     - 57
+     - 54
+     - 69
 
 ``make lane-drift`` trains the transistor lane at its corner as the lane bench does, then runs the same PRBS at the trained code with the RX die's clock path (clk_rx, the spine and the delay line) on a supply moved after training, and with the whole lane 60 C warmer than its training at tt and ff and 60 C cooler at ss, since ss trains at 125 C and ff at -40 C. Each slicer's mean sampling instant less the centre of its eye, and the bits wrong of 136:
 

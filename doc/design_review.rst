@@ -413,8 +413,8 @@ The landed lane was reviewed by reading the IBIS bench, the model's margins, the
      - Own row ``slicer_small_decisions`` at every corner and both temperature ends, and the deserialiser bench at ss, ff and the cold crossing (run record, runs 82 and 88 and the last CI run).
      - met: the slicer drives q from its own buffers with a 4.5 um pair at L 0.3 um, and every decision of 5 to 50 mV stands 58 ps or more before the fall (runs 86 to 88, the last of five attempts kept)
    * - P6
-     - Nothing bounds junction temperature moves since the last retrain; a lane trained at 125 C at ss makes errors at -40 C.
+     - Temperature change since the last retrain was unbounded; a lane trained at 125 C at ss errs at -40 C.
      - high
-     - Datasheet bound at code 127, each corner.
-     - ``make lane-drift`` (run record, runs 81 and 93).
-     - published
+     - Datasheet bound measured at code 127.
+     - ``make dcdl-temp`` (run record, run 97).
+     - published; replaced a too-large scaled bound

@@ -194,6 +194,10 @@ Runs
 
 **95.** ``flow/flow.sh rx_slice`` alone on commit 200d8d5 after run 94, with nothing else running: 22.8 minutes of wall time and 22.8 CPU minutes (1348 s user, 23 s system), of which the detailed route took 17.0, against 10.5 and 10.5 minutes for the same block's whole flow in run 90. The router went through the same four iterations with the same counts of violations as in run 94 and ended with none, so the work was the same and this machine ran it at about 2.2 times the CPU time of run 90. Run 94's CPU time is therefore not a like-for-like figure against run 91's, and the cause of the slower machine was not traced further.
 
+**96.** ``signoff sim signoff/dcdl.toml dcdl_vdd`` on the tree that became the next commit (the supply deck with its move of vdd_line as a parameter, ``supply_move``), on Magic's netlist of the line, on this machine with nothing else running; wall and CPU time not recorded. With the default move of 10 mV at tt the clock path from the pad moves by 4.059 and 4.135 ps/mV at code 127 on out and outb, as in run 83. With ``--at supply_move=0`` (vdd_line unmoved) the delays at code 127 from the pad to out and outb are 2818.4 and 2824.4 ps at tt and 25 C, 2997.6 and 2999.3 at 89 C, 2981.4 and 2983.5 at 83 C and 2662.5 and 2666.3 at -33 C; 3960.0 and 3974.2 at ss and 125 C, 3776.0 and 3787.9 at 59 C and 3814.0 and 3826.5 at 72 C; 2073.1 and 2075.5 at ff and -40 C, 2282.7 and 2283.1 at 45 C and 2239.2 and 2241.1 at 28 C. Over the spans of the bound that the datasheet gave before (64 K at tt, 66 K at ss, 85 K at ff) the worse edge moves 179.2, 186.3 and 209.6 ps (2.80, 2.82 and 2.47 ps a kelvin), against half the model's margin of run 91, 162.75, 151.5 and 170.0 ps.
+
+**97.** ``make dcdl-temp JOBS=3`` on the same tree, with nothing else running: 8.5 minutes (512 s) of wall time and 19.1 CPU minutes (1142 s user, 3 s system). At code 127 from the pad to out and outb, with vdd_line unmoved: 2818.4 and 2824.4 ps at tt and 25 C, 2978.6 and 2980.5 at 82 C and 2664.9 and 2669.0 at -32 C; 3960.0 and 3974.2 at ss and 125 C and 3810.8 and 3823.4 at 71 C; 2073.1 and 2075.5 at ff and -40 C and 2241.9 and 2243.9 at 29 C. The worse edge moves 160.2 ps warming and 155.4 ps cooling at tt over 57 K (2.81 and 2.73 ps a kelvin), 150.8 ps at ss over 54 K (2.79) and 168.8 ps at ff over 69 K (2.45), each within half the model's margin of run 91. The figures at 25, 125 and -40 C equal run 96's.
+
 CI time
 -------
 
@@ -405,6 +409,8 @@ Besides ``make test`` and ``make lane`` (PITAR, Commands), these commands run pa
      - The step and span benches on Magic's high-C wiring at ss and low-C at ff
    * - ``make dcdl-vdd``
      - The drawn line's supply sensitivity at codes 0, 64 and 127, every corner
+   * - ``make dcdl-temp``
+     - The clock path's delay from the pad at codes 0, 64 and 127 with its supply unmoved, at each corner's training temperature and at the far end of the datasheet's temperature bound
    * - ``make dcdl-sweep``
      - The step bench against the full sweep of all 128 codes, at ``CORNER``
    * - ``make dcdl-table-check``
