@@ -194,9 +194,11 @@ Runs
 
 **95.** ``flow/flow.sh rx_slice`` alone on commit 200d8d5 after run 94, with nothing else running: 22.8 minutes of wall time and 22.8 CPU minutes (1348 s user, 23 s system), of which the detailed route took 17.0, against 10.5 and 10.5 minutes for the same block's whole flow in run 90. The router went through the same four iterations with the same counts of violations as in run 94 and ended with none, so the work was the same and this machine ran it at about 2.2 times the CPU time of run 90. Run 94's CPU time is therefore not a like-for-like figure against run 91's, and the cause of the slower machine was not traced further.
 
-**96.** ``signoff sim signoff/dcdl.toml dcdl_vdd`` on the tree that became the next commit (the supply deck with its move of vdd_line as a parameter, ``supply_move``), on Magic's netlist of the line, on this machine with nothing else running; wall and CPU time not recorded. With the default move of 10 mV at tt the clock path from the pad moves by 4.059 and 4.135 ps/mV at code 127 on out and outb, as in run 83. With ``--at supply_move=0`` (vdd_line unmoved) the delays at code 127 from the pad to out and outb are 2818.4 and 2824.4 ps at tt and 25 C, 2997.6 and 2999.3 at 89 C, 2981.4 and 2983.5 at 83 C and 2662.5 and 2666.3 at -33 C; 3960.0 and 3974.2 at ss and 125 C, 3776.0 and 3787.9 at 59 C and 3814.0 and 3826.5 at 72 C; 2073.1 and 2075.5 at ff and -40 C, 2282.7 and 2283.1 at 45 C and 2239.2 and 2241.1 at 28 C. Over the spans of the bound that the datasheet gave before (64 K at tt, 66 K at ss, 85 K at ff) the worse edge moves 179.2, 186.3 and 209.6 ps (2.80, 2.82 and 2.47 ps a kelvin), against half the model's margin of run 91, 162.75, 151.5 and 170.0 ps.
+**96.** ``signoff sim signoff/dcdl.toml dcdl_vdd`` on the tree that became commit 9a70651 (the supply deck with its move of vdd_line as a parameter, ``supply_move``), on Magic's netlist of the line, on this machine with nothing else running; wall and CPU time not recorded. With the default move of 10 mV at tt the clock path from the pad moves by 4.059 and 4.135 ps/mV at code 127 on out and outb, as in run 83. With ``--at supply_move=0`` (vdd_line unmoved) the delays at code 127 from the pad to out and outb are 2818.4 and 2824.4 ps at tt and 25 C, 2997.6 and 2999.3 at 89 C, 2981.4 and 2983.5 at 83 C and 2662.5 and 2666.3 at -33 C; 3960.0 and 3974.2 at ss and 125 C, 3776.0 and 3787.9 at 59 C and 3814.0 and 3826.5 at 72 C; 2073.1 and 2075.5 at ff and -40 C, 2282.7 and 2283.1 at 45 C and 2239.2 and 2241.1 at 28 C. Over the spans of the bound that the datasheet gave before (64 K at tt, 66 K at ss, 85 K at ff) the worse edge moves 179.2, 186.3 and 209.6 ps (2.80, 2.82 and 2.47 ps a kelvin), against half the model's margin of run 91, 162.75, 151.5 and 170.0 ps.
 
 **97.** ``make dcdl-temp JOBS=3`` on the same tree, with nothing else running: 8.5 minutes (512 s) of wall time and 19.1 CPU minutes (1142 s user, 3 s system). At code 127 from the pad to out and outb, with vdd_line unmoved: 2818.4 and 2824.4 ps at tt and 25 C, 2978.6 and 2980.5 at 82 C and 2664.9 and 2669.0 at -32 C; 3960.0 and 3974.2 at ss and 125 C and 3810.8 and 3823.4 at 71 C; 2073.1 and 2075.5 at ff and -40 C and 2241.9 and 2243.9 at 29 C. The worse edge moves 160.2 ps warming and 155.4 ps cooling at tt over 57 K (2.81 and 2.73 ps a kelvin), 150.8 ps at ss over 54 K (2.79) and 168.8 ps at ff over 69 K (2.45), each within half the model's margin of run 91. The figures at 25, 125 and -40 C equal run 96's.
+
+**98.** The full ``.ci/run`` on a clean clone of commit 9a70651 (the supply deck's run at the unmoved supply and the datasheet's temperature bound measured at code 127; no circuit, logic or model has changed since run 91), with shared/ beside it and an empty HOME, on this machine with nothing else running: 55.7 minutes (3339 s) of wall time and 375 CPU minutes (22323 s user, 200 s system). SIGNOFF OPEN for pitar, its one failed row on the pending list (``clock_supply_sensitivity``: 4.135 and 6.317 ps/mV at tt and ss; ff meets it at 2.692), SIGNOFF PASS for the delay line, 654 tests passed and all five planted faults of ``signoff/pitar.toml`` caught. The lane bench's supply runs, through the supply deck with its new parameter at its default, give run 94's figures, and the trained codes (42, 58 and 40) and the retrain's 13.67, 13.67 and 13.48 us are unchanged.
 
 CI time
 -------
@@ -298,8 +300,12 @@ Every whole ``.ci/run`` of this record is listed below with its wall time and it
      - 200d8d5
      - 67.4
      - 434 (25760 s user, 256 s system), on a machine that ran the same flow at about 2.2 times the CPU time (run 95)
+   * - 98
+     - 9a70651
+     - 55.7
+     - 375 (22323 s user, 200 s system), on the machine of run 94
 
-CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both, so no row of the pending list holds CI's time. Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
+CI aims at 30 minutes on 8 cores and must stay under 200 CPU minutes, because a machine with 2 cores has only CI's limit of 120 minutes. Wall time swung by about a quarter between runs of the same work: run 51 took 37.3 minutes, and a clean-clone run of the same commit that is not in this record took 29.1 minutes and 211 CPU minutes. Both figures are therefore recorded with every run, and the aim is judged on both. Runs 61 (17.3 minutes, 124 CPU minutes), 68 (19.8 minutes, 145 CPU minutes) and 73 (22.9 minutes, 153 CPU minutes) meet both; from run 77 on CI's time is over its aims again, and the pending list holds it (ci_time). Run 68 added the lane bench's two supply runs at each corner (about half a CPU minute each) and the slicer decision bench's six runs (10 to 25 s each), and its pytest took 15.6 minutes beside the sign-off, against 12.6 in run 61; on 2 cores its 145 CPU minutes would take about 73 minutes of the 120 allowed. Run 73 added the IBIS bench (about 95 CPU seconds for three corners in run 72), the slicer bench's 21 runs inside each model and lane bench, and the new fault, and its pytest took 15.6 minutes beside the sign-off with 526 tests; on 2 cores its 153 CPU minutes would take about 77 minutes.
 
 A whole CI run on 8 cores took 17.3 minutes and 124 CPU minutes in run 61, against 37.3 minutes and 235 CPU minutes in run 51 and 28.2 and 29.5 minutes (203 and 214 CPU minutes) in runs 40 and 42. The sign-off of ``signoff/pitar.toml`` took 16.2 minutes of it and the tests, at a lower priority beside it, 12.6. Little of the difference is the work's: the drawn row now measures the range alone, where its supply sensitivity had taken about 8 CPU minutes (it moved to ``make dcdl-vdd``), and the supply bench adds two runs of about half a CPU minute each. Most of it is the machine: on the machine of run 54 a step-bench run took 1.8 CPU minutes (ten mismatch samples and the nominal run in 19.9), against 3.5 in run 51's CI, so CPU minutes compare only between runs on the same machine. The 30 minutes aimed at are met in run 61, and on 2 cores its 124 CPU minutes would take about an hour against the 120 allowed.
 

@@ -102,6 +102,6 @@ make flow             # the four logic blocks through the stock OpenROAD flow, a
 make flow-top         # the whole RX logic as one block through the same flow, not part of CI
 ```
 
-The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 94) took 67.4 minutes of wall time and 434 CPU minutes on 8 cores, on a machine that ran one block's flow alone at about 2.2 times the CPU time that it took in run 90 (run 95); the run before it on the same design (run 91) took 30.5 minutes and 208 CPU minutes. Both are over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time), and run 94 is over the 40 minutes of wall time aimed at. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
+The other make targets are listed in the Makefile and in the run record. The last whole CI run (run 98) took 55.7 minutes of wall time and 375 CPU minutes on 8 cores, on the machine of run 94 (67.4 minutes, 434 CPU minutes), which ran one block's flow alone at about 2.2 times the CPU time that it took in run 90 (run 95); run 91, on the same design, took 30.5 minutes and 208 CPU minutes. All three are over the 200 CPU minutes that keep a 2-core machine within CI's limit (pending list, ci_time), and runs 94 and 98 are over the 40 minutes of wall time aimed at. CI flows the four logic blocks (`make flow`) and no module top. The whole RX logic as one block is about 62,000 instances after placement, and its detailed routing alone outlasts CI's time: `make flow-top` ran it once (run 75), and a limit of 100 minutes stopped it in the fourth iteration of detailed routing, with no slack read and no clean route.
 
 `make test` is the project's test command. It runs `signoff run` on `signoff/pitar.toml`, with pytest and `signoff run` on `signoff/dcdl.toml` alongside, and prints the delay line's report, the open items of `signoff/pending` (signoff itself prints only the rows of its own checks from that list) and then the pytest log after the lane's. The project needs the `signoff` tool of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. Other tools used are ngspice 45, xschem, Magic (which draws the delay line), Icarus Verilog, Verilator, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (which harden the logic blocks), and the IHP SG13G2 PDK under `$PDK_ROOT`, and from PyPI numpy, scipy, matplotlib, cocotb, pytest, pytest-xdist and pyibis-ami (`requirements.txt`). `.ci/run` installs the Python packages into `build/venv` and runs `make test`.
