@@ -1,7 +1,7 @@
 PITAR delay line: supply sensitivity on out and outb at codes 0, 64 and 127, each code held
 
 * supply_move is the move of vdd_line each way in mV; at 0 one run at the unmoved supply gives the
-* delays from the pad instead (signoff sim ... --at supply_move=0,temp=...)
+* delays from the pad instead (make dcdl-temp)
 .param tper=1n tclk=1n dvclk=0 supply_move=10
 .csparam tper={tper} tclk={tclk} supply_move={supply_move}
 .csparam supply={vdd}
@@ -30,6 +30,10 @@ let supply_stop = tclk + 8*tper + 5e-9
 * is within 5% of the value 30 launches in, where a single early launch can be 10% off at ff.
 * Alternate cycles differ by about 1 ps at ff, because the divider on clk_rx's det output toggles
 * every other cycle, so the mean takes an even number of launches.
+if supply_move < 0
+  echo "Error: supply_move is the move each way and cannot be negative"
+  quit 1
+end
 if supply_move = 0
   set moves = ( 0 )
 else

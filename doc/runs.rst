@@ -200,6 +200,8 @@ Runs
 
 **98.** The full ``.ci/run`` on a clean clone of commit 9a70651 (the supply deck's run at the unmoved supply and the datasheet's temperature bound measured at code 127; no circuit, logic or model has changed since run 91), with shared/ beside it and an empty HOME, on this machine with nothing else running: 55.7 minutes (3339 s) of wall time and 375 CPU minutes (22323 s user, 200 s system). SIGNOFF OPEN for pitar, its one failed row on the pending list (``clock_supply_sensitivity``: 4.135 and 6.317 ps/mV at tt and ss; ff meets it at 2.692), SIGNOFF PASS for the delay line, 654 tests passed and all five planted faults of ``signoff/pitar.toml`` caught. The lane bench's supply runs, through the supply deck with its new parameter at its default, give run 94's figures, and the trained codes (42, 58 and 40) and the retrain's 13.67, 13.67 and 13.48 us are unchanged.
 
+**99.** ``signoff sim signoff/dcdl.toml dcdl_vdd --corner tt`` three times on the tree after commit bbdc111, with the supply deck refusing a negative ``supply_move``: with ``--at supply_move=-5`` the run stops with that error and signoff exits with 1; with ``--at supply_move=0 --at temp=25`` and with the default move the figures equal runs 97 and 96 (2818.4 and 2824.4 ps at code 127; 4.059 and 4.135 ps/mV). The whole ``.ci/run`` was not run again after this change.
+
 CI time
 -------
 
